@@ -1,0 +1,27 @@
+* urvary @TITLE@
+* -----------------------------------------------------------------------------
+* pin_cap.sp: input capacitance by charge over swing
+* -----------------------------------------------------------------------------
+
+.include "@MODELS@"
+.include "@NETLIST@"
+@OPTIONS@
+.temp @TEMP@
+
+* ------------------------------------------------------------ parameters ---
+.param vdd = @VDD@
+.param tr  = @RAMP@
+
+* ------------------------------------------------------------- stimulus ---
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+@SOURCES@
+
+* ---------------------------------------------------------------- device ---
+xdut @PORTS@ @CELL@
+cload q 0 1f
+
+.control
+@POINTS@
+.endc
+.end

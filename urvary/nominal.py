@@ -1,0 +1,194 @@
+# -----------------------------------------------------------------------------
+# nominal.py: nominal delay, slew and capacitance tables
+# -----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+from . import kit, measure, spice
+from .interpolate import bilinear
+
+LIMIT_PCT = 2.5        # midpoint miss that adds an index point
+LIMIT_NS = 0.001       # the same as an absolute time, ns
+MOST_POINTS = 12       # per axis
+CHUNK = 6              # points per deck
+NOMINAL_STEP = 2e-12   # s
+CAP_SLEW = 0.1         # ns, input slew of the capacitance runs
+
+
+# ------------------------------------------------------------- refinement ---
+
+
+def misses(simulated: float, interpolated: float,
+           limit_pct: float = LIMIT_PCT, limit_ns: float = LIMIT_NS) -> bool:
+    """True where the table misses a simulated point by more than both limits."""
+    return abs(simulated - interpolated) > max(limit_pct / 100.0 * abs(simulated), limit_ns)
+
+
+def _midpoints(index: list[float]) -> list[float]:
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def refine(simulate, index_1: list[float], index_2: list[float], tables: tuple[str, ...],
+           most: int = MOST_POINTS) -> dict:
+    """Grow a grid until bilinear interpolation meets every simulated midpoint.
+
+    simulate(points) takes (slew, load) pairs and returns {point: {table: value}}.
+    """
+    index_1, index_2 = sorted(index_1), sorted(index_2)
+    known: dict = {}
+
+    def need(points):
+        fresh = [point for point in points if point not in known]
+        if fresh:
+            known.update(simulate(fresh))
+
+    added: list[dict] = []
+    unresolved: list[dict] = []
+    while True:
+        need([(s, l) for s in index_1 for l in index_2])
+        values = {table: [[known[(s, l)][table] for l in index_2] for s in index_1]
+                  for table in tables}
+        mid_1, mid_2 = _midpoints(index_1), _midpoints(index_2)
+        candidates = ([(s, l) for s in mid_1 for l in index_2] +
+                      [(s, l) for s in index_1 for l in mid_2] +
+                      [(s, l) for s in mid_1 for l in mid_2])
+        need(candidates)
+
+        # worst relative miss per candidate axis value
+        worst_1: dict[float, float] = {}
+        worst_2: dict[float, float] = {}
+        for s, l in candidates:
+            for table in tables:
+                simulated = known[(s, l)][table]
+                table_value = bilinear(index_1, index_2, values[table], s, l)
+                if not misses(simulated, table_value):
+                    continue
+                error = abs(simulated - table_value) / max(abs(simulated), 1e-12)
+                if s in mid_1:
+                    worst_1[s] = max(worst_1.get(s, 0.0), error)
+                if l in mid_2:
+                    worst_2[l] = max(worst_2.get(l, 0.0), error)
+                if s not in mid_1 and l not in mid_2:
+                    raise AssertionError("candidate on the grid")
+
+        grew = False
+        for axis, worst, index in ((1, worst_1, index_1), (2, worst_2, index_2)):
+            room = most - len(index)
+            ranked = sorted(worst, key=lambda value: -worst[value])
+            for value in ranked[:max(room, 0)]:
+                index.append(value)
+                added.append({"axis": axis, "value": value, "miss_pct": 100 * worst[value]})
+                grew = True
+            for value in ranked[max(room, 0):]:
+                unresolved.append({"axis": axis, "value": value, "miss_pct": 100 * worst[value]})
+            index.sort()
+        if not grew:
+            break
+        unresolved = []
+
+    return {"index_1": index_1, "index_2": index_2, "values": values,
+            "added": added, "unresolved": unresolved, "simulated": len(known)}
+
+
+# ------------------------------------------------------------ simulation ---
+
+
+def window(conditions: measure.Conditions, header: dict, largest_load: float,
+           slew: float, load: float) -> float:
+    """Time allowed after the input ramp, s, generous at the largest load."""
+    drive = header["default_max_transition"] / largest_load  # ns per pF
+    scale = (1.8 / conditions.vdd) ** 2
+    return (0.6 + 4.0 * drive * load) * scale * 1e-9 + conditions.full_ramp(slew)
+
+
+def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure.Conditions,
+                    header: dict, largest_load: float, build: Path):
+    def simulate(points):
+        items = [measure.Point(arc, s, l, window(conditions, header, largest_load, s, l))
+                 for s, l in points]
+        decks = []
+        for start in range(0, len(items), CHUNK):
+            chunk = items[start:start + CHUNK]
+            decks.append((chunk, measure.arc_deck(
+                cell_name, netlist, conditions, chunk,
+                f"{cell_name} {arc} to Q nominal {conditions.corner}")))
+        results = spice.run_decks([deck for _, deck in decks], build)
+        out = {}
+        for (chunk, _), result in zip(decks, results):
+            for point, reading in zip(chunk, measure.read_points(result, cell_name, chunk,
+                                                                 conditions)):
+                if reading["failed"]:
+                    raise spice.SpiceError(
+                        f"{cell_name} {arc} to Q at slew {point.slew:.4g} ns, load "
+                        f"{point.load:.4g} pF failed: {', '.join(reading['failed'])}")
+                out[(point.slew, point.load)] = reading["values"]
+        return out
+    return simulate
+
+
+def characterise(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                 run: dict) -> dict:
+    """Nominal tables and capacitances of one cell at one corner."""
+    header = kit.load_header(build)
+    cell_def = measure.cell(cell_name)
+    netlist = build / "extracted" / f"{cell_name}.spice"
+    if not netlist.is_file():
+        raise spice.SpiceError(f"{netlist} missing: run signoff extract first")
+    conditions = measure.Conditions.from_header(
+        header, corner, vdd, temp, build / "kit" / "models_tt.spice", NOMINAL_STEP)
+    indices = kit.kit_indices(cell_name)
+
+    arcs, report = [], []
+    for arc in cell_def.arcs:
+        if arc.related_pin not in indices:
+            raise kit.KitError(f"no kit index values for {cell_name} {arc.related_pin}")
+        index_1, index_2 = indices[arc.related_pin]
+        simulate = point_simulator(cell_name, arc.related_pin, netlist, conditions,
+                                   header, max(index_2), build)
+        grid = refine(simulate, list(index_1), list(index_2), arc.tables)
+        tables = {table: {"index_1": grid["index_1"], "index_2": grid["index_2"],
+                          "values": grid["values"][table]} for table in arc.tables}
+        arcs.append({"pin": "Q", "related_pin": arc.related_pin,
+                     "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                     "tables": tables})
+        report.append({"related_pin": arc.related_pin, "added": grid["added"],
+                       "unresolved": grid["unresolved"], "simulated": grid["simulated"]})
+
+    # pin capacitance
+    deck, _ = measure.cap_deck(cell_name, netlist, conditions, CAP_SLEW,
+                               f"{cell_name} pin capacitance {corner}")
+    caps = measure.read_caps(spice.run_deck(deck, build), cell_name, conditions)
+    pins = []
+    for pin in cell_def.inputs:
+        entry = {"name": pin, "direction": "input", "clock": pin == cell_def.clock}
+        entry.update(caps[pin])
+        pins.append(entry)
+    largest = max(max(table["index_2"]) for arc in arcs for table in arc["tables"].values())
+    pins.append({"name": "Q", "direction": "output", "function": cell_def.storage["names"][0],
+                 "max_capacitance": largest})
+
+    return {
+        "cell": cell_name, "corner": corner, "vdd": vdd, "temp": temp,
+        "area": kit.cell_area(cell_name), "footprint": cell_def.footprint,
+        "storage": cell_def.storage, "pins": pins,
+        "pg_pins": [{"name": "VPWR", "pg_type": "primary_power"},
+                    {"name": "VGND", "pg_type": "primary_ground"},
+                    {"name": "VPB", "pg_type": "nwell"},
+                    {"name": "VNB", "pg_type": "pwell"}],
+        "arcs": arcs, "refinement": report, "run": run,
+    }
+
+
+def write(nominal: dict, build: Path) -> Path:
+    path = build / "nominal" / nominal["corner"] / f"{nominal['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(nominal, indent=1) + "\n")
+    return path
+
+
+def load(build: Path, corner: str, cell_name: str) -> dict:
+    path = build / "nominal" / corner / f"{cell_name}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} missing: run urvary nominal first")
+    return json.loads(path.read_text())
