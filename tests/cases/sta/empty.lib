@@ -1,0 +1,10 @@
+/* -----------------------------------------------------------------------------
+ * empty.lib: Liberty header without cells
+ * ---------------------------------------------------------------------------*/
+
+library ("empty") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1.0, "pf");
+}

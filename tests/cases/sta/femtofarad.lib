@@ -1,0 +1,10 @@
+/* -----------------------------------------------------------------------------
+ * femtofarad.lib: Liberty header with capacitance in fF
+ * ---------------------------------------------------------------------------*/
+
+library ("femtofarad") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1.0, "ff");
+}

@@ -1,0 +1,568 @@
+# -----------------------------------------------------------------------------
+# sta.py: operating points of sequential arcs from OpenSTA
+# -----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class StaError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------- constants
+
+# Delay arcs of each cell and the input edges that launch them.
+ARCS = {
+    "sky130_fd_sc_hd__dfrtp_4":   (("CLK",     "Q",    ("rise",)),
+                                   ("RESET_B", "Q",    ("fall",))),
+    "sky130_fd_sc_hd__dlxtp_1":   (("GATE",    "Q",    ("rise",)),
+                                   ("D",       "Q",    ("rise", "fall"))),
+    "sky130_fd_sc_hd__sdfxtp_1":  (("CLK",     "Q",    ("rise",)),),
+    "sky130_fd_sc_hd__edfxtp_1":  (("CLK",     "Q",    ("rise",)),),
+    "sky130_fd_sc_hd__dlclkp_2":  (("CLK",     "GCLK", ("rise", "fall")),),
+    "sky130_fd_sc_hd__sdlclkp_4": (("CLK",     "GCLK", ("rise", "fall")),),
+}
+
+DCALC_TCL      = Path(__file__).parent / "tcl" / "dcalc.tcl"
+LOAD_TOLERANCE = 1e-6    # pF
+CLUSTER_SPREAD = 0.10
+CLUSTER_MOST   = 3
+PAD_FACTOR     = 1.3
+
+EDGES = {"^": "rise", "v": "fall"}
+
+
+# ------------------------------------------------------------------ tools
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise StaError(f"{name} not found on PATH")
+    return path
+
+
+def _run(command, cwd=None, env=None):
+    try:
+        return subprocess.run(command, cwd=cwd, env=env, capture_output=True,
+                              text=True, check=False)
+    except OSError as error:
+        raise StaError(f"cannot run {command[0]}: {error}") from error
+
+
+def corner_conditions(corner):
+    """Supply (V) and temperature (C) encoded in a corner name such as tt_025C_1v80."""
+    match = re.fullmatch(r"[a-z]+_(n?)(\d+)C_(\d+)v(\d+)", corner)
+    if match is None:
+        raise StaError(f"corner name {corner!r} is not of the form tt_025C_1v80")
+    sign, temp, volts, fraction = match.groups()
+    temperature = -float(temp) if sign else float(temp)
+    return float(f"{volts}.{fraction}"), temperature
+
+
+# -------------------------------------------------------------- synthesis
+
+def synthesise(liberty_files, design_dir, netlist, script=None, yosys="yosys"):
+    """Map the design with Yosys and return the written netlist."""
+    design_dir = Path(design_dir).resolve()
+    netlist = Path(netlist).resolve()
+    script = Path(script).resolve() if script else design_dir / "synth.ys"
+    liberty_files = [Path(path).resolve() for path in liberty_files]
+
+    for path in [script, *liberty_files]:
+        if not path.is_file():
+            raise StaError(f"missing file {path}")
+    if not liberty_files:
+        raise StaError("no Liberty file given")
+    binary = _tool(yosys)
+
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    log = netlist.with_suffix(".yosys.log")
+    # Yosys splits commands at blanks and semicolons and keeps quotes in a
+    # script name, so such paths are refused rather than quoted.
+    for path in [script, netlist, *liberty_files]:
+        if re.search(r"[\s;\"]", str(path)):
+            raise StaError(f"path {path} holds a blank, quote or semicolon")
+    commands = [f"read_liberty -lib {path}" for path in liberty_files]
+    commands += [f"script {script}", f"write_verilog -noattr {netlist}"]
+    if netlist.exists():
+        netlist.unlink()
+
+    result = _run([binary, "-q", "-l", str(log), "-p", "; ".join(commands)],
+                  cwd=design_dir)
+    text = log.read_text() if log.exists() else ""
+    if result.returncode != 0:
+        tail = (result.stderr or text).strip().splitlines()[-5:]
+        raise StaError("yosys failed: " + " | ".join(tail))
+    warnings = [line for line in text.splitlines() if line.startswith("Warning:")]
+    if warnings:
+        raise StaError(f"yosys warned: {warnings[0]}")
+    if not netlist.is_file():
+        raise StaError(f"yosys wrote no netlist {netlist}")
+
+    check_mapping(netlist.read_text())
+    return netlist
+
+
+def check_mapping(verilog):
+    """Return the cell type of each instance; stop on any generic cell."""
+    if re.search(r"^\s*always\b", verilog, re.MULTILINE):
+        raise StaError("mapped netlist still holds behavioural logic")
+    cells = {}
+    for match in re.finditer(r"^\s+(\\?\$?[\w$]+)\s+([\w\\$.\[\]]+)\s*\($",
+                             verilog, re.MULTILINE):
+        kind, name = match.groups()
+        if "$" in kind:
+            raise StaError(f"generic cell {kind} ({name}) left in mapped netlist")
+        cells[name] = kind
+    if not cells:
+        raise StaError("mapped netlist holds no cell")
+    return cells
+
+
+# ------------------------------------------------------------ Liberty pins
+
+def _group_end(text, start):
+    """Index just past the brace that closes the group opened at text[start]."""
+    depth = 0
+    quoted = False
+    for index in range(start, len(text)):
+        char = text[index]
+        if char == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    raise StaError("unbalanced braces in Liberty group")
+
+
+def _flatten(body):
+    """Group body with every nested group removed."""
+    parts = []
+    position = 0
+    while True:
+        opening = body.find("{", position)
+        if opening < 0:
+            parts.append(body[position:])
+            return "".join(parts)
+        parts.append(body[position:opening])
+        position = _group_end(body, opening)
+
+
+def pin_capacitances(liberty_files, cells):
+    """Rise and fall capacitance (pF) of every pin of the named cells."""
+    found = {}
+    for path in liberty_files:
+        path = Path(path)
+        if not path.is_file():
+            raise StaError(f"missing Liberty file {path}")
+        text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
+
+        units = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
+        if units is None or float(units.group(1)) != 1.0 or units.group(2).lower() != "pf":
+            raise StaError(f"{path}: capacitive_load_unit is not 1 pF")
+        time_unit = re.search(r"time_unit\s*:\s*\"?([\w.]+)\"?\s*;", text)
+        if time_unit is None or time_unit.group(1) != "1ns":
+            raise StaError(f"{path}: time_unit is not 1ns")
+
+        for cell in cells:
+            match = re.search(r"\bcell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(cell), text)
+            if match is None:
+                continue
+            if cell in found:
+                raise StaError(f"cell {cell} is defined in more than one Liberty file")
+            body = text[match.end() - 1:_group_end(text, match.end() - 1)]
+            found[cell] = _cell_pins(body)
+
+    missing = sorted(set(cells) - set(found))
+    if missing:
+        raise StaError(f"no Liberty file defines {', '.join(missing)}")
+    return {(cell, pin): caps for cell, pins in found.items() for pin, caps in pins.items()}
+
+
+def _cell_pins(body):
+    pins = {}
+    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+        end = _group_end(body, match.end() - 1)
+        attributes = dict(re.findall(r"(\w+)\s*:\s*([-+0-9.eE]+)\s*;",
+                                     _flatten(body[match.end():end - 1])))
+        if "capacitance" not in attributes:
+            continue
+        plain = float(attributes["capacitance"])
+        pins[match.group(1)] = {
+            "rise": float(attributes.get("rise_capacitance", plain)),
+            "fall": float(attributes.get("fall_capacitance", plain)),
+        }
+    return pins
+
+
+# ------------------------------------------------------------------- sta run
+
+def run_dcalc(liberty_files, netlist, sdc, top, sta="sta"):
+    """Run dcalc.tcl in OpenSTA and return its report text."""
+    for path in [*liberty_files, netlist, sdc, DCALC_TCL]:
+        if not Path(path).is_file():
+            raise StaError(f"missing file {path}")
+    binary = _tool(sta)
+
+    environment = dict(os.environ)
+    environment.update(
+        URVARY_LIBERTY=" ".join("{%s}" % Path(path).resolve() for path in liberty_files),
+        URVARY_NETLIST=str(Path(netlist).resolve()),
+        URVARY_TOP=top,
+        URVARY_SDC=str(Path(sdc).resolve()),
+        URVARY_ARCS=" ".join(f"{cell} {start} {end}"
+                             for cell, arcs in ARCS.items()
+                             for start, end, _ in arcs),
+    )
+    result = _run([binary, "-no_init", "-no_splash", "-exit", str(DCALC_TCL)],
+                  env=environment)
+    if result.returncode != 0:
+        # sta sends Tcl's stderr to its own report, so the reason is on stdout
+        lines = (result.stderr + result.stdout).strip().splitlines() or ["no message"]
+        raise StaError(f"sta failed ({result.returncode}): {lines[-1]}")
+    if result.stderr.strip():
+        raise StaError(f"sta wrote to stderr: {result.stderr.strip().splitlines()[0]}")
+    return result.stdout
+
+
+# ---------------------------------------------------------------- report
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+PATTERNS = {
+    "design":   re.compile(r"urvary design (\S+)"),
+    "instance": re.compile(r"urvary instance (\S+) (\S+)"),
+    "arc":      re.compile(r"urvary arc (\S+) (\S+) (\S+)"),
+    "net":      re.compile(r"urvary net (\S+) (\S+)"),
+    "wire":     re.compile(rf"urvary wire ({NUMBER}) ({NUMBER})"),
+    "load":     re.compile(r"urvary load (\S+) (\S+) (\S+)"),
+    "port":     re.compile(rf"urvary port (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})"),
+    "end":      re.compile(r"urvary end"),
+    "library":  re.compile(r"Library: (\S+)"),
+    "cell":     re.compile(r"Cell: (\S+)"),
+    "sense":    re.compile(r"Arc sense: \w+"),
+    "type":     re.compile(r"Arc type: [\w /]+"),
+    "edge":     re.compile(r"(\S+) ([v^]) -> (\S+) ([v^])"),
+    "pvt":      re.compile(rf"P = ({NUMBER}) V = ({NUMBER}) T = ({NUMBER})"),
+    "axis":     re.compile(rf"(?:-------|\|)\s+(input_net_transition|total_output_net_capacitance)"
+                           rf" = ({NUMBER})"),
+    "columns":  re.compile(rf"\|(?:\s+{NUMBER})+"),
+    "rule":     re.compile(r"v\s+-+"),
+    "row":      re.compile(rf"{NUMBER} \|(?:\s+{NUMBER})+"),
+    "value":    re.compile(rf"(?:Table value|PVT scale factor|Delay|Slew|Driver waveform slew)"
+                           rf" = ({NUMBER})"),
+    "blank":    re.compile(r""),
+    "divider":  re.compile(r"\.{10,}"),
+}
+
+
+@dataclass
+class TimingArc:
+    start_edge: str
+    end_edge: str
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+
+
+@dataclass
+class Fanout:
+    net: str
+    wire: float = None
+    pins: list = field(default_factory=list)
+    ports: float = 0.0
+
+
+def _fail(number, line, reason):
+    raise StaError(f"report line {number}: {reason}: {line!r}")
+
+
+def parse_report(text, corner):
+    """Read dcalc.tcl output into instances, arcs and fanouts; stop on any unknown line."""
+    vdd, temperature = corner_conditions(corner)
+    design = None
+    ended = False
+    instances = {}
+    arcs = {}
+    fanouts = {}
+    instance = arc = fanout = timing = None
+
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.rstrip()
+        if "(ideal clock)" in line:
+            _fail(number, line, "ideal clock, set_propagated_clock is missing")
+        if ended:
+            _fail(number, line, "text after end of report")
+
+        kind, match = None, None
+        for name, pattern in PATTERNS.items():
+            match = pattern.fullmatch(line)
+            if match:
+                kind = name
+                break
+        if kind is None:
+            _fail(number, line, "unrecognised line")
+        if design is None and kind != "design":
+            _fail(number, line, "report does not start with the design")
+
+        # structure
+        if kind == "design":
+            if design is not None:
+                _fail(number, line, "second design line")
+            design = match.group(1)
+        elif kind == "instance":
+            instance = match.group(1)
+            if instance in instances:
+                _fail(number, line, "instance reported twice")
+            instances[instance] = match.group(2)
+            arc = fanout = timing = None
+        elif kind == "arc":
+            name, start, end = match.groups()
+            if name != instance or (name, start, end) in arcs:
+                _fail(number, line, "arc out of place")
+            arc = (name, start, end)
+            arcs[arc] = []
+            fanout = timing = None
+        elif kind == "net":
+            pin, net = match.groups()
+            if instance is None or not pin.startswith(instance + "/") or pin in fanouts:
+                _fail(number, line, "net out of place")
+            if net == "unconnected":
+                _fail(number, line, "output is unconnected")
+            fanout = fanouts[pin] = Fanout(net)
+            arc = timing = None
+        elif kind in ("wire", "load", "port"):
+            if fanout is None:
+                _fail(number, line, "fanout line outside a net")
+            if kind == "wire":
+                if fanout.wire is not None:
+                    _fail(number, line, "second wire line")
+                fanout.wire = float(match.group(2))
+            elif kind == "load":
+                fanout.pins.append((match.group(2), match.group(3)))
+            else:
+                fanout.ports += float(match.group(3)) + float(match.group(5))
+        elif kind == "end":
+            ended = True
+
+        # delay calculation
+        else:
+            if arc is None:
+                _fail(number, line, "delay report outside an arc")
+            if kind == "cell" and match.group(1) != instances[instance]:
+                _fail(number, line, f"cell differs from {instances[instance]}")
+            elif kind == "edge":
+                start, start_edge, end, end_edge = match.groups()
+                if (start, end) != arc[1:]:
+                    _fail(number, line, f"pins differ from {arc[1]} -> {arc[2]}")
+                timing = TimingArc(EDGES[start_edge], EDGES[end_edge])
+                arcs[arc].append(timing)
+            elif kind == "pvt":
+                if abs(float(match.group(2)) - vdd) > 1e-6:
+                    _fail(number, line, f"supply differs from {vdd} V of {corner}")
+                if abs(float(match.group(3)) - temperature) > 1e-6:
+                    _fail(number, line, f"temperature differs from {temperature} C of {corner}")
+            elif kind == "axis":
+                if timing is None:
+                    _fail(number, line, "table before its arc")
+                value = float(match.group(2))
+                if match.group(1) == "input_net_transition":
+                    if value <= 0.0:
+                        _fail(number, line, "zero input slew (ideal clock or missing input transition)")
+                    timing.slews.append(value)
+                else:
+                    if value <= 0.0:
+                        _fail(number, line, "zero load")
+                    timing.loads.append(value)
+
+    if design is None:
+        raise StaError("empty report")
+    if not ended:
+        raise StaError("report is truncated (no end line)")
+    for pin, fanout in fanouts.items():
+        if fanout.wire is None:
+            raise StaError(f"net section of {pin} has no wire line")
+    return design, instances, arcs, fanouts
+
+
+def check_loads(fanouts, pin_caps, loads, tolerance=LOAD_TOLERANCE):
+    """Compare each output load with the sum of its fanout pin capacitances."""
+    for (pin, edge), load in sorted(loads.items()):
+        if pin not in fanouts:
+            raise StaError(f"report has no fanout section for {pin}")
+        fanout = fanouts[pin]
+        expected = fanout.wire + fanout.ports
+        for cell, port in fanout.pins:
+            if (cell, port) not in pin_caps:
+                raise StaError(f"no capacitance for {cell}/{port} on net {fanout.net}")
+            expected += pin_caps[(cell, port)][edge]
+        if abs(load - expected) > tolerance:
+            raise StaError(f"{pin} {edge} load {load:.9f} pF differs from fanout sum "
+                           f"{expected:.9f} pF by more than {tolerance} pF")
+
+
+def read_report(text, corner, pin_caps):
+    """Operating point of every expected arc, checked against the fanout."""
+    design, instances, arcs, fanouts = parse_report(text, corner)
+
+    points = []
+    loads = {}
+    for instance, cell in sorted(instances.items()):
+        if cell not in ARCS:
+            raise StaError(f"instance {instance}: no delay arcs known for cell {cell}")
+        for start, end, edges in ARCS[cell]:
+            timings = arcs.get((instance, start, end))
+            if not timings:
+                raise StaError(f"report has no section for {instance} {start} -> {end}")
+            slew = {}
+            output = {}
+            for timing in timings:
+                if not timing.slews or not timing.loads:
+                    raise StaError(f"{instance} {start} -> {end}: table axis missing")
+                if len(set(timing.slews)) != 1 or len(set(timing.loads)) != 1:
+                    raise StaError(f"{instance} {start} -> {end}: tables disagree")
+                for name, table, value in (("slew", slew, timing.slews[0]),
+                                           ("load", output, timing.loads[0])):
+                    edge = timing.start_edge if name == "slew" else timing.end_edge
+                    if table.setdefault(edge, value) != value:
+                        raise StaError(f"{instance} {start} -> {end}: {edge} {name} differs "
+                                       "between timing arcs")
+            if sorted(slew) != sorted(edges):
+                raise StaError(f"{instance} {start} -> {end}: input edges {sorted(slew)}, "
+                               f"expected {list(edges)}")
+
+            for edge, value in output.items():
+                key = (f"{instance}/{end}", edge)
+                if loads.setdefault(key, value) != value:
+                    raise StaError(f"{instance}/{end} {edge} load differs between arcs")
+
+            # One capacitor loads both output edges in the testbench, so the
+            # arc's load is the mean of the rise and fall loads.
+            points.append({
+                "instance":    instance,
+                "cell":        cell,
+                "from":        start,
+                "to":          end,
+                "slew":        {edge: slew[edge] for edge in edges},
+                "load":        round(sum(output.values()) / len(output), 9),
+                "output_load": dict(sorted(output.items())),
+            })
+
+    check_loads(fanouts, pin_caps, loads)
+    return design, points
+
+
+# -------------------------------------------------------------- entry point
+
+def operating_points(corner, liberty_files, design_dir, build_dir, sdc=None,
+                     sta="sta", yosys="yosys"):
+    """Synthesise the design, run OpenSTA and write build/ops/CORNER.json."""
+    corner_conditions(corner)
+    design_dir = Path(design_dir)
+    build_dir = Path(build_dir)
+    design = design_dir.resolve().name
+    sdc = Path(sdc) if sdc else design_dir / f"{design}.sdc"
+
+    netlist = synthesise(liberty_files, design_dir, build_dir / design / "mapped.v",
+                         yosys=yosys)
+    cells = sorted(set(check_mapping(netlist.read_text()).values()))
+    unknown = [cell for cell in cells if cell not in ARCS]
+    if unknown:
+        raise StaError(f"design uses cells without known arcs: {', '.join(unknown)}")
+
+    report = run_dcalc(liberty_files, netlist, sdc, design, sta=sta)
+    output_dir = build_dir / "ops"
+    output_dir.mkdir(parents=True, exist_ok=True)
+    (output_dir / f"{corner}.dcalc.rpt").write_text(report)
+
+    pin_caps = pin_capacitances(liberty_files, cells)
+    top, points = read_report(report, corner, pin_caps)
+    if top != design:
+        raise StaError(f"report is for design {top}, expected {design}")
+
+    result = {"corner": corner, "design": design, "arcs": points}
+    (output_dir / f"{corner}.json").write_text(json.dumps(result, indent=2) + "\n")
+    return result
+
+
+# -------------------------------------------------------------- clustering
+
+def _within(value, grid, tolerance):
+    return abs(value - grid) <= tolerance * grid * (1.0 + 1e-12)
+
+
+def cluster(values, tolerance=CLUSTER_SPREAD, most=CLUSTER_MOST):
+    """Grid values, at most `most`, within `tolerance` of the values they stand for."""
+    if most < 2:
+        raise StaError("a grid needs room for at least two values")
+    values = sorted(float(value) for value in values)
+    if not values:
+        raise StaError("no values to cluster")
+    if values[0] <= 0.0 or not all(math.isfinite(value) for value in values):
+        raise StaError(f"cannot cluster non-positive or non-finite values {values}")
+
+    groups = []
+    for value in values:
+        if groups and _within(value, groups[-1][0], tolerance):
+            groups[-1].append(value)
+        else:
+            groups.append([value])
+
+    # The outer groups keep their extreme values so that the grid spans every
+    # design point and no point needs extrapolation.
+    if len(groups) == 1:
+        return [groups[0][0]]
+    grid = [groups[0][0], groups[-1][-1]]
+    interior = []
+    for group in groups[1:-1]:
+        centre = math.exp(sum(math.log(value) for value in group) / len(group))
+        interior.append(min(group, key=lambda value: (abs(math.log(value / centre)), value)))
+
+    # interior values nearest log-spaced targets
+    picks = min(most - 2, len(interior))
+    low, high = math.log(grid[0]), math.log(grid[1])
+    for step in range(1, picks + 1):
+        target = low + (high - low) * step / (picks + 1)
+        best = min(interior, key=lambda value: (abs(math.log(value) - target), value))
+        interior.remove(best)
+        grid.append(best)
+    return sorted(grid)
+
+
+def sigma_grid(ops_arcs, cell, from_pin, edge, tolerance=CLUSTER_SPREAD, most=CLUSTER_MOST):
+    """Slew and load index of one arc's sigma table, and the design points between them."""
+    points = []
+    for arc in ops_arcs:
+        if arc["cell"] != cell or arc["from"] != from_pin:
+            continue
+        if edge not in arc["slew"]:
+            raise StaError(f"{arc['instance']} {from_pin}: no {edge} slew")
+        points.append((float(arc["slew"][edge]), float(arc["load"])))
+    if not points:
+        raise StaError(f"no operating point for {cell} {from_pin} {edge}")
+
+    axes = []
+    for values in zip(*points):
+        axis = cluster(values, tolerance, most)
+        # A lone cluster gets a second value 30 % above it, so the table has
+        # two points on the axis as a Liberty sigma table needs.
+        if len(axis) == 1:
+            axis.append(axis[0] * PAD_FACTOR)
+        axes.append(axis)
+    slews, loads = axes
+
+    offgrid = sorted({(slew, load) for slew, load in points
+                      if not (any(_within(slew, grid, tolerance) for grid in slews)
+                              and any(_within(load, grid, tolerance) for grid in loads))})
+    return slews, loads, offgrid
