@@ -2,26 +2,44 @@
 # interpolate.py: table lookup as static timing does it
 # -----------------------------------------------------------------------------
 
-from bisect import bisect_right
+import math
 
 
-def _interval(index: list[float], x: float) -> tuple[int, float]:
-    """Lower index of the interval used for x, and the fraction along it."""
-    if len(index) < 2:
-        raise ValueError("a table axis needs at least two index values")
-    if any(b <= a for a, b in zip(index, index[1:])):
-        raise ValueError(f"index values not increasing: {index}")
+def _bracket(axis, x):
+    """Lower index of the interval used for x, clamped to the end intervals."""
+    if len(axis) == 1:
+        return 0, 0.0
+    if any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ValueError(f"index values not increasing: {axis}")
+    low = 0
+    while low < len(axis) - 2 and x >= axis[low + 1]:
+        low += 1
+    return low, (x - axis[low]) / (axis[low + 1] - axis[low])
 
-    # outside the grid the end interval is extended
-    low = min(max(bisect_right(index, x) - 1, 0), len(index) - 2)
-    return low, (x - index[low]) / (index[low + 1] - index[low])
 
+def interpolate(index_1, index_2, values, x1, x2=None):
+    """Bilinear lookup; outside the grid the end interval is extended linearly."""
+    for x in (x1, x2):
+        if x is not None and not math.isfinite(x):
+            raise ValueError(f"interpolate: point {x!r} is not finite")
+    if not index_1:
+        raise ValueError("interpolate: empty index_1")
+    if len(values) != len(index_1):
+        raise ValueError("interpolate: table shape does not match index_1")
+    i, t1 = _bracket(index_1, x1)
+    if index_2 is None:
+        if len(index_1) == 1:
+            return values[0]
+        return (1 - t1) * values[i] + t1 * values[i + 1]
 
-def bilinear(index_1: list[float], index_2: list[float], values: list[list[float]],
-             x1: float, x2: float) -> float:
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise ValueError("table shape does not match its index values")
-    i, a = _interval(index_1, x1)
-    j, b = _interval(index_2, x2)
-    return ((1 - a) * (1 - b) * values[i][j] + (1 - a) * b * values[i][j + 1] +
-            a * (1 - b) * values[i + 1][j] + a * b * values[i + 1][j + 1])
+    if x2 is None:
+        raise ValueError("interpolate: a 2-D table needs x2")
+    if not index_2 or any(len(row) != len(index_2) for row in values):
+        raise ValueError("interpolate: table shape does not match index_2")
+    j, t2 = _bracket(index_2, x2)
+    i_next = i + 1 if len(index_1) > 1 else i
+    j_next = j + 1 if len(index_2) > 1 else j
+    return ((1 - t1) * (1 - t2) * values[i][j]
+            + t1 * (1 - t2) * values[i_next][j]
+            + (1 - t1) * t2 * values[i][j_next]
+            + t1 * t2 * values[i_next][j_next])

@@ -6,6 +6,8 @@ import math
 import re
 from pathlib import Path
 
+from .interpolate import interpolate  # noqa: F401  (part of this module's interface)
+
 # -----------------------------------------------------------------------------
 # Names and fixed orders
 # -----------------------------------------------------------------------------
@@ -848,39 +850,3 @@ def find_table(tables, pin, related_pin, timing_type, group, sigma_type=None):
         raise ValueError(f"{len(found)} tables match {pin} from {related_pin} "
                          f"{timing_type} {group} {sigma_type}")
     return found[0]
-
-
-# -----------------------------------------------------------------------------
-# Table lookup
-# -----------------------------------------------------------------------------
-
-def _bracket(axis, x):
-    """Lower index of the interval used for x, clamped to the end intervals."""
-    if len(axis) == 1:
-        return 0, 0.0
-    low = 0
-    while low < len(axis) - 2 and x >= axis[low + 1]:
-        low += 1
-    return low, (x - axis[low]) / (axis[low + 1] - axis[low])
-
-
-def interpolate(index_1, index_2, values, x1, x2=None):
-    """Bilinear lookup; outside the grid the end interval is extended linearly."""
-    for x in (x1, x2):
-        if x is not None and not math.isfinite(x):
-            raise ValueError(f"interpolate: point {x!r} is not finite")
-    i, t1 = _bracket(index_1, x1)
-    if index_2 is None:
-        if len(index_1) == 1:
-            return values[0]
-        return (1 - t1) * values[i] + t1 * values[i + 1]
-
-    if x2 is None:
-        raise ValueError("interpolate: a 2-D table needs x2")
-    j, t2 = _bracket(index_2, x2)
-    i_next = i + 1 if len(index_1) > 1 else i
-    j_next = j + 1 if len(index_2) > 1 else j
-    return ((1 - t1) * (1 - t2) * values[i][j]
-            + t1 * (1 - t2) * values[i_next][j]
-            + (1 - t1) * t2 * values[i][j_next]
-            + t1 * t2 * values[i_next][j_next])

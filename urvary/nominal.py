@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from . import kit, measure, spice
-from .interpolate import bilinear
+from .interpolate import interpolate
 
 LIMIT_PCT = 2.5        # midpoint miss that adds an index point
 LIMIT_NS = 0.001       # the same as an absolute time, ns
@@ -58,19 +58,31 @@ def refine(simulate, index_1: list[float], index_2: list[float], tables: tuple[s
         # worst relative miss per candidate axis value
         worst_1: dict[float, float] = {}
         worst_2: dict[float, float] = {}
-        for s, l in candidates:
-            for table in tables:
-                simulated = known[(s, l)][table]
-                table_value = bilinear(index_1, index_2, values[table], s, l)
-                if not misses(simulated, table_value):
-                    continue
-                error = abs(simulated - table_value) / max(abs(simulated), 1e-12)
-                if s in mid_1:
-                    worst_1[s] = max(worst_1.get(s, 0.0), error)
-                if l in mid_2:
-                    worst_2[l] = max(worst_2.get(l, 0.0), error)
-                if s not in mid_1 and l not in mid_2:
-                    raise AssertionError("candidate on the grid")
+
+        def note(worst, key, simulated, estimate):
+            if misses(simulated, estimate):
+                error = abs(simulated - estimate) / max(abs(simulated), 1e-12)
+                worst[key] = max(worst.get(key, 0.0), error)
+
+        for table in tables:
+            for (low_1, high_1), s in zip(zip(index_1, index_1[1:]), mid_1):
+                for l in index_2:
+                    note(worst_1, s, known[(s, l)][table],
+                         interpolate(index_1, index_2, values[table], s, l))
+            for (low_2, high_2), l in zip(zip(index_2, index_2[1:]), mid_2):
+                for s in index_1:
+                    note(worst_2, l, known[(s, l)][table],
+                         interpolate(index_1, index_2, values[table], s, l))
+
+            # a cell centre is judged along each axis through it, so that a bow in
+            # one axis adds a point on that axis only
+            for (low_1, high_1), s in zip(zip(index_1, index_1[1:]), mid_1):
+                for (low_2, high_2), l in zip(zip(index_2, index_2[1:]), mid_2):
+                    centre = known[(s, l)][table]
+                    note(worst_1, s, centre,
+                         (known[(low_1, l)][table] + known[(high_1, l)][table]) / 2)
+                    note(worst_2, l, centre,
+                         (known[(s, low_2)][table] + known[(s, high_2)][table]) / 2)
 
         grew = False
         for axis, worst, index in ((1, worst_1, index_1), (2, worst_2, index_2)):

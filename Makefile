@@ -1,0 +1,42 @@
+# -----------------------------------------------------------------------------
+# Makefile: install, test and run urvary
+# -----------------------------------------------------------------------------
+
+PYTHON ?= python3
+CORNER ?= tt_025C_1v80
+CELLS  ?= sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
+STAMP   = build/.installed
+
+.PHONY: all install test run release signoff clean
+
+all: run
+
+# ----------------------------------------------------------------- install ---
+$(STAMP): pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+install: $(STAMP)
+
+# -------------------------------------------------------------------- test ---
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+# --------------------------------------------------------------------- run ---
+run: $(STAMP)
+	$(PYTHON) -m urvary.cli kit
+	$(PYTHON) -m urvary.cli extract $(CELLS)
+	$(PYTHON) -m urvary.cli nominal --corner $(CORNER) $(CELLS)
+	$(PYTHON) -m urvary.cli ops --corner $(CORNER)
+	$(PYTHON) -m urvary.cli mc --corner $(CORNER) $(CELLS)
+	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) $(CELLS)
+
+release: run
+	$(PYTHON) -m urvary.cli release --corner $(CORNER)
+
+signoff:
+	signoff run signoff/urvary.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,289 @@
+# -----------------------------------------------------------------------------
+# cli.py: the urvary command
+# -----------------------------------------------------------------------------
+
+import datetime
+import hashlib
+import json
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import click
+
+from . import kit, montecarlo, nominal, spice
+
+CORNERS = {
+    #  name            vdd   temp
+    "tt_025C_1v80": (1.80, 25.0),
+}
+PLANNED_CORNERS = ("tt_025C_1v50", "tt_025C_1v20", "tt_025C_1v00")
+DEFAULT_CELLS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1")
+CONFIG = Path("signoff/urvary.toml")
+
+
+# ----------------------------------------------------------------- helpers ---
+
+
+def _corner(name: str) -> tuple[float, float]:
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in PLANNED_CORNERS:
+        raise click.ClickException(f"corner {name} is planned but not built yet")
+    raise click.ClickException(f"unknown corner {name}")
+
+
+def _commit() -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("-modified" if dirty else "")
+
+
+def run_record(command: str, settings: dict) -> dict:
+    digest = hashlib.sha256(json.dumps(settings, sort_keys=True).encode()).hexdigest()
+    return {"date": datetime.date.today().isoformat(), "commit": _commit(),
+            "config_hash": digest[:16], "command": command}
+
+
+def _step(name: str):
+    class Timer:
+        def __enter__(self):
+            self.start = time.monotonic()
+            click.echo(f"urvary: {name}", err=True)
+
+        def __exit__(self, kind, value, trace):
+            if kind is None:
+                click.echo(f"urvary: {name} done in {time.monotonic() - self.start:.1f} s",
+                           err=True)
+    return Timer()
+
+
+def _fail(error: Exception):
+    raise click.ClickException(str(error))
+
+
+# ---------------------------------------------------------------- commands ---
+
+
+@click.group()
+@click.option("--build", "build", default="build", type=click.Path(file_okay=False),
+              help="Build folder.")
+@click.pass_context
+def main(context, build):
+    """Local-mismatch sigma of sequential cells, written as Liberty."""
+    context.obj = {"build": Path(build)}
+
+
+@main.command("kit")
+@click.pass_context
+def kit_command(context):
+    """Read the kit header and write the model sections."""
+    try:
+        header = kit.setup(context.obj["build"])
+    except kit.KitError as error:
+        _fail(error)
+    click.echo(f"header of {header['library']}: thresholds "
+               f"{header['input_threshold_pct_rise']:g} % delay, "
+               f"{header['slew_lower_threshold_pct_rise']:g}/"
+               f"{header['slew_upper_threshold_pct_rise']:g} % slew, derate "
+               f"{header['slew_derate_from_library']:g}")
+
+
+@main.command("extract")
+@click.argument("cells", nargs=-1)
+@click.pass_context
+def extract_command(context, cells):
+    """Extracted netlists from signoff extract."""
+    cells = cells or DEFAULT_CELLS
+    if not shutil.which("signoff"):
+        _fail(RuntimeError("signoff is not on PATH"))
+    run = subprocess.run(["signoff", "extract", str(CONFIG), *cells], check=False)
+    if run.returncode:
+        _fail(RuntimeError(f"signoff extract exited {run.returncode}"))
+    for cell_name in cells:
+        path = context.obj["build"] / "extracted" / f"{cell_name}.spice"
+        if not path.is_file():
+            _fail(RuntimeError(f"signoff extract wrote no {path}"))
+
+
+@main.command("nominal")
+@click.option("--corner", default="tt_025C_1v80")
+@click.argument("cells", nargs=-1)
+@click.pass_context
+def nominal_command(context, corner, cells):
+    """Nominal tables, then a nominal-only Liberty per cell."""
+    from . import liberty
+
+    build = context.obj["build"]
+    vdd, temp = _corner(corner)
+    header = kit.load_header(build)
+    for cell_name in cells or DEFAULT_CELLS:
+        with _step(f"nominal {cell_name} {corner}"):
+            record = run_record(f"urvary nominal --corner {corner} {cell_name}",
+                                {"cell": cell_name, "corner": corner,
+                                 "step": nominal.NOMINAL_STEP, "limit_pct": nominal.LIMIT_PCT,
+                                 "limit_ns": nominal.LIMIT_NS})
+            try:
+                result = nominal.characterise(cell_name, corner, vdd, temp, build, record)
+            except (spice.SpiceError, kit.KitError) as error:
+                _fail(error)
+            nominal.write(result, build)
+            text = liberty.write_cell_library(header, result)
+            liberty.write_file(build / "lib_nominal" / corner / f"{cell_name}.lib", text)
+            for entry in result["refinement"]:
+                added = ", ".join(f"{'slew' if item['axis'] == 1 else 'load'} "
+                                  f"{item['value']:.5g} ({item['miss_pct']:.1f} %)"
+                                  for item in entry["added"]) or "none"
+                click.echo(f"{cell_name} {entry['related_pin']}: {entry['simulated']} points, "
+                           f"added {added}")
+                for item in entry["unresolved"]:
+                    click.echo(f"{cell_name} {entry['related_pin']}: still misses "
+                               f"{item['miss_pct']:.1f} % at axis {item['axis']} "
+                               f"value {item['value']:.5g} with 12 points")
+
+
+@main.command("ops")
+@click.option("--corner", default="tt_025C_1v80")
+@click.option("--design", default="designs/pipeline", type=click.Path(file_okay=False))
+@click.pass_context
+def ops_command(context, corner, design):
+    """Operating points of the design from OpenSTA report_dcalc."""
+    from . import sta
+
+    build = context.obj["build"]
+    _corner(corner)
+    libraries = sorted((build / "lib_nominal" / corner).glob("*.lib"))
+    if not libraries:
+        _fail(RuntimeError(f"no nominal Liberty in {build / 'lib_nominal' / corner}"))
+    with _step(f"operating points {corner}"):
+        try:
+            ops = sta.operating_points(corner, libraries, Path(design), build)
+        except sta.StaError as error:
+            _fail(error)
+    click.echo(f"{len(ops['arcs'])} arcs from {Path(design).name}")
+
+
+@main.command("mc")
+@click.option("--corner", default="tt_025C_1v80")
+@click.option("--samples", default=montecarlo.SAMPLES, show_default=True)
+@click.option("--seed-base", default=montecarlo.SEED_BASE, show_default=True)
+@click.option("--report", default=None, type=click.Path(dir_okay=False),
+              help="Short CSV report (default reports/sigma/CORNER.csv).")
+@click.argument("cells", nargs=-1)
+@click.pass_context
+def mc_command(context, corner, samples, seed_base, report, cells):
+    """Mismatch Monte Carlo and statistics at the operating points."""
+    build = context.obj["build"]
+    vdd, temp = _corner(corner)
+    ops_path = build / "ops" / f"{corner}.json"
+    if not ops_path.is_file():
+        _fail(RuntimeError(f"{ops_path} missing: run urvary ops first"))
+    ops = json.loads(ops_path.read_text())
+
+    results = []
+    for cell_name in cells or DEFAULT_CELLS:
+        with _step(f"monte carlo {cell_name} {corner}, {samples} samples"):
+            base = nominal.load(build, corner, cell_name)
+            grids = montecarlo.arc_grids(ops, cell_name)
+            points = montecarlo.sample_points(grids)
+            record = run_record(f"urvary mc --corner {corner} --samples {samples} "
+                                f"--seed-base {seed_base} {cell_name}",
+                                {"cell": cell_name, "corner": corner, "samples": samples,
+                                 "seed_base": seed_base, "step": montecarlo.MC_STEP,
+                                 "points": points})
+            try:
+                run = montecarlo.run_samples(cell_name, corner, vdd, temp, build, points,
+                                             base, samples, seed_base)
+            except spice.SpiceError as error:
+                _fail(error)
+            montecarlo.write_values(run, cell_name, corner, build)
+            result = montecarlo.summarise(cell_name, corner, grids, run, samples, seed_base,
+                                          record)
+            montecarlo.write_stats(result, build)
+            results.append(result)
+            for arc in result["arcs"]:
+                for table, reason in arc["omitted"].items():
+                    click.echo(f"{cell_name} {arc['related_pin']} {table}: left out, {reason}")
+
+    path = Path(report) if report else Path("reports/sigma") / f"{corner}.csv"
+    montecarlo.write_report(results, path, [
+        f"Generated by urvary mc; do not edit. Run {results[0]['run']['date']}, "
+        f"commit {results[0]['run']['commit']}.",
+        f"{samples} samples, seeds {seed_base} to {seed_base + samples - 1}, "
+        f"models tt_mm, step {montecarlo.MC_STEP * 1e12:g} ps."])
+
+
+@main.command("liberty")
+@click.option("--corner", default="tt_025C_1v80")
+@click.option("--out", default=None, type=click.Path(file_okay=False),
+              help="Folder (default BUILD/lib/sky130_fd_sc_hd/CORNER).")
+@click.option("--opensta-constraint-alias", is_flag=True,
+              help="Also write the constraint sigma under the name OpenSTA 3.1.0 reads.")
+@click.argument("cells", nargs=-1)
+@click.pass_context
+def liberty_command(context, corner, out, opensta_constraint_alias, cells):
+    """Liberty with nominal and ocv_sigma tables."""
+    from . import liberty
+
+    build = context.obj["build"]
+    _corner(corner)
+    header = kit.load_header(build)
+    folder = Path(out) if out else build / "lib" / kit.LIBRARY / corner
+    for cell_name in cells or DEFAULT_CELLS:
+        base = nominal.load(build, corner, cell_name)
+        stats_path = build / "stats" / corner / f"{cell_name}.json"
+        if not stats_path.is_file():
+            _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
+        sigma = json.loads(stats_path.read_text())
+        text = liberty.write_cell_library(header, base, sigma,
+                                          opensta_constraint_alias=opensta_constraint_alias)
+        liberty.write_file(folder / f"{cell_name}.lib", text)
+        click.echo(f"wrote {folder / f'{cell_name}.lib'}")
+
+
+@main.command("run")
+@click.option("--corner", default="tt_025C_1v80")
+@click.option("--samples", default=montecarlo.SAMPLES, show_default=True)
+@click.argument("cells", nargs=-1)
+@click.pass_context
+def run_command(context, corner, samples, cells):
+    """Kit, nominal, operating points, Monte Carlo and Liberty in turn."""
+    cells = cells or DEFAULT_CELLS
+    context.invoke(kit_command)
+    for cell_name in cells:
+        if not (context.obj["build"] / "extracted" / f"{cell_name}.spice").is_file():
+            context.invoke(extract_command, cells=cells)
+            break
+    context.invoke(nominal_command, corner=corner, cells=cells)
+    context.invoke(ops_command, corner=corner, design="designs/pipeline")
+    context.invoke(mc_command, corner=corner, samples=samples,
+                   seed_base=montecarlo.SEED_BASE, report=None, cells=cells)
+    context.invoke(liberty_command, corner=corner, out=None, opensta_constraint_alias=False,
+                   cells=cells)
+
+
+@main.command("release")
+@click.option("--corner", default="tt_025C_1v80")
+@click.pass_context
+def release_command(context, corner):
+    """Copy the built Liberty of a corner to lib/."""
+    source = context.obj["build"] / "lib" / kit.LIBRARY / corner
+    files = sorted(source.glob("*.lib"))
+    if not files:
+        _fail(RuntimeError(f"no Liberty in {source}"))
+    target = Path("lib") / kit.LIBRARY / corner
+    target.mkdir(parents=True, exist_ok=True)
+    for path in files:
+        shutil.copyfile(path, target / path.name)
+        click.echo(f"copied {path} to {target / path.name}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
