@@ -180,43 +180,45 @@ def _times(cell_def: Cell, point: Point, conditions: Conditions) -> tuple:
     ramp = conditions.full_ramp(point.slew)
     fast = conditions.fast
     window = point.window
-    far = 1.0  # events past the stop time
+    far = 1.0           # events past the stop time
+    setup = 0.4e-9      # data settled this long before the measured edge
+    first = 0.8e-9      # first measured edge, after the reset or opening at 0.2 ns
 
     if cell_def.template == "flop_reset.sp" and point.arc == "CLK":
-        tc1 = 2e-9
+        tc1 = first + ramp
         tcf = tc1 + ramp + window
-        td2 = tcf + ramp + 0.2e-9
-        tc2 = td2 + fast + 0.5e-9
+        td2 = tcf + ramp + 0.1e-9
+        tc2 = td2 + fast + setup
         stop = tc2 + ramp + window
         params = {"trc": ramp, "tc1": tc1, "tcf": tcf, "tc2": tc2, "trr": fast,
-                  "trst": far, "td1": 1e-9, "td2": td2}
+                  "trst": far, "td1": tc1 - setup, "td2": td2}
         checks = [("s1", tc1, 0), ("s2", tc2, 1)]
         edges = {"rise": ("clk", "rise", tc1 - 1e-12, "rise"),
                  "fall": ("clk", "rise", tc2 - 1e-12, "fall")}
     elif cell_def.template == "flop_reset.sp" and point.arc == "RESET_B":
-        tc1 = 2e-9
+        tc1 = first
         trst = tc1 + fast + window
         stop = trst + ramp + window
         params = {"trc": fast, "tc1": tc1, "tcf": 0.8, "tc2": 0.9, "trr": ramp,
-                  "trst": trst, "td1": 1e-9, "td2": 0.85}
+                  "trst": trst, "td1": tc1 - setup, "td2": 0.85}
         checks = [("s1", trst, 1)]
         edges = {"fall": ("reset_b", "fall", trst - 1e-12, "fall")}
     elif cell_def.template == "latch.sp" and point.arc == "GATE":
-        tg1 = 2e-9
+        tg1 = first + ramp
         tgf = tg1 + ramp + window
-        td2 = tgf + ramp + 0.2e-9
-        tg2 = td2 + fast + 0.5e-9
+        td2 = tgf + ramp + 0.1e-9
+        tg2 = td2 + fast + setup
         stop = tg2 + ramp + window
         params = {"trg": ramp, "tg1": tg1, "tgf": tgf, "tg2": tg2, "tgf2": far,
-                  "trd": fast, "td1": 1e-9, "td2": td2}
+                  "trd": fast, "td1": tg1 - setup, "td2": td2}
         checks = [("s1", tg1, 0), ("s2", tg2, 1)]
         edges = {"rise": ("gate", "rise", tg1 - 1e-12, "rise"),
                  "fall": ("gate", "rise", tg2 - 1e-12, "fall")}
     elif cell_def.template == "latch.sp" and point.arc == "D":
-        td1 = 2e-9
+        td1 = first
         td2 = td1 + ramp + window
         stop = td2 + ramp + window
-        params = {"trg": fast, "tg1": 1e-9, "tgf": 0.8, "tg2": 0.9, "tgf2": 0.95,
+        params = {"trg": fast, "tg1": td1 - setup, "tgf": 0.8, "tg2": 0.9, "tgf2": 0.95,
                   "trd": ramp, "td1": td1, "td2": td2}
         checks = [("s1", td1, 0), ("s2", td2, 1)]
         edges = {"rise": ("d", "rise", td1 - 1e-12, "rise"),

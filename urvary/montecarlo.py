@@ -54,7 +54,7 @@ def sample_points(grids: list[dict]) -> list[tuple[str, float, float]]:
 
 def mc_window(nominal: dict, conditions: measure.Conditions, arc: str, slew: float,
               load: float) -> float:
-    """Time after the input ramp, s: twice the nominal delay plus slew, and a margin."""
+    """Time after the input ramp, s: 1.5 times the nominal delay plus slew, and a margin."""
     delay, slew_out = 0.0, 0.0
     for entry in nominal["arcs"]:
         if entry["related_pin"] != arc:
@@ -67,8 +67,8 @@ def mc_window(nominal: dict, conditions: measure.Conditions, arc: str, slew: flo
                 slew_out = max(slew_out, value)
     if delay <= 0 or slew_out <= 0:
         raise ValueError(f"no nominal delay and slew tables for arc {arc}")
-    margin = 0.2 * (1.8 / conditions.vdd) ** 2
-    return (2.0 * (delay + slew_out) + margin) * 1e-9 + conditions.full_ramp(slew)
+    margin = 0.1 * (1.8 / conditions.vdd) ** 2
+    return (1.5 * (delay + slew_out) + margin) * 1e-9 + conditions.full_ramp(slew)
 
 
 # ------------------------------------------------------------------- runs ---

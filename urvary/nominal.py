@@ -12,7 +12,7 @@ LIMIT_PCT = 2.5        # midpoint miss that adds an index point
 LIMIT_NS = 0.001       # the same as an absolute time, ns
 MOST_POINTS = 12       # per axis
 CHUNK = 6              # points per deck
-NOMINAL_STEP = 2e-12   # s
+NOMINAL_STEP = 5e-12   # s, within 0.5 ps of a 0.5 ps step
 CAP_SLEW = 0.1         # ns, input slew of the capacitance runs
 
 

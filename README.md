@@ -1,0 +1,50 @@
+# urvary
+
+urvary measures how local threshold-voltage mismatch spreads the timing of
+sky130_fd_sc_hd sequential cells at the slews and loads that a real design gives
+them. It runs ngspice Monte Carlo with the kit's own mismatch models (section
+`tt_mm` of sky130_fd_pr's combined model library) on the cells' extracted
+netlists, and writes one Liberty file per cell and corner with `ocv_sigma` tables
+beside measured nominal delay and slew tables.
+
+## 1. Use
+
+Two commands cover normal use. Each installs the Python packages it needs.
+
+| command     | does                                                                                       |
+|-------------|--------------------------------------------------------------------------------------------|
+| `make run`  | the default design (`designs/pipeline`) at tt_025C_1v80: kit setup, extraction, nominal tables, operating points, Monte Carlo and Liberty in `build/lib/` |
+| `make test` | the unit tests                                                                             |
+
+`make release` copies the built Liberty to `lib/sky130_fd_sc_hd/CORNER/`, which is
+committed. The steps of `make run` are also subcommands of `urvary` (`urvary --help`).
+
+## 2. Tools
+
+The flow needs these tools on the PATH, as the machine provides them: ngspice
+(45), OpenSTA `sta` (3.1.0), Yosys, and `signoff`, the project's sign-off command.
+The kit is read from `$PDK_ROOT/sky130A`. Python 3.11 with click, NumPy and SciPy
+is installed by `make`.
+
+`signoff run signoff/urvary.toml` judges the written Liberty: OpenSTA and Yosys
+reading it, the cells' logic, the delay and slew tables against fresh ngspice runs
+and the median error against the kit's own tables. Only a verdict of SIGNOFF PASS
+is signed off. A verdict of SIGNOFF OPEN means that every failing item stands in
+`signoff/pending`, which also lists every part of the plan not built yet.
+
+## 3. Layout
+
+The repository is laid out as follows.
+
+| path                                         | contents                                            |
+|----------------------------------------------|-----------------------------------------------------|
+| `urvary/`                                    | the package; SPICE deck templates in `urvary/decks/`, OpenSTA Tcl in `urvary/tcl/` |
+| `designs/pipeline/`                          | the default design: RTL, Yosys script and SDC       |
+| `signoff/`                                   | sign-off configuration, locked limits, pending list |
+| `lib/sky130_fd_sc_hd/CORNER/`                | committed Liberty (generated)                        |
+| `reports/sigma/`                             | committed Monte Carlo summary per corner (generated)|
+| `doc/`                                       | flow description, OpenSTA notes, design review      |
+| `tests/cases/`, `tests/fixtures/`            | test inputs written here, and from elsewhere        |
+
+CI runs `.ci/run`: it installs everything, runs `make test`, characterises
+dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh, and ends with `signoff run`.
