@@ -2,6 +2,7 @@
 # measure.py: cell arcs, deck building and measurement names
 # -----------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass
 from importlib import resources
@@ -257,7 +258,10 @@ def point_block(prefix: str, cell_def: Cell, point: Point, conditions: Condition
     for key, value in params.items():
         lines.append(f"alterparam {key} = {value:.6e}")
     lines.append("reset")
-    lines.append(f"tran {conditions.step:.3e} {stop:.6e}")
+
+    # a stop time off the step grid can end the run with "timestep too small"
+    stop = math.ceil(stop / conditions.step - 1e-6) * conditions.step
+    lines.append(f"tran {conditions.step:.3e} {stop:.9e}")
     text = "\n".join(lines) + "\n"
 
     for table in arc_def.tables:

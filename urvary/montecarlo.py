@@ -13,6 +13,8 @@ from .interpolate import interpolate
 
 SAMPLES = 100
 SEED_BASE = 1000
+RERUN_SAMPLES = 200
+RERUN_SEED_BASE = 5000
 MC_STEP = 5e-12        # s
 WINDOW_RETRY = 5       # window multiple for a sample with no crossing
 BOOTSTRAP_SEED = 0
@@ -183,16 +185,16 @@ def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, samples
             "retried_samples": run["retried"], "arcs": list(arcs.values()), "run": meta}
 
 
-def write_stats(result: dict, build: Path) -> Path:
-    path = build / "stats" / result["corner"] / f"{result['cell']}.json"
+def write_stats(result: dict, folder: Path) -> Path:
+    path = folder / f"{result['cell']}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")
     return path
 
 
-def write_values(run: dict, cell_name: str, corner: str, build: Path) -> Path:
+def write_values(run: dict, cell_name: str, folder: Path) -> Path:
     """Per-sample values stay in build/, for histograms and reruns."""
-    path = build / "stats" / corner / f"{cell_name}.samples.json"
+    path = folder / f"{cell_name}.samples.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     rows = [{"arc": arc, "slew": s, "load": l, "table": table, "values": column}
             for (arc, s, l, table), column in run["values"].items()]

@@ -27,7 +27,7 @@ set num_threads=1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^(\w+) = ({NUMBER})$")
 FAILED = re.compile(r"^(\w+) failed$")
-MEAS_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
+MEAS_ERROR = re.compile(r"Error: measure\s+(\w+)\s")
 MEAS_FAILED = re.compile(r"^\s*meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!$")
 CHECKVALID = re.compile(r"^Warning from checkvalid: vector (\w+) is not available")
 
@@ -97,7 +97,7 @@ def parse_output(text: str, expect: list[str]) -> tuple[dict[str, float], list[s
 
         # a measurement that found no crossing names itself, so it is tied to its marker
         for pattern in (MEAS_ERROR, MEAS_FAILED, CHECKVALID):
-            match = pattern.match(line)
+            match = pattern.search(line)
             if match:
                 measured_errors.add(match.group(1))
                 break
@@ -198,8 +198,9 @@ def _simulate(text: str, run_root: str) -> tuple[int, str]:
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, check=False)
-    output = run.stdout + "\n" + run.stderr
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                         check=False)
+    output = run.stdout
     (folder / "deck.log").write_text(output)
     return run.returncode, output
 
