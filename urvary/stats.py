@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy.special import erfcx, log_ndtr, ndtr
+from scipy.special import erfcx, ndtr
 from scipy.stats import skewnorm
 
 # =============================================================================
@@ -41,7 +41,8 @@ def _as_samples(values, label="values"):
         raise ValueError(f"{label}: not a numeric array ({error})") from None
 
     if samples.ndim != 1:
-        raise ValueError(f"{label}: expected a 1-D array, got {samples.ndim}-D")
+        raise ValueError(f"{label}: expected a 1-D array, "
+                         f"got {samples.ndim}-D")
     if samples.size < MIN_SAMPLES:
         raise ValueError(f"{label}: {samples.size} samples, at least "
                          f"{MIN_SAMPLES} are needed")
@@ -56,6 +57,14 @@ def _as_samples(values, label="values"):
     # Sorting makes every result independent of the sample order, the
     # bootstrap draws included.
     return np.sort(samples)
+
+
+def _whole_number(value, label, least):
+    number = float(value)
+    if not number.is_integer() or number < least:
+        raise ValueError(f"{label} must be a whole number of at least "
+                         f"{least}, got {value}")
+    return int(number)
 
 
 # =============================================================================
@@ -102,82 +111,117 @@ def _moment_fit(skewness):
 # Skew-normal likelihood
 # =============================================================================
 
-def _log_likelihood(rows, xi, eta, alpha):
-    z = (rows - xi[:, None]) * np.exp(-eta)[:, None]
-    return (np.sum(-0.5 * z ** 2 + log_ndtr(alpha[:, None] * z), axis=1)
-            - rows.shape[1] * eta)
-
-
-def _derivatives(rows, xi, eta, alpha):
-    """Gradient and Hessian in (xi, log omega, alpha) for every row."""
+def _evaluate(rows, xi, eta, alpha):
+    """Log-likelihood, gradient and Hessian in (xi, log omega, alpha)."""
     n = rows.shape[1]
-    omega = np.exp(eta)[:, None]
+    omega = np.exp(eta)
     a = alpha[:, None]
-    z = (rows - xi[:, None]) / omega
+    z = (rows - xi[:, None]) / omega[:, None]
     w = a * z
 
-    # phi(w) / Phi(w) written with erfcx, which stays finite far in the tail
-    ratio = _HALF_NORMAL_MEAN / erfcx(-w / math.sqrt(2.0))
+    # One erfcx call gives both log Phi(w) and phi(w) / Phi(w) without
+    # underflow in the far tail. Above w = 30, Phi(w) is 1 to double
+    # precision, and the clip keeps erfcx from overflowing.
+    scaled = erfcx(-np.minimum(w, 30.0) / math.sqrt(2.0))
+    log_cdf = np.log(0.5 * scaled) - 0.5 * np.minimum(w, 30.0) ** 2
+    ratio = _HALF_NORMAL_MEAN / scaled
     slope = -ratio * (w + ratio)
 
+    z_squared = z * z
+    ratio_z = ratio * z
+    slope_z = slope * z
+    slope_z_squared = slope_z * z
+    a_squared = a * a
+
+    log_likelihood = np.sum(log_cdf - 0.5 * z_squared, axis=1) - n * eta
+
     gradient = np.stack([
-        np.sum(z - a * ratio, axis=1) / omega[:, 0],
-        -n + np.sum(z ** 2 - a * ratio * z, axis=1),
-        np.sum(ratio * z, axis=1),
+        np.sum(z - a * ratio, axis=1) / omega,
+        -n + np.sum(z_squared - a * ratio_z, axis=1),
+        np.sum(ratio_z, axis=1),
     ], axis=1)
 
-    h_xx = np.sum(-1.0 + a ** 2 * slope, axis=1) / omega[:, 0] ** 2
-    h_xe = np.sum(-2.0 * z + a * ratio + a ** 2 * slope * z, axis=1) / omega[:, 0]
-    h_xa = np.sum(-ratio - a * slope * z, axis=1) / omega[:, 0]
-    h_ee = np.sum(-2.0 * z ** 2 + a ** 2 * slope * z ** 2 + a * ratio * z, axis=1)
-    h_ea = -np.sum(a * slope * z ** 2 + ratio * z, axis=1)
-    h_aa = np.sum(slope * z ** 2, axis=1)
+    h_xx = np.sum(a_squared * slope - 1.0, axis=1) / omega ** 2
+    h_xe = np.sum(a * ratio + a_squared * slope_z - 2.0 * z, axis=1) / omega
+    h_xa = -np.sum(ratio + a * slope_z, axis=1) / omega
+    h_ee = np.sum(a_squared * slope_z_squared + a * ratio_z - 2.0 * z_squared,
+                  axis=1)
+    h_ea = -np.sum(a * slope_z_squared + ratio_z, axis=1)
+    h_aa = np.sum(slope_z_squared, axis=1)
 
     hessian = np.stack([
         np.stack([h_xx, h_xe, h_xa], axis=1),
         np.stack([h_xe, h_ee, h_ea], axis=1),
         np.stack([h_xa, h_ea, h_aa], axis=1),
     ], axis=1)
-    return gradient, hessian
+    return log_likelihood, gradient, hessian
 
 
-def _search(rows, xi, eta, alpha):
+def _search(rows, xi, eta, alpha, hold_shape=False):
+    """Damped Newton (Levenberg-Marquardt) ascent from one start per row.
+
+    The damping is needed because the information matrix is singular at
+    alpha = 0, where a plain Newton step along the shape is unbounded. A row
+    stops once an accepted step moves no parameter by 1e-6 and gains less
+    than 1e-9 in log-likelihood, or once its damping reaches 1e10. The whole
+    search stops after FIT_ITERATIONS steps. With hold_shape, only location
+    and scale move.
+    """
     n = rows.shape[1]
-    best = _log_likelihood(rows, xi, eta, alpha)
+    xi, eta, alpha = xi.copy(), eta.copy(), alpha.copy()
+    best, gradient, hessian = _evaluate(rows, xi, eta, alpha)
     damping = np.full(rows.shape[0], 1e-3)
+    running = np.arange(rows.shape[0])
     identity = np.eye(3)
 
     for _ in range(FIT_ITERATIONS):
-        gradient, hessian = _derivatives(rows, xi, eta, alpha)
-        system = -hessian + (damping * n)[:, None, None] * identity
+        if running.size == 0:
+            break
+        g = gradient[running].copy()
+        ridge = (damping[running] * n)[:, None, None] * identity
+        system = -hessian[running] + ridge
 
         # Hold the shape at its clamp while the likelihood still pulls
         # outward, so the location and scale can settle on their own.
-        pinned = ((np.abs(alpha) >= ALPHA_LIMIT)
-                  & (np.sign(gradient[:, 2]) == np.sign(alpha)))
+        pinned = ((np.abs(alpha[running]) >= ALPHA_LIMIT)
+                  & (np.sign(g[:, 2]) == np.sign(alpha[running])))
+        if hold_shape:
+            pinned[:] = True
         system[pinned, 2, :] = 0.0
         system[pinned, :, 2] = 0.0
         system[pinned, 2, 2] = 1.0
-        gradient[pinned, 2] = 0.0
+        g[pinned, 2] = 0.0
 
         try:
-            step = np.linalg.solve(system, gradient[..., None])[..., 0]
+            step = np.linalg.solve(system, g[..., None])[..., 0]
         except np.linalg.LinAlgError:
-            step = (np.linalg.pinv(system) @ gradient[..., None])[..., 0]
+            step = (np.linalg.pinv(system) @ g[..., None])[..., 0]
 
-        trial_xi = xi + step[:, 0]
-        trial_eta = np.clip(eta + step[:, 1], -10.0, 10.0)
-        trial_alpha = np.clip(alpha + step[:, 2], -ALPHA_LIMIT, ALPHA_LIMIT)
+        trial_xi = xi[running] + step[:, 0]
+        trial_eta = np.clip(eta[running] + step[:, 1], -10.0, 10.0)
+        trial_alpha = np.clip(alpha[running] + step[:, 2],
+                              -ALPHA_LIMIT, ALPHA_LIMIT)
         with np.errstate(all="ignore"):
-            trial = _log_likelihood(rows, trial_xi, trial_eta, trial_alpha)
+            trial, trial_gradient, trial_hessian = _evaluate(
+                rows[running], trial_xi, trial_eta, trial_alpha)
 
-        accept = np.isfinite(trial) & (trial > best)
-        xi = np.where(accept, trial_xi, xi)
-        eta = np.where(accept, trial_eta, eta)
-        alpha = np.where(accept, trial_alpha, alpha)
-        best = np.where(accept, trial, best)
-        damping = np.where(accept, np.maximum(damping * 0.3, 1e-12),
-                           np.minimum(damping * 10.0, 1e12))
+        accept = np.isfinite(trial) & (trial > best[running])
+        gain = np.where(accept, trial - best[running], 0.0)
+        taken = running[accept]
+        xi[taken] = trial_xi[accept]
+        eta[taken] = trial_eta[accept]
+        alpha[taken] = trial_alpha[accept]
+        best[taken] = trial[accept]
+        gradient[taken] = trial_gradient[accept]
+        hessian[taken] = trial_hessian[accept]
+
+        damping[running] = np.where(accept,
+                                    np.maximum(damping[running] * 0.3, 1e-12),
+                                    damping[running] * 10.0)
+        settled = ((accept & (gain < 1e-9)
+                    & (np.max(np.abs(step), axis=1) < 1e-6))
+                   | (damping[running] >= 1e10))
+        running = running[~settled]
 
     return xi, eta, alpha, best
 
@@ -185,32 +229,46 @@ def _search(rows, xi, eta, alpha):
 def _fit_standardised(rows):
     """Maximum-likelihood skew-normal fit of rows with mean 0 and sigma 1.
 
-    A damped Newton search (Levenberg-Marquardt) runs a fixed number of
-    iterations from four starts, and the highest likelihood is kept. The
-    damping is needed because the information matrix is singular at
-    alpha = 0. Several starts are needed because the likelihood can hold a
-    second maximum, often at the shape clamp, beside the true one.
+    The likelihood can hold a second maximum at the shape clamp beside the
+    interior one, most often in small or strongly skewed samples. Each row
+    is therefore searched from the moment fit and from half its skewness,
+    then location and scale are fitted with the shape held at either clamp,
+    and a clamp that beats the interior is searched again from there.
     """
+    count = rows.shape[0]
     _, _, skewness = _row_moments(rows)
     clamped = np.clip(skewness, -SKEWNESS_LIMIT, SKEWNESS_LIMIT)
-    starts = (clamped, 0.5 * clamped,
-              np.full_like(skewness, SKEWNESS_LIMIT),
-              np.full_like(skewness, -SKEWNESS_LIMIT))
 
-    xi, eta, alpha, best = _search(rows, *_moment_start(starts[0]))
-    for start in starts[1:]:
-        other_xi, other_eta, other_alpha, other = _search(rows, *_moment_start(start))
-        better = other > best
-        xi = np.where(better, other_xi, xi)
-        eta = np.where(better, other_eta, eta)
-        alpha = np.where(better, other_alpha, alpha)
-        best = np.where(better, other, best)
+    # Interior search from two starts
+    xi, omega, alpha = _moment_fit(np.concatenate([clamped, 0.5 * clamped]))
+    xi, eta, alpha, best = _search(np.tile(rows, (2, 1)), xi, np.log(omega),
+                                   alpha)
+    xi, eta, alpha, best = _keep_best(xi, eta, alpha, best, 2)
+
+    # Both clamps
+    edge = np.concatenate([np.full(count, SKEWNESS_LIMIT),
+                           np.full(count, -SKEWNESS_LIMIT)])
+    edge_xi, edge_omega, edge_alpha = _moment_fit(edge)
+    edge_xi, edge_eta, edge_alpha, edge_best = _search(
+        np.tile(rows, (2, 1)), edge_xi, np.log(edge_omega), edge_alpha,
+        hold_shape=True)
+    edge_xi, edge_eta, edge_alpha, edge_best = _keep_best(
+        edge_xi, edge_eta, edge_alpha, edge_best, 2)
+
+    beaten = np.flatnonzero(edge_best > best)
+    if beaten.size:
+        found = _search(rows[beaten], edge_xi[beaten], edge_eta[beaten],
+                        edge_alpha[beaten])
+        for target, value in zip((xi, eta, alpha, best), found):
+            target[beaten] = value
     return xi, np.exp(eta), alpha
 
 
-def _moment_start(skewness):
-    xi, omega, alpha = _moment_fit(skewness)
-    return xi, np.log(omega), alpha
+def _keep_best(xi, eta, alpha, best, starts):
+    count = xi.size // starts
+    winner = np.argmax(best.reshape(starts, count), axis=0)
+    pick = winner * count + np.arange(count)
+    return xi[pick], eta[pick], alpha[pick], best[pick]
 
 
 def _tail_sigmas(xi, omega, alpha, sigma):
@@ -309,7 +367,7 @@ def pooled_skewness(tables, seed=0):
 
 
 def table_form(tables, seed=0):
-    """'split' where the pooled skewness is significant, else 'early_and_late'."""
+    """'split' where pooled skewness is significant, else 'early_and_late'."""
     _, (low, high) = pooled_skewness(tables, seed)
     if low > 0.0 or high < 0.0:
         return "split"
@@ -320,15 +378,14 @@ def miss_rate(values, rerun_n=200, bound_pct=20.0, floor=0.001, seed=0,
               trials=MISS_TRIALS):
     """Chance that a correct sigma, early or late sigma misses a rerun."""
     samples = _as_samples(values)
-    if int(rerun_n) != rerun_n or rerun_n < MIN_SAMPLES:
-        raise ValueError(f"rerun_n must be an integer of at least "
-                         f"{MIN_SAMPLES}, got {rerun_n}")
+    rerun_n = _whole_number(rerun_n, "rerun_n", MIN_SAMPLES)
+    trials = _whole_number(trials, "trials", 1)
+    bound_pct = float(bound_pct)
+    floor = float(floor)
     if not (math.isfinite(bound_pct) and bound_pct > 0.0):
         raise ValueError(f"bound_pct must be positive, got {bound_pct}")
     if not (math.isfinite(floor) and floor >= 0.0):
         raise ValueError(f"floor must not be negative, got {floor}")
-    if int(trials) != trials or trials < 1:
-        raise ValueError(f"trials must be a positive integer, got {trials}")
 
     _, _, _, (xi, omega, alpha) = _fit_rows(samples[None, :])
     delta = alpha[0] / math.sqrt(1.0 + alpha[0] ** 2)
@@ -337,13 +394,13 @@ def miss_rate(values, rerun_n=200, bound_pct=20.0, floor=0.001, seed=0,
     generator = np.random.default_rng(seed)
 
     def draw(count):
-        half = np.abs(generator.standard_normal((int(trials), count)))
-        free = generator.standard_normal((int(trials), count))
+        half = np.abs(generator.standard_normal((trials, count)))
+        free = generator.standard_normal((trials, count))
         return xi[0] + omega[0] * (delta * half
                                    + math.sqrt(1.0 - delta ** 2) * free)
 
     library = _fit_rows(draw(samples.size))[:3]
-    rerun = _fit_rows(draw(int(rerun_n)))[:3]
+    rerun = _fit_rows(draw(rerun_n))[:3]
 
     rates = {}
     for name, first, second in zip(("sigma", "early", "late"), library, rerun):
