@@ -1,0 +1,200 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst: design review findings and their cover
+   ----------------------------------------------------------------------------
+
+=============
+Design Review
+=============
+
+1. Scope
+========
+
+The plan was reviewed once before design work. Each reader was given only the
+requirements and the plan, and each finding below comes with a failing case.
+Later cases found by reading the plan against the requirements are kept in
+section 3. A finding whose test is not built yet names the row of
+``signoff/pending`` that holds it.
+
+2. First Review
+===============
+
+The ten findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - With an ideal clock ``report_dcalc`` gives a clock slew of zero, so every
+       clocked arc would be simulated with a step input. At default digits a
+       2 fF load prints as 0.00. The operating points also needed a Liberty that
+       no earlier step wrote.
+     - high
+     - The SDC propagates clocks and sets every input transition. ``report_dcalc``
+       runs with ``-digits 6``. The parser stops on an unknown line, an ideal
+       clock or a zero slew, and each load is checked against the fanout pin
+       capacitances. A nominal-only Liberty is written before the operating
+       points are taken.
+     - ``tests/test_sta.py``: a case SDC without propagated clocks fails, a
+       garbled line and a missing section fail, the load check fails just past
+       1e-6 pF. The run at tt_025C_1v00 waits for that corner
+       (``plan:corner:tt_025C_1v00``).
+   * - 2
+     - One-cell files that all keep the kit's library name make OpenSTA warn
+       (1140) when a corner's files are read together, and one file alone cannot
+       map a design with both flops and latches.
+     - high
+     - Library name ``urvary_CELL__CORNER``. Yosys maps with every file of a
+       corner.
+     - ``signoff run`` reads both files of tt_025C_1v80 in one OpenSTA session
+       (check ``liberty``). ``tests/test_mapping.py`` maps a reset shift
+       register with latches using both files and leaves no ``$_DFF`` or
+       ``$_DLATCH``. Other corners: ``plan:verify:mapping_all_corners``.
+   * - 3
+     - dlxtp_1 setup taken against "D settled before GATE opens" measures the
+       stimulus lead plus GATE to Q, so it depends on an unstated lead.
+     - high
+     - Setup and hold against the falling GATE edge, with the reference D to Q
+       taken with D changing in the middle of a transparent phase of fixed
+       length.
+     - Not built yet: ``plan:arc:setup``, ``plan:arc:hold``.
+   * - 4
+     - A correct 100-sample sigma misses a 200-sample rerun by more than 20 %
+       about 2 % of the time, and half-sample early or late sigma far more often.
+     - high
+     - Early and late sigma from a skew-normal maximum-likelihood fit over all
+       samples. Separate early and late groups only where the pooled skewness is
+       significant. No bound is widened.
+     - ``tests/test_stats.py``: equal tails on a normal sample, late above early
+       on a lognormal one, miss rates near 2 % for 100 against 200 samples. The
+       measured miss rates are given in the flow description.
+   * - 5
+     - If the writer drops a missed sigma and the gate judges the same figures
+       in memory, a planted writer fault is dropped rather than caught.
+     - high
+     - The leave-out decision is made from the statistics before writing.
+       ``urvary verify`` reads the written Liberty back.
+     - ``tests/test_verify.py`` (a library with variance written fails every
+       point). The ``[[fault]]`` entries wait in ``plan:fault:*``.
+   * - 6
+     - A ``meas`` that finds no crossing prints an error, keeps the previous
+       value and lets ngspice exit 0, so a search would move on a stale delay.
+     - high
+     - Every measurement has its own name, is tested for existence and prints a
+       ``failed`` marker. The parser fails a run on any error, marker or
+       missing line.
+     - ``tests/test_spice.py``: the case ``tests/cases/spice/huge_load.json``
+       (100 nF on dfrtp_4 Q) comes back as a failed run, and unmarked errors,
+       missing and repeated lines fail.
+   * - 7
+     - Dropping failed samples removes the slow tail at 1.0 V, and the rerun
+       drops its own tail, so the check passes on two wrong values.
+     - high
+     - No sample is dropped. A sample without a crossing is run again with a
+       window five times longer. One that still fails leaves the table unwritten
+       and listed with its failure count.
+     - Built in ``urvary/montecarlo.py``. The comparison at 1.0 V with both
+       windows waits for that corner (``plan:corner:tt_025C_1v00``).
+   * - 8
+     - The plan's own timestep measurement failed its rule, and at a 5 ps step
+       CI would have taken hours.
+     - high
+     - Separate timestep rules for nominal and Monte Carlo runs. The CI sample
+       is dfrtp_4 and dlxtp_1 at 1.8 V, run on two cores with the time of each
+       step printed.
+     - ``.ci/run`` under ``taskset -c 0,1``. The nominal 5 ps step was compared
+       with a 0.5 ps step on dfrtp_4 (section 4 of the flow description). The
+       Monte Carlo sweep is ``plan:method:timestep_sweep``.
+   * - 9
+     - Swapping rise and fall sigma on dfrtp_4 CLK to Q at a true ratio of 1.2
+       is missed by the 20 % check about a third of the time.
+     - medium
+     - The fault's table and point are chosen from the committed statistics
+       where the change exceeds the bound by at least 1.5 times.
+     - ``plan:fault:rise_fall_swap``.
+   * - 10
+     - A Dask worker without ``build/`` misses every include, and a worker with
+       another ngspice would write results under the client's key.
+     - medium
+     - Jobs carry their deck, netlist and file hashes, and only the client
+       writes the cache.
+     - Dask is not built (``plan:method:dask``). The local pool keys each
+       result by deck text, included files and ngspice version
+       (``tests/test_spice.py``).
+
+3. Later Cases
+==============
+
+The cases below were found by reading the plan against the requirements. Each
+one holds for the plan. None of them is built yet, so each stands in
+``signoff/pending`` with the rule that its part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Pending row
+   * - 11
+     - A mapped counter with inverters and NAND gates cannot be timed below
+       1.8 V, because the kit ships no tt Liberty at 1.5, 1.2 or 1.0 V and only
+       the six sequential cells are characterised. The default design passes
+       only because it holds nothing else.
+     - high
+     - Characterise nominal delay, slew and pin capacitance of every
+       combinational cell of the mapped design at each corner, and add ordinary
+       logic to the default design.
+     - ``plan:cell:combinational``
+   * - 12
+     - A latch hold (or a falling DE) whose correct response is an unchanged Q
+       has no D to Q delay to compare, so a 10 % pushout criterion calls hold met
+       only when D arrives well before GATE closes, and bisection returns about
+       minus the setup time.
+     - high
+     - Where the correct response is an unchanged output, pass means the output
+       stays within 10 % of VDD of its old level to the end of the cycle.
+     - ``plan:arc:hold``
+   * - 13
+     - No check holds nominal setup, hold, recovery, removal and pulse width to
+       the direct-SPICE bound at unseen points, and the 3 x 3 constraint grid is
+       not refined.
+     - high
+     - A ``urvary verify`` row bisects nominal constraints at off-grid slews,
+       the last interval included, against 5 % or 2 ps, and constraint tables
+       get the midpoint refinement.
+     - ``plan:verify:nominal_constraints``
+   * - 14
+     - CI neither runs nor reads the timed-path check, so a path 15 % off
+       OpenSTA's arrival would land.
+     - high
+     - CI exports one path with ``write_path_spice``, runs it afresh with 100
+       samples, and reads a committed 1,000-sample result tied to the library's
+       hash.
+     - ``plan:verify:path``
+   * - 15
+     - Constraint Monte Carlo needs about 528,000 runs per corner at 1.0 V,
+       which exceeds the corner budget even at the cheapest timestep.
+     - high
+     - Start each bracket from the same sample's result at a neighbouring point,
+       stop near a tenth of sigma, and count the runs before the constraint flow
+       is built.
+     - ``plan:method:budget``
+   * - 16
+     - Early and late sigma measured from the sample mean differ by at most
+       4.3 % for any skew-normal distribution, so exchanging them cannot fail the
+       20 % rerun check, and the planted fault "early and late sigma exchanged"
+       cannot be caught.
+     - high
+     - Not fixed: the reference point of early and late sigma (mean, median or
+       nominal) is a change to the statistics of the plan and needs its own
+       review.
+     - ``plan:fault:early_late_swap``, ``plan:miss:early_late_definition``

@@ -1,0 +1,232 @@
+..
+   ----------------------------------------------------------------------------
+   flow.rst: characterisation flow and measured figures
+   ----------------------------------------------------------------------------
+
+========================================
+urvary Mismatch Characterisation Flow
+========================================
+
+1. Design
+=========
+
+urvary characterises the local-mismatch spread of sky130_fd_sc_hd sequential
+cells at the operating points of a mapped design. Every figure comes from its
+own ngspice runs on the netlists that ``signoff extract`` writes (Magic,
+C-only, with diffusion areas), with the kit's own mismatch models. The output is
+one Liberty file per cell and corner holding measured nominal delay, slew and
+capacitance tables and, beside each characterised table, its ``ocv_sigma``
+group.
+
+The stages of a run are listed below. Each reads only what an earlier stage
+wrote.
+
+===== ==================== ================================================ =============================================
+Step  Command              Reads                                            Writes
+===== ==================== ================================================ =============================================
+1     ``urvary kit``       kit tt_025C_1v80 Liberty header, combined models ``build/kit/header.json``, model sections
+2     ``urvary extract``   ``signoff/urvary.toml``                          ``build/extracted/CELL.spice``
+3     ``urvary nominal``   netlists, header, kit index values               ``build/nominal/``, ``build/lib_nominal/``
+4     ``urvary ops``       design, SDC, nominal Liberty                     ``build/pipeline/mapped.v``, ``build/ops/``
+5     ``urvary mc``        operating points, netlists, ``tt_mm`` models     ``build/stats/``, ``reports/sigma/CORNER.csv``
+6     ``urvary liberty``   nominal tables, statistics, header               ``build/lib/sky130_fd_sc_hd/CORNER/``
+7     ``urvary rerun``     as step 5, seeds 5000 + k, 200 samples           ``build/stats_rerun/``, ``reports/rerun/``
+8     ``urvary verify``    written Liberty read back, rerun report          ``build/verify/``, exit status
+===== ==================== ================================================ =============================================
+
+``urvary release`` copies step 6's files to ``lib/sky130_fd_sc_hd/CORNER/``.
+Results of every ngspice run are cached in ``build/cache/``, keyed by the
+SHA-256 of the deck text, of every file it includes and of the ngspice
+version. Runs go to a local process pool with one ngspice thread per run and
+one run folder per worker.
+
+2. Kit and Corners
+==================
+
+The units, the delay thresholds (50 %), the slew thresholds (20 and 80 %),
+``slew_derate_from_library`` (1.0) and the ``ramp`` driver waveform are read
+from the kit's tt_025C_1v80 Liberty header by a strict reader that stops on an
+unparsed line or a missing field. The reader also checks that every row of the
+driver waveform is a straight line whose 20 to 80 % time is the table's slew, so
+a Liberty slew *s* is driven as a full-swing ramp of *s* / 0.6.
+
+Sections ``tt`` and ``tt_mm`` of ``libs.tech/combined/sky130.lib.spice`` are
+written out under ``build/kit/`` as their ``.param`` and ``.include`` lines,
+because the kit's ``.lib`` statement parses every section at each start.
+Section ``tt_mm`` sets ``MC_MM_SWITCH=1``, which adds an ``AGAUSS`` threshold
+term to every device instance. The draw of a deck is fixed by ``.option
+seed=N`` before the circuit is read. A ``set seed`` in the control block comes
+too late and leaves the draw unrepeatable. Within one ngspice session the draw
+stays fixed across ``alterparam`` and ``reset``, so every transient of one
+sample sees the same die.
+
+Only tt_025C_1v80 is built. The corners at 1.5, 1.2 and 1.0 V stand in
+``signoff/pending``.
+
+3. Arcs and Decks
+=================
+
+The arcs characterised so far are listed in the table below. Each point is one
+transient of a deck template in ``urvary/decks/`` (``flop_reset.sp``,
+``latch.sp``, ``pin_cap.sp``), driven from ``alterparam`` and ``reset`` in the
+control block.
+
+==================== ========== ================= ================ ===============================================
+Cell                 Arc        ``timing_type``   ``timing_sense`` Stimulus
+==================== ========== ================= ================ ===============================================
+dfrtp_4              CLK to Q   ``rising_edge``   non_unate        Reset released, D set 0.4 ns ahead, Q rise on
+                                                                   the first CLK edge and Q fall on the second
+dfrtp_4              RESET_B    ``clear``         positive_unate   Q set by a clock edge, then RESET_B falls
+dlxtp_1              GATE to Q  ``rising_edge``   non_unate        D changed while GATE is low, then GATE opens
+dlxtp_1              D to Q     ``combinational`` positive_unate   GATE held high, D rises and falls
+==================== ========== ================= ================ ===============================================
+
+Each measurement is taken into a name of its own, tested for existence, and
+printed as ``name = value`` or as ``name failed``. The parser fails a run on any
+``Error`` line, a failure marker, a missing or repeated line, or a
+"timestep too small". Before each measured edge the deck also prints Q, which
+must lie within 10 % of VDD of the rail it should hold. Transient stop times are
+rounded up to the step grid, because a stop time off the grid ended some runs
+with "timestep too small" at the last point.
+
+Pin capacitance is the charge delivered by the input's source over one rising
+and one falling edge of 0.1 ns, divided by VDD, with the other inputs held so
+that Q does not move.
+
+4. Nominal Tables
+=================
+
+Delay and slew tables start from the index values of the same cell in the
+kit's tt_025C_1v80 Liberty (7 slews from 0.01 to 1.5 ns, 7 loads from 0.5 fF to
+the kit's largest load). The midpoint of every interval is simulated on every
+row and column, and every cell centre is judged along each axis through it. An
+index value is added where the bilinear value misses the simulated one by more
+than 2.5 % and more than 1 ps, up to 12 values per axis.
+
+Nominal runs use a 5 ps step. On dfrtp_4 (CLK to Q and RESET_B to Q, 4 points
+each from 10 ps and 0.5 fF to 1.5 ns and 551 fF), delays and slews at 5 ps
+differ from a 0.5 ps run by at most 0.40 ps (0.5 %), inside the rule of 0.5 ps
+or 0.5 %.
+
+The refinement of the release run of section 8 added the index values listed
+below. The tables of the other arcs met the limit on the kit's grid.
+
+========= ========== ==================================== ================================
+Cell      Arc        Values added                         Largest midpoint miss that added
+========= ========== ==================================== ================================
+dfrtp_4   RESET_B    slews 0.863 and 1.075 ns;            13.4 % (fall slew, 1.075 ns)
+                     loads 35.0 and 112.4 fF
+========= ========== ==================================== ================================
+
+The bend in RESET_B to Q is real: at input slews above about 0.65 ns the fall
+slew of Q at light load rises by 20 % and falls again.
+
+5. Operating Points
+===================
+
+The default design ``designs/pipeline`` holds four dfrtp_4 (a reset
+synchroniser and two stages) and four dlxtp_1 driving output ports, and no
+other cells. Its SDC propagates the clock and gives every input port a
+transition. OpenSTA reads the nominal Liberty of step 3 and reports each delay
+arc with ``report_dcalc -digits 6``. A strict parser stops on an unknown line,
+an ideal clock or a zero slew, and each load is checked against the fanout pin
+capacitances within 1e-6 pF.
+
+Per arc and input edge the design points are clustered within 10 % per axis to
+at most three values. Where one value results, a second is placed 30 % above it
+so that each sigma table has two values on each axis. Design points that fall
+between grid values are simulated too, as unseen points for the interpolation
+check. All clock pins see the same 0.15 ns clock slew, so the CLK to Q slew axis
+has one design value and one placed value.
+
+6. Monte Carlo
+==============
+
+Each sample is one deck per cell holding every point of every arc, with the
+``tt_mm`` models, seed 1000 + *k* for *k* = 0 to 99, and a 5 ps step. The time
+allowed after each input ramp is 1.5 times the nominal delay plus output slew,
+plus 0.1 ns. A sample in which any measurement fails is run again whole with a
+window five times longer. A table with a sample that still fails is not written
+and is listed with its failure count. No sample is dropped from the statistics.
+The rerun used by ``urvary verify`` has 200 samples with seeds 5000 + *k*.
+
+7. Statistics
+=============
+
+The figures written for each grid point are defined as follows.
+
+=============== ====================================================================
+Figure          Definition
+=============== ====================================================================
+sigma           sample standard deviation (*n* - 1) of all samples
+early, late     distance from the sample mean to the 15.87 % and 84.13 % quantiles of
+                a skew-normal distribution fitted by maximum likelihood
+table form      ``early`` and ``late`` groups where the bootstrap 95 % interval of the
+                table's pooled skewness excludes zero, else one ``early_and_late``
+                group holding sigma
+interval        bootstrap of 2,000 resamples with seed 0
+=============== ====================================================================
+
+Measured from the mean, early and late sigma of any skew-normal distribution
+differ by at most 4.3 %, so the split tables carry little of the skew. This
+is listed in ``signoff/pending`` as a miss of the plan's definition.
+
+8. Results at tt_025C_1v80
+==========================
+
+The figures below come from the release run of 2026-12-20 (``urvary run`` and
+``urvary rerun`` with the defaults) and from ``signoff run
+signoff/urvary.toml`` on its files. Sigma over mean is given as its range over
+the six grid points of each table.
+
+The median error of the written delays and slews against the kit's own
+tt_025C_1v80 tables is @KITMEDIAN@ %, against a limit of 10 % for extracted
+netlists.
+
+==================== ========== ================= ================ ============== =================
+Cell                 Arc        Table             Mean (ps)        Sigma (ps)     Sigma/mean (%)
+==================== ========== ================= ================ ============== =================
+dfrtp_4              CLK to Q   cell_rise         432 to 559       17.2 to 19.4   3.43 to 4.04
+dfrtp_4              CLK to Q   cell_fall         521 to 631       13.3 to 15.9   2.38 to 2.75
+dfrtp_4              CLK to Q   rise_transition   46.5 to 156      1.82 to 1.92   1.23 to 3.92
+dfrtp_4              CLK to Q   fall_transition   57.5 to 116      1.82 to 2.36   2.03 to 3.16
+dfrtp_4              RESET_B    cell_fall         309 to 565       10.7 to 13.9   2.46 to 3.46
+dfrtp_4              RESET_B    fall_transition   59.5 to 119      1.71 to 2.84   1.43 to 3.75
+dlxtp_1              GATE to Q  cell_rise         344 to 947       12.3 to 21.5   1.97 to 4.59
+dlxtp_1              GATE to Q  cell_fall         317 to 602       10.5 to 19.4   2.69 to 4.61
+dlxtp_1              GATE to Q  rise_transition   40.0 to 855      0.63 to 19.0   1.59 to 2.22
+dlxtp_1              GATE to Q  fall_transition   24.8 to 348      0.45 to 14.3   1.80 to 4.10
+dlxtp_1              D to Q     cell_rise         339 to 943       9.47 to 19.4   1.80 to 3.73
+dlxtp_1              D to Q     cell_fall         242 to 529       6.53 to 13.3   2.34 to 2.69
+dlxtp_1              D to Q     rise_transition   40.0 to 855      0.64 to 19.0   1.60 to 2.22
+dlxtp_1              D to Q     fall_transition   24.6 to 348      0.47 to 14.3   1.92 to 4.10
+==================== ========== ================= ================ ============== =================
+
+@VERIFY@
+
+9. Verification
+===============
+
+Each check has one owner, as listed below.
+
+=========================== ================================================== ==================== ===========================
+Check                       Method                                             Bound                Owner
+=========================== ================================================== ==================== ===========================
+reading, logic, nominal     ``signoff run signoff/urvary.toml``                its own              signoff
+arcs, kit median
+sigma                       each sigma read back from the written file against 20 % or 1 ps          ``urvary verify``
+                            the 200-sample rerun at the same point
+sigma between grid values   the written table at each design point off the     20 % or 1 ps         ``urvary verify``
+                            grid against the rerun there
+mapping                     Yosys maps a reset shift register with latches     all mapped           ``tests/test_mapping.py``
+                            using both written files
+timed path                  see the timed path note                            10 % on mean, sigma  ``urvary path``
+=========================== ================================================== ==================== ===========================
+
+CI (``.ci/run``) runs on two cores. It installs everything, runs ``make
+test``, characterises dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh, reruns their
+clocked arcs (CLK to Q, GATE to Q) with 200 samples and judges the fresh
+sample against it, judges the committed files against the committed rerun
+report of every arc, and ends with ``signoff run``, which also compares the
+fresh files with the committed ones and plants the faults listed in
+``signoff/urvary.toml``.
