@@ -356,5 +356,77 @@ def release_command(context, corner):
         click.echo(f"copied {path} to {target / path.name}")
 
 
+@main.command("path")
+@click.option("--corner", default="tt_025C_1v80")
+@click.option("--samples", default=None, type=int, help="Samples (default 1000).")
+@click.option("--seed-base", default=None, type=int, help="First seed (default 9000).")
+@click.option("--design", default="designs/pipeline", type=click.Path(file_okay=False))
+@click.option("--netlist", default=None, type=click.Path(dir_okay=False),
+              help="Mapped netlist (default BUILD/DESIGN/mapped.v).")
+@click.option("--write", "write", default=None, type=click.Path(dir_okay=False),
+              help="Write the result here (reports/path/CORNER.json when committed).")
+@click.option("--check-committed", "committed", default=None, type=click.Path(dir_okay=False),
+              help="Also judge this committed result against the current Liberty.")
+@click.pass_context
+def path_command(context, corner, samples, seed_base, design, netlist, write, committed):
+    """A write_path_spice path in ngspice against OpenSTA's POCV arrival."""
+    from . import measure, paths
+
+    build = context.obj["build"]
+    vdd, temp = _corner(corner)
+    samples = paths.SAMPLES if samples is None else samples
+    seed_base = paths.SEED_BASE if seed_base is None else seed_base
+    top = Path(design).name
+    netlist = Path(netlist) if netlist else build / top / "mapped.v"
+    libraries = sorted((Path("lib") / kit.LIBRARY / corner).glob("*.lib"))
+    folder = build / "paths" / corner
+
+    def conditions_of(seed):
+        models = build / "kit" / ("models_tt.spice" if seed is None else "models_tt_mm.spice")
+        return measure.Conditions.from_header(header, corner, vdd, temp, models, paths.STEP,
+                                              seed)
+
+    try:
+        if not libraries:
+            raise paths.PathError(f"no Liberty in lib/{kit.LIBRARY}/{corner}")
+        if not netlist.is_file():
+            raise paths.PathError(f"{netlist} missing: run urvary ops first")
+        record = paths.read_result(Path(committed)) if committed else None
+        header = kit.load_header(build)
+        hashes = paths.file_hashes(libraries)
+        with _step(f"path {corner}, {samples} samples"):
+            cells = paths.write_core_wrapper(
+                [build / "extracted" / f"{name}.spice" for name in DEFAULT_CELLS],
+                folder / "cells.spice")
+            figures = paths.sta_figures(libraries, netlist, Path(design) / f"{top}.sdc", top,
+                                        folder, cells, build / "kit" / "models_tt.spice")
+            exported = paths.parse_export(Path(figures["spice"]).read_text(), folder)
+            simulated = paths.simulate(exported, figures, conditions_of, build, samples,
+                                       seed_base)
+    except (paths.PathError, spice.SpiceError, kit.KitError) as error:
+        _fail(error)
+
+    result = paths.result_record(
+        run_record(f"urvary path --corner {corner} --samples {samples} --seed-base {seed_base}",
+                   {"corner": corner, "samples": samples, "seed_base": seed_base,
+                    "path": list(paths.PATH_ARGS), "step": paths.STEP}),
+        corner, figures, simulated, samples, seed_base, hashes)
+    click.echo(f"OpenSTA nominal {figures['nominal_ns']:.4f} ns, ngspice nominal "
+               f"{simulated['nominal_ns']:.4f} ns, {simulated['retried']} runs retried")
+    click.echo(paths.summary_line(figures, simulated, samples, result["judge"],
+                                  result["expected_miss_rate"]))
+    if write:
+        paths.write_result(result, Path(write))
+        click.echo(f"wrote {write}")
+
+    missed = not result["judge"]["pass"]
+    if record is not None:
+        for reason in paths.check_result(record, hashes, figures):
+            click.echo(f"FAIL committed {committed}: {reason}")
+            missed = True
+    if missed:
+        sys.exit(1)
+
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,0 +1,54 @@
+# -----------------------------------------------------------------------------
+# path.tcl: POCV arrival of one path and its SPICE export
+# -----------------------------------------------------------------------------
+
+# Settings come from URVARY_* environment variables because sta takes no
+# script arguments. URVARY_EXPORT is optional; without it nothing is written.
+proc setting {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    puts stderr "urvary: environment variable $name is not set"
+    exit 2
+  }
+  return $::env($name)
+}
+
+proc run {} {
+  # The mode must be set before the first timing update; set later, sta 3.1.0
+  # reports without sigma and then aborts.
+  sta::set_pocv_mode [setting URVARY_MODE]
+  sta::set_pocv_quantile [setting URVARY_QUANTILE]
+  puts "urvary pocv [sta::pocv_mode] [sta::pocv_quantile]"
+
+  # design
+  foreach liberty [setting URVARY_LIBERTY] {
+    read_liberty $liberty
+  }
+  read_verilog [setting URVARY_NETLIST]
+  link_design [setting URVARY_TOP]
+  read_sdc [setting URVARY_SDC]
+
+  # the one path
+  set path_args [setting URVARY_PATH]
+  set path_ends [find_timing_paths {*}$path_args -path_delay max]
+  puts "urvary paths [llength $path_ends]"
+  puts "urvary report"
+  report_checks {*}$path_args -path_delay max -format full_clock_expanded -fields {variation slew} -digits 6
+  puts "urvary report end"
+
+  # export
+  if {[info exists ::env(URVARY_EXPORT)] && $::env(URVARY_EXPORT) ne ""} {
+    write_path_spice -path_args [concat $path_args -path_delay max] \
+      -spice_file $::env(URVARY_EXPORT) \
+      -lib_subckt_file [setting URVARY_SUBCKT] \
+      -model_file [setting URVARY_MODEL] \
+      -power [setting URVARY_POWER] -ground [setting URVARY_GROUND] \
+      -simulator ngspice
+    puts "urvary export $::env(URVARY_EXPORT)"
+  }
+  puts "urvary end"
+}
+
+if {[catch run message]} {
+  puts stderr "urvary: $message"
+  exit 1
+}
