@@ -117,3 +117,12 @@ def test_rerun_report_reading(tmp_path):
     header_only.write_text(good.read_text().splitlines()[2] + "\n")
     with pytest.raises(verify.VerifyError, match="no rows"):
         verify.read_rerun(header_only)
+
+
+def test_chance_miss_by_hand():
+    # spread sqrt(1/198 + 1/398) = 0.08695; ln 1.2 / 0.08695 = 2.0969 and
+    # ln 0.8 / 0.08695 = -2.5663, whose normal tails are 0.01800 and 0.00514
+    assert verify.chance_miss(100, 200) == pytest.approx(0.02314, abs=2e-4)
+    assert verify.chance_miss(200, 200) < verify.chance_miss(100, 200)
+    with pytest.raises(ValueError):
+        verify.chance_miss(2, 200)

@@ -253,8 +253,11 @@ def rerun_command(context, corner, samples, seed_base, arcs, report, cells):
 @click.option("--arcs", default="", help="Judge only these related pins, comma separated.")
 @click.option("--out", default=None, type=click.Path(dir_okay=False),
               help="Result file (default BUILD/verify/sigma.json).")
+@click.option("--samples", default=montecarlo.SAMPLES, show_default=True,
+              help="Samples behind the written sigma.")
+@click.option("--rerun-samples", default=montecarlo.RERUN_SAMPLES, show_default=True)
 @click.pass_context
-def verify_command(context, libraries, rerun, arcs, out):
+def verify_command(context, libraries, rerun, arcs, out, samples, rerun_samples):
     """Each written sigma against the rerun: 20 % or 1 ps, whichever is larger."""
     from . import verify
 
@@ -285,6 +288,9 @@ def verify_command(context, libraries, rerun, arcs, out):
                    f"{worst['load_pf']:.5g}: {100 * worst['error_ns'] / worst['rerun_ns']:+.1f} %")
     click.echo(f"sigma check: {result['judged']} judged, {result['failed']} failed, "
                f"{result['not_compared']} groups not compared")
+    click.echo(f"chance that one correct figure misses by sampling alone ({samples} against "
+               f"{rerun_samples} normal samples): "
+               f"{100 * verify.chance_miss(samples, rerun_samples):.1f} %")
     if result["judged"] == 0:
         _fail(RuntimeError("no sigma was judged"))
     if result["failed"]:

@@ -134,6 +134,22 @@ def check_library(text: str, rows: list[dict], arcs: set[str] | None = None) -> 
     return results
 
 
+def chance_miss(samples: int, rerun_samples: int, bound_pct: float = BOUND_PCT) -> float:
+    """Chance that a correct sigma misses its rerun by more than the bound.
+
+    Normal samples: the log of a sample sigma has a spread of about
+    1 / sqrt(2 (n - 1)), and the two estimates are independent.
+    """
+    from scipy.stats import norm
+
+    if samples < 3 or rerun_samples < 3:
+        raise ValueError("chance_miss needs at least 3 samples on each side")
+    spread = math.sqrt(1 / (2 * (samples - 1)) + 1 / (2 * (rerun_samples - 1)))
+    high = math.log(1 + bound_pct / 100.0) / spread
+    low = math.log(1 - bound_pct / 100.0) / spread
+    return float(norm.sf(high) + norm.cdf(low))
+
+
 def summary(results: list[dict]) -> dict:
     judged = [item for item in results if item["status"] in ("pass", "fail")]
     failed = [item for item in judged if item["status"] == "fail"]
