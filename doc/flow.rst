@@ -145,7 +145,7 @@ has one design value and one placed value.
 Each sample is one deck per cell holding every point of every arc, with the
 ``tt_mm`` models, seed 1000 + *k* for *k* = 0 to 99, and a 5 ps step. The time
 allowed after each input ramp is 1.5 times the nominal delay plus output slew,
-plus 0.1 ns. A sample in which any measurement fails is run again whole with a
+plus 0.1 ns times (1.8 V / VDD) squared. A sample in which any measurement fails is run again whole with a
 window five times longer. A table with a sample that still fails is not written
 and is listed with its failure count. No sample is dropped from the statistics.
 The rerun used by ``urvary verify`` has 200 samples with seeds 5000 + *k*.

@@ -210,11 +210,15 @@ def test_sigma_grid_differs_from_nominal(header, flop):
     assert len(delay["index_2"]) == 4 and len(sigma["index_2"]) == 3
 
 
-def test_omitted_table_not_written(header, flop):
+def test_arc_with_an_omitted_table_is_left_out_whole(header, flop):
     nominal, stats = flop
-    text = written(header, nominal, stats)
-    assert "ocv_sigma_fall_transition (" not in text
-    assert "ocv_sigma_fall_transition left out: 4 of 100 samples without a crossing" in text
+    del stats["arcs"][0]["sigma"]["fall_transition"]
+    stats["arcs"][0]["omitted"] = {"fall_transition": "4 of 100 samples without a crossing"}
+    tables = sigma_tables(written(header, nominal, stats), nominal["cell"])
+    assert not [table for table in tables if table["timing_type"] == "rising_edge"]
+    assert [table for table in tables if table["timing_type"] == "clear"]
+    assert liberty.left_out_arcs(stats) == [
+        ("CLK", "fall_transition: 4 of 100 samples without a crossing")]
 
 
 def test_no_statistics_writes_nominal_only(header, flop):
@@ -336,7 +340,7 @@ def bad_corner(nominal, stats):
 
 
 def bad_written_and_omitted(nominal, stats):
-    stats["arcs"][0]["omitted"]["cell_rise"] = "both"
+    stats["arcs"][0].setdefault("omitted", {})["cell_rise"] = "both"
 
 
 def bad_pin_field(nominal, stats):
@@ -408,7 +412,7 @@ def first(pattern, replacement):
     first(r'capacitance : 0.0018;', 'capacitance : abc;'),
     first(r'capacitance : 0.0018;', 'capacitance : 0.0018 @;'),
     first(r'direction : "input";', 'direction : "input;'),
-    first(r'/\* ocv_sigma_fall_transition', '/ * ocv_sigma_fall_transition'),
+    first(r'/\* -{10}', '/ * ----------'),
     first(r'(ocv_sigma_cell_fall \("delay_template_2x3"\) \{.*?\n *\}\n)', r'\1\1'),
     first(r'index_1 \("0.01, 0.1,', 'index_1 ("0.01, 0.01,'),
     first(r'pin \("D"\) \{\n *direction : "input";', 'pin ("D") {'),

@@ -166,8 +166,16 @@ def test_sta_fails_on_tcl_error(tmp_path):
 # report_dcalc
 # -----------------------------------------------------------------------------
 
+def without_group(text, group):
+    """The library with every copy of one sigma group cut out."""
+    cut = re.sub(rf"\n\s*{group} \([^)]*\) \{{[^}}]*\}}", "", text)
+    assert cut != text and f"{group} (" not in cut
+    return cut
+
+
 def test_report_dcalc_prints_table_sigma_at_grid_point(tmp_path):
-    found = dcalc_sigmas(sections(run(tmp_path, write()))["dcalc"])
+    text = without_group(write(), "ocv_sigma_fall_transition")
+    found = dcalc_sigmas(sections(run(tmp_path, text))["dcalc"])
     clock_to_q = arc(STATS, "Q", "rising_edge")["sigma"]
     assert clock_to_q["cell_fall"]["index_1"][0] == SLEW
     assert clock_to_q["cell_fall"]["index_2"][1] == LOAD
@@ -187,7 +195,7 @@ def test_report_dcalc_prints_table_sigma_at_grid_point(tmp_path):
     assert found["rise"]["Delay sigma(late)"] == pytest.approx(late, abs=1e-6)
     assert abs(early - late) > 1e-3
 
-    # the omitted fall_transition sigma prints nothing
+    # a missing fall_transition sigma group prints nothing
     assert "Slew sigma(early)" not in found["fall"]
 
 

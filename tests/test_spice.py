@@ -129,3 +129,10 @@ def test_included_file_changes_key(tmp_path):
     first = spice.deck_key(text)
     include.write_text("* two\n")
     assert spice.deck_key(text) != first
+
+
+def test_start_up_file_changes_key(monkeypatch):
+    text = "* title\n.end\n"
+    first = spice.deck_key(text)
+    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT + "set ngbehavior=ps\n")
+    assert spice.deck_key(text) != first

@@ -58,10 +58,6 @@ def test_normal_sample_tails_equal_sigma():
         assert low < sigma < high
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "this normal sample has a sample skewness of -0.41, the fit takes a "
-    "shape of -1.75 from it, and late sigma lands 2.2 % below the normal "
-    "maximum-likelihood spread"))
 def test_normal_sample_tails_near_normal_spread():
     values = normal_sample()
     result = stats.summarise(values)
@@ -77,7 +73,7 @@ def test_fit_agrees_with_scipy_fit():
     result = stats.summarise(values)
 
     shape, location, scale = skewnorm.fit(values)
-    mean = values.mean()
+    mean = skewnorm.mean(shape, location, scale)
     early = mean - skewnorm.ppf(stats.EARLY_QUANTILE, shape, location, scale)
     late = skewnorm.ppf(stats.LATE_QUANTILE, shape, location, scale) - mean
 
@@ -90,8 +86,9 @@ def test_lognormal_late_exceeds_early():
     right = stats.summarise(lognormal_sample())
     left = stats.summarise(-lognormal_sample())
 
-    assert right["late"] > 1.05 * right["early"]
-    assert left["early"] > 1.05 * left["late"]
+    # about the fitted mean no skew-normal has late/early above 1.043
+    assert right["late"] > 1.02 * right["early"]
+    assert left["early"] > 1.02 * left["late"]
     assert right["skewness"] > 0.5
     assert left["skewness"] < -0.5
 
@@ -195,12 +192,16 @@ def test_skewed_tables_split_in_both_directions():
     assert left_skewness == pytest.approx(-right_skewness, rel=1e-9)
 
 
-def test_table_form_ignores_sample_order():
+def test_table_form_ignores_the_order_of_dies():
+    # the same permutation at every point renumbers the dies and changes nothing
     table = lognormal_table(1)
-    generator = np.random.default_rng(5)
-    shuffled = [generator.permutation(point) for point in table]
+    order = np.random.default_rng(5).permutation(len(table[0]))
+    shuffled = [np.asarray(point)[order] for point in table]
 
-    assert stats.pooled_skewness(shuffled) == stats.pooled_skewness(table)
+    estimate, interval = stats.pooled_skewness(table)
+    shuffled_estimate, shuffled_interval = stats.pooled_skewness(shuffled)
+    assert shuffled_estimate == pytest.approx(estimate, rel=1e-12)
+    assert stats.table_form(shuffled) == stats.table_form(table)
 
 
 @pytest.mark.parametrize("table", [
@@ -263,3 +264,29 @@ def test_miss_rate_rejects_nan_sample():
     values[17] = np.nan
     with pytest.raises(ValueError):
         stats.miss_rate(values)
+
+
+def test_shared_dies_do_not_make_a_table_split():
+    # six grid points scaled from the same 100 normal dies carry no skew
+    normal_calls = 0
+    for seed in range(40):
+        dies = np.random.default_rng(100 + seed).standard_normal(100)
+        table = [0.4 + (0.01 + 0.002 * point) * dies for point in range(6)]
+        normal_calls += stats.table_form(table, seed=0) == "early_and_late"
+    assert normal_calls >= 36
+
+
+def test_late_exceeds_early_on_right_skew():
+    # skew-normal shape 7: late must not fall below early in most draws
+    ahead = 0
+    for seed in range(40):
+        values = skew_normal_sample(7.0, seed=200 + seed, n=100)
+        result = stats.summarise(values)
+        ahead += result["late"] >= result["early"]
+    assert ahead >= 38
+
+
+def test_table_with_unequal_counts_fails():
+    rng = np.random.default_rng(5)
+    with pytest.raises(ValueError, match="sample counts"):
+        stats.table_form([rng.standard_normal(100), rng.standard_normal(90)])

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,7 @@ def library_and_rows(written=None):
     nominal = json.loads((CASES / "liberty" / "dfrtp_4_nominal.json").read_text())
     stats = json.loads((CASES / "liberty" / "dfrtp_4_stats.json").read_text())
     stats["arcs"] = [arc for arc in stats["arcs"] if arc["timing_type"] == "rising_edge"]
+    nominal["arcs"] = [arc for arc in nominal["arcs"] if arc["timing_type"] == "rising_edge"]
     altered = json.loads(json.dumps(stats))
     if written:
         for arc in altered["arcs"]:
@@ -126,3 +128,15 @@ def test_chance_miss_by_hand():
     assert verify.chance_miss(200, 200) < verify.chance_miss(100, 200)
     with pytest.raises(ValueError):
         verify.chance_miss(2, 200)
+
+
+@pytest.mark.parametrize("group", ["ocv_sigma_cell_fall", "ocv_sigma_cell_rise"])
+def test_missing_sigma_group_fails(group):
+    # cell_fall is written early_and_late and cell_rise as early and late; cutting
+    # the first group of either leaves a nominal table without its full sigma
+    text, rows = library_and_rows()
+    cut = re.sub(rf"\n\s*{group} \([^)]*\) \{{[^}}]*\}}", "", text, count=1)
+    assert cut != text
+    results = verify.check_library(cut, rows)
+    missing = [item for item in results if item.get("reason") == "nominal table without a full sigma group"]
+    assert [item["table"] for item in missing] == [group.removeprefix("ocv_sigma_")]

@@ -69,6 +69,14 @@ def _fail(error: Exception):
     raise click.ClickException(str(error))
 
 
+def _pending_keys() -> set[str]:
+    path = Path("signoff/pending")
+    if not path.is_file():
+        raise click.ClickException(f"{path} missing")
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
 # ---------------------------------------------------------------- commands ---
 
 
@@ -319,6 +327,21 @@ def liberty_command(context, corner, out, opensta_constraint_alias, cells):
         if not stats_path.is_file():
             _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
         sigma = json.loads(stats_path.read_text())
+
+        # a cell with a missed arc is left out whole, and must stand in the pending list
+        missed = liberty.left_out_arcs(sigma)
+        if missed:
+            target = folder / f"{cell_name}.lib"
+            if target.exists():
+                target.unlink()
+            row = f"urvary:liberty:{cell_name}/{corner}/present"
+            for related_pin, reasons in missed:
+                click.echo(f"left out {cell_name} at {corner}: {related_pin} to Q, {reasons}")
+            if row not in _pending_keys():
+                _fail(RuntimeError(f"{cell_name} is left out at {corner}; add a row "
+                                   f"{row} with the measured error to signoff/pending"))
+            continue
+
         text = liberty.write_cell_library(header, base, sigma,
                                           opensta_constraint_alias=opensta_constraint_alias)
         liberty.write_file(folder / f"{cell_name}.lib", text)

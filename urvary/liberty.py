@@ -282,6 +282,16 @@ def library_name(cell, corner):
     return f"urvary_{cell}__{corner}"
 
 
+def left_out_arcs(stats):
+    """Arcs whose sigma missed, each with its reasons, as (related pin, text)."""
+    out = []
+    for arc in (stats or {}).get("arcs", []):
+        if arc.get("omitted"):
+            reasons = "; ".join(f"{table}: {reason}" for table, reason in sorted(arc["omitted"].items()))
+            out.append((arc["related_pin"], reasons))
+    return out
+
+
 def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=False):
     """Return the Liberty text of one cell at one corner."""
     cell = _text(_field(nominal, "cell", "nominal"), "nominal cell")
@@ -316,6 +326,10 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
 
         written = []
         arc_sigma = sigma.get(key, {"entries": {}, "omitted": {}})
+
+        # an arc whose sigma missed is left out whole, so no timer reads it without spread
+        if arc_sigma["omitted"]:
+            continue
         for name in NOMINAL_TABLES:
             if name not in tables:
                 continue
@@ -329,7 +343,7 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
                 template = _template_name(kind, sigma_1, sigma_2)
                 templates[template] = (kind, len(sigma_1), None if sigma_2 is None else len(sigma_2))
                 written.append((group, sigma_type, template, sigma_1, sigma_2, sigma_values))
-        arc_tables.append((arc, written, arc_sigma["omitted"]))
+        arc_tables.append((arc, written))
 
     out = _Writer()
     _write_banner(out, cell, corner, run, stats)
@@ -350,7 +364,7 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
         if name in pin_names:
             raise ValueError(f"nominal: pin {name} appears twice")
         pin_names.add(name)
-    for arc, _, _ in arc_tables:
+    for arc, _ in arc_tables:
         for key in ("pin", "related_pin"):
             if arc[key] not in pin_names:
                 raise ValueError(f"nominal arc: {key} {arc[key]!r} is not a pin of {cell}")
@@ -561,7 +575,7 @@ def _write_pin(out, pin, power, ground, arc_tables):
     if "related_ground_pin" not in pin:
         out.attribute("related_ground_pin", ground)
 
-    for arc, written, omitted in arc_tables:
+    for arc, written in arc_tables:
         if arc["pin"] != name:
             continue
         out.open("timing ()")
@@ -569,8 +583,6 @@ def _write_pin(out, pin, power, ground, arc_tables):
         for key in ARC_STRINGS:
             if arc.get(key) is not None:
                 out.attribute(key, _text(arc[key], f"{where} arc {key}"))
-        for table_name, reason in sorted(omitted.items()):
-            out.line(f"/* {SIGMA_GROUPS[table_name]} left out: {reason} */")
         for group, sigma_type, template, index_1, index_2, values in written:
             out.table(group, template, index_1, index_2, values, sigma_type)
         out.close()

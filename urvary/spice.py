@@ -146,6 +146,7 @@ def _digest_of(path: Path) -> str:
 
 def deck_key(text: str) -> str:
     digest = hashlib.sha256(text.encode())
+    digest.update(SPICEINIT.encode())
     for name in INCLUDE.findall(text):
         digest.update(name.encode())
         digest.update(_digest_of(Path(name)).encode())

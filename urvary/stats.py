@@ -34,7 +34,7 @@ _SKEW_CONSTANT      = ((4.0 - math.pi) / 2.0) ** (2.0 / 3.0)
 # Input checks
 # =============================================================================
 
-def _as_samples(values, label="values"):
+def _as_samples(values, label="values", keep_order=False):
     try:
         samples = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -55,8 +55,8 @@ def _as_samples(values, label="values"):
                          f"so no spread can be measured")
 
     # Sorting makes every result independent of the sample order, the
-    # bootstrap draws included.
-    return np.sort(samples)
+    # bootstrap draws included. A table keeps its order, which is the die order.
+    return samples if keep_order else np.sort(samples)
 
 
 def _whole_number(value, label, least):
@@ -272,9 +272,16 @@ def _keep_best(xi, eta, alpha, best, starts):
 
 
 def _tail_sigmas(xi, omega, alpha, sigma):
-    """Early and late sigma of standardised fits, scaled back by sigma."""
-    early = -skewnorm.ppf(EARLY_QUANTILE, alpha, xi, omega) * sigma
-    late = skewnorm.ppf(LATE_QUANTILE, alpha, xi, omega) * sigma
+    """Early and late sigma of standardised fits, scaled back by sigma.
+
+    Both tails are measured from the fitted distribution's own mean. Taken
+    from the sample mean instead, the offset between the two means can turn
+    a right skew into late below early.
+    """
+    delta = alpha / np.sqrt(1.0 + alpha ** 2)
+    centre = xi + omega * delta * _HALF_NORMAL_MEAN
+    early = (centre - skewnorm.ppf(EARLY_QUANTILE, alpha, xi, omega)) * sigma
+    late = (skewnorm.ppf(LATE_QUANTILE, alpha, xi, omega) - centre) * sigma
     return early, late
 
 
@@ -344,19 +351,22 @@ def pooled_skewness(tables, seed=0):
     """Pooled skewness of standardised grid points and its interval."""
     if len(tables) == 0:
         raise ValueError("table has no grid points")
-    points = [_as_samples(values, f"grid point {index}")
+    points = [_as_samples(values, f"grid point {index}", keep_order=True)
               for index, values in enumerate(tables)]
 
     pooled = np.concatenate([(point - point.mean()) / point.std(ddof=1)
                              for point in points])
     _, _, estimate = _row_moments(pooled[None, :])
 
-    # Resample within each grid point, then standardise and pool again
+    # Every grid point of a table is taken from the same dies, so the
+    # resample picks the same samples at every point to keep that tie.
+    sizes = {point.size for point in points}
+    if len(sizes) != 1:
+        raise ValueError("grid points of one table hold different sample counts")
     generator = np.random.default_rng(seed)
+    picks = generator.integers(0, sizes.pop(), size=(BOOTSTRAP_RESAMPLES, points[0].size))
     parts = []
     for point in points:
-        picks = generator.integers(0, point.size,
-                                   size=(BOOTSTRAP_RESAMPLES, point.size))
         rows = point[picks]
         mean, sigma, _ = _row_moments(rows)
         safe = np.where(sigma > 0.0, sigma, 1.0)

@@ -91,6 +91,23 @@ def check_library(text: str, rows: list[dict], arcs: set[str] | None = None) -> 
         groups = [table for table in cell["tables"] if table["sigma_type"] is not None]
         if not groups:
             raise VerifyError(f"{cell_name}: the library holds no sigma table")
+
+        # every nominal table needs its sigma, or a timer reads a spread of zero
+        for table in cell["tables"]:
+            if table["sigma_type"] is not None:
+                continue
+            if arcs is not None and table["related_pin"] not in arcs:
+                continue
+            kinds = {group["sigma_type"] for group in groups
+                     if (group["pin"], group["related_pin"], group["timing_type"]) ==
+                        (table["pin"], table["related_pin"], table["timing_type"]) and
+                     group["group"] == f"ocv_sigma_{table['group']}"}
+            if "early_and_late" not in kinds and not {"early", "late"} <= kinds:
+                results.append({"cell": cell_name, "related_pin": table["related_pin"],
+                                "table": table["group"], "sigma_type": ", ".join(sorted(kinds))
+                                or "none", "point": "table", "slew_ns": float("nan"),
+                                "load_pf": float("nan"), "status": "fail",
+                                "reason": "nominal table without a full sigma group"})
         for group in groups:
             table = group["group"].removeprefix("ocv_sigma_")
             figure = FIGURE.get(group["sigma_type"])

@@ -1,0 +1,61 @@
+# -----------------------------------------------------------------------------
+# test_cli_liberty.py: a cell with a missed arc is left out and listed
+# -----------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+from click.testing import CliRunner
+
+from urvary.cli import main
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+CORNER = "tt_025C_1v80"
+
+
+def build(tmp_path, omitted):
+    folder = tmp_path / "build"
+    (folder / "kit").mkdir(parents=True)
+    shutil.copy(CASES / "header.json", folder / "kit" / "header.json")
+    nominal = json.loads((CASES / "dfrtp_4_nominal.json").read_text())
+    stats = json.loads((CASES / "dfrtp_4_stats.json").read_text())
+    if omitted:
+        del stats["arcs"][0]["sigma"]["fall_transition"]
+        stats["arcs"][0]["omitted"] = {"fall_transition": "3 failed measurements over 100 samples"}
+    for name, data in (("nominal", nominal), ("stats", stats)):
+        (folder / name / CORNER).mkdir(parents=True)
+        (folder / name / CORNER / f"{CELL}.json").write_text(json.dumps(data))
+    (tmp_path / "signoff").mkdir()
+    return folder
+
+
+def run(tmp_path, monkeypatch, pending):
+    (tmp_path / "signoff" / "pending").write_text(pending)
+    monkeypatch.chdir(tmp_path)
+    return CliRunner().invoke(main, ["--build", "build", "liberty", CELL])
+
+
+def test_missed_arc_unlisted_fails(tmp_path, monkeypatch):
+    build(tmp_path, omitted=True)
+    result = run(tmp_path, monkeypatch, "# nothing listed\n")
+    assert result.exit_code != 0
+    assert f"urvary:liberty:{CELL}/{CORNER}/present" in result.output
+    assert not (tmp_path / "build" / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib").exists()
+
+
+def test_missed_arc_listed_leaves_cell_out(tmp_path, monkeypatch):
+    build(tmp_path, omitted=True)
+    result = run(tmp_path, monkeypatch,
+                 f"urvary:liberty:{CELL}/{CORNER}/present   CLK to Q fall slew: 3 failures\n")
+    assert result.exit_code == 0, result.output
+    assert "left out" in result.output and "fall_transition" in result.output
+    assert not (tmp_path / "build" / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib").exists()
+
+
+def test_clean_statistics_write_the_cell(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "")
+    assert result.exit_code == 0, result.output
+    assert (tmp_path / "build" / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib").is_file()
