@@ -198,3 +198,79 @@ one holds for the plan. None of them is built yet, so each stands in
        nominal) is a change to the statistics of the plan and needs its own
        review.
      - ``plan:fault:early_late_swap``, ``plan:miss:early_late_definition``
+
+4. Review of the Built Flow
+==========================
+
+The flow as built at tt_025C_1v80 (the flow description and its code) was
+reviewed once more by a reader who was given the requirements, the description
+and the pending list. The reader ran short scripts on the committed files and
+the per-sample values of the release run, and no simulator. The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 17
+     - A table whose samples still fail after the longer window was dropped
+       from the file while its nominal table stayed. ``urvary verify`` judged only
+       the groups present, so a library with every ``late`` group removed passed,
+       and OpenSTA then times that arc with a sigma of zero.
+     - high
+     - An arc with a missed table is left out whole, and the cell is not written
+       unless ``signoff/pending`` names it. ``urvary verify`` fails every nominal
+       table without an ``early_and_late`` group or both ``early`` and ``late``.
+     - ``tests/test_verify.py`` (``test_missing_sigma_group_fails``),
+       ``tests/test_cli_liberty.py``, ``tests/test_liberty.py``
+       (``test_arc_with_an_omitted_table_is_left_out_whole``)
+   * - 18
+     - A correct flow misses the 20 % rerun bound at one figure with a chance of
+       about 2.3 % for normal samples and 3 to 5.5 % on the skewed tables. Over
+       the whole library, resampling the committed per-sample values 100 against
+       200 failed at least one point in 25 % of 400 trials (sigma only) and 42 %
+       of 150 trials (figures as written).
+     - high
+     - Not fixed: the bound and both sample counts are the specification's, and
+       the seeds fix the draw, so a change to a deck draws again. ``urvary
+       verify`` prints the chance per figure. The release run of section 8 of
+       the flow description passes with its worst figure at +18.7 %.
+     - ``urvary verify`` in ``.ci/run``
+   * - 19
+     - The pooled-skewness bootstrap resampled each grid point on its own,
+       although every point of a table comes from the same dies, so its
+       interval was about 2.4 times too narrow. A table made from one normal
+       draw was called split in 41 % of seeds.
+     - medium
+     - The resample picks the same samples at every point of the table.
+     - ``tests/test_stats.py`` (``test_shared_dies_do_not_make_a_table_split``)
+   * - 20
+     - Early and late took the fitted quantiles from the sample mean, not from
+       the fit's own mean. On dfrtp_4 CLK to Q rise the fit's mean lies 0.64 ps
+       lower, and a right skew was written as late below early at all 12 points
+       of the two skewed tables.
+     - low
+     - Both tails are measured from the fitted distribution's mean.
+     - ``tests/test_stats.py`` (``test_late_exceeds_early_on_right_skew``)
+   * - 21
+     - The cache key left out the ngspice start-up file, so a change to
+       ``ngbehavior`` would have returned results of the old setting.
+     - low
+     - The start-up file is part of the key.
+     - ``tests/test_spice.py`` (``test_start_up_file_changes_key``)
+   * - 22
+     - The flow description gave the Monte Carlo window margin as 0.1 ns, while
+       the code scales it by (1.8 V / VDD) squared.
+     - low
+     - The description now gives the scaled margin.
+     - None needed.
+
+The reader also found that the Monte Carlo mean lies above the nominal table at
+81 of 84 grid points, by 0.27 to 0.49 sigma on dfrtp_4 CLK to Q rise. This
+bears on the choice of reference point for early and late sigma that stands in
+``signoff/pending``.
