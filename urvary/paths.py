@@ -25,6 +25,7 @@ LIBERTY_SAMPLES  = montecarlo.SAMPLES  # behind each sigma of the written Libert
 STEP             = montecarlo.MC_STEP  # s
 WINDOW_FACTOR    = 2.0                 # window after the launch edge, in late arrivals
 WINDOW_MARGIN    = 0.5e-9              # s
+WINDOW_GRID      = 0.5e-9              # s
 WINDOW_RETRY     = montecarlo.WINDOW_RETRY
 SHORT_OHMS       = 1.0
 STA_MATCH        = 3e-6                # ns; sta prints six digits
@@ -722,8 +723,11 @@ def simulate(exported: Exported, figures: dict, conditions_of, build: Path, samp
     """Nominal delay and one delay per sample, ns; a failed sample stops the run."""
     if samples < 2:
         raise PathError("a path sigma needs at least two samples")
+    # The window is rounded up to a coarse grid, so that a small change of the
+    # Liberty leaves the decks, and with them the cache keys, unchanged.
     late = figures["mean_ns"] + 3 * figures["sigma_ns"]
     window = WINDOW_FACTOR * late * 1e-9 + WINDOW_MARGIN
+    window = math.ceil(window / WINDOW_GRID - 1e-6) * WINDOW_GRID
     runs = [(None, conditions_of(None))] + \
            [(k, conditions_of(seed_base + k)) for k in range(samples)]
 
