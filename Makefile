@@ -32,8 +32,14 @@ run: $(STAMP)
 	$(PYTHON) -m urvary.cli mc --corner $(CORNER) $(CELLS)
 	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) $(CELLS)
 
+# ----------------------------------------------------------------- release ---
 release: run
 	$(PYTHON) -m urvary.cli release --corner $(CORNER)
+	$(PYTHON) -m urvary.cli rerun --corner $(CORNER) $(CELLS)
+	$(PYTHON) -m urvary.cli verify --rerun reports/rerun/$(CORNER).csv \
+	    $(foreach cell,$(CELLS),--lib lib/sky130_fd_sc_hd/$(CORNER)/$(cell).lib)
+	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 1000 \
+	    --write reports/path/$(CORNER).json
 
 signoff:
 	signoff run signoff/urvary.toml

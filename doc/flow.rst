@@ -180,8 +180,12 @@ signoff/urvary.toml`` on its files. Sigma over mean is given as its range over
 the six grid points of each table.
 
 The median error of the written delays and slews against the kit's own
-tt_025C_1v80 tables is @KITMEDIAN@ %, against a limit of 10 % for extracted
-netlists.
+tt_025C_1v80 tables is 4.67 %, against a limit of 10 % for extracted
+netlists. In the same run the arcs check of ``signoff`` compared 33 table
+entries, on and between grid points, with its own ngspice runs, and the largest
+error was 2.5 % (RESET_B to Q fall slew). Only CLK to Q rise and its rise slew
+of dfrtp_4 show a significant skew, and they are written as ``early`` and
+``late`` groups. Every other table is one ``early_and_late`` group.
 
 ==================== ========== ================= ================ ============== =================
 Cell                 Arc        Table             Mean (ps)        Sigma (ps)     Sigma/mean (%)
@@ -202,7 +206,12 @@ dlxtp_1              D to Q     rise_transition   40.0 to 855      0.64 to 19.0 
 dlxtp_1              D to Q     fall_transition   24.6 to 348      0.47 to 14.3   1.92 to 4.10
 ==================== ========== ================= ================ ============== =================
 
-@VERIFY@
+``urvary verify`` read back both files and judged 112 figures against the
+200-sample rerun (seeds 5000 to 5199), at the grid points and at the design
+points between them. None missed the bound of 20 % or 1 ps. The worst was
+dlxtp_1 D to Q fall delay at 0.115 ns and 2 fF, 18.7 % above the rerun. For
+normal samples, a correct figure misses by sampling alone with a chance of
+2.3 % (100 against 200 samples), and the figures of one table move together.
 
 9. Verification
 ===============

@@ -17,7 +17,11 @@ Two commands cover normal use. Each installs the Python packages it needs.
 | `make test` | the unit tests                                                                             |
 
 `make release` copies the built Liberty to `lib/sky130_fd_sc_hd/CORNER/`, which is
-committed. The steps of `make run` are also subcommands of `urvary` (`urvary --help`).
+committed, reruns every arc with 200 samples under other seeds
+(`reports/rerun/CORNER.csv`), judges each written sigma against that rerun with
+`urvary verify`, and runs the timed path with 1,000 samples
+(`reports/path/CORNER.json`). The steps are also subcommands of `urvary`
+(`urvary --help`).
 
 ## 2. Tools
 
