@@ -154,8 +154,9 @@ def run_sta(liberty_files, netlist, sdc, top, path_args, mode, quantile, export=
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LABELS = (r"clock \S+ \((?:rise|fall) edge\)|clock source latency|"
           r"clock network delay \((?:propagated|ideal)\)|clock reconvergence pessimism|"
-          r"output external delay|input external delay|time given to startpoint|library setup time|"
-          r"library hold time|time borrowed from endpoint|clock uncertainty")
+          r"output external delay|input external delay|time given to startpoint|"
+          r"library setup time|library hold time|time borrowed from endpoint|"
+          r"clock uncertainty")
 
 REPORT = {
     "pocv":        re.compile(rf"urvary pocv (\w+) ({NUMBER})"),
@@ -523,7 +524,7 @@ def parse_export(text: str, folder: Path) -> Exported:
         elif kind == "volts":
             sources[(match.group(2), match.group(3))] = len(body)
         elif kind == "short":
-            # Nets without parasitics are tied with 0.1 mohm, which made ngspice
+            # Nets without parasitics are tied with 0.1 milliohm, which made ngspice
             # take seven times more Newton iterations. 1 ohm moved the nominal
             # path delay by 0.004 ps.
             if not no_parasitics:

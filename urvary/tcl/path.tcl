@@ -32,7 +32,8 @@ proc run {} {
   set path_ends [find_timing_paths {*}$path_args -path_delay max]
   puts "urvary paths [llength $path_ends]"
   puts "urvary report"
-  report_checks {*}$path_args -path_delay max -format full_clock_expanded -fields {variation slew} -digits 6
+  report_checks {*}$path_args -path_delay max -format full_clock_expanded \
+    -fields {variation slew} -digits 6
   puts "urvary report end"
 
   # export
