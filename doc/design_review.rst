@@ -200,7 +200,7 @@ one holds for the plan. None of them is built yet, so each stands in
      - ``plan:fault:early_late_swap``, ``plan:miss:early_late_definition``
 
 4. Review of the Built Flow
-==========================
+===========================
 
 The flow as built at tt_025C_1v80 (the flow description and its code) was
 reviewed once more by a reader who was given the requirements, the description

@@ -213,6 +213,12 @@ dlxtp_1 D to Q fall delay at 0.115 ns and 2 fF, 18.7 % above the rerun. For
 normal samples, a correct figure misses by sampling alone with a chance of
 2.3 % (100 against 200 samples), and the figures of one table move together.
 
+The timed path from ``stage0/CLK`` to ``latch0/D`` (dfrtp_4 CLK to Q fall)
+has an OpenSTA POCV arrival of 529.3 ps with a sigma of 13.46 ps. The 1,000
+ngspice samples of the committed path result (seeds 9000 to 9999) give 528.0 ps
+and 14.25 ps, errors of +0.3 % and -5.6 % against the 10 % bound. The Timed
+Path Check note gives the method and the figures of the 100-sample run.
+
 9. Verification
 ===============
 
@@ -229,7 +235,8 @@ sigma between grid values   the written table at each design point off the     2
                             grid against the rerun there
 mapping                     Yosys maps a reset shift register with latches     all mapped           ``tests/test_mapping.py``
                             using both written files
-timed path                  see the timed path note                            10 % on mean, sigma  ``urvary path``
+timed path                  one ``write_path_spice`` path, 1,000 samples        10 % on mean, sigma  ``urvary path``
+                            committed and 100 afresh in CI (Timed Path Check)
 =========================== ================================================== ==================== ===========================
 
 CI (``.ci/run``) runs on two cores. It installs everything, runs ``make
