@@ -132,8 +132,9 @@ The ten findings of the first review are listed in the table below.
 ==============
 
 The cases below were found by reading the plan against the requirements. Each
-one holds for the plan. None of them is built yet, so each stands in
-``signoff/pending`` with the rule that its part must follow.
+one holds for the plan. Case 14 is built. The parts of the others are not built
+yet, so each stands in ``signoff/pending`` with the rule that its part must
+follow.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,7 @@ one holds for the plan. None of them is built yet, so each stands in
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Pending row
+     - Pending row, or test where built
    * - 11
      - A mapped counter with inverters and NAND gates cannot be timed below
        1.8 V, because the kit ships no tt Liberty at 1.5, 1.2 or 1.0 V and only
@@ -178,8 +179,9 @@ one holds for the plan. None of them is built yet, so each stands in
      - high
      - CI exports one path with ``write_path_spice``, runs it afresh with 100
        samples, and reads a committed 1,000-sample result tied to the library's
-       hash.
-     - ``plan:verify:path``
+       hash, failing if it is missing, stale or off by more than 10 %.
+     - ``urvary path`` in ``.ci/run``, ``tests/test_paths.py``. The path holds
+       one cell arc (``plan:miss:path_one_stage``).
    * - 15
      - Constraint Monte Carlo needs about 528,000 runs per corner at 1.0 V,
        which exceeds the corner budget even at the cheapest timestep.
