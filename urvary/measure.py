@@ -185,17 +185,21 @@ def _times(cell_def: Cell, point: Point, conditions: Conditions) -> tuple:
     setup = 0.4e-9      # data settled this long before the measured edge
     first = 0.8e-9      # first measured edge, after the reset or opening at 0.2 ns
 
+    # clocked arcs: Q rises on the first edge and falls on the second
+    if point.arc == cell_def.clock:
+        edge_1 = first + ramp
+        closing = edge_1 + ramp + window
+        data_fall = closing + ramp + 0.1e-9
+        edge_2 = data_fall + fast + setup
+        stop = edge_2 + ramp + window
+        checks = [("s1", edge_1, 0), ("s2", edge_2, 1)]
+        node = point.arc.lower()
+        edges = {"rise": (node, "rise", edge_1 - 1e-12, "rise"),
+                 "fall": (node, "rise", edge_2 - 1e-12, "fall")}
+
     if cell_def.template == "flop_reset.sp" and point.arc == "CLK":
-        tc1 = first + ramp
-        tcf = tc1 + ramp + window
-        td2 = tcf + ramp + 0.1e-9
-        tc2 = td2 + fast + setup
-        stop = tc2 + ramp + window
-        params = {"trc": ramp, "tc1": tc1, "tcf": tcf, "tc2": tc2, "trr": fast,
-                  "trst": far, "td1": tc1 - setup, "td2": td2}
-        checks = [("s1", tc1, 0), ("s2", tc2, 1)]
-        edges = {"rise": ("clk", "rise", tc1 - 1e-12, "rise"),
-                 "fall": ("clk", "rise", tc2 - 1e-12, "fall")}
+        params = {"trc": ramp, "tc1": edge_1, "tcf": closing, "tc2": edge_2, "trr": fast,
+                  "trst": far, "td1": edge_1 - setup, "td2": data_fall}
     elif cell_def.template == "flop_reset.sp" and point.arc == "RESET_B":
         tc1 = first
         trst = tc1 + fast + window
@@ -205,16 +209,8 @@ def _times(cell_def: Cell, point: Point, conditions: Conditions) -> tuple:
         checks = [("s1", trst, 1)]
         edges = {"fall": ("reset_b", "fall", trst - 1e-12, "fall")}
     elif cell_def.template == "latch.sp" and point.arc == "GATE":
-        tg1 = first + ramp
-        tgf = tg1 + ramp + window
-        td2 = tgf + ramp + 0.1e-9
-        tg2 = td2 + fast + setup
-        stop = tg2 + ramp + window
-        params = {"trg": ramp, "tg1": tg1, "tgf": tgf, "tg2": tg2, "tgf2": far,
-                  "trd": fast, "td1": tg1 - setup, "td2": td2}
-        checks = [("s1", tg1, 0), ("s2", tg2, 1)]
-        edges = {"rise": ("gate", "rise", tg1 - 1e-12, "rise"),
-                 "fall": ("gate", "rise", tg2 - 1e-12, "fall")}
+        params = {"trg": ramp, "tg1": edge_1, "tgf": closing, "tg2": edge_2, "tgf2": far,
+                  "trd": fast, "td1": edge_1 - setup, "td2": data_fall}
     elif cell_def.template == "latch.sp" and point.arc == "D":
         td1 = first
         td2 = td1 + ramp + window

@@ -5,14 +5,13 @@
 import hashlib
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from .sta import run_script
 
 from . import measure, montecarlo, spice
 
@@ -113,40 +112,20 @@ def run_sta(liberty_files, netlist, sdc, top, path_args, mode, quantile, export=
     for path in [*liberty_files, netlist, sdc, PATH_TCL]:
         if not Path(path).is_file():
             raise PathError(f"missing file {path}")
-    binary = shutil.which(sta)
-    if binary is None:
-        raise PathError(f"{sta} not found on PATH")
-
-    environment = dict(os.environ)
-    environment.update(
-        URVARY_LIBERTY=" ".join("{%s}" % Path(path).resolve() for path in liberty_files),
-        URVARY_NETLIST=str(Path(netlist).resolve()),
-        URVARY_TOP=top,
-        URVARY_SDC=str(Path(sdc).resolve()),
-        URVARY_PATH=" ".join(path_args),
-        URVARY_MODE=mode,
-        URVARY_QUANTILE=f"{quantile:g}",
-        URVARY_EXPORT=str(Path(export).resolve()) if export else "",
-        URVARY_SUBCKT=str(Path(subckt).resolve()) if subckt else "",
-        URVARY_MODEL=str(Path(model).resolve()) if model else "",
-        URVARY_POWER=POWER,
-        URVARY_GROUND=GROUND,
-    )
-    try:
-        result = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(PATH_TCL)],
-                                env=environment, capture_output=True, text=True, check=False)
-    except OSError as error:
-        raise PathError(f"cannot run {sta}: {error}") from error
-    if result.returncode < 0:
-        raise PathError(f"sta crashed with signal {-result.returncode}")
-    if result.returncode > 128:
-        raise PathError(f"sta crashed with exit status {result.returncode}")
-    if result.returncode != 0:
-        lines = (result.stderr + result.stdout).strip().splitlines() or ["no message"]
-        raise PathError(f"sta failed ({result.returncode}): {lines[-1]}")
-    if result.stderr.strip():
-        raise PathError(f"sta wrote to stderr: {result.stderr.strip().splitlines()[0]}")
-    return result.stdout
+    return run_script(PATH_TCL, {
+        "URVARY_LIBERTY": " ".join("{%s}" % Path(path).resolve() for path in liberty_files),
+        "URVARY_NETLIST": str(Path(netlist).resolve()),
+        "URVARY_TOP": top,
+        "URVARY_SDC": str(Path(sdc).resolve()),
+        "URVARY_PATH": " ".join(path_args),
+        "URVARY_MODE": mode,
+        "URVARY_QUANTILE": f"{quantile:g}",
+        "URVARY_EXPORT": str(Path(export).resolve()) if export else "",
+        "URVARY_SUBCKT": str(Path(subckt).resolve()) if subckt else "",
+        "URVARY_MODEL": str(Path(model).resolve()) if model else "",
+        "URVARY_POWER": POWER,
+        "URVARY_GROUND": GROUND,
+    }, sta, PathError)
 
 
 # ---------------------------------------------------------------- report

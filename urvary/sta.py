@@ -214,26 +214,39 @@ def run_dcalc(liberty_files, netlist, sdc, top, sta="sta"):
     for path in [*liberty_files, netlist, sdc, DCALC_TCL]:
         if not Path(path).is_file():
             raise StaError(f"missing file {path}")
-    binary = _tool(sta)
+    return run_script(DCALC_TCL, {
+        "URVARY_LIBERTY": " ".join("{%s}" % Path(path).resolve() for path in liberty_files),
+        "URVARY_NETLIST": str(Path(netlist).resolve()),
+        "URVARY_TOP": top,
+        "URVARY_SDC": str(Path(sdc).resolve()),
+        "URVARY_ARCS": " ".join(f"{cell} {start} {end}"
+                                for cell, arcs in ARCS.items()
+                                for start, end, _ in arcs),
+    }, sta)
 
+
+def run_script(script, variables, sta="sta", error=StaError):
+    """Run a Tcl script in OpenSTA with URVARY_* variables; return its report."""
+    binary = shutil.which(sta)
+    if binary is None:
+        raise error(f"{sta} not found on PATH")
     environment = dict(os.environ)
-    environment.update(
-        URVARY_LIBERTY=" ".join("{%s}" % Path(path).resolve() for path in liberty_files),
-        URVARY_NETLIST=str(Path(netlist).resolve()),
-        URVARY_TOP=top,
-        URVARY_SDC=str(Path(sdc).resolve()),
-        URVARY_ARCS=" ".join(f"{cell} {start} {end}"
-                             for cell, arcs in ARCS.items()
-                             for start, end, _ in arcs),
-    )
-    result = _run([binary, "-no_init", "-no_splash", "-exit", str(DCALC_TCL)],
-                  env=environment)
+    environment.update(variables)
+    try:
+        result = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(script)],
+                                env=environment, capture_output=True, text=True, check=False)
+    except OSError as failure:
+        raise error(f"cannot run {sta}: {failure}") from failure
+    if result.returncode < 0:
+        raise error(f"sta crashed with signal {-result.returncode}")
+    if result.returncode > 128:
+        raise error(f"sta crashed with exit status {result.returncode}")
     if result.returncode != 0:
         # sta sends Tcl's stderr to its own report, so the reason is on stdout
         lines = (result.stderr + result.stdout).strip().splitlines() or ["no message"]
-        raise StaError(f"sta failed ({result.returncode}): {lines[-1]}")
+        raise error(f"sta failed ({result.returncode}): {lines[-1]}")
     if result.stderr.strip():
-        raise StaError(f"sta wrote to stderr: {result.stderr.strip().splitlines()[0]}")
+        raise error(f"sta wrote to stderr: {result.stderr.strip().splitlines()[0]}")
     return result.stdout
 
 
