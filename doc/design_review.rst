@@ -191,7 +191,7 @@ follow.
        is built.
      - ``plan:method:budget``
    * - 16
-     - Early and late sigma measured from the sample mean differ by at most
+     - Early and late sigma measured from the mean differ by at most
        4.3 % for any skew-normal distribution, so exchanging them cannot fail the
        20 % rerun check, and the planted fault "early and late sigma exchanged"
        cannot be caught.

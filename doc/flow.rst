@@ -159,11 +159,11 @@ The figures written for each grid point are defined as follows.
 Figure          Definition
 =============== ====================================================================
 sigma           sample standard deviation (*n* - 1) of all samples
-early, late     distance from the sample mean to the 15.87 % and 84.13 % quantiles of
-                a skew-normal distribution fitted by maximum likelihood
+early, late     distance from the mean of a skew-normal distribution, fitted by maximum
+                likelihood, to its 15.87 % and 84.13 % quantiles
 table form      ``early`` and ``late`` groups where the bootstrap 95 % interval of the
                 table's pooled skewness excludes zero, else one ``early_and_late``
-                group holding sigma
+                group holding sigma; the bootstrap picks the same dies at every point
 interval        bootstrap of 2,000 resamples with seed 0
 =============== ====================================================================
 
