@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .sta import run_script
+from .sta import design_variables, run_script
 
 from . import measure, montecarlo, spice
 
@@ -109,14 +109,9 @@ def write_core_wrapper(netlists: list[Path], target: Path) -> Path:
 def run_sta(liberty_files, netlist, sdc, top, path_args, mode, quantile, export=None,
             subckt=None, model=None, sta="sta") -> str:
     """Run path.tcl once and return its report text."""
-    for path in [*liberty_files, netlist, sdc, PATH_TCL]:
-        if not Path(path).is_file():
-            raise PathError(f"missing file {path}")
+    variables = design_variables(liberty_files, netlist, sdc, top, PATH_TCL, PathError)
     return run_script(PATH_TCL, {
-        "URVARY_LIBERTY": " ".join("{%s}" % Path(path).resolve() for path in liberty_files),
-        "URVARY_NETLIST": str(Path(netlist).resolve()),
-        "URVARY_TOP": top,
-        "URVARY_SDC": str(Path(sdc).resolve()),
+        **variables,
         "URVARY_PATH": " ".join(path_args),
         "URVARY_MODE": mode,
         "URVARY_QUANTILE": f"{quantile:g}",

@@ -211,18 +211,24 @@ def _cell_pins(body):
 
 def run_dcalc(liberty_files, netlist, sdc, top, sta="sta"):
     """Run dcalc.tcl in OpenSTA and return its report text."""
-    for path in [*liberty_files, netlist, sdc, DCALC_TCL]:
+    variables = design_variables(liberty_files, netlist, sdc, top, DCALC_TCL)
+    variables["URVARY_ARCS"] = " ".join(f"{cell} {start} {end}"
+                                        for cell, arcs in ARCS.items()
+                                        for start, end, _ in arcs)
+    return run_script(DCALC_TCL, variables, sta)
+
+
+def design_variables(liberty_files, netlist, sdc, top, script, error=StaError):
+    """Script variables naming the design's files, each of which must exist."""
+    for path in [*liberty_files, netlist, sdc, script]:
         if not Path(path).is_file():
-            raise StaError(f"missing file {path}")
-    return run_script(DCALC_TCL, {
+            raise error(f"missing file {path}")
+    return {
         "URVARY_LIBERTY": " ".join("{%s}" % Path(path).resolve() for path in liberty_files),
         "URVARY_NETLIST": str(Path(netlist).resolve()),
         "URVARY_TOP": top,
         "URVARY_SDC": str(Path(sdc).resolve()),
-        "URVARY_ARCS": " ".join(f"{cell} {start} {end}"
-                                for cell, arcs in ARCS.items()
-                                for start, end, _ in arcs),
-    }, sta)
+    }
 
 
 def run_script(script, variables, sta="sta", error=StaError):
