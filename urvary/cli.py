@@ -205,8 +205,8 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
                                              base, samples, seed_base)
             except spice.SpiceError as error:
                 _fail(error)
-            result = montecarlo.summarise(cell_name, corner, grids, run, samples, seed_base,
-                                          record)
+            result = montecarlo.summarise(cell_name, corner, grids, run, base, samples,
+                                          seed_base, record)
             folder = build / stats_folder / corner
             montecarlo.write_values(run, cell_name, folder)
             montecarlo.write_stats(result, folder)

@@ -33,6 +33,10 @@ OPENSTA_CONSTRAINT_ALIAS = {
 
 SIGMA_TYPES = ("early", "late", "early_and_late")
 
+# LVF moments, read by sta in skew_normal mode
+MOMENTS          = ("std_dev", "mean_shift", "skewness")
+POSITIVE_FIGURES = ("early", "late", "std_dev")
+
 DELAY_VARIABLES      = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 
@@ -202,28 +206,31 @@ def _kind(table_name):
     return "constraint" if table_name in CONSTRAINT_TABLES else "delay"
 
 
-def _sigma_entries(name, sigma_table, where, alias):
-    """List the (group, sigma_type, index_1, index_2, values) written for one sigma table."""
-    form = _field(sigma_table, "form", where)
-    groups = [SIGMA_GROUPS[name]]
-    if alias and name in OPENSTA_CONSTRAINT_ALIAS:
-        groups.append(OPENSTA_CONSTRAINT_ALIAS[name])
+def _moment_group(figure, name):
+    return f"ocv_{figure}_{name}"
 
-    if form == "early_and_late":
-        parts = [("early_and_late", "sigma")]
-    elif form == "split":
-        parts = [("early", "early"), ("late", "late")]
-    else:
-        raise ValueError(f"{where}: unknown sigma form {form!r}")
+
+def _sigma_entries(name, sigma_table, where, alias):
+    """List the (group, sigma_type, index_1, index_2, values) written for one sigma table.
+
+    Early and late sigma go in ocv_sigma groups for sta's normal mode, the
+    three moments in the LVF moment groups for its skew_normal mode.
+    """
+    sigma_groups = [SIGMA_GROUPS[name]]
+    if alias and name in OPENSTA_CONSTRAINT_ALIAS:
+        sigma_groups.append(OPENSTA_CONSTRAINT_ALIAS[name])
 
     entries = []
-    for sigma_type, key in parts:
+    for key in ("early", "late") + MOMENTS:
         index_1, index_2, values = _grid(sigma_table, key, where)
         flat = values if index_2 is None else [v for row in values for v in row]
-        if any(v < 0 for v in flat):
-            raise ValueError(f"{where}: negative {key} sigma")
-        for group in groups:
-            entries.append((group, sigma_type, index_1, index_2, values))
+        if key in POSITIVE_FIGURES and any(v <= 0 for v in flat):
+            raise ValueError(f"{where}: {key} sigma not positive")
+        if key in MOMENTS:
+            entries.append((_moment_group(key, name), None, index_1, index_2, values))
+            continue
+        for group in sigma_groups:
+            entries.append((group, key, index_1, index_2, values))
     return entries
 
 
@@ -350,6 +357,8 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     out.open(f'library ("{library_name(cell, corner)}")')
     _write_header(out, header, corner, vdd, temperature)
     _write_templates(out, header, templates)
+    if stats is not None:
+        _write_provenance(out, stats)
 
     out.line()
     out.open(f'cell ("{cell}")')
@@ -490,6 +499,33 @@ def _write_templates(out, header, templates):
     # driver_model is not a standard attribute, so it is declared as the kit does
     out.line("define (driver_model, library, string);")
     out.attribute("driver_model", _text(_field(header, "driver_model", "header"), "header driver_model"))
+
+
+PROVENANCE = (
+    # attribute                  type       from the statistics
+    ("urvary_sigma_samples",     "integer", lambda stats: stats["samples"]),
+    ("urvary_sigma_seed_first",  "integer", lambda stats: stats["seed_base"]),
+    ("urvary_sigma_seed_last",   "integer", lambda stats: stats["seed_base"] + stats["samples"] - 1),
+    ("urvary_statistics_sha256", "string",  lambda stats: stats["statistics_sha256"]),
+)
+
+
+def _write_provenance(out, stats):
+    # Sample count, seeds and statistics digest are data, so that urvary verify
+    # can refuse a rerun drawn from the same dies or copied from these figures.
+    for key in ("samples", "seed_base", "statistics_sha256"):
+        _field(stats, key, "statistics")
+    out.line()
+    for name, kind, _ in PROVENANCE:
+        out.line(f"define ({name}, library, {kind});")
+    for name, kind, value in PROVENANCE:
+        figure = value(stats)
+        if kind == "integer":
+            if isinstance(figure, bool) or not isinstance(figure, int):
+                raise ValueError(f"statistics: {name} {figure!r} is not a whole number")
+            out.line(f"{name} : {figure};")
+        else:
+            out.attribute(name, _text(figure, f"statistics {name}"))
 
 
 def _write_storage(out, storage):
@@ -778,12 +814,30 @@ def _pin_number(pin, key, where):
     return float(pin.attributes[key])
 
 
+def _table_kind(kind):
+    """(figure, nominal table) of a timing group, or (None, None) if unknown."""
+    if kind in NOMINAL_TABLES:
+        return "nominal", kind
+    for base, alias in OPENSTA_CONSTRAINT_ALIAS.items():
+        if kind == alias:
+            return "sigma", base
+    for figure in ("sigma",) + MOMENTS:
+        prefix = f"ocv_{figure}_"
+        if kind.startswith(prefix):
+            base = kind.removeprefix(prefix)
+            if base in NOMINAL_TABLES:
+                return figure, base
+    return None, None
+
+
 def read_tables(text):
     """Read a written library back: pin capacitances and every timing table.
 
     Returns {"library": name, "cells": {cell: {"pins": {...}, "tables": [...]}}};
-    each table is a dict with pin, related_pin, timing_type, group, sigma_type
-    (None for a nominal table), index_1, index_2 (None in 1-D) and values.
+    each table is a dict with pin, related_pin, timing_type, group, figure
+    (nominal, sigma or one of MOMENTS), base (the nominal table it belongs to),
+    sigma_type (None outside ocv_sigma groups), index_1, index_2 (None in 1-D)
+    and values.
     """
     root = _parse(text)
     libraries = [group for group in root.groups if group.kind == "library"]
@@ -832,25 +886,28 @@ def read_tables(text):
                 seen = set()
                 for table in timing.groups:
                     where = f"liberty line {table.line} ({pin_name} from {related}, {table.kind})"
-                    is_sigma = table.kind.startswith("ocv_sigma_")
-                    if table.kind not in NOMINAL_TABLES and not is_sigma:
+                    figure, base = _table_kind(table.kind)
+                    if figure is None:
                         raise ValueError(f"{where}: unknown group in timing")
+                    is_sigma = figure == "sigma"
                     sigma_type = table.attributes.get("sigma_type")
                     if is_sigma and sigma_type not in SIGMA_TYPES:
                         raise ValueError(f"{where}: sigma_type {sigma_type!r} is not one of {SIGMA_TYPES}")
                     if not is_sigma and sigma_type is not None:
-                        raise ValueError(f"{where}: nominal table carries sigma_type")
+                        raise ValueError(f"{where}: {figure} table carries sigma_type")
                     if (table.kind, sigma_type) in seen:
                         raise ValueError(f"{where}: table given twice")
                     seen.add((table.kind, sigma_type))
                     index_1, index_2, values = _read_table(table, templates, where)
                     tables.append({
                         "pin": pin_name, "related_pin": related, "timing_type": timing_type,
-                        "group": table.kind, "sigma_type": sigma_type,
+                        "group": table.kind, "figure": figure, "base": base,
+                        "sigma_type": sigma_type,
                         "index_1": index_1, "index_2": index_2, "values": values,
                     })
         cells[cell_name] = {"pins": pins, "tables": tables}
-    return {"library": library.args[0], "cells": cells}
+    return {"library": library.args[0], "attributes": dict(library.attributes),
+            "cells": cells}
 
 
 def find_table(tables, pin, related_pin, timing_type, group, sigma_type=None):

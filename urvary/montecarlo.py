@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 import csv
+import hashlib
+import io
 import json
 from pathlib import Path
 
@@ -140,9 +142,25 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
 
 # -------------------------------------------------------------- statistics ---
 
+FIGURES = ("nominal", "mean", "std_dev", "mean_shift", "early", "late", "skewness",
+           "skewness_spread", "quantile_low", "quantile_high")
 
-def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, samples: int,
-              seed_base: int, meta: dict) -> dict:
+
+def nominal_value(nominal: dict, pin: str, related_pin: str, timing_type: str, table: str,
+                  slew: float, load: float) -> float:
+    """The nominal table as it will be written, looked up as a timer does."""
+    for arc in nominal["arcs"]:
+        if (arc["pin"], arc["related_pin"], arc["timing_type"]) == (pin, related_pin,
+                                                                    timing_type):
+            if table not in arc["tables"]:
+                break
+            data = arc["tables"][table]
+            return interpolate(data["index_1"], data["index_2"], data["values"], slew, load)
+    raise ValueError(f"no nominal {table} table for {pin} from {related_pin} {timing_type}")
+
+
+def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, nominal: dict,
+              samples: int, seed_base: int, meta: dict) -> dict:
     values = run["values"]
     cell_def = measure.cell(cell_name)
     arcs = {arc.related_pin: {"pin": "Q", "related_pin": arc.related_pin,
@@ -164,25 +182,32 @@ def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, samples
 
         summary = {}
         for s, l in cells:
+            base = nominal_value(nominal, entry["pin"], entry["related_pin"],
+                                 entry["timing_type"], table, s, l)
             summary[(s, l)] = stats.summarise(np.array(values[(grid["arc"], s, l, table)]),
-                                              seed=BOOTSTRAP_SEED)
-        arrays = [np.array(values[(grid["arc"], s, l, table)])
-                  for s in grid["index_1"] for l in grid["index_2"]]
-        form = stats.table_form(arrays, seed=BOOTSTRAP_SEED)
+                                              base, seed=BOOTSTRAP_SEED)
+
+        # a mean shift past three std dev leaves no early sigma to write
+        negative = [(s, l) for (s, l), figures in summary.items() if figures["early"] <= 0.0]
+        if negative:
+            s, l = negative[0]
+            entry["omitted"][table] = (f"early sigma {summary[(s, l)]['early'] * 1e3:.3g} ps "
+                                       f"at slew {s:.4g} ns, load {l:.4g} pF")
+            continue
 
         def matrix(key):
             return [[summary[(s, l)][key] for l in grid["index_2"]] for s in grid["index_1"]]
 
         entry["sigma"][table] = {"index_1": grid["index_1"], "index_2": grid["index_2"],
-                                 "form": form, "mean": matrix("mean"),
-                                 "sigma": matrix("sigma"), "early": matrix("early"),
-                                 "late": matrix("late"), "skewness": matrix("skewness")}
-        entry["offgrid"][table] = [{"slew": s, "load": l, **{key: summary[(s, l)][key]
-                                    for key in ("mean", "sigma", "early", "late")}}
+                                 **{key: matrix(key) for key in FIGURES}}
+        entry["offgrid"][table] = [{"slew": s, "load": l,
+                                    **{key: summary[(s, l)][key] for key in FIGURES}}
                                    for s, l in grid["offgrid"]]
 
-    return {"cell": cell_name, "corner": corner, "samples": samples, "seed_base": seed_base,
-            "retried_samples": run["retried"], "arcs": list(arcs.values()), "run": meta}
+    result = {"cell": cell_name, "corner": corner, "samples": samples, "seed_base": seed_base,
+              "retried_samples": run["retried"], "arcs": list(arcs.values()), "run": meta}
+    result["statistics_sha256"] = statistics_digest(report_lines(result))
+    return result
 
 
 def write_stats(result: dict, folder: Path) -> Path:
@@ -202,43 +227,71 @@ def write_values(run: dict, cell_name: str, folder: Path) -> Path:
     return path
 
 
+# ------------------------------------------------------------------ report ---
+
+REPORT_FIELDS = ("cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ns",
+                 "load_pf", "nominal_ns", "mean_ns", "std_dev_ns", "mean_shift_ns", "early_ns",
+                 "late_ns", "skewness", "skewness_spread", "quantile_low_ns",
+                 "quantile_high_ns", "sigma_over_mean", "samples", "seed_first", "seed_last",
+                 "note")
+UNITS = {"skewness": "skewness", "skewness_spread": "skewness_spread"}
+
+
 def report_rows(result: dict) -> list[dict]:
+    """Report rows of one cell, figures in ns; the digest row is not among them."""
+    common = {"cell": result["cell"], "samples": result["samples"],
+              "seed_first": result["seed_base"],
+              "seed_last": result["seed_base"] + result["samples"] - 1}
     rows = []
     for arc in result["arcs"]:
+        key = {"pin": arc["pin"], "related_pin": arc["related_pin"],
+               "timing_type": arc["timing_type"]}
+
+        def row(table, point, slew, load, figures):
+            out = {**common, **key, "table": table, "point": point, "slew_ns": slew,
+                   "load_pf": load, "sigma_over_mean": figures["std_dev"] / figures["mean"]}
+            for name in FIGURES:
+                out[UNITS.get(name, f"{name}_ns")] = figures[name]
+            return out
+
         for table, data in arc["sigma"].items():
             for i, s in enumerate(data["index_1"]):
                 for j, l in enumerate(data["index_2"]):
-                    mean, sigma = data["mean"][i][j], data["sigma"][i][j]
-                    rows.append({"cell": result["cell"], "related_pin": arc["related_pin"],
-                                 "table": table, "slew_ns": s, "load_pf": l, "point": "grid",
-                                 "mean_ns": mean, "sigma_ns": sigma,
-                                 "sigma_over_mean": sigma / mean,
-                                 "early_ns": data["early"][i][j], "late_ns": data["late"][i][j],
-                                 "skewness": data["skewness"][i][j], "form": data["form"]})
+                    rows.append(row(table, "grid", s, l,
+                                    {name: data[name][i][j] for name in FIGURES}))
             for point in arc["offgrid"].get(table, []):
-                rows.append({"cell": result["cell"], "related_pin": arc["related_pin"],
-                             "table": table, "slew_ns": point["slew"], "load_pf": point["load"],
-                             "point": "design", "mean_ns": point["mean"],
-                             "sigma_ns": point["sigma"],
-                             "sigma_over_mean": point["sigma"] / point["mean"],
-                             "early_ns": point["early"], "late_ns": point["late"],
-                             "skewness": "", "form": ""})
+                rows.append(row(table, "design", point["slew"], point["load"], point))
         for table, reason in arc["omitted"].items():
-            rows.append({"cell": result["cell"], "related_pin": arc["related_pin"],
-                         "table": table, "point": "omitted", "form": reason})
+            rows.append({**common, **key, "table": table, "point": "omitted", "note": reason})
     return rows
 
 
+def _csv_line(fields, row) -> str:
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=fields, lineterminator="\n")
+    writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                     for key, value in row.items()})
+    return buffer.getvalue().rstrip("\n")
+
+
+def report_lines(result: dict) -> list[str]:
+    return [_csv_line(REPORT_FIELDS, row) for row in report_rows(result)]
+
+
+def statistics_digest(lines: list[str]) -> str:
+    """SHA-256 of one cell's report lines as written, so a copy is recognised."""
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
 def write_report(results: list[dict], path: Path, header_lines: list[str]) -> None:
-    fields = ["cell", "related_pin", "table", "point", "slew_ns", "load_pf", "mean_ns",
-              "sigma_ns", "sigma_over_mean", "early_ns", "late_ns", "skewness", "form"]
+    """Statistics of every cell, each closed by a digest row of its lines."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        for line in header_lines:
-            handle.write(f"# {line}\n")
-        writer = csv.DictWriter(handle, fieldnames=fields)
-        writer.writeheader()
-        for result in results:
-            for row in report_rows(result):
-                writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
-                                 for key, value in row.items()})
+    text = [f"# {line}" for line in header_lines]
+    text.append(",".join(REPORT_FIELDS))
+    for result in results:
+        text += report_lines(result)
+        text.append(_csv_line(REPORT_FIELDS, {"cell": result["cell"], "point": "digest",
+                                              "note": result["statistics_sha256"]}))
+    temporary = path.with_name(path.name + ".partial")
+    temporary.write_text("\n".join(text) + "\n")
+    temporary.replace(path)

@@ -12,12 +12,12 @@ from scipy.stats import skewnorm
 # Constants
 # =============================================================================
 
-EARLY_QUANTILE      = float(ndtr(-1.0))     # 0.158655
-LATE_QUANTILE       = float(ndtr(1.0))      # 0.841345
+QUANTILE            = 3.0                     # sta's pocv_quantile
+TAIL_LOW            = float(ndtr(-QUANTILE))  # 0.00135
+TAIL_HIGH           = float(ndtr(QUANTILE))   # 0.99865
 MIN_SAMPLES         = 3
 BOOTSTRAP_RESAMPLES = 2000
 INTERVAL_PERCENT    = 95.0
-MISS_TRIALS         = 400
 FIT_ITERATIONS      = 60
 
 # The skew-normal family cannot reach a skewness of 0.9953, and a sample
@@ -271,29 +271,21 @@ def _keep_best(xi, eta, alpha, best, starts):
     return xi[pick], eta[pick], alpha[pick], best[pick]
 
 
-def _tail_sigmas(xi, omega, alpha, sigma):
-    """Early and late sigma of standardised fits, scaled back by sigma.
-
-    Both tails are measured from the fitted distribution's own mean. Taken
-    from the sample mean instead, the offset between the two means can turn
-    a right skew into late below early.
-    """
-    delta = alpha / np.sqrt(1.0 + alpha ** 2)
-    centre = xi + omega * delta * _HALF_NORMAL_MEAN
-    early = (centre - skewnorm.ppf(EARLY_QUANTILE, alpha, xi, omega)) * sigma
-    late = (skewnorm.ppf(LATE_QUANTILE, alpha, xi, omega) - centre) * sigma
-    return early, late
+def _tail_quantiles(xi, omega, alpha, mean, sigma):
+    """Fitted 0.135 % and 99.865 % points, scaled back from standard form."""
+    low = mean + sigma * skewnorm.ppf(TAIL_LOW, alpha, xi, omega)
+    high = mean + sigma * skewnorm.ppf(TAIL_HIGH, alpha, xi, omega)
+    return low, high
 
 
 def _fit_rows(rows):
-    """Sigma and maximum-likelihood early and late sigma of each row."""
+    """Maximum-likelihood skew-normal tails of each row."""
     mean, sigma, _ = _row_moments(rows)
     if np.any(sigma == 0.0):
         raise ValueError("a row of samples has no spread")
     standardised = (rows - mean[:, None]) / sigma[:, None]
     xi, omega, alpha = _fit_standardised(standardised)
-    early, late = _tail_sigmas(xi, omega, alpha, sigma)
-    return sigma, early, late, (mean + sigma * xi, sigma * omega, alpha)
+    return _tail_quantiles(xi, omega, alpha, mean, sigma)
 
 
 # =============================================================================
@@ -306,114 +298,59 @@ def _interval(estimates):
     return (float(low), float(high))
 
 
-def _bootstrap(samples, seed):
-    # The refit inside the bootstrap is the method of moments on each
-    # resample's sigma and skewness, because 2,000 likelihood searches would
-    # cost seconds per measurement.
+def _bootstrap(samples, nominal, seed):
     generator = np.random.default_rng(seed)
     picks = generator.integers(0, samples.size,
                                size=(BOOTSTRAP_RESAMPLES, samples.size))
-    _, sigma, skewness = _row_moments(samples[picks])
-    xi, omega, alpha = _moment_fit(skewness)
-    early, late = _tail_sigmas(xi, omega, alpha, sigma)
+    mean, std_dev, skewness = _row_moments(samples[picks])
+    early, late = _shifted_sigmas(mean, std_dev, nominal)
 
     return {
-        "sigma":    _interval(sigma),
+        "std_dev":  _interval(std_dev),
         "early":    _interval(early),
         "late":     _interval(late),
         "skewness": _interval(skewness),
-    }
+    }, float(np.std(skewness, ddof=1))
 
 
 # =============================================================================
 # Public figures
 # =============================================================================
 
-def summarise(values, seed=0):
-    """Mean, sigma, early and late sigma, skewness and their intervals."""
+def _shifted_sigmas(mean, std_dev, nominal):
+    # nominal -+ QUANTILE sigma lands on mean -+ QUANTILE std dev
+    shift = mean - nominal
+    return std_dev - shift / QUANTILE, std_dev + shift / QUANTILE
+
+
+def summarise(values, nominal, seed=0):
+    """Moments, early and late sigma against the nominal value, and fitted tails.
+
+    nominal is the written nominal table at the sample's point, so the mean
+    shift is the sample mean less that value.
+    """
     samples = _as_samples(values)
+    nominal = float(nominal)
+    if not math.isfinite(nominal):
+        raise ValueError(f"nominal value {nominal} is not finite")
+
     rows = samples[None, :]
-    mean, _, skewness = _row_moments(rows)
-    sigma, early, late, _ = _fit_rows(rows)
+    mean, std_dev, skewness = _row_moments(rows)
+    early, late = _shifted_sigmas(mean, std_dev, nominal)
+    low, high = _fit_rows(rows)
+    intervals, skewness_spread = _bootstrap(samples, nominal, seed)
 
     return {
-        "mean":     float(mean[0]),
-        "sigma":    float(sigma[0]),
-        "early":    float(early[0]),
-        "late":     float(late[0]),
-        "skewness": float(skewness[0]),
-        "n":        int(samples.size),
-        "ci":       _bootstrap(samples, seed),
+        "nominal":         nominal,
+        "mean":            float(mean[0]),
+        "std_dev":         float(std_dev[0]),
+        "mean_shift":      float(mean[0] - nominal),
+        "early":           float(early[0]),
+        "late":            float(late[0]),
+        "skewness":        float(skewness[0]),
+        "skewness_spread": skewness_spread,
+        "quantile_low":    float(low[0]),
+        "quantile_high":   float(high[0]),
+        "n":               int(samples.size),
+        "ci":              intervals,
     }
-
-
-def pooled_skewness(tables, seed=0):
-    """Pooled skewness of standardised grid points and its interval."""
-    if len(tables) == 0:
-        raise ValueError("table has no grid points")
-    points = [_as_samples(values, f"grid point {index}", keep_order=True)
-              for index, values in enumerate(tables)]
-
-    pooled = np.concatenate([(point - point.mean()) / point.std(ddof=1)
-                             for point in points])
-    _, _, estimate = _row_moments(pooled[None, :])
-
-    # Every grid point of a table is taken from the same dies, so the
-    # resample picks the same samples at every point to keep that tie.
-    sizes = {point.size for point in points}
-    if len(sizes) != 1:
-        raise ValueError("grid points of one table hold different sample counts")
-    generator = np.random.default_rng(seed)
-    picks = generator.integers(0, sizes.pop(), size=(BOOTSTRAP_RESAMPLES, points[0].size))
-    parts = []
-    for point in points:
-        rows = point[picks]
-        mean, sigma, _ = _row_moments(rows)
-        safe = np.where(sigma > 0.0, sigma, 1.0)
-        parts.append((rows - mean[:, None]) / safe[:, None])
-    _, _, resampled = _row_moments(np.concatenate(parts, axis=1))
-
-    return float(estimate[0]), _interval(resampled)
-
-
-def table_form(tables, seed=0):
-    """'split' where pooled skewness is significant, else 'early_and_late'."""
-    _, (low, high) = pooled_skewness(tables, seed)
-    if low > 0.0 or high < 0.0:
-        return "split"
-    return "early_and_late"
-
-
-def miss_rate(values, rerun_n=200, bound_pct=20.0, floor=0.001, seed=0,
-              trials=MISS_TRIALS):
-    """Chance that a correct sigma, early or late sigma misses a rerun."""
-    samples = _as_samples(values)
-    rerun_n = _whole_number(rerun_n, "rerun_n", MIN_SAMPLES)
-    trials = _whole_number(trials, "trials", 1)
-    bound_pct = float(bound_pct)
-    floor = float(floor)
-    if not (math.isfinite(bound_pct) and bound_pct > 0.0):
-        raise ValueError(f"bound_pct must be positive, got {bound_pct}")
-    if not (math.isfinite(floor) and floor >= 0.0):
-        raise ValueError(f"floor must not be negative, got {floor}")
-
-    _, _, _, (xi, omega, alpha) = _fit_rows(samples[None, :])
-    delta = alpha[0] / math.sqrt(1.0 + alpha[0] ** 2)
-
-    # Parametric draws from the fitted skew-normal
-    generator = np.random.default_rng(seed)
-
-    def draw(count):
-        half = np.abs(generator.standard_normal((trials, count)))
-        free = generator.standard_normal((trials, count))
-        return xi[0] + omega[0] * (delta * half
-                                   + math.sqrt(1.0 - delta ** 2) * free)
-
-    library = _fit_rows(draw(samples.size))[:3]
-    rerun = _fit_rows(draw(rerun_n))[:3]
-
-    rates = {}
-    for name, first, second in zip(("sigma", "early", "late"), library, rerun):
-        bound = np.maximum(bound_pct / 100.0 * np.abs(second), floor)
-        rates[name] = float(np.mean(np.abs(first - second) > bound))
-    return rates
