@@ -58,11 +58,12 @@ def expected_tables(nominal, stats):
     for arc in stats["arcs"]:
         key = (arc["pin"], arc["related_pin"], arc["timing_type"])
         for name, table in arc["sigma"].items():
-            group = liberty.SIGMA_GROUPS[name]
-            parts = ([("early_and_late", "sigma")] if table["form"] == "early_and_late"
-                     else [("early", "early"), ("late", "late")])
-            for sigma_type, field in parts:
-                expected.append((*key, group, sigma_type, table["index_1"], table["index_2"], table[field]))
+            for sigma_type in ("early", "late"):
+                expected.append((*key, liberty.SIGMA_GROUPS[name], sigma_type, table["index_1"],
+                                 table["index_2"], table[sigma_type]))
+            for moment in liberty.MOMENTS:
+                expected.append((*key, f"ocv_{moment}_{name}", None, table["index_1"],
+                                 table["index_2"], table[moment]))
     return expected
 
 
@@ -174,39 +175,52 @@ def sigma_tables(text, cell):
     return liberty.read_tables(text)["cells"][cell]["tables"]
 
 
-def test_split_writes_early_and_late_groups(header, flop):
+def test_every_table_writes_early_late_and_moments(header, flop):
     nominal, stats = flop
     tables = sigma_tables(written(header, nominal, stats), nominal["cell"])
-    source = stats["arcs"][0]["sigma"]["cell_rise"]
-    assert source["form"] == "split"
-
-    early = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_rise", "early")
-    late = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_rise", "late")
-    assert early["values"][1] == pytest.approx(source["early"][1], rel=1e-8)
-    assert late["values"][1] == pytest.approx(source["late"][1], rel=1e-8)
-    assert early["index_2"] == pytest.approx(source["index_2"])
-    with pytest.raises(ValueError):
-        liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_rise", "early_and_late")
-
-
-def test_early_and_late_writes_one_group(header, flop):
-    nominal, stats = flop
-    tables = sigma_tables(written(header, nominal, stats), nominal["cell"])
-    source = stats["arcs"][0]["sigma"]["cell_fall"]
-    assert source["form"] == "early_and_late"
-
-    both = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_fall", "early_and_late")
-    assert both["values"][0] == pytest.approx(source["sigma"][0], rel=1e-8)
-    for sigma_type in ("early", "late"):
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        source = stats["arcs"][0]["sigma"][name]
+        early = liberty.find_table(tables, "Q", "CLK", "rising_edge", f"ocv_sigma_{name}", "early")
+        late = liberty.find_table(tables, "Q", "CLK", "rising_edge", f"ocv_sigma_{name}", "late")
+        assert early["values"][1] == pytest.approx(source["early"][1], rel=1e-8)
+        assert late["values"][1] == pytest.approx(source["late"][1], rel=1e-8)
+        assert early["values"] != late["values"]
         with pytest.raises(ValueError):
-            liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_fall", sigma_type)
+            liberty.find_table(tables, "Q", "CLK", "rising_edge", f"ocv_sigma_{name}",
+                               "early_and_late")
+        for moment in liberty.MOMENTS:
+            table = liberty.find_table(tables, "Q", "CLK", "rising_edge", f"ocv_{moment}_{name}")
+            assert (table["figure"], table["base"]) == (moment, name)
+            assert table["values"][0] == pytest.approx(source[moment][0], rel=1e-8)
+            assert table["index_2"] == pytest.approx(source["index_2"])
+
+
+def test_negative_skewness_and_shift_are_written(header, flop):
+    nominal, stats = flop
+    source = stats["arcs"][0]["sigma"]["cell_fall"]
+    source["mean_shift"][0][0] = -0.004
+    tables = sigma_tables(written(header, nominal, stats), nominal["cell"])
+    skewness = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_skewness_cell_fall")
+    shift = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_mean_shift_cell_fall")
+    assert skewness["values"][0][0] < 0 and skewness["values"] == source["skewness"]
+    assert shift["values"][0][0] == -0.004
+
+
+def test_provenance_attributes(header, flop):
+    nominal, stats = flop
+    attributes = liberty.read_tables(written(header, nominal, stats))["attributes"]
+    assert attributes["urvary_sigma_samples"] == "100"
+    assert attributes["urvary_sigma_seed_first"] == "1000"
+    assert attributes["urvary_sigma_seed_last"] == "1099"
+    assert attributes["urvary_statistics_sha256"] == stats["statistics_sha256"]
+    assert "urvary_sigma_samples" not in written(header, nominal)
 
 
 def test_sigma_grid_differs_from_nominal(header, flop):
     nominal, stats = flop
     tables = sigma_tables(written(header, nominal, stats), nominal["cell"])
     delay = liberty.find_table(tables, "Q", "CLK", "rising_edge", "cell_fall")
-    sigma = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_fall", "early_and_late")
+    sigma = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_fall", "late")
     assert len(delay["index_2"]) == 4 and len(sigma["index_2"]) == 3
 
 
@@ -239,7 +253,8 @@ def test_constraint_alias(header, flop):
         alias = liberty.find_table(tables, "D", "CLK", "setup_rising", "ocv_sigma_rise_constraiint", sigma_type)
         assert alias["values"] == standard["values"]
     assert aliased.count("ocv_sigma_rise_constraiint (") == 4
-    assert aliased.count("ocv_sigma_fall_constraiint (") == 3
+    assert aliased.count("ocv_sigma_fall_constraiint (") == 4
+    assert "ocv_std_dev_rise_constraiint" not in aliased
 
 
 def test_alias_without_constraint_sigma_writes_none(header, latch):
@@ -247,13 +262,15 @@ def test_alias_without_constraint_sigma_writes_none(header, latch):
     assert "constraiint" not in text
 
 
-def test_negative_sigma_fails_zero_passes(header, flop):
+@pytest.mark.parametrize("figure", ["early", "late", "std_dev"])
+def test_sigma_not_positive_fails(header, flop, figure):
     nominal, stats = flop
-    stats["arcs"][0]["sigma"]["cell_fall"]["sigma"][0][0] = 0.0
+    stats["arcs"][0]["sigma"]["cell_fall"][figure][0][0] = 1e-15
     written(header, nominal, stats)
-    stats["arcs"][0]["sigma"]["cell_fall"]["sigma"][0][0] = -1e-12
-    with pytest.raises(ValueError, match="negative"):
-        written(header, nominal, stats)
+    for value in (0.0, -1e-12):
+        stats["arcs"][0]["sigma"]["cell_fall"][figure][0][0] = value
+        with pytest.raises(ValueError, match="not positive"):
+            written(header, nominal, stats)
 
 
 # -----------------------------------------------------------------------------
@@ -294,7 +311,7 @@ def test_missing_nested_field_fails(header, flop, path, field):
         written(header, nominal, stats)
 
 
-@pytest.mark.parametrize("field", ["form", "index_2", "late"])
+@pytest.mark.parametrize("field", ["index_2", "early", "late", "std_dev", "mean_shift", "skewness"])
 def test_missing_statistics_field_fails(header, flop, field):
     nominal, stats = flop
     del stats["arcs"][0]["sigma"]["cell_rise"][field]
@@ -323,8 +340,16 @@ def bad_value_text(nominal, stats):
     nominal["arcs"][0]["tables"]["cell_rise"]["values"][1][1] = "0.3"
 
 
-def bad_form(nominal, stats):
-    stats["arcs"][0]["sigma"]["cell_rise"]["form"] = "lognormal"
+def bad_skewness_text(nominal, stats):
+    stats["arcs"][0]["sigma"]["cell_rise"]["skewness"][0][0] = "high"
+
+
+def bad_statistics_digest(nominal, stats):
+    stats["statistics_sha256"] = 'abc"def'
+
+
+def bad_sample_count(nominal, stats):
+    stats["samples"] = 100.5
 
 
 def bad_sigma_without_nominal(nominal, stats):
@@ -372,7 +397,8 @@ def bad_quote_in_command(nominal, stats):
 
 
 @pytest.mark.parametrize("change", [
-    bad_row_count, bad_row_length, bad_index_repeat, bad_value_nan, bad_value_text, bad_form,
+    bad_row_count, bad_row_length, bad_index_repeat, bad_value_nan, bad_value_text,
+    bad_skewness_text, bad_statistics_digest, bad_sample_count,
     bad_sigma_without_nominal, bad_sigma_table_without_nominal, bad_corner, bad_written_and_omitted,
     bad_pin_field, bad_arc_pin, bad_storage_kind, bad_table_name, bad_quote_in_command,
     bad_repeated_arc, bad_repeated_sigma_arc,
@@ -420,13 +446,15 @@ def first(pattern, replacement):
     first(r'", \\\n', '",, \\\n'),
     first(r'(cell_fall \("delay_template_4x4"\) \{\n *index_1 \([^)]*\);\n) *index_2 \([^)]*\);\n', r'\1'),
     first(r'(cell_fall \("delay_template_4x4"\) \{)', r'\1 when : "D";'),
+    first(r'(ocv_skewness_cell_rise \("delay_template_2x3"\) \{)', r'\1 sigma_type : "late";'),
+    first(r'ocv_skewness_cell_rise \(', 'ocv_skewness_cell_raise ('),
 ], ids=[
     "truncated", "empty", "two-libraries", "no-semicolon", "letter-in-number", "missing-row",
     "unknown-sigma-type", "nominal-with-sigma-type", "unknown-complex-in-place-of-index",
     "unknown-template", "no-related-pin", "repeated-attribute", "capacitance-text",
     "stray-character", "unterminated-string", "broken-comment", "repeated-sigma-group",
     "index-not-increasing", "pin-without-direction", "infinite-value", "double-comma",
-    "missing-index-2", "attribute-in-table",
+    "missing-index-2", "attribute-in-table", "moment-with-sigma-type", "unknown-moment-table",
 ])
 def test_garbled_file_fails_reader(header, flop, change):
     text = written(header, *flop)

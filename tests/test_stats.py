@@ -35,7 +35,7 @@ def skew_normal_sample(shape, seed, n):
 # =============================================================================
 
 def test_hand_mean_sigma_and_skewness():
-    result = stats.summarise([1.0, 2.0, 4.0])
+    result = stats.summarise([1.0, 2.0, 4.0], nominal=2.0)
 
     # deviations -4/3, -1/3, 5/3
     second = (16.0 + 1.0 + 25.0) / 9.0 / 3.0
@@ -44,100 +44,90 @@ def test_hand_mean_sigma_and_skewness():
 
     assert result["n"] == 3
     assert result["mean"] == pytest.approx(7.0 / 3.0, rel=1e-12)
-    assert result["sigma"] == pytest.approx(math.sqrt(7.0 / 3.0), rel=1e-12)
+    assert result["std_dev"] == pytest.approx(math.sqrt(7.0 / 3.0), rel=1e-12)
     assert result["skewness"] == pytest.approx(adjusted, rel=1e-12)
 
 
-def test_normal_sample_tails_equal_sigma():
-    values = normal_sample()
-    result = stats.summarise(values)
-    sigma = result["sigma"]
+@pytest.mark.parametrize("shift", [0.008, -0.008])
+def test_early_and_late_carry_a_known_shift(shift):
+    # 100 dies of std dev 16.3 ps whose mean lies shift away from the nominal 405 ps
+    dies = np.random.default_rng(11).standard_normal(100)
+    dies = (dies - dies.mean()) / dies.std(ddof=1)
+    result = stats.summarise(0.405 + shift + 0.0163 * dies, nominal=0.405)
 
-    for name in ("early", "late"):
-        low, high = result["ci"][name]
-        assert low < sigma < high
+    assert result["mean_shift"] == pytest.approx(shift, abs=1e-12)
+    assert result["std_dev"] == pytest.approx(0.0163, rel=1e-12)
+    assert result["early"] == pytest.approx(0.0163 - shift / 3, rel=1e-9)
+    assert result["late"] == pytest.approx(0.0163 + shift / 3, rel=1e-9)
 
-
-def test_normal_sample_tails_near_normal_spread():
-    values = normal_sample()
-    result = stats.summarise(values)
-
-    # A normal maximum-likelihood fit spreads by the n-divisor deviation
-    spread = result["sigma"] * math.sqrt(99.0 / 100.0)
-    assert result["early"] == pytest.approx(spread, rel=0.02)
-    assert result["late"] == pytest.approx(spread, rel=0.02)
+    # normal mode's nominal -+ 3 sigma lands on the sample mean -+ 3 std dev
+    assert 0.405 + 3 * result["late"] == pytest.approx(result["mean"] + 3 * 0.0163, rel=1e-12)
+    assert 0.405 - 3 * result["early"] == pytest.approx(result["mean"] - 3 * 0.0163, rel=1e-12)
+    assert (result["late"] > result["early"]) == (shift > 0)
 
 
-def test_fit_agrees_with_scipy_fit():
+def test_quantiles_agree_with_scipy_fit():
     values = skew_normal_sample(4.0, seed=3, n=200)
-    result = stats.summarise(values)
+    result = stats.summarise(values, nominal=3.6)
 
     shape, location, scale = skewnorm.fit(values)
-    mean = skewnorm.mean(shape, location, scale)
-    early = mean - skewnorm.ppf(stats.EARLY_QUANTILE, shape, location, scale)
-    late = skewnorm.ppf(stats.LATE_QUANTILE, shape, location, scale) - mean
-
-    assert result["early"] == pytest.approx(early, rel=1e-3)
-    assert result["late"] == pytest.approx(late, rel=1e-3)
-    assert result["late"] > result["early"]
+    low = skewnorm.ppf(stats.TAIL_LOW, shape, location, scale)
+    high = skewnorm.ppf(stats.TAIL_HIGH, shape, location, scale)
+    assert result["quantile_low"] == pytest.approx(low, rel=1e-3)
+    assert result["quantile_high"] == pytest.approx(high, rel=1e-3)
+    assert high - result["mean"] > result["mean"] - low
 
 
-def test_lognormal_late_exceeds_early():
-    right = stats.summarise(lognormal_sample())
-    left = stats.summarise(-lognormal_sample())
-
-    # about the fitted mean no skew-normal has late/early above 1.043
-    assert right["late"] > 1.02 * right["early"]
-    assert left["early"] > 1.02 * left["late"]
-    assert right["skewness"] > 0.5
-    assert left["skewness"] < -0.5
-
-
-@pytest.mark.xfail(strict=True, reason=(
-    "measured from the mean, late and early sigma of a skew-normal "
-    "distribution differ by at most 4.3 % (shape 5.5, skewness 0.87), and "
-    "this sample gives 1.5 %, so exchanging them moves each figure by far "
-    "less than the 20 % rerun bound"))
-def test_exchanged_tails_exceed_rerun_bound():
-    values = skew_normal_sample(5.0, seed=4, n=100)
-    result = stats.summarise(values)
-
-    assert abs(result["late"] - result["early"]) > 0.2 * result["late"]
+def test_normal_quantiles_near_three_std_dev():
+    result = stats.summarise(normal_sample(seed=4, n=400), nominal=0.405)
+    for name, sign in (("quantile_low", -1), ("quantile_high", 1)):
+        distance = sign * (result[name] - result["mean"])
+        assert distance == pytest.approx(3 * result["std_dev"], rel=0.1)
 
 
 def test_skewness_beyond_family_is_clamped():
     values = np.random.default_rng(6).exponential(0.1, 100)
-    result = stats.summarise(values)
+    result = stats.summarise(values, nominal=0.1)
 
     assert result["skewness"] > 1.0
-    assert math.isfinite(result["early"]) and result["early"] > 0.0
-    assert math.isfinite(result["late"]) and result["late"] > result["early"]
+    assert math.isfinite(result["quantile_high"])
+    assert result["quantile_high"] - result["mean"] > result["mean"] - result["quantile_low"]
+
+
+def test_skewness_spread_near_normal_theory():
+    # standard error of the skewness of 100 normal samples, 0.241
+    n = 100
+    theory = math.sqrt(6.0 * n * (n - 1) / ((n - 2) * (n + 1) * (n + 3)))
+    result = stats.summarise(normal_sample(seed=5, n=n), nominal=0.405)
+    assert result["skewness_spread"] == pytest.approx(theory, rel=0.2)
 
 
 def test_shuffled_input_gives_same_result():
     values = lognormal_sample(seed=2)
     shuffled = np.random.default_rng(9).permutation(values)
 
-    assert stats.summarise(shuffled) == stats.summarise(values)
+    assert stats.summarise(shuffled, 1.0) == stats.summarise(values, 1.0)
 
 
 def test_seed_moves_intervals_only():
     values = normal_sample(seed=3)
-    first = stats.summarise(values, seed=0)
-    second = stats.summarise(values, seed=1)
+    first = stats.summarise(values, 0.4, seed=0)
+    second = stats.summarise(values, 0.4, seed=1)
 
-    for name in ("mean", "sigma", "early", "late", "skewness"):
+    for name in ("mean", "std_dev", "mean_shift", "early", "late", "skewness",
+                 "quantile_low", "quantile_high"):
         assert first[name] == second[name]
-    assert first["ci"]["sigma"] != second["ci"]["sigma"]
-    assert stats.summarise(values, seed=1) == second
+    assert first["ci"]["std_dev"] != second["ci"]["std_dev"]
+    assert stats.summarise(values, 0.4, seed=1) == second
 
 
 def test_result_is_plain_and_serialisable():
-    result = stats.summarise(normal_sample())
+    result = stats.summarise(normal_sample(), 0.4)
     text = json.dumps(result)
 
     assert json.loads(text)["n"] == 100
-    for name in ("mean", "sigma", "early", "late", "skewness"):
+    for name in ("nominal", "mean", "std_dev", "mean_shift", "early", "late", "skewness",
+                 "skewness_spread", "quantile_low", "quantile_high"):
         assert type(result[name]) is float
     for low, high in result["ci"].values():
         assert type(low) is float and type(high) is float and low < high
@@ -155,138 +145,10 @@ def test_result_is_plain_and_serialisable():
 ])
 def test_bad_samples_fail(values):
     with pytest.raises(ValueError):
-        stats.summarise(values)
+        stats.summarise(values, 0.4)
 
 
-# =============================================================================
-# Table form
-# =============================================================================
-
-def normal_table(seed):
-    generator = np.random.default_rng(seed)
-    return [generator.normal(mean, sigma, 100)
-            for mean, sigma in ((0.40, 0.016), (0.50, 0.020), (0.62, 0.031))]
-
-
-def lognormal_table(seed, sign=1.0):
-    generator = np.random.default_rng(seed)
-    return [sign * scale * np.exp(generator.normal(0.0, 0.3, 100))
-            for scale in (0.4, 0.5, 0.6)]
-
-
-def test_normal_table_keeps_one_group():
-    assert stats.table_form(normal_table(0)) == "early_and_late"
-
-
-def test_skewed_tables_split_in_both_directions():
-    right = lognormal_table(0)
-    left = lognormal_table(0, sign=-1.0)
-
-    assert stats.table_form(right) == "split"
-    assert stats.table_form(left) == "split"
-
-    right_skewness, (low, _) = stats.pooled_skewness(right)
-    left_skewness, (_, high) = stats.pooled_skewness(left)
-    assert right_skewness > 0.0 and low > 0.0
-    assert left_skewness < 0.0 and high < 0.0
-    assert left_skewness == pytest.approx(-right_skewness, rel=1e-9)
-
-
-def test_table_form_ignores_the_order_of_dies():
-    # the same permutation at every point renumbers the dies and changes nothing
-    table = lognormal_table(1)
-    order = np.random.default_rng(5).permutation(len(table[0]))
-    shuffled = [np.asarray(point)[order] for point in table]
-
-    estimate, interval = stats.pooled_skewness(table)
-    shuffled_estimate, shuffled_interval = stats.pooled_skewness(shuffled)
-    assert shuffled_estimate == pytest.approx(estimate, rel=1e-12)
-    assert stats.table_form(shuffled) == stats.table_form(table)
-
-
-@pytest.mark.parametrize("table", [
-    [],
-    [[0.40, 0.41, 0.43], [0.50, float("nan"), 0.52]],
-    [[0.40, 0.41, 0.43], [0.50, 0.51]],
-])
-def test_bad_tables_fail(table):
-    with pytest.raises(ValueError):
-        stats.table_form(table)
-
-
-# =============================================================================
-# Expected miss rate
-# =============================================================================
-
-def test_normal_miss_rate_near_two_percent():
-    rates = stats.miss_rate(normal_sample(), rerun_n=200, bound_pct=20.0)
-
-    assert set(rates) == {"sigma", "early", "late"}
-    assert 0.0 < rates["sigma"] < 0.08
-    assert rates["early"] < 0.08
-    assert rates["late"] < 0.08
-
-
-def test_floor_covers_spread_below_it():
-    # sigma of 0.2 ps in ns, so a 1 ps floor can never be passed
-    values = np.random.default_rng(7).normal(0.405, 0.0002, 100)
-    floored = stats.miss_rate(values, floor=0.001, trials=100)
-    bare = stats.miss_rate(values, floor=0.0, bound_pct=5.0, trials=100)
-
-    assert floored == {"sigma": 0.0, "early": 0.0, "late": 0.0}
-    assert bare["sigma"] > 0.0
-
-
-def test_tighter_bound_misses_more():
-    values = normal_sample(seed=8)
-    loose = stats.miss_rate(values, bound_pct=20.0, trials=100)
-    tight = stats.miss_rate(values, bound_pct=5.0, trials=100)
-
-    for name in ("sigma", "early", "late"):
-        assert tight[name] > loose[name]
-
-
-@pytest.mark.parametrize("arguments", [
-    {"rerun_n": 2},
-    {"rerun_n": 200.5},
-    {"bound_pct": 0.0},
-    {"bound_pct": float("nan")},
-    {"floor": -0.001},
-    {"trials": 0},
-])
-def test_bad_miss_rate_arguments_fail(arguments):
-    with pytest.raises(ValueError):
-        stats.miss_rate(normal_sample(), **arguments)
-
-
-def test_miss_rate_rejects_nan_sample():
-    values = normal_sample()
-    values[17] = np.nan
-    with pytest.raises(ValueError):
-        stats.miss_rate(values)
-
-
-def test_shared_dies_do_not_make_a_table_split():
-    # six grid points scaled from the same 100 normal dies carry no skew
-    normal_calls = 0
-    for seed in range(40):
-        dies = np.random.default_rng(100 + seed).standard_normal(100)
-        table = [0.4 + (0.01 + 0.002 * point) * dies for point in range(6)]
-        normal_calls += stats.table_form(table, seed=0) == "early_and_late"
-    assert normal_calls >= 36
-
-
-def test_late_exceeds_early_on_right_skew():
-    # skew-normal shape 7: late must not fall below early in most draws
-    ahead = 0
-    for seed in range(40):
-        values = skew_normal_sample(7.0, seed=200 + seed, n=100)
-        result = stats.summarise(values)
-        ahead += result["late"] >= result["early"]
-    assert ahead >= 38
-
-
-def test_table_with_unequal_counts_fails():
-    rng = np.random.default_rng(5)
-    with pytest.raises(ValueError, match="sample counts"):
-        stats.table_form([rng.standard_normal(100), rng.standard_normal(90)])
+@pytest.mark.parametrize("nominal", [float("nan"), float("inf"), "fast", None])
+def test_bad_nominal_fails(nominal):
+    with pytest.raises((ValueError, TypeError)):
+        stats.summarise(normal_sample(), nominal)

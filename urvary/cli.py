@@ -261,46 +261,58 @@ def rerun_command(context, corner, samples, seed_base, arcs, report, cells):
 @click.option("--arcs", default="", help="Judge only these related pins, comma separated.")
 @click.option("--out", default=None, type=click.Path(dir_okay=False),
               help="Result file (default BUILD/verify/sigma.json).")
-@click.option("--samples", default=montecarlo.SAMPLES, show_default=True,
-              help="Samples behind the written sigma.")
-@click.option("--rerun-samples", default=montecarlo.RERUN_SAMPLES, show_default=True)
 @click.pass_context
-def verify_command(context, libraries, rerun, arcs, out, samples, rerun_samples):
-    """Each written sigma against the rerun: 20 % or 1 ps, whichever is larger."""
+def verify_command(context, libraries, rerun, arcs, out):
+    """Each written sigma and moment against an independent rerun."""
     from . import verify
 
     chosen = {name for name in arcs.split(",") if name} or None
     try:
-        rows = verify.read_rerun(Path(rerun))
+        report = verify.read_rerun(Path(rerun))
         results = []
         for path in libraries:
-            results += verify.check_library(Path(path).read_text(), rows, chosen)
+            results += verify.check_library(Path(path).read_text(), report, chosen)
     except (verify.VerifyError, ValueError) as error:
         _fail(error)
 
     path = Path(out) if out else context.obj["build"] / "verify" / "sigma.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(results, indent=1) + "\n")
+
+    def where(item):
+        text = (f"{item['cell']} {item['related_pin']} to {item['pin']} {item['timing_type']} "
+                f"{item['table']} {item['figure']}")
+        if "slew_ns" in item:
+            text += f" {item['point']} slew {item['slew_ns']:.5g} load {item['load_pf']:.5g}"
+        return text
+
+    def figure(item, value):
+        return f"{value:.4g}" if item["figure"] == "skewness" else f"{value * 1e3:.3f} ps"
+
     for item in results:
         if item["status"] == "fail":
-            text = item.get("reason") or (f"written {item['written_ns'] * 1e3:.3f} ps, "
-                                          f"rerun {item['rerun_ns'] * 1e3:.3f} ps")
-            click.echo(f"FAIL {item['cell']} {item['related_pin']} {item['table']} "
-                       f"{item['sigma_type']} {item['point']} slew {item['slew_ns']:.5g} "
-                       f"load {item['load_pf']:.5g}: {text}")
+            text = item.get("reason") or ""
+            if "written" in item:
+                text = (f"written {figure(item, item['written'])}, rerun "
+                        f"{figure(item, item['rerun'])}, bound {figure(item, item['bound'])}"
+                        + (f", {text}" if text else ""))
+            click.echo(f"FAIL {where(item)}: {text}")
+
     result = verify.summary(results)
-    worst = result["worst"]
-    if worst:
-        click.echo(f"worst: {worst['cell']} {worst['related_pin']} {worst['table']} "
-                   f"{worst['sigma_type']} at slew {worst['slew_ns']:.5g} load "
-                   f"{worst['load_pf']:.5g}: {100 * worst['error_ns'] / worst['rerun_ns']:+.1f} %")
-    click.echo(f"sigma check: {result['judged']} judged, {result['failed']} failed, "
-               f"{result['not_compared']} groups not compared")
-    click.echo(f"chance that one correct figure misses by sampling alone ({samples} against "
-               f"{rerun_samples} normal samples): "
-               f"{100 * verify.chance_miss(samples, rerun_samples):.1f} %")
+    click.echo(f"{'figure':<9} {'judged':>6} {'failed':>6} {'worst/bound':>11} "
+               f"{'chance':>7}  worst at")
+    for kind, entry in result["kinds"].items():
+        worst = entry["worst"]
+        ratio = f"{worst['error'] / worst['bound']:+.2f}" if worst else "-"
+        click.echo(f"{kind:<9} {entry['judged']:>6} {entry['failed']:>6} {ratio:>11} "
+                   f"{100 * entry['chance']:>6.2f}%  {where(worst) if worst else 'none'}")
+    click.echo(f"check: {result['judged']} judged, {result['failed']} failed, "
+               f"{result['not_compared']} tables not compared; {result['expected_misses']:.2f} "
+               f"misses expected by sampling alone from correct figures")
+    click.echo("chance: the largest chance over a kind's figures that a correct figure misses "
+               "its bound by sampling alone")
     if result["judged"] == 0:
-        _fail(RuntimeError("no sigma was judged"))
+        _fail(RuntimeError("no figure was judged"))
     if result["failed"]:
         sys.exit(1)
 

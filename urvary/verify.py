@@ -1,176 +1,420 @@
 # -----------------------------------------------------------------------------
-# verify.py: written sigma against an independent rerun
+# verify.py: written sigma and moments against an independent rerun
 # -----------------------------------------------------------------------------
 
 import csv
 import math
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy.stats import norm
+
 from .interpolate import interpolate
-from .liberty import read_tables
+from .liberty import MOMENTS, read_tables
+from .montecarlo import REPORT_FIELDS, statistics_digest
 
-BOUND_PCT = 20.0       # of the rerun figure
-BOUND_NS = 0.001       # 1 ps, where larger
-MATCH = 1e-4           # relative; the report prints six digits
+# ------------------------------------------------------------------ bounds ---
 
-FIGURE = {"early_and_late": "sigma", "early": "early", "late": "late"}
-REPORT_FIELDS = ("cell", "related_pin", "table", "point", "slew_ns", "load_pf",
-                 "sigma_ns", "early_ns", "late_ns")
+BOUND_PCT      = 20.0     # sigma and std dev, of the rerun figure
+BOUND_NS       = 0.001    # 1 ps, where larger
+MEAN_BOUND_PCT = 5.0
+MEAN_BOUND_NS  = 0.002    # 2 ps, where larger
+SKEW_SPREADS   = 3.0      # sampling spreads of the skewness difference
+RERUN_SAMPLES  = 200      # least samples of an independent rerun
+MATCH          = 1e-4     # relative; the report prints six digits
+
+KINDS = ("std_dev", "early", "late", "mean", "skewness")
+TABLE_GROUPS = ("early", "late") + MOMENTS
+
+NUMBER_FIELDS = ("slew_ns", "load_pf", "nominal_ns", "mean_ns", "std_dev_ns", "mean_shift_ns",
+                 "early_ns", "late_ns", "skewness", "skewness_spread", "quantile_low_ns",
+                 "quantile_high_ns", "sigma_over_mean")
+COUNT_FIELDS = ("samples", "seed_first", "seed_last")
+KEY_FIELDS = ("cell", "pin", "related_pin", "timing_type", "table")
+DIGEST = re.compile(r"[0-9a-f]{64}")
+
+PROVENANCE = ("urvary_sigma_samples", "urvary_sigma_seed_first", "urvary_sigma_seed_last",
+              "urvary_statistics_sha256")
 
 
 class VerifyError(RuntimeError):
-    """An input that the check cannot read, so nothing can be judged."""
+    """An input that the check cannot read or must refuse, so nothing is judged."""
 
 
 # ---------------------------------------------------------------- rerun CSV ---
 
 
-def read_rerun(path: Path) -> list[dict]:
-    """Rows of a rerun report; every row must parse."""
+@dataclass
+class RerunCell:
+    samples: int
+    seed_first: int
+    seed_last: int
+    digest: str = ""
+    lines: list[str] = field(default_factory=list)
+
+
+@dataclass
+class Rerun:
+    rows: list[dict]
+    cells: dict[str, RerunCell]
+
+
+def _count(text, where, name):
+    if not re.fullmatch(r"\d+", text or ""):
+        raise VerifyError(f"{where}: {name} {text!r} is not a whole number")
+    return int(text)
+
+
+def read_rerun(path: Path) -> Rerun:
+    """Rows of a rerun report, each cell closed by its digest row; every row must parse."""
     path = Path(path)
     if not path.is_file():
         raise VerifyError(f"rerun report {path} missing")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames is None or not set(REPORT_FIELDS) <= set(reader.fieldnames):
-        raise VerifyError(f"{path}: header lacks {', '.join(REPORT_FIELDS)}")
-    rows = []
-    for number, row in enumerate(reader, 2):
+
+    header, rows, cells = None, [], {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        where = f"{path}:{number}"
+        values = next(csv.reader([line]))
+        if header is None:
+            if tuple(values) != REPORT_FIELDS:
+                raise VerifyError(f"{where}: header is not {','.join(REPORT_FIELDS)}")
+            header = values
+            continue
+        if len(values) != len(header):
+            raise VerifyError(f"{where}: {len(values)} fields, the header has {len(header)}")
+        row = dict(zip(header, values))
+        cell = row["cell"]
+        if not cell:
+            raise VerifyError(f"{where}: no cell")
+
+        if row["point"] == "digest":
+            entry = cells.get(cell)
+            if entry is None or entry.digest:
+                raise VerifyError(f"{where}: digest row of {cell} without rows, or repeated")
+            if not DIGEST.fullmatch(row["note"]):
+                raise VerifyError(f"{where}: digest {row['note']!r} is not a SHA-256")
+            if statistics_digest(entry.lines) != row["note"]:
+                raise VerifyError(f"{where}: digest of {cell} does not match its rows")
+            entry.digest = row["note"]
+            continue
+
+        counts = [_count(row[name], where, name) for name in COUNT_FIELDS]
+        entry = cells.setdefault(cell, RerunCell(*counts))
+        if entry.digest:
+            raise VerifyError(f"{where}: row of {cell} after its digest row")
+        if counts != [entry.samples, entry.seed_first, entry.seed_last]:
+            raise VerifyError(f"{where}: samples or seeds differ from the first row of {cell}")
+        entry.lines.append(line)
+        for name in KEY_FIELDS:
+            if not row[name]:
+                raise VerifyError(f"{where}: no {name}")
+
         if row["point"] == "omitted":
-            rows.append({"cell": row["cell"], "related_pin": row["related_pin"],
-                         "table": row["table"], "point": "omitted"})
+            rows.append({**{name: row[name] for name in KEY_FIELDS}, "point": "omitted",
+                         "note": row["note"]})
             continue
         if row["point"] not in ("grid", "design"):
-            raise VerifyError(f"{path}:{number}: unknown point kind {row['point']!r}")
-        try:
-            parsed = {key: float(row[key]) for key in REPORT_FIELDS[4:]}
-        except (TypeError, ValueError) as error:
-            raise VerifyError(f"{path}:{number}: unreadable number: {error}") from error
-        if not all(math.isfinite(value) for value in parsed.values()):
-            raise VerifyError(f"{path}:{number}: a figure is not finite")
-        parsed.update({key: row[key] for key in REPORT_FIELDS[:4]})
+            raise VerifyError(f"{where}: unknown point kind {row['point']!r}")
+        parsed = {name: row[name] for name in KEY_FIELDS + ("point",)}
+        for name in NUMBER_FIELDS:
+            try:
+                parsed[name] = float(row[name])
+            except ValueError:
+                raise VerifyError(f"{where}: {name} {row[name]!r} is not a number") from None
+            if not math.isfinite(parsed[name]):
+                raise VerifyError(f"{where}: {name} is not finite")
         rows.append(parsed)
+
+    if header is None:
+        raise VerifyError(f"{path}: no header")
     if not rows:
         raise VerifyError(f"{path}: no rows")
-    return rows
+    for cell, entry in cells.items():
+        if not entry.digest:
+            raise VerifyError(f"{path}: {cell} has no digest row")
+    return Rerun(rows, cells)
+
+
+# ------------------------------------------------------------ independence ---
+
+
+def provenance(attributes: dict, library: str) -> dict:
+    """Sample count, seed range and statistics digest that a written library carries."""
+    missing = [name for name in PROVENANCE if name not in attributes]
+    if missing:
+        raise VerifyError(f"{library} carries no {', '.join(missing)}")
+    where = f"{library} attribute"
+    found = {"samples": _count(attributes["urvary_sigma_samples"], where, "urvary_sigma_samples"),
+             "seed_first": _count(attributes["urvary_sigma_seed_first"], where,
+                                  "urvary_sigma_seed_first"),
+             "seed_last": _count(attributes["urvary_sigma_seed_last"], where,
+                                 "urvary_sigma_seed_last"),
+             "digest": attributes["urvary_statistics_sha256"]}
+    if found["seed_last"] - found["seed_first"] + 1 != found["samples"]:
+        raise VerifyError(f"{library}: seeds {found['seed_first']} to {found['seed_last']} "
+                          f"do not hold {found['samples']} samples")
+    return found
+
+
+def check_independence(library: dict, rerun: RerunCell | None, cell: str) -> None:
+    """Refuse a rerun that is small, shares a seed or copies the library's figures."""
+    if rerun is None:
+        raise VerifyError(f"rerun report holds no rows of {cell}")
+    if rerun.samples < RERUN_SAMPLES:
+        raise VerifyError(f"rerun of {cell} has {rerun.samples} samples, at least "
+                          f"{RERUN_SAMPLES} are needed")
+    if rerun.seed_last - rerun.seed_first + 1 != rerun.samples:
+        raise VerifyError(f"rerun of {cell}: seeds {rerun.seed_first} to {rerun.seed_last} "
+                          f"do not hold {rerun.samples} samples")
+    if max(rerun.seed_first, library["seed_first"]) <= min(rerun.seed_last,
+                                                           library["seed_last"]):
+        raise VerifyError(f"rerun of {cell} shares seeds with the library: {rerun.seed_first} "
+                          f"to {rerun.seed_last} against {library['seed_first']} to "
+                          f"{library['seed_last']}")
+    if rerun.digest == library["digest"]:
+        raise VerifyError(f"rerun of {cell} is the library's own statistics (digest "
+                          f"{rerun.digest[:12]})")
+
+
+# ------------------------------------------------------------------- judge ---
+
+
+def bound(rerun: float, bound_pct: float = BOUND_PCT, bound_ns: float = BOUND_NS) -> float:
+    return max(bound_pct / 100.0 * abs(rerun), bound_ns)
+
+
+def judge(written: float, rerun: float, bound_pct: float = BOUND_PCT,
+          bound_ns: float = BOUND_NS) -> tuple[bool, float]:
+    """Pass flag and error (ns) of one written figure against its rerun."""
+    error = written - rerun
+    return abs(error) <= bound(rerun, bound_pct, bound_ns), error
+
+
+def most_skewed(index_1, index_2, values) -> tuple[int, int]:
+    """Grid position of the largest skewness magnitude; the first one on a tie."""
+    best = (0, 0)
+    for i in range(len(index_1)):
+        for j in range(len(index_2)):
+            if abs(values[i][j]) > abs(values[best[0]][best[1]]):
+                best = (i, j)
+    return best
+
+
+def judge_skewness(written: float, rerun: float, rerun_spread: float, library_samples: int,
+                   rerun_samples: int) -> tuple[bool, float, float, str]:
+    """Pass flag, difference, bound and reason of the skewness at one point.
+
+    The library's own spread is the rerun's bootstrap spread scaled by the
+    square root of the sample counts, because the Liberty holds no interval.
+    """
+    if not rerun_spread > 0.0:
+        raise VerifyError(f"skewness spread {rerun_spread} of the rerun is not positive")
+    library_spread = rerun_spread * math.sqrt(rerun_samples / library_samples)
+    limit = SKEW_SPREADS * math.hypot(library_spread, rerun_spread)
+    difference = written - rerun
+    if abs(difference) > limit:
+        return False, difference, limit, "difference beyond three spreads"
+    if (abs(written) > SKEW_SPREADS * library_spread and abs(rerun) >
+            SKEW_SPREADS * rerun_spread and written * rerun < 0.0):
+        return False, difference, limit, "opposite signs, both clear of zero"
+    return True, difference, limit, ""
+
+
+# ---------------------------------------------------------------- chances ---
+
+
+def chance(kind: str, std_dev: float, figure: float, library_samples: int,
+           rerun_samples: int) -> float:
+    """Chance that a correct figure misses its bound by sampling alone.
+
+    Normal samples: a std dev from n samples spreads by sigma / sqrt(2 (n - 1)),
+    a mean by sigma / sqrt(n), and an early or late sigma carries a third of
+    the mean's spread on top of the std dev's.
+    """
+    if library_samples < 3 or rerun_samples < 3:
+        raise ValueError("a chance needs at least 3 samples on each side")
+    if kind == "skewness":
+        return float(2.0 * norm.sf(SKEW_SPREADS))
+    if not std_dev > 0.0:
+        raise ValueError(f"std dev {std_dev} is not positive")
+
+    sides = (library_samples, rerun_samples)
+    if kind == "mean":
+        spread = std_dev * math.sqrt(sum(1.0 / n for n in sides))
+        limit = bound(figure, MEAN_BOUND_PCT, MEAN_BOUND_NS)
+    elif kind in ("std_dev", "early", "late"):
+        variance = sum(1.0 / (2.0 * (n - 1)) for n in sides)
+        if kind != "std_dev":
+            variance += sum(1.0 / (9.0 * n) for n in sides)
+        spread = std_dev * math.sqrt(variance)
+        limit = bound(figure)
+    else:
+        raise ValueError(f"unknown figure kind {kind!r}")
+    return float(2.0 * norm.sf(limit / spread))
+
+
+# ----------------------------------------------------------------- library ---
 
 
 def _close(a: float, b: float) -> bool:
     return abs(a - b) <= MATCH * max(abs(a), abs(b))
 
 
-def _find(rows, cell, related_pin, table, slew, load, point):
-    found = [row for row in rows
-             if row["cell"] == cell and row["related_pin"] == related_pin and
-             row["table"] == table and row["point"] == point and
-             _close(row["slew_ns"], slew) and _close(row["load_pf"], load)]
+def _arc_tables(tables: list[dict]) -> dict:
+    """{(pin, related pin, timing type, table): {figure: table}} of one cell."""
+    arcs: dict = {}
+    for table in tables:
+        key = (table["pin"], table["related_pin"], table["timing_type"], table["base"])
+        figure = table["figure"]
+        if figure == "sigma":
+            if table["group"] != f"ocv_sigma_{table['base']}":
+                continue
+            names = ("early", "late") if table["sigma_type"] == "early_and_late" else \
+                (table["sigma_type"],)
+        else:
+            names = (figure,)
+        for name in names:
+            if name in arcs.setdefault(key, {}):
+                raise VerifyError(f"{' '.join(key)}: two {name} tables")
+            arcs[key][name] = table
+    return arcs
+
+
+def _rows_of(rerun: Rerun, cell: str, key: tuple) -> list[dict]:
+    return [row for row in rerun.rows
+            if row["cell"] == cell and tuple(row[name] for name in KEY_FIELDS[1:]) == key]
+
+
+def _find(rows: list[dict], slew: float, load: float) -> dict | None:
+    found = [row for row in rows if row["point"] == "grid" and _close(row["slew_ns"], slew)
+             and _close(row["load_pf"], load)]
     if len(found) > 1:
-        raise VerifyError(f"rerun holds {cell} {related_pin} {table} at {slew}, {load} twice")
+        raise VerifyError(f"rerun holds {found[0]['table']} at {slew}, {load} twice")
     return found[0] if found else None
 
 
-# ------------------------------------------------------------------- judge ---
+def _at(table: dict, slew: float, load: float) -> float:
+    return interpolate(table["index_1"], table["index_2"], table["values"], slew, load)
 
 
-def judge(written: float, rerun: float, bound_pct: float = BOUND_PCT,
-          bound_ns: float = BOUND_NS) -> tuple[bool, float]:
-    """Pass flag and error (ns) of one written sigma against its rerun."""
-    error = written - rerun
-    return abs(error) <= max(bound_pct / 100.0 * abs(rerun), bound_ns), error
+def _judge_point(base: dict, groups: dict, row: dict, slew: float, load: float, point: str,
+                 counts: tuple[int, int]) -> list[dict]:
+    """Std dev, early, late and mean of one point against its rerun row."""
+    std_dev = _at(groups["std_dev"], slew, load)
+    written = {"std_dev": std_dev,
+               "early": _at(groups["early"], slew, load),
+               "late": _at(groups["late"], slew, load),
+               "mean": _at(groups["nominal"], slew, load) + _at(groups["mean_shift"], slew, load)}
+    items = []
+    for kind, value in written.items():
+        rerun = row[f"{kind}_ns"]
+        if kind == "mean":
+            ok, error = judge(value, rerun, MEAN_BOUND_PCT, MEAN_BOUND_NS)
+            limit = bound(rerun, MEAN_BOUND_PCT, MEAN_BOUND_NS)
+        else:
+            ok, error = judge(value, rerun)
+            limit = bound(rerun)
+        items.append({**base, "figure": kind, "point": point, "slew_ns": slew,
+                      "load_pf": load, "written": value, "rerun": rerun, "error": error,
+                      "bound": limit, "chance": chance(kind, std_dev, value, *counts),
+                      "status": "pass" if ok else "fail"})
+    return items
 
 
-def check_library(text: str, rows: list[dict], arcs: set[str] | None = None) -> list[dict]:
-    """Every sigma of a written library at each grid point and design point.
+def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list[dict]:
+    """Every sigma and moment of a written library against the rerun.
 
-    arcs limits the check to those related pins; every other sigma is listed as
-    not compared.
+    arcs limits the check to those related pins; every other table is listed
+    as not compared.
     """
     library = read_tables(text)
+    source = provenance(library["attributes"], library["library"])
     results = []
     for cell_name, cell in library["cells"].items():
-        groups = [table for table in cell["tables"] if table["sigma_type"] is not None]
-        if not groups:
-            raise VerifyError(f"{cell_name}: the library holds no sigma table")
+        check_independence(source, rerun.cells.get(cell_name), cell_name)
+        counts = (source["samples"], rerun.cells[cell_name].samples)
 
-        # every nominal table needs its sigma, or a timer reads a spread of zero
-        for table in cell["tables"]:
-            if table["sigma_type"] is not None:
+        for key, groups in _arc_tables(cell["tables"]).items():
+            base = {"cell": cell_name, "pin": key[0], "related_pin": key[1],
+                    "timing_type": key[2], "table": key[3]}
+            if arcs is not None and key[1] not in arcs:
+                results.append({**base, "figure": "all", "status": "not compared"})
                 continue
-            if arcs is not None and table["related_pin"] not in arcs:
+            missing = [name for name in ("nominal",) + TABLE_GROUPS if name not in groups]
+            if missing:
+                results.append({**base, "figure": "all", "point": "table", "status": "fail",
+                                "reason": f"no {', '.join(missing)} table"})
                 continue
-            kinds = {group["sigma_type"] for group in groups
-                     if (group["pin"], group["related_pin"], group["timing_type"]) ==
-                        (table["pin"], table["related_pin"], table["timing_type"]) and
-                     group["group"] == f"ocv_sigma_{table['group']}"}
-            if "early_and_late" not in kinds and not {"early", "late"} <= kinds:
-                results.append({"cell": cell_name, "related_pin": table["related_pin"],
-                                "table": table["group"], "sigma_type": ", ".join(sorted(kinds))
-                                or "none", "point": "table", "slew_ns": float("nan"),
-                                "load_pf": float("nan"), "status": "fail",
-                                "reason": "nominal table without a full sigma group"})
-        for group in groups:
-            table = group["group"].removeprefix("ocv_sigma_")
-            figure = FIGURE.get(group["sigma_type"])
-            if figure is None:
-                raise VerifyError(f"{cell_name}: unknown sigma_type {group['sigma_type']}")
-            base = {"cell": cell_name, "related_pin": group["related_pin"], "table": table,
-                    "sigma_type": group["sigma_type"]}
-            if arcs is not None and group["related_pin"] not in arcs:
-                results.append({**base, "status": "not compared"})
-                continue
-            if group["index_2"] is None:
-                raise VerifyError(f"{cell_name}: one-axis sigma table {group['group']}")
+            if any(groups[name]["index_2"] is None for name in TABLE_GROUPS):
+                raise VerifyError(f"{cell_name} {' '.join(key)}: one-axis sigma table")
 
-            # grid points
-            for i, slew in enumerate(group["index_1"]):
-                for j, load in enumerate(group["index_2"]):
-                    row = _find(rows, cell_name, group["related_pin"], table, slew, load, "grid")
+            rows = _rows_of(rerun, cell_name, key)
+            omitted = [row for row in rows if row["point"] == "omitted"]
+            if omitted:
+                results.append({**base, "figure": "all", "point": "table", "status": "fail",
+                                "reason": f"left out of the rerun: {omitted[0]['note']}"})
+                continue
+            design = [row for row in rows if row["point"] == "design"]
+            if not design:
+                results.append({**base, "figure": "all", "point": "table", "status": "fail",
+                                "reason": "no design-point row in the rerun"})
+
+            # grid points of the std dev table
+            grid = groups["std_dev"]
+            for slew in grid["index_1"]:
+                for load in grid["index_2"]:
+                    row = _find(rows, slew, load)
                     if row is None:
-                        results.append({**base, "point": "grid", "slew_ns": slew,
-                                        "load_pf": load, "status": "fail",
+                        results.append({**base, "figure": "all", "point": "grid",
+                                        "slew_ns": slew, "load_pf": load, "status": "fail",
                                         "reason": "no rerun at this point"})
                         continue
-                    written = group["values"][i][j]
-                    ok, error = judge(written, row[f"{figure}_ns"])
-                    results.append({**base, "point": "grid", "slew_ns": slew, "load_pf": load,
-                                    "written_ns": written, "rerun_ns": row[f"{figure}_ns"],
-                                    "error_ns": error, "status": "pass" if ok else "fail"})
+                    results += _judge_point(base, groups, row, slew, load, "grid", counts)
 
             # design points between grid values
-            for row in rows:
-                if (row["cell"], row["related_pin"], row["table"], row["point"]) != \
-                        (cell_name, group["related_pin"], table, "design"):
-                    continue
-                written = interpolate(group["index_1"], group["index_2"], group["values"],
-                                      row["slew_ns"], row["load_pf"])
-                ok, error = judge(written, row[f"{figure}_ns"])
-                results.append({**base, "point": "design", "slew_ns": row["slew_ns"],
-                                "load_pf": row["load_pf"], "written_ns": written,
-                                "rerun_ns": row[f"{figure}_ns"], "error_ns": error,
-                                "status": "pass" if ok else "fail"})
+            for row in design:
+                results += _judge_point(base, groups, row, row["slew_ns"], row["load_pf"],
+                                        "design", counts)
+
+            # skewness at the table's most skewed point
+            skewness = groups["skewness"]
+            i, j = most_skewed(skewness["index_1"], skewness["index_2"], skewness["values"])
+            slew, load = skewness["index_1"][i], skewness["index_2"][j]
+            row = _find(rows, slew, load)
+            if row is None:
+                results.append({**base, "figure": "skewness", "point": "grid", "slew_ns": slew,
+                                "load_pf": load, "status": "fail",
+                                "reason": "no rerun at the most skewed point"})
+                continue
+            written = skewness["values"][i][j]
+            ok, difference, limit, reason = judge_skewness(written, row["skewness"],
+                                                           row["skewness_spread"], *counts)
+            results.append({**base, "figure": "skewness", "point": "grid", "slew_ns": slew,
+                            "load_pf": load, "written": written, "rerun": row["skewness"],
+                            "error": difference, "bound": limit,
+                            "chance": chance("skewness", 1.0, written, *counts),
+                            "status": "pass" if ok else "fail", "reason": reason})
     return results
 
 
-def chance_miss(samples: int, rerun_samples: int, bound_pct: float = BOUND_PCT) -> float:
-    """Chance that a correct sigma misses its rerun by more than the bound.
-
-    Normal samples: the log of a sample sigma has a spread of about
-    1 / sqrt(2 (n - 1)), and the two estimates are independent.
-    """
-    from scipy.stats import norm
-
-    if samples < 3 or rerun_samples < 3:
-        raise ValueError("chance_miss needs at least 3 samples on each side")
-    spread = math.sqrt(1 / (2 * (samples - 1)) + 1 / (2 * (rerun_samples - 1)))
-    high = math.log(1 + bound_pct / 100.0) / spread
-    low = math.log(1 - bound_pct / 100.0) / spread
-    return float(norm.sf(high) + norm.cdf(low))
-
-
 def summary(results: list[dict]) -> dict:
+    """Counts, worst item of each figure kind and the expected chance misses."""
     judged = [item for item in results if item["status"] in ("pass", "fail")]
-    failed = [item for item in judged if item["status"] == "fail"]
-    worst = max(judged, key=lambda item: abs(item.get("error_ns", 0.0)) /
-                max(abs(item.get("rerun_ns", 1.0)), 1e-12), default=None)
-    return {"judged": len(judged), "failed": len(failed),
-            "not_compared": len(results) - len(judged), "worst": worst}
+    kinds = {}
+    for kind in KINDS:
+        items = [item for item in judged if item["figure"] == kind and "bound" in item]
+        kinds[kind] = {
+            "judged": len(items),
+            "failed": sum(item["status"] == "fail" for item in items),
+            "worst": max(items, key=lambda item: abs(item["error"]) / item["bound"],
+                         default=None),
+            "chance": max((item["chance"] for item in items), default=0.0),
+        }
+    return {"judged": len(judged),
+            "failed": sum(item["status"] == "fail" for item in judged),
+            "not_compared": len(results) - len(judged),
+            "expected_misses": sum(item.get("chance", 0.0) for item in judged),
+            "kinds": kinds}

@@ -16,12 +16,14 @@ read_verilog $env(URVARY_NETLIST)
 link_design probe_top
 
 # constraints
+set sta_preset_clear_arcs_enabled 1
+set_false_path -from [get_ports rst_n]
 create_clock -name clk -period 2 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition $env(URVARY_SLEW) [get_ports {clk d rst_n}]
 set_input_delay 0 -clock clk [get_ports {d rst_n}]
-set_load $env(URVARY_LOAD) [get_ports q]
-set_output_delay 0 -clock clk [get_ports q]
+set_load $env(URVARY_LOAD) [get_ports {q cleared_q}]
+set_output_delay 0 -clock clk [get_ports {q cleared_q}]
 
 # reports
 puts "section dcalc"
@@ -36,4 +38,10 @@ foreach edge {rise fall} {
     report_checks -digits 6 -${edge}_to capture/D -path_delay $delay
   }
 }
+foreach delay {max min} {
+  puts "section chain $delay"
+  report_checks -digits 6 -through cleared/RESET_B -to cleared_q -path_delay $delay
+}
+puts "section dcalc chain"
+report_dcalc -digits 6 -from cleared/RESET_B -to cleared/Q
 puts "section end"
