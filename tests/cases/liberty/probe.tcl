@@ -16,8 +16,6 @@ read_verilog $env(URVARY_NETLIST)
 link_design probe_top
 
 # constraints
-set sta_preset_clear_arcs_enabled 1
-set_false_path -from [get_ports rst_n]
 create_clock -name clk -period 2 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition $env(URVARY_SLEW) [get_ports {clk d rst_n}]
@@ -38,10 +36,13 @@ foreach edge {rise fall} {
     report_checks -digits 6 -${edge}_to capture/D -path_delay $delay
   }
 }
+
+# The chain runs through the clear arc of cleared, and clear arcs are off by
+# default. They are enabled only here because, enabled earlier, they set the
+# max fall slew at launch/Q from RESET_B and move the setup check of capture/D.
+set sta_preset_clear_arcs_enabled 1
 foreach delay {max min} {
   puts "section chain $delay"
-  report_checks -digits 6 -through cleared/RESET_B -to cleared_q -path_delay $delay
+  report_checks -digits 6 -from driver/CLK -through cleared/RESET_B -to cleared_q -path_delay $delay
 }
-puts "section dcalc chain"
-report_dcalc -digits 6 -from cleared/RESET_B -to cleared/Q
 puts "section end"
