@@ -1,14 +1,16 @@
 # -----------------------------------------------------------------------------
-# test_hand_check.py: RESET_B to Q against an independent deck
+# test_hand_check.py: figures checked against independent sums
 # -----------------------------------------------------------------------------
 
+import json
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from urvary import kit, measure, spice
+from urvary import kit, liberty, measure, spice
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 SLEW = 0.2     # ns, 20 to 80 %
@@ -65,3 +67,53 @@ def test_reset_to_q_matches_independent_deck(tmp_path, extracted):
 
     assert measured == pytest.approx(independent, rel=0.005, abs=0.0005)
     assert 0.1 < measured < 1.0
+
+
+# -----------------------------------------------------------------------------
+# Early and late sigma of the released library from its committed samples
+# -----------------------------------------------------------------------------
+
+RELEASED = "tt_025C_1v80"
+
+
+def bilinear(index_1, index_2, values, x1, x2):
+    """Plain lookup between the four surrounding entries, end intervals extended."""
+    index_1, index_2, values = np.asarray(index_1), np.asarray(index_2), np.asarray(values)
+    i = min(max(np.searchsorted(index_1, x1, side="right") - 1, 0), len(index_1) - 2)
+    j = min(max(np.searchsorted(index_2, x2, side="right") - 1, 0), len(index_2) - 2)
+    t = (x1 - index_1[i]) / (index_1[i + 1] - index_1[i])
+    u = (x2 - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - t) * (1 - u) * values[i, j] + t * (1 - u) * values[i + 1, j]
+            + (1 - t) * u * values[i, j + 1] + t * u * values[i + 1, j + 1])
+
+
+def test_released_early_late_and_shift_by_hand():
+    point = json.loads(Path(f"reports/sigma/{RELEASED}.point.json").read_text())
+    text = Path(f"lib/sky130_fd_sc_hd/{RELEASED}/{point['cell']}.lib").read_text()
+    tables = liberty.read_tables(text)["cells"][point["cell"]]["tables"]
+    key = (point["pin"], point["related_pin"], point["timing_type"])
+
+    def written(group, sigma_type=None):
+        return liberty.find_table(tables, *key, group, sigma_type)
+
+    # statistics by NumPy alone
+    samples = np.asarray(point["values_ns"])
+    assert samples.size == int(liberty.read_tables(text)["attributes"]["urvary_sigma_samples"])
+    table = written(point["table"])
+    nominal = bilinear(table["index_1"], table["index_2"], table["values"],
+                       point["slew_ns"], point["load_pf"])
+    shift = samples.mean() - nominal
+    std_dev = samples.std(ddof=1)
+    expected = {("ocv_mean_shift", None): shift, ("ocv_std_dev", None): std_dev,
+                ("ocv_sigma", "early"): std_dev - shift / 3,
+                ("ocv_sigma", "late"): std_dev + shift / 3}
+
+    # the written entries at the same grid point
+    for (prefix, sigma_type), value in expected.items():
+        group = written(f"{prefix}_{point['table']}", sigma_type)
+        i = int(np.flatnonzero(np.isclose(group["index_1"], point["slew_ns"]))[0])
+        j = int(np.flatnonzero(np.isclose(group["index_2"], point["load_pf"]))[0])
+        assert group["values"][i][j] == pytest.approx(value, rel=1e-6), (prefix, sigma_type)
+
+    # the point was chosen for its shift, so a lost or reversed shift shows
+    assert abs(shift) > 0.2 * std_dev

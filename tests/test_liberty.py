@@ -206,6 +206,15 @@ def test_negative_skewness_and_shift_are_written(header, flop):
     assert shift["values"][0][0] == -0.004
 
 
+def test_no_moments_keeps_early_and_late(header, flop):
+    nominal, stats = flop
+    text = written(header, nominal, stats, moments=False)
+    assert "ocv_std_dev" not in text and "ocv_mean_shift" not in text and "ocv_skewness" not in text
+    tables = sigma_tables(text, nominal["cell"])
+    late = liberty.find_table(tables, "Q", "CLK", "rising_edge", "ocv_sigma_cell_rise", "late")
+    assert late["values"] == stats["arcs"][0]["sigma"]["cell_rise"]["late"]
+
+
 def test_provenance_attributes(header, flop):
     nominal, stats = flop
     attributes = liberty.read_tables(written(header, nominal, stats))["attributes"]
@@ -254,7 +263,11 @@ def test_constraint_alias(header, flop):
         assert alias["values"] == standard["values"]
     assert aliased.count("ocv_sigma_rise_constraiint (") == 4
     assert aliased.count("ocv_sigma_fall_constraiint (") == 4
-    assert "ocv_std_dev_rise_constraiint" not in aliased
+    for moment in liberty.MOMENTS:
+        standard = liberty.find_table(tables, "D", "CLK", "hold_rising", f"ocv_{moment}_fall_constraint")
+        alias = liberty.find_table(tables, "D", "CLK", "hold_rising", f"ocv_{moment}_fall_constraiint")
+        assert alias["values"] == standard["values"]
+        assert (alias["figure"], alias["base"]) == (moment, "fall_constraint")
 
 
 def test_alias_without_constraint_sigma_writes_none(header, latch):

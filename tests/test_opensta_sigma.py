@@ -315,7 +315,7 @@ def test_report_dcalc_prints_table_sigma_at_grid_point(tmp_path, pocv):
 # -----------------------------------------------------------------------------
 
 def test_paths_use_late_for_max_and_early_for_min(tmp_path):
-    text = without_group(write(), r"ocv_std_dev_\w+")
+    text = liberty.write_cell_library(HEADER, NOMINAL, STATS, moments=False)
     report = sections(run(tmp_path, text))
     quantile = report["quantile"]
 
@@ -532,9 +532,17 @@ def test_standard_constraint_name_is_ignored(tmp_path, pocv):
         assert found[kind, edge] == pytest.approx(nominal, abs=TOLERANCE), (kind, edge)
 
 
+def alias_without_constraint_moments():
+    text = write(alias=True)
+    for moment in liberty.MOMENTS:
+        text = without_group(text, rf"ocv_{moment}_(?:rise|fall)_constraiint")
+    return text
+
+
 @pytest.mark.parametrize("alias", [False, True], ids=["misspelt", "alias"])
 def test_misspelt_constraint_name_is_used(tmp_path, alias):
-    text = write(alias=True) if alias else misspelt(write())
+    # the misspelt constraint moments would take the place of the sigma groups
+    text = alias_without_constraint_moments() if alias else misspelt(write())
     for kind in ("setup", "hold"):
         text = merged_early_late(text, f"{kind}_rising", "fall_constraint", "ocv_sigma_fall_constraiint")
     report = sections(run(tmp_path, text))
@@ -565,9 +573,11 @@ def test_misspelt_constraint_name_is_used(tmp_path, alias):
 
 
 @pytest.mark.parametrize("pocv", ["normal", "skew_normal"])
-def test_misspelt_constraint_moments_are_used(tmp_path, pocv):
+@pytest.mark.parametrize("alias", [False, True], ids=["misspelt", "alias"])
+def test_misspelt_constraint_moments_are_used(tmp_path, pocv, alias):
     text = write()
-    report = sections(run(tmp_path, misspelt(text, ("sigma",) + liberty.MOMENTS), pocv=pocv))
+    spelt = write(alias=True) if alias else misspelt(text, ("sigma",) + liberty.MOMENTS)
+    report = sections(run(tmp_path, spelt, pocv=pocv))
     quantile = report["quantile"]
     found = check_values(report)
 

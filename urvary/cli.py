@@ -22,6 +22,7 @@ CORNERS = {
 PLANNED_CORNERS = ("tt_025C_1v50", "tt_025C_1v20", "tt_025C_1v00")
 DEFAULT_CELLS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1")
 CONFIG = Path("signoff/urvary.toml")
+CHECK_POINT = ("sky130_fd_sc_hd__dfrtp_4", "CLK", "cell_rise")
 
 
 # ----------------------------------------------------------------- helpers ---
@@ -322,11 +323,14 @@ def verify_command(context, libraries, rerun, arcs, out):
 @click.option("--out", default=None, type=click.Path(file_okay=False),
               help="Folder (default BUILD/lib/sky130_fd_sc_hd/CORNER).")
 @click.option("--opensta-constraint-alias", is_flag=True,
-              help="Also write the constraint sigma under the name OpenSTA 3.1.0 reads.")
+              help="Also write the constraint sigma and moments under the names OpenSTA "
+                   "3.1.0 reads.")
+@click.option("--no-moments", "no_moments", is_flag=True,
+              help="Leave out the LVF moment groups, for OpenSTA 3.1.0 in normal mode.")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def liberty_command(context, corner, out, opensta_constraint_alias, cells):
-    """Liberty with nominal and ocv_sigma tables."""
+def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, cells):
+    """Liberty with nominal tables, early and late ocv_sigma and LVF moments."""
     from . import liberty
 
     build = context.obj["build"]
@@ -355,7 +359,8 @@ def liberty_command(context, corner, out, opensta_constraint_alias, cells):
             continue
 
         text = liberty.write_cell_library(header, base, sigma,
-                                          opensta_constraint_alias=opensta_constraint_alias)
+                                          opensta_constraint_alias=opensta_constraint_alias,
+                                          moments=not no_moments)
         liberty.write_file(folder / f"{cell_name}.lib", text)
         click.echo(f"wrote {folder / f'{cell_name}.lib'}")
 
@@ -378,7 +383,7 @@ def run_command(context, corner, samples, cells):
     context.invoke(mc_command, corner=corner, samples=samples,
                    seed_base=montecarlo.SEED_BASE, report=None, cells=cells)
     context.invoke(liberty_command, corner=corner, out=None, opensta_constraint_alias=False,
-                   cells=cells)
+                   no_moments=False, cells=cells)
 
 
 @main.command("release")
@@ -395,6 +400,21 @@ def release_command(context, corner):
     for path in files:
         shutil.copyfile(path, target / path.name)
         click.echo(f"copied {path} to {target / path.name}")
+
+    # one point's samples for the hand check of early and late sigma
+    stats_folder = context.obj["build"] / "stats" / corner
+    cell_name, related_pin, table = CHECK_POINT
+    try:
+        result = json.loads((stats_folder / f"{cell_name}.json").read_text())
+        rows = json.loads((stats_folder / f"{cell_name}.samples.json").read_text())
+        point = montecarlo.check_point(result, rows, related_pin, table)
+    except (OSError, ValueError) as error:
+        _fail(error)
+    path = Path("reports/sigma") / f"{corner}.point.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(point, indent=1) + "\n")
+    click.echo(f"wrote {path}: {cell_name} {related_pin} {table} at slew "
+               f"{point['slew_ns']:.5g} ns, load {point['load_pf']:.5g} pF")
 
 
 @main.command("path")

@@ -25,15 +25,16 @@ SIGMA_GROUPS = {
     "fall_constraint": "ocv_sigma_fall_constraint",
 }
 
-# The installed OpenSTA reads constraint sigma only under this spelling.
+# The installed OpenSTA reads constraint variation only under this spelling.
 OPENSTA_CONSTRAINT_ALIAS = {
-    "rise_constraint": "ocv_sigma_rise_constraiint",
-    "fall_constraint": "ocv_sigma_fall_constraiint",
+    "rise_constraint": "rise_constraiint",
+    "fall_constraint": "fall_constraiint",
 }
 
 SIGMA_TYPES = ("early", "late", "early_and_late")
 
-# LVF moments, read by sta in skew_normal mode
+# LVF moments. OpenSTA 3.1.0 reads them in skew_normal mode, and in normal
+# mode takes ocv_std_dev in place of the early and late ocv_sigma groups.
 MOMENTS          = ("std_dev", "mean_shift", "skewness")
 POSITIVE_FIGURES = ("early", "late", "std_dev")
 
@@ -206,19 +207,11 @@ def _kind(table_name):
     return "constraint" if table_name in CONSTRAINT_TABLES else "delay"
 
 
-def _moment_group(figure, name):
-    return f"ocv_{figure}_{name}"
-
-
-def _sigma_entries(name, sigma_table, where, alias):
-    """List the (group, sigma_type, index_1, index_2, values) written for one sigma table.
-
-    Early and late sigma go in ocv_sigma groups for sta's normal mode, the
-    three moments in the LVF moment groups for its skew_normal mode.
-    """
-    sigma_groups = [SIGMA_GROUPS[name]]
+def _sigma_entries(name, sigma_table, where, alias, moments):
+    """List the (group, sigma_type, index_1, index_2, values) written for one sigma table."""
+    names = [name]
     if alias and name in OPENSTA_CONSTRAINT_ALIAS:
-        sigma_groups.append(OPENSTA_CONSTRAINT_ALIAS[name])
+        names.append(OPENSTA_CONSTRAINT_ALIAS[name])
 
     entries = []
     for key in ("early", "late") + MOMENTS:
@@ -226,11 +219,13 @@ def _sigma_entries(name, sigma_table, where, alias):
         flat = values if index_2 is None else [v for row in values for v in row]
         if key in POSITIVE_FIGURES and any(v <= 0 for v in flat):
             raise ValueError(f"{where}: {key} sigma not positive")
-        if key in MOMENTS:
-            entries.append((_moment_group(key, name), None, index_1, index_2, values))
+        if key in MOMENTS and not moments:
             continue
-        for group in sigma_groups:
-            entries.append((group, key, index_1, index_2, values))
+        for table_name in names:
+            if key in MOMENTS:
+                entries.append((f"ocv_{key}_{table_name}", None, index_1, index_2, values))
+            else:
+                entries.append((f"ocv_sigma_{table_name}", key, index_1, index_2, values))
     return entries
 
 
@@ -239,7 +234,7 @@ def _arc_key(arc, where):
             _field(arc, "timing_type", where))
 
 
-def _collect_sigma(nominal, stats, alias):
+def _collect_sigma(nominal, stats, alias, moments):
     """Match the statistics to nominal arcs; return {arc key: {table: entries}}."""
     if stats is None:
         return {}
@@ -272,7 +267,7 @@ def _collect_sigma(nominal, stats, alias):
                 raise ValueError(f"{where}: sigma {name} has no nominal table")
             if name in omitted:
                 raise ValueError(f"{where}: {name} is both written and omitted")
-            entries[name] = _sigma_entries(name, sigma_table, f"{where} {name}", alias)
+            entries[name] = _sigma_entries(name, sigma_table, f"{where} {name}", alias, moments)
         for name, reason in omitted.items():
             if name not in SIGMA_GROUPS:
                 raise ValueError(f"{where}: unknown omitted table {name!r}")
@@ -299,8 +294,13 @@ def left_out_arcs(stats):
     return out
 
 
-def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=False):
-    """Return the Liberty text of one cell at one corner."""
+def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=False,
+                       moments=True):
+    """Return the Liberty text of one cell at one corner.
+
+    moments=False leaves out the LVF moment groups, so that OpenSTA 3.1.0 in
+    normal mode reads the early and late sigma and with them the mean shift.
+    """
     cell = _text(_field(nominal, "cell", "nominal"), "nominal cell")
     corner = _text(_field(nominal, "corner", "nominal"), "nominal corner")
     vdd = _number(_field(nominal, "vdd", "nominal"), "nominal vdd")
@@ -312,7 +312,7 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     pg_pins = _field(nominal, "pg_pins", "nominal")
     arcs = _field(nominal, "arcs", "nominal")
     run = _field(nominal, "run", "nominal")
-    sigma = _collect_sigma(nominal, stats, opensta_constraint_alias)
+    sigma = _collect_sigma(nominal, stats, opensta_constraint_alias, moments)
 
     # nominal tables per arc
     arc_tables = []
@@ -818,15 +818,15 @@ def _table_kind(kind):
     """(figure, nominal table) of a timing group, or (None, None) if unknown."""
     if kind in NOMINAL_TABLES:
         return "nominal", kind
-    for base, alias in OPENSTA_CONSTRAINT_ALIAS.items():
-        if kind == alias:
-            return "sigma", base
+    canonical = {alias: name for name, alias in OPENSTA_CONSTRAINT_ALIAS.items()}
     for figure in ("sigma",) + MOMENTS:
         prefix = f"ocv_{figure}_"
         if kind.startswith(prefix):
             base = kind.removeprefix(prefix)
             if base in NOMINAL_TABLES:
                 return figure, base
+            if base in canonical:
+                return figure, canonical[base]
     return None, None
 
 

@@ -227,6 +227,30 @@ def write_values(run: dict, cell_name: str, folder: Path) -> Path:
     return path
 
 
+def check_point(result: dict, sample_rows: list[dict], related_pin: str, table: str) -> dict:
+    """Samples of the grid point whose mean shift is largest against its std dev.
+
+    The point is committed beside the library so that a test can recompute
+    its early and late sigma from the samples alone.
+    """
+    arc = next((arc for arc in result["arcs"] if arc["related_pin"] == related_pin), None)
+    if arc is None or table not in arc["sigma"]:
+        raise ValueError(f"{result['cell']} has no {related_pin} {table} statistics")
+    data = arc["sigma"][table]
+    points = [(abs(data["mean_shift"][i][j]) / data["std_dev"][i][j], slew, load)
+              for i, slew in enumerate(data["index_1"])
+              for j, load in enumerate(data["index_2"])]
+    _, slew, load = max(points)
+    found = [row for row in sample_rows if (row["arc"], row["table"]) == (related_pin, table)
+             and row["slew"] == slew and row["load"] == load]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} sample rows of {related_pin} {table} at {slew}, {load}")
+    return {"generator": "urvary release; do not edit", "cell": result["cell"],
+            "corner": result["corner"], "pin": arc["pin"], "related_pin": related_pin,
+            "timing_type": arc["timing_type"], "table": table, "slew_ns": slew, "load_pf": load,
+            "seed_first": result["seed_base"], "values_ns": found[0]["values"]}
+
+
 # ------------------------------------------------------------------ report ---
 
 REPORT_FIELDS = ("cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ns",

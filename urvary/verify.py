@@ -269,9 +269,11 @@ def _arc_tables(tables: list[dict]) -> dict:
     for table in tables:
         key = (table["pin"], table["related_pin"], table["timing_type"], table["base"])
         figure = table["figure"]
+
+        # OpenSTA's misspelt constraint copies repeat the standard groups
+        if figure != "nominal" and table["group"] != f"ocv_{figure}_{table['base']}":
+            continue
         if figure == "sigma":
-            if table["group"] != f"ocv_sigma_{table['base']}":
-                continue
             names = ("early", "late") if table["sigma_type"] == "early_and_late" else \
                 (table["sigma_type"],)
         else:
