@@ -15,8 +15,9 @@ cells at the operating points of a mapped design. Every figure comes from its
 own ngspice runs on the netlists that ``signoff extract`` writes (Magic,
 C-only, with diffusion areas), with the kit's own mismatch models. The output is
 one Liberty file per cell and corner holding measured nominal delay, slew and
-capacitance tables and, beside each characterised table, its ``ocv_sigma``
-group.
+capacitance tables and, beside each characterised table, its early and late
+``ocv_sigma`` groups and the LVF moment groups (``ocv_std_dev``,
+``ocv_mean_shift`` and ``ocv_skewness``).
 
 The stages of a run are listed below. Each reads only what an earlier stage
 wrote.
@@ -153,23 +154,50 @@ The rerun used by ``urvary verify`` has 200 samples with seeds 5000 + *k*.
 7. Statistics
 =============
 
-The figures written for each grid point are defined as follows.
+OpenSTA adds variation to the nominal table value, never to the Monte Carlo
+mean, so every figure below is taken against the nominal table as written,
+looked up at the grid point as a timer does. The figures of each grid point
+and design point are defined as follows.
 
-=============== ====================================================================
-Figure          Definition
-=============== ====================================================================
-sigma           sample standard deviation (*n* - 1) of all samples
-early, late     distance from the mean of a skew-normal distribution, fitted by maximum
-                likelihood, to its 15.87 % and 84.13 % quantiles
-table form      ``early`` and ``late`` groups where the bootstrap 95 % interval of the
-                table's pooled skewness excludes zero, else one ``early_and_late``
-                group holding sigma; the bootstrap picks the same dies at every point
-interval        bootstrap of 2,000 resamples with seed 0
-=============== ====================================================================
+================ ===================================================================
+Figure           Definition
+================ ===================================================================
+mean, std dev    sample mean and standard deviation (*n* - 1) of all samples
+mean shift       sample mean less the written nominal table at the same point
+skewness         adjusted sample skewness
+early, late      std dev - mean shift / 3 and std dev + mean shift / 3
+3-sigma tails    0.135 % and 99.865 % quantiles of a skew-normal distribution fitted by
+                 maximum likelihood, reported beside each point, never written
+interval         bootstrap of 2,000 resamples with seed 0, for std dev, early, late and
+                 skewness, and the spread (standard deviation) of the bootstrap skewness
+================ ===================================================================
 
-Measured from the mean, early and late sigma of any skew-normal distribution
-differ by at most 4.3 %, so the split tables carry little of the skew. This
-is listed in ``signoff/pending`` as a miss of the plan's definition.
+With these definitions the nominal value plus or minus three early or late
+sigma is the sample mean plus or minus three std dev, which is what OpenSTA
+computes in ``normal`` mode from ``ocv_sigma`` groups. In ``skew_normal`` mode
+it reads the three moment groups instead (section 3 of the OpenSTA sigma note).
+A table whose early sigma is zero or negative at any point, which needs a mean
+shift beyond three std dev, is left out and its cell is listed in
+``signoff/pending``.
+
+Every written table carries separate early and late ``ocv_sigma`` groups and
+the three moment groups, all on the sigma grid. OpenSTA 3.1.0 in ``normal``
+mode takes ``ocv_std_dev`` in place of the early and late groups whenever both
+are present, so on the released files ``normal`` mode gives the nominal value
+plus or minus three std dev and drops the mean shift. ``skew_normal`` mode uses
+the shift and the skewness. ``urvary liberty --no-moments`` writes the same
+library without the moment groups for ``normal`` mode.
+
+Each written library carries its sample count, seed range and the SHA-256 of
+its statistics as library attributes (``urvary_sigma_samples``,
+``urvary_sigma_seed_first``, ``urvary_sigma_seed_last`` and
+``urvary_statistics_sha256``), declared with ``define``. The statistics report
+``reports/sigma/CORNER.csv`` and the rerun report carry the same count and
+seeds on every row, and close the rows of each cell with a ``digest`` row
+holding the SHA-256 of those lines. ``urvary release`` also writes the samples
+of one grid point, dfrtp_4 CLK to Q rise where the mean shift is largest against
+the std dev, to ``reports/sigma/CORNER.point.json``, so that a test recomputes
+the written early and late sigma from them.
 
 8. Results at tt_025C_1v80
 ==========================
@@ -229,15 +257,41 @@ Check                       Method                                             B
 =========================== ================================================== ==================== ===========================
 reading, logic, nominal     ``signoff run signoff/urvary.toml``                its own              signoff
 arcs, kit median
-sigma                       each sigma read back from the written file against 20 % or 1 ps          ``urvary verify``
-                            the 200-sample rerun at the same point
-sigma between grid values   the written table at each design point off the     20 % or 1 ps         ``urvary verify``
-                            grid against the rerun there
+std dev, early, late        each figure read back from the written file        20 % or 1 ps         ``urvary verify``
+                            against the 200-sample rerun, at every grid point
+                            and interpolated at every design point
+mean                        nominal table plus mean shift against the rerun's  5 % or 2 ps          ``urvary verify``
+                            mean, at the same points
+skewness                    the written skewness at each table's most skewed   three spreads        ``urvary verify``
+                            grid point against the rerun
+independence                rerun sample count, seed range and statistics      exact                ``urvary verify``
+                            digest against the library's, and a design-point
+                            row for every table
 mapping                     Yosys maps a reset shift register with latches     all mapped           ``tests/test_mapping.py``
                             using both written files
 timed path                  one ``write_path_spice`` path, 1,000 samples        10 % on mean, sigma  ``urvary path``
                             committed and 100 afresh in CI (Timed Path Check)
 =========================== ================================================== ==================== ===========================
+
+The skewness bound is three times the spread of the difference of the two
+estimates. The rerun's spread is its bootstrap spread at that point, and the
+library's is the same scaled by the square root of the ratio of the sample
+counts, because the Liberty holds no interval. The signs must agree only where
+both estimates lie more than three of their own spreads from zero. Note that
+the difference bound already fails every such case, so the sign rule only
+names the cause.
+
+``urvary verify`` refuses a rerun of fewer than 200 samples, one whose seeds
+overlap the library's, one whose digest equals the library's own statistics
+and a report whose digest does not match its rows. It prints, for each kind
+of figure, the largest chance that a correct figure misses its bound by
+sampling alone, and the sum of these chances over every judged figure as the
+number of misses to expect. The chances come from normal samples: a std dev
+from *n* samples spreads by sigma / sqrt(2 (*n* - 1)), a mean by sigma /
+sqrt(*n*), and an early or late sigma adds a ninth of the mean's variance to the
+std dev's. For 100 against 200 samples a correct std dev misses 20 % with a
+chance of 2.1 %, and a correct early sigma with a mean shift of 0.49 std dev
+with 8 %.
 
 CI (``.ci/run``) runs on two cores. It installs everything, runs ``make
 test``, characterises dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh, reruns their

@@ -130,7 +130,8 @@ def test_skewness_difference_limit():
     limit = 3 * math.hypot(0.17, 0.17 * math.sqrt(2))
     ok, difference, found, _ = verify.judge_skewness(0.8 + limit - 1e-4, 0.8, 0.17, 100, 200)
     assert ok and found == pytest.approx(limit)
-    assert not verify.judge_skewness(0.8 + limit + 1e-4, 0.8, 0.17, 100, 200)[0]
+    ok, _, _, reason = verify.judge_skewness(0.8 + limit + 1e-4, 0.8, 0.17, 100, 200)
+    assert not ok and reason.startswith("difference")
     assert not verify.judge_skewness(0.8 - limit - 1e-4, 0.8, 0.17, 100, 200)[0]
 
 
@@ -140,7 +141,9 @@ def test_skewness_sign_only_where_both_clear_of_zero():
     assert verify.judge_skewness(-0.2, 0.2, 0.17, 100, 200)[0]
     # a narrow spread puts both clear of zero, where the signs must agree
     ok, _, _, reason = verify.judge_skewness(0.05, -0.05, 0.01, 100, 200)
-    assert not ok and reason
+    assert not ok and reason.startswith("opposite signs")
+    ok, _, _, reason = verify.judge_skewness(0.5, -0.02, 0.17, 100, 200)
+    assert ok
     assert verify.judge_skewness(0.05, 0.06, 0.01, 100, 200)[0]
 
 

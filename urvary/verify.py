@@ -215,11 +215,14 @@ def judge_skewness(written: float, rerun: float, rerun_spread: float, library_sa
     library_spread = rerun_spread * math.sqrt(rerun_samples / library_samples)
     limit = SKEW_SPREADS * math.hypot(library_spread, rerun_spread)
     difference = written - rerun
-    if abs(difference) > limit:
-        return False, difference, limit, "difference beyond three spreads"
+
+    # opposite signs clear of zero always break the difference bound too, and
+    # are named first because they are the plainer cause
     if (abs(written) > SKEW_SPREADS * library_spread and abs(rerun) >
             SKEW_SPREADS * rerun_spread and written * rerun < 0.0):
         return False, difference, limit, "opposite signs, both clear of zero"
+    if abs(difference) > limit:
+        return False, difference, limit, "difference beyond three spreads"
     return True, difference, limit, ""
 
 
