@@ -132,9 +132,9 @@ The ten findings of the first review are listed in the table below.
 ==============
 
 The cases below were found by reading the plan against the requirements. Each
-one holds for the plan. Case 14 is built. The parts of the others are not built
-yet, so each stands in ``signoff/pending`` with the rule that its part must
-follow.
+one holds for the plan. Cases 14 and 16 are built. The parts of the others are
+not built yet, so each stands in ``signoff/pending`` with the rule that its
+part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -196,10 +196,11 @@ follow.
        20 % rerun check, and the planted fault "early and late sigma exchanged"
        cannot be caught.
      - high
-     - Not fixed: the reference point of early and late sigma (mean, median or
-       nominal) is a change to the statistics of the plan and needs its own
-       review.
-     - ``plan:fault:early_late_swap``, ``plan:miss:early_late_definition``
+     - Early and late sigma are now taken against the written nominal table
+       (case 23). At 1.8 V their largest ratio gives the exchange a margin of
+       1.35 times the bound, short of the 1.5 required.
+     - ``tests/test_verify.py`` (``test_early_late_exchange_fails``); the
+       ``[[fault]]`` entry waits in ``plan:fault:early_late_swap``
 
 4. Review of the Built Flow
 ===========================
@@ -227,8 +228,8 @@ listed below.
      - high
      - An arc with a missed table is left out whole, and the cell is not written
        unless ``signoff/pending`` names it. ``urvary verify`` fails every nominal
-       table without an ``early_and_late`` group or both ``early`` and ``late``.
-     - ``tests/test_verify.py`` (``test_missing_sigma_group_fails``),
+       table without its early and late sigma and its three moment groups.
+     - ``tests/test_verify.py`` (``test_missing_moment_group_fails``),
        ``tests/test_cli_liberty.py``, ``tests/test_liberty.py``
        (``test_arc_with_an_omitted_table_is_left_out_whole``)
    * - 18
@@ -249,16 +250,19 @@ listed below.
        interval was about 2.4 times too narrow. A table made from one normal
        draw was called split in 41 % of seeds.
      - medium
-     - The resample picks the same samples at every point of the table.
-     - ``tests/test_stats.py`` (``test_shared_dies_do_not_make_a_table_split``)
+     - The resample picked the same samples at every point of the table. The
+       pooled skewness and the table form it chose were later removed, because
+       every table now carries both early and late groups.
+     - None needed since the removal.
    * - 20
      - Early and late took the fitted quantiles from the sample mean, not from
        the fit's own mean. On dfrtp_4 CLK to Q rise the fit's mean lies 0.64 ps
        lower, and a right skew was written as late below early at all 12 points
        of the two skewed tables.
      - low
-     - Both tails are measured from the fitted distribution's mean.
-     - ``tests/test_stats.py`` (``test_late_exceeds_early_on_right_skew``)
+     - Both tails were measured from the fitted distribution's mean. Early and
+       late sigma no longer come from the fit (case 23).
+     - None needed since the change.
    * - 21
      - The cache key left out the ngspice start-up file, so a change to
        ``ngbehavior`` would have returned results of the old setting.
@@ -273,6 +277,63 @@ listed below.
      - None needed.
 
 The reader also found that the Monte Carlo mean lies above the nominal table at
-81 of 84 grid points, by 0.27 to 0.49 sigma on dfrtp_4 CLK to Q rise. This
-bears on the choice of reference point for early and late sigma that stands in
-``signoff/pending``.
+81 of 84 grid points, by 0.27 to 0.49 sigma on dfrtp_4 CLK to Q rise. Case 23
+takes early and late sigma against the nominal table for that reason.
+
+5. Second Round on the Plan
+===========================
+
+The plan's sections on statistics, LVF moments and verification were changed
+and reviewed in a second round. Three of its findings are built here and listed
+below under the numbers 11, 14 and 15 of that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 23 (11)
+     - Early and late sigma measured from the fitted mean at the 1-sigma
+       quantiles are at most 4.3 % apart and drop the mean shift. On dfrtp_4 CLK
+       to Q rise at 1.8 V the Monte Carlo mean lies 0.3 to 0.35 std dev above
+       the nominal table, so nominal + 3 late sigma fell 11.6 to 15.5 ps short
+       of the fitted 99.865 % quantile, and the rerun shared the definition.
+     - high
+     - Mean shift is the sample mean less the written nominal table. Early and
+       late sigma are std dev - shift / 3 and std dev + shift / 3. The LVF
+       moment groups are written beside them. OpenSTA 3.1.0 takes
+       ``ocv_std_dev`` over the ``ocv_sigma`` groups in ``normal`` mode, so the
+       shift reaches its report in ``skew_normal`` mode, or in ``normal`` mode
+       from a file written with ``--no-moments``.
+     - ``tests/test_stats.py`` (``test_early_and_late_carry_a_known_shift``),
+       ``tests/test_hand_check.py``
+       (``test_released_early_late_and_shift_by_hand``),
+       ``tests/test_opensta_sigma.py`` in both modes, the rise and fall swap
+       ``[[fault]]``
+   * - 24 (14)
+     - A sign test on the skewness at a table's most skewed point disagrees
+       with a correct rerun in 26 to 50 % of cases where the true skewness is 0
+       to 0.2, as on 1.8 V delays.
+     - high
+     - The difference is judged within three sampling spreads, and the signs
+       must agree only where both estimates lie more than three spreads from
+       zero.
+     - ``tests/test_verify.py`` (``test_skewness_difference_limit``,
+       ``test_skewness_sign_only_where_both_clear_of_zero``,
+       ``test_most_skewed_point_in_both_orders``)
+   * - 25 (15)
+     - From 100 against 200 samples a correct early sigma with a mean shift of
+       0.35 to 0.49 std dev misses 20 % in 6 to 8 % of cases, and a fixed-seed
+       fresh comparison that lands on such a draw fails every run.
+     - high
+     - ``urvary verify`` prints the chance of a miss for each kind of figure and
+       the number of misses to expect. Setting the library's sample count per
+       corner and judging only committed release results in CI belong to the
+       repair of the range and the CI sample, and are not built here.
+     - ``tests/test_verify.py``
+       (``test_chance_of_early_sigma_against_simulation``,
+       ``test_chance_by_hand``)
