@@ -215,6 +215,19 @@ def test_no_moments_keeps_early_and_late(header, flop):
     assert late["values"] == stats["arcs"][0]["sigma"]["cell_rise"]["late"]
 
 
+@pytest.mark.parametrize("factor, fails", [(1.000002, True), (1.0000005, False)])
+def test_statistics_of_another_nominal_fail(header, flop, factor, fails):
+    # a mean shift taken against an older nominal table would move every arrival
+    nominal, stats = flop
+    table = nominal["arcs"][0]["tables"]["cell_rise"]
+    table["values"] = [[value * factor for value in row] for row in table["values"]]
+    if fails:
+        with pytest.raises(ValueError, match="rerun urvary mc"):
+            written(header, nominal, stats)
+    else:
+        written(header, nominal, stats)
+
+
 def test_provenance_attributes(header, flop):
     nominal, stats = flop
     attributes = liberty.read_tables(written(header, nominal, stats))["attributes"]

@@ -154,6 +154,10 @@ def chain_library():
         table = copy.deepcopy(clock_to_q[source])
         for key in ("early", "late") + liberty.MOMENTS:
             flatten(table, key)
+        target_table = clear["tables"][target]
+        table["nominal"] = [[liberty.interpolate(target_table["index_1"], target_table["index_2"],
+                                                 target_table["values"], x1, x2)
+                             for x2 in table["index_2"]] for x1 in table["index_1"]]
         sigma[target] = table
     stats["arcs"].append({"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "sigma": sigma})
     return write(stats, nominal=nominal)

@@ -66,6 +66,15 @@ def test_early_and_late_carry_a_known_shift(shift):
     assert (result["late"] > result["early"]) == (shift > 0)
 
 
+@pytest.mark.parametrize("shift", [0.008, -0.008])
+def test_constraint_early_is_its_late(shift):
+    # sta adds the early sigma to hold and the late one to setup
+    dies = np.random.default_rng(12).standard_normal(100)
+    dies = (dies - dies.mean()) / dies.std(ddof=1)
+    result = stats.summarise(0.1 + shift + 0.02 * dies, nominal=0.1, constraint=True)
+    assert result["early"] == result["late"] == pytest.approx(0.02 + shift / 3, rel=1e-9)
+
+
 def test_quantiles_agree_with_scipy_fit():
     values = skew_normal_sample(4.0, seed=3, n=200)
     result = stats.summarise(values, nominal=3.6)
@@ -127,7 +136,8 @@ def test_result_is_plain_and_serialisable():
 
     assert json.loads(text)["n"] == 100
     for name in ("nominal", "mean", "std_dev", "mean_shift", "early", "late", "skewness",
-                 "skewness_spread", "quantile_low", "quantile_high"):
+                 "quantile_low", "quantile_high", "mean_spread", "std_dev_spread",
+                 "early_spread", "late_spread", "skewness_spread"):
         assert type(result[name]) is float
     for low, high in result["ci"].values():
         assert type(low) is float and type(high) is float and low < high

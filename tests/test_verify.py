@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urvary import liberty, montecarlo, verify
+from scipy.stats import skewnorm
+
+from urvary import liberty, montecarlo, stats, verify
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -58,9 +60,13 @@ def rerun_result(stats=None, samples=200, seed_base=5000, change=None):
                 std_dev, shift = lookup("std_dev"), lookup("mean_shift")
                 return {"nominal": base, "mean": base + shift, "std_dev": std_dev,
                         "mean_shift": shift, "early": lookup("early"), "late": lookup("late"),
-                        "skewness": lookup("skewness"), "skewness_spread": 0.17,
+                        "skewness": lookup("skewness"),
                         "quantile_low": base + shift - 3 * std_dev,
-                        "quantile_high": base + shift + 3 * std_dev}
+                        "quantile_high": base + shift + 3 * std_dev,
+                        "mean_spread": std_dev / 200 ** 0.5,
+                        "std_dev_spread": std_dev / 398 ** 0.5,
+                        "early_spread": 1.1 * std_dev / 398 ** 0.5,
+                        "late_spread": 1.1 * std_dev / 398 ** 0.5, "skewness_spread": 0.17}
 
             grid = {key: [[None] * len(table["index_2"]) for _ in table["index_1"]]
                     for key in montecarlo.FIGURES}
@@ -167,32 +173,40 @@ def test_most_skewed_point_in_both_orders(values, expected):
 # -----------------------------------------------------------------------------
 
 def test_chance_by_hand():
-    # std dev: spread sqrt(1/198 + 1/398) = 0.08695, 0.2 / 0.08695 = 2.300, two tails 2.14 %
-    assert verify.chance("std_dev", 0.01, 0.01, 100, 200) == pytest.approx(0.02144, abs=2e-4)
-    # skewness: two tails beyond three spreads
-    assert verify.chance("skewness", 1.0, 0.5, 100, 200) == pytest.approx(0.0027, abs=1e-4)
-    with pytest.raises(ValueError):
-        verify.chance("std_dev", 0.01, 0.01, 2, 200)
-    with pytest.raises(ValueError):
-        verify.chance("median", 0.01, 0.01, 100, 200)
+    # normal std dev: rerun spread 1/sqrt(398), library sqrt 2 times that, total 0.08675;
+    # 0.2 / 0.08675 = 2.305, two tails 2.12 %
+    assert verify.chance(0.2, 1 / 398 ** 0.5, 100, 200) == pytest.approx(0.0212, abs=2e-4)
+    assert verify.chance(0.2, 1 / 398 ** 0.5, 200, 200) < verify.chance(0.2, 1 / 398 ** 0.5,
+                                                                         100, 200)
+    for arguments in ((0.2, 0.05, 2, 200), (0.2, 0.0, 100, 200), (0.2, float("nan"), 100, 200)):
+        with pytest.raises(ValueError):
+            verify.chance(*arguments)
 
 
-def test_chance_of_early_sigma_against_simulation():
-    # a mean shift of 0.49 std dev, 100 against 200 normal samples, 4,000 trials
+@pytest.mark.parametrize("shape, figure", [(0.0, "early"), (5.0, "late"), (5.0, "std_dev")])
+def test_chance_against_simulation(shape, figure):
+    # 100 against 200 samples with a mean shift of 0.35 std dev, 4,000 trials; the
+    # chance takes its spread from the bootstrap of one 200-sample rerun
+    distribution = skewnorm(shape)
+    sigma = distribution.std()
+    nominal = distribution.mean() - 0.35 * sigma
     generator = np.random.default_rng(21)
-    nominal, shift, sigma = 0.5, 0.49 * 0.02, 0.02
 
-    def early(count):
-        draws = generator.normal(nominal + shift, sigma, (4000, count))
-        return draws.std(axis=1, ddof=1) - (draws.mean(axis=1) - nominal) / 3
+    def figures(draws):
+        std_dev = draws.std(axis=1, ddof=1)
+        shift = draws.mean(axis=1) - nominal
+        return {"early": std_dev - shift / 3, "late": std_dev + shift / 3,
+                "std_dev": std_dev}[figure]
 
-    library, rerun = early(100), early(200)
+    library = figures(distribution.rvs((4000, 100), random_state=generator))
+    rerun = figures(distribution.rvs((4000, 200), random_state=generator))
     simulated = np.mean(np.abs(library - rerun) > 0.2 * rerun)
-    expected = verify.chance("early", sigma, sigma - shift / 3, 100, 200)
 
-    # the binomial spread of 4,000 trials at 8 % is 0.43 %
-    assert 0.06 < expected < 0.10
-    assert simulated == pytest.approx(expected, abs=0.015)
+    one = stats.summarise(distribution.rvs(200, random_state=generator), nominal)
+    expected = verify.chance(0.2 * one[figure], one[f"{figure}_spread"], 100, 200)
+
+    # the binomial spread of 4,000 trials at 5 % is 0.35 %
+    assert simulated == pytest.approx(expected, rel=0.3, abs=0.005)
 
 
 # -----------------------------------------------------------------------------
@@ -294,6 +308,37 @@ def test_missing_moment_group_fails(tmp_path, group):
     assert len(results) == 1 and results[0]["reason"].startswith("no ")
 
 
+@pytest.mark.parametrize("factor, fails", [(1.0002, True), (1.00005, False)])
+def test_rerun_against_another_nominal_fails(tmp_path, factor, fails):
+    def move(result):
+        result["arcs"][0]["sigma"]["cell_rise"]["nominal"][0][1] *= factor
+    results = failed(check(tmp_path, result=rerun_result(change=move)))
+    assert [(item["figure"], item.get("reason")) for item in results] == \
+        ([("nominal", "rerun taken against another nominal table")] if fails else [])
+
+
+def test_file_without_moments_judged_on_early_and_late(tmp_path):
+    nominal, stats = flop()
+    text = liberty.write_cell_library(HEADER, nominal, stats, moments=False)
+    results = check(tmp_path, text)
+    assert not failed(results)
+    judged = {item["figure"] for item in results if item["status"] == "pass"}
+    assert judged == {"early", "late"}
+    assert len([item for item in results if item["figure"] == "moments"]) == 4
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the skewness is judged at one point per table within three "
+    "sampling spreads, 0.88 for 100 against 200 samples at a spread of 0.17, so "
+    "a table of zeros passes against a rerun at 0.5; in skew_normal mode that "
+    "costs 0.67 std dev of the late arrival"))
+def test_zeroed_skewness_table_fails(tmp_path):
+    def zero(stats):
+        table = stats["arcs"][0]["sigma"]["cell_rise"]
+        table["skewness"] = [[0.0] * len(row) for row in table["skewness"]]
+    assert failed(check(tmp_path, library(change=zero)))
+
+
 def test_arcs_not_chosen_are_listed_not_judged(tmp_path):
     results = check(tmp_path, arcs={"D"})
     assert results and all(item["status"] == "not compared" for item in results)
@@ -319,11 +364,12 @@ def test_seeds_just_clear_pass(tmp_path):
         check(tmp_path, result=rerun_result(seed_base=seed_base))
 
 
-def test_library_own_statistics_fail(tmp_path):
-    result = rerun_result()
+def test_relabelled_library_statistics_fail(tmp_path):
+    # the library's own figures under 200 samples and seeds 5000 to 5199
+    own = rerun_result(samples=100, seed_base=1000)["statistics_sha256"]
+    text = library(change=lambda stats: stats.update(statistics_sha256=own))
     with pytest.raises(verify.VerifyError, match="own statistics"):
-        check(tmp_path, library(change=lambda stats: stats.update(
-            statistics_sha256=result["statistics_sha256"], seed_base=1000)), result)
+        check(tmp_path, text)
 
 
 def test_library_without_provenance_fails(tmp_path):

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from .interpolate import interpolate  # noqa: F401  (part of this module's interface)
+from .interpolate import interpolate
 
 # -----------------------------------------------------------------------------
 # Names and fixed orders
@@ -37,6 +37,7 @@ SIGMA_TYPES = ("early", "late", "early_and_late")
 # mode takes ocv_std_dev in place of the early and late ocv_sigma groups.
 MOMENTS          = ("std_dev", "mean_shift", "skewness")
 POSITIVE_FIGURES = ("early", "late", "std_dev")
+NOMINAL_MATCH    = 1e-6    # relative
 
 DELAY_VARIABLES      = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
@@ -229,6 +230,23 @@ def _sigma_entries(name, sigma_table, where, alias, moments):
     return entries
 
 
+def _check_nominal(sigma_table, nominal_table, where):
+    """The statistics must have been taken against this nominal table.
+
+    A mean shift measured against an older table would move the written
+    arrival by the difference, so a stale pairing stops the writer.
+    """
+    index_1, index_2, recorded = _grid(sigma_table, "nominal", where)
+    table_1, table_2, values = _grid(nominal_table, "values", f"{where} nominal table")
+    for i, x1 in enumerate(index_1):
+        for j, x2 in enumerate(index_2 or [None]):
+            value = interpolate(table_1, table_2, values, x1, x2)
+            stored = recorded[i] if index_2 is None else recorded[i][j]
+            if abs(value - stored) > NOMINAL_MATCH * max(abs(value), abs(stored)):
+                raise ValueError(f"{where}: statistics taken against a nominal {stored:.6g} ns, "
+                                 f"the table gives {value:.6g} ns at {x1:g}, {x2:g}; rerun urvary mc")
+
+
 def _arc_key(arc, where):
     return (_field(arc, "pin", where), _field(arc, "related_pin", where),
             _field(arc, "timing_type", where))
@@ -259,7 +277,6 @@ def _collect_sigma(nominal, stats, alias, moments):
 
         tables = arc.get("sigma") or {}
         omitted = arc.get("omitted") or {}
-        entries = {}
         for name, sigma_table in tables.items():
             if name not in SIGMA_GROUPS:
                 raise ValueError(f"{where}: unknown sigma table {name!r}")
@@ -267,7 +284,10 @@ def _collect_sigma(nominal, stats, alias, moments):
                 raise ValueError(f"{where}: sigma {name} has no nominal table")
             if name in omitted:
                 raise ValueError(f"{where}: {name} is both written and omitted")
-            entries[name] = _sigma_entries(name, sigma_table, f"{where} {name}", alias, moments)
+            _check_nominal(sigma_table, nominal_tables[key][name], f"{where} {name}")
+
+        entries = {name: _sigma_entries(name, sigma_table, f"{where} {name}", alias, moments)
+                   for name, sigma_table in tables.items()}
         for name, reason in omitted.items():
             if name not in SIGMA_GROUPS:
                 raise ValueError(f"{where}: unknown omitted table {name!r}")

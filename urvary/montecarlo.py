@@ -143,7 +143,8 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
 # -------------------------------------------------------------- statistics ---
 
 FIGURES = ("nominal", "mean", "std_dev", "mean_shift", "early", "late", "skewness",
-           "skewness_spread", "quantile_low", "quantile_high")
+           "quantile_low", "quantile_high", "mean_spread", "std_dev_spread", "early_spread",
+           "late_spread", "skewness_spread")
 
 
 def nominal_value(nominal: dict, pin: str, related_pin: str, timing_type: str, table: str,
@@ -185,13 +186,15 @@ def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, nominal
             base = nominal_value(nominal, entry["pin"], entry["related_pin"],
                                  entry["timing_type"], table, s, l)
             summary[(s, l)] = stats.summarise(np.array(values[(grid["arc"], s, l, table)]),
-                                              base, seed=BOOTSTRAP_SEED)
+                                              base, seed=BOOTSTRAP_SEED,
+                                              constraint=table.endswith("_constraint"))
 
-        # a mean shift past three std dev leaves no early sigma to write
-        negative = [(s, l) for (s, l), figures in summary.items() if figures["early"] <= 0.0]
+        # a mean shift past three std dev leaves no early or late sigma to write
+        negative = [(name, s, l) for (s, l), figures in summary.items()
+                    for name in ("early", "late") if figures[name] <= 0.0]
         if negative:
-            s, l = negative[0]
-            entry["omitted"][table] = (f"early sigma {summary[(s, l)]['early'] * 1e3:.3g} ps "
+            name, s, l = negative[0]
+            entry["omitted"][table] = (f"{name} sigma {summary[(s, l)][name] * 1e3:.3g} ps "
                                        f"at slew {s:.4g} ns, load {l:.4g} pF")
             continue
 
@@ -255,10 +258,12 @@ def check_point(result: dict, sample_rows: list[dict], related_pin: str, table: 
 
 REPORT_FIELDS = ("cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ns",
                  "load_pf", "nominal_ns", "mean_ns", "std_dev_ns", "mean_shift_ns", "early_ns",
-                 "late_ns", "skewness", "skewness_spread", "quantile_low_ns",
-                 "quantile_high_ns", "sigma_over_mean", "samples", "seed_first", "seed_last",
+                 "late_ns", "skewness", "quantile_low_ns", "quantile_high_ns",
+                 "mean_spread_ns", "std_dev_spread_ns", "early_spread_ns", "late_spread_ns",
+                 "skewness_spread", "sigma_over_mean", "samples", "seed_first", "seed_last",
                  "note")
 UNITS = {"skewness": "skewness", "skewness_spread": "skewness_spread"}
+COUNT_FIELDS = ("samples", "seed_first", "seed_last")
 
 
 def report_rows(result: dict) -> list[dict]:
@@ -303,8 +308,16 @@ def report_lines(result: dict) -> list[str]:
 
 
 def statistics_digest(lines: list[str]) -> str:
-    """SHA-256 of one cell's report lines as written, so a copy is recognised."""
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+    """SHA-256 of one cell's report lines less their count and seed fields.
+
+    The count and seeds are left out so that a copy of the figures under
+    another label is recognised as the same statistics.
+    """
+    kept = [index for index, name in enumerate(REPORT_FIELDS) if name not in COUNT_FIELDS]
+    digest = hashlib.sha256()
+    for fields in csv.reader(lines):
+        digest.update(",".join(fields[index] for index in kept).encode() + b"\n")
+    return digest.hexdigest()
 
 
 def write_report(results: list[dict], path: Path, header_lines: list[str]) -> None:

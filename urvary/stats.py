@@ -298,36 +298,41 @@ def _interval(estimates):
     return (float(low), float(high))
 
 
-def _bootstrap(samples, nominal, seed):
+def _bootstrap(samples, nominal, seed, constraint):
+    """95 % intervals and spreads (standard deviations) of the resampled figures."""
     generator = np.random.default_rng(seed)
     picks = generator.integers(0, samples.size,
                                size=(BOOTSTRAP_RESAMPLES, samples.size))
     mean, std_dev, skewness = _row_moments(samples[picks])
-    early, late = _shifted_sigmas(mean, std_dev, nominal)
+    early, late = _shifted_sigmas(mean, std_dev, nominal, constraint)
+    figures = {"mean": mean, "std_dev": std_dev, "early": early, "late": late,
+               "skewness": skewness}
 
-    return {
-        "std_dev":  _interval(std_dev),
-        "early":    _interval(early),
-        "late":     _interval(late),
-        "skewness": _interval(skewness),
-    }, float(np.std(skewness, ddof=1))
+    intervals = {name: _interval(values) for name, values in figures.items()
+                 if name != "mean"}
+    spreads = {name: float(np.std(values, ddof=1)) for name, values in figures.items()}
+    return intervals, spreads
 
 
 # =============================================================================
 # Public figures
 # =============================================================================
 
-def _shifted_sigmas(mean, std_dev, nominal):
-    # nominal -+ QUANTILE sigma lands on mean -+ QUANTILE std dev
+def _shifted_sigmas(mean, std_dev, nominal, constraint=False):
+    # nominal -+ QUANTILE sigma lands on mean -+ QUANTILE std dev. OpenSTA adds
+    # the early sigma to a hold check and the late one to setup, and both must
+    # reach mean + QUANTILE std dev, so a constraint's early sigma is its late.
     shift = mean - nominal
-    return std_dev - shift / QUANTILE, std_dev + shift / QUANTILE
+    late = std_dev + shift / QUANTILE
+    return (late if constraint else std_dev - shift / QUANTILE), late
 
 
-def summarise(values, nominal, seed=0):
+def summarise(values, nominal, seed=0, constraint=False):
     """Moments, early and late sigma against the nominal value, and fitted tails.
 
     nominal is the written nominal table at the sample's point, so the mean
-    shift is the sample mean less that value.
+    shift is the sample mean less that value. constraint marks a setup, hold,
+    recovery or removal table.
     """
     samples = _as_samples(values)
     nominal = float(nominal)
@@ -336,9 +341,9 @@ def summarise(values, nominal, seed=0):
 
     rows = samples[None, :]
     mean, std_dev, skewness = _row_moments(rows)
-    early, late = _shifted_sigmas(mean, std_dev, nominal)
+    early, late = _shifted_sigmas(mean, std_dev, nominal, constraint)
     low, high = _fit_rows(rows)
-    intervals, skewness_spread = _bootstrap(samples, nominal, seed)
+    intervals, spreads = _bootstrap(samples, nominal, seed, constraint)
 
     return {
         "nominal":         nominal,
@@ -348,9 +353,9 @@ def summarise(values, nominal, seed=0):
         "early":           float(early[0]),
         "late":            float(late[0]),
         "skewness":        float(skewness[0]),
-        "skewness_spread": skewness_spread,
         "quantile_low":    float(low[0]),
         "quantile_high":   float(high[0]),
+        **{f"{name}_spread": value for name, value in spreads.items()},
         "n":               int(samples.size),
         "ci":              intervals,
     }

@@ -12,7 +12,7 @@ from scipy.stats import norm
 
 from .interpolate import interpolate
 from .liberty import MOMENTS, read_tables
-from .montecarlo import REPORT_FIELDS, statistics_digest
+from .montecarlo import COUNT_FIELDS, REPORT_FIELDS, statistics_digest
 
 # ------------------------------------------------------------------ bounds ---
 
@@ -25,12 +25,9 @@ RERUN_SAMPLES  = 200      # least samples of an independent rerun
 MATCH          = 1e-4     # relative; the report prints six digits
 
 KINDS = ("std_dev", "early", "late", "mean", "skewness")
-TABLE_GROUPS = ("early", "late") + MOMENTS
 
-NUMBER_FIELDS = ("slew_ns", "load_pf", "nominal_ns", "mean_ns", "std_dev_ns", "mean_shift_ns",
-                 "early_ns", "late_ns", "skewness", "skewness_spread", "quantile_low_ns",
-                 "quantile_high_ns", "sigma_over_mean")
-COUNT_FIELDS = ("samples", "seed_first", "seed_last")
+NUMBER_FIELDS = tuple(name for name in REPORT_FIELDS[6:]
+                      if name not in COUNT_FIELDS and name != "note")
 KEY_FIELDS = ("cell", "pin", "related_pin", "timing_type", "table")
 DIGEST = re.compile(r"[0-9a-f]{64}")
 
@@ -229,33 +226,19 @@ def judge_skewness(written: float, rerun: float, rerun_spread: float, library_sa
 # ---------------------------------------------------------------- chances ---
 
 
-def chance(kind: str, std_dev: float, figure: float, library_samples: int,
+def chance(limit: float, rerun_spread: float, library_samples: int,
            rerun_samples: int) -> float:
     """Chance that a correct figure misses its bound by sampling alone.
 
-    Normal samples: a std dev from n samples spreads by sigma / sqrt(2 (n - 1)),
-    a mean by sigma / sqrt(n), and an early or late sigma carries a third of
-    the mean's spread on top of the std dev's.
+    The rerun's bootstrap spread at the point stands for its own estimate, and
+    scaled by the square root of the sample counts for the library's, so the
+    skew of the samples is taken into account.
     """
     if library_samples < 3 or rerun_samples < 3:
         raise ValueError("a chance needs at least 3 samples on each side")
-    if kind == "skewness":
-        return float(2.0 * norm.sf(SKEW_SPREADS))
-    if not std_dev > 0.0:
-        raise ValueError(f"std dev {std_dev} is not positive")
-
-    sides = (library_samples, rerun_samples)
-    if kind == "mean":
-        spread = std_dev * math.sqrt(sum(1.0 / n for n in sides))
-        limit = bound(figure, MEAN_BOUND_PCT, MEAN_BOUND_NS)
-    elif kind in ("std_dev", "early", "late"):
-        variance = sum(1.0 / (2.0 * (n - 1)) for n in sides)
-        if kind != "std_dev":
-            variance += sum(1.0 / (9.0 * n) for n in sides)
-        spread = std_dev * math.sqrt(variance)
-        limit = bound(figure)
-    else:
-        raise ValueError(f"unknown figure kind {kind!r}")
+    if not rerun_spread > 0.0:
+        raise ValueError(f"spread {rerun_spread} is not positive")
+    spread = rerun_spread * math.sqrt(1.0 + rerun_samples / library_samples)
     return float(2.0 * norm.sf(limit / spread))
 
 
@@ -308,11 +291,17 @@ def _at(table: dict, slew: float, load: float) -> float:
 def _judge_point(base: dict, groups: dict, row: dict, slew: float, load: float, point: str,
                  counts: tuple[int, int]) -> list[dict]:
     """Std dev, early, late and mean of one point against its rerun row."""
-    std_dev = _at(groups["std_dev"], slew, load)
-    written = {"std_dev": std_dev,
-               "early": _at(groups["early"], slew, load),
-               "late": _at(groups["late"], slew, load),
-               "mean": _at(groups["nominal"], slew, load) + _at(groups["mean_shift"], slew, load)}
+    point_base = {**base, "point": point, "slew_ns": slew, "load_pf": load}
+    nominal = _at(groups["nominal"], slew, load)
+    if not _close(nominal, row["nominal_ns"]):
+        return [{**point_base, "figure": "nominal", "written": nominal,
+                 "rerun": row["nominal_ns"], "status": "fail",
+                 "reason": "rerun taken against another nominal table"}]
+
+    written = {"early": _at(groups["early"], slew, load), "late": _at(groups["late"], slew, load)}
+    if "std_dev" in groups:
+        written["std_dev"] = _at(groups["std_dev"], slew, load)
+        written["mean"] = nominal + _at(groups["mean_shift"], slew, load)
     items = []
     for kind, value in written.items():
         rerun = row[f"{kind}_ns"]
@@ -322,9 +311,9 @@ def _judge_point(base: dict, groups: dict, row: dict, slew: float, load: float, 
         else:
             ok, error = judge(value, rerun)
             limit = bound(rerun)
-        items.append({**base, "figure": kind, "point": point, "slew_ns": slew,
-                      "load_pf": load, "written": value, "rerun": rerun, "error": error,
-                      "bound": limit, "chance": chance(kind, std_dev, value, *counts),
+        items.append({**point_base, "figure": kind, "written": value, "rerun": rerun,
+                      "error": error, "bound": limit,
+                      "chance": chance(limit, row[f"{kind}_spread_ns"], *counts),
                       "status": "pass" if ok else "fail"})
     return items
 
@@ -348,12 +337,18 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
             if arcs is not None and key[1] not in arcs:
                 results.append({**base, "figure": "all", "status": "not compared"})
                 continue
-            missing = [name for name in ("nominal",) + TABLE_GROUPS if name not in groups]
+            # a file written without moments is judged on its early and late sigma
+            moments = [name for name in MOMENTS if name in groups]
+            needed = ("nominal", "early", "late") + (MOMENTS if moments else ())
+            missing = [name for name in needed if name not in groups]
             if missing:
                 results.append({**base, "figure": "all", "point": "table", "status": "fail",
                                 "reason": f"no {', '.join(missing)} table"})
                 continue
-            if any(groups[name]["index_2"] is None for name in TABLE_GROUPS):
+            if not moments:
+                results.append({**base, "figure": "moments", "status": "not compared",
+                                "reason": "no moment groups: std dev, mean and skewness"})
+            if any(groups[name]["index_2"] is None for name in needed):
                 raise VerifyError(f"{cell_name} {' '.join(key)}: one-axis sigma table")
 
             rows = _rows_of(rerun, cell_name, key)
@@ -367,8 +362,8 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
                 results.append({**base, "figure": "all", "point": "table", "status": "fail",
                                 "reason": "no design-point row in the rerun"})
 
-            # grid points of the std dev table
-            grid = groups["std_dev"]
+            # grid points of the late sigma table
+            grid = groups["late"]
             for slew in grid["index_1"]:
                 for load in grid["index_2"]:
                     row = _find(rows, slew, load)
@@ -385,6 +380,8 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
                                         "design", counts)
 
             # skewness at the table's most skewed point
+            if not moments:
+                continue
             skewness = groups["skewness"]
             i, j = most_skewed(skewness["index_1"], skewness["index_2"], skewness["values"])
             slew, load = skewness["index_1"][i], skewness["index_2"][j]
@@ -400,7 +397,7 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
             results.append({**base, "figure": "skewness", "point": "grid", "slew_ns": slew,
                             "load_pf": load, "written": written, "rerun": row["skewness"],
                             "error": difference, "bound": limit,
-                            "chance": chance("skewness", 1.0, written, *counts),
+                            "chance": chance(limit, row["skewness_spread"], *counts),
                             "status": "pass" if ok else "fail", "reason": reason})
     return results
 
