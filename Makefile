@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CELLS  ?= sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
 STAMP   = build/.installed
 
-.PHONY: all install test run release signoff clean
+.PHONY: all install test run release ci-sample signoff clean
 
 all: run
 
@@ -40,6 +40,13 @@ release: run
 	    $(foreach cell,$(CELLS),--lib lib/sky130_fd_sc_hd/$(CORNER)/$(cell).lib)
 	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 1000 \
 	    --write reports/path/$(CORNER).json
+	$(MAKE) ci-sample
+
+# The copy of the CI sample (100 samples, seeds 1000 + k) that CI must rebuild.
+ci-sample: $(STAMP)
+	$(PYTHON) -m urvary.cli mc --corner $(CORNER) --samples 100 \
+	    --report build/reports/sigma/$(CORNER).ci_sample.csv $(CELLS)
+	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) --out lib/ci_sample/$(CORNER) $(CELLS)
 
 signoff:
 	signoff run signoff/urvary.toml

@@ -215,7 +215,7 @@ def test_no_moments_keeps_early_and_late(header, flop):
     assert late["values"] == stats["arcs"][0]["sigma"]["cell_rise"]["late"]
 
 
-@pytest.mark.parametrize("factor, fails", [(1.000002, True), (1.0000005, False)])
+@pytest.mark.parametrize("factor, fails", [(1.00002, True), (1.000005, False)])
 def test_statistics_of_another_nominal_fail(header, flop, factor, fails):
     # a mean shift taken against an older nominal table would move every arrival
     nominal, stats = flop

@@ -448,3 +448,43 @@ def test_garbled_figure_names_its_line(tmp_path):
 def test_missing_rerun_report_fails(tmp_path):
     with pytest.raises(verify.VerifyError, match="missing"):
         verify.read_rerun(tmp_path / "none.csv")
+
+
+# -----------------------------------------------------------------------------
+# Statistics rebuilt from a report
+# -----------------------------------------------------------------------------
+
+def test_statistics_from_report_write_the_same_library(tmp_path):
+    nominal, _ = flop()
+    result = rerun_result(samples=100, seed_base=1000)
+    path = write_rerun(tmp_path, result)
+    rebuilt = montecarlo.statistics_from_report(path, CELL, "tt_025C_1v80",
+                                                {"date": "2026-12-20", "commit": "0000000",
+                                                 "command": "test"})
+    assert rebuilt["statistics_sha256"] == result["statistics_sha256"]
+    assert (rebuilt["samples"], rebuilt["seed_base"]) == (100, 1000)
+
+    result["run"] = rebuilt["run"]
+    direct = liberty.read_tables(liberty.write_cell_library(HEADER, nominal, result))
+    again = liberty.read_tables(liberty.write_cell_library(HEADER, nominal, rebuilt))
+    assert direct["attributes"] == again["attributes"]
+    tables = direct["cells"][CELL]["tables"]
+    assert len(tables) == len(again["cells"][CELL]["tables"]) == 24
+    for first, second in zip(tables, again["cells"][CELL]["tables"]):
+        assert (first["group"], first["sigma_type"]) == (second["group"], second["sigma_type"])
+        assert np.allclose(first["values"], second["values"], rtol=1e-5, atol=0)
+
+
+def test_statistics_from_report_refuse_an_edited_or_absent_cell(tmp_path):
+    path = write_rerun(tmp_path)
+    lines = path.read_text().splitlines()
+    grid = [index for index, line in enumerate(lines) if ",grid," in line]
+    del lines[grid[2]]
+    path.write_text("\n".join(lines) + "\n")
+
+    # the digest no longer matches, so the reader stops first
+    with pytest.raises(verify.VerifyError, match="digest"):
+        montecarlo.statistics_from_report(path, CELL, "tt_025C_1v80", {})
+    with pytest.raises(ValueError, match="no rows of"):
+        montecarlo.statistics_from_report(write_rerun(tmp_path), "sky130_fd_sc_hd__dlxtp_1",
+                                          "tt_025C_1v80", {})

@@ -19,6 +19,12 @@ CORNERS = {
     #  name            vdd   temp
     "tt_025C_1v80": (1.80, 25.0),
 }
+
+# Samples behind the released library of each corner, set before its run from
+# the chance misses that urvary verify prints against the 200-sample rerun.
+LIBRARY_SAMPLES = {
+    "tt_025C_1v80": 400,
+}
 PLANNED_CORNERS = ("tt_025C_1v50", "tt_025C_1v20", "tt_025C_1v00")
 DEFAULT_CELLS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1")
 CONFIG = Path("signoff/urvary.toml")
@@ -68,6 +74,22 @@ def _step(name: str):
 
 def _fail(error: Exception):
     raise click.ClickException(str(error))
+
+
+def _library_samples(libraries) -> int:
+    """The one sample count behind the sigma of a corner's written files."""
+    from . import liberty, verify
+
+    counts = set()
+    for path in libraries:
+        try:
+            attributes = liberty.read_tables(Path(path).read_text())["attributes"]
+            counts.add(verify.provenance(attributes, str(path))["samples"])
+        except (ValueError, verify.VerifyError) as error:
+            raise click.ClickException(f"{path}: {error}") from None
+    if len(counts) != 1:
+        raise click.ClickException(f"the libraries hold sigma from {sorted(counts)} samples")
+    return counts.pop()
 
 
 def _pending_keys() -> set[str]:
@@ -225,7 +247,8 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
 
 @main.command("mc")
 @click.option("--corner", default="tt_025C_1v80")
-@click.option("--samples", default=montecarlo.SAMPLES, show_default=True)
+@click.option("--samples", default=None, type=int,
+              help="Samples (default the corner's library count, 400 at tt_025C_1v80).")
 @click.option("--seed-base", default=montecarlo.SEED_BASE, show_default=True)
 @click.option("--report", default=None, type=click.Path(dir_okay=False),
               help="Short CSV report (default reports/sigma/CORNER.csv).")
@@ -233,6 +256,8 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
 @click.pass_context
 def mc_command(context, corner, samples, seed_base, report, cells):
     """Mismatch Monte Carlo and statistics at the operating points."""
+    _corner(corner)
+    samples = LIBRARY_SAMPLES[corner] if samples is None else samples
     _monte_carlo(context.obj["build"], corner, samples, seed_base, cells or DEFAULT_CELLS,
                  None, "stats", report or Path("reports/sigma") / f"{corner}.csv", "mc")
 
@@ -327,11 +352,16 @@ def verify_command(context, libraries, rerun, arcs, out):
                    "3.1.0 reads.")
 @click.option("--no-moments", "no_moments", is_flag=True,
               help="Leave out the LVF moment groups, for OpenSTA 3.1.0 in normal mode.")
+@click.option("--from-report", "from_report", default=None,
+              type=click.Path(dir_okay=False, exists=True),
+              help="Take the statistics from this report (reports/sigma/CORNER.csv) "
+                   "in place of BUILD/stats.")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, cells):
+def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, from_report,
+                    cells):
     """Liberty with nominal tables, early and late ocv_sigma and LVF moments."""
-    from . import liberty
+    from . import liberty, verify
 
     build = context.obj["build"]
     _corner(corner)
@@ -339,10 +369,19 @@ def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, 
     folder = Path(out) if out else build / "lib" / kit.LIBRARY / corner
     for cell_name in cells or DEFAULT_CELLS:
         base = nominal.load(build, corner, cell_name)
-        stats_path = build / "stats" / corner / f"{cell_name}.json"
-        if not stats_path.is_file():
-            _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
-        sigma = json.loads(stats_path.read_text())
+        if from_report:
+            try:
+                sigma = montecarlo.statistics_from_report(
+                    Path(from_report), cell_name, corner,
+                    run_record(f"urvary liberty --from-report {from_report}",
+                               {"report": from_report, "cell": cell_name}))
+            except (ValueError, verify.VerifyError) as error:
+                _fail(error)
+        else:
+            stats_path = build / "stats" / corner / f"{cell_name}.json"
+            if not stats_path.is_file():
+                _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
+            sigma = json.loads(stats_path.read_text())
 
         # a cell with a missed arc is left out whole, and must stand in the pending list
         missed = liberty.left_out_arcs(sigma)
@@ -358,16 +397,20 @@ def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, 
                                    f"{row} with the measured error to signoff/pending"))
             continue
 
-        text = liberty.write_cell_library(header, base, sigma,
-                                          opensta_constraint_alias=opensta_constraint_alias,
-                                          moments=not no_moments)
+        try:
+            text = liberty.write_cell_library(header, base, sigma,
+                                              opensta_constraint_alias=opensta_constraint_alias,
+                                              moments=not no_moments)
+        except (KeyError, ValueError) as error:
+            _fail(error)
         liberty.write_file(folder / f"{cell_name}.lib", text)
         click.echo(f"wrote {folder / f'{cell_name}.lib'}")
 
 
 @main.command("run")
 @click.option("--corner", default="tt_025C_1v80")
-@click.option("--samples", default=montecarlo.SAMPLES, show_default=True)
+@click.option("--samples", default=None, type=int,
+              help="Samples (default the corner's library count).")
 @click.argument("cells", nargs=-1)
 @click.pass_context
 def run_command(context, corner, samples, cells):
@@ -383,7 +426,7 @@ def run_command(context, corner, samples, cells):
     context.invoke(mc_command, corner=corner, samples=samples,
                    seed_base=montecarlo.SEED_BASE, report=None, cells=cells)
     context.invoke(liberty_command, corner=corner, out=None, opensta_constraint_alias=False,
-                   no_moments=False, cells=cells)
+                   no_moments=False, from_report=None, cells=cells)
 
 
 @main.command("release")
@@ -455,6 +498,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, co
         record = paths.read_result(Path(committed)) if committed else None
         header = kit.load_header(build)
         hashes = paths.file_hashes(libraries)
+        liberty_samples = _library_samples(libraries)
         with _step(f"path {corner}, {samples} samples"):
             cells = paths.write_core_wrapper(
                 [build / "extracted" / f"{name}.spice" for name in DEFAULT_CELLS],
@@ -471,7 +515,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, co
         run_record(f"urvary path --corner {corner} --samples {samples} --seed-base {seed_base}",
                    {"corner": corner, "samples": samples, "seed_base": seed_base,
                     "path": list(paths.PATH_ARGS), "step": paths.STEP}),
-        corner, figures, simulated, samples, seed_base, hashes)
+        corner, figures, simulated, samples, seed_base, hashes, liberty_samples)
     click.echo(f"OpenSTA nominal {figures['nominal_ns']:.4f} ns, ngspice nominal "
                f"{simulated['nominal_ns']:.4f} ns, {simulated['retried']} runs retried")
     click.echo(paths.summary_line(figures, simulated, samples, result["judge"],

@@ -37,7 +37,7 @@ SIGMA_TYPES = ("early", "late", "early_and_late")
 # mode takes ocv_std_dev in place of the early and late ocv_sigma groups.
 MOMENTS          = ("std_dev", "mean_shift", "skewness")
 POSITIVE_FIGURES = ("early", "late", "std_dev")
-NOMINAL_MATCH    = 1e-6    # relative
+NOMINAL_MATCH    = 1e-5    # relative; reports carry six digits
 
 DELAY_VARIABLES      = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")

@@ -280,7 +280,7 @@ def report_rows(result: dict) -> list[dict]:
             out = {**common, **key, "table": table, "point": point, "slew_ns": slew,
                    "load_pf": load, "sigma_over_mean": figures["std_dev"] / figures["mean"]}
             for name in FIGURES:
-                out[UNITS.get(name, f"{name}_ns")] = figures[name]
+                out[_column(name)] = figures[name]
             return out
 
         for table, data in arc["sigma"].items():
@@ -318,6 +318,60 @@ def statistics_digest(lines: list[str]) -> str:
     for fields in csv.reader(lines):
         digest.update(",".join(fields[index] for index in kept).encode() + b"\n")
     return digest.hexdigest()
+
+
+def _column(name: str) -> str:
+    return UNITS.get(name, f"{name}_ns")
+
+
+def statistics_from_report(path: Path, cell_name: str, corner: str, meta: dict) -> dict:
+    """Statistics of one cell rebuilt from a written report, in summarise's form.
+
+    This lets the Liberty be written again from committed figures alone. The
+    figures carry the report's six digits.
+    """
+    from .verify import read_rerun
+
+    report = read_rerun(path)
+    if cell_name not in report.cells:
+        raise ValueError(f"{path} holds no rows of {cell_name}")
+    counts = report.cells[cell_name]
+
+    arcs, grids = {}, {}
+    for row in report.rows:
+        if row["cell"] != cell_name:
+            continue
+        key = (row["pin"], row["related_pin"], row["timing_type"])
+        entry = arcs.setdefault(key, {"pin": key[0], "related_pin": key[1],
+                                      "timing_type": key[2], "sigma": {}, "omitted": {},
+                                      "offgrid": {}, "failures": {}})
+        table = row["table"]
+        if row["point"] == "omitted":
+            entry["omitted"][table] = row["note"]
+            continue
+        figures = {name: row[_column(name)] for name in FIGURES}
+        if row["point"] == "design":
+            entry["offgrid"].setdefault(table, []).append(
+                {"slew": row["slew_ns"], "load": row["load_pf"], **figures})
+            continue
+        points = grids.setdefault((key, table), {})
+        if (row["slew_ns"], row["load_pf"]) in points:
+            raise ValueError(f"{path}: {cell_name} {' '.join(key)} {table} repeats a point")
+        points[(row["slew_ns"], row["load_pf"])] = figures
+
+    for (key, table), points in grids.items():
+        index_1 = sorted({slew for slew, _ in points})
+        index_2 = sorted({load for _, load in points})
+        if len(points) != len(index_1) * len(index_2):
+            raise ValueError(f"{path}: {cell_name} {' '.join(key)} {table} is not a full grid")
+        arcs[key]["sigma"][table] = {
+            "index_1": index_1, "index_2": index_2,
+            **{name: [[points[(slew, load)][name] for load in index_2] for slew in index_1]
+               for name in FIGURES}}
+
+    return {"cell": cell_name, "corner": corner, "samples": counts.samples,
+            "seed_base": counts.seed_first, "retried_samples": [], "arcs": list(arcs.values()),
+            "run": meta, "statistics_sha256": counts.digest}
 
 
 def write_report(results: list[dict], path: Path, header_lines: list[str]) -> None:

@@ -20,7 +20,6 @@ from . import measure, montecarlo, spice
 SAMPLES          = 1000
 SEED_BASE        = 9000
 LIMIT            = 0.10                # of the ngspice figure, on mean and on sigma
-LIBERTY_SAMPLES  = montecarlo.SAMPLES  # behind each sigma of the written Liberty
 STEP             = montecarlo.MC_STEP  # s
 WINDOW_FACTOR    = 2.0                 # window after the launch edge, in late arrivals
 WINDOW_MARGIN    = 0.5e-9              # s
@@ -787,10 +786,10 @@ def file_hashes(paths: list[Path]) -> dict[str, str]:
 
 
 def result_record(run: dict, corner: str, figures: dict, simulated: dict, samples: int,
-                  seed_base: int, hashes: dict) -> dict:
+                  seed_base: int, hashes: dict, liberty_samples: int) -> dict:
     verdict = judge(simulated["mean_ns"], simulated["sigma_ns"], figures["mean_ns"],
                     figures["sigma_ns"])
-    miss = expected_miss_rate(LIBERTY_SAMPLES, samples,
+    miss = expected_miss_rate(liberty_samples, samples,
                               simulated["sigma_ns"] / simulated["mean_ns"])
     return {
         "generator": GENERATOR,
@@ -809,7 +808,7 @@ def result_record(run: dict, corner: str, figures: dict, simulated: dict, sample
         "ngspice": {"nominal_ns": simulated["nominal_ns"], "mean_ns": simulated["mean_ns"],
                     "sigma_ns": simulated["sigma_ns"], "retried": simulated["retried"]},
         "judge": verdict,
-        "expected_miss_rate": {"liberty_samples": LIBERTY_SAMPLES, "path_samples": samples,
+        "expected_miss_rate": {"liberty_samples": liberty_samples, "path_samples": samples,
                                **miss},
     }
 
@@ -891,4 +890,4 @@ def summary_line(figures: dict, simulated: dict, samples: int, verdict: dict,
             f"{100 * verdict['mean_error']:+.1f} % sigma {100 * verdict['sigma_error']:+.1f} % "
             f"(limit {100 * verdict['limit']:g} %): {'PASS' if verdict['pass'] else 'FAIL'}; "
             f"expected miss rate from sampling {100 * miss['either']:.1f} % "
-            f"(Liberty sigma from {LIBERTY_SAMPLES}, path from {samples} samples)")
+            f"(Liberty sigma from {miss['liberty_samples']}, path from {samples} samples)")

@@ -4,8 +4,12 @@ urvary measures how local threshold-voltage mismatch spreads the timing of
 sky130_fd_sc_hd sequential cells at the slews and loads that a real design gives
 them. It runs ngspice Monte Carlo with the kit's own mismatch models (section
 `tt_mm` of sky130_fd_pr's combined model library) on the cells' extracted
-netlists, and writes one Liberty file per cell and corner with `ocv_sigma` tables
-beside measured nominal delay and slew tables.
+netlists, and writes one Liberty file per cell and corner with early and late
+`ocv_sigma` tables and the LVF moment tables (`ocv_std_dev`, `ocv_mean_shift`,
+`ocv_skewness`) beside measured nominal delay and slew tables. OpenSTA 3.1.0
+takes `ocv_std_dev` over `ocv_sigma` in its `normal` POCV mode, so the mean
+shift reaches its reports in `skew_normal` mode, or in `normal` mode from a file
+written with `urvary liberty --no-moments`.
 
 ## 1. Use
 
@@ -16,11 +20,13 @@ Two commands cover normal use. Each installs the Python packages it needs.
 | `make run`  | the default design (`designs/pipeline`) at tt_025C_1v80: kit setup, extraction, nominal tables, operating points, Monte Carlo and Liberty in `build/lib/` |
 | `make test` | the unit tests                                                                             |
 
-`make release` copies the built Liberty to `lib/sky130_fd_sc_hd/CORNER/`, which is
-committed, reruns every arc with 200 samples under other seeds
-(`reports/rerun/CORNER.csv`), judges each written sigma against that rerun with
-`urvary verify`, and runs the timed path with 1,000 samples
-(`reports/path/CORNER.json`). The steps are also subcommands of `urvary`
+`make release` characterises the corner's library with its own sample count
+(400 at tt_025C_1v80), copies the Liberty to `lib/sky130_fd_sc_hd/CORNER/`,
+which is committed, reruns every arc with 200 samples under other seeds
+(`reports/rerun/CORNER.csv`), judges each written figure against that rerun
+with `urvary verify`, runs the timed path with 1,000 samples
+(`reports/path/CORNER.json`) and writes the 100-sample copy of the CI sample to
+`lib/ci_sample/CORNER/`. The steps are also subcommands of `urvary`
 (`urvary --help`).
 
 ## 2. Tools
@@ -46,9 +52,12 @@ The repository is laid out as follows.
 | `designs/pipeline/`                          | the default design: RTL, Yosys script and SDC       |
 | `signoff/`                                   | sign-off configuration, locked limits, pending list |
 | `lib/sky130_fd_sc_hd/CORNER/`                | committed Liberty (generated)                        |
+| `lib/ci_sample/CORNER/`                      | committed 100-sample copy of the CI sample (generated) |
 | `reports/sigma/`                             | committed Monte Carlo summary per corner (generated)|
 | `doc/`                                       | flow description, OpenSTA notes, design review      |
 | `tests/cases/`, `tests/fixtures/`            | test inputs written here, and from elsewhere        |
 
 CI runs `.ci/run`: it installs everything, runs `make test`, characterises
-dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh, and ends with `signoff run`.
+dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh with 100 samples, judges the
+committed library against the committed rerun and path result, and ends with
+`signoff run`, which also compares the fresh sample with `lib/ci_sample/`.
