@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_cli_liberty.py: a cell with a missed arc is left out and listed
+# test_cli_liberty.py: an arc that missed is left out and listed
 # -----------------------------------------------------------------------------
 
 import json
@@ -8,6 +8,7 @@ from pathlib import Path
 
 from click.testing import CliRunner
 
+from urvary import liberty
 from urvary.cli import main
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -37,25 +38,46 @@ def run(tmp_path, monkeypatch, pending):
     return CliRunner().invoke(main, ["--build", "build", "liberty", CELL])
 
 
+ROW = f"left_out:{CELL}/{CORNER}/Q/CLK/rising_edge"
+LIBRARY = Path("build") / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib"
+
+
+def written_arcs(tmp_path):
+    text = (tmp_path / LIBRARY).read_text()
+    return {(table["related_pin"], table["timing_type"])
+            for table in liberty.read_tables(text)["cells"][CELL]["tables"]}, text
+
+
 def test_missed_arc_unlisted_fails(tmp_path, monkeypatch):
     build(tmp_path, omitted=True)
     result = run(tmp_path, monkeypatch, "# nothing listed\n")
     assert result.exit_code != 0
-    assert f"urvary:liberty:{CELL}/{CORNER}/present" in result.output
-    assert not (tmp_path / "build" / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib").exists()
+    assert ROW in result.output
+    assert not (tmp_path / LIBRARY).exists()
 
 
-def test_missed_arc_listed_leaves_cell_out(tmp_path, monkeypatch):
+def test_missed_arc_listed_is_left_out(tmp_path, monkeypatch):
     build(tmp_path, omitted=True)
-    result = run(tmp_path, monkeypatch,
-                 f"urvary:liberty:{CELL}/{CORNER}/present   CLK to Q fall slew: 3 failures\n")
+    result = run(tmp_path, monkeypatch, f"{ROW}   CLK to Q fall slew: 3 failures\n")
     assert result.exit_code == 0, result.output
     assert "left out" in result.output and "fall_transition" in result.output
-    assert not (tmp_path / "build" / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib").exists()
+    arcs, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") not in arcs and ("RESET_B", "clear") in arcs
+    assert "timing from CLK (rising_edge) left out: fall_transition: 3 failed" in text
+
+
+def test_arc_listed_after_a_verify_miss_is_left_out(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{ROW}   cell_fall late +21.6 % at 0.115 ns, 30 fF\n")
+    assert result.exit_code == 0, result.output
+    arcs, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") not in arcs and ("RESET_B", "clear") in arcs
+    assert "left out: listed in signoff/pending, cell_fall late +21.6 %" in text
 
 
 def test_clean_statistics_write_the_cell(tmp_path, monkeypatch):
     build(tmp_path, omitted=False)
     result = run(tmp_path, monkeypatch, "")
     assert result.exit_code == 0, result.output
-    assert (tmp_path / "build" / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib").is_file()
+    arcs, _ = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") in arcs

@@ -254,7 +254,7 @@ def test_arc_with_an_omitted_table_is_left_out_whole(header, flop):
     assert not [table for table in tables if table["timing_type"] == "rising_edge"]
     assert [table for table in tables if table["timing_type"] == "clear"]
     assert liberty.left_out_arcs(stats) == [
-        ("CLK", "fall_transition: 4 of 100 samples without a crossing")]
+        (("Q", "CLK", "rising_edge"), "fall_transition: 4 of 100 samples without a crossing")]
 
 
 def test_no_statistics_writes_nominal_only(header, flop):

@@ -92,12 +92,17 @@ def _library_samples(libraries) -> int:
     return counts.pop()
 
 
-def _pending_keys() -> set[str]:
+def _pending_rows() -> dict[str, str]:
+    """Rows of signoff/pending as key and reason."""
     path = Path("signoff/pending")
     if not path.is_file():
         raise click.ClickException(f"{path} missing")
-    return {line.split()[0] for line in path.read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
 
 
 # ---------------------------------------------------------------- commands ---
@@ -367,6 +372,7 @@ def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, 
     _corner(corner)
     header = kit.load_header(build)
     folder = Path(out) if out else build / "lib" / kit.LIBRARY / corner
+    pending = _pending_rows()
     for cell_name in cells or DEFAULT_CELLS:
         base = nominal.load(build, corner, cell_name)
         if from_report:
@@ -383,19 +389,22 @@ def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, 
                 _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
             sigma = json.loads(stats_path.read_text())
 
-        # a cell with a missed arc is left out whole, and must stand in the pending list
-        missed = liberty.left_out_arcs(sigma)
-        if missed:
-            target = folder / f"{cell_name}.lib"
-            if target.exists():
-                target.unlink()
-            row = f"urvary:liberty:{cell_name}/{corner}/present"
-            for related_pin, reasons in missed:
-                click.echo(f"left out {cell_name} at {corner}: {related_pin} to Q, {reasons}")
-            if row not in _pending_keys():
-                _fail(RuntimeError(f"{cell_name} is left out at {corner}; add a row "
-                                   f"{row} with the measured error to signoff/pending"))
-            continue
+        # An arc missed by urvary verify stands in signoff/pending and is left
+        # out here. Every arc left out must stand there with its measured error.
+        for arc in sigma["arcs"]:
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+            row = liberty.left_out_key(cell_name, corner, key)
+            if row in pending and not arc.get("omitted"):
+                arc["omitted"] = {table: f"listed in signoff/pending, {pending[row]}"
+                                  for table in arc["sigma"]}
+                arc["sigma"] = {}
+        for key, reasons in liberty.left_out_arcs(sigma):
+            row = liberty.left_out_key(cell_name, corner, key)
+            click.echo(f"left out {cell_name} at {corner}: {key[1]} to {key[0]}, {reasons}")
+            if row not in pending:
+                _fail(RuntimeError(f"{cell_name} {key[1]} to {key[0]} is left out at {corner}; "
+                                   f"add a row {row} with the measured error to "
+                                   f"signoff/pending"))
 
         try:
             text = liberty.write_cell_library(header, base, sigma,

@@ -305,13 +305,24 @@ def library_name(cell, corner):
 
 
 def left_out_arcs(stats):
-    """Arcs whose sigma missed, each with its reasons, as (related pin, text)."""
+    """Arcs whose sigma missed, each as ((pin, related pin, timing type), reasons)."""
     out = []
-    for arc in (stats or {}).get("arcs", []):
+    for number, arc in enumerate((stats or {}).get("arcs", [])):
         if arc.get("omitted"):
-            reasons = "; ".join(f"{table}: {reason}" for table, reason in sorted(arc["omitted"].items()))
-            out.append((arc["related_pin"], reasons))
+            out.append((_arc_key(arc, f"statistics arc {number}"), _reasons(arc["omitted"])))
     return out
+
+
+def _reasons(omitted):
+    """One reason where several tables share it, else each table with its own."""
+    if len(omitted) > 1 and len(set(omitted.values())) == 1:
+        return next(iter(omitted.values()))
+    return "; ".join(f"{table}: {reason}" for table, reason in sorted(omitted.items()))
+
+
+def left_out_key(cell, corner, arc_key):
+    """The signoff/pending row that must name an arc left out of the library."""
+    return f"left_out:{cell}/{corner}/{'/'.join(arc_key)}"
 
 
 def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=False,
@@ -336,6 +347,7 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
 
     # nominal tables per arc
     arc_tables = []
+    left_out = []
     templates = {}
     keys = set()
     for number, arc in enumerate(arcs):
@@ -354,8 +366,10 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
         written = []
         arc_sigma = sigma.get(key, {"entries": {}, "omitted": {}})
 
-        # an arc whose sigma missed is left out whole, so no timer reads it without spread
+        # An arc whose sigma missed is left out whole, so that no timer reads it
+        # without spread. A comment in its pin names it for the reader.
         if arc_sigma["omitted"]:
+            left_out.append((arc, _reasons(arc_sigma["omitted"])))
             continue
         for name in NOMINAL_TABLES:
             if name not in tables:
@@ -399,7 +413,7 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
                 raise ValueError(f"nominal arc: {key} {arc[key]!r} is not a pin of {cell}")
 
     for pin in pins:
-        _write_pin(out, pin, power, ground, arc_tables)
+        _write_pin(out, pin, power, ground, arc_tables, left_out)
 
     out.close()
     out.close()
@@ -598,7 +612,7 @@ def _write_pg_pins(out, pg_pins, header):
     return by_type["primary_power"], by_type["primary_ground"]
 
 
-def _write_pin(out, pin, power, ground, arc_tables):
+def _write_pin(out, pin, power, ground, arc_tables, left_out=()):
     name = pin["name"]
     where = f"nominal pin {name}"
     for key in pin:
@@ -631,6 +645,10 @@ def _write_pin(out, pin, power, ground, arc_tables):
     if "related_ground_pin" not in pin:
         out.attribute("related_ground_pin", ground)
 
+    for arc, reasons in left_out:
+        if arc["pin"] == name:
+            out.line(f"/* timing from {arc['related_pin']} ({arc['timing_type']}) left out: "
+                     f"{_text(reasons, 'left-out reason')} */")
     for arc, written in arc_tables:
         if arc["pin"] != name:
             continue

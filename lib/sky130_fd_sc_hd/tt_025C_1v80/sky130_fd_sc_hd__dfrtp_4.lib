@@ -2,14 +2,14 @@
    Generated file, written by urvary. Edits are lost on the next run.
    library         urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80
    date            2026-12-20
-   commit          d36375c37710
+   commit          78ed2ed3c01a
    configuration   dcc738e06f6e17f0
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4
-   sigma samples   100
+   sigma samples   400
    sigma seeds     from 1000
    sigma date      2026-12-20
-   sigma commit    d36375c37710-modified
-   sigma command   urvary mc --corner tt_025C_1v80 --samples 100 --seed-base 1000 sky130_fd_sc_hd__dfrtp_4
+   sigma commit    7d50e43afa96-modified
+   sigma command   urvary mc --corner tt_025C_1v80 --samples 400 --seed-base 1000 sky130_fd_sc_hd__dfrtp_4
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
     technology ("cmos");
@@ -99,6 +99,15 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
     define (driver_model, library, string);
     driver_model : "ramp";
 
+    define (urvary_sigma_samples, library, integer);
+    define (urvary_sigma_seed_first, library, integer);
+    define (urvary_sigma_seed_last, library, integer);
+    define (urvary_statistics_sha256, library, string);
+    urvary_sigma_samples : 400;
+    urvary_sigma_seed_first : 1000;
+    urvary_sigma_seed_last : 1399;
+    urvary_statistics_sha256 : "ea8e8783517f009fbdc1a75248d17d1cc55e14e3b39cb9a99d7151fdbd51a83d";
+
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776;
         cell_footprint : "sky130_fd_sc_hd__dfrtp";
@@ -183,15 +192,33 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     sigma_type : "early";
                     index_1 ("0.15, 0.195");
                     index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0174736435, 0.0178699397, 0.0187586715", \
-                            "0.0182622279, 0.0186368302, 0.0194755956");
+                    values ("0.0153027238, 0.0153775061, 0.0161985597", \
+                            "0.0161999761, 0.0162461837, 0.0170017959");
                 }
                 ocv_sigma_cell_rise ("delay_template_2x3") {
                     sigma_type : "late";
                     index_1 ("0.15, 0.195");
                     index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0181907595, 0.0186105689, 0.0195521706", \
-                            "0.0190277073, 0.019422301, 0.0203047515");
+                    values ("0.017835687, 0.0185017214, 0.0196218132", \
+                            "0.019344893, 0.0199825832, 0.0210385806");
+                }
+                ocv_std_dev_cell_rise ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.0165692054, 0.0169396137, 0.0179101864", \
+                            "0.0177724346, 0.0181143835, 0.0190201883");
+                }
+                ocv_mean_shift_cell_rise ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.00379944492, 0.00468632297, 0.00513488021", \
+                            "0.00471737532, 0.00560459914, 0.00605517699");
+                }
+                ocv_skewness_cell_rise ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.358020041, 0.365881237, 0.382507868", \
+                            "0.29569791, 0.305907994, 0.327732365");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -208,15 +235,33 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     sigma_type : "early";
                     index_1 ("0.15, 0.195");
                     index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00181063816, 0.00190649898, 0.00192202254", \
-                            "0.00182734253, 0.00189841285, 0.0019192709");
+                    values ("0.00151682464, 0.00153846609, 0.00198481415", \
+                            "0.0015257545, 0.00154098273, 0.00198525846");
                 }
                 ocv_sigma_rise_transition ("delay_template_2x3") {
                     sigma_type : "late";
                     index_1 ("0.15, 0.195");
                     index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0018877283, 0.00198729249, 0.00200249018", \
-                            "0.00190426953, 0.00197926872, 0.00199946661");
+                    values ("0.00177351428, 0.00197550217, 0.0021421151", \
+                            "0.00176394104, 0.00197081205, 0.0021407177");
+                }
+                ocv_std_dev_rise_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.00164516946, 0.00175698413, 0.00206346463", \
+                            "0.00164484777, 0.00175589739, 0.00206298808");
+                }
+                ocv_mean_shift_rise_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.000385034455, 0.000655554125, 0.000235951422", \
+                            "0.000357279802, 0.000644743985, 0.000233188858");
+                }
+                ocv_skewness_rise_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.429371544, 0.400987205, 0.291582374", \
+                            "0.433657851, 0.39945435, 0.291405373");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -230,11 +275,36 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.679803, 0.685257, 0.699653, 0.731596, 0.794279, 0.921792, 1.24117");
                 }
                 ocv_sigma_cell_fall ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.15, 0.195");
                     index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0133424967, 0.0136391949, 0.0146944571", \
-                            "0.0146734293, 0.0149421917, 0.0159098508");
+                    values ("0.0131336558, 0.0130621868, 0.0136918099", \
+                            "0.0143936552, 0.0142941691, 0.0148308491");
+                }
+                ocv_sigma_cell_fall ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.0142102947, 0.0148234941, 0.0161184926", \
+                            "0.0160810155, 0.0166664133, 0.0178686865");
+                }
+                ocv_std_dev_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.0136719753, 0.0139428405, 0.0149051513", \
+                            "0.0152373353, 0.0154802912, 0.0163497678");
+                }
+                ocv_mean_shift_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.00161495828, 0.00264196083, 0.00364002396", \
+                            "0.00253104045, 0.00355836638, 0.00455675615");
+                }
+                ocv_skewness_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.0229596808, 0.0201458482, 0.0360598491", \
+                            "-0.0260009251, -0.0279320892, -0.0126171155");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -248,11 +318,36 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.0533236, 0.0562304, 0.0640307, 0.0820478, 0.123503, 0.237239, 0.613666");
                 }
                 ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.15, 0.195");
                     index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00181630941, 0.00196610415, 0.00235937017", \
-                            "0.00181814572, 0.00196634212, 0.00235750827");
+                    values ("0.00164147288, 0.00156809304, 0.00197370938", \
+                            "0.00164100183, 0.00157066756, 0.00196973749");
+                }
+                ocv_sigma_fall_transition ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.00173739494, 0.00207842257, 0.00257356525", \
+                            "0.00173826474, 0.00207724583, 0.00257361657");
+                }
+                ocv_std_dev_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.00168943391, 0.0018232578, 0.00227363732", \
+                            "0.00168963329, 0.00182395669, 0.00227167703");
+                }
+                ocv_mean_shift_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.000143883087, 0.000765494288, 0.00089978381", \
+                            "0.000145894362, 0.000759867412, 0.00090581862");
+                }
+                ocv_skewness_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.195");
+                    index_2 ("0.002148, 0.0074965, 0.0461345");
+                    values ("0.266940089, 0.256147254, 0.264347839", \
+                            "0.264798292, 0.259134937, 0.265627909");
                 }
             }
             timing () {
@@ -273,11 +368,36 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.921131, 0.925937, 0.938306, 0.964485, 0.992597, 1.01477, 1.07309, 1.12447, 1.43271");
                 }
                 ocv_sigma_cell_fall ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.067661, 0.4");
                     index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0106882759, 0.0111909517, 0.0131022738", \
-                            "0.0127110831, 0.0131885025, 0.0139214553");
+                    values ("0.010146692, 0.0102853174, 0.0123102434", \
+                            "0.0121465651, 0.0122643986, 0.012766483");
+                }
+                ocv_sigma_cell_fall ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.0102039478, 0.0110127544, 0.012535979", \
+                            "0.0120826657, 0.0128994553, 0.0133251393");
+                }
+                ocv_std_dev_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.0101753199, 0.0106490359, 0.0124231112", \
+                            "0.0121146154, 0.0125819269, 0.0130458111");
+                }
+                ocv_mean_shift_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("8.58837806e-05, 0.00109115555, 0.000338603387", \
+                            "-9.58490682e-05, 0.000952585054, 0.000837984482");
+                }
+                ocv_skewness_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.213282654, 0.211670106, 0.173311181", \
+                            "0.179744332, 0.193420051, -0.0145357157");
                 }
                 fall_transition ("delay_template_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
@@ -293,11 +413,36 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.0645066, 0.0644708, 0.0647138, 0.0707696, 0.0850602, 0.100495, 0.153166, 0.208982, 0.596775");
                 }
                 ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.067661, 0.4");
                     index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00218721934, 0.00237674508, 0.00170854338", \
-                            "0.00226254779, 0.00263877962, 0.00283864676");
+                    values ("0.00196143744, 0.00197445284, 0.00175289556", \
+                            "0.00212779656, 0.0021999567, 0.00316570066");
+                }
+                ocv_sigma_fall_transition ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.00218353067, 0.00253716224, 0.00175272608", \
+                            "0.00220503106, 0.00273775881, 0.00346497919");
+                }
+                ocv_std_dev_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.00207248405, 0.00225580754, 0.00175281082", \
+                            "0.00216641381, 0.00246885776, 0.00331533992");
+                }
+                ocv_mean_shift_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.000333139848, 0.000844064101, -2.5422067e-07", \
+                            "0.000115851743, 0.000806703163, 0.000448917796");
+                }
+                ocv_skewness_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.067661, 0.4");
+                    index_2 ("0.002143, 0.007511, 0.046132");
+                    values ("0.241542182, 0.263044926, -0.144247029", \
+                            "0.277123113, 0.196788329, -0.9752436");
                 }
             }
         }

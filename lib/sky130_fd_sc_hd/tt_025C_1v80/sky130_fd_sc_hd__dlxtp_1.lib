@@ -2,14 +2,14 @@
    Generated file, written by urvary. Edits are lost on the next run.
    library         urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80
    date            2026-12-20
-   commit          d36375c37710-modified
+   commit          30359cfd3c90
    configuration   860a56a2e9da53e7
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1
-   sigma samples   100
+   sigma samples   400
    sigma seeds     from 1000
    sigma date      2026-12-20
-   sigma commit    d36375c37710-modified
-   sigma command   urvary mc --corner tt_025C_1v80 --samples 100 --seed-base 1000 sky130_fd_sc_hd__dlxtp_1
+   sigma commit    7d50e43afa96-modified
+   sigma command   urvary mc --corner tt_025C_1v80 --samples 400 --seed-base 1000 sky130_fd_sc_hd__dlxtp_1
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
     technology ("cmos");
@@ -93,6 +93,15 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
     define (driver_model, library, string);
     driver_model : "ramp";
 
+    define (urvary_sigma_samples, library, integer);
+    define (urvary_sigma_seed_first, library, integer);
+    define (urvary_sigma_seed_last, library, integer);
+    define (urvary_statistics_sha256, library, string);
+    urvary_sigma_samples : 400;
+    urvary_sigma_seed_first : 1000;
+    urvary_sigma_seed_last : 1399;
+    urvary_statistics_sha256 : "f352ffc8b24b607841189344d6acdced8e8fd1a082c9cb6ce9306a6d9ffc7621";
+
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
         cell_footprint : "sky130_fd_sc_hd__dlxtp";
@@ -147,6 +156,7 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            /* timing from D (combinational) left out: listed in signoff/pending, cell_fall late sigma at the design point (0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the 200-sample rerun, +21.6 % against the 20 % bound, where a correct figure misses with a chance of 1.6 %; the library's own 400 samples give 8.54 ps there, so linear interpolation between the 10 and 80 fF grid loads adds about 6 % and the draw the rest (release run of 2026-12-20) */
             timing () {
                 related_pin : "GATE";
                 timing_sense : "non_unate";
@@ -163,11 +173,36 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                             "0.453427, 0.460688, 0.477743, 0.519759, 0.62749, 0.906763, 1.63547");
                 }
                 ocv_sigma_cell_rise ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.15, 0.25");
                     index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0122588857, 0.0123390089, 0.0181611681", \
-                            "0.0168775204, 0.0169325428, 0.0215184963");
+                    values ("0.0109628856, 0.0111880182, 0.0175721039", \
+                            "0.0155501815, 0.0157201363, 0.0207865355");
+                }
+                ocv_sigma_cell_rise ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.0128206991, 0.0130457196, 0.020183555", \
+                            "0.0175940996, 0.0177652654, 0.0235848038");
+                }
+                ocv_std_dev_cell_rise ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.0118917924, 0.0121168689, 0.0188778294", \
+                            "0.0165721406, 0.0167427008, 0.0221856697");
+                }
+                ocv_mean_shift_cell_rise ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.00278672027, 0.0027865521, 0.00391717671", \
+                            "0.00306587708, 0.00306769354, 0.00419740236");
+                }
+                ocv_skewness_cell_rise ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("-0.0888955447, -0.064872752, -0.0371034908", \
+                            "-0.0749830354, -0.0589769165, -0.0234592057");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -181,11 +216,36 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                             "0.0261073, 0.0334886, 0.0536897, 0.110137, 0.261239, 0.657695, 1.6957");
                 }
                 ocv_sigma_rise_transition ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.15, 0.25");
                     index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00064560582, 0.00260913889, 0.0189982141", \
-                            "0.000634494389, 0.00260659135, 0.018998224");
+                    values ("0.000700641247, 0.0025585568, 0.0184986193", \
+                            "0.000674995105, 0.00256278009, 0.0184981942");
+                }
+                ocv_sigma_rise_transition ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.000630095955, 0.0026915087, 0.0196631565", \
+                            "0.000651644528, 0.00268569571, 0.0196634511");
+                }
+                ocv_std_dev_rise_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.000665368601, 0.00262503275, 0.0190808879", \
+                            "0.000663319816, 0.0026242379, 0.0190808227");
+                }
+                ocv_mean_shift_rise_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("-0.000105817939, 0.000199427848, 0.00174680581", \
+                            "-3.50258651e-05, 0.000184373424, 0.00174788543");
+                }
+                ocv_skewness_rise_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("-0.0514873737, -0.110349635, -0.115767799", \
+                            "-0.0751147962, -0.112378788, -0.115723547");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -199,11 +259,36 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                             "0.418837, 0.424058, 0.435007, 0.457331, 0.506424, 0.628386, 0.946251");
                 }
                 ocv_sigma_cell_fall ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.15, 0.25");
                     index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0105358387, 0.0107596621, 0.0155567997", \
-                            "0.0156454462, 0.015810838, 0.0194232847");
+                    values ("0.00925788106, 0.00951124447, 0.01503007", \
+                            "0.014324111, 0.0144899364, 0.0185498568");
+                }
+                ocv_sigma_cell_fall ("delay_template_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.0111426402, 0.011413759, 0.0173237398", \
+                            "0.0163804542, 0.016564022, 0.0210268276");
+                }
+                ocv_std_dev_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.0102002606, 0.0104625017, 0.0161769049", \
+                            "0.0153522826, 0.0155269792, 0.0197883422");
+                }
+                ocv_mean_shift_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.00282713874, 0.00285377184, 0.00344050482", \
+                            "0.00308451486, 0.0031111285, 0.00371545624");
+                }
+                ocv_skewness_cell_fall ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.0525509816, 0.0766345515, 0.175735663", \
+                            "0.011160827, 0.0275473655, 0.127781845");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -217,88 +302,36 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                             "0.0181157, 0.0218382, 0.0305417, 0.0519403, 0.109255, 0.266485, 0.68418");
                 }
                 ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
+                    sigma_type : "early";
                     index_1 ("0.15, 0.25");
                     index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000465130074, 0.00173925896, 0.0142729749", \
-                            "0.000446495187, 0.00174404044, 0.0142722767");
-                }
-            }
-            timing () {
-                related_pin : "D";
-                timing_sense : "positive_unate";
-                timing_type : "combinational";
-                cell_rise ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.310383, 0.317649, 0.334692, 0.376691, 0.484432, 0.763703, 1.49241", \
-                            "0.314875, 0.322135, 0.339192, 0.381182, 0.488926, 0.768196, 1.4969", \
-                            "0.325175, 0.332438, 0.349492, 0.391481, 0.499227, 0.778496, 1.5072", \
-                            "0.343996, 0.351263, 0.368306, 0.410304, 0.518046, 0.797315, 1.52602", \
-                            "0.368366, 0.37562, 0.392656, 0.43467, 0.542403, 0.821675, 1.55038", \
-                            "0.392991, 0.400242, 0.417306, 0.459298, 0.56704, 0.846309, 1.57502", \
-                            "0.400853, 0.408115, 0.425171, 0.467161, 0.574906, 0.854174, 1.58289");
-                }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
-                    index_1 ("0.051985, 0.155006");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00947008277, 0.00960034914, 0.0165504842", \
-                            "0.0135722122, 0.0136937867, 0.0194063919");
-                }
-                rise_transition ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.026208, 0.03339, 0.0537057, 0.110147, 0.26123, 0.657703, 1.6957", \
-                            "0.0261235, 0.0334461, 0.0537445, 0.110138, 0.261227, 0.657704, 1.6957", \
-                            "0.0261638, 0.0334221, 0.0537449, 0.110142, 0.261225, 0.657703, 1.6957", \
-                            "0.0262151, 0.033397, 0.0537126, 0.110147, 0.261233, 0.657707, 1.69571", \
-                            "0.0261349, 0.0334201, 0.0536722, 0.110134, 0.261241, 0.6577, 1.6957", \
-                            "0.0260826, 0.0334879, 0.0537428, 0.110132, 0.261231, 0.657714, 1.69571", \
-                            "0.0261664, 0.0334325, 0.0537495, 0.110143, 0.26123, 0.657712, 1.69571");
-                }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
-                    index_1 ("0.051985, 0.155006");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000639465188, 0.0026032971, 0.0189984677", \
-                            "0.000640204033, 0.00260485914, 0.0189978707");
-                }
-                cell_fall ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.210577, 0.215798, 0.226757, 0.249119, 0.29831, 0.420345, 0.738007", \
-                            "0.215518, 0.220726, 0.231699, 0.254036, 0.303221, 0.425263, 0.742938", \
-                            "0.228564, 0.23375, 0.244679, 0.267022, 0.31619, 0.43824, 0.755948", \
-                            "0.260447, 0.265617, 0.276522, 0.298841, 0.347992, 0.470043, 0.787823", \
-                            "0.32307, 0.328233, 0.339126, 0.361427, 0.410562, 0.532613, 0.850509", \
-                            "0.425166, 0.430332, 0.441212, 0.463517, 0.512645, 0.634684, 0.952661", \
-                            "0.592441, 0.597615, 0.608515, 0.630825, 0.679959, 0.801989, 1.11997");
-                }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
-                    index_1 ("0.061823, 0.115347");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00652825688, 0.00688592013, 0.01317171", \
-                            "0.00668493179, 0.00703681347, 0.0132590112");
-                }
-                fall_transition ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.0179183, 0.0214386, 0.03021, 0.0518579, 0.1092, 0.266478, 0.684181", \
-                            "0.0179952, 0.0215562, 0.0302253, 0.0518831, 0.109224, 0.266473, 0.684183", \
-                            "0.0177977, 0.0216171, 0.0303704, 0.0518556, 0.109233, 0.266477, 0.684177", \
-                            "0.0178536, 0.0215369, 0.0303385, 0.0518146, 0.109208, 0.26648, 0.68418", \
-                            "0.0179043, 0.021514, 0.0302841, 0.0518426, 0.109194, 0.266481, 0.68418", \
-                            "0.0179442, 0.0215009, 0.0303956, 0.0518782, 0.109195, 0.266483, 0.684186", \
-                            "0.0180058, 0.0215744, 0.0303154, 0.0519217, 0.109231, 0.266484, 0.684184");
+                    values ("0.000446398694, 0.0018702583, 0.0150531205", \
+                            "0.000443360101, 0.00186005958, 0.0150561236");
                 }
                 ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early_and_late";
-                    index_1 ("0.061823, 0.115347");
+                    sigma_type : "late";
+                    index_1 ("0.15, 0.25");
                     index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000471992646, 0.00175925761, 0.0142721477", \
-                            "0.000474934907, 0.00175794761, 0.0142724918");
+                    values ("0.000529420154, 0.00191696669, 0.015826612", \
+                            "0.000522779105, 0.0019252512, 0.0158235076");
+                }
+                ocv_std_dev_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.000487909424, 0.00189361249, 0.0154398662", \
+                            "0.000483069603, 0.00189265539, 0.0154398156");
+                }
+                ocv_mean_shift_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.000124532189, 7.00625937e-05, 0.0011602373", \
+                            "0.000119128506, 9.77874287e-05, 0.00115107601");
+                }
+                ocv_skewness_fall_transition ("delay_template_2x3") {
+                    index_1 ("0.15, 0.25");
+                    index_2 ("0.002, 0.01, 0.08");
+                    values ("0.30007848, 0.295031826, 0.225977625", \
+                            "0.375327045, 0.283239855, 0.226096245");
                 }
             }
         }
