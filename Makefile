@@ -38,6 +38,8 @@ release: run
 	$(PYTHON) -m urvary.cli rerun --corner $(CORNER) $(CELLS)
 	$(PYTHON) -m urvary.cli verify --rerun reports/rerun/$(CORNER).csv \
 	    $(foreach cell,$(CELLS),--lib lib/sky130_fd_sc_hd/$(CORNER)/$(cell).lib)
+	$(PYTHON) -m urvary.cli verify --rerun reports/rerun/$(CORNER).csv \
+	    $(foreach cell,$(CELLS),--lib lib/sky130_fd_sc_hd/$(CORNER)/lvf/$(cell).lib)
 	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 1000 \
 	    --write reports/path/$(CORNER).json
 	$(MAKE) ci-sample

@@ -305,10 +305,7 @@ below under the numbers 11, 14 and 15 of that round.
      - high
      - Mean shift is the sample mean less the written nominal table. Early and
        late sigma are std dev - shift / 3 and std dev + shift / 3. The LVF
-       moment groups are written beside them. OpenSTA 3.1.0 takes
-       ``ocv_std_dev`` over the ``ocv_sigma`` groups in ``normal`` mode, so the
-       shift reaches its report in ``skew_normal`` mode, or in ``normal`` mode
-       from a file written with ``--no-moments``.
+       moment groups are written in a second, LVF form of each file (case 28).
      - ``tests/test_stats.py`` (``test_early_and_late_carry_a_known_shift``),
        ``tests/test_hand_check.py``
        (``test_released_early_late_and_shift_by_hand``),
@@ -337,3 +334,104 @@ below under the numbers 11, 14 and 15 of that round.
      - ``tests/test_verify.py``
        (``test_chance_of_early_sigma_against_simulation``,
        ``test_chance_by_hand``)
+
+6. Review of the Statistics Change
+==================================
+
+The built change to the statistics, the Liberty groups, ``urvary verify`` and
+the planted faults was reviewed once by a reader who was given the
+requirements, the plan and a description of the change. The reader read the
+code, ran short scripts and ``urvary verify`` on the fresh 100-sample run at
+1.8 V and on altered copies of it, and simulated the chance figures. No
+simulator or ``signoff run`` was used. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 26
+     - Sigma tables hold only the design's points and OpenSTA extends them
+       linearly, so sigma reaches zero and below inside the pins' declared
+       range (dfrtp_4 RESET_B to Q ``cell_fall`` std dev -24.8 ps at 1.5 ns and
+       0.55 pF). The leave-out rule tested only the early sigma at simulated
+       points.
+     - high
+     - The leave-out rule now tests early and late sigma at every simulated
+       point. Range cover and the check over the declared range belong to the
+       repair of the range and are not built.
+     - ``tests/test_montecarlo.py``; ``plan:verify:sigma_range``
+   * - 27
+     - OpenSTA adds the early constraint sigma to a hold check, so early =
+       std dev - shift / 3 made hold 32 ps optimistic on the probe case.
+     - high
+     - A constraint's early sigma is its late sigma, std dev + shift / 3, so
+       setup and hold both reach mean + 3 std dev.
+     - ``tests/test_stats.py`` (``test_constraint_early_is_its_late``)
+   * - 28
+     - OpenSTA 3.1.0 in ``normal`` mode takes ``ocv_std_dev`` over the early and
+       late groups, so a file holding both drops the mean shift (7.3 to
+       8.7 ps short of the fitted 99.865 % point on dfrtp_4 CLK to Q rise).
+     - high
+     - The released file holds nominal tables and early and late sigma. The
+       same library with the three moment groups is written to ``lvf/`` beside
+       it for ``skew_normal`` mode. ``urvary verify`` judges both forms.
+     - ``tests/test_verify.py``
+       (``test_file_without_moments_judged_on_early_and_late``),
+       ``tests/test_opensta_sigma.py``, ``urvary verify`` on both forms in
+       ``.ci/run``
+   * - 29
+     - The skewness is judged at one point per table within three spreads, so
+       a table of zeros passes against a true skewness of 0.5, which costs
+       0.64 std dev of the ``skew_normal`` late arrival.
+     - medium
+     - Not fixed. A gate on the ``skew_normal`` offsets at every point would
+       miss by chance at about 7 % a point with these sample counts.
+     - ``tests/test_verify.py`` (``test_zeroed_skewness_table_fails``, strict
+       xfail); ``plan:miss:skewness_check``
+   * - 30
+     - The chance figures assumed normal samples: at skewness 0.86 a correct
+       late sigma missed in 8.1 % of trials where 2.0 % was printed.
+     - medium
+     - Each chance now comes from the rerun's bootstrap spread at the point,
+       scaled by the square root of the sample counts for the library. The
+       skewness chance is still the normal-theory 0.27 %.
+     - ``tests/test_verify.py`` (``test_chance_against_simulation``);
+       ``plan:miss:skewness_check``
+   * - 31
+     - OpenSTA's three-sigma figures, a sum of moments, fall short of the
+       fitted 99.865 % point where the skew is positive, and its
+       ``skew_normal`` early arrival is optimistic where the skew is negative.
+     - medium
+     - A finding, not a gate. The measured skewness is written as it is.
+     - ``plan:miss:fitted_tail_gap`` until the findings report lists the gap
+   * - 32
+     - The fault entries and their ``says`` lines did not match the new
+       printed form, and the committed rerun was in the old format.
+     - medium
+     - The release rerun and library were made again. The variance fault
+       names a printed line. The two swaps stand in ``signoff/pending`` with
+       their measured margins.
+     - ``signoff run`` faults in ``.ci/run``
+   * - 33
+     - Statistics taken against an older nominal table were accepted, which
+       moves every arrival by the difference, and the digest covered the
+       sample count and seeds, so the library's own figures relabelled as a
+       200-sample rerun passed.
+     - medium
+     - The writer refuses statistics whose nominal differs from the table,
+       ``urvary verify`` compares the rerun's nominal with the written table,
+       and the digest covers the figures alone.
+     - ``tests/test_liberty.py``
+       (``test_statistics_of_another_nominal_fail``), ``tests/test_verify.py``
+       (``test_rerun_against_another_nominal_fails``,
+       ``test_relabelled_library_statistics_fail``)
+
+A missed accuracy gate now leaves out the arc, not the whole cell. The arc
+must stand in ``signoff/pending`` under ``left_out:`` with its error, and a
+comment in its pin names it. The cell stays, because mapping and the timed
+path need the latch, and the plan names the arc as the unit left out.

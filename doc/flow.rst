@@ -180,13 +180,14 @@ A table whose early sigma is zero or negative at any point, which needs a mean
 shift beyond three std dev, is left out and its cell is listed in
 ``signoff/pending``.
 
-Every written table carries separate early and late ``ocv_sigma`` groups and
-the three moment groups, all on the sigma grid. OpenSTA 3.1.0 in ``normal``
-mode takes ``ocv_std_dev`` in place of the early and late groups whenever both
-are present, so on the released files ``normal`` mode gives the nominal value
-plus or minus three std dev and drops the mean shift. ``skew_normal`` mode uses
-the shift and the skewness. ``urvary liberty --no-moments`` writes the same
-library without the moment groups for ``normal`` mode.
+Every written table carries separate early and late ``ocv_sigma`` groups on
+the sigma grid. ``urvary liberty`` also writes each file in an LVF form, in
+the subfolder ``lvf/``, that adds the three moment groups. OpenSTA 3.1.0 in
+``normal`` mode takes ``ocv_std_dev`` in place of the early and late groups
+whenever both are present and would then drop the mean shift, so the released
+file for ``normal`` mode holds no moment groups. ``skew_normal`` mode reads the
+LVF form. For a setup or hold table the early sigma equals the late one,
+because OpenSTA adds the early sigma to hold and the late one to setup.
 
 Each written library carries its sample count, seed range and the SHA-256 of
 its statistics as library attributes (``urvary_sigma_samples``,
@@ -194,7 +195,7 @@ its statistics as library attributes (``urvary_sigma_samples``,
 ``urvary_statistics_sha256``), declared with ``define``. The statistics report
 ``reports/sigma/CORNER.csv`` and the rerun report carry the same count and
 seeds on every row, and close the rows of each cell with a ``digest`` row
-holding the SHA-256 of those lines. ``urvary release`` also writes the samples
+holding the SHA-256 of those lines. ``urvary release`` copies both forms and also writes the samples
 of one grid point, dfrtp_4 CLK to Q rise where the mean shift is largest against
 the std dev, to ``reports/sigma/CORNER.point.json``, so that a test recomputes
 the written early and late sigma from them.

@@ -10,32 +10,44 @@ Sigma Groups in OpenSTA 3.1.0
 1. Library Form
 ===============
 
-Every urvary Liberty file holds one cell at one corner. Beside each nominal
-table of a characterised arc (``cell_rise``, ``cell_fall``,
+Every urvary Liberty file holds one cell at one corner, in two forms. Beside
+each nominal table of a characterised arc (``cell_rise``, ``cell_fall``,
 ``rise_transition``, ``fall_transition``, ``rise_constraint`` and
-``fall_constraint``) it carries five groups on the sigma grid, each with its
-own ``index_1`` and ``index_2`` because the sigma grid is set by the design's
-operating points and differs from the nominal grid. The groups are listed below,
-where T is the nominal table name and q is 3.
+``fall_constraint``) the released file carries the two ``ocv_sigma`` groups
+below, and the LVF form in the subfolder ``lvf/`` (library name ending in
+``__lvf``) carries all five. Each group sits on the sigma grid with its own
+``index_1`` and ``index_2``, because the sigma grid is set by the design's
+operating points and differs from the nominal grid. In the table, T is the
+nominal table name and q is 3.
 
-=========================== ================== ===================================
+=========================== ================== =========================================
 Group                       ``sigma_type``     Values
-=========================== ================== ===================================
-``ocv_sigma_T``             ``early``          std_dev - mean_shift / q
+=========================== ================== =========================================
+``ocv_sigma_T``             ``early``          std_dev - mean_shift / q, and for a
+                                               constraint std_dev + mean_shift / q
 ``ocv_sigma_T``             ``late``           std_dev + mean_shift / q
-``ocv_std_dev_T``           none               sample standard deviation
-``ocv_mean_shift_T``        none               sample mean less the nominal value
-``ocv_skewness_T``          none               sample skewness
-=========================== ================== ===================================
+``ocv_std_dev_T``           none               sample standard deviation (LVF form)
+``ocv_mean_shift_T``        none               sample mean less the nominal value (LVF
+                                               form)
+``ocv_skewness_T``          none               sample skewness (LVF form)
+=========================== ================== =========================================
+
+The two forms exist because of the ``normal`` mode behaviour of section 3.
+With both kinds of group in one file, ``normal`` mode reads ``ocv_std_dev`` and
+drops the mean shift, so the released file holds only the early and late
+sigma, and ``skew_normal`` mode needs the LVF form. A constraint's early sigma
+equals its late one, because sta adds the early sigma to a hold check and the
+late one to setup, and both must reach the mean plus q std dev.
 
 No ``early_and_late`` group is written. With ``opensta_constraint_alias=True``
-(the ``--opensta-constraint-alias`` option) the two ``ocv_sigma`` groups of a
-constraint table are also written as ``ocv_sigma_rise_constraiint`` or
-``ocv_sigma_fall_constraiint``. The moment groups of a constraint table are
-written under the standard names only. An arc whose statistics leave out any
-table is not written at all.
+(the ``--opensta-constraint-alias`` option) every sigma and moment group of a
+constraint table is also written under the misspelt name (for example
+``ocv_sigma_rise_constraiint`` and ``ocv_std_dev_rise_constraiint``). An arc
+whose statistics leave out any table, or that stands in ``signoff/pending``
+after a missed accuracy gate, is not written at all, and a comment in its pin
+names it.
 
-The ``cell_rise`` groups of CLK to Q below were written by
+The ``cell_rise`` groups of CLK to Q below were written in the LVF form by
 ``urvary.liberty.write_cell_library`` from the test case of
 ``sky130_fd_sc_hd__dfrtp_4``. ``sta`` 3.1.0 reads the file with no warning or
 error, and Yosys 0.69 reads it with ``read_liberty -lib``.

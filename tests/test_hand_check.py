@@ -89,12 +89,21 @@ def bilinear(index_1, index_2, values, x1, x2):
 
 def test_released_early_late_and_shift_by_hand():
     point = json.loads(Path(f"reports/sigma/{RELEASED}.point.json").read_text())
-    text = Path(f"lib/sky130_fd_sc_hd/{RELEASED}/{point['cell']}.lib").read_text()
+    folder = Path(f"lib/sky130_fd_sc_hd/{RELEASED}")
+    text = (folder / f"{point['cell']}.lib").read_text()
     tables = liberty.read_tables(text)["cells"][point["cell"]]["tables"]
+    tables += liberty.read_tables((folder / liberty.LVF_FOLDER / f"{point['cell']}.lib")
+                                  .read_text())["cells"][point["cell"]]["tables"]
     key = (point["pin"], point["related_pin"], point["timing_type"])
 
+    # the two forms hold the same nominal table and the same early and late sigma
     def written(group, sigma_type=None):
-        return liberty.find_table(tables, *key, group, sigma_type)
+        found = [table for table in tables
+                 if (table["pin"], table["related_pin"], table["timing_type"], table["group"],
+                     table["sigma_type"]) == (*key, group, sigma_type)]
+        assert len(found) in (1, 2) and all(table["values"] == found[0]["values"]
+                                            for table in found), (group, sigma_type)
+        return found[0]
 
     # statistics by NumPy alone
     samples = np.asarray(point["values_ns"])

@@ -115,7 +115,11 @@ def test_write_file_creates_folder(tmp_path, header, flop):
 def test_library_name_and_banner(header, flop):
     nominal, stats = flop
     text = written(header, nominal, stats)
-    assert liberty.read_tables(text)["library"] == "urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80"
+    assert liberty.read_tables(text)["library"] == \
+        "urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf"
+    for form in (written(header, nominal, stats, moments=False), written(header, nominal)):
+        assert liberty.read_tables(form)["library"] == \
+            "urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80"
 
     banner = text.split("*/")[0]
     assert "urvary" in banner and "Generated file" in banner
@@ -509,6 +513,18 @@ def test_yosys_reads_written_library(tmp_path, header, flop, latch):
         assert result.returncode == 0, log
         assert "Imported 1 cell types from liberty file." in log
         assert not re.search(r"\b(ERROR|Warning)\b", log, re.I), log
+
+
+@pytest.mark.parametrize("path", sorted(Path("lib").rglob("*.lib")), ids=str)
+def test_yosys_reads_committed_library(path):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    result = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Imported 1 cell types from liberty file." in log
+    assert not re.search(r"\b(ERROR|Warning)\b", log, re.I), log
 
 
 # -----------------------------------------------------------------------------

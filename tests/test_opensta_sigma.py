@@ -618,3 +618,20 @@ def test_misspelt_constraint_moments_are_used(tmp_path, pocv, alias):
                      - margin["skewness"] * margin["std_dev"] ** 3)
             subtracted = dict(total, skewness=third / total["std_dev"] ** 3)
             assert abs(skew_normal_bound(subtracted, quantile, -1) - bound) > 1000 * TOLERANCE
+
+
+# -----------------------------------------------------------------------------
+# Committed libraries
+# -----------------------------------------------------------------------------
+
+COMMITTED = sorted(Path("lib").rglob("*.lib"))
+
+
+def test_committed_libraries_found():
+    forms = {path.parent.name for path in COMMITTED}
+    assert len(COMMITTED) >= 4 and "lvf" in forms, COMMITTED
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: str(path))
+def test_committed_library_reads_without_warning(tmp_path, path):
+    run(tmp_path, path.read_text(), script="read.tcl")

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from click.testing import CliRunner
 
-from urvary import cli, kit, measure, paths, sta
+from urvary import cli, kit, liberty, measure, paths, sta
 
 CASES = Path(__file__).parent / "cases" / "paths"
 HEADER = json.loads((Path(__file__).parent / "cases" / "liberty" / "header.json").read_text())
@@ -323,10 +323,18 @@ def test_short_window_gives_a_failed_sample(exported_path):
                    reason="write_path_spice in sta 3.1.0 crashes on a path through a latch "
                           "D to Q arc")
 def test_path_through_the_latch_exports(exported_path, tmp_path):
-    # the worst path to q0 runs from stage0/CLK through latch0 D to Q
+    # The worst path to q0 runs from stage0/CLK through latch0 D to Q. The
+    # released dlxtp_1 leaves D to Q out, so the latch comes from its test case.
     build, netlist, cells, _, _ = exported_path
+    case = Path(__file__).parent / "cases" / "liberty"
+    latch = liberty.write_file(tmp_path / "latch" / "sky130_fd_sc_hd__dlxtp_1.lib",
+                               liberty.write_cell_library(
+                                   *(json.loads((case / name).read_text()) for name in
+                                     ("header.json", "dlxtp_1_nominal.json",
+                                      "dlxtp_1_stats.json"))))
+    libraries = [path for path in LIBRARIES if "dlxtp_1" not in path.name] + [latch]
     try:
-        paths.sta_figures(LIBRARIES, netlist, Path("designs/pipeline/pipeline.sdc"), "pipeline",
+        paths.sta_figures(libraries, netlist, Path("designs/pipeline/pipeline.sdc"), "pipeline",
                           tmp_path, cells, build / "kit" / "models_tt.spice",
                           path_args=("-to", "q0"))
     except paths.PathError as error:

@@ -355,17 +355,19 @@ def verify_command(context, libraries, rerun, arcs, out):
 @click.option("--opensta-constraint-alias", is_flag=True,
               help="Also write the constraint sigma and moments under the names OpenSTA "
                    "3.1.0 reads.")
-@click.option("--no-moments", "no_moments", is_flag=True,
-              help="Leave out the LVF moment groups, for OpenSTA 3.1.0 in normal mode.")
 @click.option("--from-report", "from_report", default=None,
               type=click.Path(dir_okay=False, exists=True),
               help="Take the statistics from this report (reports/sigma/CORNER.csv) "
                    "in place of BUILD/stats.")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, from_report,
-                    cells):
-    """Liberty with nominal tables, early and late ocv_sigma and LVF moments."""
+def liberty_command(context, corner, out, opensta_constraint_alias, from_report, cells):
+    """Liberty with nominal tables and early and late ocv_sigma, and its LVF form.
+
+    OpenSTA 3.1.0 in normal mode takes ocv_std_dev over the early and late
+    ocv_sigma groups, which would drop the mean shift, so the LVF moments go in
+    a second file in the subfolder lvf/ for its skew_normal mode.
+    """
     from . import liberty, verify
 
     build = context.obj["build"]
@@ -406,14 +408,15 @@ def liberty_command(context, corner, out, opensta_constraint_alias, no_moments, 
                                    f"add a row {row} with the measured error to "
                                    f"signoff/pending"))
 
-        try:
-            text = liberty.write_cell_library(header, base, sigma,
-                                              opensta_constraint_alias=opensta_constraint_alias,
-                                              moments=not no_moments)
-        except (KeyError, ValueError) as error:
-            _fail(error)
-        liberty.write_file(folder / f"{cell_name}.lib", text)
-        click.echo(f"wrote {folder / f'{cell_name}.lib'}")
+        for moments, target in ((False, folder), (True, folder / liberty.LVF_FOLDER)):
+            try:
+                text = liberty.write_cell_library(
+                    header, base, sigma, opensta_constraint_alias=opensta_constraint_alias,
+                    moments=moments)
+            except (KeyError, ValueError) as error:
+                _fail(error)
+            liberty.write_file(target / f"{cell_name}.lib", text)
+            click.echo(f"wrote {target / f'{cell_name}.lib'}")
 
 
 @main.command("run")
@@ -435,23 +438,26 @@ def run_command(context, corner, samples, cells):
     context.invoke(mc_command, corner=corner, samples=samples,
                    seed_base=montecarlo.SEED_BASE, report=None, cells=cells)
     context.invoke(liberty_command, corner=corner, out=None, opensta_constraint_alias=False,
-                   no_moments=False, from_report=None, cells=cells)
+                   from_report=None, cells=cells)
 
 
 @main.command("release")
 @click.option("--corner", default="tt_025C_1v80")
 @click.pass_context
 def release_command(context, corner):
-    """Copy the built Liberty of a corner to lib/."""
+    """Copy the built Liberty of a corner, both forms, to lib/."""
+    from .liberty import LVF_FOLDER
+
     source = context.obj["build"] / "lib" / kit.LIBRARY / corner
-    files = sorted(source.glob("*.lib"))
-    if not files:
-        _fail(RuntimeError(f"no Liberty in {source}"))
     target = Path("lib") / kit.LIBRARY / corner
-    target.mkdir(parents=True, exist_ok=True)
-    for path in files:
-        shutil.copyfile(path, target / path.name)
-        click.echo(f"copied {path} to {target / path.name}")
+    for folder in ("", LVF_FOLDER):
+        files = sorted((source / folder).glob("*.lib"))
+        if not files:
+            _fail(RuntimeError(f"no Liberty in {source / folder}"))
+        (target / folder).mkdir(parents=True, exist_ok=True)
+        for path in files:
+            shutil.copyfile(path, target / folder / path.name)
+            click.echo(f"copied {path} to {target / folder / path.name}")
 
     # one point's samples for the hand check of early and late sigma
     stats_folder = context.obj["build"] / "stats" / corner

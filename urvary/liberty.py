@@ -300,8 +300,11 @@ def _collect_sigma(nominal, stats, alias, moments):
 # Library writer
 # -----------------------------------------------------------------------------
 
-def library_name(cell, corner):
-    return f"urvary_{cell}__{corner}"
+LVF_FOLDER = "lvf"
+
+
+def library_name(cell, corner, moments=False):
+    return f"urvary_{cell}__{corner}" + ("__lvf" if moments else "")
 
 
 def left_out_arcs(stats):
@@ -331,6 +334,8 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
 
     moments=False leaves out the LVF moment groups, so that OpenSTA 3.1.0 in
     normal mode reads the early and late sigma and with them the mean shift.
+    With the moments, which skew_normal mode reads, the library name ends in
+    __lvf.
     """
     cell = _text(_field(nominal, "cell", "nominal"), "nominal cell")
     corner = _text(_field(nominal, "corner", "nominal"), "nominal corner")
@@ -387,8 +392,8 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
         arc_tables.append((arc, written))
 
     out = _Writer()
-    _write_banner(out, cell, corner, run, stats)
-    out.open(f'library ("{library_name(cell, corner)}")')
+    _write_banner(out, cell, corner, run, stats, moments)
+    out.open(f'library ("{library_name(cell, corner, moments and stats is not None)}")')
     _write_header(out, header, corner, vdd, temperature)
     _write_templates(out, header, templates)
     if stats is not None:
@@ -420,9 +425,9 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     return out.text()
 
 
-def _write_banner(out, cell, corner, run, stats):
+def _write_banner(out, cell, corner, run, stats, moments):
     rows = [
-        ("library", library_name(cell, corner)),
+        ("library", library_name(cell, corner, moments and stats is not None)),
         ("date", _field(run, "date", "nominal run")),
         ("commit", _field(run, "commit", "nominal run")),
         ("configuration", _field(run, "config_hash", "nominal run")),

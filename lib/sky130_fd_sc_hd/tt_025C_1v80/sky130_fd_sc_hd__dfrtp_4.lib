@@ -202,24 +202,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     values ("0.017835687, 0.0185017214, 0.0196218132", \
                             "0.019344893, 0.0199825832, 0.0210385806");
                 }
-                ocv_std_dev_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0165692054, 0.0169396137, 0.0179101864", \
-                            "0.0177724346, 0.0181143835, 0.0190201883");
-                }
-                ocv_mean_shift_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00379944492, 0.00468632297, 0.00513488021", \
-                            "0.00471737532, 0.00560459914, 0.00605517699");
-                }
-                ocv_skewness_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.358020041, 0.365881237, 0.382507868", \
-                            "0.29569791, 0.305907994, 0.327732365");
-                }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
@@ -244,24 +226,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     index_2 ("0.002148, 0.0074965, 0.0461345");
                     values ("0.00177351428, 0.00197550217, 0.0021421151", \
                             "0.00176394104, 0.00197081205, 0.0021407177");
-                }
-                ocv_std_dev_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00164516946, 0.00175698413, 0.00206346463", \
-                            "0.00164484777, 0.00175589739, 0.00206298808");
-                }
-                ocv_mean_shift_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.000385034455, 0.000655554125, 0.000235951422", \
-                            "0.000357279802, 0.000644743985, 0.000233188858");
-                }
-                ocv_skewness_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.429371544, 0.400987205, 0.291582374", \
-                            "0.433657851, 0.39945435, 0.291405373");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -288,24 +252,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     values ("0.0142102947, 0.0148234941, 0.0161184926", \
                             "0.0160810155, 0.0166664133, 0.0178686865");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0136719753, 0.0139428405, 0.0149051513", \
-                            "0.0152373353, 0.0154802912, 0.0163497678");
-                }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00161495828, 0.00264196083, 0.00364002396", \
-                            "0.00253104045, 0.00355836638, 0.00455675615");
-                }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0229596808, 0.0201458482, 0.0360598491", \
-                            "-0.0260009251, -0.0279320892, -0.0126171155");
-                }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
@@ -330,24 +276,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     index_2 ("0.002148, 0.0074965, 0.0461345");
                     values ("0.00173739494, 0.00207842257, 0.00257356525", \
                             "0.00173826474, 0.00207724583, 0.00257361657");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00168943391, 0.0018232578, 0.00227363732", \
-                            "0.00168963329, 0.00182395669, 0.00227167703");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.000143883087, 0.000765494288, 0.00089978381", \
-                            "0.000145894362, 0.000759867412, 0.00090581862");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.266940089, 0.256147254, 0.264347839", \
-                            "0.264798292, 0.259134937, 0.265627909");
                 }
             }
             timing () {
@@ -381,24 +309,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     values ("0.0102039478, 0.0110127544, 0.012535979", \
                             "0.0120826657, 0.0128994553, 0.0133251393");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0101753199, 0.0106490359, 0.0124231112", \
-                            "0.0121146154, 0.0125819269, 0.0130458111");
-                }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("8.58837806e-05, 0.00109115555, 0.000338603387", \
-                            "-9.58490682e-05, 0.000952585054, 0.000837984482");
-                }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.213282654, 0.211670106, 0.173311181", \
-                            "0.179744332, 0.193420051, -0.0145357157");
-                }
                 fall_transition ("delay_template_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
@@ -425,24 +335,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                     index_2 ("0.002143, 0.007511, 0.046132");
                     values ("0.00218353067, 0.00253716224, 0.00175272608", \
                             "0.00220503106, 0.00273775881, 0.00346497919");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00207248405, 0.00225580754, 0.00175281082", \
-                            "0.00216641381, 0.00246885776, 0.00331533992");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.000333139848, 0.000844064101, -2.5422067e-07", \
-                            "0.000115851743, 0.000806703163, 0.000448917796");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.241542182, 0.263044926, -0.144247029", \
-                            "0.277123113, 0.196788329, -0.9752436");
                 }
             }
         }

@@ -186,24 +186,6 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                     values ("0.0128206991, 0.0130457196, 0.020183555", \
                             "0.0175940996, 0.0177652654, 0.0235848038");
                 }
-                ocv_std_dev_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0118917924, 0.0121168689, 0.0188778294", \
-                            "0.0165721406, 0.0167427008, 0.0221856697");
-                }
-                ocv_mean_shift_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00278672027, 0.0027865521, 0.00391717671", \
-                            "0.00306587708, 0.00306769354, 0.00419740236");
-                }
-                ocv_skewness_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("-0.0888955447, -0.064872752, -0.0371034908", \
-                            "-0.0749830354, -0.0589769165, -0.0234592057");
-                }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
@@ -228,24 +210,6 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                     index_2 ("0.002, 0.01, 0.08");
                     values ("0.000630095955, 0.0026915087, 0.0196631565", \
                             "0.000651644528, 0.00268569571, 0.0196634511");
-                }
-                ocv_std_dev_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000665368601, 0.00262503275, 0.0190808879", \
-                            "0.000663319816, 0.0026242379, 0.0190808227");
-                }
-                ocv_mean_shift_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("-0.000105817939, 0.000199427848, 0.00174680581", \
-                            "-3.50258651e-05, 0.000184373424, 0.00174788543");
-                }
-                ocv_skewness_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("-0.0514873737, -0.110349635, -0.115767799", \
-                            "-0.0751147962, -0.112378788, -0.115723547");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -272,24 +236,6 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                     values ("0.0111426402, 0.011413759, 0.0173237398", \
                             "0.0163804542, 0.016564022, 0.0210268276");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0102002606, 0.0104625017, 0.0161769049", \
-                            "0.0153522826, 0.0155269792, 0.0197883422");
-                }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00282713874, 0.00285377184, 0.00344050482", \
-                            "0.00308451486, 0.0031111285, 0.00371545624");
-                }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0525509816, 0.0766345515, 0.175735663", \
-                            "0.011160827, 0.0275473655, 0.127781845");
-                }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
@@ -314,24 +260,6 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                     index_2 ("0.002, 0.01, 0.08");
                     values ("0.000529420154, 0.00191696669, 0.015826612", \
                             "0.000522779105, 0.0019252512, 0.0158235076");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000487909424, 0.00189361249, 0.0154398662", \
-                            "0.000483069603, 0.00189265539, 0.0154398156");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000124532189, 7.00625937e-05, 0.0011602373", \
-                            "0.000119128506, 9.77874287e-05, 0.00115107601");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.30007848, 0.295031826, 0.225977625", \
-                            "0.375327045, 0.283239855, 0.226096245");
                 }
             }
         }

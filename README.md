@@ -5,11 +5,12 @@ sky130_fd_sc_hd sequential cells at the slews and loads that a real design gives
 them. It runs ngspice Monte Carlo with the kit's own mismatch models (section
 `tt_mm` of sky130_fd_pr's combined model library) on the cells' extracted
 netlists, and writes one Liberty file per cell and corner with early and late
-`ocv_sigma` tables and the LVF moment tables (`ocv_std_dev`, `ocv_mean_shift`,
-`ocv_skewness`) beside measured nominal delay and slew tables. OpenSTA 3.1.0
-takes `ocv_std_dev` over `ocv_sigma` in its `normal` POCV mode, so the mean
-shift reaches its reports in `skew_normal` mode, or in `normal` mode from a file
-written with `urvary liberty --no-moments`.
+`ocv_sigma` tables beside measured nominal delay and slew tables, for
+OpenSTA's `normal` POCV mode. A second file per cell and corner, in the
+subfolder `lvf/`, adds the LVF moment tables (`ocv_std_dev`, `ocv_mean_shift`,
+`ocv_skewness`) for its `skew_normal` mode. The forms are kept apart because
+OpenSTA 3.1.0 in `normal` mode takes `ocv_std_dev` over `ocv_sigma` and would
+drop the mean shift.
 
 ## 1. Use
 
@@ -51,7 +52,7 @@ The repository is laid out as follows.
 | `urvary/`                                    | the package; SPICE deck templates in `urvary/decks/`, OpenSTA Tcl in `urvary/tcl/` |
 | `designs/pipeline/`                          | the default design: RTL, Yosys script and SDC       |
 | `signoff/`                                   | sign-off configuration, locked limits, pending list |
-| `lib/sky130_fd_sc_hd/CORNER/`                | committed Liberty (generated)                        |
+| `lib/sky130_fd_sc_hd/CORNER/`                | committed Liberty (generated), LVF form in `lvf/`    |
 | `lib/ci_sample/CORNER/`                      | committed 100-sample copy of the CI sample (generated) |
 | `reports/sigma/`                             | committed Monte Carlo summary per corner (generated)|
 | `doc/`                                       | flow description, OpenSTA notes, design review      |
