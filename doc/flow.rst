@@ -203,50 +203,71 @@ the written early and late sigma from them.
 8. Results at tt_025C_1v80
 ==========================
 
-The figures below come from the release run of 2026-12-20 (``urvary run`` and
-``urvary rerun`` with the defaults) and from ``signoff run
-signoff/urvary.toml`` on its files. Sigma over mean is given as its range over
-the six grid points of each table.
+The figures below come from the release run of 2026-12-20: ``urvary mc``
+with 400 samples (seeds 1000 to 1399), ``urvary rerun`` with 200 samples
+(seeds 5000 to 5199), ``urvary verify`` on both forms of the released files,
+and ``urvary path`` with 1,000 samples. The sample count of 400 was set from
+the misses to expect that ``urvary verify`` printed for 100 against 200
+samples, 5.25 over 406 figures, against 0.48 for 400. The 100-sample library
+had also missed at six figures by then. Each range below is taken over the
+grid points of a table, and late/early is given at the point of the largest
+mean.
 
-The median error of the written delays and slews against the kit's own
-tt_025C_1v80 tables is 4.67 %, against a limit of 10 % for extracted
-netlists. In the same run the arcs check of ``signoff`` compared 33 table
-entries, on and between grid points, with its own ngspice runs, and the largest
-error was 2.5 % (RESET_B to Q fall slew). Only CLK to Q rise and its rise slew
-of dfrtp_4 show a significant skew, and they are written as ``early`` and
-``late`` groups. Every other table is one ``early_and_late`` group.
+==================== ========== ================= ============== ============= ============== ============= ==============
+Cell                 Arc        Table             Mean (ps)      Std dev (ps)  Std dev/mean   Shift/std dev Late/early
+                                                                               (%)                          at largest
+==================== ========== ================= ============== ============= ============== ============= ==============
+dfrtp_4              CLK to Q   cell_rise         431 to 558     16.6 to 19.0  3.29 to 3.99   0.23 to 0.32  1.237
+dfrtp_4              CLK to Q   cell_fall         523 to 633     13.7 to 16.3  2.41 to 2.84   0.12 to 0.28  1.205
+dfrtp_4              CLK to Q   rise_transition   46.2 to 155    1.64 to 2.06  1.33 to 3.56   0.11 to 0.37  1.078
+dfrtp_4              CLK to Q   fall_transition   57.5 to 116    1.69 to 2.27  1.95 to 2.94   0.09 to 0.42  1.307
+dfrtp_4              RESET_B    cell_fall         308 to 564     10.2 to 13.0  2.31 to 3.30   -0.01 to 0.10 1.044
+dfrtp_4              RESET_B    fall_transition   59.4 to 119    1.75 to 3.32  1.47 to 3.60   0.00 to 0.37  1.000
+dlxtp_1              GATE to Q  cell_rise         344 to 946     11.9 to 22.2  2.04 to 4.52   0.18 to 0.23  1.135
+dlxtp_1              GATE to Q  cell_fall         316 to 600     10.2 to 19.8  2.80 to 4.54   0.19 to 0.28  1.134
+dlxtp_1              GATE to Q  rise_transition   40.0 to 856    0.66 to 19.1  1.66 to 2.23   -0.16 to 0.09 1.063
+dlxtp_1              GATE to Q  fall_transition   24.8 to 347    0.48 to 15.4  1.95 to 4.45   0.04 to 0.26  1.051
+==================== ========== ================= ============== ============= ============== ============= ==============
 
-==================== ========== ================= ================ ============== =================
-Cell                 Arc        Table             Mean (ps)        Sigma (ps)     Sigma/mean (%)
-==================== ========== ================= ================ ============== =================
-dfrtp_4              CLK to Q   cell_rise         432 to 559       17.2 to 19.4   3.43 to 4.04
-dfrtp_4              CLK to Q   cell_fall         521 to 631       13.3 to 15.9   2.38 to 2.75
-dfrtp_4              CLK to Q   rise_transition   46.5 to 156      1.82 to 1.92   1.23 to 3.92
-dfrtp_4              CLK to Q   fall_transition   57.5 to 116      1.82 to 2.36   2.03 to 3.16
-dfrtp_4              RESET_B    cell_fall         309 to 565       10.7 to 13.9   2.46 to 3.46
-dfrtp_4              RESET_B    fall_transition   59.5 to 119      1.71 to 2.84   1.43 to 3.75
-dlxtp_1              GATE to Q  cell_rise         344 to 947       12.3 to 21.5   1.97 to 4.59
-dlxtp_1              GATE to Q  cell_fall         317 to 602       10.5 to 19.4   2.69 to 4.61
-dlxtp_1              GATE to Q  rise_transition   40.0 to 855      0.63 to 19.0   1.59 to 2.22
-dlxtp_1              GATE to Q  fall_transition   24.8 to 348      0.45 to 14.3   1.80 to 4.10
-dlxtp_1              D to Q     cell_rise         339 to 943       9.47 to 19.4   1.80 to 3.73
-dlxtp_1              D to Q     cell_fall         242 to 529       6.53 to 13.3   2.34 to 2.69
-dlxtp_1              D to Q     rise_transition   40.0 to 855      0.64 to 19.0   1.60 to 2.22
-dlxtp_1              D to Q     fall_transition   24.6 to 348      0.47 to 14.3   1.92 to 4.10
-==================== ========== ================= ================ ============== =================
+dlxtp_1 D to Q is left out of the written files and stands in
+``signoff/pending``. Its ``cell_fall`` late sigma at the design point
+(0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the rerun, 21.6 % above it,
+where a correct figure misses with a chance of 1.6 %. The library's own 400
+samples give 8.54 ps at that point, so the linear interpolation between the
+10 fF and 80 fF grid loads accounts for about 6 % of the error.
 
-``urvary verify`` read back both files and judged 112 figures against the
-200-sample rerun (seeds 5000 to 5199), at the grid points and at the design
-points between them. None missed the bound of 20 % or 1 ps. The worst was
-dlxtp_1 D to Q fall delay at 0.115 ns and 2 fF, 18.7 % above the rerun. For
-normal samples, a correct figure misses by sampling alone with a chance of
-2.3 % (100 against 200 samples), and the figures of one table move together.
+``urvary verify`` judged 290 figures of the LVF form and none missed: 70 std
+dev, 70 early, 70 late and 70 mean figures at the grid and design points, and
+the skewness of 10 tables. The worst of each kind is given below. The number of
+misses to expect by sampling alone was 0.35.
+
+========== ============================================ ============ ============ =====================
+Figure     Worst point                                  Written      Rerun        Error
+========== ============================================ ============ ============ =====================
+std dev    dlxtp_1 GATE to Q fall slew, 0.15 ns, 80 fF   15.44 ps     14.13 ps     +9.3 %
+early      dlxtp_1 GATE to Q rise, 0.15 ns, 80 fF        17.57 ps     19.58 ps     -10.3 %
+late       dlxtp_1 GATE to Q fall slew, 0.25 ns, 30 fF   5.90 ps      5.23 ps      +12.7 %
+mean       dlxtp_1 GATE to Q fall slew, 0.25 ns, 30 fF   137.0 ps     136.4 ps     +0.4 %
+skewness   dlxtp_1 GATE to Q fall slew, 0.25 ns, 2 fF    0.375        0.007        0.70 of its bound
+========== ============================================ ============ ============ =====================
+
+At the six grid points of dfrtp_4 CLK to Q rise, OpenSTA's late arrival was
+run on the released file in ``normal`` mode and on the LVF form in
+``skew_normal`` mode, and compared with the fitted 99.865 % point of the
+rerun. The released file lies 2.3 to 3.6 ps below that point, and the LVF form
+in ``skew_normal`` mode 4.4 to 6.0 ps above it. The first library, whose early
+and late sigma were taken from the fitted mean, lay 2.4 to 4.5 ps below it,
+and the LVF form read in ``normal`` mode, where OpenSTA takes the std dev and
+drops the shift, 7.3 to 8.7 ps below it. The released file read in
+``skew_normal`` mode gives the nominal value alone, 57 to 65 ps below it,
+because that mode ignores ``ocv_sigma`` groups.
 
 The timed path from ``stage0/CLK`` to ``latch0/D`` (dfrtp_4 CLK to Q fall)
-has an OpenSTA POCV arrival of 529.3 ps with a sigma of 13.46 ps. The 1,000
-ngspice samples of the committed path result (seeds 9000 to 9999) give 528.0 ps
-and 14.25 ps, errors of +0.3 % and -5.6 % against the 10 % bound. The Timed
-Path Check note gives the method and the figures of the 100-sample run.
+has an OpenSTA POCV arrival of 529.3 ps with a sigma of 14.44 ps on the
+released files. The 1,000 ngspice samples of the committed path result (seeds
+9000 to 9999) give 528.0 ps and 14.25 ps, errors of +0.3 % and +1.4 % against
+the 10 % bound. The Timed Path Check note gives the method and the figures of
+the 100-sample run.
 
 9. Verification
 ===============

@@ -123,36 +123,39 @@ spread of 0.011 ps, against a path sigma of 14 ps.
 =========
 
 The gate passes when the OpenSTA mean and sigma are each within 10 % of the
-ngspice figure. The committed result ``reports/path/tt_025C_1v80.json`` was
-made by ``python3 -m urvary.cli path --samples 1000 --write
-reports/path/tt_025C_1v80.json`` on 2026-12-20 at commit db27c51c67a9, with
-seeds 9000 to 9999, and holds the SHA-256 of both Liberty files read. Its
-figures and those of a 100-sample run with seeds 9000 to 9099 are listed below.
+ngspice figure. OpenSTA runs in ``normal`` mode on the released files, so its
+sigma on this path is the late sigma of dfrtp_4 CLK to Q fall, std dev plus a
+third of the mean shift. The committed result ``reports/path/tt_025C_1v80.json``
+was made by ``python3 -m urvary.cli path --samples 1000 --write
+reports/path/tt_025C_1v80.json`` in the release run of 2026-12-20, on the
+400-sample library, with seeds 9000 to 9999, and holds the SHA-256 of both
+Liberty files read. Its figures and those of a 100-sample run with seeds 9000
+to 9099 are listed below.
 
 ================================= ========== =============== =============
 Figure                            OpenSTA    ngspice, 1,000  ngspice, 100
 ================================= ========== =============== =============
 nominal arrival (ns)              0.529332   0.528255        0.528255
 mean arrival (ns)                 0.529332   0.527987        0.528336
-sigma (ps)                        13.455     14.248          13.596
+sigma (ps)                        14.444     14.248          13.596
 OpenSTA mean error                           +0.3 %          +0.2 %
-OpenSTA sigma error                          -5.6 %          -1.0 %
-expected miss rate from sampling             18.0 %          32.0 %
+OpenSTA sigma error                          +1.4 %          +6.2 %
+expected miss rate from sampling             1.7 %           20.8 %
 ================================= ========== =============== =============
 
 Both runs pass. The expected miss rate is the chance that a correct Liberty
 misses the sigma bound through sampling alone, for normal samples. A sigma
 from n samples has a relative spread of about 1/sqrt(2(n - 1)). The Liberty
-sigma comes from 100 samples, so the spread of the ratio of the two sigmas is
-0.074 with a 1,000-sample path and 0.100 with a 100-sample path. The spread of
+sigma comes from 400 samples, so the spread of the ratio of the two sigmas is
+0.043 with a 1,000-sample path and 0.079 with a 100-sample path. The spread of
 the mean adds nothing that shows at this precision.
 
 6. Use in CI
 ============
 
 The check for CI is ``python3 -m urvary.cli path --samples 100
---check-committed reports/path/tt_025C_1v80.json``. ``.ci/run`` does not call
-it yet. The command exits with status 1 when the committed file is missing or
+--check-committed reports/path/tt_025C_1v80.json``, which ``.ci/run`` calls.
+The command exits with status 1 when the committed file is missing or
 garbled, when the hash of a Liberty file or an OpenSTA figure differs from the
 committed one, when the committed figures miss the bound, or when the fresh
 100-sample run misses it. The 100-sample run, pinned to one core of the shared
@@ -169,5 +172,5 @@ The path holds one characterised arc, CLK to Q fall of dfrtp_4, for the
 reason given in section 1, so the check does not yet test how sta combines
 the sigma of two stages. The CI run is repeatable because its seeds are fixed,
 but with 100 samples a correct Liberty would miss the sigma bound at about one
-seed set in three. The added end latch holds GATE low, as noted in section 3.
+seed set in five. The added end latch holds GATE low, as noted in section 3.
 The check covers tt_025C_1v80 only.
