@@ -147,7 +147,7 @@ Both runs pass. The expected miss rate is the chance that a correct Liberty
 misses the sigma bound through sampling alone, for normal samples. A sigma
 from n samples has a relative spread of about 1/sqrt(2(n - 1)). The Liberty
 sigma comes from 400 samples, so the spread of the ratio of the two sigmas is
-0.043 with a 1,000-sample path and 0.079 with a 100-sample path. The spread of
+0.042 with a 1,000-sample path and 0.079 with a 100-sample path. The spread of
 the mean adds nothing that shows at this precision.
 
 6. Use in CI
