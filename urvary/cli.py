@@ -20,8 +20,9 @@ CORNERS = {
     "tt_025C_1v80": (1.80, 25.0),
 }
 
-# Samples behind the released library of each corner, set before its run from
-# the chance misses that urvary verify prints against the 200-sample rerun.
+# Samples behind the released library of each corner. At tt_025C_1v80, 100
+# samples gave 5.25 chance misses to expect against the 200-sample rerun and 400
+# gave 0.48, as urvary verify printed them.
 LIBRARY_SAMPLES = {
     "tt_025C_1v80": 400,
 }
@@ -253,7 +254,7 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
 @main.command("mc")
 @click.option("--corner", default="tt_025C_1v80")
 @click.option("--samples", default=None, type=int,
-              help="Samples (default the corner's library count, 400 at tt_025C_1v80).")
+              help="Samples (default the corner's library count).")
 @click.option("--seed-base", default=montecarlo.SEED_BASE, show_default=True)
 @click.option("--report", default=None, type=click.Path(dir_okay=False),
               help="Short CSV report (default reports/sigma/CORNER.csv).")
