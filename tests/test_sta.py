@@ -78,8 +78,8 @@ def test_pipeline_spreads_loads(pipeline):
         loads = [arc["load"] for arc in result["arcs"]
                  if arc["cell"] == cell and arc["from"] == start]
         assert len(sta.cluster(loads)) >= 2, (cell, start)
-        slews, grid_loads, offgrid = sta.sigma_grid(result["arcs"], cell, start, edge)
-        assert len(slews) >= 2 and len(grid_loads) >= 2
+        slews, grid_loads, offgrid = sta.sigma_grid(result["arcs"], cell, start, edge, SPAN)
+        assert len(slews) >= 3 and len(grid_loads) >= 3
         assert offgrid, (cell, start, edge)
 
 
@@ -279,26 +279,45 @@ def arc(instance, slew, load, edge="rise"):
             "slew": {edge: slew}, "load": load}
 
 
-def test_sigma_grid_pads_single_slew():
+SPAN = ((0.01, 1.5), (0.0005, 0.5))
+
+
+def test_sigma_grid_covers_declared_range():
     arcs = [arc("a", 0.15, 0.002), arc("b", 0.15, 0.045)]
-    slews, loads, offgrid = sta.sigma_grid(arcs, FLOP, "CLK", "rise")
-    assert slews == [0.15, pytest.approx(0.195)]
-    assert loads == [0.002, 0.045]
+    slews, loads, offgrid = sta.sigma_grid(arcs, FLOP, "CLK", "rise", SPAN)
+    assert slews == [0.01, 0.15, 1.5]
+    assert loads == [0.0005, 0.002, 0.045, 0.5]
     assert offgrid == []
+
+
+def test_sigma_grid_end_stands_for_a_near_design_value():
+    arcs = [arc("a", 0.0105, 0.002), arc("b", 1.4, 0.46)]
+    slews, loads, offgrid = sta.sigma_grid(arcs, FLOP, "CLK", "rise", SPAN)
+    assert slews == [0.01, 1.5]
+    assert loads == [0.0005, 0.002, 0.5]
+    assert offgrid == []
+
+
+def test_sigma_grid_design_outside_range_fails():
+    for slew, load in ((1.51, 0.002), (0.15, 0.51), (0.009, 0.002)):
+        with pytest.raises(StaError, match="outside the declared range"):
+            sta.sigma_grid([arc("a", slew, load)], FLOP, "CLK", "rise", SPAN)
+    with pytest.raises(StaError, match="range .* is empty"):
+        sta.sigma_grid([arc("a", 0.1, 0.002)], FLOP, "CLK", "rise", ((0.2, 0.1), (0.0005, 0.5)))
 
 
 def test_sigma_grid_offgrid_points():
     arcs = [arc("a", 0.1, 0.002), arc("b", 0.3, 0.004), arc("c", 0.2, 0.01),
             arc("d", 0.1, 0.05)]
     for order in (arcs, arcs[::-1]):
-        slews, loads, offgrid = sta.sigma_grid(order, FLOP, "CLK", "rise")
-        assert slews == [0.1, 0.2, 0.3]
-        assert loads == [0.002, 0.01, 0.05]
+        slews, loads, offgrid = sta.sigma_grid(order, FLOP, "CLK", "rise", SPAN)
+        assert slews == [0.01, 0.1, 0.2, 0.3, 1.5]
+        assert loads == [0.0005, 0.002, 0.01, 0.05, 0.5]
         assert offgrid == [(0.3, 0.004)]
 
 
 def test_sigma_grid_missing_input_fails():
     with pytest.raises(StaError, match="no fall slew"):
-        sta.sigma_grid([arc("a", 0.1, 0.002)], FLOP, "CLK", "fall")
+        sta.sigma_grid([arc("a", 0.1, 0.002)], FLOP, "CLK", "fall", SPAN)
     with pytest.raises(StaError, match="no operating point"):
-        sta.sigma_grid([arc("a", 0.1, 0.002)], LATCH, "GATE", "rise")
+        sta.sigma_grid([arc("a", 0.1, 0.002)], LATCH, "GATE", "rise", SPAN)

@@ -218,7 +218,7 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
     for cell_name in cells:
         with _step(f"{title} {cell_name} {corner}, {samples} samples"):
             base = nominal.load(build, corner, cell_name)
-            grids = montecarlo.arc_grids(ops, cell_name)
+            grids = montecarlo.arc_grids(ops, cell_name, base)
             if arcs:
                 grids = [grid for grid in grids if grid["arc"] in arcs]
             if not grids:

@@ -25,8 +25,35 @@ BOOTSTRAP_SEED = 0
 # ------------------------------------------------------------------ grids ---
 
 
-def arc_grids(ops: dict, cell_name: str) -> list[dict]:
-    """Sigma grid of each table of each arc from the design's operating points."""
+def declared_span(nominal: dict, related_pin: str, table: str) -> tuple:
+    """((least slew, largest slew), (least load, largest load)) of a nominal table."""
+    for arc in nominal["arcs"]:
+        if arc["related_pin"] == related_pin and table in arc["tables"]:
+            data = arc["tables"][table]
+            return ((data["index_1"][0], data["index_1"][-1]),
+                    (data["index_2"][0], data["index_2"][-1]))
+    raise ValueError(f"no nominal {table} table from {related_pin}")
+
+
+def midpoints(index: list[float]) -> list[float]:
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def candidates(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
+    """Interval midpoints on each axis at every value of the other, and cell centres.
+
+    Every one is simulated with the grid in the same deck, so that a midpoint
+    that the interpolation misses can join the grid with its whole row.
+    """
+    mid_1, mid_2 = midpoints(index_1), midpoints(index_2)
+    points = ([(s, l) for s in mid_1 for l in index_2] +
+              [(s, l) for s in index_1 for l in mid_2] +
+              [(s, l) for s in mid_1 for l in mid_2])
+    return sorted(set(points))
+
+
+def arc_grids(ops: dict, cell_name: str, nominal: dict) -> list[dict]:
+    """Sigma grid of each table of each arc over the pin's declared range."""
     from .sta import sigma_grid
 
     grids = []
@@ -34,11 +61,15 @@ def arc_grids(ops: dict, cell_name: str) -> list[dict]:
     for arc in cell_def.arcs:
         for table in arc.tables:
             edge = arc.input_edge(table)
-            index_1, index_2, offgrid = sigma_grid(ops["arcs"], cell_name, arc.related_pin, edge)
+            span = declared_span(nominal, arc.related_pin, table)
+            index_1, index_2, offgrid = sigma_grid(ops["arcs"], cell_name, arc.related_pin,
+                                                   edge, span)
+            index_1 = [float(x) for x in index_1]
+            index_2 = [float(x) for x in index_2]
             grids.append({"arc": arc.related_pin, "table": table,
-                          "index_1": [float(x) for x in index_1],
-                          "index_2": [float(x) for x in index_2],
-                          "offgrid": [(float(s), float(l)) for s, l in offgrid]})
+                          "index_1": index_1, "index_2": index_2,
+                          "offgrid": [(float(s), float(l)) for s, l in offgrid],
+                          "candidates": candidates(index_1, index_2)})
     if not grids:
         raise ValueError(f"the design has no operating points for {cell_name}")
     return grids
@@ -51,7 +82,7 @@ def sample_points(grids: list[dict]) -> list[tuple[str, float, float]]:
         for s in grid["index_1"]:
             for l in grid["index_2"]:
                 points.append((grid["arc"], s, l))
-        for s, l in grid["offgrid"]:
+        for s, l in grid["offgrid"] + grid.get("candidates", []):
             points.append((grid["arc"], s, l))
     return sorted(set(points), key=lambda point: (point[0], point[1], point[2]))
 

@@ -34,7 +34,6 @@ DCALC_TCL      = Path(__file__).parent / "tcl" / "dcalc.tcl"
 LOAD_TOLERANCE = 1e-6    # pF
 CLUSTER_SPREAD = 0.10
 CLUSTER_MOST   = 3
-PAD_FACTOR     = 1.3
 
 EDGES = {"^": "rise", "v": "fall"}
 
@@ -559,8 +558,14 @@ def cluster(values, tolerance=CLUSTER_SPREAD, most=CLUSTER_MOST):
     return sorted(grid)
 
 
-def sigma_grid(ops_arcs, cell, from_pin, edge, tolerance=CLUSTER_SPREAD, most=CLUSTER_MOST):
-    """Slew and load index of one arc's sigma table, and the design points between them."""
+def sigma_grid(ops_arcs, cell, from_pin, edge, span, tolerance=CLUSTER_SPREAD,
+               most=CLUSTER_MOST):
+    """Slew and load index of one arc's sigma table, and the design points between them.
+
+    span gives the pin's declared range, ((least slew, max_transition), (least
+    load, max_capacitance)); its ends join the design's clustered values, so
+    that a timer never extends the sigma past the measured points.
+    """
     points = []
     for arc in ops_arcs:
         if arc["cell"] != cell or arc["from"] != from_pin:
@@ -572,13 +577,17 @@ def sigma_grid(ops_arcs, cell, from_pin, edge, tolerance=CLUSTER_SPREAD, most=CL
         raise StaError(f"no operating point for {cell} {from_pin} {edge}")
 
     axes = []
-    for values in zip(*points):
-        axis = cluster(values, tolerance, most)
-        # A lone cluster gets a second value 30 % above it, so the table has
-        # two points on the axis as a Liberty sigma table needs.
-        if len(axis) == 1:
-            axis.append(axis[0] * PAD_FACTOR)
-        axes.append(axis)
+    for name, values, (low, high) in zip(("slew", "load"), zip(*points), span):
+        if not 0.0 < low < high:
+            raise StaError(f"{cell} {from_pin}: declared {name} range {low} to {high} is empty")
+        outside = [value for value in values
+                   if value < low * (1 - 1e-9) or value > high * (1 + 1e-9)]
+        if outside:
+            raise StaError(f"{cell} {from_pin} {edge}: design {name} {outside[0]:.6g} lies "
+                           f"outside the declared range {low:.6g} to {high:.6g}")
+        inner = [value for value in cluster(values, tolerance, most)
+                 if not _within(value, low, tolerance) and not _within(value, high, tolerance)]
+        axes.append(sorted([low] + inner + [high]))
     slews, loads = axes
 
     offgrid = sorted({(slew, load) for slew, load in points
