@@ -77,3 +77,131 @@ def test_check_point_needs_its_samples():
         montecarlo.check_point(result, [], "CLK", "cell_rise")
     with pytest.raises(ValueError, match="no RESET_B"):
         montecarlo.check_point(result, [], "RESET_B", "cell_rise")
+
+
+# -----------------------------------------------------------------------------
+# Sigma grid refinement
+# -----------------------------------------------------------------------------
+
+INDEX_1, INDEX_2 = [0.1, 0.5, 1.5], [0.01, 0.05]
+
+
+def plane(slew, load):
+    return 0.010 + 0.004 * slew + 0.1 * load
+
+
+def sampled(change=None):
+    """Figures at the grid and every candidate, on a plane unless changed."""
+    points = {(s, l) for s in INDEX_1 for l in INDEX_2}
+    points |= set(montecarlo.candidates(INDEX_1, INDEX_2))
+    summary = {}
+    for s, l in points:
+        value = plane(s, l)
+        if change and (s, l) in change:
+            value = change[(s, l)]
+        summary[(s, l)] = {"std_dev": value, "early": value, "late": value}
+    return summary
+
+
+def test_candidates_are_midpoints_and_centres():
+    load = montecarlo.midpoints([0.01, 0.05])[0]
+    assert load == pytest.approx(0.03)
+    assert montecarlo.candidates([0.1, 0.5], [0.01, 0.05]) == \
+        [(0.1, load), (0.3, 0.01), (0.3, load), (0.3, 0.05), (0.5, load)]
+
+
+def test_plane_adds_nothing_and_checks_each_axis():
+    result = montecarlo.refine(INDEX_1, INDEX_2, sampled())
+    assert (result["index_1"], result["index_2"], result["added"]) == (INDEX_1, INDEX_2, [])
+    assert [check["axis"] for check in result["checks"]] == [1, 2]
+
+
+@pytest.mark.parametrize("ratio, added", [(1.001, True), (0.999, False)])
+def test_midpoint_just_past_the_bound_is_added(ratio, added):
+    # the sampled std dev at (1.0 ns, 0.05 pF) lies above the interpolated one by
+    # ratio times 20 % of itself: s - i = 0.2 ratio s, so s = i / (1 - 0.2 ratio)
+    interpolated = plane(1.0, 0.05)
+    value = interpolated / (1 - 0.2 * ratio)
+    result = montecarlo.refine(INDEX_1, INDEX_2, sampled({(1.0, 0.05): value}))
+    assert (1.0 in result["index_1"]) is added
+    assert result["index_2"] == INDEX_2
+    if not added:
+        check = result["checks"][0]
+        assert (check["axis"], check["slew"], check["load"]) == (1, 1.0, 0.05)
+        assert check["ratio"] == pytest.approx(ratio)
+
+
+def test_one_picosecond_floor():
+    # a 1.2 ps sigma missed by 0.9 ps stays within 1 ps; by 1.1 ps it is added
+    low = {(s, l): 0.0012 for s in INDEX_1 for l in INDEX_2}
+    for miss, added in ((0.0009, False), (0.0011, True)):
+        change = dict(low)
+        change.update({(s, l): 0.0012 for s, l in montecarlo.candidates(INDEX_1, INDEX_2)})
+        change[(0.3, 0.01)] = 0.0012 + miss
+        result = montecarlo.refine(INDEX_1, INDEX_2, sampled(change))
+        assert (0.3 in result["index_1"]) is added
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_is_the_midpoint_nearest_to_missing(order):
+    # two slew midpoints miss by 0.5 and 0.8 of the bound, in both orders
+    first, second = ((0.3, 0.01), (1.0, 0.05))[::order]
+    change = {first: plane(*first) / (1 - 0.2 * 0.5), second: plane(*second) / (1 - 0.2 * 0.8)}
+    result = montecarlo.refine(INDEX_1, INDEX_2, sampled(change))
+    check = result["checks"][0]
+    assert (check["slew"], check["load"]) == second
+    assert result["added"] == []
+
+
+def test_both_axes_added_with_their_centre():
+    middle = montecarlo.midpoints(INDEX_2)[0]
+    change = {(1.0, 0.01): 2 * plane(1.0, 0.01), (0.1, middle): 2 * plane(0.1, middle)}
+    result = montecarlo.refine(INDEX_1, INDEX_2, sampled(change))
+    assert result["index_1"] == [0.1, 0.5, 1.0, 1.5]
+    assert result["index_2"] == [0.01, middle, 0.05]
+    # the load axis had one interval, now split: its check is a midpoint of a half
+    check = [check for check in result["checks"] if check["axis"] == 2][0]
+    assert check["ratio"] is None and check["load"] in montecarlo.midpoints(result["index_2"])
+    assert check["slew"] == 0.1
+
+
+def operating_points():
+    arcs = []
+    for number, (start, edge, slew, load) in enumerate(
+            [("CLK", "rise", 0.15, 0.002), ("CLK", "rise", 0.15, 0.04),
+             ("RESET_B", "fall", 0.4, 0.002), ("RESET_B", "fall", 0.4, 0.04)]):
+        arcs.append({"instance": f"u{number}", "cell": CELL, "from": start, "to": "Q",
+                     "slew": {edge: slew}, "load": load})
+    return {"arcs": arcs}
+
+
+def test_library_grid_spans_the_nominal_index():
+    grids = montecarlo.arc_grids(operating_points(), CELL, NOMINAL)
+    clock = next(grid for grid in grids if grid["table"] == "cell_rise")
+    assert clock["index_1"] == [0.01, 0.15, 1.5]
+    assert clock["index_2"] == [0.001, 0.002, 0.04, 0.2]
+    assert set(montecarlo.candidates(clock["index_1"], clock["index_2"])) == \
+        set(clock["candidates"])
+    points = montecarlo.sample_points(grids)
+    assert len(points) == len(set(points))
+    assert ("CLK", 0.15, 0.2) in points and ("RESET_B", 1.5, 0.001) in points
+
+
+def test_rerun_takes_the_library_grid_and_checks():
+    checks = [{"axis": 1, "slew": 0.825, "load": 0.2}, {"axis": 2, "slew": 1.5, "load": 0.12}]
+    library = {"arcs": [{"related_pin": "CLK",
+                         "sigma": {"cell_rise": {"index_1": [0.01, 0.15, 0.825, 1.5],
+                                                 "index_2": [0.001, 0.002, 0.04, 0.2]}},
+                         "checks": {"cell_rise": checks}}]}
+    grids = montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library)
+    clock = next(grid for grid in grids if grid["table"] == "cell_rise")
+    assert clock["index_1"] == [0.01, 0.15, 0.825, 1.5]
+    assert clock["midpoint"] == [(0.825, 0.2), (1.5, 0.12)]
+    assert all("candidates" not in grid for grid in grids)
+    # a table the library left out keeps its design grid, without checks
+    other = next(grid for grid in grids if grid["table"] == "cell_fall")
+    assert other["index_1"] == [0.01, 0.15, 1.5] and "midpoint" not in other
+
+    library["arcs"][0]["checks"]["cell_rise"] = checks[:1]
+    with pytest.raises(ValueError, match="no midpoint check on each axis"):
+        montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library)

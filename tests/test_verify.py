@@ -86,6 +86,16 @@ def rerun_result(stats=None, samples=200, seed_base=5000, change=None):
                                            slew, load)
             entry["offgrid"][name] = [{"slew": slew, "load": load,
                                        **figures(slew, load, between)}]
+
+            # one midpoint on each axis, at the far end of the other
+            entry.setdefault("midpoint", {})[name] = []
+            for slew, load in ((sum(table["index_1"][:2]) / 2, table["index_2"][-1]),
+                               (table["index_1"][-1], sum(table["index_2"][-2:]) / 2)):
+                def along(key):
+                    return liberty.interpolate(table["index_1"], table["index_2"], table[key],
+                                               slew, load)
+                entry["midpoint"][name].append({"slew": slew, "load": load,
+                                                **figures(slew, load, along)})
         arcs.append(entry)
     result = {"cell": CELL, "corner": "tt_025C_1v80", "samples": samples,
               "seed_base": seed_base, "arcs": arcs}
@@ -217,8 +227,8 @@ def test_matching_rerun_passes(tmp_path):
     results = check(tmp_path)
     judged = [item for item in results if item["status"] != "not compared"]
     assert judged and not failed(judged)
-    assert {item["figure"] for item in judged} == set(verify.KINDS)
-    assert {item["point"] for item in judged} == {"grid", "design"}
+    assert {item["figure"] for item in judged} == set(verify.KINDS) | {"range"}
+    assert {item["point"] for item in judged} == {"grid", "design", "midpoint", "range"}
     assert {item["table"] for item in judged if item["figure"] == "skewness"} == \
         {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     summary = verify.summary(results)
@@ -299,6 +309,78 @@ def test_missing_design_row_fails(tmp_path):
     assert all(item["reason"] == "no design-point row in the rerun" for item in results)
 
 
+@pytest.mark.parametrize("axis", [0, 1])
+def test_midpoint_just_past_its_bound(tmp_path, axis):
+    # the rerun's std dev at one axis midpoint is just over or under 20 % above the table
+    for factor, fails in ((1 / 0.799, True), (1 / 0.801, False)):
+        def move(result):
+            result["arcs"][0]["midpoint"]["cell_rise"][axis]["std_dev"] *= factor
+        results = failed(check(tmp_path, result=rerun_result(change=move)))
+        assert [(item["table"], item["figure"], item["point"]) for item in results] == \
+            ([("cell_rise", "std_dev", "midpoint")] if fails else [])
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_missing_midpoint_of_an_axis_fails(tmp_path, axis):
+    def cut(result):
+        for arc in result["arcs"]:
+            arc["midpoint"]["cell_fall"] = [arc["midpoint"]["cell_fall"][2 - axis]]
+    results = failed(check(tmp_path, result=rerun_result(change=cut)))
+    assert [(item["table"], item["reason"]) for item in results] == \
+        [("cell_fall", f"no rerun at an interval midpoint of axis {axis}")]
+
+
+def test_range_vertices():
+    assert verify.range_vertices([0.05, 0.4], 0.01, 1.5) == [0.01, 0.05, 0.4, 1.5]
+    assert verify.range_vertices([0.01, 0.2, 1.5], 0.01, 1.5) == [0.01, 0.2, 1.5]
+    assert verify.range_vertices([0.01, 0.2, 3.0], 0.01, 1.5) == [0.01, 0.2, 1.5]
+
+
+def grid_table(values):
+    return {"index_1": [0.1, 0.5], "index_2": [0.01, 0.05], "values": values}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_finds_least_sigma_past_the_grid(order):
+    # bilinear with linear extension: late at 0.05 ns and 0.2 pF is
+    # 1.125 x -3.75 x 3 - 0.125 x -3.75 x 4 + 1.125 x 4.75 x 2 - 0.125 x 4.75 x 3 = -1.875 ps
+    late = grid_table([[0.003, 0.002], [0.004, 0.003]])
+    early = grid_table([[0.003, 0.003], [0.003, 0.003]])
+    groups = dict([("late", late), ("early", early)][::order])
+    reach = verify.check_range(groups, ((0.05, 1.0), (0.005, 0.2)))
+    assert not reach["pass"] and reach["least_figure"] == "late"
+    assert (reach["slew_ns"], reach["load_pf"]) == (0.05, 0.2)
+    assert reach["least"] == pytest.approx(-0.001875)
+    assert verify.check_range(groups, ((0.05, 1.0), (0.005, 0.05)))["pass"]
+
+
+def test_range_just_positive_passes_and_zero_fails():
+    # late falls from 3 ps to 2 ps over 0.04 pF, so it reaches zero at 0.13 pF
+    groups = {"late": grid_table([[0.003, 0.002], [0.003, 0.002]])}
+    assert not verify.check_range(groups, ((0.1, 0.5), (0.01, 0.13)))["pass"]
+    assert verify.check_range(groups, ((0.1, 0.5), (0.01, 0.1299)))["pass"]
+
+
+def test_range_of_a_written_table_going_negative_fails(tmp_path):
+    # a late table whose value at the largest grid load is cut to a tenth
+    # extends below zero before max_capacitance
+    def bend(stats):
+        table = stats["arcs"][0]["sigma"]["cell_rise"]
+        for row in table["late"]:
+            row[-1] = row[-2] * 0.1
+    results = failed(check(tmp_path, library(change=bend)))
+    reasons = [item for item in results if item["figure"] == "range"]
+    assert [item["table"] for item in reasons] == ["cell_rise"]
+    assert reasons[0]["reason"].startswith("late sigma -")
+
+
+def test_range_without_max_capacitance_fails(tmp_path):
+    text = re.sub(r"\n\s*max_capacitance : [^;]*;", "", library())
+    results = failed(check(tmp_path, text))
+    assert {item["reason"] for item in results if item["figure"] == "range"} == \
+        {"no max_capacitance on Q"}
+
+
 @pytest.mark.parametrize("group", ["ocv_std_dev_cell_fall", "ocv_skewness_cell_rise",
                                    "ocv_mean_shift_rise_transition"])
 def test_missing_moment_group_fails(tmp_path, group):
@@ -323,7 +405,7 @@ def test_file_without_moments_judged_on_early_and_late(tmp_path):
     results = check(tmp_path, text)
     assert not failed(results)
     judged = {item["figure"] for item in results if item["status"] == "pass"}
-    assert judged == {"early", "late"}
+    assert judged == {"early", "late", "range"}
     assert len([item for item in results if item["figure"] == "moments"]) == 4
 
 
@@ -405,7 +487,7 @@ def test_rerun_report_reads_back(tmp_path):
     report = verify.read_rerun(write_rerun(tmp_path))
     assert report.cells[CELL].samples == 200
     assert (report.cells[CELL].seed_first, report.cells[CELL].seed_last) == (5000, 5199)
-    assert {row["point"] for row in report.rows} == {"grid", "design"}
+    assert {row["point"] for row in report.rows} == {"grid", "design", "midpoint"}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -417,7 +499,8 @@ def test_rerun_report_reads_back(tmp_path):
     (lambda text: text.replace(",grid,", ",corner,", 1), "unknown point"),
     (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "no digest row"),
     (lambda text: "\n".join(line for line in text.splitlines() if ",grid," not in line
-                            and ",design," not in line) + "\n", "without rows"),
+                            and ",design," not in line and ",midpoint," not in line) + "\n",
+     "without rows"),
 ], ids=["garbled-figure", "garbled-seed", "short-row", "missing-column", "unknown-point",
         "no-digest", "digest-alone"])
 def test_garbled_rerun_fails(tmp_path, change, message):
@@ -488,3 +571,40 @@ def test_statistics_from_report_refuse_an_edited_or_absent_cell(tmp_path):
     with pytest.raises(ValueError, match="no rows of"):
         montecarlo.statistics_from_report(write_rerun(tmp_path), "sky130_fd_sc_hd__dlxtp_1",
                                           "tt_025C_1v80", {})
+
+
+def with_checks(result):
+    for arc in result["arcs"]:
+        arc["checks"] = {"cell_rise": [
+            {"axis": 1, "slew": 0.3, "load": 0.05, "ratio": 0.62, "figure": "late"},
+            {"axis": 2, "slew": 0.5, "load": 0.03, "ratio": 0.41, "figure": "std_dev"}]}
+
+
+def test_check_rows_read_back(tmp_path):
+    path = write_rerun(tmp_path, rerun_result(change=with_checks))
+    rows = [row for row in verify.read_rerun(path).rows if row["point"] == "check"]
+    assert [(row["table"], row["axis"], row["slew_ns"], row["load_pf"]) for row in rows] == \
+        [("cell_rise", 1, 0.3, 0.05), ("cell_rise", 2, 0.5, 0.03)]
+    stats = montecarlo.statistics_from_report(path, CELL, "tt_025C_1v80", {})
+    checks = stats["arcs"][0]["checks"]["cell_rise"]
+    assert [(check["axis"], check["slew"], check["load"]) for check in checks] == \
+        [(1, 0.3, 0.05), (2, 0.5, 0.03)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("axis 1 midpoint", "axis 3 midpoint", "names no axis"),
+    (",check,0.3,", ",check,x,", "slew_ns 'x' is not a number"),
+])
+def test_garbled_check_row_fails(tmp_path, old, new, message):
+    path = write_rerun(tmp_path, rerun_result(change=with_checks))
+    text = path.read_text()
+    assert old in text
+    lines = [line.replace(old, new) if ",check," in line else line
+             for line in text.splitlines()]
+    # the digest is taken again, so that only the garbled field is wrong
+    body = [line for line in lines if not line.startswith("#") and ",digest," not in line][1:]
+    digest = montecarlo.statistics_digest(body)
+    lines = [re.sub(r"[0-9a-f]{64}", digest, line) for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(verify.VerifyError, match=message):
+        verify.read_rerun(path)

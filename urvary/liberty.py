@@ -916,7 +916,8 @@ def read_tables(text):
             if "direction" not in pin.attributes:
                 raise ValueError(f"{where}: no direction")
             pins[pin_name] = {"direction": pin.attributes["direction"]}
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+                        "max_transition"):
                 pins[pin_name][key] = _pin_number(pin, key, where)
 
             for timing in pin.groups:

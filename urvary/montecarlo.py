@@ -75,6 +75,30 @@ def arc_grids(ops: dict, cell_name: str, nominal: dict) -> list[dict]:
     return grids
 
 
+def rerun_grids(ops: dict, cell_name: str, nominal: dict, library: dict) -> list[dict]:
+    """The library's final sigma grids, its design points and its midpoint checks.
+
+    library is the library run's statistics (statistics_from_report of its
+    report). A table the library left out keeps its design grid.
+    """
+    arcs = {arc["related_pin"]: arc for arc in library["arcs"]}
+    grids = arc_grids(ops, cell_name, nominal)
+    for grid in grids:
+        grid.pop("candidates")
+        arc = arcs.get(grid["arc"], {})
+        written = arc.get("sigma", {}).get(grid["table"])
+        if written is None:
+            continue
+        grid["index_1"] = list(written["index_1"])
+        grid["index_2"] = list(written["index_2"])
+        checks = arc.get("checks", {}).get(grid["table"], [])
+        if sorted(check["axis"] for check in checks) != [1, 2]:
+            raise ValueError(f"{cell_name} {grid['arc']} {grid['table']}: the library report "
+                             f"names no midpoint check on each axis")
+        grid["midpoint"] = sorted({(check["slew"], check["load"]) for check in checks})
+    return grids
+
+
 def sample_points(grids: list[dict]) -> list[tuple[str, float, float]]:
     """Every (arc, slew, load) that one sample must simulate, in a fixed order."""
     points = []
@@ -82,7 +106,7 @@ def sample_points(grids: list[dict]) -> list[tuple[str, float, float]]:
         for s in grid["index_1"]:
             for l in grid["index_2"]:
                 points.append((grid["arc"], s, l))
-        for s, l in grid["offgrid"] + grid.get("candidates", []):
+        for s, l in grid["offgrid"] + grid.get("candidates", []) + grid.get("midpoint", []):
             points.append((grid["arc"], s, l))
     return sorted(set(points), key=lambda point: (point[0], point[1], point[2]))
 
@@ -171,6 +195,66 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
     return {"values": values, "retried": retry}
 
 
+# ------------------------------------------------------------- refinement ---
+
+REFINED    = ("std_dev", "early", "late")
+REFINE_PCT = 20.0     # the rerun's bound on a sigma
+REFINE_NS  = 0.001    # 1 ps, where larger
+
+
+def miss_ratio(sampled: float, interpolated: float) -> float:
+    """Interpolation error over the larger of 20 % and 1 ps; above 1 it misses."""
+    return abs(interpolated - sampled) / max(REFINE_PCT / 100 * abs(sampled), REFINE_NS)
+
+
+def refine(index_1: list[float], index_2: list[float], summary: dict) -> dict:
+    """Grid values added where a sampled midpoint misses the interpolated sigma.
+
+    summary holds the figures of every grid point, interval midpoint on each
+    axis (at every value of the other) and cell centre. One round only: the
+    added values come from points simulated in the same decks as the grid.
+    On each axis the kept midpoint that comes nearest to missing is the
+    rerun's check of that axis; where every midpoint of an axis was added, the
+    midpoint of its widest new interval is checked instead.
+    """
+    worst: dict = {}
+    for axis, index, other in ((1, index_1, index_2), (2, index_2, index_1)):
+        for low, high in zip(index, index[1:]):
+            middle = (low + high) / 2
+            for value in other:
+                def at(x):
+                    return summary[(x, value)] if axis == 1 else summary[(value, x)]
+                for name in REFINED:
+                    ratio = miss_ratio(at(middle)[name], (at(low)[name] + at(high)[name]) / 2)
+                    key = (axis, middle)
+                    if key not in worst or ratio > worst[key]["ratio"]:
+                        slew, load = (middle, value) if axis == 1 else (value, middle)
+                        worst[key] = {"axis": axis, "value": middle, "ratio": ratio,
+                                      "figure": name, "slew": slew, "load": load}
+
+    added = [item for item in worst.values() if item["ratio"] > 1.0]
+    kept = [item for item in worst.values() if item["ratio"] <= 1.0]
+    new_1 = sorted(index_1 + [item["value"] for item in added if item["axis"] == 1])
+    new_2 = sorted(index_2 + [item["value"] for item in added if item["axis"] == 2])
+
+    checks = []
+    for axis, index in ((1, new_1), (2, new_2)):
+        rest = [item for item in kept if item["axis"] == axis]
+        if rest:
+            checks.append(max(rest, key=lambda item: (item["ratio"], item["value"])))
+            continue
+        mine = max((item for item in added if item["axis"] == axis),
+                   key=lambda item: (item["ratio"], item["value"]))
+        low, high = max(zip(index, index[1:]), key=lambda pair: (pair[1] - pair[0], pair[0]))
+        middle = (low + high) / 2
+        slew, load = (middle, mine["load"]) if axis == 1 else (mine["slew"], middle)
+        checks.append({"axis": axis, "value": middle, "ratio": None, "figure": None,
+                       "slew": slew, "load": load})
+    return {"index_1": new_1, "index_2": new_2,
+            "added": sorted(added, key=lambda item: (item["axis"], item["value"])),
+            "checks": checks}
+
+
 # -------------------------------------------------------------- statistics ---
 
 FIGURES = ("nominal", "mean", "std_dev", "mean_shift", "early", "late", "skewness",
@@ -203,7 +287,9 @@ def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, nominal
     for grid in grids:
         entry = arcs[grid["arc"]]
         table = grid["table"]
-        cells = [(s, l) for s in grid["index_1"] for l in grid["index_2"]] + grid["offgrid"]
+        candidates = grid.get("candidates", [])
+        cells = sorted(set([(s, l) for s in grid["index_1"] for l in grid["index_2"]]
+                           + grid["offgrid"] + candidates + grid.get("midpoint", [])))
         failures = sum(int(np.isnan(values[(grid["arc"], s, l, table)]).sum())
                        for s, l in cells)
         if failures:
@@ -220,9 +306,16 @@ def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, nominal
                                               base, seed=BOOTSTRAP_SEED,
                                               constraint=table.endswith("_constraint"))
 
+        index_1, index_2 = list(grid["index_1"]), list(grid["index_2"])
+        refinement = None
+        if candidates:
+            refinement = refine(index_1, index_2, summary)
+            index_1, index_2 = refinement["index_1"], refinement["index_2"]
+            entry.setdefault("refinement", {})[table] = refinement
+
         # a mean shift past three std dev leaves no early or late sigma to write
-        negative = [(name, s, l) for (s, l), figures in summary.items()
-                    for name in ("early", "late") if figures[name] <= 0.0]
+        negative = [(name, s, l) for s in index_1 for l in index_2
+                    for name in ("early", "late") if summary[(s, l)][name] <= 0.0]
         if negative:
             name, s, l = negative[0]
             entry["omitted"][table] = (f"{name} sigma {summary[(s, l)][name] * 1e3:.3g} ps "
@@ -230,13 +323,19 @@ def summarise(cell_name: str, corner: str, grids: list[dict], run: dict, nominal
             continue
 
         def matrix(key):
-            return [[summary[(s, l)][key] for l in grid["index_2"]] for s in grid["index_1"]]
+            return [[summary[(s, l)][key] for l in index_2] for s in index_1]
 
-        entry["sigma"][table] = {"index_1": grid["index_1"], "index_2": grid["index_2"],
+        entry["sigma"][table] = {"index_1": index_1, "index_2": index_2,
                                  **{key: matrix(key) for key in FIGURES}}
         entry["offgrid"][table] = [{"slew": s, "load": l,
                                     **{key: summary[(s, l)][key] for key in FIGURES}}
                                    for s, l in grid["offgrid"]]
+        if refinement:
+            entry.setdefault("checks", {})[table] = refinement["checks"]
+        if grid.get("midpoint"):
+            entry.setdefault("midpoint", {})[table] = [
+                {"slew": s, "load": l, **{key: summary[(s, l)][key] for key in FIGURES}}
+                for s, l in grid["midpoint"]]
 
     result = {"cell": cell_name, "corner": corner, "samples": samples, "seed_base": seed_base,
               "retried_samples": run["retried"], "arcs": list(arcs.values()), "run": meta}
@@ -321,6 +420,14 @@ def report_rows(result: dict) -> list[dict]:
                                     {name: data[name][i][j] for name in FIGURES}))
             for point in arc["offgrid"].get(table, []):
                 rows.append(row(table, "design", point["slew"], point["load"], point))
+            for point in arc.get("midpoint", {}).get(table, []):
+                rows.append(row(table, "midpoint", point["slew"], point["load"], point))
+            for check in arc.get("checks", {}).get(table, []):
+                miss = "" if check["ratio"] is None else \
+                    f", {check['figure']} at {check['ratio']:.2f} of the bound here"
+                rows.append({**common, **key, "table": table, "point": "check",
+                             "slew_ns": check["slew"], "load_pf": check["load"],
+                             "note": f"axis {check['axis']} midpoint for the rerun{miss}"})
         for table, reason in arc["omitted"].items():
             rows.append({**common, **key, "table": table, "point": "omitted", "note": reason})
     return rows
@@ -380,7 +487,16 @@ def statistics_from_report(path: Path, cell_name: str, corner: str, meta: dict) 
         if row["point"] == "omitted":
             entry["omitted"][table] = row["note"]
             continue
+        if row["point"] == "check":
+            entry.setdefault("checks", {}).setdefault(table, []).append(
+                {"axis": row["axis"], "slew": row["slew_ns"], "load": row["load_pf"],
+                 "ratio": None, "figure": None})
+            continue
         figures = {name: row[_column(name)] for name in FIGURES}
+        if row["point"] == "midpoint":
+            entry.setdefault("midpoint", {}).setdefault(table, []).append(
+                {"slew": row["slew_ns"], "load": row["load_pf"], **figures})
+            continue
         if row["point"] == "design":
             entry["offgrid"].setdefault(table, []).append(
                 {"slew": row["slew_ns"], "load": row["load_pf"], **figures})

@@ -113,7 +113,22 @@ def read_rerun(path: Path) -> Rerun:
             rows.append({**{name: row[name] for name in KEY_FIELDS}, "point": "omitted",
                          "note": row["note"]})
             continue
-        if row["point"] not in ("grid", "design"):
+        if row["point"] == "check":
+            match = re.fullmatch(r"axis ([12]) midpoint for the rerun(?:, .*)?", row["note"])
+            if not match:
+                raise VerifyError(f"{where}: check row note {row['note']!r} names no axis")
+            parsed = {**{name: row[name] for name in KEY_FIELDS}, "point": "check",
+                      "axis": int(match.group(1))}
+            for name in ("slew_ns", "load_pf"):
+                try:
+                    parsed[name] = float(row[name])
+                except ValueError:
+                    raise VerifyError(f"{where}: {name} {row[name]!r} is not a number") from None
+                if not math.isfinite(parsed[name]) or parsed[name] <= 0:
+                    raise VerifyError(f"{where}: {name} is not a positive number")
+            rows.append(parsed)
+            continue
+        if row["point"] not in ("grid", "design", "midpoint"):
             raise VerifyError(f"{where}: unknown point kind {row['point']!r}")
         parsed = {name: row[name] for name in KEY_FIELDS + ("point",)}
         for name in NUMBER_FIELDS:
@@ -318,6 +333,61 @@ def _judge_point(base: dict, groups: dict, row: dict, slew: float, load: float, 
     return items
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POSITIVE     = ("early", "late", "std_dev")
+
+
+def declared_range(library: dict, cell: dict, key: tuple, nominal: dict) -> tuple:
+    """((least slew, max_transition), (least load, max_capacitance)) of a delay table.
+
+    The least values are the nominal table's first index values; the upper
+    ends are the limits a timer enforces, read from the written file.
+    """
+    pin, related_pin, _, table = key
+    if table not in DELAY_TABLES:
+        raise VerifyError(f"declared range of a {table} table is not known")
+    attributes = library["attributes"]
+    slew_limit = cell["pins"].get(related_pin, {}).get("max_transition")
+    if slew_limit is None:
+        text = attributes.get("default_max_transition")
+        try:
+            slew_limit = float(text)
+        except (TypeError, ValueError):
+            raise VerifyError(f"no max_transition on {related_pin} and no "
+                              f"default_max_transition") from None
+    load_limit = cell["pins"].get(pin, {}).get("max_capacitance")
+    if load_limit is None:
+        raise VerifyError(f"no max_capacitance on {pin}")
+    return ((nominal["index_1"][0], slew_limit), (nominal["index_2"][0], load_limit))
+
+
+def range_vertices(index: list[float], low: float, high: float) -> list[float]:
+    """Range ends and the index values between them: a bilinear table with linear
+    extension is linear between these, so its least value lies on them."""
+    return sorted({low, high} | {value for value in index if low < value < high})
+
+
+def check_range(groups: dict, span: tuple) -> dict:
+    """The least early, late and std dev sigma over the declared range."""
+    (slew_low, slew_high), (load_low, load_high) = span
+    if not (0 < slew_low < slew_high and 0 < load_low < load_high):
+        raise VerifyError(f"declared range {span} is empty")
+    least = None
+    for name in POSITIVE:
+        if name not in groups:
+            continue
+        table = groups[name]
+        for slew in range_vertices(table["index_1"], slew_low, slew_high):
+            for load in range_vertices(table["index_2"], load_low, load_high):
+                value = _at(table, slew, load)
+                if least is None or value < least[0]:
+                    least = (value, name, slew, load)
+    if least is None:
+        raise VerifyError("no sigma table to judge over the declared range")
+    return {"least": least[0], "least_figure": least[1], "slew_ns": least[2],
+            "load_pf": least[3], "pass": least[0] > 0.0}
+
+
 def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list[dict]:
     """Every sigma and moment of a written library against the rerun.
 
@@ -362,8 +432,35 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
                 results.append({**base, "figure": "all", "point": "table", "status": "fail",
                                 "reason": "no design-point row in the rerun"})
 
-            # grid points of the late sigma table
+            # sigma over the pin's declared range
+            try:
+                span = declared_range(library, cell, key, groups["nominal"])
+                reach = check_range(groups, span)
+            except VerifyError as error:
+                results.append({**base, "figure": "range", "point": "table", "status": "fail",
+                                "reason": str(error)})
+            else:
+                results.append({**base, "figure": "range", "point": "range",
+                                "slew_ns": reach["slew_ns"], "load_pf": reach["load_pf"],
+                                "least": reach["least"],
+                                "status": "pass" if reach["pass"] else "fail",
+                                "reason": "" if reach["pass"] else
+                                f"{reach['least_figure']} sigma {reach['least'] * 1e3:.3f} ps "
+                                f"is not positive inside the declared range"})
+
+            # one interval midpoint per axis, run afresh
+            midpoint = [row for row in rows if row["point"] == "midpoint"]
             grid = groups["late"]
+            for axis, index, field in ((1, grid["index_1"], "slew_ns"),
+                                       (2, grid["index_2"], "load_pf")):
+                inside = [row for row in midpoint
+                          if index[0] < row[field] < index[-1]
+                          and not any(_close(row[field], value) for value in index)]
+                if not inside:
+                    results.append({**base, "figure": "all", "point": "table", "status": "fail",
+                                    "reason": f"no rerun at an interval midpoint of axis {axis}"})
+
+            # grid points of the late sigma table
             for slew in grid["index_1"]:
                 for load in grid["index_2"]:
                     row = _find(rows, slew, load)
@@ -374,10 +471,10 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
                         continue
                     results += _judge_point(base, groups, row, slew, load, "grid", counts)
 
-            # design points between grid values
-            for row in design:
+            # design points and midpoints between grid values
+            for row in design + midpoint:
                 results += _judge_point(base, groups, row, row["slew_ns"], row["load_pf"],
-                                        "design", counts)
+                                        row["point"], counts)
 
             # skewness at the table's most skewed point
             if not moments:
