@@ -209,7 +209,7 @@ def ops_command(context, corner, design):
 
 
 def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, report, title,
-                 library_report=None):
+                 library_report=None, refine=True):
     vdd, temp = _corner(corner)
     ops_path = build / "ops" / f"{corner}.json"
     if not ops_path.is_file():
@@ -223,6 +223,9 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
             try:
                 if library_report is None:
                     grids = montecarlo.arc_grids(ops, cell_name, base)
+                    if not refine:
+                        for grid in grids:
+                            grid.pop("candidates")
                 else:
                     library = montecarlo.statistics_from_report(
                         Path(library_report), cell_name, corner, {})
@@ -276,14 +279,20 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
 @click.option("--seed-base", default=montecarlo.SEED_BASE, show_default=True)
 @click.option("--report", default=None, type=click.Path(dir_okay=False),
               help="Short CSV report (default reports/sigma/CORNER.csv).")
+@click.option("--arcs", default="", help="Related pins to run, comma separated (default all).")
+@click.option("--no-refine", "no_refine", is_flag=True,
+              help="Run the grid and design points only, without the interval midpoints "
+                   "that may join the grid.")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def mc_command(context, corner, samples, seed_base, report, cells):
+def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cells):
     """Mismatch Monte Carlo and statistics at the operating points."""
     _corner(corner)
     samples = LIBRARY_SAMPLES[corner] if samples is None else samples
+    chosen = {name for name in arcs.split(",") if name} or None
     _monte_carlo(context.obj["build"], corner, samples, seed_base, cells or DEFAULT_CELLS,
-                 None, "stats", report or Path("reports/sigma") / f"{corner}.csv", "mc")
+                 chosen, "stats", report or Path("reports/sigma") / f"{corner}.csv", "mc",
+                 refine=not no_refine)
 
 
 @main.command("rerun")
@@ -318,17 +327,20 @@ def rerun_command(context, corner, samples, seed_base, arcs, report, library_rep
 @click.option("--arcs", default="", help="Judge only these related pins, comma separated.")
 @click.option("--out", default=None, type=click.Path(dir_okay=False),
               help="Result file (default BUILD/verify/sigma.json).")
+@click.option("--report", default=None, type=click.Path(dir_okay=False),
+              help="Also write the printed summary here, with the sample counts "
+                   "(reports/verify/CORNER.txt in a release).")
 @click.pass_context
-def verify_command(context, libraries, rerun, arcs, out):
+def verify_command(context, libraries, rerun, arcs, out, report):
     """Each written sigma and moment against an independent rerun."""
     from . import verify
 
     chosen = {name for name in arcs.split(",") if name} or None
     try:
-        report = verify.read_rerun(Path(rerun))
+        report_rows = verify.read_rerun(Path(rerun))
         results = []
         for path in libraries:
-            results += verify.check_library(Path(path).read_text(), report, chosen)
+            results += verify.check_library(Path(path).read_text(), report_rows, chosen)
     except (verify.VerifyError, ValueError) as error:
         _fail(error)
 
@@ -346,28 +358,59 @@ def verify_command(context, libraries, rerun, arcs, out):
     def figure(item, value):
         return f"{value:.4g}" if item["figure"] == "skewness" else f"{value * 1e3:.3f} ps"
 
+    lines = []
     for item in results:
         if item["status"] == "fail":
             text = item.get("reason") or ""
             if "written" in item:
                 text = (f"written {figure(item, item['written'])}, rerun "
-                        f"{figure(item, item['rerun'])}, bound {figure(item, item['bound'])}"
-                        + (f", {text}" if text else ""))
-            click.echo(f"FAIL {where(item)}: {text}")
+                        f"{figure(item, item['rerun'])}, bound {figure(item, item['bound'])}, "
+                        f"chance {100 * item['chance']:.2f} %" + (f", {text}" if text else ""))
+            lines.append(f"FAIL {where(item)}: {text}")
 
     result = verify.summary(results)
-    click.echo(f"{'figure':<9} {'judged':>6} {'failed':>6} {'worst/bound':>11} "
-               f"{'chance':>7}  worst at")
+    lines.append(f"{'figure':<9} {'judged':>6} {'failed':>6} {'worst/bound':>11} "
+                 f"{'chance':>7}  worst at")
     for kind, entry in result["kinds"].items():
         worst = entry["worst"]
         ratio = f"{worst['error'] / worst['bound']:+.2f}" if worst else "-"
-        click.echo(f"{kind:<9} {entry['judged']:>6} {entry['failed']:>6} {ratio:>11} "
-                   f"{100 * entry['chance']:>6.2f}%  {where(worst) if worst else 'none'}")
-    click.echo(f"check: {result['judged']} judged, {result['failed']} failed, "
-               f"{result['not_compared']} tables not compared; {result['expected_misses']:.2f} "
-               f"misses expected by sampling alone from correct figures")
-    click.echo("chance: the largest chance over a kind's figures that a correct figure misses "
-               "its bound by sampling alone")
+        lines.append(f"{kind:<9} {entry['judged']:>6} {entry['failed']:>6} {ratio:>11} "
+                     f"{100 * entry['chance']:>6.2f}%  {where(worst) if worst else 'none'}")
+    ranges = [item for item in results if item["figure"] == "range"]
+    lines.append(f"{'range':<9} {len(ranges):>6} "
+                 f"{sum(item['status'] == 'fail' for item in ranges):>6}  least sigma over "
+                 f"the declared range: " + (
+                     f"{min(item.get('least', float('inf')) for item in ranges) * 1e3:.3f} ps"
+                     if any("least" in item for item in ranges) else "none"))
+    lines.append(f"check: {result['judged']} judged, {result['failed']} failed, "
+                 f"{result['not_compared']} tables not compared; {result['expected_misses']:.2f} "
+                 f"misses expected by sampling alone from correct figures")
+    lines.append("chance: the largest chance over a kind's figures that a correct figure misses "
+                 "its bound by sampling alone")
+    for line in lines:
+        click.echo(line)
+
+    if report:
+        from . import liberty
+        counts = sorted({verify.provenance(liberty.read_tables(Path(name).read_text())
+                                           ["attributes"], name)["samples"]
+                         for name in libraries})
+        record = run_record("urvary verify", {"libraries": sorted(libraries), "rerun": rerun})
+        head = [f"# Generated by urvary verify; do not edit. Run {record['date']}, "
+                f"commit {record['commit']}.",
+                f"# library: {', '.join(sorted(libraries))}",
+                f"# library samples: {', '.join(str(count) for count in counts)}; "
+                f"rerun {rerun}, "
+                f"{', '.join(str(n) for n in sorted({cell.samples for cell in report_rows.cells.values()}))} "
+                f"samples",
+                f"# expected chance misses over {result['judged']} comparisons: "
+                f"{result['expected_misses']:.2f}"]
+        target = Path(report)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        partial = target.with_name(target.name + ".partial")
+        partial.write_text("\n".join(head + lines) + "\n")
+        partial.replace(target)
+
     if result["judged"] == 0:
         _fail(RuntimeError("no figure was judged"))
     if result["failed"]:
