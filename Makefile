@@ -37,16 +37,19 @@ release: run
 	$(PYTHON) -m urvary.cli release --corner $(CORNER)
 	$(PYTHON) -m urvary.cli rerun --corner $(CORNER) $(CELLS)
 	$(PYTHON) -m urvary.cli verify --rerun reports/rerun/$(CORNER).csv \
+	    --report reports/verify/$(CORNER).txt \
 	    $(foreach cell,$(CELLS),--lib lib/sky130_fd_sc_hd/$(CORNER)/$(cell).lib)
 	$(PYTHON) -m urvary.cli verify --rerun reports/rerun/$(CORNER).csv \
+	    --report reports/verify/$(CORNER).lvf.txt \
 	    $(foreach cell,$(CELLS),--lib lib/sky130_fd_sc_hd/$(CORNER)/lvf/$(cell).lib)
 	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 1000 \
 	    --write reports/path/$(CORNER).json
 	$(MAKE) ci-sample
 
-# The copy of the CI sample (100 samples, seeds 1000 + k) that CI must rebuild.
+# The copy of the CI sample (100 samples, seeds 1000 + k, CLK and GATE arcs
+# without refinement midpoints) that CI must rebuild. It overwrites build/stats.
 ci-sample: $(STAMP)
-	$(PYTHON) -m urvary.cli mc --corner $(CORNER) --samples 100 \
+	$(PYTHON) -m urvary.cli mc --corner $(CORNER) --samples 100 --arcs CLK,GATE --no-refine \
 	    --report build/reports/sigma/$(CORNER).ci_sample.csv $(CELLS)
 	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) --out lib/ci_sample/$(CORNER) $(CELLS)
 

@@ -134,22 +134,48 @@ an ideal clock or a zero slew, and each load is checked against the fanout pin
 capacitances within 1e-6 pF.
 
 Per arc and input edge the design points are clustered within 10 % per axis to
-at most three values. Where one value results, a second is placed 30 % above it
-so that each sigma table has two values on each axis. Design points that fall
-between grid values are simulated too, as unseen points for the interpolation
-check. All clock pins see the same 0.15 ns clock slew, so the CLK to Q slew axis
-has one design value and one placed value.
+at most three values. The ends of the pin's declared range join them on each
+axis: the first index value of the nominal table (10 ps, 0.5 fF) and the last,
+which is ``max_transition`` (1.5 ns) and the output's ``max_capacitance``. A
+design value within 10 % of an end is replaced by that end. A timer extends a
+table's end intervals linearly, and a sigma grid built from the design's points
+alone went to zero or below inside the declared range (dfrtp_4 RESET_B to Q
+fall down to -24.8 ps at 1.5 ns and 551 fF), so the grid must reach the range
+ends. Design points that fall between grid values are simulated too, as
+unseen points for the interpolation check. All clock pins see the same 0.15 ns
+clock slew, so the CLK to Q slew axis holds 10 ps, 0.15 ns and 1.5 ns.
+
+The other choice, cutting ``max_transition`` and ``max_capacitance`` to the
+design's range, costs nothing to run, but every other design would then meet
+limits taken from this one. The range cover was kept. Its cost is given in
+section 8 beside the dry run's count.
 
 6. Monte Carlo
 ==============
 
 Each sample is one deck per cell holding every point of every arc, with the
-``tt_mm`` models, seed 1000 + *k* for *k* = 0 to 99, and a 5 ps step. The time
+``tt_mm`` models, seed 1000 + *k*, and a 5 ps step. The time
 allowed after each input ramp is 1.5 times the nominal delay plus output slew,
 plus 0.1 ns times (1.8 V / VDD) squared. A sample in which any measurement fails is run again whole with a
 window five times longer. A table with a sample that still fails is not written
 and is listed with its failure count. No sample is dropped from the statistics.
-The rerun used by ``urvary verify`` has 200 samples with seeds 5000 + *k*.
+
+Besides the grid and design points, each deck holds the midpoint of every
+interval on each axis at every value of the other axis, and the centre of every
+grid cell. After the run, a midpoint joins the grid, with its whole row or
+column, where the std dev, early or late sigma interpolated between its two
+neighbours misses the sampled value by more than 20 % or 1 ps, whichever is
+larger. This is the bound that ``urvary verify`` applies against the rerun.
+There is one round only, because every added value must have been simulated
+in the same decks as the grid. Of the midpoints kept out, the one on each axis
+that comes nearest to its bound is named in the report as a ``check`` row, and
+the rerun simulates it as an unseen point. Where every midpoint of an axis
+joined the grid, the midpoint of the widest new interval is checked instead.
+
+The rerun used by ``urvary verify`` has 200 samples with seeds 5000 + *k*. It
+reads the grid of every table and the two check points from the library's
+report, so that it runs at exactly the written grid values, the design points
+and one midpoint per axis, and no refinement midpoints.
 
 7. Statistics
 =============
