@@ -484,21 +484,38 @@ def release_command(context, corner):
 @click.option("--netlist", default=None, type=click.Path(dir_okay=False),
               help="Mapped netlist (default BUILD/DESIGN/mapped.v).")
 @click.option("--write", "write", default=None, type=click.Path(dir_okay=False),
-              help="Write the result here (reports/path/CORNER.json when committed).")
+              help="Write the result with its run record here (reports/path/CORNER.json "
+                   "when committed).")
+@click.option("--write-sample", "write_sample", default=None, type=click.Path(dir_okay=False),
+              help="Write the result without date, commit or time, byte for byte the same "
+                   "on the same inputs (the CI copy).")
 @click.option("--check-committed", "committed", default=None, type=click.Path(dir_okay=False),
-              help="Also judge this committed result against the current Liberty.")
+              help="Judge this committed result against OpenSTA on the current Liberty.")
+@click.option("--no-simulate", is_flag=True,
+              help="Run OpenSTA only and judge the committed result (needs --check-committed).")
+@click.option("--no-gate", is_flag=True,
+              help="Print the fresh run's gates without failing on a miss.")
 @click.pass_context
-def path_command(context, corner, samples, seed_base, design, netlist, write, committed):
-    """A write_path_spice path in ngspice against OpenSTA's POCV arrival."""
-    from . import measure, paths
+def path_command(context, corner, samples, seed_base, design, netlist, write, write_sample,
+                 committed, no_simulate, no_gate):
+    """Timed paths in ngspice against OpenSTA's early and late arrival, both POCV modes."""
+    from . import liberty, measure, paths
 
     build = context.obj["build"]
     vdd, temp = _corner(corner)
+    if no_simulate and not committed:
+        raise click.UsageError("--no-simulate judges a committed result: give --check-committed")
+    if no_simulate and (write or write_sample or samples is not None or seed_base is not None
+                        or no_gate):
+        raise click.UsageError("--no-simulate runs no samples: leave out --samples, "
+                               "--seed-base, --write, --write-sample and --no-gate")
     samples = paths.SAMPLES if samples is None else samples
     seed_base = paths.SEED_BASE if seed_base is None else seed_base
     top = Path(design).name
     netlist = Path(netlist) if netlist else build / top / "mapped.v"
-    libraries = sorted((Path("lib") / kit.LIBRARY / corner).glob("*.lib"))
+    released = Path("lib") / kit.LIBRARY / corner
+    forms = {"normal": sorted(released.glob("*.lib")),
+             "skew_normal": sorted((released / liberty.LVF_FOLDER).glob("*.lib"))}
     folder = build / "paths" / corner
 
     def conditions_of(seed):
@@ -506,44 +523,106 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, co
         return measure.Conditions.from_header(header, corner, vdd, temp, models, paths.STEP,
                                               seed)
 
+    def refuse(reason):
+        click.echo(f"FAIL {reason}")
+        sys.exit(1)
+
+    record = None
+    if committed:
+        try:
+            record = paths.read_result(Path(committed))
+        except paths.PathError as error:
+            refuse(error)
+
     try:
-        if not libraries:
-            raise paths.PathError(f"no Liberty in lib/{kit.LIBRARY}/{corner}")
+        for mode, files in forms.items():
+            if not files:
+                raise paths.PathError(f"no Liberty for {mode} mode in "
+                                      f"{released / ('' if mode == 'normal' else liberty.LVF_FOLDER)}")
+        if [path.name for path in forms["normal"]] != [path.name for path in forms["skew_normal"]]:
+            raise paths.PathError("the released and LVF forms hold different cells")
         if not netlist.is_file():
             raise paths.PathError(f"{netlist} missing: run urvary ops first")
-        record = paths.read_result(Path(committed)) if committed else None
-        header = kit.load_header(build)
+        libraries = forms["normal"] + forms["skew_normal"]
         hashes = paths.file_hashes(libraries)
         liberty_samples = _library_samples(libraries)
-        with _step(f"path {corner}, {samples} samples"):
-            cells = paths.write_core_wrapper(
-                [build / "extracted" / f"{name}.spice" for name in DEFAULT_CELLS],
-                folder / "cells.spice")
-            figures = paths.sta_figures(libraries, netlist, Path(design) / f"{top}.sdc", top,
-                                        folder, cells, build / "kit" / "models_tt.spice")
-            exported = paths.parse_export(Path(figures["spice"]).read_text(), folder)
-            simulated = paths.simulate(exported, figures, conditions_of, build, samples,
-                                       seed_base)
+        sdc = Path(design) / f"{top}.sdc"
+        figures, simulated = [], []
+        with _step(f"path {corner}, {len(paths.PATHS)} paths, "
+                   f"{'OpenSTA only' if no_simulate else f'{samples} samples'}"):
+            if not no_simulate:
+                header = kit.load_header(build)
+                cells = paths.write_core_wrapper(
+                    [build / "extracted" / f"{name}.spice" for name in DEFAULT_CELLS],
+                    folder / "cells.spice")
+            for path_args in paths.PATHS:
+                where = folder / paths.path_folder(path_args)
+                if no_simulate:
+                    figures.append(paths.sta_figures(forms, netlist, sdc, top, where, path_args))
+                    continue
+                figures.append(paths.sta_figures(forms, netlist, sdc, top, where, path_args,
+                                                 cells, build / "kit" / "models_tt.spice"))
+                exported = paths.parse_export(Path(figures[-1]["spice"]).read_text(), where)
+                simulated.append(paths.simulate(exported, figures[-1], conditions_of, build,
+                                                samples, seed_base))
     except (paths.PathError, spice.SpiceError, kit.KitError) as error:
+        if committed and no_simulate:
+            refuse(f"committed {committed} not judged: {error}")
         _fail(error)
 
-    result = paths.result_record(
-        run_record(f"urvary path --corner {corner} --samples {samples} --seed-base {seed_base}",
-                   {"corner": corner, "samples": samples, "seed_base": seed_base,
-                    "path": list(paths.PATH_ARGS), "step": paths.STEP}),
-        corner, figures, simulated, samples, seed_base, hashes, liberty_samples)
-    click.echo(f"OpenSTA nominal {figures['nominal_ns']:.4f} ns, ngspice nominal "
-               f"{simulated['nominal_ns']:.4f} ns, {simulated['retried']} runs retried")
-    click.echo(paths.summary_line(figures, simulated, samples, result["judge"],
-                                  result["expected_miss_rate"]))
-    if write:
-        paths.write_result(result, Path(write))
-        click.echo(f"wrote {write}")
+    missed = False
+    if not no_simulate:
+        counts = (liberty_samples, samples)
+        try:
+            entries = [paths.path_entry(item, run, counts)
+                       for item, run in zip(figures, simulated)]
+        except paths.PathError as error:
+            _fail(error)
+        command = f"urvary path --corner {corner} --samples {samples} --seed-base {seed_base}"
+        for entry, run in zip(entries, simulated):
+            click.echo(paths.header_line(entry["name"], entry["opensta"], entry["ngspice"],
+                                         samples, run["retried"]))
+            for item in entry["gates"]:
+                click.echo(paths.gate_line(entry["name"], item))
+            for item in entry["finding"]:
+                click.echo(paths.finding_line(entry["name"], item))
+        gates = [item for entry in entries for item in entry["gates"]]
+        click.echo(paths.total_line(gates, counts))
+        missed = any(not item["pass"] for item in gates)
+        if missed and no_gate:
+            click.echo("not a gate (--no-gate): the misses above do not set the exit status")
+            missed = False
+        settings = {"corner": corner, "samples": samples, "seed_base": seed_base,
+                    "paths": [list(args) for args in paths.PATHS], "step": paths.STEP}
+        for target, run in ((write, run_record(command, settings)), (write_sample, None)):
+            if target:
+                paths.write_result(paths.result_record(command, corner, entries, samples,
+                                                       seed_base, hashes, liberty_samples, run),
+                                   Path(target))
+                click.echo(f"wrote {target}")
 
-    missed = not result["judge"]["pass"]
     if record is not None:
-        for reason in paths.check_result(record, hashes, figures):
+        click.echo(f"committed {committed}: {record['samples']} samples, seeds "
+                   f"{record['seeds'][0]} to {record['seeds'][1]}, against OpenSTA on the "
+                   f"current Liberty")
+        try:
+            reasons, judged = paths.check_committed(record, corner, hashes, figures,
+                                                    liberty_samples)
+        except paths.PathError as error:
+            refuse(f"committed {committed} not judged: {error}")
+        gates = []
+        for entry in judged:
+            click.echo(paths.header_line(entry["name"], entry["opensta"], entry["samples"],
+                                         record["samples"]))
+            for item in entry["gates"]:
+                click.echo(paths.gate_line(entry["name"], item))
+            for item in entry["finding"]:
+                click.echo(paths.finding_line(entry["name"], item))
+            gates += entry["gates"]
+        click.echo(paths.total_line(gates, (liberty_samples, record["samples"])))
+        for reason in reasons:
             click.echo(f"FAIL committed {committed}: {reason}")
+        if reasons or any(not item["pass"] for item in gates):
             missed = True
     if missed:
         sys.exit(1)

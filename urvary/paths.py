@@ -13,13 +13,16 @@ import numpy as np
 
 from .sta import design_variables, run_script
 
-from . import measure, montecarlo, spice
+from . import measure, montecarlo, spice, stats, verify
 
 # ------------------------------------------------------------------ constants
 
 SAMPLES          = 1000
 SEED_BASE        = 9000
-LIMIT            = 0.10                # of the ngspice figure, on mean and on sigma
+ARRIVAL_LIMIT    = 0.10                # of the formula's arrival
+SIGMA_LIMIT      = 0.20                # of the formula's sigma part
+SIGMA_FLOOR      = 0.001               # ns, where larger than SIGMA_LIMIT
+QUANTILE         = stats.QUANTILE      # sta's pocv_quantile, 3
 STEP             = montecarlo.MC_STEP  # s
 WINDOW_FACTOR    = 2.0                 # window after the launch edge, in late arrivals
 WINDOW_MARGIN    = 0.5e-9              # s
@@ -28,11 +31,26 @@ WINDOW_RETRY     = montecarlo.WINDOW_RETRY
 SHORT_OHMS       = 1.0
 STA_MATCH        = 3e-6                # ns; sta prints six digits
 GENERATOR        = "urvary path"
+FORMAT           = 2                   # result file form; 1 held one path in normal mode
+DIGITS           = 9                   # significant digits of every number in a result file
 
-# Flop CLK to Q into the latch D pin. write_path_spice in sta 3.1.0 crashes on
-# every path through a second sequential arc (latch D to Q, or RESET_B to Q
-# with the clear arcs enabled), so the path stops at the latch input.
-PATH_ARGS = ("-from", "stage0/CLK", "-to", "latch0/D", "-unconstrained")
+# Flop CLK to Q into the latch D pin, once for each Q edge, so that both the
+# fall arc and the rise arc, whose early and late sigma differ more, reach the
+# check. The end edge is named because the min path of a plain -to would take
+# the faster edge. write_path_spice in sta 3.1.0 crashes on every path through
+# a second sequential arc (latch D to Q, or RESET_B to Q with the clear arcs
+# enabled), so each path stops at the latch input.
+PATHS = (
+    ("-from", "stage0/CLK", "-fall_to", "latch0/D", "-unconstrained"),
+    ("-from", "stage0/CLK", "-rise_to", "latch0/D", "-unconstrained"),
+)
+
+# sta's late arrival is its max path, the early one its min path. Each mode is
+# judged on the Liberty form it reads: normal on the released files with early
+# and late ocv_sigma, skew_normal on the LVF form with the three moments.
+SIDES = {"late": "max", "early": "min"}
+MODES = ("normal", "skew_normal")
+FIGURES = ("arrival", "sigma part")
 
 PATH_TCL = Path(__file__).parent / "tcl" / "path.tcl"
 POWER    = "VPWR"
@@ -61,6 +79,7 @@ LAUNCH = {
 }
 
 EDGES = {"^": "rise", "v": "fall"}
+MOMENT_LINES = ("mean", "mean_shift", "std_dev", "skewness")   # in the order sta prints them
 
 
 # -----------------------------------------------------------------------------
@@ -105,15 +124,18 @@ def write_core_wrapper(netlists: list[Path], target: Path) -> Path:
 # OpenSTA
 # -----------------------------------------------------------------------------
 
-def run_sta(liberty_files, netlist, sdc, top, path_args, mode, quantile, export=None,
-            subckt=None, model=None, sta="sta") -> str:
-    """Run path.tcl once and return its report text."""
+def run_sta(liberty_files, netlist, sdc, top, path_args, mode, quantile, delay="max",
+            export=None, subckt=None, model=None, sta="sta") -> str:
+    """Run path.tcl once for the max or min path and return its report text."""
+    if delay not in SIDES.values():
+        raise PathError(f"path delay {delay!r} is not max or min")
     variables = design_variables(liberty_files, netlist, sdc, top, PATH_TCL, PathError)
     return run_script(PATH_TCL, {
         **variables,
         "URVARY_PATH": " ".join(path_args),
         "URVARY_MODE": mode,
         "URVARY_QUANTILE": f"{quantile:g}",
+        "URVARY_DELAY": delay,
         "URVARY_EXPORT": str(Path(export).resolve()) if export else "",
         "URVARY_SUBCKT": str(Path(subckt).resolve()) if subckt else "",
         "URVARY_MODEL": str(Path(model).resolve()) if model else "",
@@ -141,13 +163,14 @@ REPORT = {
     "startpoint":  re.compile(r"Startpoint: \S+ \(.*\)"),
     "endpoint":    re.compile(r"Endpoint: (\S+) \(.*\)"),
     "group":       re.compile(r"Path Group: \S+"),
-    "type":        re.compile(r"Path Type: max"),
+    "type":        re.compile(r"Path Type: (max|min)"),
     "columns":     re.compile(r"\s+Slew\s+Delay\s+Variation\s+Time\s+Description"),
     "rule":        re.compile(r"-{20,}"),
     "blank":       re.compile(r""),
     "pin":         re.compile(rf"\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) ([v^]) (\S+) "
                               rf"\(([\w]+)\)"),
     "sigma":       re.compile(rf"\s+({NUMBER})\s+sigma"),
+    "moment":      re.compile(rf"\s+({NUMBER})\s+(mean|mean_shift|std_dev|skewness)"),
     "label":       re.compile(rf"\s+({NUMBER})\s+({NUMBER})   (?:[v^] )?(?:{LABELS})"),
     "arrival":     re.compile(rf"\s+({NUMBER})   data arrival time"),
     "required":    re.compile(rf"\s+({NUMBER})   data required time"),
@@ -164,6 +187,7 @@ class Row:
     slew: float
     time: float
     sigma: float | None = None
+    moments: dict | None = None
 
 
 @dataclass
@@ -171,6 +195,7 @@ class StaPath:
     mode: str
     quantile: float
     rows: list[Row] = field(default_factory=list)
+    delay_type: str = ""
     arrival: float = math.nan
     clock_edge: float | None = None
     export: str | None = None
@@ -192,6 +217,11 @@ class StaPath:
     def stage_sigmas(self) -> list[float]:
         return [row.sigma for row in self.rows if row.sigma is not None]
 
+    @property
+    def stage_moments(self) -> list[dict]:
+        """Mean, mean shift, std dev and skewness of each stage, as skew_normal mode prints."""
+        return [row.moments for row in self.rows if row.moments is not None]
+
     def signature(self) -> list[tuple[str, str, str]]:
         return [(row.pin, row.edge, row.cell) for row in self.rows]
 
@@ -206,6 +236,7 @@ def parse_report(text: str) -> StaPath:
     paths = None
     state = "head"      # head, report, arrival, required, tail, done
     pending_sigma = None
+    pending_moments = {}
 
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.rstrip()
@@ -259,6 +290,10 @@ def parse_report(text: str) -> StaPath:
         # header and rules
         if kind in ("startpoint", "endpoint", "group", "type", "columns", "rule", "blank",
                     "unconstrained"):
+            if kind == "type":
+                if path.delay_type:
+                    _fail(number, line, "second path type")
+                path.delay_type = match.group(1)
             if kind == "columns":
                 state = "arrival"
             continue
@@ -266,20 +301,29 @@ def parse_report(text: str) -> StaPath:
         # arrival rows
         if state == "arrival":
             if kind == "pin":
+                if pending_moments and len(pending_moments) != len(MOMENT_LINES):
+                    _fail(number, line, "stage without all four moment lines")
                 row = Row(match.group(5), EDGES[match.group(4)], match.group(6),
-                          float(match.group(1)), float(match.group(3)), pending_sigma)
-                pending_sigma = None
+                          float(match.group(1)), float(match.group(3)), pending_sigma,
+                          pending_moments or None)
+                pending_sigma, pending_moments = None, {}
                 path.rows.append(row)
             elif kind == "sigma":
-                if pending_sigma is not None:
-                    _fail(number, line, "two sigma lines for one stage")
+                if pending_sigma is not None or pending_moments:
+                    _fail(number, line, "second variation line for one stage")
                 pending_sigma = float(match.group(1))
+            elif kind == "moment":
+                name = match.group(2)
+                if pending_sigma is not None or name in pending_moments or \
+                        MOMENT_LINES[len(pending_moments)] != name:
+                    _fail(number, line, "moment line out of order")
+                pending_moments[name] = float(match.group(1))
             elif kind == "label":
                 if line.strip().endswith("edge)") and path.clock_edge is None:
                     path.clock_edge = float(match.group(2))
             elif kind == "arrival":
-                if pending_sigma is not None:
-                    _fail(number, line, "sigma line without its stage")
+                if pending_sigma is not None or pending_moments:
+                    _fail(number, line, "variation line without its stage")
                 path.arrival = float(match.group(1))
                 state = "required"
             else:
@@ -300,6 +344,8 @@ def parse_report(text: str) -> StaPath:
         raise PathError("sta report is truncated (no end line)")
     if len(path.rows) < 2 or math.isnan(path.arrival):
         raise PathError("sta report holds no path")
+    if not path.delay_type:
+        raise PathError("sta report names no path type (max or min)")
     if path.launch.cell != "in":
         raise PathError(f"path starts at {path.launch.pin}, not at an input port")
     if abs(path.end.time - path.arrival) > STA_MATCH:
@@ -309,60 +355,120 @@ def parse_report(text: str) -> StaPath:
     return path
 
 
-def sta_figures(liberty_files, netlist, sdc, top, folder: Path, subckt: Path, model: Path,
-                path_args=PATH_ARGS, sta="sta") -> dict:
-    """Nominal, POCV mean and sigma of the path, and its SPICE export."""
+def sta_figures(forms: dict, netlist, sdc, top, folder: Path, path_args, subckt=None,
+                model=None, sta="sta") -> dict:
+    """Nominal, early and late arrival of one path in both POCV modes.
+
+    forms maps each mode to the Liberty files that it reads. Each mode's files
+    are timed in scalar mode for the nominal arrival and in the mode itself at
+    quantile 3, as max and as min path. With subckt and model, the max path of
+    the normal run is also exported for ngspice.
+    """
+    if set(forms) != set(MODES):
+        raise PathError(f"Liberty forms for {sorted(forms)}, not for {list(MODES)}")
     folder.mkdir(parents=True, exist_ok=True)
-    export = folder / "path"
+    export = folder / "path" if subckt is not None else None
     for stale in folder.glob("path_*"):
         stale.unlink()
 
     runs = {}
-    for name, mode, quantile, prefix in (("nominal", "scalar", 0.0, None),
-                                         ("mean", "normal", 0.0, export),
-                                         ("upper", "normal", 1.0, None)):
-        text = run_sta(liberty_files, netlist, sdc, top, path_args, mode, quantile,
-                       prefix, subckt, model, sta)
-        (folder / f"sta_{name}.rpt").write_text(text)
-        runs[name] = parse_report(text)
-        if runs[name].mode != mode or runs[name].quantile != quantile:
-            raise PathError(f"sta ran in mode {runs[name].mode} quantile "
-                            f"{runs[name].quantile:g}, not {mode} {quantile:g}")
+    for mode in MODES:
+        for run_mode in ("scalar", mode):
+            for side, delay in SIDES.items():
+                prefix = export if (run_mode, delay) == ("normal", "max") else None
+                text = run_sta(forms[mode], netlist, sdc, top, path_args, run_mode, QUANTILE,
+                               delay, prefix, subckt, model, sta)
+                name = f"{mode}_{'nominal' if run_mode == 'scalar' else 'pocv'}_{delay}"
+                (folder / f"sta_{name}.rpt").write_text(text)
+                run = parse_report(text)
+                if (run.mode, run.quantile, run.delay_type) != (run_mode, QUANTILE, delay):
+                    raise PathError(f"sta ran in mode {run.mode} quantile {run.quantile:g} for "
+                                    f"the {run.delay_type} path, not {run_mode} "
+                                    f"{QUANTILE:g} {delay}")
+                runs[(mode, run_mode != "scalar", side)] = run
 
-    nominal, mean, upper = runs["nominal"], runs["mean"], runs["upper"]
-    if not (nominal.signature() == mean.signature() == upper.signature()):
-        raise PathError("sta reported different paths in its three runs")
-    if nominal.stage_sigmas:
-        raise PathError("sta printed sigma in scalar mode")
-    if not mean.stage_sigmas or mean.stage_sigmas != upper.stage_sigmas:
-        raise PathError("sta printed no stage sigma, or different ones, in normal mode")
+    late = runs[("normal", True, "late")]
+    if any(run.signature() != late.signature() for run in runs.values()):
+        raise PathError(f"sta reported different paths for {' '.join(path_args)} in its "
+                        f"{len(runs)} runs")
+    for (mode, pocv, side), run in runs.items():
+        printed = {"sigma": bool(run.stage_sigmas), "moments": bool(run.stage_moments)}
+        wanted = {"sigma": pocv and mode == "normal", "moments": pocv and mode == "skew_normal"}
+        if printed != wanted:
+            raise PathError(f"sta printed {'no ' if not any(printed.values()) else ''}"
+                            f"variation lines {printed} in the {'pocv' if pocv else 'scalar'} "
+                            f"{mode} run of the {side} path, where {wanted} was expected")
 
-    # In normal mode sta adds stage variances, so the arrival at quantile 1 less
-    # the one at 0 must be their root sum of squares.
-    sigma = round(upper.delay - mean.delay, 6)
-    root_sum = math.sqrt(sum(value ** 2 for value in mean.stage_sigmas))
-    if abs(sigma - root_sum) > STA_MATCH * (1 + len(mean.stage_sigmas)):
-        raise PathError(f"sta path sigma {sigma:.6f} ns is not the root sum of squares "
-                        f"{root_sum:.6f} ns of its stage sigmas")
+    # One nominal arrival: the two forms share their nominal tables, and the
+    # scalar max and min paths of a path from the clock port are the same.
+    nominals = [run.delay for (_, pocv, _), run in runs.items() if not pocv]
+    if max(nominals) - min(nominals) > STA_MATCH:
+        raise PathError(f"scalar arrivals {', '.join(f'{value:.6f}' for value in nominals)} ns "
+                        "differ between the Liberty forms or the max and min path")
+    nominal = round(runs[("normal", False, "late")].delay, 6)
 
-    spice_file = folder / "path_1.sp"
-    if mean.export is None or not spice_file.is_file() or (folder / "path_2.sp").exists():
-        raise PathError(f"write_path_spice did not write exactly one path in {folder}")
-    return {
-        "clock":          mean.launch.pin,
-        "start":          mean.rows[1].pin,
-        "end":            mean.end.pin,
-        "edge":           mean.end.edge,
-        "launch_edge":    mean.launch.edge,
-        "launch_slew_ns": mean.launch.slew,
-        "end_cell":       mean.end.cell,
-        "pins":           [f"{row.pin} {row.edge}" for row in mean.rows],
-        "nominal_ns":     round(nominal.delay, 6),
-        "mean_ns":        round(mean.delay, 6),
-        "sigma_ns":       sigma,
-        "stage_sigma_ns": mean.stage_sigmas,
-        "spice":          str(spice_file),
+    # sta's formula is applied to the samples of the whole path, which stands
+    # for the per-stage formula only where the path holds one characterised
+    # stage; a longer path would need the per-stage sum, which is not built.
+    stage_sigmas, stage_moments = {}, {}
+    for side in SIDES:
+        sign = 1 if side == "late" else -1
+        for mode, printed in (("normal", "stage_sigmas"), ("skew_normal", "stage_moments")):
+            run = runs[(mode, True, side)]
+            stages = getattr(run, printed)
+            if len(stages) != 1:
+                raise PathError(f"the {SIDES[side]} path holds {len(stages)} characterised "
+                                f"stages in {mode} mode; the check applies sta's formula to "
+                                "the path samples, which holds for one stage only")
+
+        # the printed stage figures must give the arrival by sta's formula
+        sigma = runs[("normal", True, side)].stage_sigmas[0]
+        arrival = runs[("normal", True, side)].delay
+        if abs(arrival - (nominal + sign * QUANTILE * sigma)) > STA_MATCH * (2 + QUANTILE):
+            raise PathError(f"sta normal {side} arrival {arrival:.6f} ns is not the nominal "
+                            f"{nominal:.6f} ns {'+' if sign > 0 else '-'} {QUANTILE:g} times "
+                            f"its stage sigma {sigma:.6f} ns")
+        moments = runs[("skew_normal", True, side)].stage_moments[0]
+        arrival = runs[("skew_normal", True, side)].delay
+        expected = nominal + moments["mean_shift"] + sign * moments["std_dev"] * (
+            QUANTILE + moments["skewness"] * (QUANTILE ** 2 - 1) / 6)
+        if abs(arrival - expected) > STA_MATCH * (3 + 2 * QUANTILE):
+            raise PathError(f"sta skew_normal {side} arrival {arrival:.6f} ns is not "
+                            f"{expected:.6f} ns from its printed stage moments")
+        stage_sigmas[side] = sigma
+        stage_moments[side] = moments
+
+    figures = {
+        "path_args":      list(path_args),
+        "clock":          late.launch.pin,
+        "start":          late.rows[1].pin,
+        "end":            late.end.pin,
+        "edge":           late.end.edge,
+        "launch_edge":    late.launch.edge,
+        "launch_slew_ns": late.launch.slew,
+        "end_cell":       late.end.cell,
+        "pins":           [f"{row.pin} {row.edge}" for row in late.rows],
+        "nominal_ns":     nominal,
+        "stage_sigma_ns": stage_sigmas,
+        "stage_moments": stage_moments,
+        **{mode: {f"{side}_ns": round(runs[(mode, True, side)].delay, 6) for side in SIDES}
+           for mode in MODES},
     }
+    if export is not None:
+        spice_file = folder / "path_1.sp"
+        if late.export is None or not spice_file.is_file() or (folder / "path_2.sp").exists():
+            raise PathError(f"write_path_spice did not write exactly one path in {folder}")
+        figures["spice"] = str(spice_file)
+    return figures
+
+
+def path_name(figures: dict) -> str:
+    return f"{figures['start']} to {figures['end']} {figures['edge']}"
+
+
+def path_folder(path_args) -> str:
+    """A folder name for one path's sta reports and export."""
+    return re.sub(r"[^A-Za-z0-9]+", "_", " ".join(path_args)).strip("_")
 
 
 # -----------------------------------------------------------------------------
@@ -695,11 +801,11 @@ def read_delay(result: spice.Result, figures: dict, conditions: measure.Conditio
 def simulate(exported: Exported, figures: dict, conditions_of, build: Path, samples: int,
              seed_base: int = SEED_BASE, jobs: int | None = None) -> dict:
     """Nominal delay and one delay per sample, ns; a failed sample stops the run."""
-    if samples < 2:
-        raise PathError("a path sigma needs at least two samples")
+    if samples < stats.MIN_SAMPLES:
+        raise PathError(f"a path skewness needs at least {stats.MIN_SAMPLES} samples")
     # The window is rounded up to a coarse grid, so that a small change of the
     # Liberty leaves the decks, and with them the cache keys, unchanged.
-    late = figures["mean_ns"] + 3 * figures["sigma_ns"]
+    late = figures["normal"]["late_ns"]
     window = WINDOW_FACTOR * late * 1e-9 + WINDOW_MARGIN
     window = math.ceil(window / WINDOW_GRID - 1e-6) * WINDOW_GRID
     runs = [(None, conditions_of(None))] + \
@@ -726,9 +832,10 @@ def simulate(exported: Exported, figures: dict, conditions_of, build: Path, samp
         names = ", ".join("nominal" if k is None else f"sample {k}" for k in failed[:8])
         raise PathError(f"path delay not measured in {len(failed)} runs after a "
                         f"{WINDOW_RETRY}x window: {names}")
-    values = np.array(delays[1:])
-    return {"nominal_ns": delays[0], "values": values, "retried": len(retry),
-            "mean_ns": float(values.mean()), "sigma_ns": float(values.std(ddof=1))}
+    # rounded as the result file holds them, so that a committed file is judged
+    # on exactly the numbers of the run that wrote it
+    return {"nominal_ns": _number(delays[0]), "delays_ns": [_number(d) for d in delays[1:]],
+            "retried": len(retry)}
 
 
 def _title(figures: dict, k: int | None, conditions: measure.Conditions) -> str:
@@ -738,37 +845,185 @@ def _title(figures: dict, k: int | None, conditions: measure.Conditions) -> str:
 
 
 # -----------------------------------------------------------------------------
+# Sample figures and sta's formula
+# -----------------------------------------------------------------------------
+
+def _number(value: float) -> float:
+    """value at DIGITS significant digits, as a result file holds it."""
+    return float(f"{float(value):.{DIGITS}g}")
+
+
+def _rounded(item):
+    """A record with every float at DIGITS significant digits."""
+    if isinstance(item, bool) or isinstance(item, (int, str)) or item is None:
+        return item
+    if isinstance(item, float):
+        return _number(item)
+    if isinstance(item, dict):
+        return {key: _rounded(value) for key, value in item.items()}
+    if isinstance(item, (list, tuple)):
+        return [_rounded(value) for value in item]
+    raise PathError(f"cannot write {type(item).__name__} {item!r} to a result file")
+
+
+def formula(mean, std_dev, skewness, mode: str, side: str):
+    """sta's arrival given the moments of a one-stage path, ns.
+
+    As measured in the OpenSTA notes (Sigma Groups in OpenSTA 3.1.0, section
+    2), normal mode gives mean -+ q std dev: the released file's late sigma is
+    std dev + mean shift / q and its early sigma std dev - mean shift / q, so
+    nominal -+ q sigma is the mean -+ q std dev of the library's samples.
+    skew_normal mode gives mean -+ std dev (q + skewness (q^2 - 1) / 6), the
+    skew term with the same sign on both sides; at q = 3 that is 4 skewness / 3.
+    Works on arrays as well as numbers.
+    """
+    if mode == "normal":
+        factor = QUANTILE
+    elif mode == "skew_normal":
+        factor = QUANTILE + skewness * (QUANTILE ** 2 - 1) / 6
+    else:
+        raise PathError(f"unknown POCV mode {mode!r}")
+    if side == "late":
+        return mean + factor * std_dev
+    if side == "early":
+        return mean - factor * std_dev
+    raise PathError(f"unknown side {side!r}")
+
+
+def sample_figures(delays, nominal: float) -> dict:
+    """Moments and fitted tails of the path samples, and the spread of each formula, ns.
+
+    The moments are the sample mean, std dev (n - 1) and adjusted sample
+    skewness, and the tails come from urvary.stats' skew-normal
+    maximum-likelihood fit. Each spread is the standard deviation of the
+    formula over the bootstrap resamples that urvary.stats draws.
+    """
+    try:
+        summary = stats.summarise(delays, nominal)
+        mean, std_dev, skewness = stats.resample_moments(delays)
+    except ValueError as error:
+        raise PathError(f"path samples: {error}") from None
+    spreads = {mode: {side: float(np.std(formula(mean, std_dev, skewness, mode, side), ddof=1))
+                      for side in SIDES} for mode in MODES}
+    return {"nominal_ns": float(nominal), "mean_ns": summary["mean"],
+            "std_dev_ns": summary["std_dev"], "skewness": summary["skewness"],
+            "quantile_low_ns": summary["quantile_low"],
+            "quantile_high_ns": summary["quantile_high"], "spread_ns": spreads}
+
+
+# -----------------------------------------------------------------------------
 # Judge
 # -----------------------------------------------------------------------------
 
-def judge(spice_mean: float, spice_sigma: float, sta_mean: float, sta_sigma: float,
-          limit: float = LIMIT) -> dict:
-    """Errors of OpenSTA's mean and sigma relative to the ngspice figures."""
-    for name, value in (("ngspice mean", spice_mean), ("ngspice sigma", spice_sigma),
-                        ("OpenSTA mean", sta_mean), ("OpenSTA sigma", sta_sigma)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise PathError(f"{name} {value!r} cannot be judged")
-    mean_error = (sta_mean - spice_mean) / spice_mean
-    sigma_error = (sta_sigma - spice_sigma) / spice_sigma
-    return {"mean_error": mean_error, "sigma_error": sigma_error, "limit": limit,
-            "pass": abs(mean_error) <= limit and abs(sigma_error) <= limit}
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise PathError(f"{name} {value!r} cannot be judged")
+    return float(value)
 
 
-def expected_miss_rate(liberty_samples: int, path_samples: int, sigma_over_mean: float,
-                       limit: float = LIMIT) -> dict:
-    """Chance that correct figures miss the bound by sampling alone, normal samples."""
-    if liberty_samples < 2 or path_samples < 2:
-        raise PathError("a sigma needs at least two samples")
+def chance(bound: float, spread: float, counts: tuple[int, int]) -> float:
+    """Chance that a correct Liberty misses a gate by sampling alone.
 
-    # a sigma from n samples has a relative spread of about 1/sqrt(2(n - 1))
-    sigma_spread = math.sqrt(1 / (2 * (liberty_samples - 1)) + 1 / (2 * (path_samples - 1)))
-    sigma_miss = math.erfc(limit / (sigma_spread * math.sqrt(2)))
+    The path formula's bootstrap spread stands for the ngspice side; the
+    library's figure is taken to spread as the same formula on its own sample
+    count, so its spread is the path's scaled by the square root of the counts
+    (urvary.verify.chance). This holds because the path has one stage, whose
+    samples stand for the cell's at the library point. The two sides are taken
+    as independent with a normal difference; the spread that interpolation
+    between grid points adds or removes is left out, and sta's and ngspice's
+    nominal runs do not scatter.
+    """
+    liberty_samples, path_samples = counts
+    try:
+        return verify.chance(bound, spread, liberty_samples, path_samples)
+    except ValueError as error:
+        raise PathError(f"expected miss rate: {error}") from None
 
-    # the Liberty mean is a nominal run, so only the path's sample mean scatters
-    mean_spread = sigma_over_mean / math.sqrt(path_samples)
-    mean_miss = math.erfc(limit / (mean_spread * math.sqrt(2))) if mean_spread > 0 else 0.0
-    return {"sigma": sigma_miss, "mean": mean_miss,
-            "either": 1 - (1 - sigma_miss) * (1 - mean_miss)}
+
+def judge_path(opensta: dict, samples: dict, counts: tuple[int, int]) -> list[dict]:
+    """Arrival and sigma part of each mode and side against sta's formula.
+
+    The arrival bound is ARRIVAL_LIMIT of the formula's arrival. The sigma part
+    is sta's arrival less sta's nominal against the formula's arrival less the
+    ngspice nominal run, bound SIGMA_LIMIT of the latter or SIGMA_FLOOR,
+    whichever is larger.
+    """
+    nominal = _finite("OpenSTA nominal", opensta.get("nominal_ns"))
+    spice_nominal = _finite("ngspice nominal", samples.get("nominal_ns"))
+    moments = [_finite(f"ngspice {name}", samples.get(name))
+               for name in ("mean_ns", "std_dev_ns", "skewness")]
+    items = []
+    for mode in MODES:
+        for side in SIDES:
+            arrival = _finite(f"OpenSTA {mode} {side}", opensta.get(mode, {}).get(f"{side}_ns"))
+            expected = formula(*moments, mode, side)
+            spread = _finite(f"spread of {mode} {side}",
+                             samples.get("spread_ns", {}).get(mode, {}).get(side))
+            part = expected - spice_nominal
+            for figure, value, reference, bound in (
+                    ("arrival", arrival, expected, ARRIVAL_LIMIT * abs(expected)),
+                    ("sigma part", arrival - nominal, part,
+                     max(SIGMA_LIMIT * abs(part), SIGMA_FLOOR))):
+                error = value - reference
+                items.append({"mode": mode, "side": side, "figure": figure,
+                              "opensta_ns": value, "formula_ns": reference, "error_ns": error,
+                              "bound_ns": bound, "chance": chance(bound, spread, counts),
+                              "pass": abs(error) <= bound})
+    return items
+
+
+def finding(opensta: dict, samples: dict) -> list[dict]:
+    """sta's early and late arrival against the fitted tails of the samples; never a gate."""
+    items = []
+    for mode in MODES:
+        for side, key, tail in (("early", "quantile_low_ns", stats.TAIL_LOW),
+                                ("late", "quantile_high_ns", stats.TAIL_HIGH)):
+            value = _finite(f"OpenSTA {mode} {side}", opensta[mode][f"{side}_ns"])
+            quantile = _finite(f"ngspice {key}", samples[key])
+            items.append({"mode": mode, "side": side, "tail": tail, "opensta_ns": value,
+                          "quantile_ns": quantile, "difference_ns": value - quantile,
+                          "relative": (value - quantile) / quantile})
+    return items
+
+
+# ---------------------------------------------------------------- printing
+
+def header_line(name: str, opensta: dict, samples: dict, count: int,
+                retried: int | None = None) -> str:
+    text = (f"path {name}: OpenSTA nominal {opensta['nominal_ns']:.4f} ns; ngspice nominal "
+            f"{samples['nominal_ns']:.4f} ns, {count} samples mean {samples['mean_ns']:.4f} ns "
+            f"std dev {samples['std_dev_ns'] * 1e3:.2f} ps skewness {samples['skewness']:+.3f}")
+    return text + (f", {retried} runs retried" if retried is not None else "")
+
+
+def gate_line(name: str, item: dict) -> str:
+    status = "PASS" if item["pass"] else "FAIL"
+    where = f"{status} path {name}, {item['mode']}, {item['side']}, {item['figure']}"
+    if item["figure"] == "arrival":
+        figures = (f"OpenSTA {item['opensta_ns']:.4f} ns, formula {item['formula_ns']:.4f} ns, "
+                   f"error {100 * item['error_ns'] / abs(item['formula_ns']):+.2f} % "
+                   f"(bound {100 * ARRIVAL_LIMIT:g} %)")
+    else:
+        figures = (f"OpenSTA {item['opensta_ns'] * 1e3:+.2f} ps, formula "
+                   f"{item['formula_ns'] * 1e3:+.2f} ps, error {item['error_ns'] * 1e3:+.2f} ps "
+                   f"(bound {item['bound_ns'] * 1e3:.2f} ps)")
+    return f"{where}: {figures}, expected miss rate {100 * item['chance']:.2f} %"
+
+
+def finding_line(name: str, item: dict) -> str:
+    return (f"finding path {name}, {item['mode']}, {item['side']}: OpenSTA "
+            f"{item['opensta_ns']:.4f} ns, fitted {100 * item['tail']:.3f} % point of the "
+            f"samples {item['quantile_ns']:.4f} ns, difference "
+            f"{item['difference_ns'] * 1e3:+.2f} ps ({100 * item['relative']:+.2f} %)")
+
+
+def total_line(gates: list[dict], counts: tuple[int, int]) -> str:
+    missed = sum(not item["pass"] for item in gates)
+    expected = sum(item["chance"] for item in gates)
+    return (f"gates: {len(gates)} judged, {missed} missed; {expected:.2f} misses expected by "
+            f"sampling alone from a correct Liberty (sigma from {counts[0]} samples, path "
+            f"from {counts[1]} samples)")
 
 
 # -----------------------------------------------------------------------------
@@ -785,32 +1040,48 @@ def file_hashes(paths: list[Path]) -> dict[str, str]:
     return hashes
 
 
-def result_record(run: dict, corner: str, figures: dict, simulated: dict, samples: int,
-                  seed_base: int, hashes: dict, liberty_samples: int) -> dict:
-    verdict = judge(simulated["mean_ns"], simulated["sigma_ns"], figures["mean_ns"],
-                    figures["sigma_ns"])
-    miss = expected_miss_rate(liberty_samples, samples,
-                              simulated["sigma_ns"] / simulated["mean_ns"])
+def path_entry(figures: dict, simulated: dict, counts: tuple[int, int]) -> dict:
+    """One path of a result: sta's figures, the samples, the gates and the finding."""
+    samples = sample_figures(simulated["delays_ns"], simulated["nominal_ns"])
+    opensta = {"nominal_ns": figures["nominal_ns"],
+               **{mode: figures[mode] for mode in MODES},
+               "stage_sigma_ns": figures["stage_sigma_ns"],
+               "stage_moments": figures["stage_moments"]}
     return {
-        "generator": GENERATOR,
-        "run": run,
+        "name":      path_name(figures),
+        "path_args": list(figures["path_args"]),
+        "pins":      list(figures["pins"]),
+        "stages":    1,
+        "opensta":   opensta,
+        "ngspice":   {**samples, "retried": simulated["retried"]},
+        "gates":     judge_path(opensta, samples, counts),
+        "finding":   finding(opensta, samples),
+        "delays_ns": list(simulated["delays_ns"]),
+    }
+
+
+def result_record(command: str, corner: str, entries: list[dict], samples: int,
+                  seed_base: int, hashes: dict, liberty_samples: int,
+                  run: dict | None = None) -> dict:
+    """A result; without run it holds no date, commit or time, so that it is byte-stable."""
+    record = {"generator": GENERATOR, "format": FORMAT, "command": command}
+    if run is not None:
+        record["run"] = run
+    record.update({
         "corner": corner,
-        "path": {key: figures[key] for key in ("clock", "start", "end", "edge", "launch_edge",
-                                               "pins")},
-        "path_args": list(PATH_ARGS),
-        "liberty_sha256": hashes,
         "samples": samples,
         "seeds": [seed_base, seed_base + samples - 1],
         "models": "tt_mm",
         "step_ps": STEP * 1e12,
-        "opensta": {key: figures[key] for key in ("nominal_ns", "mean_ns", "sigma_ns",
-                                                  "stage_sigma_ns")},
-        "ngspice": {"nominal_ns": simulated["nominal_ns"], "mean_ns": simulated["mean_ns"],
-                    "sigma_ns": simulated["sigma_ns"], "retried": simulated["retried"]},
-        "judge": verdict,
-        "expected_miss_rate": {"liberty_samples": liberty_samples, "path_samples": samples,
-                               **miss},
-    }
+        "liberty_samples": liberty_samples,
+        "liberty_sha256": dict(sorted(hashes.items())),
+        "formula": {"normal": "mean -+ 3 std dev",
+                    "skew_normal": "mean -+ std dev (3 + 4 skewness / 3)",
+                    "applied_to": "the path samples; every path holds one characterised stage"},
+        "paths": entries,
+        "expected_misses": sum(item["chance"] for entry in entries for item in entry["gates"]),
+    })
+    return _rounded(record)
 
 
 def write_result(record: dict, path: Path) -> Path:
@@ -820,16 +1091,20 @@ def write_result(record: dict, path: Path) -> Path:
     return path
 
 
-REQUIRED = {
-    "generator": str, "run": dict, "corner": str, "path": dict, "path_args": list,
-    "liberty_sha256": dict, "samples": int, "seeds": list, "opensta": dict, "ngspice": dict,
-    "judge": dict,
-}
-FIGURES = ("mean_ns", "sigma_ns")
+SAMPLE_FIELDS = ("nominal_ns", "mean_ns", "std_dev_ns", "skewness", "quantile_low_ns",
+                 "quantile_high_ns")
+MATCH = 1e-8        # relative; a result file holds nine significant digits
+
+
+def _same(a: float, b: float) -> bool:
+    return abs(a - b) <= MATCH * max(abs(a), abs(b)) + 1e-12
 
 
 def read_result(path: Path) -> dict:
-    """A committed result, every field it is judged on present and well formed."""
+    """A result, every field it is judged on present, and its moments those of its delays.
+
+    Each path gets "samples": its sample figures recomputed from the delays.
+    """
     path = Path(path)
     if not path.is_file():
         raise PathError(f"committed path result {path} missing")
@@ -839,55 +1114,88 @@ def read_result(path: Path) -> dict:
         raise PathError(f"{path}: not JSON: {error}") from error
     if not isinstance(record, dict):
         raise PathError(f"{path}: not a JSON object")
-    for key, kind in REQUIRED.items():
-        if not isinstance(record.get(key), kind):
+    if record.get("generator") != GENERATOR:
+        raise PathError(f"{path}: written by {record.get('generator')!r}, not {GENERATOR}")
+    if record.get("format") != FORMAT:
+        raise PathError(f"{path}: result form {record.get('format', 1)!r}, not {FORMAT}; a "
+                        f"form 1 result holds one path in normal mode without its samples, "
+                        f"and must be made again")
+    for key, kind in (("corner", str), ("samples", int), ("seeds", list),
+                      ("liberty_samples", int), ("liberty_sha256", dict), ("paths", list)):
+        if isinstance(record.get(key), bool) or not isinstance(record.get(key), kind):
             raise PathError(f"{path}: field {key} missing or not a {kind.__name__}")
-    if record["generator"] != GENERATOR:
-        raise PathError(f"{path}: written by {record['generator']!r}, not {GENERATOR}")
-    for side in ("opensta", "ngspice"):
-        for key in FIGURES:
-            value = record[side].get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise PathError(f"{path}: {side} {key} missing or not a number")
+    count = record["samples"]
+    if count < stats.MIN_SAMPLES:
+        raise PathError(f"{path}: {count} samples, at least {stats.MIN_SAMPLES} are needed")
+    if len(record["seeds"]) != 2 or record["seeds"][1] - record["seeds"][0] + 1 != count:
+        raise PathError(f"{path}: seeds {record['seeds']} do not hold {count} samples")
     if not record["liberty_sha256"] or not all(
             isinstance(value, str) and re.fullmatch(r"[0-9a-f]{64}", value)
             for value in record["liberty_sha256"].values()):
         raise PathError(f"{path}: liberty_sha256 holds no SHA-256 digests")
-    if record["samples"] < 2:
-        raise PathError(f"{path}: fewer than two samples")
+    if not record["paths"]:
+        raise PathError(f"{path}: no paths")
+
+    for number, entry in enumerate(record["paths"], start=1):
+        where = f"{path}: path {number}"
+        if not isinstance(entry, dict):
+            raise PathError(f"{where} is not a JSON object")
+        for key, kind in (("name", str), ("path_args", list), ("pins", list),
+                          ("ngspice", dict), ("delays_ns", list)):
+            if not isinstance(entry.get(key), kind):
+                raise PathError(f"{where}: field {key} missing or not a {kind.__name__}")
+        delays = entry["delays_ns"]
+        if len(delays) != count:
+            raise PathError(f"{where}: {len(delays)} delays, not {count}")
+        for name, value in [("delay", value) for value in delays] + \
+                [(name, entry["ngspice"].get(name)) for name in SAMPLE_FIELDS]:
+            _finite(f"{where} {name}", value)
+        samples = sample_figures(delays, entry["ngspice"]["nominal_ns"])
+        changed = [name for name in SAMPLE_FIELDS
+                   if not _same(samples[name], entry["ngspice"][name])]
+        if changed:
+            raise PathError(f"{where}: {', '.join(changed)} differ from its delays")
+        entry["samples"] = samples
     return record
 
 
-def check_result(record: dict, hashes: dict, figures: dict) -> list[str]:
-    """Reasons why a committed result no longer stands; empty when it does."""
+def check_committed(record: dict, corner: str, hashes: dict, figures: list[dict],
+                    liberty_samples: int) -> tuple[list[str], list[dict]]:
+    """Stale reasons, and the gates and finding of each committed path on today's sta.
+
+    figures holds sta's figures of each path in PATHS, from the current Liberty.
+    The gates are judged even when the result is stale, so that a figure miss
+    is always printed.
+    """
     reasons = []
-    if record["liberty_sha256"] != hashes:
-        changed = sorted(set(record["liberty_sha256"].items()) ^ set(hashes.items()))
-        names = sorted({name for name, _ in changed})
-        reasons.append(f"stale: Liberty differs from the committed run: {', '.join(names)}")
-    if list(record["path_args"]) != list(PATH_ARGS):
-        reasons.append("stale: committed result is for another path")
-    for key in FIGURES:
-        if abs(record["opensta"][key] - figures[key]) > STA_MATCH:
-            reasons.append(f"stale: OpenSTA {key} {figures[key]:.6f} differs from the "
-                           f"committed {record['opensta'][key]:.6f}")
-    verdict = judge(record["ngspice"]["mean_ns"], record["ngspice"]["sigma_ns"],
-                    record["opensta"]["mean_ns"], record["opensta"]["sigma_ns"])
-    if not verdict["pass"]:
-        reasons.append(f"committed result misses the bound: mean "
-                       f"{100 * verdict['mean_error']:+.1f} %, sigma "
-                       f"{100 * verdict['sigma_error']:+.1f} %")
-    return reasons
+    if record["corner"] != corner:
+        reasons.append(f"stale: committed result is for {record['corner']}, not {corner}")
+    recorded = record["liberty_sha256"]
+    for name in sorted(set(recorded) | set(hashes)):
+        if name not in hashes:
+            reasons.append(f"stale: {name} was read by the committed run and is gone")
+        elif name not in recorded:
+            reasons.append(f"stale: {name} was not read by the committed run")
+        elif recorded[name] != hashes[name]:
+            reasons.append(f"stale: SHA-256 of {name} differs from the committed run")
 
-
-def summary_line(figures: dict, simulated: dict, samples: int, verdict: dict,
-                 miss: dict) -> str:
-    return (f"path {figures['start']} to {figures['end']} {figures['edge']}, {samples} samples: "
-            f"ngspice mean {simulated['mean_ns']:.4f} ns sigma "
-            f"{simulated['sigma_ns'] * 1e3:.2f} ps, OpenSTA mean {figures['mean_ns']:.4f} ns "
-            f"sigma {figures['sigma_ns'] * 1e3:.2f} ps, error mean "
-            f"{100 * verdict['mean_error']:+.1f} % sigma {100 * verdict['sigma_error']:+.1f} % "
-            f"(limit {100 * verdict['limit']:g} %): {'PASS' if verdict['pass'] else 'FAIL'}; "
-            f"expected miss rate from sampling {100 * miss['either']:.1f} % "
-            f"(Liberty sigma from {miss['liberty_samples']}, path from {samples} samples)")
+    counts = (liberty_samples, record["samples"])
+    entries = {tuple(entry["path_args"]): entry for entry in record["paths"]}
+    wanted = [tuple(item["path_args"]) for item in figures]
+    if sorted(entries) != sorted(wanted):
+        reasons.append(f"stale: committed paths {sorted(' '.join(a) for a in entries)} are "
+                       f"not {sorted(' '.join(a) for a in wanted)}")
+    judged = []
+    for item in figures:
+        entry = entries.get(tuple(item["path_args"]))
+        if entry is None:
+            continue
+        name = path_name(item)
+        if entry["pins"] != item["pins"]:
+            reasons.append(f"stale: path {name} now runs through {', '.join(item['pins'])}, "
+                           f"the committed run through {', '.join(entry['pins'])}")
+        opensta = {"nominal_ns": item["nominal_ns"], **{mode: item[mode] for mode in MODES}}
+        judged.append({"name": name, "opensta": opensta, "samples": entry["samples"],
+                       "gates": judge_path(opensta, entry["samples"], counts),
+                       "finding": finding(opensta, entry["samples"])})
+    return reasons, judged

@@ -298,12 +298,22 @@ def _interval(estimates):
     return (float(low), float(high))
 
 
-def _bootstrap(samples, nominal, seed, constraint):
-    """95 % intervals and spreads (standard deviations) of the resampled figures."""
+def resample_moments(values, seed=0):
+    """Mean, sigma and adjusted skewness of each bootstrap resample.
+
+    The draws are the ones summarise takes with the same seed, so a figure
+    computed from these arrays spreads as summarise's own figures do.
+    """
+    samples = _as_samples(values)
     generator = np.random.default_rng(seed)
     picks = generator.integers(0, samples.size,
                                size=(BOOTSTRAP_RESAMPLES, samples.size))
-    mean, std_dev, skewness = _row_moments(samples[picks])
+    return _row_moments(samples[picks])
+
+
+def _bootstrap(samples, nominal, seed, constraint):
+    """95 % intervals and spreads (standard deviations) of the resampled figures."""
+    mean, std_dev, skewness = resample_moments(samples, seed)
     early, late = _shifted_sigmas(mean, std_dev, nominal, constraint)
     figures = {"mean": mean, "std_dev": std_dev, "early": early, "late": late,
                "skewness": skewness}

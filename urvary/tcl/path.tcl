@@ -1,9 +1,11 @@
 # -----------------------------------------------------------------------------
-# path.tcl: POCV arrival of one path and its SPICE export
+# path.tcl: POCV arrival of one path, max or min, and its SPICE export
 # -----------------------------------------------------------------------------
 
 # Settings come from URVARY_* environment variables because sta takes no
-# script arguments. URVARY_EXPORT is optional; without it nothing is written.
+# script arguments. URVARY_DELAY is max (late arrival) or min (early arrival).
+# URVARY_EXPORT is optional; without it nothing is written, and the export is
+# always of the max path.
 proc setting {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts stderr "urvary: environment variable $name is not set"
@@ -29,10 +31,14 @@ proc run {} {
 
   # the one path
   set path_args [setting URVARY_PATH]
-  set path_ends [find_timing_paths {*}$path_args -path_delay max]
+  set delay [setting URVARY_DELAY]
+  if {$delay ne "max" && $delay ne "min"} {
+    error "URVARY_DELAY is $delay, not max or min"
+  }
+  set path_ends [find_timing_paths {*}$path_args -path_delay $delay]
   puts "urvary paths [llength $path_ends]"
   puts "urvary report"
-  report_checks {*}$path_args -path_delay max -format full_clock_expanded \
+  report_checks {*}$path_args -path_delay $delay -format full_clock_expanded \
     -fields {variation slew} -digits 6
   puts "urvary report end"
 
