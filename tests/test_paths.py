@@ -17,9 +17,12 @@ CASES = Path(__file__).parent / "cases" / "paths"
 HEADER = json.loads((Path(__file__).parent / "cases" / "liberty" / "header.json").read_text())
 CORNER = "tt_025C_1v80"
 LIBRARIES = sorted((Path("lib") / kit.LIBRARY / CORNER).glob("*.lib"))
+FORMS = {"normal": LIBRARIES,
+         "skew_normal": sorted((Path("lib") / kit.LIBRARY / CORNER / "lvf").glob("*.lib"))}
 FIGURES = {"clock": "clk", "start": "stage0/CLK", "end": "latch0/D", "edge": "fall",
            "launch_edge": "rise", "launch_slew_ns": 0.15,
-           "end_cell": "sky130_fd_sc_hd__dlxtp_1", "mean_ns": 0.529321, "sigma_ns": 0.013308}
+           "end_cell": "sky130_fd_sc_hd__dlxtp_1", "nominal_ns": 0.529321,
+           "normal": {"late_ns": 0.569245, "early_ns": 0.489397}}
 
 
 def conditions(seed=9000, models="models_tt_mm.spice", folder=Path(".")):
@@ -28,51 +31,205 @@ def conditions(seed=9000, models="models_tt_mm.spice", folder=Path(".")):
 
 
 # -----------------------------------------------------------------------------
-# judge
+# sta's formula and the gates
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("sta_mean, sta_sigma, passed", [
-    (1.0999, 0.01, True), (1.1001, 0.01, False),      # mean high
-    (0.9001, 0.01, True), (0.8999, 0.01, False),      # mean low
-    (1.0, 0.010999, True), (1.0, 0.011001, False),    # sigma high
-    (1.0, 0.009001, True), (1.0, 0.008999, False),    # sigma low
-])
-def test_judge_just_past_the_limit(sta_mean, sta_sigma, passed):
-    assert paths.judge(1.0, 0.01, sta_mean, sta_sigma)["pass"] is passed
+SAMPLES = {"nominal_ns": 0.500, "mean_ns": 0.502, "std_dev_ns": 0.010, "skewness": 0.3,
+           "quantile_low_ns": 0.47, "quantile_high_ns": 0.54,
+           "spread_ns": {mode: {side: 0.002 for side in paths.SIDES} for mode in paths.MODES}}
+COUNTS = (400, 1000)
 
 
-def test_judge_is_relative_to_ngspice_in_both_orders():
-    # 10.5 % above the ngspice mean fails; the same two values swapped are 9.5 % below
-    assert not paths.judge(1.0, 0.01, 1.105, 0.01)["pass"]
-    assert paths.judge(1.105, 0.01, 1.0, 0.01)["pass"]
-    assert not paths.judge(1.0, 0.010, 1.0, 0.01105)["pass"]
-    assert paths.judge(1.0, 0.01105, 1.0, 0.010)["pass"]
+def exact_opensta(samples=SAMPLES, nominal=None):
+    """sta figures that equal the formula on the samples, sta nominal = ngspice nominal."""
+    moments = (samples["mean_ns"], samples["std_dev_ns"], samples["skewness"])
+    return {"nominal_ns": samples["nominal_ns"] if nominal is None else nominal,
+            **{mode: {f"{side}_ns": paths.formula(*moments, mode, side) for side in paths.SIDES}
+               for mode in paths.MODES}}
 
 
-@pytest.mark.parametrize("value", [0.0, -0.01, math.nan, math.inf, "0.01", None])
+def gate(items, mode, side, figure):
+    found = [item for item in items
+             if (item["mode"], item["side"], item["figure"]) == (mode, side, figure)]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_skew_normal_formula_by_hand():
+    # 0.501, 0.502, 0.503, 0.504, 0.510 ns: mean 0.504; deviations -3 -2 -1 0 6 ps,
+    # squares sum 50 ps^2, so std dev sqrt(50 / 4) = 3.535534 ps; cubes sum 180 ps^3, so
+    # g1 = (180 / 5) / (50 / 5)^1.5 = 1.138420 and the adjusted skewness
+    # g1 sqrt(5 * 4) / 3 = 1.697056. skew_normal: 3 + 4 * 1.697056 / 3 = 5.262742, times
+    # 3.535534 ps = 18.606602 ps; late 0.522607 ns, early 0.485393 ns. normal: +- 10.606602 ps.
+    samples = paths.sample_figures([0.501, 0.502, 0.503, 0.504, 0.510], 0.503)
+    assert samples["mean_ns"] == pytest.approx(0.504, abs=1e-12)
+    assert samples["std_dev_ns"] == pytest.approx(0.003535534, abs=1e-9)
+    assert samples["skewness"] == pytest.approx(1.697056, abs=1e-6)
+    moments = (samples["mean_ns"], samples["std_dev_ns"], samples["skewness"])
+    assert paths.formula(*moments, "skew_normal", "late") == pytest.approx(0.522607, abs=1e-6)
+    assert paths.formula(*moments, "skew_normal", "early") == pytest.approx(0.485393, abs=1e-6)
+    assert paths.formula(*moments, "normal", "late") == pytest.approx(0.514607, abs=1e-6)
+    assert paths.formula(*moments, "normal", "early") == pytest.approx(0.493393, abs=1e-6)
+    assert samples["quantile_low_ns"] < samples["mean_ns"] < samples["quantile_high_ns"]
+    for mode in paths.MODES:
+        for side in paths.SIDES:
+            assert samples["spread_ns"][mode][side] > 0
+
+
+def test_formula_refuses_an_unknown_mode_or_side():
+    with pytest.raises(paths.PathError):
+        paths.formula(0.5, 0.01, 0.0, "scalar", "late")
+    with pytest.raises(paths.PathError):
+        paths.formula(0.5, 0.01, 0.0, "normal", "max")
+
+
+def test_exact_figures_pass():
+    items = paths.judge_path(exact_opensta(), SAMPLES, COUNTS)
+    assert len(items) == 8 and all(item["pass"] for item in items)
+    assert {(item["mode"], item["side"], item["figure"]) for item in items} == {
+        (mode, side, figure) for mode in paths.MODES for side in paths.SIDES
+        for figure in paths.FIGURES}
+
+
+@pytest.mark.parametrize("mode", paths.MODES)
+@pytest.mark.parametrize("side", list(paths.SIDES))
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past, passed", [(-1e-4, True), (1e-4, False)])
+def test_arrival_just_past_ten_percent(mode, side, sign, past, passed):
+    opensta = exact_opensta()
+    reference = opensta[mode][f"{side}_ns"]
+    opensta[mode][f"{side}_ns"] = reference * (1 + sign * (paths.ARRIVAL_LIMIT + past))
+    items = paths.judge_path(opensta, SAMPLES, COUNTS)
+    assert gate(items, mode, side, "arrival")["pass"] is passed
+    others = [item for item in items if (item["mode"], item["side"]) != (mode, side)]
+    assert all(item["pass"] for item in others)
+
+
+@pytest.mark.parametrize("mode", paths.MODES)
+@pytest.mark.parametrize("side", list(paths.SIDES))
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past, passed", [(-1e-4, True), (1e-4, False)])
+def test_sigma_part_just_past_twenty_percent(mode, side, sign, past, passed):
+    # the sta nominal sits 1 ps above the ngspice one, which the sigma part takes out
+    opensta = exact_opensta(nominal=SAMPLES["nominal_ns"] + 0.001)
+    part = opensta[mode][f"{side}_ns"] - SAMPLES["nominal_ns"]
+    assert abs(part) * paths.SIGMA_LIMIT > paths.SIGMA_FLOOR
+    opensta[mode][f"{side}_ns"] = opensta["nominal_ns"] + part * (
+        1 + sign * (paths.SIGMA_LIMIT + past))
+    item = gate(paths.judge_path(opensta, SAMPLES, COUNTS), mode, side, "sigma part")
+    assert item["formula_ns"] == pytest.approx(part)
+    assert item["pass"] is passed
+
+
+@pytest.mark.parametrize("mode", paths.MODES)
+@pytest.mark.parametrize("side", list(paths.SIDES))
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past, passed", [(-1e-6, True), (1e-6, False)])
+def test_sigma_part_just_past_one_picosecond(mode, side, sign, past, passed):
+    # a 1 ps spread: each sigma part is 3 to 3.4 ps, whose 20 % is below 1 ps
+    samples = dict(SAMPLES, mean_ns=SAMPLES["nominal_ns"], std_dev_ns=0.001)
+    opensta = exact_opensta(samples)
+    part = opensta[mode][f"{side}_ns"] - samples["nominal_ns"]
+    assert abs(part) * paths.SIGMA_LIMIT < paths.SIGMA_FLOOR
+    opensta[mode][f"{side}_ns"] += sign * (paths.SIGMA_FLOOR + past)
+    item = gate(paths.judge_path(opensta, samples, COUNTS), mode, side, "sigma part")
+    assert item["bound_ns"] == paths.SIGMA_FLOOR
+    assert item["pass"] is passed
+
+
+def test_bounds_are_relative_to_the_formula_in_both_orders():
+    # sta 10.5 % above the formula fails; the same two values swapped are 9.5 % below
+    low = dict(SAMPLES, mean_ns=1.0, std_dev_ns=0.001, skewness=0.0, nominal_ns=0.997)
+    high = dict(low, mean_ns=1.105, nominal_ns=1.102)
+    late = paths.formula(1.0, 0.001, 0.0, "normal", "late")
+    opensta = exact_opensta(low)
+    opensta["normal"]["late_ns"] = paths.formula(1.105, 0.001, 0.0, "normal", "late")
+    assert not gate(paths.judge_path(opensta, low, COUNTS), "normal", "late", "arrival")["pass"]
+    opensta = exact_opensta(high)
+    opensta["normal"]["late_ns"] = late
+    assert gate(paths.judge_path(opensta, high, COUNTS), "normal", "late", "arrival")["pass"]
+
+    # sigma part 22 % above the formula fails; swapped it is 18 % below
+    small = dict(SAMPLES, skewness=0.0, mean_ns=0.5, std_dev_ns=0.010)
+    large = dict(small, std_dev_ns=0.0122)
+    opensta = exact_opensta(small)
+    opensta["normal"]["late_ns"] = exact_opensta(large)["normal"]["late_ns"]
+    assert not gate(paths.judge_path(opensta, small, COUNTS),
+                    "normal", "late", "sigma part")["pass"]
+    opensta = exact_opensta(large)
+    opensta["normal"]["late_ns"] = exact_opensta(small)["normal"]["late_ns"]
+    assert gate(paths.judge_path(opensta, large, COUNTS), "normal", "late", "sigma part")["pass"]
+
+
+def test_early_and_late_are_not_swapped():
+    # sta's early arrival given as its late one misses on both sides of both modes
+    opensta = exact_opensta()
+    for mode in paths.MODES:
+        opensta[mode] = {"late_ns": opensta[mode]["early_ns"],
+                         "early_ns": opensta[mode]["late_ns"]}
+    items = paths.judge_path(opensta, SAMPLES, COUNTS)
+    assert all(not item["pass"] for item in items if item["figure"] == "sigma part")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.5", None, True])
 def test_judge_refuses_figures_it_cannot_judge(value):
+    opensta = exact_opensta()
+    opensta["skew_normal"]["early_ns"] = value
     with pytest.raises(paths.PathError):
-        paths.judge(1.0, value, 1.0, 0.01)
+        paths.judge_path(opensta, SAMPLES, COUNTS)
     with pytest.raises(paths.PathError):
-        paths.judge(1.0, 0.01, 1.0, value)
+        paths.judge_path(exact_opensta(), dict(SAMPLES, skewness=value), COUNTS)
+
+
+def test_finding_is_early_against_the_low_tail_and_never_a_gate():
+    opensta = exact_opensta()
+    opensta["normal"]["early_ns"] = 0.40          # far below the low tail
+    items = paths.finding(opensta, SAMPLES)
+    assert len(items) == 4
+    for item in items:
+        tail = "quantile_low_ns" if item["side"] == "early" else "quantile_high_ns"
+        assert item["quantile_ns"] == SAMPLES[tail]
+        assert item["difference_ns"] == pytest.approx(
+            opensta[item["mode"]][f"{item['side']}_ns"] - SAMPLES[tail])
+        assert "pass" not in item
+    assert paths.finding_line("p", items[0]).startswith("finding path p, normal, early:")
+    assert paths.total_line([], COUNTS).startswith("gates: 0 judged, 0 missed")
+
+
+def test_gate_line_names_path_mode_side_and_figure():
+    opensta = exact_opensta()
+    opensta["skew_normal"]["late_ns"] += 0.010      # 10 ps over a 7.2 ps bound
+    items = paths.judge_path(opensta, SAMPLES, COUNTS)
+    lines = [paths.gate_line("a to b rise", item) for item in items]
+    assert "FAIL path a to b rise, skew_normal, late, sigma part: " in "\n".join(lines)
+    assert sum(line.startswith("FAIL") for line in lines) == 1
+    assert all("expected miss rate" in line for line in lines)
 
 
 def test_expected_miss_rate_against_simulated_trials():
-    # by hand: relative spread sqrt(2 / 198) = 0.1005, so erfc(0.1 / (0.1005 sqrt 2)) = 0.320
-    miss = paths.expected_miss_rate(100, 100, 0.025)
-    assert miss["sigma"] == pytest.approx(0.320, abs=0.002)
-    assert miss["mean"] < 1e-6
+    # normal samples: the spread of mean + 3 std dev from n samples is about
+    # sd sqrt(1 / n + 9 / (2 (n - 1))); the library's, from N, adds in quadrature
+    sd, liberty_samples, path_samples = 0.014, 400, 100
+    spread = sd * math.sqrt(1 / path_samples + 9 / (2 * (path_samples - 1)))
+    bound = 0.2 * 3 * sd
+    rate = paths.chance(bound, spread, (liberty_samples, path_samples))
 
     generator = np.random.default_rng(7)
-    liberty = generator.standard_normal((4000, 100)).std(axis=1, ddof=1)
-    path = generator.standard_normal((4000, 100)).std(axis=1, ddof=1)
-    simulated = np.mean(np.abs(liberty - path) > 0.1 * path)
-    assert simulated == pytest.approx(miss["sigma"], abs=0.03)
+    library = generator.standard_normal((4000, liberty_samples)) * sd
+    path = generator.standard_normal((4000, path_samples)) * sd
+    figure = lambda rows: rows.mean(axis=1) + 3 * rows.std(axis=1, ddof=1)
+    simulated = np.mean(np.abs(figure(library) - figure(path)) > bound)
+    assert simulated == pytest.approx(rate, abs=0.015)
 
-    assert paths.expected_miss_rate(100, 1000, 0.025)["sigma"] == pytest.approx(
-        paths.expected_miss_rate(1000, 100, 0.025)["sigma"])
+    # the bootstrap spread of a normal sample is near that formula
+    samples = paths.sample_figures(0.5 + sd * generator.standard_normal(path_samples), 0.5)
+    assert samples["spread_ns"]["normal"]["late"] == pytest.approx(spread, rel=0.25)
+    # the skewness term makes the skew_normal arrival spread wider
+    assert samples["spread_ns"]["skew_normal"]["late"] > samples["spread_ns"]["normal"]["late"]
     with pytest.raises(paths.PathError):
-        paths.expected_miss_rate(100, 1, 0.025)
+        paths.chance(bound, spread, (400, 2))
+    with pytest.raises(paths.PathError):
+        paths.chance(bound, 0.0, (400, 100))
 
 
 # -----------------------------------------------------------------------------
@@ -81,12 +238,46 @@ def test_expected_miss_rate_against_simulated_trials():
 
 def test_report_parsed():
     path = paths.parse_report((CASES / "report_mean.txt").read_text())
-    assert (path.mode, path.quantile) == ("normal", 0.0)
+    assert (path.mode, path.quantile, path.delay_type) == ("normal", 0.0, "max")
     assert [row.pin for row in path.rows] == ["clk", "stage0/CLK", "stage0/Q", "latch0/D"]
     assert (path.launch.edge, path.end.edge, path.launch.slew) == ("rise", "fall", 0.15)
     assert path.delay == pytest.approx(0.529321)
     assert path.stage_sigmas == [0.013308]
     assert path.export is None
+
+
+def test_min_reports_parsed():
+    # sta 3.1.0, Q rise path of the released and LVF files at quantile 3
+    normal = paths.parse_report((CASES / "report_normal_min.txt").read_text())
+    assert (normal.mode, normal.quantile, normal.delay_type) == ("normal", 3.0, "min")
+    assert normal.stage_sigmas == [0.015331] and normal.stage_moments == []
+    assert normal.delay == pytest.approx(0.435972 - 3 * 0.015331, abs=3e-6)
+
+    skew = paths.parse_report((CASES / "report_skew_min.txt").read_text())
+    assert (skew.mode, skew.delay_type, skew.end.edge) == ("skew_normal", "min", "rise")
+    assert skew.stage_sigmas == []
+    assert skew.stage_moments == [{"mean": 0.435972, "mean_shift": 0.004139,
+                                   "std_dev": 0.016711, "skewness": 0.361034}]
+    # early arrival: nominal + mean shift - std dev (3 + 4 skewness / 3)
+    assert skew.delay == pytest.approx(paths.formula(0.435972 + 0.004139, 0.016711, 0.361034,
+                                                     "skew_normal", "early"), abs=3e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("                           0.004139               mean_shift\n", ""),
+    ("                           0.361034               skewness\n", ""),
+    ("                           0.435972               mean\n"
+     "                           0.004139               mean_shift\n",
+     "                           0.004139               mean_shift\n"
+     "                           0.435972               mean\n"),
+    ("Path Type: min", "Path Type: min\nPath Type: max"),
+    ("Path Type: min\n", ""),
+])
+def test_garbled_moment_report_fails(old, new):
+    text = (CASES / "report_skew_min.txt").read_text()
+    assert old in text
+    with pytest.raises(paths.PathError):
+        paths.parse_report(text.replace(old, new, 1))
 
 
 def test_constrained_report_parsed():
@@ -124,7 +315,10 @@ def test_empty_report_fails():
 def test_missing_sta_fails(tmp_path):
     with pytest.raises(paths.PathError, match="not found on PATH"):
         paths.run_sta(LIBRARIES, CASES / "exported.sp", CASES / "exported.sp", "pipeline",
-                      paths.PATH_ARGS, "normal", 0, sta="nosuchsta")
+                      paths.PATHS[0], "normal", 3, "max", sta="nosuchsta")
+    with pytest.raises(paths.PathError, match="not max or min"):
+        paths.run_sta(LIBRARIES, CASES / "exported.sp", CASES / "exported.sp", "pipeline",
+                      paths.PATHS[0], "normal", 3, "late")
 
 
 # -----------------------------------------------------------------------------
@@ -207,67 +401,217 @@ def test_clock_ramp_must_match_the_reported_slew():
 # Committed result
 # -----------------------------------------------------------------------------
 
-def committed(tmp_path, **changes):
-    hashes = {"lib/a.lib": "0" * 64}
-    record = {
-        "generator": paths.GENERATOR, "run": {"date": "", "commit": ""}, "corner": CORNER,
-        "path": {}, "path_args": list(paths.PATH_ARGS), "liberty_sha256": hashes,
-        "samples": 1000, "seeds": [9000, 9999],
-        "opensta": {"mean_ns": 0.5293, "sigma_ns": 0.0133},
-        "ngspice": {"mean_ns": 0.5280, "sigma_ns": 0.0131}, "judge": {},
-    }
+def normal_delays(count, mean, sd):
+    """count delays at normal quantiles: mean and sd as given, skewness zero."""
+    from scipy.stats import norm
+    z = norm.ppf((np.arange(count) + 0.5) / count)
+    return list(mean + sd * z / z.std(ddof=1))
+
+
+def synthetic_figures(path_args, edge, delays, nominal=0.5):
+    """sta figures of one path that equal the formula on its delays."""
+    samples = paths.sample_figures(delays, nominal)
+    return {"path_args": list(path_args), "start": "stage0/CLK", "end": "latch0/D",
+            "edge": edge, "pins": ["clk rise", "stage0/CLK rise", f"stage0/Q {edge}",
+                                   f"latch0/D {edge}"],
+            "stage_sigma_ns": {"late": 0.01, "early": 0.01}, "stage_moments": {},
+            **exact_opensta(samples, nominal)}
+
+
+def committed(tmp_path, hashes=None, run=None, **changes):
+    """A written result of both paths, sta's figures of it and the hashes it holds."""
+    hashes = hashes or {"lib/a.lib": "0" * 64, "lib/lvf/a.lib": "1" * 64}
+    figures, entries = [], []
+    for path_args, edge, mean in zip(paths.PATHS, ("fall", "rise"), (0.53, 0.44)):
+        delays = [paths._number(value) for value in normal_delays(200, mean, 0.014)]
+        figures.append(synthetic_figures(path_args, edge, delays))
+        entries.append(paths.path_entry(figures[-1], {"nominal_ns": 0.5, "delays_ns": delays,
+                                                      "retried": 0}, COUNTS))
+    record = paths.result_record("urvary path --samples 200", CORNER, entries, 200, 9000,
+                                 hashes, COUNTS[0], run)
     record.update(changes)
     path = tmp_path / "committed.json"
-    path.write_text(json.dumps(record))
-    return path, hashes
+    paths.write_result(record, path)
+    return path, hashes, figures
 
 
 def test_committed_result_stands(tmp_path):
-    path, hashes = committed(tmp_path)
+    path, hashes, figures = committed(tmp_path)
     record = paths.read_result(path)
-    assert paths.check_result(record, hashes, {"mean_ns": 0.5293, "sigma_ns": 0.0133}) == []
+    reasons, judged = paths.check_committed(record, CORNER, hashes, figures, COUNTS[0])
+    assert reasons == []
+    assert [entry["name"] for entry in judged] == ["stage0/CLK to latch0/D fall",
+                                                   "stage0/CLK to latch0/D rise"]
+    assert all(item["pass"] for entry in judged for item in entry["gates"])
+    assert all(len(entry["gates"]) == 8 and len(entry["finding"]) == 4 for entry in judged)
+
+
+def test_result_file_is_byte_stable(tmp_path):
+    first, _, _ = committed(tmp_path / "a")
+    second, _, _ = committed(tmp_path / "b")
+    assert first.read_bytes() == second.read_bytes()
+    record = json.loads(first.read_text())
+    assert "run" not in record and "date" not in first.read_text()
+    assert record["format"] == paths.FORMAT and len(record["paths"]) == 2
+
+    # every number at nine significant digits at most
+    def numbers(item):
+        if isinstance(item, dict):
+            return [n for value in item.values() for n in numbers(value)]
+        if isinstance(item, list):
+            return [n for value in item for n in numbers(value)]
+        return [item] if isinstance(item, float) else []
+    assert all(float(f"{value:.9g}") == value for value in numbers(record))
+
+    with_run, _, _ = committed(tmp_path / "c", run={"date": "d", "commit": "c"})
+    assert json.loads(with_run.read_text())["run"] == {"date": "d", "commit": "c"}
+    assert paths.read_result(with_run)["samples"] == 200
 
 
 def test_missing_or_garbled_committed_result_fails(tmp_path):
     with pytest.raises(paths.PathError, match="missing"):
         paths.read_result(tmp_path / "none.json")
-    path, _ = committed(tmp_path)
-    path.write_text(path.read_text()[:-20])
+    path, _, _ = committed(tmp_path)
+    text = path.read_text()
+    path.write_text(text[:-20])
     with pytest.raises(paths.PathError, match="not JSON"):
         paths.read_result(path)
-    for changes in ({"generator": "someone else"}, {"ngspice": {"mean_ns": 0.528}},
-                    {"opensta": {"mean_ns": "0.5293", "sigma_ns": 0.0133}},
-                    {"liberty_sha256": {"lib/a.lib": "abc"}}, {"samples": 1}):
-        path, _ = committed(tmp_path, **changes)
-        with pytest.raises(paths.PathError):
+    path.write_text("[]")
+    with pytest.raises(paths.PathError, match="not a JSON object"):
+        paths.read_result(path)
+
+    # the form 1 result: one path in normal mode, without samples
+    path.write_text(json.dumps({"generator": paths.GENERATOR, "run": {}, "corner": CORNER,
+                                "path_args": ["-to", "latch0/D"], "samples": 1000,
+                                "opensta": {"mean_ns": 0.53, "sigma_ns": 0.014},
+                                "ngspice": {"mean_ns": 0.53, "sigma_ns": 0.014}}))
+    with pytest.raises(paths.PathError, match="form 1"):
+        paths.read_result(path)
+
+    record = json.loads(text)
+    edits = [
+        ("written by", lambda r: r.update(generator="someone else")),
+        ("seeds", lambda r: r.update(seeds=[9000, 9100])),
+        ("samples", lambda r: r.update(samples=2)),
+        ("liberty_sha256", lambda r: r.update(liberty_sha256={"lib/a.lib": "abc"})),
+        ("no paths", lambda r: r.update(paths=[])),
+        ("200", lambda r: r["paths"][0]["delays_ns"].pop()),
+        ("delay", lambda r: r["paths"][1]["delays_ns"].__setitem__(5, "0.5")),
+        ("mean_ns differ", lambda r: r["paths"][0]["ngspice"].update(mean_ns=0.531)),
+        ("skewness differ", lambda r: r["paths"][1]["ngspice"].update(skewness=0.2)),
+        ("skewness", lambda r: r["paths"][1]["ngspice"].pop("skewness")),
+        ("pins", lambda r: r["paths"][1].pop("pins")),
+    ]
+    for reason, edit in edits:
+        changed = json.loads(text)
+        edit(changed)
+        path.write_text(json.dumps(changed))
+        with pytest.raises(paths.PathError, match=reason):
             paths.read_result(path)
+    path.write_text(text.replace(str(record["paths"][0]["delays_ns"][3]), "NaN", 1))
+    with pytest.raises(paths.PathError, match="cannot be judged"):
+        paths.read_result(path)
 
 
 def test_stale_committed_result_fails(tmp_path):
-    path, hashes = committed(tmp_path)
+    path, hashes, figures = committed(tmp_path)
     record = paths.read_result(path)
-    figures = {"mean_ns": 0.5293, "sigma_ns": 0.0133}
-    reasons = paths.check_result(record, {"lib/a.lib": "1" * 64}, figures)
-    assert len(reasons) == 1 and reasons[0].startswith("stale: Liberty differs")
-    reasons = paths.check_result(record, dict(hashes, **{"lib/b.lib": "2" * 64}), figures)
-    assert len(reasons) == 1 and "lib/b.lib" in reasons[0]
-    reasons = paths.check_result(record, hashes, {"mean_ns": 0.5293, "sigma_ns": 0.0140})
-    assert len(reasons) == 1 and "OpenSTA sigma_ns" in reasons[0]
+
+    def reasons(**changes):
+        arguments = {"corner": CORNER, "hashes": hashes, "figures": figures, **changes}
+        found, _ = paths.check_committed(record, arguments["corner"], arguments["hashes"],
+                                         arguments["figures"], COUNTS[0])
+        return found
+
+    found = reasons(hashes=dict(hashes, **{"lib/lvf/a.lib": "2" * 64}))
+    assert found == ["stale: SHA-256 of lib/lvf/a.lib differs from the committed run"]
+    found = reasons(hashes=dict(hashes, **{"lib/b.lib": "2" * 64}))
+    assert len(found) == 1 and "lib/b.lib was not read" in found[0]
+    found = reasons(hashes={"lib/a.lib": "0" * 64})
+    assert len(found) == 1 and "lib/lvf/a.lib was read by the committed run and is gone" in found[0]
+    assert len(reasons(corner="nokit_corner")) == 1
+    assert len(reasons(figures=figures[:1])) == 1
+    moved = [dict(figures[0], pins=["clk rise", "latch0/D fall"]), figures[1]]
+    found = reasons(figures=moved)
+    assert len(found) == 1 and "now runs through" in found[0]
 
 
-def test_committed_result_that_misses_fails(tmp_path):
-    path, hashes = committed(tmp_path, ngspice={"mean_ns": 0.5280, "sigma_ns": 0.0120})
-    figures = {"mean_ns": 0.5293, "sigma_ns": 0.0133}
-    reasons = paths.check_result(paths.read_result(path), hashes, figures)
-    assert len(reasons) == 1 and "misses the bound" in reasons[0]
+def test_figure_miss_is_judged_when_stale(tmp_path):
+    path, hashes, figures = committed(tmp_path)
+    record = paths.read_result(path)
+    # a squared sigma: sta's late arrival lands on its nominal
+    figures[1]["normal"]["late_ns"] = figures[1]["nominal_ns"] + 0.0002
+    reasons, judged = paths.check_committed(record, CORNER, {"lib/a.lib": "9" * 64,
+                                                             "lib/lvf/a.lib": "1" * 64},
+                                            figures, COUNTS[0])
+    assert len(reasons) == 1 and reasons[0].startswith("stale: SHA-256 of lib/a.lib")
+    missed = [(entry["name"], item["mode"], item["side"], item["figure"])
+              for entry in judged for item in entry["gates"] if not item["pass"]]
+    assert missed == [("stage0/CLK to latch0/D rise", "normal", "late", "sigma part")]
 
 
-def test_command_fails_on_a_missing_committed_result(tmp_path):
-    result = CliRunner().invoke(cli.main, [
-        "--build", str(tmp_path), "path", "--samples", "2",
-        "--netlist", str(CASES / "exported.sp"),
-        "--check-committed", str(tmp_path / "none.json")])
-    assert result.exit_code == 1 and "missing" in result.output
+@pytest.fixture()
+def committed_on_the_released_files(tmp_path, monkeypatch):
+    """A result holding the hashes of the committed Liberty, judged on synthetic sta figures."""
+    hashes = paths.file_hashes(FORMS["normal"] + FORMS["skew_normal"])
+    path, _, figures = committed(tmp_path, hashes=hashes)
+    by_args = {tuple(item["path_args"]): item for item in figures}
+
+    def sta_figures(forms, netlist, sdc, top, folder, path_args, *rest, **options):
+        assert forms == FORMS and not rest and not options
+        return by_args[tuple(path_args)]
+    monkeypatch.setattr(paths, "sta_figures", sta_figures)
+    return path, figures
+
+
+def run_committed(tmp_path, committed_path):
+    return CliRunner().invoke(cli.main, [
+        "--build", str(tmp_path), "path", "--netlist", str(CASES / "exported.sp"),
+        "--check-committed", str(committed_path), "--no-simulate"])
+
+
+def test_command_judges_a_committed_result_without_simulation(
+        tmp_path, committed_on_the_released_files):
+    path, _ = committed_on_the_released_files
+    result = run_committed(tmp_path, path)
+    assert result.exit_code == 0, result.output
+    assert "FAIL" not in result.output
+    assert result.output.count("PASS path ") == 16 and result.output.count("finding path ") == 8
+    assert "gates: 16 judged, 0 missed" in result.output
+
+
+def test_command_prints_a_figure_miss_and_a_stale_hash(tmp_path, committed_on_the_released_files):
+    path, figures = committed_on_the_released_files
+    record = json.loads(path.read_text())
+    name = sorted(record["liberty_sha256"])[0]
+    record["liberty_sha256"][name] = "f" * 64
+    path.write_text(json.dumps(record))
+    figures[0]["skew_normal"]["early_ns"] = figures[0]["nominal_ns"] - 0.0003
+    result = run_committed(tmp_path, path)
+    assert result.exit_code == 1
+    fails = [line for line in result.output.splitlines() if line.startswith("FAIL")]
+    assert fails == [
+        "FAIL path stage0/CLK to latch0/D fall, skew_normal, early, sigma part: "
+        + fails[0].split("sigma part: ")[1],
+        f"FAIL committed {path}: stale: SHA-256 of {name} differs from the committed run"]
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"generator": "urvary path"}'])
+def test_command_fails_on_a_missing_or_garbled_committed_result(tmp_path, text):
+    path = tmp_path / "committed.json"
+    if text is not None:
+        path.write_text(text)
+    result = run_committed(tmp_path, path)
+    assert result.exit_code == 1
+    assert len(result.output.splitlines()) == 1 and result.output.startswith("FAIL ")
+
+
+def test_no_simulate_needs_a_committed_result(tmp_path):
+    result = CliRunner().invoke(cli.main, ["--build", str(tmp_path), "path", "--no-simulate"])
+    assert result.exit_code == 2 and "--check-committed" in result.output
+    result = CliRunner().invoke(cli.main, ["--build", str(tmp_path), "path", "--no-simulate",
+                                           "--check-committed", "x.json", "--samples", "100"])
+    assert result.exit_code == 2
 
 
 # -----------------------------------------------------------------------------
@@ -281,37 +625,68 @@ def exported_path(tmp_path_factory, extracted):
     netlist = sta.synthesise(LIBRARIES, Path("designs/pipeline"), build / "mapped.v")
     folder = build / "paths"
     cells = paths.write_core_wrapper(sorted(extracted.glob("*.spice")), folder / "cells.spice")
-    figures = paths.sta_figures(LIBRARIES, netlist, Path("designs/pipeline/pipeline.sdc"),
-                                "pipeline", folder, cells, build / "kit" / "models_tt.spice")
-    exported = paths.parse_export(Path(figures["spice"]).read_text(), folder)
-    return build, netlist, cells, figures, exported
+    runs = {}
+    for path_args in paths.PATHS:
+        where = folder / paths.path_folder(path_args)
+        figures = paths.sta_figures(FORMS, netlist, Path("designs/pipeline/pipeline.sdc"),
+                                    "pipeline", where, path_args, cells,
+                                    build / "kit" / "models_tt.spice")
+        runs[figures["edge"]] = (figures, paths.parse_export(Path(figures["spice"]).read_text(),
+                                                             where))
+    return build, netlist, cells, runs
 
 
-def test_sta_figures_and_export(exported_path):
-    _, _, _, figures, exported = exported_path
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_sta_figures_and_export(exported_path, edge):
+    _, _, _, runs = exported_path
+    figures, exported = runs[edge]
     assert figures["start"] == "stage0/CLK" and figures["end"] == "latch0/D"
-    assert figures["nominal_ns"] == figures["mean_ns"]
-    assert 0 < figures["sigma_ns"] < 0.1 * figures["mean_ns"]
+    assert figures["pins"] == ["clk rise", "stage0/CLK rise", f"stage0/Q {edge}",
+                               f"latch0/D {edge}"]
+    for mode in paths.MODES:
+        early, late = figures[mode]["early_ns"], figures[mode]["late_ns"]
+        assert early < figures["nominal_ns"] < late < 1.2 * figures["nominal_ns"]
+    # normal mode: nominal -+ 3 times the printed early or late stage sigma
+    assert figures["normal"]["late_ns"] == pytest.approx(
+        figures["nominal_ns"] + 3 * figures["stage_sigma_ns"]["late"], abs=1e-5)
+    assert figures["normal"]["early_ns"] == pytest.approx(
+        figures["nominal_ns"] - 3 * figures["stage_sigma_ns"]["early"], abs=1e-5)
     subckt = exported.subckt.read_text()
     for cell_name in ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"):
         assert f".subckt {cell_name}_core " in subckt
 
 
-def test_ngspice_path_delay_is_finite(exported_path):
-    build, _, _, figures, exported = exported_path
+def test_sta_figures_without_export(exported_path, tmp_path):
+    _, netlist, _, runs = exported_path
+    figures = paths.sta_figures(FORMS, netlist, Path("designs/pipeline/pipeline.sdc"),
+                                "pipeline", tmp_path, paths.PATHS[1])
+    assert "spice" not in figures and not list(tmp_path.glob("path_*"))
+    assert {mode: figures[mode] for mode in paths.MODES} == \
+        {mode: runs["rise"][0][mode] for mode in paths.MODES}
+    with pytest.raises(paths.PathError, match="Liberty forms"):
+        paths.sta_figures({"normal": LIBRARIES}, netlist, Path("designs/pipeline/pipeline.sdc"),
+                          "pipeline", tmp_path, paths.PATHS[1])
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_ngspice_path_delay_is_finite(exported_path, edge):
+    build, _, _, runs = exported_path
+    figures, exported = runs[edge]
 
     def conditions_of(seed):
         return conditions(seed, "models_tt.spice" if seed is None else "models_tt_mm.spice",
                           build / "kit")
 
-    simulated = paths.simulate(exported, figures, conditions_of, build, 2, jobs=3)
-    assert simulated["nominal_ns"] == pytest.approx(figures["mean_ns"], rel=0.05)
-    assert np.all(np.isfinite(simulated["values"]))
-    assert np.all(np.abs(simulated["values"] / figures["mean_ns"] - 1) < 0.2)
+    simulated = paths.simulate(exported, figures, conditions_of, build, 3, jobs=2)
+    assert simulated["nominal_ns"] == pytest.approx(figures["nominal_ns"], rel=0.05)
+    delays = np.array(simulated["delays_ns"])
+    assert delays.size == 3 and np.all(np.isfinite(delays))
+    assert np.all(np.abs(delays / figures["nominal_ns"] - 1) < 0.2)
 
 
 def test_short_window_gives_a_failed_sample(exported_path):
-    build, _, _, figures, exported = exported_path
+    build, _, _, runs = exported_path
+    figures, exported = runs["fall"]
     deck = paths.path_deck(exported, figures, conditions(None, "models_tt.spice", build / "kit"),
                            0.05e-9, "window too short for the path")
     result = paths.spice.run_deck(deck, build)
@@ -325,18 +700,18 @@ def test_short_window_gives_a_failed_sample(exported_path):
 def test_path_through_the_latch_exports(exported_path, tmp_path):
     # The worst path to q0 runs from stage0/CLK through latch0 D to Q. The
     # released dlxtp_1 leaves D to Q out, so the latch comes from its test case.
-    build, netlist, cells, _, _ = exported_path
+    build, netlist, cells, _ = exported_path
     case = Path(__file__).parent / "cases" / "liberty"
     latch = liberty.write_file(tmp_path / "latch" / "sky130_fd_sc_hd__dlxtp_1.lib",
                                liberty.write_cell_library(
                                    *(json.loads((case / name).read_text()) for name in
                                      ("header.json", "dlxtp_1_nominal.json",
                                       "dlxtp_1_stats.json"))))
-    libraries = [path for path in LIBRARIES if "dlxtp_1" not in path.name] + [latch]
+    forms = {mode: [path for path in files if "dlxtp_1" not in path.name] + [latch]
+             for mode, files in FORMS.items()}
     try:
-        paths.sta_figures(libraries, netlist, Path("designs/pipeline/pipeline.sdc"), "pipeline",
-                          tmp_path, cells, build / "kit" / "models_tt.spice",
-                          path_args=("-to", "q0"))
+        paths.sta_figures(forms, netlist, Path("designs/pipeline/pipeline.sdc"), "pipeline",
+                          tmp_path, ("-to", "q0"), cells, build / "kit" / "models_tt.spice")
     except paths.PathError as error:
         if "crashed" not in str(error):
             pytest.fail(f"failed for another reason: {error}")
