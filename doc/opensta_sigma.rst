@@ -114,7 +114,10 @@ quantile is read with ``sta::pocv_quantile`` and is 3.0 by default.
 In ``skew_normal`` mode the skew term has the same sign on both sides. The late
 value is nominal + mean_shift + std_dev (3 + 8 skewness / 6) and the early value
 is nominal + mean_shift - std_dev (3 + 8 skewness / 6), so a positive skewness
-widens the late side and narrows the early side by the same amount.
+widens both sides by the same amount, where a positively skewed distribution
+has a longer late tail and a shorter early one. The CLK to Q rise rows of
+section 4 show it: 0.46123 and 0.36127 ns lie 0.04998 ns either side of
+nominal + mean_shift, 0.41125 ns.
 
 In one manual run, setting the mode after ``report_checks`` gave a report
 without sigma and then an abort (``free(): invalid pointer``, exit status 134).
