@@ -44,11 +44,14 @@ release: run
 	    --write reports/path/$(CORNER).json
 	$(MAKE) ci-sample
 
-# The copy of the CI sample (100 samples, seeds 1000 + k) that CI must rebuild.
+# The copies of the CI sample (100 samples, seeds 1000 + k) and of the CI path
+# run (100 samples, seeds 9000 + k) that CI must rebuild.
 ci-sample: $(STAMP)
 	$(PYTHON) -m urvary.cli mc --corner $(CORNER) --samples 100 \
 	    --report build/reports/sigma/$(CORNER).ci_sample.csv $(CELLS)
 	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) --out lib/ci_sample/$(CORNER) $(CELLS)
+	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 100 --no-gate \
+	    --write-sample reports/path/$(CORNER).ci_sample.json
 
 signoff:
 	signoff run signoff/urvary.toml

@@ -1,63 +1,87 @@
 ..
    ----------------------------------------------------------------------------
-   paths.rst: timed path rerun in ngspice against OpenSTA
+   paths.rst: timed paths rerun in ngspice against OpenSTA
    ----------------------------------------------------------------------------
 
 ================
 Timed Path Check
 ================
 
-1. Path
-=======
+1. Paths
+========
 
-The check takes one timed path of ``designs/pipeline`` at tt_025C_1v80,
-exports it with OpenSTA's ``write_path_spice``, runs it in ngspice with the
-kit's mismatch models and compares the delay distribution with the POCV
-arrival that OpenSTA computes from the committed Liberty. The path is the worst
-max path from ``stage0/CLK`` to the D pin of ``latch0``. Its pins are listed
-below.
+The check takes two timed paths of ``designs/pipeline`` at tt_025C_1v80,
+exports each with OpenSTA's ``write_path_spice``, runs it in ngspice with the
+kit's mismatch models and compares the spread of its delay with the early and
+late arrival that OpenSTA computes from the committed Liberty, in ``normal``
+and in ``skew_normal`` mode. Both paths run from ``stage0/CLK`` to the D pin of
+``latch0``, one for each edge of Q, because the min path of a plain ``-to``
+would take the faster edge. They are listed below.
 
-============== ====== ============================ =================================
-Pin            Edge   Cell                         Note
-============== ====== ============================ =================================
-``clk``        rise   input port                   clock source, slew 0.150 ns
-``stage0/CLK`` rise   ``sky130_fd_sc_hd__dfrtp_4`` characterised arc CLK to Q
-``stage0/Q``   fall   ``sky130_fd_sc_hd__dfrtp_4`` drives net ``s0``, 0.004191 pF
-``latch0/D``   fall   ``sky130_fd_sc_hd__dlxtp_1`` path end
-============== ====== ============================ =================================
+======================= ============================================= =====================
+Path                    OpenSTA arguments                             Characterised arc
+======================= ============================================= =====================
+Q fall                  ``-from stage0/CLK -fall_to latch0/D``        dfrtp_4 CLK to Q fall
+                        ``-unconstrained``
+Q rise                  ``-from stage0/CLK -rise_to latch0/D``        dfrtp_4 CLK to Q rise
+                        ``-unconstrained``
+======================= ============================================= =====================
 
-Net ``s0`` also loads ``stage1/D``. The path holds one characterised arc.
-A path on through the latch D to Q arc to the port ``q0`` would hold two, but
-``write_path_spice`` in sta 3.1.0 ends with a segmentation fault on every
-path whose second cell arc is sequential. It does so for ``latch0`` D to Q,
-for RESET_B to Q with ``sta_preset_clear_arcs_enabled`` set, and with the
-kit's own Liberty as well as urvary's. The test
-``test_path_through_the_latch_exports`` keeps the latch path as an expected
-failure.
+The pins of each path are listed below.
+
+============== ========== ============================ =================================
+Pin            Edge       Cell                         Note
+============== ========== ============================ =================================
+``clk``        rise       input port                   clock source, slew 0.150 ns
+``stage0/CLK`` rise       ``sky130_fd_sc_hd__dfrtp_4`` characterised arc CLK to Q
+``stage0/Q``   fall, rise ``sky130_fd_sc_hd__dfrtp_4`` drives net ``s0``, 0.004191 pF
+``latch0/D``   fall, rise ``sky130_fd_sc_hd__dlxtp_1`` path end
+============== ========== ============================ =================================
+
+Net ``s0`` also loads ``stage1/D``. The Q rise path was added because its early
+and late sigma differ more: at the path's slew and load the released file gives
+a late sigma of 18.091 ps and an early sigma of 15.331 ps for Q rise, against
+14.444 ps and 13.106 ps for Q fall, as OpenSTA printed them.
+
+Each path holds one characterised arc. A path on through the latch D to Q arc
+to the port ``q0`` would hold two, but ``write_path_spice`` in sta 3.1.0 ends
+with a segmentation fault on every path whose second cell arc is sequential.
+It does so for ``latch0`` D to Q, for RESET_B to Q with
+``sta_preset_clear_arcs_enabled`` set, and with the kit's own Liberty as well
+as urvary's. The test ``test_path_through_the_latch_exports`` keeps the latch
+path as an expected failure.
 
 2. OpenSTA Figures
 ==================
 
-``urvary/tcl/path.tcl`` reads every Liberty file of the corner from ``lib/``,
-the mapped netlist and ``designs/pipeline/pipeline.sdc``, sets the POCV mode
-before the first timing update and prints the path with ``report_checks
--fields {variation slew} -digits 6``. It runs three times, as listed below.
-The parser accepts only the line forms that sta prints for a path and stops on
-any other line.
+``urvary/tcl/path.tcl`` reads the Liberty files of one form, the mapped netlist
+and ``designs/pipeline/pipeline.sdc``, sets the POCV mode before the first
+timing update and prints the max or min path with ``report_checks -fields
+{variation slew} -digits 6``. Each mode reads the form made for it, as
+described in Sigma Groups in OpenSTA 3.1.0, section 1. For each path the script
+runs eight times, as listed below, at the quantile of 3.
 
-=== ============ ======== ====================================
-Run Mode         Quantile Gives
-=== ============ ======== ====================================
-1   ``scalar``            nominal arrival
-2   ``normal``   0        POCV mean and the SPICE export
-3   ``normal``   1        mean plus one sigma
-=== ============ ======== ====================================
+======================== =============== ================= ===========================
+Liberty form             Mode            Path delay        Gives
+======================== =============== ================= ===========================
+released, ``*.lib``      ``scalar``      max and min       nominal arrival
+released, ``*.lib``      ``normal``      max               late arrival, SPICE export
+released, ``*.lib``      ``normal``      min               early arrival
+LVF, ``lvf/*.lib``       ``scalar``      max and min       nominal arrival
+LVF, ``lvf/*.lib``       ``skew_normal`` max and min       late and early arrival
+======================== =============== ================= ===========================
 
-The path sigma is the arrival of run 3 less that of run 2. sta adds the stage
-variances in normal mode, so this difference must equal the root sum of
-squares of the stage sigmas printed in the report, and the run stops when it
-does not. Arrivals are taken relative to the arrival at the clock port, which
-is the launch clock edge because the SDC sets no source latency.
+The run stops when the eight reports name different pins or edges, when the
+four nominal arrivals differ by more than sta's printing step, or when a report
+prints variation lines that its mode does not print: one ``sigma`` line per
+stage in ``normal`` mode, four lines ``mean``, ``mean_shift``, ``std_dev`` and
+``skewness`` per stage in ``skew_normal`` mode, and none in ``scalar`` mode. It
+also stops when a path holds more or less than one stage with such lines, and
+when the printed stage figures do not give the printed arrival by the formula
+of section 5. The parser accepts only the line forms that sta prints for a path
+and stops on any other line. Arrivals are taken relative to the arrival at the
+clock port, which is the launch clock edge because the SDC sets no source
+latency.
 
 3. Deck
 =======
@@ -68,7 +92,8 @@ the kit's transistors as X lines ending in ``l=...``, so urvary writes
 ``build/paths/CORNER/cells.spice``, in which each cell's devices sit in a
 ``CELL_core`` subcircuit defined before a wrapper ``CELL`` that calls it. sta
 3.1.0 takes the called name from the line after an X line, so the call in the
-wrapper is followed by a comment that ends in the name of the core.
+wrapper is followed by a comment that ends in the name of the core. Each path
+has its own folder under ``build/paths/CORNER/`` for its reports and export.
 
 The exported deck is run as written apart from the changes listed below.
 
@@ -83,8 +108,9 @@ added                                             export sets no temperature
 ``.control`` block                                and ``.print`` would list every time point
 ``stage0/RESET_B`` held at VDD                    sta ties inputs of unknown value to ground,
                                                   which holds the flop in reset
-``stage0/D`` high until 8.5 ns, then low          the clock edge at 1 ns stores a one, and the
-                                                  edge at 11 ns launches the measured fall
+``stage0/D`` switched at 8.5 ns, from high to     the clock edge at 1 ns stores the level
+low for Q fall and from low to high for Q rise    opposite to the measured edge, and the
+                                                  edge at 11 ns launches the measured edge
 ``latch0`` added at ``latch0/D`` with GATE low    the export writes the side loads of the last
                                                   net but not the end instance, which would
                                                   drop 2.0 fF of the 4.2 fF load
@@ -106,71 +132,239 @@ The run stops when the exported ramp differs from that by more than 2 ps.
 ==============
 
 The path delay runs from the 50 % crossing of ``clk`` on the second rising
-edge to the 50 % crossing of ``latch0/D``, at the Liberty's delay thresholds.
-``latch0/D`` must be within 10 % of VDD of 1.8 V just before that edge and of
-0 V at the end of the run, and every measurement prints an explicit failure
-marker when it finds no crossing. The run ends one window after the edge. The
-window is twice OpenSTA's late arrival (mean plus three sigma) plus 0.5 ns,
-rounded up to a multiple of 0.5 ns, which gives 2.0 ns. A sample without a
-delay is run again once with a window five times longer. A sample that still
-fails stops the check, and no sample is dropped.
+edge to the 50 % crossing of ``latch0/D`` in the path's edge, at the Liberty's
+delay thresholds. ``latch0/D`` must be within 10 % of VDD of its starting rail
+just before that edge and of the other rail at the end of the run, and every
+measurement prints an explicit failure marker when it finds no crossing. The
+run ends one window after the edge. The window is twice OpenSTA's late arrival
+in ``normal`` mode plus 0.5 ns, rounded up to a multiple of 0.5 ns, which gives
+2.0 ns for Q fall and 1.5 ns for Q rise. A sample without a delay is run again once with a window
+five times longer. A sample that still fails stops the check, and no sample is
+dropped. Each delay is kept at nine significant digits, as the result file
+holds it, so that a committed result is judged on the numbers of its run.
 
 The transient step is the Monte Carlo step of 5 ps. Over the nominal run and
-five samples, a 0.5 ps step moved the delay by 0.045 ps on average with a
-spread of 0.011 ps, against a path sigma of 14 ps.
+five samples of the Q fall path, a 0.5 ps step moved the delay by 0.045 ps on
+average with a spread of 0.011 ps, against a path sigma of 14 ps.
 
-5. Result
-=========
+5. What Is Judged
+=================
 
-The gate passes when the OpenSTA mean and sigma are each within 10 % of the
-ngspice figure. OpenSTA runs in ``normal`` mode on the released files, so its
-sigma on this path is the late sigma of dfrtp_4 CLK to Q fall, std dev plus a
-third of the mean shift. The committed result ``reports/path/tt_025C_1v80.json``
-was made by ``python3 -m urvary.cli path --samples 1000 --write
-reports/path/tt_025C_1v80.json`` in the release run of 2026-12-20, on the
-400-sample library, with seeds 9000 to 9999, and holds the SHA-256 of both
-Liberty files read. Its figures and those of a 100-sample run with seeds 9000
-to 9099 are listed below.
+Each mode is judged against sta's own formula, applied to the moments of the
+ngspice path samples: the sample mean, the sample standard deviation (n - 1)
+and the adjusted sample skewness. The formulas are given below for the
+quantile of 3, as measured in Sigma Groups in OpenSTA 3.1.0, section 2.
 
-================================= ========== =============== =============
-Figure                            OpenSTA    ngspice, 1,000  ngspice, 100
-================================= ========== =============== =============
-nominal arrival (ns)              0.529332   0.528255        0.528255
-mean arrival (ns)                 0.529332   0.527987        0.528336
-sigma (ps)                        14.444     14.248          13.596
-OpenSTA mean error                           +0.3 %          +0.2 %
-OpenSTA sigma error                          +1.4 %          +6.2 %
-expected miss rate from sampling             1.7 %           20.8 %
-================================= ========== =============== =============
+=============== ===================================== =====================================
+Mode            Late (max path)                       Early (min path)
+=============== ===================================== =====================================
+``normal``      mean + 3 std dev                      mean - 3 std dev
+``skew_normal`` mean + std dev (3 + 4 skewness / 3)   mean - std dev (3 + 4 skewness / 3)
+=============== ===================================== =====================================
 
-Both runs pass. The expected miss rate is the chance that a correct Liberty
-misses the sigma bound through sampling alone, for normal samples. A sigma
-from n samples has a relative spread of about 1/sqrt(2(n - 1)). The Liberty
-sigma comes from 400 samples, so the spread of the ratio of the two sigmas is
-0.042 with a 1,000-sample path and 0.079 with a 100-sample path. The spread of
-the mean adds nothing that shows at this precision.
+In ``normal`` mode sta gives nominal + 3 late sigma and nominal - 3 early
+sigma. The released file's late sigma is std dev + mean shift / 3 and its early
+sigma std dev - mean shift / 3, so these equal the mean -+ 3 std dev of the
+library's samples. In ``skew_normal`` mode sta gives nominal + mean shift -+
+std dev (3 + 4 skewness / 3), with the same skew term on both sides.
 
-6. Use in CI
-============
+The architecture applies the formula per stage: in ``normal`` mode the stage
+sigmas add in quadrature and the stage shifts add linearly. Every path that
+``write_path_spice`` exports today holds one characterised stage, so the
+check applies the formula to the samples of the whole path and builds no
+per-stage sum. A path with more than one stage stops the run (section 2).
 
-The check for CI is ``python3 -m urvary.cli path --samples 100
---check-committed reports/path/tt_025C_1v80.json``, which ``.ci/run`` calls.
-The command exits with status 1 when the committed file is missing or
-garbled, when the hash of a Liberty file or an OpenSTA figure differs from the
-committed one, when the committed figures miss the bound, or when the fresh
-100-sample run misses it. The 100-sample run, pinned to one core of the shared
-machine with an empty cache, took 343 s. The 1,000-sample run took 1,031 s
-with four ngspice workers.
+For each path, mode and side the check judges the two figures listed below.
 
-The committed result goes stale whenever the Liberty files are rewritten, and
-is then made again with the 1,000-sample command above.
+============== ====================================== ================================ ============================
+Figure         OpenSTA                                Reference                        Bound
+============== ====================================== ================================ ============================
+arrival        arrival                                formula on the samples           10 % of the reference
+sigma part     arrival less OpenSTA's nominal         formula less the ngspice         20 % of the reference or
+               arrival                                nominal run                      1 ps, whichever is larger
+============== ====================================== ================================ ============================
 
-7. Limits
-=========
+Two paths, two modes and two sides give 16 gates. Each gate line starts with
+``PASS`` or ``FAIL`` and names the path, the mode, the side and the figure, for
+example ``FAIL path stage0/CLK to latch0/D fall, normal, late, sigma part``.
 
-The path holds one characterised arc, CLK to Q fall of dfrtp_4, for the
-reason given in section 1, so the check does not yet test how sta combines
-the sigma of two stages. The CI run is repeatable because its seeds are fixed,
-but with 100 samples a correct Liberty would miss the sigma bound at about one
-seed set in five. The added end latch holds GATE low, as noted in section 3.
-The check covers tt_025C_1v80 only.
+6. Finding
+==========
+
+Beside the gates the check prints OpenSTA's early arrival in each mode against
+the 0.135 % quantile of the samples and its late arrival against the 99.865 %
+quantile. The quantiles come from the skew-normal maximum-likelihood fit of
+``urvary.stats``, the same fit that the Liberty statistics use. The finding is
+stored in the result and never fails a run.
+
+7. Expected Miss Rate
+=====================
+
+Each gate line prints the chance that a correct Liberty misses the gate by
+sampling alone, with the library's sigma from N samples (the attribute
+``urvary_sigma_samples`` of the files read, 400 at tt_025C_1v80) and the path
+from M samples. It is computed as follows.
+
+1. The formula of the gate is evaluated on each of the 2,000 bootstrap
+   resamples of the path samples that ``urvary.stats`` draws, and its standard
+   deviation is the path's spread.
+2. The library's figure is taken to spread as the same formula on N samples,
+   which is the path's spread times the square root of M / N. This holds
+   because the path has one stage, whose samples stand for the cell's at the
+   library point.
+3. The two are taken as independent with a normal difference, so the chance
+   is 2 Q(bound / (spread (1 + M / N)^½)), as ``urvary.verify.chance``
+   computes it for the sigma check.
+
+The approximation leaves out the spread that interpolation between the
+library's grid points adds or removes, and takes sta's and ngspice's nominal
+runs as exact. The arrival bound is some ten times the spread, so its chance
+rounds to zero; the sigma part carries the chance. The sum of the chances over
+all gates is printed as the misses expected by sampling alone.
+
+8. Result File
+==============
+
+The command writes one JSON result, form 2, with ``--write`` or
+``--write-sample``. It holds the corner, the sample count and seeds, the
+library's sample count, the SHA-256 of the four Liberty files of both forms,
+and for each path its arguments and pins, OpenSTA's nominal, early and late
+arrivals in both modes with the stage figures sta printed, the ngspice nominal
+delay, every sample delay, the moments, fitted quantiles and formula spreads,
+the gates and the finding. Every number is written at nine significant digits.
+``--write`` adds the date, commit and command of the run. ``--write-sample``
+leaves them out, so that the same inputs give the same bytes. A form 1 result,
+which held one path in ``normal`` mode without its samples, is refused and
+must be made again.
+
+9. Results
+==========
+
+The committed result ``reports/path/tt_025C_1v80.json`` is still of form 1:
+the 1,000-sample run of the release run of 2026-12-20 on the 400-sample
+library, Q fall path only, ``normal`` mode only, judged then by comparing
+OpenSTA's mean and sigma with the samples' at 10 %. It is to be made again
+with the 1,000-sample command of section 10 when the library is next written,
+and until then the committed check of section 10 fails on it.
+
+The figures below come from the 100-sample run of 2026-12-21 (seeds 9000 to
+9099) on the committed 400-sample library, made by ``python3 -m urvary.cli
+path --samples 100 --write build/path/tt_025C_1v80.100.json``. It retried no
+run. The samples are summarised below.
+
+================================= ============== ==============
+Figure                            Q fall         Q rise
+================================= ============== ==============
+OpenSTA nominal (ns)              0.529332       0.435972
+ngspice nominal (ns)              0.528255       0.434862
+sample mean (ns)                  0.528336       0.435224
+sample std dev (ps)               13.596         18.143
+sample skewness                   +0.236         +0.165
+================================= ============== ==============
+
+The gates of that run are listed below, sigma parts in ps. All 16 passed, and
+0.44 misses were to be expected by sampling alone.
+
+======= =============== ===== ======== ======== ======== ======= ===========
+Path    Mode            Side  Arrival  OpenSTA  Formula  Error   Miss rate
+                              error    sigma    sigma    (bound)
+                                       part     part
+======= =============== ===== ======== ======== ======== ======= ===========
+Q fall  ``normal``      late  +0.62 %  +43.33   +40.87   +2.46   2.24 %
+                                                         (8.17)
+Q fall  ``normal``      early +0.51 %  -39.32   -40.71   +1.39   0.95 %
+                                                         (8.14)
+Q fall  ``skew_normal`` late  -0.06 %  +43.73   +45.16   -1.42   13.43 %
+                                                         (9.03)
+Q fall  ``skew_normal`` early +1.31 %  -39.72   -44.99   +5.27   13.10 %
+                                                         (9.00)
+Q rise  ``normal``      late  +0.12 %  +54.27   +54.79   -0.52   1.38 %
+                                                         (10.96)
+Q rise  ``normal``      early +2.41 %  -46.00   -54.07   +8.07   0.73 %
+                                                         (10.81)
+Q rise  ``skew_normal`` late  +0.94 %  +62.32   +58.79   +3.52   4.93 %
+                                                         (11.76)
+Q rise  ``skew_normal`` early +1.36 %  -54.04   -58.07   +4.03   6.94 %
+                                                         (11.61)
+======= =============== ===== ======== ======== ======== ======= ===========
+
+The miss rate is that of the sigma part; every arrival's rounds to 0.00 %.
+The Q rise early sigma part in ``normal`` mode is the closest to its bound, at
+0.75 of it, where its miss rate is 0.73 %: the library's std dev at the point
+is 16.711 ps against 18.143 ps of the samples, and its mean shift 4.139 ps
+against 0.362 ps. The ``skew_normal`` gates have the larger miss rates because
+the skewness of 100 samples spreads by about (6 / 100)^½ = 0.24 for normal
+samples, and 4 / 3 of that times the std dev enters the formula.
+
+The finding of that run is given below, as OpenSTA's arrival less the fitted
+quantile.
+
+======= =============== ======================= =======================
+Path    Mode            Early against 0.135 %   Late against 99.865 %
+======= =============== ======================= =======================
+Q fall  ``normal``      -1.12 ps (-0.23 %)      -0.61 ps (-0.11 %)
+Q fall  ``skew_normal`` -1.52 ps (-0.31 %)      -0.21 ps (-0.04 %)
+Q rise  ``normal``      +4.71 ps (+1.22 %)      -4.70 ps (-0.95 %)
+Q rise  ``skew_normal`` -3.33 ps (-0.87 %)      +3.34 ps (+0.68 %)
+======= =============== ======================= =======================
+
+10. Use in CI
+=============
+
+The commands are listed below. Each exits with status 1 on a figure miss and
+on any input it cannot read; a reason is printed on one line starting with
+``FAIL``.
+
+========================================================== ======================================
+Command                                                    Does
+========================================================== ======================================
+``python3 -m urvary.cli path --samples 1000 --write``      release result, 1,000 samples of both
+``reports/path/tt_025C_1v80.json``                         paths, seeds 9000 to 9999
+``python3 -m urvary.cli path --check-committed``           committed check: OpenSTA only, both
+``reports/path/tt_025C_1v80.json --no-simulate``           modes, on the committed Liberty
+``python3 -m urvary.cli path --samples 100 --no-gate``     fresh CI copy, 100 samples, seeds 9000
+``--write-sample build/path/tt_025C_1v80.sample.json``     to 9099, compared by ``[[rebuilt]]``
+========================================================== ======================================
+
+The committed check reads the committed result, recomputes the moments,
+quantiles and spreads from its sample delays and fails when they differ from
+the stored ones. It then runs OpenSTA on the current Liberty and judges every
+gate of section 5 against the stored samples. It fails with one line for each
+gate missed, one for each Liberty file whose SHA-256 differs from the recorded
+one (stale), one when the paths or their pins differ from the committed ones,
+and one for a missing or garbled file. Gate misses are printed even when the
+result is stale.
+
+The committed copy of the fresh CI run is to be
+``reports/path/tt_025C_1v80.ci_sample.json``, which ``make ci-sample`` writes
+with the same command; it is not committed yet, because it is made on the
+library of the next release.
+
+``--no-gate`` prints the fresh run's gate lines but leaves its exit status to
+errors alone, because the accuracy gate of CI is the committed 1,000-sample
+result; 100 samples give 0.44 misses to expect on this library. ``signoff``'s
+``[[rebuilt]]`` check compares a file other than Liberty as text with runs of
+white space taken as equal, and gives numbers no leeway: in a trial on
+throw-away files, ``1.0`` against ``1.000000`` and ``1.000000`` against
+``1.005000`` both failed, and a change of spacing or line breaks passed. The
+sample file is therefore written without date, commit or time and with every
+number at nine significant digits, and two runs on the same inputs, one of them
+with an empty cache, gave the same bytes.
+
+The [[fault]] ``variance_for_sigma_path`` of ``signoff/urvary.toml`` writes the
+library with the variance in place of every sigma into ``lib/`` and runs the
+committed check. It prints
+``FAIL path stage0/CLK to latch0/D fall, normal, late, sigma part``; the
+margins are given in its comment.
+
+11. Limits
+==========
+
+Each path holds one characterised arc, for the reason given in section 1, so
+the check does not test how sta combines the moments of two stages; the
+formula on the path samples stands in for the per-stage formula. The fresh CI
+copy is repeatable because its seeds are fixed, but with 100 samples a correct
+Liberty is expected to miss 0.44 gates by sampling alone on this library, which
+is why the copy does not gate. The added end
+latch holds GATE low, as noted in section 3. The check covers tt_025C_1v80
+only.
