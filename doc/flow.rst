@@ -266,8 +266,9 @@ The timed path from ``stage0/CLK`` to ``latch0/D`` (dfrtp_4 CLK to Q fall)
 has an OpenSTA POCV arrival of 529.3 ps with a sigma of 14.44 ps on the
 released files. The 1,000 ngspice samples of the committed path result (seeds
 9000 to 9999) give 528.0 ps and 14.25 ps, errors of +0.3 % and +1.4 % against
-the 10 % bound. The Timed Path Check note gives the method and the figures of
-the 100-sample run.
+the 10 % bound of that check. The check now judges two paths in both POCV
+modes, and that result is to be made again in its new form; the Timed Path
+Check note gives the method and the figures of a 100-sample run of both paths.
 
 9. Verification
 ===============
@@ -291,8 +292,12 @@ independence                rerun sample count, seed range and statistics      e
                             row for every table
 mapping                     Yosys maps a reset shift register with latches     all mapped           ``tests/test_mapping.py``
                             using both written files
-timed path                  one ``write_path_spice`` path, 1,000 samples        10 % on mean, sigma  ``urvary path``
-                            committed and 100 afresh in CI (Timed Path Check)
+timed path                  two ``write_path_spice`` paths (Q fall, Q rise),   10 % on arrival;     ``urvary path``
+                            early and late arrival in ``normal`` and           20 % or 1 ps on
+                            ``skew_normal`` mode against sta's formula on the  sigma part
+                            path samples; 1,000 samples committed and judged
+                            by OpenSTA alone, 100 afresh in CI (Timed Path
+                            Check)
 =========================== ================================================== ==================== ===========================
 
 The skewness bound is three times the spread of the difference of the two

@@ -501,6 +501,7 @@ def test_missing_or_garbled_committed_result_fails(tmp_path):
         ("skewness differ", lambda r: r["paths"][1]["ngspice"].update(skewness=0.2)),
         ("skewness", lambda r: r["paths"][1]["ngspice"].pop("skewness")),
         ("pins", lambda r: r["paths"][1].pop("pins")),
+        ("twice", lambda r: r["paths"].append(r["paths"][0])),
     ]
     for reason, edit in edits:
         changed = json.loads(text)

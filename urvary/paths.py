@@ -1156,6 +1156,8 @@ def read_result(path: Path) -> dict:
         if changed:
             raise PathError(f"{where}: {', '.join(changed)} differ from its delays")
         entry["samples"] = samples
+    if len({tuple(entry["path_args"]) for entry in record["paths"]}) != len(record["paths"]):
+        raise PathError(f"{path}: a path is listed twice")
     return record
 
 
