@@ -607,6 +607,19 @@ def test_command_fails_on_a_missing_or_garbled_committed_result(tmp_path, text):
     assert len(result.output.splitlines()) == 1 and result.output.startswith("FAIL ")
 
 
+def test_command_fails_without_the_lvf_form(tmp_path, monkeypatch):
+    path, _, _ = committed(tmp_path)
+    folder = tmp_path / "lib" / kit.LIBRARY / CORNER
+    folder.mkdir(parents=True)
+    for library in LIBRARIES:
+        (folder / library.name).write_bytes(library.read_bytes())
+    monkeypatch.chdir(tmp_path)
+    result = run_committed(tmp_path, path)
+    assert result.exit_code == 1
+    assert result.output.splitlines()[-1].startswith(f"FAIL committed {path} not judged: "
+                                                     "no Liberty for skew_normal mode")
+
+
 def test_no_simulate_needs_a_committed_result(tmp_path):
     result = CliRunner().invoke(cli.main, ["--build", str(tmp_path), "path", "--no-simulate"])
     assert result.exit_code == 2 and "--check-committed" in result.output

@@ -514,8 +514,8 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
     top = Path(design).name
     netlist = Path(netlist) if netlist else build / top / "mapped.v"
     released = Path("lib") / kit.LIBRARY / corner
-    forms = {"normal": sorted(released.glob("*.lib")),
-             "skew_normal": sorted((released / liberty.LVF_FOLDER).glob("*.lib"))}
+    folders = {"normal": released, "skew_normal": released / liberty.LVF_FOLDER}
+    forms = {mode: sorted(where.glob("*.lib")) for mode, where in folders.items()}
     folder = build / "paths" / corner
 
     def conditions_of(seed):
@@ -537,15 +537,18 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
     try:
         for mode, files in forms.items():
             if not files:
-                raise paths.PathError(f"no Liberty for {mode} mode in "
-                                      f"{released / ('' if mode == 'normal' else liberty.LVF_FOLDER)}")
-        if [path.name for path in forms["normal"]] != [path.name for path in forms["skew_normal"]]:
+                raise paths.PathError(f"no Liberty for {mode} mode in {folders[mode]}")
+        if [path.name for path in forms["normal"]] != \
+                [path.name for path in forms["skew_normal"]]:
             raise paths.PathError("the released and LVF forms hold different cells")
         if not netlist.is_file():
             raise paths.PathError(f"{netlist} missing: run urvary ops first")
         libraries = forms["normal"] + forms["skew_normal"]
         hashes = paths.file_hashes(libraries)
-        liberty_samples = _library_samples(libraries)
+        try:
+            liberty_samples = _library_samples(libraries)
+        except click.ClickException as error:
+            raise paths.PathError(error.message) from None
         sdc = Path(design) / f"{top}.sdc"
         figures, simulated = [], []
         with _step(f"path {corner}, {len(paths.PATHS)} paths, "
