@@ -21,14 +21,22 @@ Two commands cover normal use. Each installs the Python packages it needs.
 | `make run`  | the default design (`designs/pipeline`) at tt_025C_1v80: kit setup, extraction, nominal tables, operating points, Monte Carlo and Liberty in `build/lib/` |
 | `make test` | the unit tests                                                                             |
 
+Every sigma table covers the pin's declared range, from 10 ps and 0.5 fF to
+`max_transition` and `max_capacitance`, and gains a grid value where a sampled
+interval midpoint misses the interpolated sigma by more than 20 % or 1 ps.
+`urvary run --dry-run` counts the transients and time steps of every stage of
+a corner and prints the predicted core-hours before anything runs.
+
 `make release` characterises the corner's library with its own sample count
-(400 at tt_025C_1v80), copies the Liberty to `lib/sky130_fd_sc_hd/CORNER/`,
-which is committed, reruns every arc with 200 samples under other seeds
-(`reports/rerun/CORNER.csv`), judges each written figure against that rerun
-with `urvary verify`, runs the timed path with 1,000 samples
-(`reports/path/CORNER.json`) and writes the 100-sample copy of the CI sample to
-`lib/ci_sample/CORNER/`. The steps are also subcommands of `urvary`
-(`urvary --help`).
+(400 at tt_025C_1v80, set from that count and the budget of 3 hours on 8
+cores), copies the Liberty to `lib/sky130_fd_sc_hd/CORNER/`, which is
+committed, reruns every arc with 200 samples under other seeds at the written
+grid and one midpoint per axis (`reports/rerun/CORNER.csv`), judges each
+written figure against that rerun with `urvary verify` (`reports/verify/`),
+runs both timed paths with 1,000 samples (`reports/path/CORNER.json`) and
+writes the 100-sample copies of the CI sample to `lib/ci_sample/CORNER/` and
+`reports/path/CORNER.ci_sample.json`. The steps are also subcommands of
+`urvary` (`urvary --help`).
 
 ## 2. Tools
 
@@ -54,11 +62,15 @@ The repository is laid out as follows.
 | `signoff/`                                   | sign-off configuration, locked limits, pending list |
 | `lib/sky130_fd_sc_hd/CORNER/`                | committed Liberty (generated), LVF form in `lvf/`    |
 | `lib/ci_sample/CORNER/`                      | committed 100-sample copy of the CI sample (generated) |
-| `reports/sigma/`                             | committed Monte Carlo summary per corner (generated)|
+| `reports/sigma/`, `reports/rerun/`           | committed Monte Carlo summary and rerun per corner (generated) |
+| `reports/verify/`, `reports/path/`           | committed verify summary and timed-path results per corner (generated) |
 | `doc/`                                       | flow description, OpenSTA notes, design review      |
 | `tests/cases/`, `tests/fixtures/`            | test inputs written here, and from elsewhere        |
 
-CI runs `.ci/run`: it installs everything, runs `make test`, characterises
-dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh with 100 samples, judges the
-committed library against the committed rerun and path result, and ends with
-`signoff run`, which also compares the fresh sample with `lib/ci_sample/`.
+CI runs `.ci/run` on two cores: it installs everything, runs `make test`,
+characterises dfrtp_4 CLK to Q and dlxtp_1 GATE to Q at tt_025C_1v80 afresh
+with 100 samples on the range grid without refinement midpoints, and runs both
+timed paths afresh with 100 samples. It judges the committed library against
+the committed rerun and the committed 1,000-sample paths against OpenSTA, and
+ends with `signoff run`, which also compares the fresh sample and paths with
+their committed copies.
