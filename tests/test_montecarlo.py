@@ -116,12 +116,16 @@ def test_plane_adds_nothing_and_checks_each_axis():
     assert [check["axis"] for check in result["checks"]] == [1, 2]
 
 
+BOUND = montecarlo.REFINE_PCT / 100
+
+
 @pytest.mark.parametrize("ratio, added", [(1.001, True), (0.999, False)])
 def test_midpoint_just_past_the_bound_is_added(ratio, added):
     # the sampled std dev at (1.0 ns, 0.05 pF) lies above the interpolated one by
-    # ratio times 20 % of itself: s - i = 0.2 ratio s, so s = i / (1 - 0.2 ratio)
+    # ratio times 10 % of itself: s - i = 0.1 ratio s, so s = i / (1 - 0.1 ratio)
+    assert BOUND == 0.1
     interpolated = plane(1.0, 0.05)
-    value = interpolated / (1 - 0.2 * ratio)
+    value = interpolated / (1 - BOUND * ratio)
     result = montecarlo.refine(INDEX_1, INDEX_2, sampled({(1.0, 0.05): value}))
     assert (1.0 in result["index_1"]) is added
     assert result["index_2"] == INDEX_2
@@ -131,10 +135,10 @@ def test_midpoint_just_past_the_bound_is_added(ratio, added):
         assert check["ratio"] == pytest.approx(ratio)
 
 
-def test_one_picosecond_floor():
-    # a 1.2 ps sigma missed by 0.9 ps stays within 1 ps; by 1.1 ps it is added
+def test_half_picosecond_floor():
+    # a 1.2 ps sigma missed by 0.45 ps stays within 0.5 ps; by 0.55 ps it is added
     low = {(s, l): 0.0012 for s in INDEX_1 for l in INDEX_2}
-    for miss, added in ((0.0009, False), (0.0011, True)):
+    for miss, added in ((0.00045, False), (0.00055, True)):
         change = dict(low)
         change.update({(s, l): 0.0012 for s, l in montecarlo.candidates(INDEX_1, INDEX_2)})
         change[(0.3, 0.01)] = 0.0012 + miss
@@ -146,7 +150,8 @@ def test_one_picosecond_floor():
 def test_check_is_the_midpoint_nearest_to_missing(order):
     # two slew midpoints miss by 0.5 and 0.8 of the bound, in both orders
     first, second = ((0.3, 0.01), (1.0, 0.05))[::order]
-    change = {first: plane(*first) / (1 - 0.2 * 0.5), second: plane(*second) / (1 - 0.2 * 0.8)}
+    change = {first: plane(*first) / (1 - BOUND * 0.5),
+              second: plane(*second) / (1 - BOUND * 0.8)}
     result = montecarlo.refine(INDEX_1, INDEX_2, sampled(change))
     check = result["checks"][0]
     assert (check["slew"], check["load"]) == second
@@ -159,10 +164,15 @@ def test_both_axes_added_with_their_centre():
     result = montecarlo.refine(INDEX_1, INDEX_2, sampled(change))
     assert result["index_1"] == [0.1, 0.5, 1.0, 1.5]
     assert result["index_2"] == [0.01, middle, 0.05]
-    # the load axis had one interval, now split: its check is a midpoint of a half
-    check = [check for check in result["checks"] if check["axis"] == 2][0]
-    assert check["ratio"] is None and check["load"] in montecarlo.midpoints(result["index_2"])
-    assert check["slew"] == 0.1
+    # the load axis had one interval, now split: both halves are checked on the
+    # row where the split was found
+    checks = [check for check in result["checks"] if check["axis"] == 2]
+    assert [check["load"] for check in checks] == montecarlo.midpoints(result["index_2"])
+    assert all(check["ratio"] is None and check["slew"] == 0.1 for check in checks)
+    # the slew axis keeps its nearest midpoint and checks both halves of 0.5 to 1.5
+    checks = [check for check in result["checks"] if check["axis"] == 1]
+    assert [check["slew"] for check in checks] == [0.3, 0.75, 1.25]
+    assert [check["load"] for check in checks[1:]] == [0.01, 0.01]
 
 
 def operating_points():
@@ -175,16 +185,16 @@ def operating_points():
     return {"arcs": arcs}
 
 
-def test_library_grid_spans_the_nominal_index():
-    grids = montecarlo.arc_grids(operating_points(), CELL, NOMINAL)
+def test_library_grid_spans_the_declared_range():
+    grids = montecarlo.arc_grids(operating_points(), CELL, NOMINAL, 1.5)
     clock = next(grid for grid in grids if grid["table"] == "cell_rise")
     assert clock["index_1"] == [0.01, 0.15, 1.5]
-    assert clock["index_2"] == [0.001, 0.002, 0.04, 0.2]
+    assert clock["index_2"] == [0.001, 0.002, 0.04, 0.55]
     assert set(montecarlo.candidates(clock["index_1"], clock["index_2"])) == \
         set(clock["candidates"])
     points = montecarlo.sample_points(grids)
     assert len(points) == len(set(points))
-    assert ("CLK", 0.15, 0.2) in points and ("RESET_B", 1.5, 0.001) in points
+    assert ("CLK", 0.15, 0.55) in points and ("RESET_B", 1.5, 0.001) in points
 
 
 def test_rerun_takes_the_library_grid_and_checks():
@@ -193,7 +203,7 @@ def test_rerun_takes_the_library_grid_and_checks():
                          "sigma": {"cell_rise": {"index_1": [0.01, 0.15, 0.825, 1.5],
                                                  "index_2": [0.001, 0.002, 0.04, 0.2]}},
                          "checks": {"cell_rise": checks}}]}
-    grids = montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library)
+    grids = montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library, 1.5)
     clock = next(grid for grid in grids if grid["table"] == "cell_rise")
     assert clock["index_1"] == [0.01, 0.15, 0.825, 1.5]
     assert clock["midpoint"] == [(0.825, 0.2), (1.5, 0.12)]
@@ -204,4 +214,59 @@ def test_rerun_takes_the_library_grid_and_checks():
 
     library["arcs"][0]["checks"]["cell_rise"] = checks[:1]
     with pytest.raises(ValueError, match="no midpoint check on each axis"):
-        montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library)
+        montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library, 1.5)
+
+
+def test_summarise_refines_a_bent_table_and_names_its_checks(tmp_path):
+    # the std dev of CLK to Q rise grows by 20 ps per ns past 0.6 ns of input
+    # slew, so the midpoint of 0.15 to 1.5 ns (0.825 ns) lies 27 % under the
+    # straight line between its neighbours
+    grids = [grid for grid in montecarlo.arc_grids(operating_points(), CELL, NOMINAL, 1.5)
+             if grid["arc"] == "CLK" and grid["table"] == "cell_rise"]
+    grid = grids[0]
+    dies = np.random.default_rng(5).standard_normal(400)
+    dies = (dies - dies.mean()) / dies.std(ddof=1)
+    values = {}
+    for _, slew, load in montecarlo.sample_points(grids):
+        sigma = 0.010 + 0.020 * max(0.0, slew - 0.6)
+        values[("CLK", slew, load, "cell_rise")] = list(
+            nominal_at("cell_rise", slew, load) + sigma * dies)
+    result = montecarlo.summarise(CELL, "tt_025C_1v80", grids,
+                                  {"values": values, "retried": []}, NOMINAL, 400, 1000,
+                                  {"command": "test"})
+    arc = next(arc for arc in result["arcs"] if arc["related_pin"] == "CLK")
+    written = arc["sigma"]["cell_rise"]
+    assert written["index_1"] == [0.01, 0.15, 0.825, 1.5]
+    assert written["index_2"] == grid["index_2"]
+
+    # the report carries the checks, and the rerun reads them back
+    path = tmp_path / "sigma.csv"
+    montecarlo.write_report([result], path, ["test"])
+    library = montecarlo.statistics_from_report(path, CELL, "tt_025C_1v80", {})
+    rerun = [grid for grid in montecarlo.rerun_grids(operating_points(), CELL, NOMINAL, library, 1.5)
+             if grid["arc"] == "CLK" and grid["table"] == "cell_rise"][0]
+    assert rerun["index_1"] == [0.01, 0.15, 0.825, 1.5]
+    slews = sorted({slew for slew, _ in rerun["midpoint"]})
+    assert 0.4875 in slews and 1.1625 in slews
+
+
+def test_slew_end_is_max_transition_not_the_index_end():
+    # an index stretched to 13.5 ns must not stretch the sigma grid past the
+    # 1.5 ns a timer allows
+    stretched = json.loads(json.dumps(NOMINAL))
+    for arc in stretched["arcs"]:
+        for table in arc["tables"].values():
+            table["index_1"] = [*table["index_1"][:-1], 13.5]
+    clock = next(grid for grid in montecarlo.arc_grids(operating_points(), CELL, stretched, 1.5)
+                 if grid["table"] == "cell_rise")
+    assert clock["index_1"] == [0.01, 0.15, 1.5]
+    assert clock["index_2"][-1] == next(pin["max_capacitance"] for pin in NOMINAL["pins"]
+                                        if pin["name"] == "Q")
+
+
+def test_output_without_max_capacitance_fails():
+    bare = json.loads(json.dumps(NOMINAL))
+    for pin in bare["pins"]:
+        pin.pop("max_capacitance", None)
+    with pytest.raises(ValueError, match="no max_capacitance on Q"):
+        montecarlo.arc_grids(operating_points(), CELL, bare, 1.5)

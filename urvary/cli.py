@@ -220,16 +220,18 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
     for cell_name in cells:
         with _step(f"{title} {cell_name} {corner}, {samples} samples"):
             base = nominal.load(build, corner, cell_name)
+            max_transition = kit.load_header(build)["default_max_transition"]
             try:
                 if library_report is None:
-                    grids = montecarlo.arc_grids(ops, cell_name, base)
+                    grids = montecarlo.arc_grids(ops, cell_name, base, max_transition)
                     if not refine:
                         for grid in grids:
                             grid.pop("candidates")
                 else:
                     library = montecarlo.statistics_from_report(
                         Path(library_report), cell_name, corner, {})
-                    grids = montecarlo.rerun_grids(ops, cell_name, base, library)
+                    grids = montecarlo.rerun_grids(ops, cell_name, base, library,
+                                                   max_transition)
             except (ValueError, VerifyError) as error:
                 _fail(error)
             if arcs:

@@ -25,13 +25,20 @@ BOOTSTRAP_SEED = 0
 # ------------------------------------------------------------------ grids ---
 
 
-def declared_span(nominal: dict, related_pin: str, table: str) -> tuple:
-    """((least slew, largest slew), (least load, largest load)) of a nominal table."""
+def declared_span(nominal: dict, related_pin: str, table: str, max_transition: float) -> tuple:
+    """((least slew, max_transition), (least load, max_capacitance)) of one table.
+
+    The least values are the nominal table's first index values, and the
+    upper ends the limits a timer enforces on the pins.
+    """
     for arc in nominal["arcs"]:
         if arc["related_pin"] == related_pin and table in arc["tables"]:
             data = arc["tables"][table]
-            return ((data["index_1"][0], data["index_1"][-1]),
-                    (data["index_2"][0], data["index_2"][-1]))
+            output = next((pin for pin in nominal["pins"] if pin["name"] == arc["pin"]), {})
+            if "max_capacitance" not in output:
+                raise ValueError(f"no max_capacitance on {arc['pin']} in the nominal tables")
+            return ((data["index_1"][0], max_transition),
+                    (data["index_2"][0], output["max_capacitance"]))
     raise ValueError(f"no nominal {table} table from {related_pin}")
 
 
@@ -52,7 +59,7 @@ def candidates(index_1: list[float], index_2: list[float]) -> list[tuple[float, 
     return sorted(set(points))
 
 
-def arc_grids(ops: dict, cell_name: str, nominal: dict) -> list[dict]:
+def arc_grids(ops: dict, cell_name: str, nominal: dict, max_transition: float) -> list[dict]:
     """Sigma grid of each table of each arc over the pin's declared range."""
     from .sta import sigma_grid
 
@@ -61,7 +68,7 @@ def arc_grids(ops: dict, cell_name: str, nominal: dict) -> list[dict]:
     for arc in cell_def.arcs:
         for table in arc.tables:
             edge = arc.input_edge(table)
-            span = declared_span(nominal, arc.related_pin, table)
+            span = declared_span(nominal, arc.related_pin, table, max_transition)
             index_1, index_2, offgrid = sigma_grid(ops["arcs"], cell_name, arc.related_pin,
                                                    edge, span)
             index_1 = [float(x) for x in index_1]
@@ -75,14 +82,15 @@ def arc_grids(ops: dict, cell_name: str, nominal: dict) -> list[dict]:
     return grids
 
 
-def rerun_grids(ops: dict, cell_name: str, nominal: dict, library: dict) -> list[dict]:
+def rerun_grids(ops: dict, cell_name: str, nominal: dict, library: dict,
+                max_transition: float) -> list[dict]:
     """The library's final sigma grids, its design points and its midpoint checks.
 
     library is the library run's statistics (statistics_from_report of its
     report). A table the library left out keeps its design grid.
     """
     arcs = {arc["related_pin"]: arc for arc in library["arcs"]}
-    grids = arc_grids(ops, cell_name, nominal)
+    grids = arc_grids(ops, cell_name, nominal, max_transition)
     for grid in grids:
         grid.pop("candidates")
         arc = arcs.get(grid["arc"], {})
@@ -92,7 +100,7 @@ def rerun_grids(ops: dict, cell_name: str, nominal: dict, library: dict) -> list
         grid["index_1"] = list(written["index_1"])
         grid["index_2"] = list(written["index_2"])
         checks = arc.get("checks", {}).get(grid["table"], [])
-        if sorted(check["axis"] for check in checks) != [1, 2]:
+        if {check["axis"] for check in checks} != {1, 2}:
             raise ValueError(f"{cell_name} {grid['arc']} {grid['table']}: the library report "
                              f"names no midpoint check on each axis")
         grid["midpoint"] = sorted({(check["slew"], check["load"]) for check in checks})
@@ -198,12 +206,12 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
 # ------------------------------------------------------------- refinement ---
 
 REFINED    = ("std_dev", "early", "late")
-REFINE_PCT = 20.0     # the rerun's bound on a sigma
-REFINE_NS  = 0.001    # 1 ps, where larger
+REFINE_PCT = 10.0     # half the rerun's bound on a sigma
+REFINE_NS  = 0.0005   # 0.5 ps, where larger
 
 
 def miss_ratio(sampled: float, interpolated: float) -> float:
-    """Interpolation error over the larger of 20 % and 1 ps; above 1 it misses."""
+    """Interpolation error over the larger of 10 % and 0.5 ps; above 1 it misses."""
     return abs(interpolated - sampled) / max(REFINE_PCT / 100 * abs(sampled), REFINE_NS)
 
 
@@ -213,9 +221,13 @@ def refine(index_1: list[float], index_2: list[float], summary: dict) -> dict:
     summary holds the figures of every grid point, interval midpoint on each
     axis (at every value of the other) and cell centre. One round only: the
     added values come from points simulated in the same decks as the grid.
-    On each axis the kept midpoint that comes nearest to missing is the
-    rerun's check of that axis; where every midpoint of an axis was added, the
-    midpoint of its widest new interval is checked instead.
+    A midpoint is added at half the rerun's bound, because a kept midpoint
+    whose true error lies near that bound would fail against the rerun in
+    about half the releases.
+
+    The rerun checks, on each axis, the kept midpoint that comes nearest to
+    its bound, and both halves of every interval that was split, on the row
+    where the split was worst, because no run has tested those halves.
     """
     worst: dict = {}
     for axis, index, other in ((1, index_1, index_2), (2, index_2, index_1)):
@@ -230,7 +242,8 @@ def refine(index_1: list[float], index_2: list[float], summary: dict) -> dict:
                     if key not in worst or ratio > worst[key]["ratio"]:
                         slew, load = (middle, value) if axis == 1 else (value, middle)
                         worst[key] = {"axis": axis, "value": middle, "ratio": ratio,
-                                      "figure": name, "slew": slew, "load": load}
+                                      "figure": name, "slew": slew, "load": load,
+                                      "low": low, "high": high}
 
     added = [item for item in worst.values() if item["ratio"] > 1.0]
     kept = [item for item in worst.values() if item["ratio"] <= 1.0]
@@ -238,18 +251,21 @@ def refine(index_1: list[float], index_2: list[float], summary: dict) -> dict:
     new_2 = sorted(index_2 + [item["value"] for item in added if item["axis"] == 2])
 
     checks = []
-    for axis, index in ((1, new_1), (2, new_2)):
+    for axis in (1, 2):
         rest = [item for item in kept if item["axis"] == axis]
         if rest:
-            checks.append(max(rest, key=lambda item: (item["ratio"], item["value"])))
-            continue
-        mine = max((item for item in added if item["axis"] == axis),
-                   key=lambda item: (item["ratio"], item["value"]))
-        low, high = max(zip(index, index[1:]), key=lambda pair: (pair[1] - pair[0], pair[0]))
-        middle = (low + high) / 2
-        slew, load = (middle, mine["load"]) if axis == 1 else (mine["slew"], middle)
-        checks.append({"axis": axis, "value": middle, "ratio": None, "figure": None,
-                       "slew": slew, "load": load})
+            nearest = max(rest, key=lambda item: (item["ratio"], item["value"]))
+            checks.append({key: nearest[key]
+                           for key in ("axis", "value", "ratio", "figure", "slew", "load")})
+        for item in sorted((item for item in added if item["axis"] == axis),
+                           key=lambda item: item["value"]):
+            for low, high in ((item["low"], item["value"]), (item["value"], item["high"])):
+                middle = (low + high) / 2
+                slew, load = (middle, item["load"]) if axis == 1 else (item["slew"], middle)
+                checks.append({"axis": axis, "value": middle, "ratio": None, "figure": None,
+                               "slew": slew, "load": load})
+    for item in added:
+        del item["low"], item["high"]
     return {"index_1": new_1, "index_2": new_2,
             "added": sorted(added, key=lambda item: (item["axis"], item["value"])),
             "checks": checks}
