@@ -304,18 +304,23 @@ Each check has one owner, as listed below.
 =========================== ================================================== ==================== ===========================
 Check                       Method                                             Bound                Owner
 =========================== ================================================== ==================== ===========================
-reading, logic, nominal     ``signoff run signoff/urvary.toml``                its own              signoff
-arcs, kit median
+reading, logic, nominal     ``signoff run signoff/urvary.toml``,               its own              signoff
+arcs, kit median            logic, arcs and kit median included
 std dev, early, late        each figure read back from the written file        20 % or 1 ps         ``urvary verify``
                             against the 200-sample rerun, at every grid point
-                            and interpolated at every design point
+                            and interpolated at every design point and at
+                            the midpoint checks of each axis
 mean                        nominal table plus mean shift against the rerun's  5 % or 2 ps          ``urvary verify``
                             mean, at the same points
 skewness                    the written skewness at each table's most skewed   three spreads        ``urvary verify``
                             grid point against the rerun
+sigma range                 early, late and std dev at the ends of the         positive             ``urvary verify``
+                            declared range and every index value between
+                            them, with the linear extension a timer uses
 independence                rerun sample count, seed range and statistics      exact                ``urvary verify``
-                            digest against the library's, and a design-point
-                            row for every table
+                            digest against the library's, a design-point
+                            row and a midpoint row on each axis for every
+                            table
 mapping                     Yosys maps a reset shift register with latches     all mapped           ``tests/test_mapping.py``
                             using both written files
 timed path                  two ``write_path_spice`` paths (Q fall, Q rise),   10 % on arrival;     ``urvary path``
@@ -346,10 +351,18 @@ std dev's. For 100 against 200 samples a correct std dev misses 20 % with a
 chance of 2.1 %, and a correct early sigma with a mean shift of 0.49 std dev
 with 8 %.
 
-CI (``.ci/run``) runs on two cores. It installs everything, runs ``make
-test``, characterises dfrtp_4 and dlxtp_1 at tt_025C_1v80 afresh, reruns their
-clocked arcs (CLK to Q, GATE to Q) with 200 samples and judges the fresh
-sample against it, judges the committed files against the committed rerun
-report of every arc, and ends with ``signoff run``, which also compares the
-fresh files with the committed ones and plants the faults listed in
-``signoff/urvary.toml``.
+CI (``.ci/run``) runs on two cores. It installs everything and runs ``make
+test``. It characterises dfrtp_4 CLK to Q and dlxtp_1 GATE to Q at
+tt_025C_1v80 afresh with 100 samples (seeds 1000 to 1099) on the grid over the
+declared range and the design points, without the refinement midpoints, which
+would cost about 211,000 time steps per sample against 74,000. It also runs
+both timed paths afresh with 100 samples. Both fresh results only prove that
+the flow reproduces its committed copies, because a fresh draw is fixed by its
+seeds. The accuracy gates judge the committed release: ``urvary verify`` on
+every committed file against the committed rerun, and ``urvary path
+--check-committed --no-simulate`` on the committed 1,000-sample paths with
+OpenSTA alone. Each fails on a missed figure, and the path check also fails on
+a stale Liberty hash. CI ends with ``signoff run``, which compares the fresh
+files with their committed copies (``[[rebuilt]]``) and plants the faults
+listed in ``signoff/urvary.toml``. The refinement is covered in CI by the unit
+tests only (``tests/test_montecarlo.py``).
