@@ -435,3 +435,159 @@ A missed accuracy gate now leaves out the arc, not the whole cell. The arc
 must stand in ``signoff/pending`` under ``left_out:`` with its error, and a
 comment in its pin names it. The cell stays, because mapping and the timed
 path need the latch, and the plan names the arc as the unit left out.
+
+7. Range, Timed Path and CI Sample
+==================================
+
+Four findings of the second round on the plan are built here and listed below
+under the numbers 12, 13, 16 and 17 of that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 34 (12)
+     - The sigma grid held only the design's points and a timer extends it
+       linearly. At dfrtp_4 CLK to Q (1.0 ns, 300 fF) the written sigma was 37
+       to 41 % low against 200 independent samples, and RESET_B to Q sigma went
+       down to -24.8 ps inside the pin's range. dlxtp_1 D to Q rise sigma,
+       which bends between its two slews, overshot by 19.8 % at an unseen
+       point.
+     - high
+     - Every sigma axis holds the ends of the declared range. Midpoints of
+       every interval and every cell centre are simulated in the same decks,
+       and a midpoint joins the grid where the interpolation misses it by more
+       than 10 % or 0.5 ps. ``urvary verify`` fails a sigma that is not
+       positive anywhere in the range and judges one midpoint per axis, and
+       both halves of every split interval, against the rerun.
+     - ``tests/test_sta.py`` (``test_sigma_grid_covers_declared_range``),
+       ``tests/test_montecarlo.py``
+       (``test_summarise_refines_a_bent_table_and_names_its_checks``),
+       ``tests/test_verify.py`` (``test_range_finds_least_sigma_past_the_grid``,
+       ``test_midpoint_just_past_its_bound``), the release run of 2026-12-21
+       (section 8 of the flow description)
+   * - 35 (13)
+     - sta's ``skew_normal`` early arrival applies the skew term on the early
+       side too, so a path check against the fitted 0.135 % quantile fails a
+       correct library at 1.0 V by about 1 ns.
+     - high
+     - Each mode is judged against sta's own formula applied to the moments of
+       the ngspice path samples. The quantile gap is printed as a finding.
+     - ``tests/test_paths.py``, ``urvary path --check-committed`` in CI, the
+       Timed Path Check note
+   * - 36 (16)
+     - On dfrtp_4 CLK to Q fall at 1.8 V the whole sigma part of the arrival
+       is under 10 % of the delay, so a library with every sigma zero passed
+       the 10 % path bound, and the only path ended on a Q fall.
+     - medium
+     - The sigma part is judged at 20 % or 1 ps, and a second path ends on a
+       Q rise. The variance-for-sigma patch now also fails the path check.
+     - ``[[fault]]`` ``variance_for_sigma_path``, ``tests/test_paths.py``
+   * - 37 (17)
+     - A range-covered grid costs too much for a fresh CI sample of both cells
+       with every arc on two cores.
+     - high
+     - CI runs dfrtp_4 CLK to Q and dlxtp_1 GATE to Q without the refinement
+       midpoints, and judges the committed release. ``urvary run --dry-run``
+       counts every transient and step before a run.
+     - ``.ci/run`` step times, ``tests/test_budget.py``, the dry run against
+       the release run of 2026-12-21
+
+8. Review of the Range and Path Change
+======================================
+
+The built change was reviewed once by a reader who was given the
+requirements, the plan and a description of the change. The reader read the
+code, ran short scripts on copies of the build inputs and simulated the
+sampling cases. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 38
+     - A midpoint was added only where it missed by more than the rerun's own
+       bound, and the kept midpoint nearest that bound became the rerun's
+       check. A kept midpoint with a true interpolation error of 15 % failed
+       against the rerun in 42 % of simulated releases, at up to 37 % for the
+       worst case.
+     - high
+     - A midpoint joins the grid at half the bound, 10 % or 0.5 ps. No correct
+       midpoint was added on noise in 20,000 simulated trials at 400 samples.
+     - ``tests/test_montecarlo.py``
+       (``test_midpoint_just_past_the_bound_is_added``,
+       ``test_half_picosecond_floor``)
+   * - 39
+     - With one round, the two halves of an interval split by refinement were
+       checked by neither run. A knee at 1.1 ns left the written sigma 25.7 %
+       high at 1.225 ns.
+     - medium
+     - Both halves of every split interval are rerun checks, on the row where
+       the split was found.
+     - ``tests/test_montecarlo.py``
+       (``test_both_axes_added_with_their_centre``)
+   * - 40
+     - The CI sample runs without refinement midpoints, so deleting the line
+       that writes the refined grid passed every test.
+     - medium
+     - A unit test runs the statistics with the midpoints on a bent table and
+       follows the added value and the checks through the report to the rerun
+       grid.
+     - ``tests/test_montecarlo.py``
+       (``test_summarise_refines_a_bent_table_and_names_its_checks``)
+   * - 41
+     - The library deck counts about 430,000 steps per sample at 1.8 V, about
+       16 core-hours for 400 samples, and a 1.0 V corner does not fit the
+       24 core-hour budget even at 100 samples.
+     - high
+     - 1.8 V fits at 400 samples. The lower corners need a cheaper candidate
+       set or cut pin limits, chosen from the dry run before they are built.
+     - ``plan:method:budget_low_corners`` in ``signoff/pending``
+   * - 42
+     - The larger grid judges about 300 points per file form, so a correct
+       400-sample library expects more than one chance miss per release, and
+       each miss leaves an arc out.
+     - medium
+     - No bound is eased. The corner's report prints the misses to expect and
+       each miss with its error and chance.
+     - ``reports/verify/tt_025C_1v80.txt``
+   * - 43
+     - The sample count of 400 was first chosen after the 100-sample library
+       had missed.
+     - medium
+     - The flow description says so. The count was kept for this release
+       from the step count and the budget, before its run.
+     - section 8 of the flow description
+   * - 44
+     - The mean shift is taken against the nominal table interpolated at the
+       sigma grid, whose own error of up to 3.6 ps enters the written shift
+       and the path's sigma part.
+     - low
+     - Not built: the sigma grid values would join the nominal index.
+     - ``plan:miss:nominal_grid_bias`` in ``signoff/pending``
+   * - 45
+     - The sigma grid's slew end came from the nominal index, not from
+       ``max_transition``, and a stretched index at low VDD would have put
+       the whole timer range inside one interval.
+     - low
+     - The slew end is ``max_transition`` and the load end the output's
+       ``max_capacitance``.
+     - ``tests/test_montecarlo.py``
+       (``test_slew_end_is_max_transition_not_the_index_end``)
+   * - 46
+     - The flow description said CI reruns the clocked arcs and judges the
+       fresh sample, and its verification table left out the range and
+       midpoint checks.
+     - low
+     - Both were rewritten to match ``.ci/run`` and ``urvary verify``.
+     - section 9 of the flow description
