@@ -270,3 +270,23 @@ def test_output_without_max_capacitance_fails():
         pin.pop("max_capacitance", None)
     with pytest.raises(ValueError, match="no max_capacitance on Q"):
         montecarlo.arc_grids(operating_points(), CELL, bare, 1.5)
+
+
+def test_clear_arc_window_covers_the_clock_edge_before_it():
+    # RESET_B to Q starts from the Q that a fast CLK edge set: at a heavy load
+    # the window must hold that edge's delay and slew, not only the clear's
+    from urvary import measure
+    conditions = measure.Conditions(corner="tt_025C_1v80", vdd=1.8, temp=25.0,
+                                    models=Path("m"), ramp_fraction=0.6, slew_derate=1.0,
+                                    input_pct=50.0, output_pct=50.0, lower_pct=20.0,
+                                    upper_pct=80.0, step=5e-12)
+    load = 0.2
+    clear = montecarlo.mc_window(NOMINAL, conditions, "RESET_B", 0.01, load)
+    clock = (montecarlo._settle(NOMINAL, "CLK", 0.01, load) + 0.1) * 1e-9 \
+        + conditions.full_ramp(0.01)
+    own = (montecarlo._settle(NOMINAL, "RESET_B", 0.01, load) + 0.1) * 1e-9 \
+        + conditions.full_ramp(0.01)
+    assert clock > own
+    assert clear == pytest.approx(clock)
+    # the clock arc keeps its own window
+    assert montecarlo.mc_window(NOMINAL, conditions, "CLK", 0.01, load) == pytest.approx(clock)

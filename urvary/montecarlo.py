@@ -119,14 +119,15 @@ def sample_points(grids: list[dict]) -> list[tuple[str, float, float]]:
     return sorted(set(points), key=lambda point: (point[0], point[1], point[2]))
 
 
-def mc_window(nominal: dict, conditions: measure.Conditions, arc: str, slew: float,
-              load: float) -> float:
-    """Time after the input ramp, s: 1.5 times the nominal delay plus slew, and a margin."""
+def _settle(nominal: dict, arc: str, slew: float, load: float) -> float:
+    """1.5 times the largest nominal delay plus output slew of an arc, ns."""
     delay, slew_out = 0.0, 0.0
     for entry in nominal["arcs"]:
         if entry["related_pin"] != arc:
             continue
         for name, table in entry["tables"].items():
+            if name not in measure.TABLES:
+                continue
             value = interpolate(table["index_1"], table["index_2"], table["values"], slew, load)
             if name.startswith("cell_"):
                 delay = max(delay, value)
@@ -134,8 +135,26 @@ def mc_window(nominal: dict, conditions: measure.Conditions, arc: str, slew: flo
                 slew_out = max(slew_out, value)
     if delay <= 0 or slew_out <= 0:
         raise ValueError(f"no nominal delay and slew tables for arc {arc}")
+    return 1.5 * (delay + slew_out)
+
+
+def mc_window(nominal: dict, conditions: measure.Conditions, arc: str, slew: float,
+              load: float) -> float:
+    """Time after the input ramp, s: 1.5 times the nominal delay plus slew, and a margin.
+
+    A clear or preset arc starts from the state that a fast clock edge set, so
+    its window also covers that edge's output at the same load; with the arc's
+    own window alone, Q had not settled at 0.3 and 0.55 pF.
+    """
+    settle = _settle(nominal, arc, slew, load)
+    cell_def = measure.cell(nominal["cell"])
+    if cell_def.arc(arc).timing_type in ("clear", "preset"):
+        fastest = min(table["index_1"][0] for entry in nominal["arcs"]
+                      if entry["related_pin"] == cell_def.clock
+                      for name, table in entry["tables"].items() if name in measure.TABLES)
+        settle = max(settle, _settle(nominal, cell_def.clock, fastest, load))
     margin = 0.1 * (1.8 / conditions.vdd) ** 2
-    return (1.5 * (delay + slew_out) + margin) * 1e-9 + conditions.full_ramp(slew)
+    return (settle + margin) * 1e-9 + conditions.full_ramp(slew)
 
 
 # ------------------------------------------------------------------- runs ---
