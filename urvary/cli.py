@@ -5,6 +5,7 @@
 import datetime
 import hashlib
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import click
 
-from . import kit, montecarlo, nominal, spice
+from . import budget, kit, montecarlo, nominal, spice
 
 CORNERS = {
     #  name            vdd   temp
@@ -207,12 +208,23 @@ def ops_command(context, corner, design):
     click.echo(f"{len(ops['arcs'])} arcs from {Path(design).name}")
 
 
+def _ops(build: Path, corner: str) -> dict:
+    path = build / "ops" / f"{corner}.json"
+    if not path.is_file():
+        _fail(RuntimeError(f"{path} missing: run urvary ops first"))
+    return json.loads(path.read_text())
+
+
+def _count_line(name: str, ran: spice.Count, cached: spice.Count, seconds: float) -> str:
+    def figures(count):
+        return (f"{count.decks:,} decks, {count.transients:,} transients, "
+                f"{count.steps:,} steps")
+    return f"{name}: ran {figures(ran)}; from cache {figures(cached)}; {seconds:.1f} s wall"
+
+
 def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, report, title):
     vdd, temp = _corner(corner)
-    ops_path = build / "ops" / f"{corner}.json"
-    if not ops_path.is_file():
-        _fail(RuntimeError(f"{ops_path} missing: run urvary ops first"))
-    ops = json.loads(ops_path.read_text())
+    ops = _ops(build, corner)
 
     results = []
     for cell_name in cells:
@@ -229,11 +241,14 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
                                 {"cell": cell_name, "corner": corner, "samples": samples,
                                  "seed_base": seed_base, "step": montecarlo.MC_STEP,
                                  "points": points})
+            start = time.monotonic()
             try:
                 run = montecarlo.run_samples(cell_name, corner, vdd, temp, build, points,
                                              base, samples, seed_base)
             except spice.SpiceError as error:
                 _fail(error)
+            click.echo(_count_line(f"{cell_name} {title}", run["ran"], run["cached"],
+                                   time.monotonic() - start))
             result = montecarlo.summarise(cell_name, corner, grids, run, base, samples,
                                           seed_base, record)
             folder = build / stats_folder / corner
@@ -420,15 +435,154 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
             click.echo(f"wrote {target / f'{cell_name}.lib'}")
 
 
+# ----------------------------------------------------------------- budget ---
+
+
+def _path_plan(build: Path, corner: str, design: Path) -> tuple[list, list[str]]:
+    """(lead, window) of the timed path, and where each came from."""
+    report = Path("reports/path") / f"{corner}.json"
+    edge = "rise"
+    if report.is_file():
+        try:
+            data = json.loads(report.read_text())
+            mean, sigma = data["opensta"]["mean_ns"], data["opensta"]["sigma_ns"]
+            edge = data["path"]["launch_edge"]
+        except (ValueError, KeyError, TypeError) as error:
+            _fail(RuntimeError(f"{report}: no OpenSTA mean, sigma and launch edge ({error})"))
+        window = budget.path_window(mean, sigma)
+        notes = [f"window {window * 1e9:g} ns from the OpenSTA mean {mean:g} ns and sigma "
+                 f"{sigma:g} ns in {report}"]
+    else:
+        window = budget.PATH_WINDOW
+        notes = [f"window {window * 1e9:g} ns by default, as {report} is missing"]
+
+    exported = build / "paths" / corner / "path_1.sp"
+    if exported.is_file():
+        lead = budget.launch_lead(exported.read_text(), edge)
+        notes.append(f"launch edge ends at {lead * 1e9:g} ns in {exported}")
+    else:
+        sdc = design / f"{design.name}.sdc"
+        found = re.search(r"create_clock\b.*-period\s+(\S+)",
+                          sdc.read_text() if sdc.is_file() else "")
+        if not found:
+            _fail(RuntimeError(f"no exported path in {exported.parent} and no clock period "
+                               f"in {sdc}"))
+        lead = 2 * float(found.group(1)) * 1e-9
+        notes.append(f"launch edge taken at twice the clock period of {sdc}, "
+                     f"{lead * 1e9:g} ns, as no exported path is built")
+    return [(lead, window)], notes
+
+
+def _dry_run(build: Path, corner: str, samples: int | None, cells, workers: int | None):
+    vdd, temp = _corner(corner)
+    if corner not in LIBRARY_SAMPLES:
+        _fail(RuntimeError(f"no library sample count for {corner}"))
+    samples = LIBRARY_SAMPLES[corner] if samples is None else samples
+    workers = workers or spice.default_jobs()
+    design = Path("designs/pipeline")
+    ops = _ops(build, corner)
+    last = {}
+    for cell_name in cells:
+        try:
+            refinement = nominal.load(build, corner, cell_name).get("refinement", [])
+        except FileNotFoundError as error:
+            _fail(error)
+        last[cell_name] = sum(entry["simulated"] for entry in refinement)
+    path_plan, path_notes = _path_plan(build, corner, design)
+    try:
+        result = budget.plan(corner, vdd, temp, list(cells), build, ops, samples, path_plan,
+                             design.name)
+    except (budget.BudgetError, kit.KitError, spice.SpiceError, ValueError, KeyError,
+            OSError) as error:
+        _fail(error)
+
+    click.echo(f"dry run of {corner}, {samples} library samples; nothing is simulated")
+    click.echo(f"{'stage':<8} {'cell':<26} {'decks':>7} {'transients':>11} {'steps':>14} "
+               f"{'core-hours':>10}")
+    for row in result["rows"]:
+        click.echo(f"{row.stage:<8} {row.name:<26} {row.count.decks:>7,} "
+                   f"{row.count.transients:>11,} {row.count.steps:>14,} "
+                   f"{row.seconds / 3600:>10.2f}")
+    total = sum((row.count for row in result["rows"]), spice.Count())
+    click.echo(f"{'total':<8} {'':<26} {total.decks:>7,} {total.transients:>11,} "
+               f"{total.steps:>14,} {result['seconds'] / 3600:>10.2f}")
+    click.echo(f"wall time at {workers} workers: {result['seconds'] / 3600 / workers:.2f} h, "
+               f"with every worker kept busy")
+
+    limit = budget.budget_seconds()
+    click.echo(f"budget of {corner}: {budget.BUDGET_HOURS:g} h on {budget.BUDGET_CORES} cores, "
+               f"{limit / 3600:g} core-hours")
+    click.echo(f"{'library samples':>15} {'core-hours':>10}  budget")
+    for count, seconds in sorted(result["totals"].items()):
+        verdict = "fits" if seconds <= limit else "over"
+        click.echo(f"{count:>15} {seconds / 3600:>10.2f}  {verdict}")
+    chosen = budget.library_samples(result["totals"], limit)
+    click.echo(f"library samples that fit: {chosen if chosen else 'none'} "
+               f"(at least {min(budget.LIBRARY_CHOICES)}, {max(budget.LIBRARY_CHOICES)} "
+               f"where it fits)")
+
+    click.echo("not counted, as they are known only when they run:")
+    for cell_name in cells:
+        click.echo(f"  nominal {cell_name}: points added by refinement after the first round "
+                   f"(the last run simulated {last[cell_name]} points and one capacitance run)")
+    click.echo(f"  mc: samples run again whole with a {montecarlo.WINDOW_RETRY}x window after "
+               f"a failed measurement")
+    click.echo("  rerun: grid points added by refinement after the library run; its two "
+               "midpoint checks per table are counted at the longest midpoint of each axis")
+    click.echo(f"  path: runs again with a {montecarlo.WINDOW_RETRY}x window; "
+               f"{len(path_plan)} path, " + "; ".join(path_notes))
+    if result["totals"][samples] > limit:
+        click.echo(f"FAIL {samples} library samples need "
+                   f"{result['totals'][samples] / 3600:.2f} core-hours, over the budget")
+        sys.exit(1)
+
+
+@main.command("calibrate")
+@click.option("--corner", default="tt_025C_1v80")
+@click.argument("cells", nargs=-1)
+@click.pass_context
+def calibrate_command(context, corner, cells):
+    """Time nominal and Monte Carlo decks one at a time and fit their cost."""
+    build = context.obj["build"]
+    vdd, temp = _corner(corner)
+    ops = _ops(build, corner)
+    for cell_name in cells or DEFAULT_CELLS:
+        try:
+            chosen = budget.calibration_decks(cell_name, corner, vdd, temp, build, ops)
+            for stage, decks in chosen.items():
+                rows = budget.time_decks(decks, build)
+                price = budget.fit([(count, used) for count, used, _ in rows])
+                for count, used, wall in rows:
+                    click.echo(f"{stage:<8} {cell_name} {count.transients:>4} transients "
+                               f"{count.steps:>8,} steps {used:>7.2f} s ngspice "
+                               f"({wall:.2f} s wall), fit "
+                               f"{budget.core_seconds(count, price):>7.2f} s")
+                click.echo(f'    ("{corner}", "{stage}", "{cell_name}"): '
+                           f"Cost({price.start:.3f}, {price.step:.4e}),")
+        except (budget.BudgetError, kit.KitError, spice.SpiceError, ValueError,
+                OSError) as error:
+            _fail(error)
+
+
 @main.command("run")
 @click.option("--corner", default="tt_025C_1v80")
 @click.option("--samples", default=None, type=int,
               help="Samples (default the corner's library count).")
+@click.option("--dry-run", "dry_run", is_flag=True,
+              help="Count every deck, transient and step and predict core-hours; "
+                   "simulate nothing.")
+@click.option("--workers", default=None, type=int,
+              help="Workers for the dry run's wall time (default URVARY_JOBS or the cores).")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def run_command(context, corner, samples, cells):
+def run_command(context, corner, samples, dry_run, workers, cells):
     """Kit, nominal, operating points, Monte Carlo and Liberty in turn."""
     cells = cells or DEFAULT_CELLS
+    if dry_run:
+        _dry_run(context.obj["build"], corner, samples, cells, workers)
+        return
+    if workers is not None:
+        raise click.UsageError("--workers needs --dry-run")
     context.invoke(kit_command)
     for cell_name in cells:
         if not (context.obj["build"] / "extracted" / f"{cell_name}.spice").is_file():

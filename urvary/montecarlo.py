@@ -121,20 +121,33 @@ def _decks(cell_name, netlist, conditions_of, nominal, points, samples, seed_bas
     return decks, plans
 
 
-def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
-                points: list, nominal: dict, samples: int = SAMPLES,
-                seed_base: int = SEED_BASE) -> dict:
-    """Values per point and table over all samples; NaN marks a failed measurement."""
+def sample_conditions(build: Path, corner: str, vdd: float, temp: float):
     header = kit.load_header(build)
-    netlist = build / "extracted" / f"{cell_name}.spice"
     models = build / "kit" / "models_tt_mm.spice"
 
     def conditions_of(seed):
         return measure.Conditions.from_header(header, corner, vdd, temp, models, MC_STEP, seed)
+    return conditions_of
 
+
+def sample_decks(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                 points: list, nominal: dict, samples: int, seed_base: int) -> tuple:
+    """Decks of every sample, their plans, and the conditions of a seed."""
+    netlist = build / "extracted" / f"{cell_name}.spice"
+    conditions_of = sample_conditions(build, corner, vdd, temp)
     decks, plans = _decks(cell_name, netlist, conditions_of, nominal, points, samples,
                           seed_base, 1.0)
+    return decks, plans, netlist, conditions_of
+
+
+def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                points: list, nominal: dict, samples: int = SAMPLES,
+                seed_base: int = SEED_BASE) -> dict:
+    """Values per point and table over all samples; NaN marks a failed measurement."""
+    decks, plans, netlist, conditions_of = sample_decks(cell_name, corner, vdd, temp, build,
+                                                        points, nominal, samples, seed_base)
     results = spice.run_decks(decks, build)
+    ran, cached = spice.count_run(decks, results)
     readings = [measure.read_points(result, cell_name, plan, conditions)
                 for result, (conditions, plan) in zip(results, plans)]
 
@@ -151,9 +164,11 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
                 cell_name, netlist, conditions, plan,
                 f"{cell_name} mismatch sample {k} seed {seed_base + k} {corner} long window"))
             long_plans.append((conditions, plan))
-        for k, result, (conditions, plan) in zip(retry, spice.run_decks(long_decks, build),
-                                                 long_plans):
+        long_results = spice.run_decks(long_decks, build)
+        for k, result, (conditions, plan) in zip(retry, long_results, long_plans):
             readings[k] = measure.read_points(result, cell_name, plan, conditions)
+        long_ran, long_cached = spice.count_run(long_decks, long_results)
+        ran, cached = ran + long_ran, cached + long_cached
 
     cell_def = measure.cell(cell_name)
     values: dict = {}
@@ -168,7 +183,7 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
                 else:
                     column.append(float("nan"))
             values[(arc, s, l, table)] = column
-    return {"values": values, "retried": retry}
+    return {"values": values, "retried": retry, "ran": ran, "cached": cached}
 
 
 # -------------------------------------------------------------- statistics ---

@@ -29,6 +29,14 @@ def _midpoints(index: list[float]) -> list[float]:
     return [(low + high) / 2 for low, high in zip(index, index[1:])]
 
 
+def candidates(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
+    """Interval midpoints on each axis at every value of the other, then cell centres."""
+    mid_1, mid_2 = _midpoints(index_1), _midpoints(index_2)
+    return ([(s, l) for s in mid_1 for l in index_2] +
+            [(s, l) for s in index_1 for l in mid_2] +
+            [(s, l) for s in mid_1 for l in mid_2])
+
+
 def refine(simulate, index_1: list[float], index_2: list[float], tables: tuple[str, ...],
            most: int = MOST_POINTS) -> dict:
     """Grow a grid until bilinear interpolation meets every simulated midpoint.
@@ -50,10 +58,7 @@ def refine(simulate, index_1: list[float], index_2: list[float], tables: tuple[s
         values = {table: [[known[(s, l)][table] for l in index_2] for s in index_1]
                   for table in tables}
         mid_1, mid_2 = _midpoints(index_1), _midpoints(index_2)
-        candidates = ([(s, l) for s in mid_1 for l in index_2] +
-                      [(s, l) for s in index_1 for l in mid_2] +
-                      [(s, l) for s in mid_1 for l in mid_2])
-        need(candidates)
+        need(candidates(index_1, index_2))
 
         # worst relative miss per candidate axis value
         worst_1: dict[float, float] = {}
@@ -114,17 +119,24 @@ def window(conditions: measure.Conditions, header: dict, largest_load: float,
     return (0.6 + 4.0 * drive * load) * scale * 1e-9 + conditions.full_ramp(slew)
 
 
+def point_decks(cell_name: str, arc: str, netlist: Path, conditions: measure.Conditions,
+                header: dict, largest_load: float, points: list) -> list[tuple]:
+    """Decks of CHUNK points each, as (points, deck)."""
+    items = [measure.Point(arc, s, l, window(conditions, header, largest_load, s, l))
+             for s, l in points]
+    decks = []
+    for start in range(0, len(items), CHUNK):
+        chunk = items[start:start + CHUNK]
+        decks.append((chunk, measure.arc_deck(
+            cell_name, netlist, conditions, chunk,
+            f"{cell_name} {arc} to Q nominal {conditions.corner}")))
+    return decks
+
+
 def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure.Conditions,
                     header: dict, largest_load: float, build: Path):
     def simulate(points):
-        items = [measure.Point(arc, s, l, window(conditions, header, largest_load, s, l))
-                 for s, l in points]
-        decks = []
-        for start in range(0, len(items), CHUNK):
-            chunk = items[start:start + CHUNK]
-            decks.append((chunk, measure.arc_deck(
-                cell_name, netlist, conditions, chunk,
-                f"{cell_name} {arc} to Q nominal {conditions.corner}")))
+        decks = point_decks(cell_name, arc, netlist, conditions, header, largest_load, points)
         results = spice.run_decks([deck for _, deck in decks], build)
         out = {}
         for (chunk, _), result in zip(decks, results):
@@ -139,22 +151,49 @@ def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure
     return simulate
 
 
-def characterise(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
-                 run: dict) -> dict:
-    """Nominal tables and capacitances of one cell at one corner."""
+def _inputs(cell_name: str, corner: str, vdd: float, temp: float, build: Path) -> tuple:
     header = kit.load_header(build)
-    cell_def = measure.cell(cell_name)
     netlist = build / "extracted" / f"{cell_name}.spice"
     if not netlist.is_file():
         raise spice.SpiceError(f"{netlist} missing: run signoff extract first")
     conditions = measure.Conditions.from_header(
         header, corner, vdd, temp, build / "kit" / "models_tt.spice", NOMINAL_STEP)
     indices = kit.kit_indices(cell_name)
+    for arc in measure.cell(cell_name).arcs:
+        if arc.related_pin not in indices:
+            raise kit.KitError(f"no kit index values for {cell_name} {arc.related_pin}")
+    return header, netlist, conditions, indices
+
+
+def first_round(cell_name: str, corner: str, vdd: float, temp: float,
+                build: Path) -> list[spice.Deck]:
+    """Decks of the first refinement round of every arc, and the capacitance deck.
+
+    The grid and its candidates go to ngspice in two batches, as refine asks
+    for them. Points added by refinement cannot be known before they run.
+    """
+    header, netlist, conditions, indices = _inputs(cell_name, corner, vdd, temp, build)
+    decks = []
+    for arc in measure.cell(cell_name).arcs:
+        index_1, index_2 = (sorted(values) for values in indices[arc.related_pin])
+        grid = [(s, l) for s in index_1 for l in index_2]
+        for points in (grid, candidates(index_1, index_2)):
+            decks += [deck for _, deck in point_decks(cell_name, arc.related_pin, netlist,
+                                                      conditions, header, max(index_2),
+                                                      points)]
+    deck, _ = measure.cap_deck(cell_name, netlist, conditions, CAP_SLEW,
+                               f"{cell_name} pin capacitance {corner}")
+    return decks + [deck]
+
+
+def characterise(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                 run: dict) -> dict:
+    """Nominal tables and capacitances of one cell at one corner."""
+    header, netlist, conditions, indices = _inputs(cell_name, corner, vdd, temp, build)
+    cell_def = measure.cell(cell_name)
 
     arcs, report = [], []
     for arc in cell_def.arcs:
-        if arc.related_pin not in indices:
-            raise kit.KitError(f"no kit index values for {cell_name} {arc.related_pin}")
         index_1, index_2 = indices[arc.related_pin]
         simulate = point_simulator(cell_name, arc.related_pin, netlist, conditions,
                                    header, max(index_2), build)

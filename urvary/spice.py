@@ -55,6 +55,18 @@ class Result:
         return not self.failed
 
 
+@dataclass
+class Count:
+    """Decks, transients and time steps (stop time over step, per transient)."""
+    decks: int = 0
+    transients: int = 0
+    steps: int = 0
+
+    def __add__(self, other: "Count") -> "Count":
+        return Count(self.decks + other.decks, self.transients + other.transients,
+                     self.steps + other.steps)
+
+
 # --------------------------------------------------------------- version ---
 
 
@@ -119,6 +131,30 @@ def parse_output(text: str, expect: list[str]) -> tuple[dict[str, float], list[s
         raise SpiceError(f"missing results: {', '.join(missing[:8])}"
                          f"{' ...' if len(missing) > 8 else ''}")
     return values, sorted(failed)
+
+
+# --------------------------------------------------------------- counting ---
+
+TRAN = re.compile(rf"^\s*tran\s+({NUMBER})\s+({NUMBER})\s*$", re.M | re.I)
+
+
+def count_decks(decks: list[Deck]) -> Count:
+    """Transients and steps of decks as their tran lines give them."""
+    total = Count()
+    for deck in decks:
+        lines = TRAN.findall(deck.text)
+        if not lines:
+            raise SpiceError(f"{deck.label or 'deck'} has no tran line to count")
+        steps = sum(round(float(stop) / float(step)) for step, stop in lines)
+        total += Count(1, len(lines), steps)
+    return total
+
+
+def count_run(decks: list[Deck], results: list[Result]) -> tuple[Count, Count]:
+    """Counts of the decks that ran and of those read from the cache."""
+    ran = count_decks([deck for deck, result in zip(decks, results) if not result.cached])
+    cached = count_decks([deck for deck, result in zip(decks, results) if result.cached])
+    return ran, cached
 
 
 # ------------------------------------------------------------------ cache ---

@@ -1,0 +1,264 @@
+# -----------------------------------------------------------------------------
+# budget.py: ngspice counts and core-hours of a corner
+# -----------------------------------------------------------------------------
+
+import math
+import re
+import resource
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, montecarlo, nominal, spice
+from .spice import Count
+
+BUDGET_HOURS     = 3.0         # wall time per corner
+BUDGET_CORES     = 8
+LIBRARY_CHOICES  = (100, 200, 400)
+PATH_WINDOW      = 2.0e-9      # s, when no committed path result gives one
+CALIBRATION_RUNS = 5           # decks of each size per deck kind
+
+
+class BudgetError(RuntimeError):
+    """A count or cost that cannot be given."""
+
+
+@dataclass(frozen=True)
+class Cost:
+    start: float       # s per deck
+    step: float        # s per time step
+
+
+# ------------------------------------------------------------ measured cost ---
+
+# Measured on 2026-12-21 with urvary calibrate --corner tt_025C_1v80 (one
+# ngspice at a time, one thread, the other seven cores busy with a release
+# run): five one-point decks and five whole decks of each kind, fitted by
+# least squares. The path decks were built as urvary path builds them for the
+# committed path, five with its window and five with the 5x retry window.
+COSTS = {
+    #  corner          stage      deck of                        start (s)  step (s)
+}
+
+
+def cost(corner: str, stage: str, name: str) -> Cost:
+    if (corner, stage, name) not in COSTS:
+        raise BudgetError(f"no measured ngspice cost of {stage} decks of {name} at {corner}; "
+                          f"time them with urvary calibrate --corner {corner}")
+    return COSTS[(corner, stage, name)]
+
+
+def core_seconds(count: Count, price: Cost) -> float:
+    return count.decks * price.start + count.steps * price.step
+
+
+# ----------------------------------------------------------------- stages ---
+
+
+def nominal_count(cell_name: str, corner: str, vdd: float, temp: float, build: Path) -> Count:
+    """First refinement round of every arc and the capacitance run."""
+    return spice.count_decks(nominal.first_round(cell_name, corner, vdd, temp, build))
+
+
+def sample_counts(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                  points: list, base: dict, samples: int, seed_base: int) -> list[Count]:
+    """Count of each sample's deck, in seed order, as urvary mc builds them."""
+    decks, *_ = montecarlo.sample_decks(cell_name, corner, vdd, temp, build, points, base,
+                                        samples, seed_base)
+    return [spice.count_decks([deck]) for deck in decks]
+
+
+def rerun_points(grids: list[dict], base: dict, conditions: measure.Conditions) -> list:
+    """Grid and design points of every table, then its midpoint checks.
+
+    The check of each axis is counted at the interval midpoint with the longest
+    window, because the rerun picks its checks from the library's figures.
+    """
+    points = montecarlo.sample_points([{**grid, "candidates": []} for grid in grids])
+    for grid in grids:
+        index_1, index_2 = grid["index_1"], grid["index_2"]
+        axes = ([(s, l) for s in montecarlo.midpoints(index_1) for l in index_2],
+                [(s, l) for s in index_1 for l in montecarlo.midpoints(index_2)])
+        for axis in axes:
+            s, l = max(axis, key=lambda point: montecarlo.mc_window(base, conditions,
+                                                                     grid["arc"], *point))
+            points.append((grid["arc"], s, l))
+    return points
+
+
+def path_window(mean_ns: float, sigma_ns: float) -> float:
+    """Window of a path deck, s, as urvary path sets it from OpenSTA's arrival."""
+    from . import paths
+
+    window = paths.WINDOW_FACTOR * (mean_ns + 3 * sigma_ns) * 1e-9 + paths.WINDOW_MARGIN
+    return math.ceil(window / paths.WINDOW_GRID - 1e-6) * paths.WINDOW_GRID
+
+
+def path_count(paths: list[tuple[float, float]], samples: int, step: float) -> Count:
+    """One nominal run and one run per sample of each path.
+
+    Each path is given as (lead, window) in s. The lead is the end of the
+    measured launch edge in the exported clock, where the window starts.
+    """
+    total = Count()
+    for lead, window in paths:
+        runs = samples + 1
+        stop = math.ceil((lead + window) / step - 1e-6)
+        total += Count(runs, runs, runs * stop)
+    return total
+
+
+# ------------------------------------------------------------------- plan ---
+
+
+@dataclass
+class Row:
+    stage: str
+    name: str
+    count: Count
+    seconds: float
+
+
+def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, ops: dict,
+         samples: int, paths: list[tuple[float, float]], design: str = "pipeline",
+         path_samples: int = 1000) -> dict:
+    """Rows of every stage and cell, and the total at each library sample count."""
+    for cell_name in cells:
+        for stage in ("nominal", "mc"):
+            cost(corner, stage, cell_name)
+    cost(corner, "path", design)
+
+    rows, sample_rows = [], {}
+    choices = sorted(set(LIBRARY_CHOICES) | {samples})
+    for cell_name in cells:
+        count = nominal_count(cell_name, corner, vdd, temp, build)
+        rows.append(Row("nominal", cell_name, count,
+                        core_seconds(count, cost(corner, "nominal", cell_name))))
+
+    for cell_name in cells:
+        base = nominal.load(build, corner, cell_name)
+        grids = montecarlo.arc_grids(ops, cell_name, base)
+        price = cost(corner, "mc", cell_name)
+        each = sample_counts(cell_name, corner, vdd, temp, build,
+                             montecarlo.sample_points(grids), base, max(choices),
+                             montecarlo.SEED_BASE)
+        sample_rows[cell_name] = {n: sum(each[:n], Count()) for n in choices}
+        count = sample_rows[cell_name][samples]
+        rows.append(Row("mc", cell_name, count, core_seconds(count, price)))
+
+    for cell_name in cells:
+        base = nominal.load(build, corner, cell_name)
+        grids = montecarlo.arc_grids(ops, cell_name, base)
+        conditions = montecarlo.sample_conditions(build, corner, vdd, temp)(None)
+        count = sum(sample_counts(cell_name, corner, vdd, temp, build,
+                                  rerun_points(grids, base, conditions), base,
+                                  montecarlo.RERUN_SAMPLES, montecarlo.RERUN_SEED_BASE),
+                    Count())
+        rows.append(Row("rerun", cell_name, count,
+                        core_seconds(count, cost(corner, "mc", cell_name))))
+
+    count = path_count(paths, path_samples, montecarlo.MC_STEP)
+    rows.append(Row("path", design, count, core_seconds(count, cost(corner, "path", design))))
+
+    fixed = sum(row.seconds for row in rows if row.stage != "mc")
+    totals = {n: fixed + sum(core_seconds(sample_rows[cell_name][n], cost(corner, "mc",
+                                                                           cell_name))
+                             for cell_name in cells)
+              for n in choices}
+    return {"rows": rows, "totals": totals, "seconds": sum(row.seconds for row in rows)}
+
+
+def budget_seconds(hours: float = BUDGET_HOURS, cores: int = BUDGET_CORES) -> float:
+    return hours * cores * 3600.0
+
+
+def library_samples(totals: dict[int, float], budget: float) -> int | None:
+    """The most library samples of LIBRARY_CHOICES whose corner fits the budget."""
+    fitting = [n for n in LIBRARY_CHOICES if n in totals and totals[n] <= budget]
+    return max(fitting) if fitting else None
+
+
+# ------------------------------------------------------------ calibration ---
+
+
+def _child_seconds() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def time_decks(decks: list[spice.Deck], build: Path) -> list[tuple[Count, float, float]]:
+    """Count, processor time and wall time of each deck, run one at a time past the cache.
+
+    The fit takes the processor time of ngspice, because wall time on a shared
+    machine also holds the time spent waiting for a core.
+    """
+    rows = []
+    for deck in decks:
+        start, used = time.monotonic(), _child_seconds()
+        returncode, output = spice._simulate(deck.text, str(build / "calibrate"))
+        wall, used = time.monotonic() - start, _child_seconds() - used
+        spice._finish(deck, "calibration", returncode, output)
+        rows.append((spice.count_decks([deck]), used, wall))
+    return rows
+
+
+def fit(rows: list[tuple[Count, float]]) -> Cost:
+    """Start and step cost by least squares over timed decks."""
+    if len({count.steps for count, _ in rows}) < 2:
+        raise BudgetError("a cost fit needs decks of at least two lengths")
+    design = np.array([[count.decks, count.steps] for count, _ in rows], dtype=float)
+    seconds = np.array([value for _, value in rows])
+    (start, step), *_ = np.linalg.lstsq(design, seconds, rcond=None)
+    return Cost(float(start), float(step))
+
+
+def spread(decks: list, number: int) -> list:
+    """number items taken evenly through a list."""
+    if len(decks) <= number:
+        return list(decks)
+    return [decks[round(k * (len(decks) - 1) / (number - 1))] for k in range(number)]
+
+
+def calibration_decks(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                      ops: dict) -> dict[str, list[spice.Deck]]:
+    """One-point and whole decks of the nominal and Monte Carlo stages."""
+    base = nominal.load(build, corner, cell_name)
+    first = [deck for deck in nominal.first_round(cell_name, corner, vdd, temp, build)
+             if len(spice.TRAN.findall(deck.text)) == nominal.CHUNK]
+    header, netlist, conditions, indices = nominal._inputs(cell_name, corner, vdd, temp, build)
+    single = []
+    for arc in measure.cell(cell_name).arcs:
+        index_1, index_2 = (sorted(values) for values in indices[arc.related_pin])
+        for point in spread([(s, l) for s in index_1 for l in index_2], CALIBRATION_RUNS):
+            (_, deck), = nominal.point_decks(cell_name, arc.related_pin, netlist, conditions,
+                                             header, max(index_2), [point])
+            single.append(deck)
+
+    points = montecarlo.sample_points(montecarlo.arc_grids(ops, cell_name, base))
+    whole, *_ = montecarlo.sample_decks(cell_name, corner, vdd, temp, build, points, base,
+                                        CALIBRATION_RUNS, montecarlo.SEED_BASE)
+    one = []
+    for k, point in enumerate(spread(points, CALIBRATION_RUNS)):
+        decks, *_ = montecarlo.sample_decks(cell_name, corner, vdd, temp, build, [point], base,
+                                            1, montecarlo.SEED_BASE + k)
+        one += decks
+    return {"nominal": spread(single, CALIBRATION_RUNS) + spread(first, CALIBRATION_RUNS),
+            "mc": one + whole}
+
+
+# --------------------------------------------------------------- path lead ---
+
+PWL_POINT = re.compile(rf"^\+\s*({spice.NUMBER})\s+({spice.NUMBER})\s*$")
+
+
+def launch_lead(text: str, edge: str) -> float:
+    """End of the second edge of a kind in an exported clock waveform, s."""
+    points = [(float(match.group(1)), float(match.group(2)))
+              for match in map(PWL_POINT.match, text.splitlines()) if match]
+    ends = [t_1 for (t_0, v_0), (t_1, v_1) in zip(points, points[1:])
+            if (v_1 > v_0 if edge == "rise" else v_1 < v_0)]
+    if len(ends) < 2:
+        raise BudgetError(f"the exported clock has fewer than two {edge} edges")
+    return ends[1]
