@@ -322,3 +322,117 @@ sample against it, judges the committed files against the committed rerun
 report of every arc, and ends with ``signoff run``, which also compares the
 fresh files with the committed ones and plants the faults listed in
 ``signoff/urvary.toml``.
+
+10. Run Budget
+==============
+
+Every corner must run within 3 hours on 8 cores, 24 core-hours.
+``urvary run --dry-run`` predicts the ngspice work of a corner before anything
+runs, and the library's sample count of the corner is set from it: 400 where
+the corner fits, else 200, and never fewer than 100. The dry run builds the
+decks of each stage as the stage itself builds them and counts their ``tran``
+lines, so nothing is simulated. The steps of a transient are its stop time over
+the 5 ps step, and the steps of a deck are summed over its transients. The
+stages are counted as follows.
+
+========= ================================ ===================================== ===========================
+Stage     Decks                            Transients                            Runs
+========= ================================ ===================================== ===========================
+nominal   6 points each, the kit grid and  kit grid, interval midpoints and cell first refinement round
+          its candidates apart, and one    centres of every arc, and the
+          capacitance deck per cell        capacitance run
+mc        one per sample and cell          every sample point of the cell        library samples, seeds
+                                                                                 1000 + *k*
+rerun     one per sample and cell          grid and design points, and two       200 samples, seeds
+                                           midpoint checks per table             5000 + *k*
+path      one per run                      one                                   nominal and 1,000 samples
+                                                                                 per path, seeds 9000 + *k*
+========= ================================ ===================================== ===========================
+
+The path window is taken from the OpenSTA mean and sigma of the committed path
+result, as ``urvary path`` sets it, or is 2 ns where no result is committed. It
+starts at the end of the second launch edge of the exported clock, which is
+read from the last exported path, or taken at two clock periods where none is
+built. A rerun check is counted at the interval midpoint of its axis with the
+longest window, because the rerun picks its checks from the library's figures.
+
+The predicted core-seconds of a stage are its decks times a start cost plus
+its steps times a cost per step. The costs are measured per corner and per
+kind of deck, because a step of dfrtp_4 costs about twice one of dlxtp_1 and a
+path deck holds three cells. A corner without measured costs stops the dry
+run with one line that names the missing cost.
+
+The costs at tt_025C_1v80 were measured on 2026-12-21 by ``urvary calibrate``,
+which runs one ngspice at a time with one thread and times the processor time
+of each run. A release run and other work held the load at 9 to 12 on the 8
+cores meanwhile, as a full run of 8 workers does. Each cell kind was fitted by
+least squares to five one-point decks and five whole decks (six points for
+nominal, a whole sample for Monte Carlo). The path decks were fifteen decks
+built by the functions of ``urvary path`` for the committed path, five seeds
+each at its 2 ns window and at 5 and 10 times that. The fitted costs are
+listed below.
+
+========= =========== ============== ==============
+Stage     Deck of     Start (s)      Step (ms)
+========= =========== ============== ==============
+nominal   dfrtp_4     0.497          0.370
+nominal   dlxtp_1     0.379          0.176
+mc        dfrtp_4     0.703          0.376
+mc        dlxtp_1     0.241          0.202
+path      pipeline    1.024          0.708
+========= =========== ============== ==============
+
+A whole Monte Carlo deck of dfrtp_4 (110 transients, 160,306 steps) is
+predicted at 61.0 s and one of dlxtp_1 (174 transients, 269,626 steps) at
+54.6 s. Whole decks of the same two cells ran in 51.1 s and 49.7 s earlier
+that day, and a first calibration, timed in wall time at a load of 9 to 10,
+fitted 54.2 s and 55.2 s. The prediction therefore carries about 20 % from
+the load of the machine.
+
+At tt_025C_1v80, for both cells and 400 library samples, the dry run printed
+the figures below.
+
+========= =========== ======== =========== ============= ==========
+Stage     Cell        Decks    Transients  Steps         Core-hours
+========= =========== ======== =========== ============= ==========
+nominal   dfrtp_4     59       339         482,317       0.06
+nominal   dlxtp_1     59       339         521,207       0.03
+mc        dfrtp_4     400      44,000      64,122,400    6.78
+mc        dlxtp_1     400      69,600      107,850,400   6.07
+rerun     dfrtp_4     200      9,800       19,873,400    2.12
+rerun     dlxtp_1     200      13,800      29,785,800    1.68
+path      pipeline    1,001    1,001       2,628,626     0.80
+total                 2,319    138,879     225,264,150   17.54
+========= =========== ======== =========== ============= ==========
+
+The corner needs 7.90 core-hours with 100 library samples, 11.11 with 200
+and 17.54 with 400, so 400 samples fit the budget of 24 core-hours. On 8
+workers kept busy the run takes 2.2 hours. The dry run exits with status 1
+when the requested sample count does not fit.
+
+The following work is known only when it runs and comes on top of the
+prediction:
+
+* refinement rounds of the nominal tables after the first (the last run of
+  dfrtp_4 had 459 transients, 120 more than the first round),
+* Monte Carlo samples and path runs repeated with a window five times longer
+  after a failed measurement,
+* grid points that the rerun adds after the library run.
+
+For each cell the dry run also prints what one sample run again adds, 548,347
+steps (0.057 core-hours) for dfrtp_4 and 969,697 steps (0.054 core-hours) for
+dlxtp_1, and how many samples the last run of the build ran again.
+
+``urvary mc`` and ``urvary rerun`` print, per cell after the run, the decks,
+transients and steps that ran, retries included, those read from the cache
+apart, and the wall time. Both counts are taken from the ``tran`` lines of the
+decks by the same function, so a run without retries or cached decks prints
+the dry run's figures. A run of dfrtp_4 with 3 samples on 2026-12-21 printed 6
+decks, 660 transients and 2,125,959 steps in 559 s. These are the dry run's
+three sample decks and each of them again with the longer window, because
+every sample failed the state check of RESET_B to Q at the loads of 0.30 and
+0.55 pF, where Q has not settled from the clock edge when RESET_B falls. The
+cost model predicts 804 s for the six decks, because the quiet end of a long
+window costs less per step than the fit. Should every dfrtp_4 sample be run
+again in this way, its Monte Carlo stage at 400 samples would grow by 22.8
+core-hours, and the corner would not fit the budget.

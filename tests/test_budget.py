@@ -124,10 +124,11 @@ def test_retried_and_cached_decks_are_counted_apart(tmp_path, monkeypatch):
 
     run = montecarlo.run_samples(CELL, CORNER, 1.80, 25.0, build, points, base, 2,
                                  montecarlo.SEED_BASE)
+    retry = budget.retry_count(CELL, CORNER, 1.80, 25.0, build, points, base)
     assert run["retried"] == [1]
     assert run["cached"] == each[0]
-    assert run["ran"].decks == 2 and run["ran"].transients == 2 * len(points)
-    assert run["ran"].steps > 2 * each[1].steps
+    assert run["ran"] == each[1] + retry
+    assert retry.transients == len(points) and retry.steps > 2 * each[1].steps
     assert run["ran"] + run["cached"] == Count(fake.decks, fake.transients, fake.steps)
 
 
@@ -223,3 +224,25 @@ def test_dry_run_without_its_files_fails_in_one_line(tmp_path, ops, base, missin
     assert result.exit_code == 1
     assert result.output.strip().count("\n") == 0
     assert f"run urvary {missing} first" in result.output
+
+
+def test_dry_run_prints_every_stage_and_fails_past_the_budget(tmp_path, monkeypatch):
+    build = make_build(tmp_path / "build")
+    base, grids, points = grids_and_points(build)
+    result = dry_run(tmp_path, build, "--workers", "8")
+    assert result.exit_code == 0, result.output
+    rows = {tuple(line.split()[:2]): line.split()[2:]
+            for line in result.output.splitlines() if line.split()[:1] in
+            (["nominal"], ["mc"], ["rerun"], ["path"])}
+    assert rows[("mc", CELL)][:2] == ["400", f"{400 * len(points):,}"]
+    assert rows[("path", "pipeline")][:2] == ["1,001", "1,001"]
+    assert rows[("nominal", CELL)][0] == "59"
+    assert "library samples that fit: 400" in result.output
+
+    totals = dict(re.findall(r"^\s+(100|200|400)\s+([\d.]+)\s+fits$", result.output, re.M))
+    monkeypatch.setattr(budget, "BUDGET_HOURS", (float(totals["400"]) - 0.01) / 8)
+    result = dry_run(tmp_path, build)
+    assert result.exit_code == 1
+    assert "library samples that fit: 200" in result.output
+    assert re.search(r"^\s+400\s+[\d.]+\s+over$", result.output, re.M)
+    assert result.output.rstrip().splitlines()[-1].startswith("FAIL 400 library samples")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, montecarlo, nominal, spice
+from . import measure, montecarlo, nominal, paths, spice
 from .spice import Count
 
 BUDGET_HOURS     = 3.0         # wall time per corner
@@ -33,13 +33,20 @@ class Cost:
 
 # ------------------------------------------------------------ measured cost ---
 
-# Measured on 2026-12-21 with urvary calibrate --corner tt_025C_1v80 (one
-# ngspice at a time, one thread, the other seven cores busy with a release
-# run): five one-point decks and five whole decks of each kind, fitted by
-# least squares. The path decks were built as urvary path builds them for the
-# committed path, five with its window and five with the 5x retry window.
+# Measured on 2026-12-21 at tt_025C_1v80 with urvary calibrate: one ngspice at
+# a time, one thread, ngspice processor time, while a release run and other
+# work held the load at 9 to 12 on the 8 cores. Each cell kind was fitted by
+# least squares to five one-point decks and five whole decks (six-point decks
+# for nominal, whole sample decks for mc). The path decks were fifteen built by
+# urvary path's own functions for the committed path, five seeds each at its
+# 2 ns window and at 5 and 10 times that.
 COSTS = {
-    #  corner          stage      deck of                        start (s)  step (s)
+    #  corner          stage      deck of                            start (s)  step (s)
+    ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__dfrtp_4"): Cost(0.497,     3.7030e-04),
+    ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__dlxtp_1"): Cost(0.379,     1.7569e-04),
+    ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__dfrtp_4"): Cost(0.703,     3.7606e-04),
+    ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__dlxtp_1"): Cost(0.241,     2.0174e-04),
+    ("tt_025C_1v80", "path",    "pipeline"):                 Cost(1.024,     7.0832e-04),
 }
 
 
@@ -70,6 +77,16 @@ def sample_counts(cell_name: str, corner: str, vdd: float, temp: float, build: P
     return [spice.count_decks([deck]) for deck in decks]
 
 
+def retry_count(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
+                points: list, base: dict) -> Count:
+    """One sample run again whole with the longer window."""
+    netlist = build / "extracted" / f"{cell_name}.spice"
+    conditions_of = montecarlo.sample_conditions(build, corner, vdd, temp)
+    decks, _ = montecarlo._decks(cell_name, netlist, conditions_of, base, points, 1,
+                                 montecarlo.SEED_BASE, montecarlo.WINDOW_RETRY)
+    return spice.count_decks(decks)
+
+
 def rerun_points(grids: list[dict], base: dict, conditions: measure.Conditions) -> list:
     """Grid and design points of every table, then its midpoint checks.
 
@@ -90,20 +107,18 @@ def rerun_points(grids: list[dict], base: dict, conditions: measure.Conditions) 
 
 def path_window(mean_ns: float, sigma_ns: float) -> float:
     """Window of a path deck, s, as urvary path sets it from OpenSTA's arrival."""
-    from . import paths
-
     window = paths.WINDOW_FACTOR * (mean_ns + 3 * sigma_ns) * 1e-9 + paths.WINDOW_MARGIN
     return math.ceil(window / paths.WINDOW_GRID - 1e-6) * paths.WINDOW_GRID
 
 
-def path_count(paths: list[tuple[float, float]], samples: int, step: float) -> Count:
+def path_count(timed: list[tuple[float, float]], samples: int, step: float) -> Count:
     """One nominal run and one run per sample of each path.
 
     Each path is given as (lead, window) in s. The lead is the end of the
     measured launch edge in the exported clock, where the window starts.
     """
     total = Count()
-    for lead, window in paths:
+    for lead, window in timed:
         runs = samples + 1
         stop = math.ceil((lead + window) / step - 1e-6)
         total += Count(runs, runs, runs * stop)
@@ -122,15 +137,15 @@ class Row:
 
 
 def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, ops: dict,
-         samples: int, paths: list[tuple[float, float]], design: str = "pipeline",
-         path_samples: int = 1000) -> dict:
+         samples: int, timed: list[tuple[float, float]], design: str = "pipeline",
+         path_samples: int = paths.SAMPLES) -> dict:
     """Rows of every stage and cell, and the total at each library sample count."""
     for cell_name in cells:
         for stage in ("nominal", "mc"):
             cost(corner, stage, cell_name)
     cost(corner, "path", design)
 
-    rows, sample_rows = [], {}
+    rows, sample_rows, retries = [], {}, {}
     choices = sorted(set(LIBRARY_CHOICES) | {samples})
     for cell_name in cells:
         count = nominal_count(cell_name, corner, vdd, temp, build)
@@ -141,9 +156,11 @@ def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, op
         base = nominal.load(build, corner, cell_name)
         grids = montecarlo.arc_grids(ops, cell_name, base)
         price = cost(corner, "mc", cell_name)
-        each = sample_counts(cell_name, corner, vdd, temp, build,
-                             montecarlo.sample_points(grids), base, max(choices),
+        points = montecarlo.sample_points(grids)
+        each = sample_counts(cell_name, corner, vdd, temp, build, points, base, max(choices),
                              montecarlo.SEED_BASE)
+        retry = retry_count(cell_name, corner, vdd, temp, build, points, base)
+        retries[cell_name] = Row("retry", cell_name, retry, core_seconds(retry, price))
         sample_rows[cell_name] = {n: sum(each[:n], Count()) for n in choices}
         count = sample_rows[cell_name][samples]
         rows.append(Row("mc", cell_name, count, core_seconds(count, price)))
@@ -159,7 +176,7 @@ def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, op
         rows.append(Row("rerun", cell_name, count,
                         core_seconds(count, cost(corner, "mc", cell_name))))
 
-    count = path_count(paths, path_samples, montecarlo.MC_STEP)
+    count = path_count(timed, path_samples, paths.STEP)
     rows.append(Row("path", design, count, core_seconds(count, cost(corner, "path", design))))
 
     fixed = sum(row.seconds for row in rows if row.stage != "mc")
@@ -167,11 +184,12 @@ def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, op
                                                                            cell_name))
                              for cell_name in cells)
               for n in choices}
-    return {"rows": rows, "totals": totals, "seconds": sum(row.seconds for row in rows)}
+    return {"rows": rows, "totals": totals, "seconds": sum(row.seconds for row in rows),
+            "retries": retries}
 
 
-def budget_seconds(hours: float = BUDGET_HOURS, cores: int = BUDGET_CORES) -> float:
-    return hours * cores * 3600.0
+def budget_seconds() -> float:
+    return BUDGET_HOURS * BUDGET_CORES * 3600.0
 
 
 def library_samples(totals: dict[int, float], budget: float) -> int | None:

@@ -487,7 +487,7 @@ def _dry_run(build: Path, corner: str, samples: int | None, cells, workers: int 
             refinement = nominal.load(build, corner, cell_name).get("refinement", [])
         except FileNotFoundError as error:
             _fail(error)
-        last[cell_name] = sum(entry["simulated"] for entry in refinement)
+        last[cell_name] = sum(entry["simulated"] for entry in refinement) + 1
     path_plan, path_notes = _path_plan(build, corner, design)
     try:
         result = budget.plan(corner, vdd, temp, list(cells), build, ops, samples, path_plan,
@@ -506,8 +506,8 @@ def _dry_run(build: Path, corner: str, samples: int | None, cells, workers: int 
     total = sum((row.count for row in result["rows"]), spice.Count())
     click.echo(f"{'total':<8} {'':<26} {total.decks:>7,} {total.transients:>11,} "
                f"{total.steps:>14,} {result['seconds'] / 3600:>10.2f}")
-    click.echo(f"wall time at {workers} workers: {result['seconds'] / 3600 / workers:.2f} h, "
-               f"with every worker kept busy")
+    click.echo(f"wall time with {workers} ngspice worker{'s' if workers > 1 else ''}: "
+               f"{result['seconds'] / 3600 / workers:.2f} h, with every worker kept busy")
 
     limit = budget.budget_seconds()
     click.echo(f"budget of {corner}: {budget.BUDGET_HOURS:g} h on {budget.BUDGET_CORES} cores, "
@@ -522,11 +522,21 @@ def _dry_run(build: Path, corner: str, samples: int | None, cells, workers: int 
                f"where it fits)")
 
     click.echo("not counted, as they are known only when they run:")
+    first = {row.name: row.count.transients for row in result["rows"] if row.stage == "nominal"}
     for cell_name in cells:
         click.echo(f"  nominal {cell_name}: points added by refinement after the first round "
-                   f"(the last run simulated {last[cell_name]} points and one capacitance run)")
-    click.echo(f"  mc: samples run again whole with a {montecarlo.WINDOW_RETRY}x window after "
-               f"a failed measurement")
+                   f"(the last run had {last[cell_name]:,} transients, "
+                   f"{last[cell_name] - first[cell_name]:,} of them added)")
+    for cell_name, retry in result["retries"].items():
+        text = (f"  mc {cell_name}: a sample run again whole with a "
+                f"{montecarlo.WINDOW_RETRY}x window after a failed measurement adds "
+                f"{retry.count.steps:,} steps, {retry.seconds / 3600:.3f} core-hours")
+        stats = build / "stats" / corner / f"{cell_name}.json"
+        if stats.is_file():
+            last = json.loads(stats.read_text())
+            text += (f" (the last run ran {len(last['retried_samples'])} of its "
+                     f"{last['samples']} samples again)")
+        click.echo(text)
     click.echo("  rerun: grid points added by refinement after the library run; its two "
                "midpoint checks per table are counted at the longest midpoint of each axis")
     click.echo(f"  path: runs again with a {montecarlo.WINDOW_RETRY}x window; "

@@ -30,6 +30,11 @@ with `urvary verify`, runs the timed path with 1,000 samples
 `lib/ci_sample/CORNER/`. The steps are also subcommands of `urvary`
 (`urvary --help`).
 
+`urvary run --dry-run` counts every deck, transient and time step of a corner
+before anything runs and prints the predicted core-hours per stage and cell,
+and the total at 100, 200 and 400 library samples against the budget of 24
+core-hours (urvary Mismatch Characterisation Flow, section 10).
+
 ## 2. Tools
 
 The flow needs these tools on the PATH, as the machine provides them: ngspice
