@@ -328,12 +328,12 @@ fresh files with the committed ones and plants the faults listed in
 
 Every corner must run within 3 hours on 8 cores, 24 core-hours.
 ``urvary run --dry-run`` predicts the ngspice work of a corner before anything
-runs, and the library's sample count of the corner is set from it: 400 where
-the corner fits, else 200, and never fewer than 100. The dry run builds the
-decks of each stage as the stage itself builds them and counts their ``tran``
-lines, so nothing is simulated. The steps of a transient are its stop time over
-the 5 ps step, and the steps of a deck are summed over its transients. The
-stages are counted as follows.
+runs, and the library's sample count of the corner is set from it. The count
+is 400 where the corner fits, else 200, and never fewer than 100. The dry run
+builds the decks of each stage as the stage itself builds them and counts
+their ``tran`` lines, so nothing is simulated. The steps of a transient are
+its stop time over the 5 ps step, and the steps of a deck are summed over its
+transients. The stages are counted as follows.
 
 ========= ================================ ===================================== ===========================
 Stage     Decks                            Transients                            Runs
@@ -426,13 +426,15 @@ dlxtp_1, and how many samples the last run of the build ran again.
 ``urvary mc`` and ``urvary rerun`` print, per cell after the run, the decks,
 transients and steps that ran, retries included, those read from the cache
 apart, and the wall time. Both counts are taken from the ``tran`` lines of the
-decks by the same function, so a run without retries or cached decks prints
-the dry run's figures. A run of dfrtp_4 with 3 samples on 2026-12-21 printed 6
-decks, 660 transients and 2,125,959 steps in 559 s. These are the dry run's
-three sample decks and each of them again with the longer window, because
-every sample failed the state check of RESET_B to Q at the loads of 0.30 and
-0.55 pF, where Q has not settled from the clock edge when RESET_B falls. The
-cost model predicts 804 s for the six decks, because the quiet end of a long
-window costs less per step than the fit. Should every dfrtp_4 sample be run
-again in this way, its Monte Carlo stage at 400 samples would grow by 22.8
-core-hours, and the corner would not fit the budget.
+decks by the same function, so a Monte Carlo run without retries or cached
+decks prints the dry run's figures.
+
+A run of dfrtp_4 with 3 samples on 2026-12-21 printed 6 decks, 660 transients
+and 2,125,959 steps in 559 s. These are the dry run's three sample decks and
+each of them again with the longer window, because every sample failed the
+state check of RESET_B to Q at the loads of 0.30 and 0.55 pF, where Q has not
+settled from the clock edge when RESET_B falls. The cost model predicted 804 s
+for the six decks. It overestimates a long window, whose quiet end costs less
+per step than the fit. Should every dfrtp_4 sample be run again in this way,
+its Monte Carlo stage at 400 samples would grow by 22.8 core-hours, and the
+corner would not fit the budget.

@@ -481,13 +481,13 @@ def _dry_run(build: Path, corner: str, samples: int | None, cells, workers: int 
     workers = workers or spice.default_jobs()
     design = Path("designs/pipeline")
     ops = _ops(build, corner)
-    last = {}
+    previous = {}
     for cell_name in cells:
         try:
             refinement = nominal.load(build, corner, cell_name).get("refinement", [])
         except FileNotFoundError as error:
             _fail(error)
-        last[cell_name] = sum(entry["simulated"] for entry in refinement) + 1
+        previous[cell_name] = sum(entry["simulated"] for entry in refinement) + 1
     path_plan, path_notes = _path_plan(build, corner, design)
     try:
         result = budget.plan(corner, vdd, temp, list(cells), build, ops, samples, path_plan,
@@ -525,17 +525,17 @@ def _dry_run(build: Path, corner: str, samples: int | None, cells, workers: int 
     first = {row.name: row.count.transients for row in result["rows"] if row.stage == "nominal"}
     for cell_name in cells:
         click.echo(f"  nominal {cell_name}: points added by refinement after the first round "
-                   f"(the last run had {last[cell_name]:,} transients, "
-                   f"{last[cell_name] - first[cell_name]:,} of them added)")
+                   f"(the last run had {previous[cell_name]:,} transients, "
+                   f"{previous[cell_name] - first[cell_name]:,} of them added)")
     for cell_name, retry in result["retries"].items():
         text = (f"  mc {cell_name}: a sample run again whole with a "
                 f"{montecarlo.WINDOW_RETRY}x window after a failed measurement adds "
                 f"{retry.count.steps:,} steps, {retry.seconds / 3600:.3f} core-hours")
         stats = build / "stats" / corner / f"{cell_name}.json"
         if stats.is_file():
-            last = json.loads(stats.read_text())
-            text += (f" (the last run ran {len(last['retried_samples'])} of its "
-                     f"{last['samples']} samples again)")
+            record = json.loads(stats.read_text())
+            text += (f" (the last run ran {len(record['retried_samples'])} of its "
+                     f"{record['samples']} samples again)")
         click.echo(text)
     click.echo("  rerun: grid points added by refinement after the library run; its two "
                "midpoint checks per table are counted at the longest midpoint of each axis")
