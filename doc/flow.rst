@@ -434,25 +434,26 @@ fitted 54.2 s and 55.2 s. The prediction therefore carries about 20 % from
 the load of the machine.
 
 At tt_025C_1v80, for both cells and 400 library samples, the dry run printed
-the figures below.
+the figures below before the release run of 2026-12-21. The path windows came
+from a 100-sample path result of the same day.
 
 ========= =========== ======== =========== ============= ==========
 Stage     Cell        Decks    Transients  Steps         Core-hours
 ========= =========== ======== =========== ============= ==========
 nominal   dfrtp_4     59       339         482,317       0.06
 nominal   dlxtp_1     59       339         521,207       0.03
-mc        dfrtp_4     400      44,000      64,122,400    6.78
+mc        dfrtp_4     400      44,000      68,443,600    7.23
 mc        dlxtp_1     400      69,600      107,850,400   6.07
-rerun     dfrtp_4     200      9,800       19,873,400    2.12
+rerun     dfrtp_4     200      9,800       20,991,400    2.23
 rerun     dlxtp_1     200      13,800      29,785,800    1.68
-path      pipeline    1,001    1,001       2,628,626     0.80
-total                 2,319    138,879     225,264,150   17.54
+path      pipeline    2,002    2,002       5,157,152     1.58
+total                 3,320    139,880     233,231,876   18.89
 ========= =========== ======== =========== ============= ==========
 
-The corner needs 7.90 core-hours with 100 library samples, 11.11 with 200
-and 17.54 with 400, so 400 samples fit the budget of 24 core-hours. On 8
-workers kept busy the run takes 2.2 hours. The dry run exits with status 1
-when the requested sample count does not fit.
+The corner needs 8.91 core-hours with 100 library samples, 12.24 with 200
+and 18.89 with 400, so 400 samples fit the budget of 24 core-hours and were
+kept. On 8 workers kept busy the run takes 2.4 hours. The dry run exits with
+status 1 when the requested sample count does not fit.
 
 The following work is known only when it runs and comes on top of the
 prediction:
@@ -463,8 +464,8 @@ prediction:
   after a failed measurement,
 * grid points that the rerun adds after the library run.
 
-For each cell the dry run also prints what one sample run again adds, 548,347
-steps (0.057 core-hours) for dfrtp_4 and 969,697 steps (0.054 core-hours) for
+For each cell the dry run also prints what one sample run again adds, 602,336
+steps (0.063 core-hours) for dfrtp_4 and 969,697 steps (0.054 core-hours) for
 dlxtp_1, and how many samples the last run of the build ran again.
 
 ``urvary mc`` and ``urvary rerun`` print, per cell after the run, the decks,
@@ -474,11 +475,12 @@ decks by the same function, so a Monte Carlo run without retries or cached
 decks prints the dry run's figures.
 
 A run of dfrtp_4 with 3 samples on 2026-12-21 printed 6 decks, 660 transients
-and 2,125,959 steps in 559 s. These are the dry run's three sample decks and
+and 2,125,959 steps in 559 s. These were the dry run's three sample decks and
 each of them again with the longer window, because every sample failed the
-state check of RESET_B to Q at the loads of 0.30 and 0.55 pF, where Q has not
-settled from the clock edge when RESET_B falls. The cost model predicted 804 s
+state check of RESET_B to Q at the loads of 0.30 and 0.55 pF, where Q had not
+settled from the clock edge when RESET_B fell. The cost model predicted 804 s
 for the six decks. It overestimates a long window, whose quiet end costs less
-per step than the fit. Should every dfrtp_4 sample be run again in this way,
-its Monte Carlo stage at 400 samples would grow by 22.8 core-hours, and the
-corner would not fit the budget.
+per step than the fit. The window of a clear arc now also covers 1.5 times the
+nominal delay and slew of the clock edge that sets its state, at the fastest
+clock slew and the same load (2.77 ns against 1.56 ns at 10 ps and 0.30 pF),
+and two whole dfrtp_4 samples run that way passed every state check.
