@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_cli_liberty.py: an arc that missed is left out and listed
+# test_cli_liberty.py: a sigma that missed is left out and listed
 # -----------------------------------------------------------------------------
 
 import json
@@ -43,9 +43,13 @@ LIBRARY = Path("build") / "lib" / "sky130_fd_sc_hd" / CORNER / f"{CELL}.lib"
 
 
 def written_arcs(tmp_path):
+    """Arcs with their nominal tables, and the sigma tables written per arc."""
     text = (tmp_path / LIBRARY).read_text()
-    return {(table["related_pin"], table["timing_type"])
-            for table in liberty.read_tables(text)["cells"][CELL]["tables"]}, text
+    tables = liberty.read_tables(text)["cells"][CELL]["tables"]
+    arcs = {(table["related_pin"], table["timing_type"]) for table in tables}
+    sigma = {(table["related_pin"], table["timing_type"], table["base"]) for table in tables
+             if table["figure"] != "nominal"}
+    return arcs, sigma, text
 
 
 def test_missed_arc_unlisted_fails(tmp_path, monkeypatch):
@@ -61,23 +65,45 @@ def test_missed_arc_listed_is_left_out(tmp_path, monkeypatch):
     result = run(tmp_path, monkeypatch, f"{ROW}   CLK to Q fall slew: 3 failures\n")
     assert result.exit_code == 0, result.output
     assert "left out" in result.output and "fall_transition" in result.output
-    arcs, text = written_arcs(tmp_path)
-    assert ("CLK", "rising_edge") not in arcs and ("RESET_B", "clear") in arcs
-    assert "timing from CLK (rising_edge) left out: fall_transition: 3 failed" in text
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") in arcs and ("RESET_B", "clear") in arcs
+    assert not [key for key in sigma if key[:2] == ("CLK", "rising_edge")]
+    assert ("CLK", "setup_rising", "rise_constraint") in sigma
+    assert "sigma of timing from CLK (rising_edge) left out" in text
+    assert "urvary_left_out : \"Q/CLK/rising_edge/cell_fall Q/CLK/rising_edge/cell_rise" in text
 
 
 def test_arc_listed_after_a_verify_miss_is_left_out(tmp_path, monkeypatch):
     build(tmp_path, omitted=False)
     result = run(tmp_path, monkeypatch, f"{ROW}   cell_fall late +21.6 % at 0.115 ns, 30 fF\n")
     assert result.exit_code == 0, result.output
-    arcs, text = written_arcs(tmp_path)
-    assert ("CLK", "rising_edge") not in arcs and ("RESET_B", "clear") in arcs
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") in arcs
+    assert not [key for key in sigma if key[:2] == ("CLK", "rising_edge")]
     assert "left out: listed in signoff/pending, cell_fall late +21.6 %" in text
+
+
+def test_table_listed_alone_leaves_out_that_sigma_only(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{ROW}/cell_fall   late +21.6 % at 0.115 ns\n")
+    assert result.exit_code == 0, result.output
+    _, sigma, text = written_arcs(tmp_path)
+    clock = {key[2] for key in sigma if key[:2] == ("CLK", "rising_edge")}
+    assert clock == {"cell_rise", "rise_transition", "fall_transition"}
+    assert 'urvary_left_out : "Q/CLK/rising_edge/cell_fall";' in text
+
+
+def test_omitted_table_listed_for_another_table_fails(tmp_path, monkeypatch):
+    build(tmp_path, omitted=True)
+    result = run(tmp_path, monkeypatch, f"{ROW}/cell_fall   late +21.6 % at 0.115 ns\n")
+    assert result.exit_code != 0
+    assert f"{ROW}/fall_transition" in result.output
 
 
 def test_clean_statistics_write_the_cell(tmp_path, monkeypatch):
     build(tmp_path, omitted=False)
     result = run(tmp_path, monkeypatch, "")
     assert result.exit_code == 0, result.output
-    arcs, _ = written_arcs(tmp_path)
-    assert ("CLK", "rising_edge") in arcs
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") in arcs and ("CLK", "rising_edge", "cell_fall") in sigma
+    assert "urvary_left_out" not in text

@@ -250,13 +250,17 @@ def test_sigma_grid_differs_from_nominal(header, flop):
     assert len(delay["index_2"]) == 4 and len(sigma["index_2"]) == 3
 
 
-def test_arc_with_an_omitted_table_is_left_out_whole(header, flop):
+def test_omitted_table_keeps_the_nominal_and_the_other_sigma(header, flop):
     nominal, stats = flop
     del stats["arcs"][0]["sigma"]["fall_transition"]
     stats["arcs"][0]["omitted"] = {"fall_transition": "4 of 100 samples without a crossing"}
-    tables = sigma_tables(written(header, nominal, stats), nominal["cell"])
-    assert not [table for table in tables if table["timing_type"] == "rising_edge"]
-    assert [table for table in tables if table["timing_type"] == "clear"]
+    text = written(header, nominal, stats)
+    tables = sigma_tables(text, nominal["cell"])
+    clock = {(table["base"], table["figure"]) for table in tables
+             if table["timing_type"] == "rising_edge"}
+    assert ("fall_transition", "nominal") in clock and ("cell_fall", "sigma") in clock
+    assert ("fall_transition", "sigma") not in clock
+    assert 'urvary_left_out : "Q/CLK/rising_edge/fall_transition";' in text
     assert liberty.left_out_arcs(stats) == [
         (("Q", "CLK", "rising_edge"), "fall_transition: 4 of 100 samples without a crossing")]
 

@@ -608,3 +608,22 @@ def test_garbled_check_row_fails(tmp_path, old, new, message):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(verify.VerifyError, match=message):
         verify.read_rerun(path)
+
+
+def test_sigma_left_out_by_name_is_not_compared_and_unnamed_fails(tmp_path):
+    def leave_out(stats):
+        arc = stats["arcs"][0]
+        del arc["sigma"]["cell_rise"]
+        arc["omitted"] = {"cell_rise": "listed in signoff/pending"}
+    text = library(change=leave_out)
+    results = check(tmp_path, text)
+    assert not failed(results)
+    assert [item["table"] for item in results if item.get("reason", "").startswith(
+        "sigma left out")] == ["cell_rise"]
+
+    # the same file without its list of left-out tables
+    bare = re.sub(r'\n\s*define \(urvary_left_out[^\n]*\n\s*urvary_left_out : [^\n]*', "", text)
+    assert "urvary_left_out" not in bare
+    results = failed(check(tmp_path, bare))
+    assert [(item["table"], item["reason"]) for item in results] == \
+        [("cell_rise", "no early, late table")]

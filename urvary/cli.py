@@ -477,22 +477,30 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
                 _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
             sigma = json.loads(stats_path.read_text())
 
-        # An arc missed by urvary verify stands in signoff/pending and is left
-        # out here. Every arc left out must stand there with its measured error.
+        # A sigma table missed by urvary verify stands in signoff/pending, by its
+        # arc or by itself, and is left out here. Every table left out must
+        # stand there with its measured error.
         for arc in sigma["arcs"]:
             key = (arc["pin"], arc["related_pin"], arc["timing_type"])
-            row = liberty.left_out_key(cell_name, corner, key)
-            if row in pending and not arc.get("omitted"):
-                arc["omitted"] = {table: f"listed in signoff/pending, {pending[row]}"
-                                  for table in arc["sigma"]}
-                arc["sigma"] = {}
-        for key, reasons in liberty.left_out_arcs(sigma):
-            row = liberty.left_out_key(cell_name, corner, key)
-            click.echo(f"left out {cell_name} at {corner}: {key[1]} to {key[0]}, {reasons}")
-            if row not in pending:
-                _fail(RuntimeError(f"{cell_name} {key[1]} to {key[0]} is left out at {corner}; "
-                                   f"add a row {row} with the measured error to "
-                                   f"signoff/pending"))
+            arc.setdefault("omitted", {})
+            for table in list(arc.get("sigma", {})):
+                for row in (liberty.left_out_key(cell_name, corner, key),
+                            liberty.left_out_key(cell_name, corner, key, table)):
+                    if row in pending:
+                        arc["omitted"][table] = f"listed in signoff/pending, {pending[row]}"
+                        del arc["sigma"][table]
+                        break
+        for arc in sigma["arcs"]:
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+            for table, reason in sorted(arc["omitted"].items()):
+                click.echo(f"left out {cell_name} at {corner}: {key[1]} to {key[0]} {table} "
+                           f"sigma, {reason}")
+                rows = (liberty.left_out_key(cell_name, corner, key),
+                        liberty.left_out_key(cell_name, corner, key, table))
+                if not any(row in pending for row in rows):
+                    _fail(RuntimeError(f"{cell_name} {key[1]} to {key[0]} {table} sigma is left "
+                                       f"out at {corner}; add a row {rows[1]} with the "
+                                       f"measured error to signoff/pending"))
 
         for moments, target in ((False, folder), (True, folder / liberty.LVF_FOLDER)):
             try:

@@ -323,9 +323,9 @@ def _reasons(omitted):
     return "; ".join(f"{table}: {reason}" for table, reason in sorted(omitted.items()))
 
 
-def left_out_key(cell, corner, arc_key):
-    """The signoff/pending row that must name an arc left out of the library."""
-    return f"left_out:{cell}/{corner}/{'/'.join(arc_key)}"
+def left_out_key(cell, corner, arc_key, table=None):
+    """The signoff/pending row that names an arc, or one of its tables, left out."""
+    return f"left_out:{cell}/{corner}/{'/'.join(arc_key)}" + (f"/{table}" if table else "")
 
 
 def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=False,
@@ -371,11 +371,11 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
         written = []
         arc_sigma = sigma.get(key, {"entries": {}, "omitted": {}})
 
-        # An arc whose sigma missed is left out whole, so that no timer reads it
-        # without spread. A comment in its pin names it for the reader.
+        # A sigma table that missed is left out and its nominal table kept, so
+        # that the arc can still be timed. A comment in its pin names it, and
+        # urvary_left_out lists it for urvary verify.
         if arc_sigma["omitted"]:
             left_out.append((arc, _reasons(arc_sigma["omitted"])))
-            continue
         for name in NOMINAL_TABLES:
             if name not in tables:
                 continue
@@ -398,6 +398,12 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     _write_templates(out, header, templates)
     if stats is not None:
         _write_provenance(out, stats)
+        omitted = [f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}/{table}"
+                   for arc, _ in left_out for table in
+                   sorted(sigma[_arc_key(arc, 'left out')]["omitted"])]
+        if omitted:
+            out.line("define (urvary_left_out, library, string);")
+            out.attribute("urvary_left_out", " ".join(omitted))
 
     out.line()
     out.open(f'cell ("{cell}")')
@@ -652,8 +658,8 @@ def _write_pin(out, pin, power, ground, arc_tables, left_out=()):
 
     for arc, reasons in left_out:
         if arc["pin"] == name:
-            out.line(f"/* timing from {arc['related_pin']} ({arc['timing_type']}) left out: "
-                     f"{_text(reasons, 'left-out reason')} */")
+            out.line(f"/* sigma of timing from {arc['related_pin']} ({arc['timing_type']}) left "
+                     f"out: {_text(reasons, 'left-out reason')} */")
     for arc, written in arc_tables:
         if arc["pin"] != name:
             continue

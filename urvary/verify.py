@@ -397,6 +397,7 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
     library = read_tables(text)
     source = provenance(library["attributes"], library["library"])
     results = []
+    left_out = set(library["attributes"].get("urvary_left_out", "").split())
     for cell_name, cell in library["cells"].items():
         check_independence(source, rerun.cells.get(cell_name), cell_name)
         counts = (source["samples"], rerun.cells[cell_name].samples)
@@ -411,6 +412,11 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
             moments = [name for name in MOMENTS if name in groups]
             needed = ("nominal", "early", "late") + (MOMENTS if moments else ())
             missing = [name for name in needed if name not in groups]
+            if "/".join(key) in left_out and missing == [name for name in needed
+                                                        if name != "nominal"]:
+                results.append({**base, "figure": "all", "status": "not compared",
+                                "reason": "sigma left out, listed in urvary_left_out"})
+                continue
             if missing:
                 results.append({**base, "figure": "all", "point": "table", "status": "fail",
                                 "reason": f"no {', '.join(missing)} table"})
