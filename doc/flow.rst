@@ -229,31 +229,61 @@ the written early and late sigma from them.
 8. Results at tt_025C_1v80
 ==========================
 
-The figures below come from the release run of 2026-12-20: ``urvary mc``
-with 400 samples (seeds 1000 to 1399), ``urvary rerun`` with 200 samples
-(seeds 5000 to 5199), ``urvary verify`` on both forms of the released files,
-and ``urvary path`` with 1,000 samples. The sample count of 400 was set from
-the misses to expect that ``urvary verify`` printed for 100 against 200
-samples, 5.25 over 406 figures, against 0.48 for 400. The 100-sample library
-had also missed at six figures by then. Each range below is taken over the
+The figures below come from the release run of 2026-12-21: ``urvary mc``
+with 400 samples (seeds 1000 to 1399) on the grid over the declared range,
+``urvary rerun`` with 200 samples (seeds 5000 to 5199), ``urvary verify`` on
+both forms of the released files, and ``urvary path`` with 1,000 samples. The
+sample count of 400 was first chosen in the release of 2026-12-20, after a
+100-sample library had missed at six figures. For this release it was kept
+from the dry run of section 10, which counted 18.89 core-hours at 400 samples
+against the budget of 24, before the run. Each range below is taken over the
 grid points of a table, and late/early is given at the point of the largest
 mean.
 
-==================== ========== ================= ============== ============= ============== ============= ==============
-Cell                 Arc        Table             Mean (ps)      Std dev (ps)  Std dev/mean   Shift/std dev Late/early
-                                                                               (%)                          at largest
-==================== ========== ================= ============== ============= ============== ============= ==============
-dfrtp_4              CLK to Q   cell_rise         431 to 558     16.6 to 19.0  3.29 to 3.99   0.23 to 0.32  1.237
-dfrtp_4              CLK to Q   cell_fall         523 to 633     13.7 to 16.3  2.41 to 2.84   0.12 to 0.28  1.205
-dfrtp_4              CLK to Q   rise_transition   46.2 to 155    1.64 to 2.06  1.33 to 3.56   0.11 to 0.37  1.078
-dfrtp_4              CLK to Q   fall_transition   57.5 to 116    1.69 to 2.27  1.95 to 2.94   0.09 to 0.42  1.307
-dfrtp_4              RESET_B    cell_fall         308 to 564     10.2 to 13.0  2.31 to 3.30   -0.01 to 0.10 1.044
-dfrtp_4              RESET_B    fall_transition   59.4 to 119    1.75 to 3.32  1.47 to 3.60   0.00 to 0.37  1.000
-dlxtp_1              GATE to Q  cell_rise         344 to 946     11.9 to 22.2  2.04 to 4.52   0.18 to 0.23  1.135
-dlxtp_1              GATE to Q  cell_fall         316 to 600     10.2 to 19.8  2.80 to 4.54   0.19 to 0.28  1.134
-dlxtp_1              GATE to Q  rise_transition   40.0 to 856    0.66 to 19.1  1.66 to 2.23   -0.16 to 0.09 1.063
-dlxtp_1              GATE to Q  fall_transition   24.8 to 347    0.48 to 15.4  1.95 to 4.45   0.04 to 0.26  1.051
-==================== ========== ================= ============== ============= ============== ============= ==============
+==================== ========== ================= ====== ============== ============= ============== ============= ==============
+Cell                 Arc        Table             Grid   Mean (ps)      Std dev (ps)  Std dev/mean   Shift/std dev Late/early
+                                                                                      (%)                          at largest
+==================== ========== ================= ====== ============== ============= ============== ============= ==============
+dfrtp_4              CLK to Q   cell_rise         3 x 5  373 to 1657    14.7 to 77.2  1.48 to 12.6   0.04 to 0.29  1.040
+dfrtp_4              CLK to Q   cell_fall         3 x 5  465 to 1242    11.1 to 76.2  1.82 to 11.0   -0.07 to 0.24 1.004
+dfrtp_4              CLK to Q   rise_transition   3 x 5  40.7 to 1467   1.57 to 16.8  1.15 to 3.87   0.11 to 0.37  1.090
+dfrtp_4              CLK to Q   fall_transition   3 x 6  53.2 to 613    1.65 to 13.3  1.95 to 3.10   -0.52 to 0.42 0.966
+dfrtp_4              RESET_B    cell_fall         5 x 6  275 to 1433    9.68 to 22.4  1.46 to 3.53   -0.32 to 0.21 0.994
+dfrtp_4              RESET_B    fall_transition   5 x 7  54.8 to 597    1.75 to 15.9  1.47 to 24.4   -1.18 to 0.68 0.966
+dlxtp_1              GATE to Q  cell_rise         4 x 5  284 to 1645    8.03 to 83.0  1.90 to 16.8   0.09 to 0.23  1.082
+dlxtp_1              GATE to Q  cell_fall         5 x 5  260 to 955     5.69 to 79.5  2.06 to 17.9   0.02 to 0.28  1.079
+dlxtp_1              GATE to Q  rise_transition   4 x 5  26.1 to 1699   0.35 to 37.9  1.35 to 2.23   -0.17 to 0.35 1.064
+dlxtp_1              GATE to Q  fall_transition   4 x 5  18.2 to 687    0.28 to 30.7  1.53 to 4.47   -0.39 to 0.55 1.058
+dlxtp_1              D to Q     cell_rise         4 x 5  311 to 1589    8.03 to 78.3  1.84 to 17.8   0.05 to 0.20  1.053
+dlxtp_1              D to Q     cell_fall         5 x 5  211 to 1125    6.01 to 35.9  2.23 to 4.40   -0.10 to 0.43 1.090
+dlxtp_1              D to Q     rise_transition   4 x 5  26.1 to 1699   0.34 to 37.9  1.31 to 2.23   -0.14 to 0.09 1.064
+dlxtp_1              D to Q     fall_transition   4 x 5  17.9 to 687    0.30 to 30.7  1.63 to 4.47   0.04 to 0.48  1.058
+==================== ========== ================= ====== ============== ============= ============== ============= ==============
+
+The largest spreads sit at the 1.5 ns end of the slew axis, which the design's
+grid of the first release did not reach. There a shift of the input
+threshold moves the switching point along the slow ramp, and the delay std dev
+of the clocked arcs grows to 11 to 18 % of the mean.
+
+The refinement added the grid values listed below. Every other table met half
+the bound at each midpoint of its range grid.
+
+========= ========== ================= ======================================== =========================
+Cell      Arc        Table             Values added                             Largest miss (of 10 %
+                                                                                or 0.5 ps)
+========= ========== ================= ======================================== =========================
+dfrtp_4   CLK to Q   fall_transition   load 298.6 fF                            3.34, late
+dfrtp_4   RESET_B    cell_fall         slew 0.95 ns, load 298.6 fF              1.74, early
+dfrtp_4   RESET_B    fall_transition   slew 0.95 ns, loads 26.8 and 298.6 fF    9.77, late
+dlxtp_1   GATE to Q  cell_fall         slew 80 ps                               1.13, late
+dlxtp_1   D to Q     cell_fall         slew 0.808 ns                            2.41, early
+========= ========== ================= ======================================== =========================
+
+At dfrtp_4 CLK to Q (1.0 ns, 300 fF), where the first library was 22 to 60 %
+low, a separate 200-sample run (seeds 5000 to 5199) gave a std dev of 56.7 ps
+on ``cell_rise`` and 54.4 ps on ``cell_fall``. The released tables,
+interpolated there, lie within -7.7 to +10.1 % of that run on every early,
+late and std dev figure of the four tables, against -60 to -22 % before.
 
 dlxtp_1 D to Q is left out of the written files and stands in
 ``signoff/pending``. Its ``cell_fall`` late sigma at the design point

@@ -7,8 +7,8 @@
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4
    sigma samples   400
    sigma seeds     from 1000
-   sigma date      2026-12-20
-   sigma commit    7d50e43afa96-modified
+   sigma date      2026-12-21
+   sigma commit    b722b0ce0c3e
    sigma command   urvary mc --corner tt_025C_1v80 --samples 400 --seed-base 1000 sky130_fd_sc_hd__dfrtp_4
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
@@ -64,11 +64,17 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("delay_template_2x3") {
+    lu_table_template ("delay_template_3x5") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3, 4, 5");
+    }
+    lu_table_template ("delay_template_5x6") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5");
+        index_2 ("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("delay_template_7x7") {
         variable_1 : "input_net_transition";
@@ -106,7 +112,9 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
     urvary_sigma_samples : 400;
     urvary_sigma_seed_first : 1000;
     urvary_sigma_seed_last : 1399;
-    urvary_statistics_sha256 : "ea8e8783517f009fbdc1a75248d17d1cc55e14e3b39cb9a99d7151fdbd51a83d";
+    urvary_statistics_sha256 : "a16c8c20d55834d1f28258f527e8c1404e41ab22a9143fb228bbabdb0cefbd8d";
+    define (urvary_left_out, library, string);
+    urvary_left_out : "Q/CLK/rising_edge/fall_transition Q/RESET_B/clear/fall_transition";
 
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776;
@@ -173,6 +181,8 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            /* sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
+            /* sigma of timing from RESET_B (clear) left out: fall_transition: listed in signoff/pending, std dev at the rerun midpoints of the intervals split at 0.95 ns and 298.6 fF is 3.44 ps against 1.51 ps at (0.675 ns, 0.5 fF), +128 %, and 7.20 ps against 3.84 ps at (1.5 ns, 172.4 fF), +87 %, with early and late missing alike, against the 1 ps bound; chance 0.03 % or less (release run of 2026-12-21) */
             timing () {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
@@ -188,19 +198,21 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.521559, 0.527025, 0.541606, 0.57591, 0.656534, 0.879327, 1.57929", \
                             "0.594503, 0.599973, 0.614554, 0.648875, 0.729502, 0.952291, 1.65226");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0153027238, 0.0153775061, 0.0161985597", \
-                            "0.0161999761, 0.0162461837, 0.0170017959");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0139825585, 0.0140807921, 0.0142040152, 0.0151285169, 0.0198637029", \
+                            "0.0152273416, 0.0153027238, 0.0153775061, 0.0161985597, 0.0207819914", \
+                            "0.0740114391, 0.0739435372, 0.0737034146, 0.0737464348, 0.0757048061");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.017835687, 0.0185017214, 0.0196218132", \
-                            "0.019344893, 0.0199825832, 0.0210385806");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0154530035, 0.015735053, 0.0164509772, 0.0176801813, 0.0225473696", \
+                            "0.0175770382, 0.017835687, 0.0185017214, 0.0196218132, 0.0243363115", \
+                            "0.0758467808, 0.0759630112, 0.0763140897, 0.0766551261, 0.0787432561");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -213,19 +225,21 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.0404313, 0.0442712, 0.0549124, 0.0839866, 0.172385, 0.47203, 1.46524", \
                             "0.0406052, 0.0443186, 0.0549336, 0.0840009, 0.172396, 0.472032, 1.46524");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
+                ocv_sigma_rise_transition ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00151682464, 0.00153846609, 0.00198481415", \
-                            "0.0015257545, 0.00154098273, 0.00198525846");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00149388358, 0.00153906186, 0.00154320378, 0.00198765733, 0.0161025628", \
+                            "0.00151139853, 0.00151682464, 0.00153846609, 0.00198481415, 0.016102656", \
+                            "0.00150112948, 0.00151185854, 0.00153917312, 0.0019839544, 0.0161023337");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
+                ocv_sigma_rise_transition ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00177351428, 0.00197550217, 0.0021421151", \
-                            "0.00176394104, 0.00197081205, 0.0021407177");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00165736791, 0.00175051679, 0.00197018645, 0.00214021381, 0.0175496628", \
+                            "0.00164070318, 0.00177351428, 0.00197550217, 0.0021421151, 0.0175498893", \
+                            "0.00163129415, 0.00175956152, 0.00196575896, 0.00213789897, 0.017550667");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -238,19 +252,21 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.611377, 0.616832, 0.631221, 0.66315, 0.72583, 0.853338, 1.17271", \
                             "0.679803, 0.685257, 0.699653, 0.731596, 0.794279, 0.921792, 1.24117");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0131336558, 0.0130621868, 0.0136918099", \
-                            "0.0143936552, 0.0142941691, 0.0148308491");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0110749683, 0.0111419045, 0.0111259067, 0.0119457079, 0.0191027663", \
+                            "0.0130924039, 0.0131336558, 0.0130621868, 0.0136918099, 0.0199293673", \
+                            "0.0744610222, 0.0744065737, 0.0741127045, 0.0739437052, 0.0760089673");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0142102947, 0.0148234941, 0.0161184926", \
-                            "0.0160810155, 0.0166664133, 0.0178686865");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0111056799, 0.0113243543, 0.0119967076, 0.0134814648, 0.0181870146", \
+                            "0.0140155509, 0.0142102947, 0.0148234941, 0.0161184926, 0.020507479", \
+                            "0.0749038905, 0.0750036967, 0.0753937749, 0.0758906426, 0.076321534");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -262,20 +278,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.0532596, 0.0561784, 0.0639885, 0.0820029, 0.123489, 0.237236, 0.613662", \
                             "0.0533209, 0.0562115, 0.063997, 0.0820301, 0.123509, 0.237231, 0.613658", \
                             "0.0533236, 0.0562304, 0.0640307, 0.0820478, 0.123503, 0.237239, 0.613666");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00164147288, 0.00156809304, 0.00197370938", \
-                            "0.00164100183, 0.00157066756, 0.00196973749");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00173739494, 0.00207842257, 0.00257356525", \
-                            "0.00173826474, 0.00207724583, 0.00257361657");
                 }
             }
             timing () {
@@ -295,19 +297,25 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.765679, 0.772098, 0.787777, 0.817043, 0.845744, 0.867867, 0.925672, 0.976656, 1.28428", \
                             "0.921131, 0.925937, 0.938306, 0.964485, 0.992597, 1.01477, 1.07309, 1.12447, 1.43271");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_5x6") {
                     sigma_type : "early";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.010146692, 0.0102853174, 0.0123102434", \
-                            "0.0121465651, 0.0122643986, 0.012766483");
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.00900906205, 0.00927783408, 0.00967960916, 0.0120014269, 0.0126193308, 0.0174680304", \
+                            "0.00997145562, 0.0101060148, 0.0102629268, 0.0122995573, 0.0125879782, 0.0172461615", \
+                            "0.0120765058, 0.0121466366, 0.0122644547, 0.0127697069, 0.0129189173, 0.0168085869", \
+                            "0.0184049642, 0.018146069, 0.0167715244, 0.0136266035, 0.014774527, 0.0180625517", \
+                            "0.0240425029, 0.0230339404, 0.0208521379, 0.0188456461, 0.0196774598, 0.0223877148");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_5x6") {
                     sigma_type : "late";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0102039478, 0.0110127544, 0.012535979", \
-                            "0.0120826657, 0.0128994553, 0.0133251393");
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.010352287, 0.0104953362, 0.0110475611, 0.0123583917, 0.0124302963, 0.0141395837", \
+                            "0.00997200344, 0.010246409, 0.0110332439, 0.0125549763, 0.0126825043, 0.0145407049", \
+                            "0.0118106105, 0.0120824622, 0.012899303, 0.0133293849, 0.0136502485, 0.01600579", \
+                            "0.0186928315, 0.0183963865, 0.0175515413, 0.0143391907, 0.0158548775, 0.0180511745", \
+                            "0.0207028629, 0.0204368146, 0.020092933, 0.0193723178, 0.0208012392, 0.0222536314");
                 }
                 fall_transition ("delay_template_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
@@ -321,20 +329,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                             "0.0650062, 0.0676388, 0.0732958, 0.0820553, 0.0918764, 0.103663, 0.152715, 0.207844, 0.596259", \
                             "0.0698743, 0.0710599, 0.0737338, 0.0783033, 0.0877071, 0.101069, 0.151993, 0.207523, 0.596236", \
                             "0.0645066, 0.0644708, 0.0647138, 0.0707696, 0.0850602, 0.100495, 0.153166, 0.208982, 0.596775");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00196143744, 0.00197445284, 0.00175289556", \
-                            "0.00212779656, 0.0021999567, 0.00316570066");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00218353067, 0.00253716224, 0.00175272608", \
-                            "0.00220503106, 0.00273775881, 0.00346497919");
                 }
             }
         }

@@ -7,8 +7,8 @@
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4
    sigma samples   100
    sigma seeds     from 1000
-   sigma date      2026-12-20
-   sigma commit    a8f8910a91e4-modified
+   sigma date      2026-12-21
+   sigma commit    897d9ca60c39
    sigma command   urvary mc --corner tt_025C_1v80 --samples 100 --seed-base 1000 sky130_fd_sc_hd__dfrtp_4
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
@@ -64,11 +64,11 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("delay_template_2x3") {
+    lu_table_template ("delay_template_3x5") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3, 4, 5");
     }
     lu_table_template ("delay_template_7x7") {
         variable_1 : "input_net_transition";
@@ -106,7 +106,9 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
     urvary_sigma_samples : 100;
     urvary_sigma_seed_first : 1000;
     urvary_sigma_seed_last : 1099;
-    urvary_statistics_sha256 : "b2aa9c6de76db349362c43e14630a7f7169daa71d2e2fe48356e195d34d978c9";
+    urvary_statistics_sha256 : "eaef66d18025666532841398ea1982803cc3b16ce8b51793c36de8dcbc99de77";
+    define (urvary_left_out, library, string);
+    urvary_left_out : "Q/CLK/rising_edge/fall_transition";
 
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776;
@@ -173,6 +175,7 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            /* sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
             timing () {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
@@ -188,37 +191,42 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.521559, 0.527025, 0.541606, 0.57591, 0.656534, 0.879327, 1.57929", \
                             "0.594503, 0.599973, 0.614554, 0.648875, 0.729502, 0.952291, 1.65226");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0156940502, 0.0158170466, 0.0166255779", \
-                            "0.0162793933, 0.0163785818, 0.0171314744");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0149185282, 0.0150351567, 0.0151923481, 0.0160800648, 0.0179680588", \
+                            "0.0155934629, 0.0156940502, 0.0158170466, 0.0166255779, 0.0182626661", \
+                            "0.0687080305, 0.0686430249, 0.0684053265, 0.0683527437, 0.0677778414");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0187565602, 0.0195201502, 0.0207662381", \
-                            "0.0197713902, 0.0205112779, 0.0217027574");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0172313815, 0.0175548009, 0.0183541734, 0.0196849126, 0.0222422588", \
+                            "0.0184497445, 0.0187565602, 0.0195201502, 0.0207662381, 0.0230711529", \
+                            "0.0654234772, 0.0655654822, 0.0659683083, 0.0663522482, 0.0664441081");
                 }
-                ocv_std_dev_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0172253052, 0.0176685984, 0.018695908", \
-                            "0.0180253917, 0.0184449298, 0.0194171159");
+                ocv_std_dev_cell_rise ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0160749548, 0.0162949788, 0.0167732608, 0.0178824887, 0.0201051588", \
+                            "0.0170216037, 0.0172253052, 0.0176685984, 0.018695908, 0.0206669095", \
+                            "0.0670657539, 0.0671042535, 0.0671868174, 0.067352496, 0.0671109747");
                 }
-                ocv_mean_shift_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00459376492, 0.00555465547, 0.00621099021", \
-                            "0.00523799532, 0.00619904414, 0.00685692449");
+                ocv_mean_shift_cell_rise ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00346928, 0.00377946637, 0.00474273803, 0.00540727171, 0.0064113", \
+                            "0.00428442235, 0.00459376492, 0.00555465547, 0.00621099021, 0.00721273014", \
+                            "-0.00492683, -0.00461631409, -0.00365552732, -0.00300074315, -0.0020006");
                 }
-                ocv_skewness_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.475180025, 0.476874208, 0.476392725", \
-                            "0.486153276, 0.486452944, 0.479621166");
+                ocv_skewness_cell_rise ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.451024904, 0.454378682, 0.459600061, 0.473910883, 0.422240494", \
+                            "0.473254058, 0.475180025, 0.476874208, 0.476392725, 0.277441082", \
+                            "0.390750967, 0.391785223, 0.394000331, 0.395036772, 0.290839043");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -231,37 +239,42 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.0404313, 0.0442712, 0.0549124, 0.0839866, 0.172385, 0.47203, 1.46524", \
                             "0.0406052, 0.0443186, 0.0549336, 0.0840009, 0.172396, 0.472032, 1.46524");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
+                ocv_sigma_rise_transition ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00160505957, 0.00159488399, 0.00174370147", \
-                            "0.00161808443, 0.00159818988, 0.00174258544");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0015946293, 0.00163005106, 0.00159853282, 0.00174641067, 0.0138182791", \
+                            "0.00161256988, 0.00160505957, 0.00159488399, 0.00174370147, 0.0138184332", \
+                            "0.00159484008, 0.00160028979, 0.00159788177, 0.00174276238, 0.0138172482");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
+                ocv_sigma_rise_transition ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00203062088, 0.0022109099, 0.00209952409", \
-                            "0.00202463846, 0.00221057037, 0.00209573467");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00192096663, 0.00201099183, 0.00220557616, 0.00209709216, 0.0160337458", \
+                            "0.00190518486, 0.00203062088, 0.0022109099, 0.00209952409, 0.0160342332", \
+                            "0.00188666608, 0.0020165356, 0.00220211994, 0.00209480029, 0.0160343149");
                 }
-                ocv_std_dev_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00181784022, 0.00190289695, 0.00192161278", \
-                            "0.00182136145, 0.00190438012, 0.00191916006");
+                ocv_std_dev_rise_transition ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00175779796, 0.00182052145, 0.00190205449, 0.00192175141, 0.0149260125", \
+                            "0.00175887737, 0.00181784022, 0.00190289695, 0.00192161278, 0.0149263332", \
+                            "0.00174075308, 0.00180841269, 0.00190000085, 0.00191878133, 0.0149257815");
                 }
-                ocv_mean_shift_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.000638341955, 0.000924038875, 0.000533733922", \
-                            "0.000609831052, 0.000918570735, 0.000529723858");
+                ocv_mean_shift_rise_transition ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.000489506, 0.000571411145, 0.000910565003, 0.000526022223, 0.0033232", \
+                            "0.000438922476, 0.000638341955, 0.000924038875, 0.000533733922, 0.0033237", \
+                            "0.000437739, 0.00062436872, 0.000906357255, 0.000528056864, 0.0033256");
                 }
-                ocv_skewness_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.556769757, 0.527060257, 0.409568274", \
-                            "0.562311281, 0.520288245, 0.406765989");
+                ocv_skewness_rise_transition ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.587608621, 0.559827608, 0.523268218, 0.410739892, 0.0941852479", \
+                            "0.589020122, 0.556769757, 0.527060257, 0.409568274, 0.0942495725", \
+                            "0.572324174, 0.556828479, 0.514429248, 0.408622339, 0.094311855");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -274,37 +287,42 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.611377, 0.616832, 0.631221, 0.66315, 0.72583, 0.853338, 1.17271", \
                             "0.679803, 0.685257, 0.699653, 0.731596, 0.794279, 0.921792, 1.24117");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0133288956, 0.0132769138, 0.0139992808", \
-                            "0.014444435, 0.0143644454, 0.0149992154");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0115033707, 0.0115749265, 0.0115762909, 0.0124606873, 0.0191902985", \
+                            "0.0132824697, 0.0133288956, 0.0132769138, 0.0139992808, 0.0200447822", \
+                            "0.070994772, 0.0709362894, 0.070633023, 0.0705013012, 0.0729918051");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0133560978, 0.014001476, 0.0153896335", \
-                            "0.0149024236, 0.015519938, 0.0168204862");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.010824104, 0.0110498996, 0.0117523901, 0.0133006408, 0.0175892385", \
+                            "0.0131535383, 0.0133560978, 0.014001476, 0.0153896335, 0.0196023273", \
+                            "0.064902892, 0.0650009457, 0.0653945684, 0.0659301003, 0.0668044051");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0133424967, 0.0136391949, 0.0146944571", \
-                            "0.0146734293, 0.0149421917, 0.0159098508");
+                ocv_std_dev_cell_fall ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0111637373, 0.0113124131, 0.0116643405, 0.012880664, 0.0183897685", \
+                            "0.013218004, 0.0133424967, 0.0136391949, 0.0146944571, 0.0198235548", \
+                            "0.067948832, 0.0679686175, 0.0680137957, 0.0682157007, 0.0698981051");
                 }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("4.08032827e-05, 0.00108684333, 0.00208552896", \
-                            "0.000686982951, 0.00173323888, 0.00273190615");
+                ocv_mean_shift_cell_fall ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("-0.0010189, -0.000787540315, 0.000264148927, 0.00125993029, -0.00240159", \
+                            "-0.000193397147, 4.08032827e-05, 0.00108684333, 0.00208552896, -0.000663682387", \
+                            "-0.00913782, -0.00890301556, -0.00785768194, -0.0068568014, -0.0092811");
                 }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.225930604, 0.215788789, 0.218383705", \
-                            "0.198124375, 0.187503256, 0.185360958");
+                ocv_skewness_cell_fall ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.292167243, 0.285945252, 0.278365878, 0.28650655, 0.158848568", \
+                            "0.233113897, 0.225930604, 0.215788789, 0.218383705, 0.0651936722", \
+                            "0.234299782, 0.232092436, 0.227733315, 0.21449326, 0.136375525");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -316,38 +334,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.0532596, 0.0561784, 0.0639885, 0.0820029, 0.123489, 0.237236, 0.613662", \
                             "0.0533209, 0.0562115, 0.063997, 0.0820301, 0.123509, 0.237231, 0.613658", \
                             "0.0533236, 0.0562304, 0.0640307, 0.0820478, 0.123503, 0.237239, 0.613666");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00178536621, 0.00171758564, 0.0020745814", \
-                            "0.0017870011, 0.00171899315, 0.00207099123");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0018472526, 0.00221462267, 0.00264415894", \
-                            "0.00184929034, 0.00221369109, 0.00264402531");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00181630941, 0.00196610415, 0.00235937017", \
-                            "0.00181814572, 0.00196634212, 0.00235750827");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("9.28295873e-05, 0.000745555538, 0.00085436631", \
-                            "9.34338619e-05, 0.000742046912, 0.00085955112");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.182656719, 0.185956154, 0.224861875", \
-                            "0.184575876, 0.191012333, 0.225868519");
                 }
             }
             timing () {
@@ -367,38 +353,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.765679, 0.772098, 0.787777, 0.817043, 0.845744, 0.867867, 0.925672, 0.976656, 1.28428", \
                             "0.921131, 0.925937, 0.938306, 0.964485, 0.992597, 1.01477, 1.07309, 1.12447, 1.43271");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0104497879, 0.0106067891, 0.0127177277", \
-                            "0.0124893862, 0.0126115575, 0.0133125721");
-                }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0109267638, 0.0117751144, 0.0134868199", \
-                            "0.0129327801, 0.0137654475, 0.0145303384");
-                }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0106882759, 0.0111909517, 0.0131022738", \
-                            "0.0127110831, 0.0131885025, 0.0139214553");
-                }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.000715463781, 0.00175248805, 0.00115363839", \
-                            "0.000665090932, 0.00173083505, 0.00182664948");
-                }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0703534894, 0.0580219739, 0.0344294247", \
-                            "0.0521984392, 0.050244028, -0.119055754");
-                }
                 fall_transition ("delay_template_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
@@ -411,38 +365,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.0650062, 0.0676388, 0.0732958, 0.0820553, 0.0918764, 0.103663, 0.152715, 0.207844, 0.596259", \
                             "0.0698743, 0.0710599, 0.0737338, 0.0783033, 0.0877071, 0.101069, 0.151993, 0.207523, 0.596236", \
                             "0.0645066, 0.0644708, 0.0647138, 0.0707696, 0.0850602, 0.100495, 0.153166, 0.208982, 0.596775");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00204011939, 0.00205616721, 0.00165720479", \
-                            "0.00219480554, 0.00231211049, 0.00262917024");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00233431929, 0.00269732294, 0.00175988198", \
-                            "0.00233029003, 0.00296544876, 0.00304812327");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00218721934, 0.00237674508, 0.00170854338", \
-                            "0.00226254779, 0.00263877962, 0.00283864676");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.000441299848, 0.000961733601, 0.000154015779", \
-                            "0.000203226743, 0.000980007413, 0.000628429546");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.100196572, 0.0923736937, -0.103476863", \
-                            "0.10632569, 0.153914304, -0.0753150398");
                 }
             }
         }

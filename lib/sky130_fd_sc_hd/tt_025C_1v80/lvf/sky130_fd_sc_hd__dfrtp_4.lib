@@ -7,8 +7,8 @@
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4
    sigma samples   400
    sigma seeds     from 1000
-   sigma date      2026-12-20
-   sigma commit    7d50e43afa96-modified
+   sigma date      2026-12-21
+   sigma commit    b722b0ce0c3e
    sigma command   urvary mc --corner tt_025C_1v80 --samples 400 --seed-base 1000 sky130_fd_sc_hd__dfrtp_4
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
@@ -64,11 +64,17 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("delay_template_2x3") {
+    lu_table_template ("delay_template_3x5") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3, 4, 5");
+    }
+    lu_table_template ("delay_template_5x6") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5");
+        index_2 ("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("delay_template_7x7") {
         variable_1 : "input_net_transition";
@@ -106,7 +112,9 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
     urvary_sigma_samples : 400;
     urvary_sigma_seed_first : 1000;
     urvary_sigma_seed_last : 1399;
-    urvary_statistics_sha256 : "ea8e8783517f009fbdc1a75248d17d1cc55e14e3b39cb9a99d7151fdbd51a83d";
+    urvary_statistics_sha256 : "a16c8c20d55834d1f28258f527e8c1404e41ab22a9143fb228bbabdb0cefbd8d";
+    define (urvary_left_out, library, string);
+    urvary_left_out : "Q/CLK/rising_edge/fall_transition Q/RESET_B/clear/fall_transition";
 
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776;
@@ -173,6 +181,8 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            /* sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
+            /* sigma of timing from RESET_B (clear) left out: fall_transition: listed in signoff/pending, std dev at the rerun midpoints of the intervals split at 0.95 ns and 298.6 fF is 3.44 ps against 1.51 ps at (0.675 ns, 0.5 fF), +128 %, and 7.20 ps against 3.84 ps at (1.5 ns, 172.4 fF), +87 %, with early and late missing alike, against the 1 ps bound; chance 0.03 % or less (release run of 2026-12-21) */
             timing () {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
@@ -188,37 +198,42 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.521559, 0.527025, 0.541606, 0.57591, 0.656534, 0.879327, 1.57929", \
                             "0.594503, 0.599973, 0.614554, 0.648875, 0.729502, 0.952291, 1.65226");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0153027238, 0.0153775061, 0.0161985597", \
-                            "0.0161999761, 0.0162461837, 0.0170017959");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0139825585, 0.0140807921, 0.0142040152, 0.0151285169, 0.0198637029", \
+                            "0.0152273416, 0.0153027238, 0.0153775061, 0.0161985597, 0.0207819914", \
+                            "0.0740114391, 0.0739435372, 0.0737034146, 0.0737464348, 0.0757048061");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.017835687, 0.0185017214, 0.0196218132", \
-                            "0.019344893, 0.0199825832, 0.0210385806");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0154530035, 0.015735053, 0.0164509772, 0.0176801813, 0.0225473696", \
+                            "0.0175770382, 0.017835687, 0.0185017214, 0.0196218132, 0.0243363115", \
+                            "0.0758467808, 0.0759630112, 0.0763140897, 0.0766551261, 0.0787432561");
                 }
-                ocv_std_dev_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0165692054, 0.0169396137, 0.0179101864", \
-                            "0.0177724346, 0.0181143835, 0.0190201883");
+                ocv_std_dev_cell_rise ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.014717781, 0.0149079225, 0.0153274962, 0.0164043491, 0.0212055362", \
+                            "0.0164021899, 0.0165692054, 0.0169396137, 0.0179101864, 0.0225591515", \
+                            "0.0749291099, 0.0749532742, 0.0750087521, 0.0752007804, 0.0772240311");
                 }
-                ocv_mean_shift_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00379944492, 0.00468632297, 0.00513488021", \
-                            "0.00471737532, 0.00560459914, 0.00605517699");
+                ocv_mean_shift_cell_rise ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0022056675, 0.00248139137, 0.00337044303, 0.00382749671, 0.0040255", \
+                            "0.00352454485, 0.00379944492, 0.00468632297, 0.00513488021, 0.00533148014", \
+                            "0.0027530125, 0.00302921091, 0.00391601268, 0.00436303685, 0.004557675");
                 }
-                ocv_skewness_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.358020041, 0.365881237, 0.382507868", \
-                            "0.29569791, 0.305907994, 0.327732365");
+                ocv_skewness_cell_rise ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.429551215, 0.431716447, 0.434847262, 0.442506918, 0.392100259", \
+                            "0.353269658, 0.358020041, 0.365881237, 0.382507868, 0.364878041", \
+                            "-0.116873068, -0.116348476, -0.11502131, -0.110761489, -0.0718195626");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -231,37 +246,42 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.0404313, 0.0442712, 0.0549124, 0.0839866, 0.172385, 0.47203, 1.46524", \
                             "0.0406052, 0.0443186, 0.0549336, 0.0840009, 0.172396, 0.472032, 1.46524");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
+                ocv_sigma_rise_transition ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00151682464, 0.00153846609, 0.00198481415", \
-                            "0.0015257545, 0.00154098273, 0.00198525846");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00149388358, 0.00153906186, 0.00154320378, 0.00198765733, 0.0161025628", \
+                            "0.00151139853, 0.00151682464, 0.00153846609, 0.00198481415, 0.016102656", \
+                            "0.00150112948, 0.00151185854, 0.00153917312, 0.0019839544, 0.0161023337");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
+                ocv_sigma_rise_transition ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00177351428, 0.00197550217, 0.0021421151", \
-                            "0.00176394104, 0.00197081205, 0.0021407177");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00165736791, 0.00175051679, 0.00197018645, 0.00214021381, 0.0175496628", \
+                            "0.00164070318, 0.00177351428, 0.00197550217, 0.0021421151, 0.0175498893", \
+                            "0.00163129415, 0.00175956152, 0.00196575896, 0.00213789897, 0.017550667");
                 }
-                ocv_std_dev_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00164516946, 0.00175698413, 0.00206346463", \
-                            "0.00164484777, 0.00175589739, 0.00206298808");
+                ocv_std_dev_rise_transition ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.00157562575, 0.00164478932, 0.00175669511, 0.00206393557, 0.0168261128", \
+                            "0.00157605085, 0.00164516946, 0.00175698413, 0.00206346463, 0.0168262727", \
+                            "0.00156621181, 0.00163571003, 0.00175246604, 0.00206092668, 0.0168265003");
                 }
-                ocv_mean_shift_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.000385034455, 0.000655554125, 0.000235951422", \
-                            "0.000357279802, 0.000644743985, 0.000233188858");
+                ocv_mean_shift_rise_transition ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0002452265, 0.000317182395, 0.000640474003, 0.000228834723, 0.00217065", \
+                            "0.000193956976, 0.000385034455, 0.000655554125, 0.000235951422, 0.00217085", \
+                            "0.000195247, 0.00037155447, 0.000639878755, 0.000230916864, 0.0021725");
                 }
-                ocv_skewness_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.429371544, 0.400987205, 0.291582374", \
-                            "0.433657851, 0.39945435, 0.291405373");
+                ocv_skewness_rise_transition ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.45067004, 0.428265937, 0.402606108, 0.295181854, -0.0407193712", \
+                            "0.4521594, 0.429371544, 0.400987205, 0.291582374, -0.0406571616", \
+                            "0.45616051, 0.433452092, 0.40173946, 0.293307223, -0.0407340073");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -274,37 +294,42 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.611377, 0.616832, 0.631221, 0.66315, 0.72583, 0.853338, 1.17271", \
                             "0.679803, 0.685257, 0.699653, 0.731596, 0.794279, 0.921792, 1.24117");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_3x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0131336558, 0.0130621868, 0.0136918099", \
-                            "0.0143936552, 0.0142941691, 0.0148308491");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0110749683, 0.0111419045, 0.0111259067, 0.0119457079, 0.0191027663", \
+                            "0.0130924039, 0.0131336558, 0.0130621868, 0.0136918099, 0.0199293673", \
+                            "0.0744610222, 0.0744065737, 0.0741127045, 0.0739437052, 0.0760089673");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_3x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0142102947, 0.0148234941, 0.0161184926", \
-                            "0.0160810155, 0.0166664133, 0.0178686865");
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0111056799, 0.0113243543, 0.0119967076, 0.0134814648, 0.0181870146", \
+                            "0.0140155509, 0.0142102947, 0.0148234941, 0.0161184926, 0.020507479", \
+                            "0.0749038905, 0.0750036967, 0.0753937749, 0.0758906426, 0.076321534");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0136719753, 0.0139428405, 0.0149051513", \
-                            "0.0152373353, 0.0154802912, 0.0163497678");
+                ocv_std_dev_cell_fall ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.0110903241, 0.0112331294, 0.0115613072, 0.0127135864, 0.0186448905", \
+                            "0.0135539774, 0.0136719753, 0.0139428405, 0.0149051513, 0.0202184232", \
+                            "0.0746824564, 0.0747051352, 0.0747532397, 0.0749171739, 0.0761652507");
                 }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00161495828, 0.00264196083, 0.00364002396", \
-                            "0.00253104045, 0.00355836638, 0.00455675615");
+                ocv_mean_shift_cell_fall ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("4.60675e-05, 0.000273674685, 0.00130620143, 0.00230363529, -0.0013736275", \
+                            "0.00138472035, 0.00161495828, 0.00264196083, 0.00364002396, 0.000867167613", \
+                            "0.0006643025, 0.000895684441, 0.00192160556, 0.0029204061, 0.00046885");
                 }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.0229596808, 0.0201458482, 0.0360598491", \
-                            "-0.0260009251, -0.0279320892, -0.0126171155");
+                ocv_skewness_cell_fall ("delay_template_3x5") {
+                    index_1 ("0.01, 0.15, 1.5");
+                    index_2 ("0.0005, 0.002148, 0.0074965, 0.0461345, 0.551157");
+                    values ("0.155798559, 0.152202502, 0.146892532, 0.156631416, 0.131280627", \
+                            "0.0250616922, 0.0229596808, 0.0201458482, 0.0360598491, 0.0537138617", \
+                            "-0.131420407, -0.131736183, -0.132492245, -0.132855471, -0.136626456");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -316,38 +341,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.0532596, 0.0561784, 0.0639885, 0.0820029, 0.123489, 0.237236, 0.613662", \
                             "0.0533209, 0.0562115, 0.063997, 0.0820301, 0.123509, 0.237231, 0.613658", \
                             "0.0533236, 0.0562304, 0.0640307, 0.0820478, 0.123503, 0.237239, 0.613666");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00164147288, 0.00156809304, 0.00197370938", \
-                            "0.00164100183, 0.00157066756, 0.00196973749");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00173739494, 0.00207842257, 0.00257356525", \
-                            "0.00173826474, 0.00207724583, 0.00257361657");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.00168943391, 0.0018232578, 0.00227363732", \
-                            "0.00168963329, 0.00182395669, 0.00227167703");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.000143883087, 0.000765494288, 0.00089978381", \
-                            "0.000145894362, 0.000759867412, 0.00090581862");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.195");
-                    index_2 ("0.002148, 0.0074965, 0.0461345");
-                    values ("0.266940089, 0.256147254, 0.264347839", \
-                            "0.264798292, 0.259134937, 0.265627909");
                 }
             }
             timing () {
@@ -367,37 +360,52 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.765679, 0.772098, 0.787777, 0.817043, 0.845744, 0.867867, 0.925672, 0.976656, 1.28428", \
                             "0.921131, 0.925937, 0.938306, 0.964485, 0.992597, 1.01477, 1.07309, 1.12447, 1.43271");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_5x6") {
                     sigma_type : "early";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.010146692, 0.0102853174, 0.0123102434", \
-                            "0.0121465651, 0.0122643986, 0.012766483");
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.00900906205, 0.00927783408, 0.00967960916, 0.0120014269, 0.0126193308, 0.0174680304", \
+                            "0.00997145562, 0.0101060148, 0.0102629268, 0.0122995573, 0.0125879782, 0.0172461615", \
+                            "0.0120765058, 0.0121466366, 0.0122644547, 0.0127697069, 0.0129189173, 0.0168085869", \
+                            "0.0184049642, 0.018146069, 0.0167715244, 0.0136266035, 0.014774527, 0.0180625517", \
+                            "0.0240425029, 0.0230339404, 0.0208521379, 0.0188456461, 0.0196774598, 0.0223877148");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_5x6") {
                     sigma_type : "late";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0102039478, 0.0110127544, 0.012535979", \
-                            "0.0120826657, 0.0128994553, 0.0133251393");
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.010352287, 0.0104953362, 0.0110475611, 0.0123583917, 0.0124302963, 0.0141395837", \
+                            "0.00997200344, 0.010246409, 0.0110332439, 0.0125549763, 0.0126825043, 0.0145407049", \
+                            "0.0118106105, 0.0120824622, 0.012899303, 0.0133293849, 0.0136502485, 0.01600579", \
+                            "0.0186928315, 0.0183963865, 0.0175515413, 0.0143391907, 0.0158548775, 0.0180511745", \
+                            "0.0207028629, 0.0204368146, 0.020092933, 0.0193723178, 0.0208012392, 0.0222536314");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.0101753199, 0.0106490359, 0.0124231112", \
-                            "0.0121146154, 0.0125819269, 0.0130458111");
+                ocv_std_dev_cell_fall ("delay_template_5x6") {
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.00968067455, 0.00988658516, 0.0103635851, 0.0121799093, 0.0125248136, 0.015803807", \
+                            "0.00997172953, 0.0101762119, 0.0106480854, 0.0124272668, 0.0126352412, 0.0158934332", \
+                            "0.0119435582, 0.0121145494, 0.0125818788, 0.0130495459, 0.0132845829, 0.0164071884", \
+                            "0.0185488978, 0.0182712277, 0.0171615329, 0.0139828971, 0.0153147022, 0.0180568631", \
+                            "0.0223726829, 0.0217353775, 0.0204725354, 0.019108982, 0.0202393495, 0.0223206731");
                 }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("8.58837806e-05, 0.00109115555, 0.000338603387", \
-                            "-9.58490682e-05, 0.000952585054, 0.000837984482");
+                ocv_mean_shift_cell_fall ("delay_template_5x6") {
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.0020148375, 0.00182625323, 0.00205192788, 0.000535447317, -0.000283551737, -0.00499267", \
+                            "8.21732739e-07, 0.000210591281, 0.00115547555, 0.000383128387, 0.000141789213, -0.0040581849", \
+                            "-0.000398842971, -9.62615682e-05, 0.000952272554, 0.000839516982, 0.00109699674, -0.00120419531", \
+                            "0.000431801015, 0.000375476332, 0.00117002529, 0.00106888076, 0.00162052586, -1.70657265e-05", \
+                            "-0.00500946, -0.00389568867, -0.00113880742, 0.000790007572, 0.00168566916, -0.000201125");
                 }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.213282654, 0.211670106, 0.173311181", \
-                            "0.179744332, 0.193420051, -0.0145357157");
+                ocv_skewness_cell_fall ("delay_template_5x6") {
+                    index_1 ("0.01, 0.067661, 0.4, 0.95, 1.5");
+                    index_2 ("0.0005, 0.002143, 0.007511, 0.046132, 0.2986445, 0.551157");
+                    values ("0.217108168, 0.219341053, 0.219085243, 0.19971711, 0.190887916, 0.240927621", \
+                            "0.210469851, 0.211886054, 0.210977652, 0.174994226, 0.183569175, 0.235814866", \
+                            "0.180064365, 0.179743315, 0.193425684, -0.014323653, 0.156100979, 0.212395534", \
+                            "-0.0480784479, -0.0931799451, -0.192013795, -0.00954127839, 0.111825644, 0.162721326", \
+                            "-0.283703987, -0.255829101, -0.160642192, 0.0701078676, 0.105512251, 0.133548809");
                 }
                 fall_transition ("delay_template_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
@@ -411,38 +419,6 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                             "0.0650062, 0.0676388, 0.0732958, 0.0820553, 0.0918764, 0.103663, 0.152715, 0.207844, 0.596259", \
                             "0.0698743, 0.0710599, 0.0737338, 0.0783033, 0.0877071, 0.101069, 0.151993, 0.207523, 0.596236", \
                             "0.0645066, 0.0644708, 0.0647138, 0.0707696, 0.0850602, 0.100495, 0.153166, 0.208982, 0.596775");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00196143744, 0.00197445284, 0.00175289556", \
-                            "0.00212779656, 0.0021999567, 0.00316570066");
-                }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00218353067, 0.00253716224, 0.00175272608", \
-                            "0.00220503106, 0.00273775881, 0.00346497919");
-                }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.00207248405, 0.00225580754, 0.00175281082", \
-                            "0.00216641381, 0.00246885776, 0.00331533992");
-                }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.000333139848, 0.000844064101, -2.5422067e-07", \
-                            "0.000115851743, 0.000806703163, 0.000448917796");
-                }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.067661, 0.4");
-                    index_2 ("0.002143, 0.007511, 0.046132");
-                    values ("0.241542182, 0.263044926, -0.144247029", \
-                            "0.277123113, 0.196788329, -0.9752436");
                 }
             }
         }

@@ -7,8 +7,8 @@
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1
    sigma samples   400
    sigma seeds     from 1000
-   sigma date      2026-12-20
-   sigma commit    7d50e43afa96-modified
+   sigma date      2026-12-21
+   sigma commit    b722b0ce0c3e
    sigma command   urvary mc --corner tt_025C_1v80 --samples 400 --seed-base 1000 sky130_fd_sc_hd__dlxtp_1
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
@@ -64,11 +64,17 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("delay_template_2x3") {
+    lu_table_template ("delay_template_4x5") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3, 4, 5");
+    }
+    lu_table_template ("delay_template_5x5") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5");
+        index_2 ("1, 2, 3, 4, 5");
     }
     lu_table_template ("delay_template_7x7") {
         variable_1 : "input_net_transition";
@@ -100,7 +106,9 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
     urvary_sigma_samples : 400;
     urvary_sigma_seed_first : 1000;
     urvary_sigma_seed_last : 1399;
-    urvary_statistics_sha256 : "f352ffc8b24b607841189344d6acdced8e8fd1a082c9cb6ce9306a6d9ffc7621";
+    urvary_statistics_sha256 : "a2d2af750be618fd6549a61bc047bf0e2df4f79238f73aea69b752f0563fff45";
+    define (urvary_left_out, library, string);
+    urvary_left_out : "Q/GATE/rising_edge/rise_transition Q/D/combinational/cell_fall Q/D/combinational/rise_transition";
 
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
@@ -156,7 +164,8 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            /* timing from D (combinational) left out: listed in signoff/pending, cell_fall late sigma at the design point (0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the 200-sample rerun, +21.6 % against the 20 % bound, where a correct figure misses with a chance of 1.6 %; the library's own 400 samples give 8.54 ps there, so linear interpolation between the 10 and 80 fF grid loads adds about 6 % and the draw the rest (release run of 2026-12-20) */
+            /* sigma of timing from GATE (rising_edge) left out: rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (1.5 ns, 0.5 fF) is -0.124 against +0.379 in the rerun, a difference of 0.50 against the bound of 0.50 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
+            /* sigma of timing from D (combinational) left out: cell_fall: listed in signoff/pending, late sigma at the design point (0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the rerun, +21.5 % against the 20 % bound, where a correct figure misses with a chance of 0.11 %; the grid loads of 10 and 80 fF and their samples are those of the release of 2026-12-20, which missed here alike (release run of 2026-12-21); rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (0.052 ns, 0.5 fF) is -0.180 against +0.315 in the rerun, a difference of 0.50 against the bound of 0.47 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
             timing () {
                 related_pin : "GATE";
                 timing_sense : "non_unate";
@@ -172,37 +181,47 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
                             "0.404764, 0.412035, 0.42909, 0.471097, 0.578842, 0.85811, 1.58681", \
                             "0.453427, 0.460688, 0.477743, 0.519759, 0.62749, 0.906763, 1.63547");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_4x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0109628856, 0.0111880182, 0.0175721039", \
-                            "0.0155501815, 0.0157201363, 0.0207865355");
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.00771192704, 0.0077144758, 0.00802565958, 0.0159113255, 0.0284602613", \
+                            "0.010982817, 0.0109628856, 0.0111880182, 0.0175721039, 0.0292535119", \
+                            "0.0155827544, 0.0155501815, 0.0157201363, 0.0207865355, 0.0313206812", \
+                            "0.075093185, 0.0750314896, 0.0750901063, 0.0762383661, 0.0797561182");
                 }
-                ocv_sigma_cell_rise ("delay_template_2x3") {
+                ocv_sigma_cell_rise ("delay_template_4x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0128206991, 0.0130457196, 0.020183555", \
-                            "0.0175940996, 0.0177652654, 0.0235848038");
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.00833887537, 0.00848730748, 0.00879884414, 0.0174378324, 0.030800328", \
+                            "0.0126938617, 0.0128206991, 0.0130457196, 0.020183555, 0.0326774953", \
+                            "0.017480902, 0.0175940996, 0.0177652654, 0.0235848038, 0.0349319367", \
+                            "0.0799250783, 0.0800146006, 0.0800701483, 0.0819761105, 0.0863081516");
                 }
-                ocv_std_dev_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0118917924, 0.0121168689, 0.0188778294", \
-                            "0.0165721406, 0.0167427008, 0.0221856697");
+                ocv_std_dev_cell_rise ("delay_template_4x5") {
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.0080254012, 0.00810089164, 0.00841225186, 0.0166745789, 0.0296302947", \
+                            "0.0118383394, 0.0118917924, 0.0121168689, 0.0188778294, 0.0309655036", \
+                            "0.0165318282, 0.0165721406, 0.0167427008, 0.0221856697, 0.0331263089", \
+                            "0.0775091316, 0.0775230451, 0.0775801273, 0.0791072383, 0.0830321349");
                 }
-                ocv_mean_shift_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00278672027, 0.0027865521, 0.00391717671", \
-                            "0.00306587708, 0.00306769354, 0.00419740236");
+                ocv_mean_shift_cell_rise ("delay_template_4x5") {
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.0009404225, 0.00115924752, 0.00115977684, 0.00228976046, 0.0035101", \
+                            "0.00256656704, 0.00278672027, 0.0027865521, 0.00391717671, 0.00513597511", \
+                            "0.00284722147, 0.00306587708, 0.00306769354, 0.00419740236, 0.00541688327", \
+                            "0.00724784, 0.00747466654, 0.0074700629, 0.00860661668, 0.00982805");
                 }
-                ocv_skewness_cell_rise ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("-0.0888955447, -0.064872752, -0.0371034908", \
-                            "-0.0749830354, -0.0589769165, -0.0234592057");
+                ocv_skewness_cell_rise ("delay_template_4x5") {
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("-0.0172752289, -0.0130391184, 0.00575231949, -0.0455294163, -0.0888159619", \
+                            "-0.0926861688, -0.0888955447, -0.064872752, -0.0371034908, -0.0859967959", \
+                            "-0.0777441495, -0.0749830354, -0.0589769165, -0.0234592057, -0.0731896778", \
+                            "0.000926561961, 0.00130919561, 0.00352618172, 0.0174812578, 0.019616337");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -215,38 +234,6 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
                             "0.0262038, 0.0333948, 0.0537189, 0.110151, 0.261238, 0.657709, 1.6957", \
                             "0.0261073, 0.0334886, 0.0536897, 0.110137, 0.261239, 0.657695, 1.6957");
                 }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
-                    sigma_type : "early";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000700641247, 0.0025585568, 0.0184986193", \
-                            "0.000674995105, 0.00256278009, 0.0184981942");
-                }
-                ocv_sigma_rise_transition ("delay_template_2x3") {
-                    sigma_type : "late";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000630095955, 0.0026915087, 0.0196631565", \
-                            "0.000651644528, 0.00268569571, 0.0196634511");
-                }
-                ocv_std_dev_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000665368601, 0.00262503275, 0.0190808879", \
-                            "0.000663319816, 0.0026242379, 0.0190808227");
-                }
-                ocv_mean_shift_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("-0.000105817939, 0.000199427848, 0.00174680581", \
-                            "-3.50258651e-05, 0.000184373424, 0.00174788543");
-                }
-                ocv_skewness_rise_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("-0.0514873737, -0.110349635, -0.115767799", \
-                            "-0.0751147962, -0.112378788, -0.115723547");
-                }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
@@ -258,37 +245,52 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
                             "0.378135, 0.383362, 0.394326, 0.416638, 0.465729, 0.587693, 0.905555", \
                             "0.418837, 0.424058, 0.435007, 0.457331, 0.506424, 0.628386, 0.946251");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_5x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00925788106, 0.00951124447, 0.01503007", \
-                            "0.014324111, 0.0144899364, 0.0185498568");
+                    index_1 ("0.01, 0.08, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.0054596441, 0.0054350585, 0.0058817218, 0.0134189472, 0.0246328465", \
+                            "0.00671176806, 0.00667234117, 0.00703110317, 0.0137912742, 0.0244886113", \
+                            "0.00931861995, 0.00925788106, 0.00951124447, 0.01503007, 0.0248966924", \
+                            "0.014402696, 0.014324111, 0.0144899364, 0.0185498568, 0.0270370886", \
+                            "0.0736774817, 0.0735765578, 0.0736047087, 0.074268215, 0.0764946611");
                 }
-                ocv_sigma_cell_fall ("delay_template_2x3") {
+                ocv_sigma_cell_fall ("delay_template_5x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0111426402, 0.011413759, 0.0173237398", \
-                            "0.0163804542, 0.016564022, 0.0210268276");
+                    index_1 ("0.01, 0.08, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.0059251841, 0.00611670023, 0.00657728322, 0.0143613334, 0.0249742632", \
+                            "0.00759535546, 0.00777102512, 0.00814474442, 0.0152628177, 0.0258599831", \
+                            "0.0109858449, 0.0111426402, 0.011413759, 0.0173237398, 0.0273974033", \
+                            "0.0162326361, 0.0163804542, 0.016564022, 0.0210268276, 0.0299541864", \
+                            "0.0784224284, 0.0785471237, 0.0785894667, 0.0796563198, 0.0825237444");
                 }
-                ocv_std_dev_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0102002606, 0.0104625017, 0.0161769049", \
-                            "0.0153522826, 0.0155269792, 0.0197883422");
+                ocv_std_dev_cell_fall ("delay_template_5x5") {
+                    index_1 ("0.01, 0.08, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.0056924141, 0.00577587936, 0.00622950251, 0.0138901403, 0.0248035549", \
+                            "0.00715356176, 0.00722168315, 0.00758792379, 0.014527046, 0.0251742972", \
+                            "0.0101522324, 0.0102002606, 0.0104625017, 0.0161769049, 0.0261470479", \
+                            "0.015317666, 0.0153522826, 0.0155269792, 0.0197883422, 0.0284956375", \
+                            "0.076049955, 0.0760618408, 0.0760970877, 0.0769622674, 0.0795092028");
                 }
-                ocv_mean_shift_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.00282713874, 0.00285377184, 0.00344050482", \
-                            "0.00308451486, 0.0031111285, 0.00371545624");
+                ocv_mean_shift_cell_fall ("delay_template_5x5") {
+                    index_1 ("0.01, 0.08, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.00069831, 0.0010224626, 0.00104334213, 0.00141357925, 0.000512125", \
+                            "0.00132538111, 0.00164802593, 0.00167046188, 0.00220731518, 0.00205705774", \
+                            "0.00250083742, 0.00282713874, 0.00285377184, 0.00344050482, 0.00375106632", \
+                            "0.00274491011, 0.00308451486, 0.0031111285, 0.00371545624, 0.00437564675", \
+                            "0.00711742, 0.00745584887, 0.00747713703, 0.0080821572, 0.009043625");
                 }
-                ocv_skewness_cell_fall ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.0525509816, 0.0766345515, 0.175735663", \
-                            "0.011160827, 0.0275473655, 0.127781845");
+                ocv_skewness_cell_fall ("delay_template_5x5") {
+                    index_1 ("0.01, 0.08, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.220870316, 0.220722978, 0.219647264, 0.217430453, 0.21983127", \
+                            "0.157486318, 0.161678873, 0.178036236, 0.208650911, 0.213001728", \
+                            "0.0477586963, 0.0525509816, 0.0766345515, 0.175735663, 0.195943755", \
+                            "0.0084897176, 0.011160827, 0.0275473655, 0.127781845, 0.165404046", \
+                            "0.014866191, 0.0151508784, 0.0175191608, 0.0412621474, 0.0624328845");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -301,37 +303,180 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
                             "0.0183399, 0.0218763, 0.030487, 0.051958, 0.109267, 0.266469, 0.684183", \
                             "0.0181157, 0.0218382, 0.0305417, 0.0519403, 0.109255, 0.266485, 0.68418");
                 }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
+                ocv_sigma_fall_transition ("delay_template_4x5") {
                     sigma_type : "early";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000446398694, 0.0018702583, 0.0150531205", \
-                            "0.000443360101, 0.00186005958, 0.0150561236");
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.000322111911, 0.00043855614, 0.00187641995, 0.0150516805, 0.029816216", \
+                            "0.000301276868, 0.000446398694, 0.0018702583, 0.0150531205, 0.0298161095", \
+                            "0.000260161001, 0.000443360101, 0.00186005958, 0.0150561236, 0.0298167611", \
+                            "0.000228296539, 0.000450382217, 0.0018624912, 0.0150576114, 0.0298171945");
                 }
-                ocv_sigma_fall_transition ("delay_template_2x3") {
+                ocv_sigma_fall_transition ("delay_template_4x5") {
                     sigma_type : "late";
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000529420154, 0.00191696669, 0.015826612", \
-                            "0.000522779105, 0.0019252512, 0.0158235076");
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.000248592244, 0.000516371768, 0.00191504409, 0.0158266108, 0.031561191", \
+                            "0.000264752864, 0.000529420154, 0.00191696669, 0.015826612, 0.0315602297", \
+                            "0.000305345656, 0.000522779105, 0.0019252512, 0.0158235076, 0.0315602792", \
+                            "0.000331885373, 0.000518676555, 0.00192378433, 0.0158229688, 0.0315601778");
                 }
-                ocv_std_dev_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000487909424, 0.00189361249, 0.0154398662", \
-                            "0.000483069603, 0.00189265539, 0.0154398156");
+                ocv_std_dev_fall_transition ("delay_template_4x5") {
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.000285352078, 0.000477463954, 0.00189573202, 0.0154391457, 0.0306887035", \
+                            "0.000283014866, 0.000487909424, 0.00189361249, 0.0154398662, 0.0306881696", \
+                            "0.000282753329, 0.000483069603, 0.00189265539, 0.0154398156, 0.0306885202", \
+                            "0.000280090956, 0.000484529386, 0.00189313776, 0.0154402901, 0.0306886862");
                 }
-                ocv_mean_shift_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.000124532189, 7.00625937e-05, 0.0011602373", \
-                            "0.000119128506, 9.77874287e-05, 0.00115107601");
+                ocv_mean_shift_fall_transition ("delay_template_4x5") {
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("-0.0001102795, 0.000116723442, 5.79362154e-05, 0.00116239544, 0.0026174625", \
+                            "-5.47860061e-05, 0.000124532189, 7.00625937e-05, 0.0011602373, 0.00261618029", \
+                            "6.77769824e-05, 0.000119128506, 9.77874287e-05, 0.00115107601, 0.00261527715", \
+                            "0.00015538325, 0.000102441507, 9.1939695e-05, 0.00114803615, 0.002614475");
                 }
-                ocv_skewness_fall_transition ("delay_template_2x3") {
-                    index_1 ("0.15, 0.25");
-                    index_2 ("0.002, 0.01, 0.08");
-                    values ("0.30007848, 0.295031826, 0.225977625", \
-                            "0.375327045, 0.283239855, 0.226096245");
+                ocv_skewness_fall_transition ("delay_template_4x5") {
+                    index_1 ("0.01, 0.15, 0.25, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.164807557, 0.336900399, 0.292619283, 0.226056836, 0.224513865", \
+                            "0.246947631, 0.30007848, 0.295031826, 0.225977625, 0.224455659", \
+                            "0.160961917, 0.375327045, 0.283239855, 0.226096245, 0.224468544", \
+                            "0.208921076, 0.333989385, 0.289904984, 0.226057727, 0.224486003");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_7x7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
+                    values ("0.310383, 0.317649, 0.334692, 0.376691, 0.484432, 0.763703, 1.49241", \
+                            "0.314875, 0.322135, 0.339192, 0.381182, 0.488926, 0.768196, 1.4969", \
+                            "0.325175, 0.332438, 0.349492, 0.391481, 0.499227, 0.778496, 1.5072", \
+                            "0.343996, 0.351263, 0.368306, 0.410304, 0.518046, 0.797315, 1.52602", \
+                            "0.368366, 0.37562, 0.392656, 0.43467, 0.542403, 0.821675, 1.55038", \
+                            "0.392991, 0.400242, 0.417306, 0.459298, 0.56704, 0.846309, 1.57502", \
+                            "0.400853, 0.408115, 0.425171, 0.467161, 0.574906, 0.854174, 1.58289");
+                }
+                ocv_sigma_cell_rise ("delay_template_4x5") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.00781510836, 0.00782308287, 0.00812969319, 0.0159961169, 0.0285409623", \
+                            "0.0082777778, 0.00828357968, 0.00858084879, 0.016255763, 0.0287027881", \
+                            "0.0112416529, 0.0112305483, 0.0114682309, 0.0178900627, 0.0295614994", \
+                            "0.0707326332, 0.070682106, 0.0707684169, 0.0722617487, 0.0762853266");
+                }
+                ocv_sigma_cell_rise ("delay_template_4x5") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.00823982336, 0.00838653657, 0.00869814143, 0.0173178197, 0.0306759623", \
+                            "0.00873606721, 0.00887957139, 0.00918373285, 0.0176104473, 0.0308723442", \
+                            "0.0126805507, 0.0128097347, 0.0130519533, 0.0202280194, 0.0327143008", \
+                            "0.0730805799, 0.0731702004, 0.0732616484, 0.0755055216, 0.0803387266");
+                }
+                ocv_std_dev_cell_rise ("delay_template_4x5") {
+                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.00802746586, 0.00810480972, 0.00841391731, 0.0166569683, 0.0296084623", \
+                            "0.0085069225, 0.00858157554, 0.00888229082, 0.0169331051, 0.0297875662", \
+                            "0.0119611018, 0.0120201415, 0.0122600921, 0.0190590411, 0.0311379001", \
+                            "0.0719066065, 0.0719261532, 0.0720150326, 0.0738836351, 0.0783120266");
+                }
+                ocv_mean_shift_cell_rise ("delay_template_4x5") {
+                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.0006370725, 0.000845180548, 0.000852672368, 0.00198255418, 0.0032025", \
+                            "0.00068743411, 0.000893987558, 0.000904326092, 0.00203202659, 0.00325433411", \
+                            "0.00215834667, 0.00236877961, 0.00237558351, 0.00350693504, 0.00472920199", \
+                            "0.00352192, 0.00373214162, 0.00373984716, 0.00486565927, 0.0060801");
+                }
+                ocv_skewness_cell_rise ("delay_template_4x5") {
+                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.195535969, 0.19542157, 0.182535671, -0.0240758164, -0.0808566914", \
+                            "0.186231803, 0.187851872, 0.184178054, -0.0110901836, -0.0766849591", \
+                            "0.162276055, 0.165395936, 0.177285827, 0.0479245517, -0.0520119447", \
+                            "0.329933919, 0.330325279, 0.332719488, 0.33376028, 0.29702534");
+                }
+                rise_transition ("delay_template_7x7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
+                    values ("0.026208, 0.03339, 0.0537057, 0.110147, 0.26123, 0.657703, 1.6957", \
+                            "0.0261235, 0.0334461, 0.0537445, 0.110138, 0.261227, 0.657704, 1.6957", \
+                            "0.0261638, 0.0334221, 0.0537449, 0.110142, 0.261225, 0.657703, 1.6957", \
+                            "0.0262151, 0.033397, 0.0537126, 0.110147, 0.261233, 0.657707, 1.69571", \
+                            "0.0261349, 0.0334201, 0.0536722, 0.110134, 0.261241, 0.6577, 1.6957", \
+                            "0.0260826, 0.0334879, 0.0537428, 0.110132, 0.261231, 0.657714, 1.69571", \
+                            "0.0261664, 0.0334325, 0.0537495, 0.110143, 0.26123, 0.657712, 1.69571");
+                }
+                cell_fall ("delay_template_7x7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
+                    values ("0.210577, 0.215798, 0.226757, 0.249119, 0.29831, 0.420345, 0.738007", \
+                            "0.215518, 0.220726, 0.231699, 0.254036, 0.303221, 0.425263, 0.742938", \
+                            "0.228564, 0.23375, 0.244679, 0.267022, 0.31619, 0.43824, 0.755948", \
+                            "0.260447, 0.265617, 0.276522, 0.298841, 0.347992, 0.470043, 0.787823", \
+                            "0.32307, 0.328233, 0.339126, 0.361427, 0.410562, 0.532613, 0.850509", \
+                            "0.425166, 0.430332, 0.441212, 0.463517, 0.512645, 0.634684, 0.952661", \
+                            "0.592441, 0.597615, 0.608515, 0.630825, 0.679959, 0.801989, 1.11997");
+                }
+                fall_transition ("delay_template_7x7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
+                    values ("0.0179183, 0.0214386, 0.03021, 0.0518579, 0.1092, 0.266478, 0.684181", \
+                            "0.0179952, 0.0215562, 0.0302253, 0.0518831, 0.109224, 0.266473, 0.684183", \
+                            "0.0177977, 0.0216171, 0.0303704, 0.0518556, 0.109233, 0.266477, 0.684177", \
+                            "0.0178536, 0.0215369, 0.0303385, 0.0518146, 0.109208, 0.26648, 0.68418", \
+                            "0.0179043, 0.021514, 0.0302841, 0.0518426, 0.109194, 0.266481, 0.68418", \
+                            "0.0179442, 0.0215009, 0.0303956, 0.0518782, 0.109195, 0.266483, 0.684186", \
+                            "0.0180058, 0.0215744, 0.0303154, 0.0519217, 0.109231, 0.266484, 0.684184");
+                }
+                ocv_sigma_fall_transition ("delay_template_4x5") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.000288321919, 0.000428324503, 0.00187693945, 0.0150527412, 0.0298175262", \
+                            "0.000254163562, 0.000481118564, 0.00187992659, 0.0150544956, 0.0298163759", \
+                            "0.000269170824, 0.000463621432, 0.00187005481, 0.0150558107, 0.029817256", \
+                            "0.000278979594, 0.000431209748, 0.00187256224, 0.0150566779, 0.0298185374");
+                }
+                ocv_sigma_fall_transition ("delay_template_4x5") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.000306827919, 0.000591485401, 0.00193385395, 0.01582463, 0.0315593445", \
+                            "0.000345507323, 0.000540000851, 0.00193727938, 0.0158246809, 0.0315605669", \
+                            "0.000330896824, 0.000555370536, 0.00194813135, 0.015824269, 0.0315598415", \
+                            "0.000311093094, 0.000573091311, 0.00193068823, 0.0158234105, 0.0315604924");
+                }
+                ocv_std_dev_fall_transition ("delay_template_4x5") {
+                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.000297574919, 0.000509904952, 0.0019053967, 0.0154386856, 0.0306884354", \
+                            "0.000299835443, 0.000510559708, 0.00190860298, 0.0154395882, 0.0306884714", \
+                            "0.000300033824, 0.000509495984, 0.00190909308, 0.0154400399, 0.0306885488", \
+                            "0.000295036344, 0.000502150529, 0.00190162523, 0.0154400442, 0.0306895149");
+                }
+                ocv_mean_shift_fall_transition ("delay_template_4x5") {
+                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("2.7759e-05, 0.000244741347, 8.53717492e-05, 0.00115783317, 0.0026127275", \
+                            "0.000137015642, 8.83234297e-05, 8.60291866e-05, 0.00115527801, 0.00261628653", \
+                            "9.25890001e-05, 0.000137623655, 0.000117114804, 0.00115268732, 0.00261387835", \
+                            "4.817025e-05, 0.000212822344, 8.718898e-05, 0.00115009898, 0.0026129325");
+                }
+                ocv_skewness_fall_transition ("delay_template_4x5") {
+                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
+                    values ("0.129052204, 0.401080055, 0.291318654, 0.226144519, 0.224437851", \
+                            "0.274772425, 0.328855987, 0.285833032, 0.226058942, 0.224438663", \
+                            "0.293190286, 0.329736528, 0.284085001, 0.226003812, 0.22444242", \
+                            "0.279767324, 0.377779677, 0.291389921, 0.226023196, 0.224448298");
                 }
             }
         }
