@@ -285,46 +285,68 @@ on ``cell_rise`` and 54.4 ps on ``cell_fall``. The released tables,
 interpolated there, lie within -7.7 to +10.1 % of that run on every early,
 late and std dev figure of the four tables, against -60 to -22 % before.
 
-dlxtp_1 D to Q is left out of the written files and stands in
-``signoff/pending``. Its ``cell_fall`` late sigma at the design point
-(0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the rerun, 21.6 % above it,
-where a correct figure misses with a chance of 1.6 %. The library's own 400
-samples give 8.54 ps at that point, so the linear interpolation between the
-10 fF and 80 fF grid loads accounts for about 6 % of the error.
-
-``urvary verify`` judged 290 figures of the LVF form and none missed: 70 std
-dev, 70 early, 70 late and 70 mean figures at the grid and design points, and
-the skewness of 10 tables. The worst of each kind is given below. The number of
-misses to expect by sampling alone was 0.35.
+``urvary verify`` judged 870 figures of the LVF form: 213 std dev, 213 early,
+213 late and 213 mean figures at 145 grid points, 6 design points and 16
+midpoint checks, the skewness of 9 tables and the range of 9 tables. None
+missed, and the least sigma over any declared range was 0.23 ps. The number
+of misses to expect by sampling alone was 1.42, and 1.17 for the 435 figures of
+the released file. The worst of each kind is given below.
 
 ========== ============================================ ============ ============ =====================
 Figure     Worst point                                  Written      Rerun        Error
 ========== ============================================ ============ ============ =====================
-std dev    dlxtp_1 GATE to Q fall slew, 0.15 ns, 80 fF   15.44 ps     14.13 ps     +9.3 %
-early      dlxtp_1 GATE to Q rise, 0.15 ns, 80 fF        17.57 ps     19.58 ps     -10.3 %
-late       dlxtp_1 GATE to Q fall slew, 0.25 ns, 30 fF   5.90 ps      5.23 ps      +12.7 %
-mean       dlxtp_1 GATE to Q fall slew, 0.25 ns, 30 fF   137.0 ps     136.4 ps     +0.4 %
-skewness   dlxtp_1 GATE to Q fall slew, 0.25 ns, 2 fF    0.375        0.007        0.70 of its bound
+std dev    dlxtp_1 GATE to Q fall, midpoint 10 ps,       10.06 ps     8.49 ps      +18.5 %
+           45 fF
+early      dfrtp_4 CLK to Q fall, midpoint 10 ps,        15.52 ps     13.04 ps     +19.0 %
+           298.6 fF
+late       dlxtp_1 GATE to Q fall, midpoint 10 ps,       10.47 ps     8.73 ps      +20.0 %, within
+           45 fF                                                                   the bound
+mean       dlxtp_1 D to Q rise, 1.5 ns, 0.5 fF           404.4 ps     398.6 ps     +1.5 %
+skewness   dlxtp_1 D to Q rise, 1.5 ns, 80 fF            0.334        -0.030       0.77 of its bound
 ========== ============================================ ============ ============ =====================
 
-At the six grid points of dfrtp_4 CLK to Q rise, OpenSTA's late arrival was
-run on the released file in ``normal`` mode and on the LVF form in
-``skew_normal`` mode, and compared with the fitted 99.865 % point of the
-rerun. The released file lies 2.3 to 3.6 ps below that point, and the LVF form
-in ``skew_normal`` mode 4.4 to 6.0 ps above it. The first library, whose early
-and late sigma were taken from the fitted mean, lay 2.4 to 4.5 ps below it,
-and the LVF form read in ``normal`` mode, where OpenSTA takes the std dev and
-drops the shift, 7.3 to 8.7 ps below it. The released file read in
-``skew_normal`` mode gives the nominal value alone, 57 to 65 ps below it,
-because that mode ignores ``ocv_sigma`` groups.
+Before five sigma tables were left out, the same run missed at ten figures of
+the LVF form. Each table below is left out of both forms of the written file
+and stands in ``signoff/pending`` with its error. Its arc keeps its nominal
+tables and its other sigma tables, and the file names it in the library
+attribute ``urvary_left_out``.
 
-The timed path from ``stage0/CLK`` to ``latch0/D`` (dfrtp_4 CLK to Q fall)
-has an OpenSTA POCV arrival of 529.3 ps with a sigma of 14.44 ps on the
-released files. The 1,000 ngspice samples of the committed path result (seeds
-9000 to 9999) give 528.0 ps and 14.25 ps, errors of +0.3 % and +1.4 % against
-the 10 % bound of that check. The check now judges two paths in both POCV
-modes, and that result is to be made again in its new form; the Timed Path
-Check note gives the method and the figures of a 100-sample run of both paths.
+========= ========== ================= ================================================ ===============
+Cell      Arc        Table             Miss                                             Chance printed
+========= ========== ================= ================================================ ===============
+dfrtp_4   CLK to Q   fall_transition   early 5.14 ps against 3.93 ps (+30.6 %) at the   0.07 %
+                                       midpoint 10 ps, 172.4 fF
+dfrtp_4   RESET_B    fall_transition   std dev 3.44 ps against 1.51 ps (+128 %) at      0.03 % or less
+                                       0.675 ns, 0.5 fF, and 7.20 against 3.84 ps
+                                       (+87 %) at 1.5 ns, 172.4 fF
+dlxtp_1   D to Q     cell_fall         late 9.08 ps against 7.47 ps (+21.5 %) at the    0.11 %
+                                       design point 0.115 ns, 30 fF
+dlxtp_1   GATE to Q  rise_transition   skewness -0.124 against +0.379 at 1.5 ns,        0.27 %
+                                       0.5 fF, beyond three spreads
+dlxtp_1   D to Q     rise_transition   skewness -0.180 against +0.315 at 52 ps,         0.27 %
+                                       0.5 fF, beyond three spreads
+========= ========== ================= ================================================ ===============
+
+The first two misses lie at midpoints of intervals that the refinement had
+split, which one round leaves untested. The D to Q ``cell_fall`` miss is the
+one of the release of 2026-12-20, because its design grid and samples did not
+change. The printed chance of a skewness miss is below the 1.0 to 2.3 % that
+simulated trials gave (``plan:miss:skewness_check``).
+
+Both timed paths were run with 1,000 samples (seeds 9000 to 9999) on the
+released files. All 16 gates passed, with 0.04 misses expected by sampling.
+The figures in ``normal`` mode are listed below; the Timed Path Check note
+gives both modes.
+
+=========== ======= ============ ============ ============== ============== ==============
+Path        Side    OpenSTA      Formula      Arrival error  Sigma part     Sigma part
+                    arrival (ns) arrival (ns)                OpenSTA (ps)   formula (ps)
+=========== ======= ============ ============ ============== ============== ==============
+Q fall      late    0.5727       0.5707       +0.34 %        +43.33         +42.48
+Q fall      early   0.4900       0.4852       +0.98 %        -39.32         -43.01
+Q rise      late    0.4902       0.4913       -0.22 %        +54.27         +56.48
+Q rise      early   0.3900       0.3812       +2.30 %        -46.00         -53.66
+=========== ======= ============ ============ ============== ============== ==============
 
 9. Verification
 ===============
