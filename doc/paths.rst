@@ -240,73 +240,69 @@ must be made again.
 9. Results
 ==========
 
-The committed result ``reports/path/tt_025C_1v80.json`` is still of form 1:
-the 1,000-sample run of the release run of 2026-12-20 on the 400-sample
-library, Q fall path only, ``normal`` mode only, judged then by comparing
-OpenSTA's mean and sigma with the samples' at 10 %. It is to be made again
-with the 1,000-sample command of section 10 when the library is next written,
-and until then the committed check of section 10 fails on it.
-
-The figures below come from the 100-sample run of 2026-12-21 (seeds 9000 to
-9099) on the committed 400-sample library, made by ``python3 -m urvary.cli
-path --samples 100 --write build/path/tt_025C_1v80.100.json``. It retried no
-run. The samples are summarised below.
+The committed result ``reports/path/tt_025C_1v80.json`` comes from the release
+run of 2026-12-21: 1,000 samples of both paths (seeds 9000 to 9999) on the
+released 400-sample library, made with the first command of section 10. It
+retried no run. The samples are summarised below.
 
 ================================= ============== ==============
 Figure                            Q fall         Q rise
 ================================= ============== ==============
 OpenSTA nominal (ns)              0.529332       0.435972
 ngspice nominal (ns)              0.528255       0.434862
-sample mean (ns)                  0.528336       0.435224
-sample std dev (ps)               13.596         18.143
-sample skewness                   +0.236         +0.165
+sample mean (ns)                  0.527987       0.436274
+sample std dev (ps)               14.248         18.356
+sample skewness                   +0.067         +0.232
 ================================= ============== ==============
 
-The gates of that run are listed below, sigma parts in ps. All 16 passed, and
-0.44 misses were to be expected by sampling alone.
+The gates are listed below, sigma parts in ps. All 16 passed, and 0.04 misses
+were to be expected by sampling alone.
 
 ======= =============== ===== ======== ======== ======== ======= ===========
 Path    Mode            Side  Arrival  OpenSTA  Formula  Error   Miss rate
                               error    sigma    sigma    (bound)
                                        part     part
 ======= =============== ===== ======== ======== ======== ======= ===========
-Q fall  ``normal``      late  +0.62 %  +43.33   +40.87   +2.46   2.24 %
-                                                         (8.17)
-Q fall  ``normal``      early +0.51 %  -39.32   -40.71   +1.39   0.95 %
-                                                         (8.14)
-Q fall  ``skew_normal`` late  -0.06 %  +43.73   +45.16   -1.42   13.43 %
-                                                         (9.03)
-Q fall  ``skew_normal`` early +1.31 %  -39.72   -44.99   +5.27   13.10 %
-                                                         (9.00)
-Q rise  ``normal``      late  +0.12 %  +54.27   +54.79   -0.52   1.38 %
-                                                         (10.96)
-Q rise  ``normal``      early +2.41 %  -46.00   -54.07   +8.07   0.73 %
-                                                         (10.81)
-Q rise  ``skew_normal`` late  +0.94 %  +62.32   +58.79   +3.52   4.93 %
-                                                         (11.76)
-Q rise  ``skew_normal`` early +1.36 %  -54.04   -58.07   +4.03   6.94 %
-                                                         (11.61)
+Q fall  ``normal``      late  +0.34 %  +43.33   +42.48   +0.86   0.00 %
+                                                         (8.50)
+Q fall  ``normal``      early +0.98 %  -39.32   -43.01   +3.69   0.00 %
+                                                         (8.60)
+Q fall  ``skew_normal`` late  +0.19 %  +43.73   +43.74   -0.01   1.11 %
+                                                         (8.75)
+Q fall  ``skew_normal`` early +1.16 %  -39.72   -44.28   +4.56   0.95 %
+                                                         (8.86)
+Q rise  ``normal``      late  -0.22 %  +54.27   +56.48   -2.21   0.00 %
+                                                         (11.30)
+Q rise  ``normal``      early +2.30 %  -46.00   -53.66   +7.66   0.00 %
+                                                         (10.73)
+Q rise  ``skew_normal`` late  +0.25 %  +62.32   +62.16   +0.16   0.64 %
+                                                         (12.43)
+Q rise  ``skew_normal`` early +1.71 %  -54.04   -59.34   +5.30   0.79 %
+                                                         (11.87)
 ======= =============== ===== ======== ======== ======== ======= ===========
 
 The miss rate is that of the sigma part; every arrival's rounds to 0.00 %.
 The Q rise early sigma part in ``normal`` mode is the closest to its bound, at
-0.75 of it, where its miss rate is 0.73 %: the library's std dev at the point
-is 16.711 ps against 18.143 ps of the samples, and its mean shift 4.139 ps
-against 0.362 ps. The ``skew_normal`` gates have the larger miss rates because
-the skewness of 100 samples spreads by about (6 / 100)^½ = 0.24 for normal
-samples, and 4 / 3 of that times the std dev enters the formula.
+0.71 of it, while its printed miss rate rounds to 0.00 %. The rate counts the
+sampling of the library's std dev and of the path samples only. The written
+mean shift there also carries the nominal table's own interpolation error
+(``plan:miss:nominal_grid_bias``), which the rate leaves out, so the rate
+understates the chance of a miss at that gate (``plan:miss:path_chance``).
 
-The finding of that run is given below, as OpenSTA's arrival less the fitted
-quantile.
+The finding is given below, as OpenSTA's arrival less the fitted quantile.
 
 ======= =============== ======================= =======================
 Path    Mode            Early against 0.135 %   Late against 99.865 %
 ======= =============== ======================= =======================
-Q fall  ``normal``      -1.12 ps (-0.23 %)      -0.61 ps (-0.11 %)
-Q fall  ``skew_normal`` -1.52 ps (-0.31 %)      -0.21 ps (-0.04 %)
-Q rise  ``normal``      +4.71 ps (+1.22 %)      -4.70 ps (-0.95 %)
-Q rise  ``skew_normal`` -3.33 ps (-0.87 %)      +3.34 ps (+0.68 %)
+Q fall  ``normal``      +3.73 ps (+0.77 %)      +0.59 ps (+0.10 %)
+Q fall  ``skew_normal`` +3.33 ps (+0.68 %)      +1.00 ps (+0.17 %)
+Q rise  ``normal``      +3.90 ps (+1.01 %)      -7.27 ps (-1.46 %)
+Q rise  ``skew_normal`` -4.15 ps (-1.07 %)      +0.77 ps (+0.15 %)
 ======= =============== ======================= =======================
+
+A 100-sample run of 2026-12-21 on the library of 2026-12-20 gave the same
+OpenSTA figures, because the path's design point lies on grid values that both
+libraries share.
 
 10. Use in CI
 =============
@@ -335,10 +331,9 @@ one (stale), one when the paths or their pins differ from the committed ones,
 and one for a missing or garbled file. Gate misses are printed even when the
 result is stale.
 
-The committed copy of the fresh CI run is to be
+The committed copy of the fresh CI run is
 ``reports/path/tt_025C_1v80.ci_sample.json``, which ``make ci-sample`` writes
-with the same command; it is not committed yet, because it is made on the
-library of the next release.
+with the same command on the released library.
 
 ``--no-gate`` prints the fresh run's gate lines but leaves its exit status to
 errors alone, because the accuracy gate of CI is the committed 1,000-sample
@@ -364,7 +359,7 @@ Each path holds one characterised arc, for the reason given in section 1, so
 the check does not test how sta combines the moments of two stages; the
 formula on the path samples stands in for the per-stage formula. The fresh CI
 copy is repeatable because its seeds are fixed, but with 100 samples a correct
-Liberty is expected to miss 0.44 gates by sampling alone on this library, which
+Liberty is expected to miss about 0.4 gates by sampling alone on this library, which
 is why the copy does not gate. The added end
 latch holds GATE low, as noted in section 3. The check covers tt_025C_1v80
 only.
