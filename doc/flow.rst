@@ -203,7 +203,7 @@ sigma is the sample mean plus or minus three std dev, which is what OpenSTA
 computes in ``normal`` mode from ``ocv_sigma`` groups. In ``skew_normal`` mode
 it reads the three moment groups instead (section 3 of the OpenSTA sigma note).
 A table whose early sigma is zero or negative at any point, which needs a mean
-shift beyond three std dev, is left out and its cell is listed in
+shift beyond three std dev, has its sigma left out and must be listed in
 ``signoff/pending``.
 
 Every written table carries separate early and late ``ocv_sigma`` groups on
