@@ -66,11 +66,9 @@ def test_missed_arc_listed_is_left_out(tmp_path, monkeypatch):
     assert result.exit_code == 0, result.output
     assert "left out" in result.output and "fall_transition" in result.output
     arcs, sigma, text = written_arcs(tmp_path)
-    assert ("CLK", "rising_edge") in arcs and ("RESET_B", "clear") in arcs
-    assert not [key for key in sigma if key[:2] == ("CLK", "rising_edge")]
-    assert ("CLK", "setup_rising", "rise_constraint") in sigma
-    assert "sigma of timing from CLK (rising_edge) left out" in text
-    assert "urvary_left_out : \"Q/CLK/rising_edge/cell_fall Q/CLK/rising_edge/cell_rise" in text
+    assert ("CLK", "rising_edge") not in arcs and ("RESET_B", "clear") in arcs
+    assert "timing from CLK (rising_edge) left out" in text
+    assert 'urvary_left_out : "Q/CLK/rising_edge";' in text
 
 
 def test_arc_listed_after_a_verify_miss_is_left_out(tmp_path, monkeypatch):
@@ -78,19 +76,30 @@ def test_arc_listed_after_a_verify_miss_is_left_out(tmp_path, monkeypatch):
     result = run(tmp_path, monkeypatch, f"{ROW}   cell_fall late +21.6 % at 0.115 ns, 30 fF\n")
     assert result.exit_code == 0, result.output
     arcs, sigma, text = written_arcs(tmp_path)
-    assert ("CLK", "rising_edge") in arcs
-    assert not [key for key in sigma if key[:2] == ("CLK", "rising_edge")]
+    assert ("CLK", "rising_edge") not in arcs
     assert "left out: listed in signoff/pending, cell_fall late +21.6 %" in text
 
 
-def test_table_listed_alone_leaves_out_that_sigma_only(tmp_path, monkeypatch):
+def test_delay_table_listed_alone_leaves_the_arc_out(tmp_path, monkeypatch):
+    # OpenSTA would time the edge without spread, so the whole arc goes
     build(tmp_path, omitted=False)
     result = run(tmp_path, monkeypatch, f"{ROW}/cell_fall   late +21.6 % at 0.115 ns\n")
     assert result.exit_code == 0, result.output
-    _, sigma, text = written_arcs(tmp_path)
+    arcs, _, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") not in arcs
+    assert 'urvary_left_out : "Q/CLK/rising_edge";' in text
+
+
+def test_transition_table_listed_alone_leaves_out_that_sigma_only(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{ROW}/fall_transition   early +30.6 % at 10 ps\n")
+    assert result.exit_code == 0, result.output
+    arcs, sigma, text = written_arcs(tmp_path)
     clock = {key[2] for key in sigma if key[:2] == ("CLK", "rising_edge")}
-    assert clock == {"cell_rise", "rise_transition", "fall_transition"}
-    assert 'urvary_left_out : "Q/CLK/rising_edge/cell_fall";' in text
+    assert ("CLK", "rising_edge") in arcs
+    assert clock == {"cell_rise", "cell_fall", "rise_transition"}
+    assert 'urvary_left_out : "Q/CLK/rising_edge/fall_transition";' in text
+    assert "fall_transition sigma of timing from CLK (rising_edge) left out" in text
 
 
 def test_omitted_table_listed_for_another_table_fails(tmp_path, monkeypatch):

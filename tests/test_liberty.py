@@ -584,3 +584,16 @@ def test_interpolate_bad_point_fails():
         liberty.interpolate(INDEX_1, INDEX_2, VALUES, float("nan"), 2.0)
     with pytest.raises(ValueError):
         liberty.interpolate(INDEX_1, INDEX_2, VALUES, 0.2, float("inf"))
+
+
+def test_omitted_delay_table_leaves_the_arc_out_whole(header, flop):
+    # OpenSTA 3.1.0 times an edge whose delay sigma is missing with no spread
+    # and no warning, so the arc must not be written at all
+    nominal, stats = flop
+    del stats["arcs"][0]["sigma"]["cell_fall"]
+    stats["arcs"][0]["omitted"] = {"cell_fall": "late +21.6 % at the design point"}
+    text = written(header, nominal, stats)
+    tables = sigma_tables(text, nominal["cell"])
+    assert not [table for table in tables if table["timing_type"] == "rising_edge"]
+    assert [table for table in tables if table["timing_type"] == "clear"]
+    assert 'urvary_left_out : "Q/CLK/rising_edge";' in text

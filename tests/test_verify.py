@@ -610,20 +610,64 @@ def test_garbled_check_row_fails(tmp_path, old, new, message):
         verify.read_rerun(path)
 
 
-def test_sigma_left_out_by_name_is_not_compared_and_unnamed_fails(tmp_path):
-    def leave_out(stats):
-        arc = stats["arcs"][0]
-        del arc["sigma"]["cell_rise"]
-        arc["omitted"] = {"cell_rise": "listed in signoff/pending"}
-    text = library(change=leave_out)
-    results = check(tmp_path, text)
-    assert not failed(results)
-    assert [item["table"] for item in results if item.get("reason", "").startswith(
-        "sigma left out")] == ["cell_rise"]
+ROW = f"left_out:{CELL}/tt_025C_1v80/Q/CLK/rising_edge"
 
-    # the same file without its list of left-out tables
+
+def leave_out_rise_slew(stats):
+    arc = stats["arcs"][0]
+    del arc["sigma"]["rise_transition"]
+    arc["omitted"] = {"rise_transition": "listed in signoff/pending"}
+
+
+def test_sigma_left_out_and_listed_is_not_compared(tmp_path):
+    text = library(change=leave_out_rise_slew)
+    for row in (ROW, f"{ROW}/rise_transition"):
+        results = check(tmp_path, text, pending={row})
+        assert not failed(results)
+        assert [item["table"] for item in results if item["figure"] == "left out"] == \
+            ["rise_transition"]
+
+
+def test_sigma_left_out_but_not_pending_fails(tmp_path):
+    text = library(change=leave_out_rise_slew)
+    for pending in (set(), {f"{ROW}/fall_transition"},
+                    {f"left_out:{CELL}/tt_025C_1v20/Q/CLK/rising_edge"}):
+        results = failed(check(tmp_path, text, pending=pending))
+        assert [item["reason"] for item in results] == [
+            "Q/CLK/rising_edge/rise_transition is left out of the file but not listed in "
+            "signoff/pending"]
+
+
+def test_sigma_missing_without_the_list_fails(tmp_path):
+    text = library(change=leave_out_rise_slew)
     bare = re.sub(r'\n\s*define \(urvary_left_out[^\n]*\n\s*urvary_left_out : [^\n]*', "", text)
     assert "urvary_left_out" not in bare
-    results = failed(check(tmp_path, bare))
+    results = failed(check(tmp_path, bare, pending={ROW}))
     assert [(item["table"], item["reason"]) for item in results] == \
-        [("cell_rise", "no early, late table")]
+        [("rise_transition", "no early, late table")]
+
+
+def test_listed_sigma_that_is_written_fails(tmp_path):
+    text = library().replace("define (urvary_sigma_samples",
+                             'define (urvary_left_out, library, string);\n'
+                             '    urvary_left_out : "Q/CLK/rising_edge/cell_rise";\n'
+                             '    define (urvary_sigma_samples', 1)
+    results = failed(check(tmp_path, text, pending={ROW}))
+    assert [(item["table"], item["reason"]) for item in results] == \
+        [("cell_rise", "listed in urvary_left_out, but its sigma is written")]
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(verify.VerifyError, match="pending list .* missing"):
+        verify.left_out_rows(tmp_path / "pending")
+
+
+def test_arc_left_out_whole_matches_a_row_of_one_of_its_tables():
+    library = {"library": f"urvary_{CELL}__tt_025C_1v80__lvf"}
+    arc = "Q/D/combinational"
+    assert verify.check_left_out(library, CELL, {arc},
+                                 {f"left_out:{CELL}/tt_025C_1v80/{arc}/cell_fall"}) == []
+    assert verify.check_left_out(library, CELL, {arc},
+                                 {f"left_out:{CELL}/tt_025C_1v80/{arc}x/cell_fall"}) != []
+    assert verify.check_left_out({"library": "other"}, CELL, {arc}, set()) == \
+        ["library name 'other' names no corner"]

@@ -347,17 +347,21 @@ def rerun_command(context, corner, samples, seed_base, arcs, report, library_rep
 @click.option("--report", default=None, type=click.Path(dir_okay=False),
               help="Also write the printed summary here, with the sample counts "
                    "(reports/verify/CORNER.txt in a release).")
+@click.option("--pending", default="signoff/pending", show_default=True,
+              type=click.Path(dir_okay=False),
+              help="Pending list whose left_out: rows must name every sigma left out.")
 @click.pass_context
-def verify_command(context, libraries, rerun, arcs, out, report):
+def verify_command(context, libraries, rerun, arcs, out, report, pending):
     """Each written sigma and moment against an independent rerun."""
     from . import verify
 
     chosen = {name for name in arcs.split(",") if name} or None
     try:
         report_rows = verify.read_rerun(Path(rerun))
+        rows = verify.left_out_rows(Path(pending))
         results = []
         for path in libraries:
-            results += verify.check_library(Path(path).read_text(), report_rows, chosen)
+            results += verify.check_library(Path(path).read_text(), report_rows, chosen, rows)
     except (verify.VerifyError, ValueError) as error:
         _fail(error)
 
@@ -393,6 +397,10 @@ def verify_command(context, libraries, rerun, arcs, out, report):
         ratio = f"{worst['error'] / worst['bound']:+.2f}" if worst else "-"
         lines.append(f"{kind:<9} {entry['judged']:>6} {entry['failed']:>6} {ratio:>11} "
                      f"{100 * entry['chance']:>6.2f}%  {where(worst) if worst else 'none'}")
+    gone = [f"{item['cell']} {item['related_pin']} to {item['pin']} {item['table']}"
+            for item in results if item["figure"] == "left out" and item["status"] != "fail"]
+    lines.append(f"left out: {'; '.join(gone) if gone else 'none'} (sigma tables listed in "
+                 f"signoff/pending)")
     ranges = [item for item in results if item["figure"] == "range"]
     lines.append(f"{'range':<9} {len(ranges):>6} "
                  f"{sum(item['status'] == 'fail' for item in ranges):>6}  least sigma over "

@@ -371,11 +371,17 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
         written = []
         arc_sigma = sigma.get(key, {"entries": {}, "omitted": {}})
 
-        # A sigma table that missed is left out and its nominal table kept, so
-        # that the arc can still be timed. A comment in its pin names it, and
-        # urvary_left_out lists it for urvary verify.
+        # A missed delay or constraint sigma leaves the arc out whole, because
+        # OpenSTA 3.1.0 would time that edge without spread and say nothing. A
+        # missed transition sigma alone is left out by itself: it changes no
+        # downstream delay there, only the reported slew. A comment in the pin
+        # names either, and urvary_left_out lists it for urvary verify.
         if arc_sigma["omitted"]:
-            left_out.append((arc, _reasons(arc_sigma["omitted"])))
+            whole = any(not name.endswith("_transition") for name in arc_sigma["omitted"])
+            left_out.append((arc, _reasons(arc_sigma["omitted"]),
+                             None if whole else sorted(arc_sigma["omitted"])))
+            if whole:
+                continue
         for name in NOMINAL_TABLES:
             if name not in tables:
                 continue
@@ -398,9 +404,10 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     _write_templates(out, header, templates)
     if stats is not None:
         _write_provenance(out, stats)
-        omitted = [f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}/{table}"
-                   for arc, _ in left_out for table in
-                   sorted(sigma[_arc_key(arc, 'left out')]["omitted"])]
+        omitted = []
+        for arc, _, tables in left_out:
+            item = f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}"
+            omitted += [item] if tables is None else [f"{item}/{table}" for table in tables]
         if omitted:
             out.line("define (urvary_left_out, library, string);")
             out.attribute("urvary_left_out", " ".join(omitted))
@@ -656,9 +663,10 @@ def _write_pin(out, pin, power, ground, arc_tables, left_out=()):
     if "related_ground_pin" not in pin:
         out.attribute("related_ground_pin", ground)
 
-    for arc, reasons in left_out:
+    for arc, reasons, tables in left_out:
         if arc["pin"] == name:
-            out.line(f"/* sigma of timing from {arc['related_pin']} ({arc['timing_type']}) left "
+            what = "timing" if tables is None else f"{', '.join(tables)} sigma of timing"
+            out.line(f"/* {what} from {arc['related_pin']} ({arc['timing_type']}) left "
                      f"out: {_text(reasons, 'left-out reason')} */")
     for arc, written in arc_tables:
         if arc["pin"] != name:

@@ -388,11 +388,41 @@ def check_range(groups: dict, span: tuple) -> dict:
             "load_pf": least[3], "pass": least[0] > 0.0}
 
 
-def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list[dict]:
+def left_out_rows(path: Path) -> set[str]:
+    """Keys of the left_out: rows of a pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise VerifyError(f"pending list {path} missing")
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.startswith("left_out:")}
+
+
+def check_left_out(library: dict, cell_name: str, listed: set[str], pending: set[str]) -> list[str]:
+    """Reasons why the file's urvary_left_out does not match the pending list."""
+    found = re.fullmatch(rf"urvary_{re.escape(cell_name)}__(\w+?)(?:__lvf)?", library["library"])
+    if not found:
+        return [f"library name {library['library']!r} names no corner"]
+    corner = found.group(1)
+    reasons = []
+    for item in sorted(listed):
+        # an arc left out whole needs a row for the arc or for one of its tables
+        parts = item.split("/")
+        arc = f"left_out:{cell_name}/{corner}/{'/'.join(parts[:3])}"
+        exact = f"left_out:{cell_name}/{corner}/{item}"
+        matched = exact in pending or arc in pending or (
+            len(parts) == 3 and any(row.startswith(arc + "/") for row in pending))
+        if len(parts) not in (3, 4) or not matched:
+            reasons.append(f"{item} is left out of the file but not listed in signoff/pending")
+    return reasons
+
+
+def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None,
+                  pending: set[str] | None = None) -> list[dict]:
     """Every sigma and moment of a written library against the rerun.
 
     arcs limits the check to those related pins; every other table is listed
-    as not compared.
+    as not compared. pending holds the left_out: rows that every sigma the
+    file leaves out must match.
     """
     library = read_tables(text)
     source = provenance(library["attributes"], library["library"])
@@ -400,6 +430,10 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
     left_out = set(library["attributes"].get("urvary_left_out", "").split())
     for cell_name, cell in library["cells"].items():
         check_independence(source, rerun.cells.get(cell_name), cell_name)
+        for reason in check_left_out(library, cell_name, left_out, pending or set()):
+            results.append({"cell": cell_name, "pin": "", "related_pin": "", "timing_type": "",
+                            "table": "", "figure": "left out", "point": "library",
+                            "status": "fail", "reason": reason})
         counts = (source["samples"], rerun.cells[cell_name].samples)
 
         for key, groups in _arc_tables(cell["tables"]).items():
@@ -412,10 +446,15 @@ def check_library(text: str, rerun: Rerun, arcs: set[str] | None = None) -> list
             moments = [name for name in MOMENTS if name in groups]
             needed = ("nominal", "early", "late") + (MOMENTS if moments else ())
             missing = [name for name in needed if name not in groups]
-            if "/".join(key) in left_out and missing == [name for name in needed
-                                                        if name != "nominal"]:
-                results.append({**base, "figure": "all", "status": "not compared",
-                                "reason": "sigma left out, listed in urvary_left_out"})
+            listed = "/".join(key) in left_out
+            if listed and missing == [name for name in needed if name != "nominal"]:
+                results.append({**base, "figure": "left out", "status": "not compared",
+                                "reason": "sigma left out, listed in urvary_left_out and "
+                                          "signoff/pending"})
+                continue
+            if listed:
+                results.append({**base, "figure": "all", "point": "table", "status": "fail",
+                                "reason": "listed in urvary_left_out, but its sigma is written"})
                 continue
             if missing:
                 results.append({**base, "figure": "all", "point": "table", "status": "fail",
