@@ -181,8 +181,8 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            /* sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
-            /* sigma of timing from RESET_B (clear) left out: fall_transition: listed in signoff/pending, std dev at the rerun midpoints of the intervals split at 0.95 ns and 298.6 fF is 3.44 ps against 1.51 ps at (0.675 ns, 0.5 fF), +128 %, and 7.20 ps against 3.84 ps at (1.5 ns, 172.4 fF), +87 %, with early and late missing alike, against the 1 ps bound; chance 0.03 % or less (release run of 2026-12-21) */
+            /* fall_transition sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
+            /* fall_transition sigma of timing from RESET_B (clear) left out: fall_transition: listed in signoff/pending, std dev at the rerun midpoints of the intervals split at 0.95 ns and 298.6 fF is 3.44 ps against 1.51 ps at (0.675 ns, 0.5 fF), +128 %, and 7.20 ps against 3.84 ps at (1.5 ns, 172.4 fF), +87 %, with early and late missing alike, against the 1 ps bound; chance 0.03 % or less (release run of 2026-12-21) */
             timing () {
                 related_pin : "CLK";
                 timing_sense : "non_unate";

@@ -108,7 +108,7 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
     urvary_sigma_seed_last : 1399;
     urvary_statistics_sha256 : "a2d2af750be618fd6549a61bc047bf0e2df4f79238f73aea69b752f0563fff45";
     define (urvary_left_out, library, string);
-    urvary_left_out : "Q/GATE/rising_edge/rise_transition Q/D/combinational/cell_fall Q/D/combinational/rise_transition";
+    urvary_left_out : "Q/GATE/rising_edge/rise_transition Q/D/combinational";
 
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
@@ -164,8 +164,8 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            /* sigma of timing from GATE (rising_edge) left out: rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (1.5 ns, 0.5 fF) is -0.124 against +0.379 in the rerun, a difference of 0.50 against the bound of 0.50 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
-            /* sigma of timing from D (combinational) left out: cell_fall: listed in signoff/pending, late sigma at the design point (0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the rerun, +21.5 % against the 20 % bound, where a correct figure misses with a chance of 0.11 %; the grid loads of 10 and 80 fF and their samples are those of the release of 2026-12-20, which missed here alike (release run of 2026-12-21); rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (0.052 ns, 0.5 fF) is -0.180 against +0.315 in the rerun, a difference of 0.50 against the bound of 0.47 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
+            /* rise_transition sigma of timing from GATE (rising_edge) left out: rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (1.5 ns, 0.5 fF) is -0.124 against +0.379 in the rerun, a difference of 0.50 against the bound of 0.50 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
+            /* timing from D (combinational) left out: cell_fall: listed in signoff/pending, late sigma at the design point (0.115 ns, 30 fF) is 9.08 ps against 7.47 ps in the rerun, +21.5 % against the 20 % bound, where a correct figure misses with a chance of 0.11 %; the grid loads of 10 and 80 fF and their samples are those of the release of 2026-12-20, which missed here alike (release run of 2026-12-21); rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (0.052 ns, 0.5 fF) is -0.180 against +0.315 in the rerun, a difference of 0.50 against the bound of 0.47 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
             timing () {
                 related_pin : "GATE";
                 timing_sense : "non_unate";
@@ -269,91 +269,6 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                             "0.000264752864, 0.000529420154, 0.00191696669, 0.015826612, 0.0315602297", \
                             "0.000305345656, 0.000522779105, 0.0019252512, 0.0158235076, 0.0315602792", \
                             "0.000331885373, 0.000518676555, 0.00192378433, 0.0158229688, 0.0315601778");
-                }
-            }
-            timing () {
-                related_pin : "D";
-                timing_sense : "positive_unate";
-                timing_type : "combinational";
-                cell_rise ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.310383, 0.317649, 0.334692, 0.376691, 0.484432, 0.763703, 1.49241", \
-                            "0.314875, 0.322135, 0.339192, 0.381182, 0.488926, 0.768196, 1.4969", \
-                            "0.325175, 0.332438, 0.349492, 0.391481, 0.499227, 0.778496, 1.5072", \
-                            "0.343996, 0.351263, 0.368306, 0.410304, 0.518046, 0.797315, 1.52602", \
-                            "0.368366, 0.37562, 0.392656, 0.43467, 0.542403, 0.821675, 1.55038", \
-                            "0.392991, 0.400242, 0.417306, 0.459298, 0.56704, 0.846309, 1.57502", \
-                            "0.400853, 0.408115, 0.425171, 0.467161, 0.574906, 0.854174, 1.58289");
-                }
-                ocv_sigma_cell_rise ("delay_template_4x5") {
-                    sigma_type : "early";
-                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
-                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
-                    values ("0.00781510836, 0.00782308287, 0.00812969319, 0.0159961169, 0.0285409623", \
-                            "0.0082777778, 0.00828357968, 0.00858084879, 0.016255763, 0.0287027881", \
-                            "0.0112416529, 0.0112305483, 0.0114682309, 0.0178900627, 0.0295614994", \
-                            "0.0707326332, 0.070682106, 0.0707684169, 0.0722617487, 0.0762853266");
-                }
-                ocv_sigma_cell_rise ("delay_template_4x5") {
-                    sigma_type : "late";
-                    index_1 ("0.01, 0.051985, 0.155006, 1.5");
-                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
-                    values ("0.00823982336, 0.00838653657, 0.00869814143, 0.0173178197, 0.0306759623", \
-                            "0.00873606721, 0.00887957139, 0.00918373285, 0.0176104473, 0.0308723442", \
-                            "0.0126805507, 0.0128097347, 0.0130519533, 0.0202280194, 0.0327143008", \
-                            "0.0730805799, 0.0731702004, 0.0732616484, 0.0755055216, 0.0803387266");
-                }
-                rise_transition ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.026208, 0.03339, 0.0537057, 0.110147, 0.26123, 0.657703, 1.6957", \
-                            "0.0261235, 0.0334461, 0.0537445, 0.110138, 0.261227, 0.657704, 1.6957", \
-                            "0.0261638, 0.0334221, 0.0537449, 0.110142, 0.261225, 0.657703, 1.6957", \
-                            "0.0262151, 0.033397, 0.0537126, 0.110147, 0.261233, 0.657707, 1.69571", \
-                            "0.0261349, 0.0334201, 0.0536722, 0.110134, 0.261241, 0.6577, 1.6957", \
-                            "0.0260826, 0.0334879, 0.0537428, 0.110132, 0.261231, 0.657714, 1.69571", \
-                            "0.0261664, 0.0334325, 0.0537495, 0.110143, 0.26123, 0.657712, 1.69571");
-                }
-                cell_fall ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.210577, 0.215798, 0.226757, 0.249119, 0.29831, 0.420345, 0.738007", \
-                            "0.215518, 0.220726, 0.231699, 0.254036, 0.303221, 0.425263, 0.742938", \
-                            "0.228564, 0.23375, 0.244679, 0.267022, 0.31619, 0.43824, 0.755948", \
-                            "0.260447, 0.265617, 0.276522, 0.298841, 0.347992, 0.470043, 0.787823", \
-                            "0.32307, 0.328233, 0.339126, 0.361427, 0.410562, 0.532613, 0.850509", \
-                            "0.425166, 0.430332, 0.441212, 0.463517, 0.512645, 0.634684, 0.952661", \
-                            "0.592441, 0.597615, 0.608515, 0.630825, 0.679959, 0.801989, 1.11997");
-                }
-                fall_transition ("delay_template_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.0179183, 0.0214386, 0.03021, 0.0518579, 0.1092, 0.266478, 0.684181", \
-                            "0.0179952, 0.0215562, 0.0302253, 0.0518831, 0.109224, 0.266473, 0.684183", \
-                            "0.0177977, 0.0216171, 0.0303704, 0.0518556, 0.109233, 0.266477, 0.684177", \
-                            "0.0178536, 0.0215369, 0.0303385, 0.0518146, 0.109208, 0.26648, 0.68418", \
-                            "0.0179043, 0.021514, 0.0302841, 0.0518426, 0.109194, 0.266481, 0.68418", \
-                            "0.0179442, 0.0215009, 0.0303956, 0.0518782, 0.109195, 0.266483, 0.684186", \
-                            "0.0180058, 0.0215744, 0.0303154, 0.0519217, 0.109231, 0.266484, 0.684184");
-                }
-                ocv_sigma_fall_transition ("delay_template_4x5") {
-                    sigma_type : "early";
-                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
-                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
-                    values ("0.000288321919, 0.000428324503, 0.00187693945, 0.0150527412, 0.0298175262", \
-                            "0.000254163562, 0.000481118564, 0.00187992659, 0.0150544956, 0.0298163759", \
-                            "0.000269170824, 0.000463621432, 0.00187005481, 0.0150558107, 0.029817256", \
-                            "0.000278979594, 0.000431209748, 0.00187256224, 0.0150566779, 0.0298185374");
-                }
-                ocv_sigma_fall_transition ("delay_template_4x5") {
-                    sigma_type : "late";
-                    index_1 ("0.01, 0.061823, 0.115347, 1.5");
-                    index_2 ("0.0005, 0.002, 0.01, 0.08, 0.160227");
-                    values ("0.000306827919, 0.000591485401, 0.00193385395, 0.01582463, 0.0315593445", \
-                            "0.000345507323, 0.000540000851, 0.00193727938, 0.0158246809, 0.0315605669", \
-                            "0.000330896824, 0.000555370536, 0.00194813135, 0.015824269, 0.0315598415", \
-                            "0.000311093094, 0.000573091311, 0.00193068823, 0.0158234105, 0.0315604924");
                 }
             }
         }

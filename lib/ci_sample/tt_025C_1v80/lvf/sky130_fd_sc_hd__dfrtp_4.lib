@@ -175,7 +175,7 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            /* sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
+            /* fall_transition sigma of timing from CLK (rising_edge) left out: fall_transition: listed in signoff/pending, early sigma at the rerun midpoint (0.01 ns, 172.4 fF), a half of the load interval that refinement split at 298.6 fF, is 5.14 ps against 3.93 ps in the 200-sample rerun, +30.6 % against the 1 ps bound, where a correct figure misses with a chance of 0.07 %; one refinement round leaves the halves of a split interval unrefined (release run of 2026-12-21) */
             timing () {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
