@@ -285,12 +285,12 @@ on ``cell_rise`` and 54.4 ps on ``cell_fall``. The released tables,
 interpolated there, lie within -7.7 to +10.1 % of that run on every early,
 late and std dev figure of the four tables, against -60 to -22 % before.
 
-``urvary verify`` judged 870 figures of the LVF form: 213 std dev, 213 early,
-213 late and 213 mean figures at 145 grid points, 6 design points and 16
-midpoint checks, the skewness of 9 tables and the range of 9 tables. None
-missed, and the least sigma over any declared range was 0.23 ps. The number
-of misses to expect by sampling alone was 1.42, and 1.17 for the 435 figures of
-the released file. The worst of each kind is given below.
+``urvary verify`` judged 682 figures of the LVF form as released: 167 std dev,
+167 early, 167 late and 167 mean figures at the grid points, design points and
+midpoint checks of 7 tables, with their skewness and their range. None missed,
+and the least sigma over any declared range was 0.23 ps. The number of misses
+to expect by sampling alone was 1.16, and 0.96 for the 341 figures of the
+released file. The worst of each kind is given below.
 
 ========== ============================================ ============ ============ =====================
 Figure     Worst point                                  Written      Rerun        Error
@@ -301,15 +301,18 @@ early      dfrtp_4 CLK to Q fall, midpoint 10 ps,        15.52 ps     13.04 ps  
            298.6 fF
 late       dlxtp_1 GATE to Q fall, midpoint 10 ps,       10.47 ps     8.73 ps      +20.0 %, within
            45 fF                                                                   the bound
-mean       dlxtp_1 D to Q rise, 1.5 ns, 0.5 fF           404.4 ps     398.6 ps     +1.5 %
-skewness   dlxtp_1 D to Q rise, 1.5 ns, 80 fF            0.334        -0.030       0.77 of its bound
+mean       dlxtp_1 GATE to Q fall, 1.5 ns, 0.5 fF        426.0 ps     422.3 ps     +0.9 %
+skewness   dfrtp_4 CLK to Q fall, 10 ps, 46.1 fF         0.157        0.562        0.74 of its bound
 ========== ============================================ ============ ============ =====================
 
-Before five sigma tables were left out, the same run missed at ten figures of
-the LVF form. Each table below is left out of both forms of the written file
-and stands in ``signoff/pending`` with its error. Its arc keeps its nominal
-tables and its other sigma tables, and the file names it in the library
-attribute ``urvary_left_out``.
+Before the tables below were left out, the same run missed at ten figures of
+the LVF form. Each stands in ``signoff/pending`` with its error and is left
+out of both forms of the written file, which names it in the library
+attribute ``urvary_left_out``. A missed delay sigma leaves its arc out whole,
+nominal tables included, because OpenSTA 3.1.0 times an edge without its
+delay sigma at the nominal delay and says nothing, so dlxtp_1 D to Q is not
+written. A missed transition sigma is left out by itself, and its arc keeps
+its nominal tables and its other sigma tables.
 
 ========= ========== ================= ================================================ ===============
 Cell      Arc        Table             Miss                                             Chance printed

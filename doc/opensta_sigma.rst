@@ -43,9 +43,13 @@ No ``early_and_late`` group is written. With ``opensta_constraint_alias=True``
 (the ``--opensta-constraint-alias`` option) every sigma and moment group of a
 constraint table is also written under the misspelt name (for example
 ``ocv_sigma_rise_constraiint`` and ``ocv_std_dev_rise_constraiint``). An arc
-whose statistics leave out any table, or that stands in ``signoff/pending``
-after a missed accuracy gate, is not written at all, and a comment in its pin
-names it.
+whose statistics leave out a delay or constraint table, or that stands in
+``signoff/pending`` after such a miss, is not written at all, because
+OpenSTA 3.1.0 times an edge whose delay sigma is missing with the nominal delay
+on both the early and the late side and gives no warning. A missed transition
+sigma alone is left out by itself, because a probe showed no change of any
+downstream delay from it, only of the reported slew. A comment in the pin names
+what was left out, and the library attribute ``urvary_left_out`` lists it.
 
 The ``cell_rise`` groups of CLK to Q below were written in the LVF form by
 ``urvary.liberty.write_cell_library`` from the test case of
