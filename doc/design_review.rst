@@ -591,3 +591,69 @@ sampling cases. The findings are listed below.
      - low
      - Both were rewritten to match ``.ci/run`` and ``urvary verify``.
      - section 9 of the flow description
+
+9. Review of the Leave-Out of Single Tables
+===========================================
+
+The release at 1.8 V missed at five sigma tables, and leaving each arc out
+whole would have taken CLK to Q out of dfrtp_4 for one transition figure. A
+pending row may therefore name one table of an arc. The change was reviewed
+once by a reader who was given the requirements, the plan and a description
+of the change, and who probed OpenSTA 3.1.0 with the committed files. The
+findings are listed below. Case 17 stands with the first fix below: an arc
+whose delay sigma missed is left out whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 47
+     - With ``ocv_*_cell_fall`` cut from CLK to Q and its nominal kept,
+       OpenSTA timed the fall edge at the nominal 0.554106 ns on both the max
+       and the min path, in both modes, with no warning: 38.6 to 42.9 ps
+       optimistic for setup and 36.4 to 38.6 ps for hold.
+     - high
+     - A missed delay or constraint sigma leaves its arc out whole. A missed
+       transition sigma alone is left out by itself, because the probe showed
+       no change of a downstream delay from it, only of the reported slew.
+     - ``tests/test_liberty.py``
+       (``test_omitted_delay_table_leaves_the_arc_out_whole``),
+       ``tests/test_cli_liberty.py``
+       (``test_delay_table_listed_alone_leaves_the_arc_out``)
+   * - 48
+     - ``urvary verify`` believed the file's own ``urvary_left_out``, so a file
+       with every sigma removed and listed there passed.
+     - high
+     - Every item of ``urvary_left_out`` must match a ``left_out:`` row of
+       ``signoff/pending`` at the file's cell and corner, and a listed table
+       whose sigma is written fails.
+     - ``tests/test_verify.py``
+       (``test_sigma_left_out_but_not_pending_fails``,
+       ``test_listed_sigma_that_is_written_fails``)
+   * - 49
+     - An arc-level row no longer left the arc out, and three texts still
+       described the old rule.
+     - medium
+     - An arc-level row leaves the arc out whole again. The OpenSTA sigma
+       note, this table and the pending list's header were rewritten.
+     - ``tests/test_cli_liberty.py``
+       (``test_arc_listed_after_a_verify_miss_is_left_out``)
+   * - 50
+     - The verify summary counted left-out tables with tables that lack moment
+       groups.
+     - low
+     - The summary names each sigma table left out on its own line. An arc
+       left out whole is absent from the file and is not named there.
+     - ``reports/verify/tt_025C_1v80.txt``
+   * - 51
+     - A row for a miss found in the LVF form alone (skewness) also removes
+       the early and late sigma of the released file.
+     - low
+     - Not changed. Both forms carry the same tables, and the rows say which
+       form missed.
+     - the dlxtp_1 ``rise_transition`` rows of ``signoff/pending``
