@@ -115,9 +115,9 @@ def test_unreadable_cache_entry_stops(build):
     deck = measure.arc_deck(CELL, build / "extracted" / f"{CELL}.spice", conditions,
                             [measure.Point("CLK", 0.05, 0.005, 2e-9)], "garbled cache")
     key = spice.deck_key(deck.text)
-    path = build / "cache" / key[:2] / f"{key}.json"
+    path = spice._cache_path(build / "cache", key)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("{not json")
+    path.write_bytes(b"{not json")
     with pytest.raises(spice.SpiceError, match="unreadable cache entry"):
         spice.run_deck(deck, build)
 

@@ -215,7 +215,7 @@ def time_decks(decks: list[spice.Deck], build: Path) -> list[tuple[Count, float,
     rows = []
     for deck in decks:
         start, used = time.monotonic(), _child_seconds()
-        returncode, output = spice._simulate(deck.text, str(build / "calibrate"))
+        returncode, output = spice._simulate(deck.text, build / "calibrate")
         wall, used = time.monotonic() - start, _child_seconds() - used
         spice._finish(deck, "calibration", returncode, output)
         rows.append((spice.count_decks([deck]), used, wall))

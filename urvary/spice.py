@@ -3,12 +3,18 @@
 # -----------------------------------------------------------------------------
 
 import concurrent.futures
+import gzip
 import hashlib
 import json
 import os
+import queue
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import threading
+import time
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -16,6 +22,10 @@ from pathlib import Path
 
 class SpiceError(RuntimeError):
     """A run that crashed, printed an unknown error or left a line out."""
+
+
+class Stopped(SpiceError):
+    """Runs stopped by Ctrl-C or SIGTERM, with every finished result cached."""
 
 
 SPICEINIT = """\
@@ -180,6 +190,10 @@ def _digest_of(path: Path) -> str:
     return _file_digest(str(path.resolve()), (status.st_mtime_ns, status.st_size))
 
 
+# Bumped whenever an entry's layout changes, so that older entries are never read.
+CACHE_FORMAT = "output-2"
+
+
 def deck_key(text: str) -> str:
     digest = hashlib.sha256(text.encode())
     digest.update(SPICEINIT.encode())
@@ -187,59 +201,149 @@ def deck_key(text: str) -> str:
         digest.update(name.encode())
         digest.update(_digest_of(Path(name)).encode())
     digest.update(ngspice_version().encode())
+    digest.update(CACHE_FORMAT.encode())
     return digest.hexdigest()
 
 
 def _cache_path(cache: Path, key: str) -> Path:
-    return cache / key[:2] / f"{key}.json"
+    return cache / key[:2] / f"{key}.json.gz"
 
 
 def _cache_read(cache: Path, key: str, expect: list[str]) -> Result | None:
+    """The stored ngspice output, checked against its hash and parsed again."""
     path = _cache_path(cache, key)
     if not path.is_file():
         return None
     try:
-        data = json.loads(path.read_text())
-        values = {name: float(value) for name, value in data["values"].items()}
-        failed = list(data["failed"])
-    except (ValueError, KeyError, TypeError) as error:
+        data = json.loads(gzip.decompress(path.read_bytes()))
+        output, stored = data["output"], data["sha256"]
+        version = data["ngspice"]
+    except (OSError, EOFError, ValueError, KeyError, TypeError) as error:
         raise SpiceError(f"unreadable cache entry {path}: {error}") from error
-    if data.get("ngspice") != ngspice_version():
+    if not isinstance(output, str) or hashlib.sha256(output.encode()).hexdigest() != stored:
+        raise SpiceError(f"cache entry {path} does not match its hash: "
+                         f"remove it and run again")
+    if version != ngspice_version():
         raise SpiceError(f"cache entry {path} was written by another ngspice")
-    if sorted(set(values) | set(failed)) != sorted(expect):
-        raise SpiceError(f"cache entry {path} does not hold the deck's results")
+    try:
+        values, failed = parse_output(output, expect)
+    except SpiceError as error:
+        raise SpiceError(f"cache entry {path}: {error}") from error
     return Result(values, failed, key, cached=True)
 
 
-def _cache_write(cache: Path, result: Result) -> None:
-    path = _cache_path(cache, result.key)
+def _cache_write(cache: Path, key: str, output: str) -> None:
+    path = _cache_path(cache, key)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"ngspice": ngspice_version(), "values": result.values, "failed": result.failed}
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(data))
+    data = {"ngspice": ngspice_version(), "sha256": hashlib.sha256(output.encode()).hexdigest(),
+            "output": output}
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    temporary.write_bytes(gzip.compress(json.dumps(data).encode(), 6, mtime=0))
     temporary.replace(path)
+
+
+# --------------------------------------------------------------- progress ---
+
+
+class Progress:
+    """Runs done, failed and cached, on one line of stderr.
+
+    On a terminal the line is redrawn as each run returns; in a log a line is
+    written at every tenth of the runs.
+    """
+
+    WIDTH = 24
+
+    def __init__(self, label: str, total: int, unit: str = "runs", stream=None):
+        self.label, self.total, self.unit = label, total, unit
+        self.stream = stream or sys.stderr
+        self.live = self.stream.isatty()
+        self.done = self.failed = self.cached = 0
+        self.start = time.monotonic()
+        self.shown = 0
+
+    def add(self, result: "Result") -> None:
+        self.done += 1
+        self.failed += bool(result.failed)
+        self.cached += result.cached
+        tenth = 10 * self.done // max(self.total, 1)
+        if self.live or tenth != self.shown or self.done == self.total:
+            self.shown = tenth
+            self._draw()
+
+    def line(self) -> str:
+        filled = self.WIDTH * self.done // max(self.total, 1)
+        bar = "#" * filled + "." * (self.WIDTH - filled)
+        text = (f"{self.label} [{bar}] {self.done}/{self.total} {self.unit}, "
+                f"{self.failed} with a failed measurement, {self.cached} from cache")
+        ran = self.done - self.cached
+        elapsed = time.monotonic() - self.start
+        if ran and self.done < self.total:
+            left = elapsed / ran * (self.total - self.done)
+            text += f", {left / 60:.0f} min left" if left >= 60 else f", {left:.0f} s left"
+        return text
+
+    def _draw(self) -> None:
+        if self.live:
+            end = "\n" if self.done == self.total else ""
+            self.stream.write("\r\033[K" + self.line() + end)
+        else:
+            self.stream.write(self.line() + "\n")
+        self.stream.flush()
+
+    def close(self) -> None:
+        if self.live and self.done < self.total:
+            self.stream.write("\n")
+            self.stream.flush()
 
 
 # ------------------------------------------------------------------ runs ---
 
+WORKER = re.compile(r"^(?:worker-)?(\d+)(?:-\d+)?$")
 
-def _worker_folder(root: Path) -> Path:
-    folder = root / f"worker-{os.getpid()}"
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _clear_stale(run_root: Path) -> None:
+    """Remove worker folders whose process has ended."""
+    if not run_root.is_dir():
+        return
+    for folder in run_root.iterdir():
+        match = WORKER.match(folder.name)
+        if folder.is_dir() and match and not _alive(int(match.group(1))):
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def _prepare(folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
 
 
-def _simulate(text: str, run_root: str) -> tuple[int, str]:
-    folder = _worker_folder(Path(run_root))
+def _simulate(text: str, folder: Path, started=None) -> tuple[int, str]:
+    """ngspice on one deck in folder; started(process) may record the process."""
+    _prepare(folder)
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                         check=False)
-    output = run.stdout
+
+    # ngspice runs in a session of its own, so that Ctrl-C reaches urvary
+    # alone and urvary decides what to keep and what to stop
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               start_new_session=True)
+    if started:
+        started(process)
+    output, _ = process.communicate()
     (folder / "deck.log").write_text(output)
-    return run.returncode, output
+    return process.returncode, output
 
 
 def _finish(deck: Deck, key: str, returncode: int, output: str) -> Result:
@@ -255,36 +359,158 @@ def _finish(deck: Deck, key: str, returncode: int, output: str) -> Result:
 
 def default_jobs() -> int:
     if "URVARY_JOBS" in os.environ:
-        return max(1, int(os.environ["URVARY_JOBS"]))
+        try:
+            jobs = int(os.environ["URVARY_JOBS"])
+        except ValueError:
+            raise SpiceError(f"URVARY_JOBS={os.environ['URVARY_JOBS']!r} is not a "
+                             f"whole number") from None
+        if jobs < 1:
+            raise SpiceError(f"URVARY_JOBS={jobs} must be 1 or more")
+        return jobs
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_decks(decks: list[Deck], build: Path, jobs: int | None = None) -> list[Result]:
-    """Run decks in a process pool, one thread and one folder per worker."""
+class _Pool:
+    """ngspice runs, at most jobs at once, each in its own worker folder.
+
+    Threads only wait on the ngspice processes, so a stop can kill every
+    running process at once and cancel the decks not yet started.
+    """
+
+    def __init__(self, run_root: Path, jobs: int):
+        self.folders: queue.SimpleQueue = queue.SimpleQueue()
+        self.made = [run_root / f"{os.getpid()}-{number}" for number in range(jobs)]
+        for folder in self.made:
+            self.folders.put(folder)
+        self.processes: set = set()
+        self.lock = threading.Lock()
+        self.stopping = threading.Event()
+        self.executor = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+
+    def _started(self, process) -> None:
+        with self.lock:
+            self.processes.add(process)
+            if self.stopping.is_set():
+                process.kill()
+
+    def _run(self, text: str):
+        folder = self.folders.get()
+        try:
+            if self.stopping.is_set():
+                return None
+            try:
+                return _simulate(text, folder, self._started)
+            finally:
+                with self.lock:
+                    self.processes = {p for p in self.processes if p.poll() is None}
+        finally:
+            self.folders.put(folder)
+
+    def submit(self, text: str):
+        return self.executor.submit(self._run, text)
+
+    def stop(self) -> None:
+        """Cancel what has not started and kill what runs; waits for the threads."""
+        self.stopping.set()
+        self.executor.shutdown(wait=False, cancel_futures=True)
+        with self.lock:
+            for process in self.processes:
+                if process.poll() is None:
+                    process.kill()
+        self.executor.shutdown(wait=True)
+
+    def close(self) -> None:
+        self.executor.shutdown(wait=True)
+        for folder in self.made:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def _keep_failed(run_root: Path, deck: Deck, key: str, output: str) -> Path:
+    folder = run_root / "failed"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{key[:16]}.sp").write_text(deck.text)
+    (folder / f"{key[:16]}.log").write_text(output)
+    return folder / f"{key[:16]}.sp"
+
+
+def _keep_finished(futures: dict, decks: list[Deck], results: list, cache: Path) -> None:
+    """Cache the runs that ended cleanly before a stop and were not read yet."""
+    for future, (number, key) in futures.items():
+        if results[number] is not None or not future.done() or future.cancelled():
+            continue
+        if future.exception() is not None or future.result() is None:
+            continue
+        returncode, output = future.result()
+        try:
+            results[number] = _finish(decks[number], key, returncode, output)
+        except SpiceError:
+            continue
+        _cache_write(cache, key, output)
+
+
+def stop_on_sigterm() -> None:
+    """Treat SIGTERM as Ctrl-C, so that a killed run stops its ngspice runs too."""
+    def handler(number, frame):
+        raise KeyboardInterrupt
+    signal.signal(signal.SIGTERM, handler)
+
+
+def run_decks(decks: list[Deck], build: Path, jobs: int | None = None,
+              label: str | None = None, unit: str = "runs") -> list[Result]:
+    """Run decks in a pool, one thread and one folder per worker; cache each result.
+
+    Every result is cached as it returns. On Ctrl-C or SIGTERM the runs still
+    going are killed, the decks not started are dropped, and the run stops with
+    a SpiceError that says how many were kept, so the same command resumes.
+    """
     cache = build / "cache"
     run_root = build / "run"
     results: list[Result | None] = [None] * len(decks)
     pending: list[tuple[int, str]] = []
+    progress = Progress(label, len(decks), unit) if label else None
 
     for number, deck in enumerate(decks):
         key = deck_key(deck.text)
         cached = _cache_read(cache, key, deck.expect)
         if cached:
             results[number] = cached
+            if progress:
+                progress.add(cached)
         else:
             pending.append((number, key))
+    if not pending:
+        return results  # type: ignore[return-value]
 
-    if pending:
-        jobs = jobs or default_jobs()
-        with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = {pool.submit(_simulate, decks[number].text, str(run_root)): (number, key)
-                       for number, key in pending}
-            for future in concurrent.futures.as_completed(futures):
-                number, key = futures[future]
-                returncode, output = future.result()
+    _clear_stale(run_root)
+    pool = _Pool(run_root, min(jobs or default_jobs(), len(pending)))
+    futures = {pool.submit(decks[number].text): (number, key) for number, key in pending}
+    try:
+        for future in concurrent.futures.as_completed(futures):
+            number, key = futures[future]
+            returncode, output = future.result()
+            try:
                 result = _finish(decks[number], key, returncode, output)
-                _cache_write(cache, result)
-                results[number] = result
+            except SpiceError as error:
+                kept = _keep_failed(run_root, decks[number], key, output)
+                raise SpiceError(f"{error}\n(deck and output kept as {kept} and .log)") \
+                    from error
+            _cache_write(cache, key, output)
+            results[number] = result
+            if progress:
+                progress.add(result)
+    except KeyboardInterrupt:
+        pool.stop()
+        _keep_finished(futures, decks, results, cache)
+        done = sum(result is not None for result in results)
+        raise Stopped(f"stopped by a signal with {done} of {len(decks)} runs done and "
+                      f"cached; the same command goes on from there") from None
+    except BaseException:
+        pool.stop()
+        raise
+    finally:
+        if progress:
+            progress.close()
+        pool.close()
     return results  # type: ignore[return-value]
 
 

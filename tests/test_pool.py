@@ -1,0 +1,230 @@
+# -----------------------------------------------------------------------------
+# test_pool.py: run pool, stop on a signal, cache checks and progress
+# -----------------------------------------------------------------------------
+
+import gzip
+import hashlib
+import io
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from urvary import spice
+
+FAKE = Path(__file__).parent / "cases" / "spice"
+ROOT = Path(__file__).parent.parent
+
+RUN = """\
+import sys
+from pathlib import Path
+from urvary import spice
+
+spice.stop_on_sigterm()
+decks = [spice.Deck(f"* deck {k}\\n* fake result v{k} {k}.5\\n",
+                    [f"v{k}"], f"deck {k}") for k in range(int(sys.argv[3]))]
+try:
+    results = spice.run_decks(decks, Path(sys.argv[1]), jobs=2, label="test", unit="samples")
+except spice.Stopped as error:
+    print(error)
+    sys.exit(130)
+print(" ".join(f"{name}={value!r}" for result in results for name, value in result.values.items()))
+"""
+
+
+def _deck(number: int, exit_code: int = 0) -> spice.Deck:
+    text = f"* deck {number}\n* fake result v{number} {number}.5\n"
+    if exit_code:
+        text += f"* fake exit {exit_code}\n"
+    return spice.Deck(text, [f"v{number}"], f"deck {number}")
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    """The stand-in ngspice first on PATH; its process numbers land in a folder."""
+    pids = tmp_path / "pids"
+    pids.mkdir()
+    monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE_PIDS", str(pids))
+    spice.ngspice_version.cache_clear()
+    yield pids
+    spice.ngspice_version.cache_clear()
+
+
+def _entries(build: Path) -> list[Path]:
+    return sorted((build / "cache").glob("*/*.json.gz"))
+
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    # a zombie is gone for every purpose here
+    status = Path(f"/proc/{pid}/stat")
+    return status.is_file() and status.read_text().split()[2] != "Z"
+
+
+def _start(build: Path, sleep: float, count: int) -> subprocess.Popen:
+    return subprocess.Popen([sys.executable, "-c", RUN, str(build), "", str(count)],
+                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True, start_new_session=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT),
+                                     FAKE_NGSPICE_SLEEP=str(sleep)))
+
+
+# ------------------------------------------------------------------- stop ---
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+def test_signal_stops_at_once_and_keeps_what_finished(fake, tmp_path, number):
+    build = tmp_path / "build"
+    process = _start(build, 1.0, 20)
+    time.sleep(3.5)
+
+    # as a terminal does: the signal goes to urvary's process group
+    sent = time.monotonic()
+    if number == signal.SIGINT:
+        os.killpg(process.pid, signal.SIGINT)
+    else:
+        process.terminate()
+    stdout, stderr = process.communicate(timeout=30)
+    waited = time.monotonic() - sent
+
+    assert process.returncode == 130, stderr
+    assert waited < 2.0
+    kept = len(_entries(build))
+    assert f"stopped by a signal with {kept} of 20 runs done and cached" in stdout
+    assert 4 <= kept <= 8
+    assert not [pid for pid in fake.iterdir() if _alive(int(pid.name))]
+    assert not [folder for folder in (build / "run").iterdir() if folder.name != "failed"]
+
+    # the same command goes on and gives what an unbroken run gives
+    again = _start(build, 0.0, 20)
+    stdout, stderr = again.communicate(timeout=60)
+    assert again.returncode == 0, stderr
+    assert stdout.split() == [f"v{k}={k}.5" for k in range(20)]
+    assert f"20/20 samples, 0 with a failed measurement, {kept} from cache" in stderr
+
+
+def test_results_are_cached_as_they_return(fake, tmp_path):
+    build = tmp_path / "build"
+    decks = [_deck(k) for k in range(3)] + [_deck(3, exit_code=1)]
+    with pytest.raises(spice.SpiceError, match="ngspice exited 1 on deck 3"):
+        spice.run_decks(decks, build, jobs=1)
+    assert len(_entries(build)) == 3
+
+
+# ------------------------------------------------------------------ cache ---
+
+
+def _rewrite(path: Path, change) -> None:
+    data = json.loads(gzip.decompress(path.read_bytes()))
+    change(data)
+    path.write_bytes(gzip.compress(json.dumps(data).encode()))
+
+
+def test_edited_output_fails_its_hash(fake, tmp_path):
+    """A delay changed in the stored output would move a sigma silently."""
+    spice.run_decks([_deck(0)], tmp_path, jobs=1)
+    [path] = _entries(tmp_path)
+    _rewrite(path, lambda data: data.update(output=data["output"].replace("0.5", "9.5")))
+    with pytest.raises(spice.SpiceError, match="does not match its hash"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
+def test_entry_with_its_hash_is_parsed_again(fake, tmp_path):
+    spice.run_decks([_deck(0)], tmp_path, jobs=1)
+    [path] = _entries(tmp_path)
+
+    def drop(data):
+        data["output"] = ""
+        data["sha256"] = hashlib.sha256(b"").hexdigest()
+    _rewrite(path, drop)
+    with pytest.raises(spice.SpiceError, match="cache entry .*missing results: v0"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
+@pytest.mark.parametrize("content", [b"", b"not gzip", gzip.compress(b"{not json"),
+                                     gzip.compress(b'{"output": "v0 = 0.5"}')])
+def test_unreadable_entry_stops(fake, tmp_path, content):
+    spice.run_decks([_deck(0)], tmp_path, jobs=1)
+    [path] = _entries(tmp_path)
+    path.write_bytes(content)
+    with pytest.raises(spice.SpiceError, match="unreadable cache entry"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
+def test_entry_of_another_ngspice_stops(fake, tmp_path):
+    spice.run_decks([_deck(0)], tmp_path, jobs=1)
+    [path] = _entries(tmp_path)
+    _rewrite(path, lambda data: data.update(ngspice="44"))
+    with pytest.raises(spice.SpiceError, match="written by another ngspice"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
+def test_cached_values_are_the_run_values(fake, tmp_path):
+    first = spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2)
+    again = spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2)
+    assert [r.values for r in again] == [r.values for r in first]
+    assert all(r.cached for r in again) and not any(r.cached for r in first)
+
+
+# ---------------------------------------------------------------- folders ---
+
+
+def test_worker_folders_are_removed(fake, tmp_path):
+    run_root = tmp_path / "run"
+    for name in ("worker-999999999", "999999999-0", "1-0"):
+        (run_root / name).mkdir(parents=True)
+    spice.run_decks([_deck(k) for k in range(6)], tmp_path, jobs=3)
+
+    # the folder of a process that still runs (process 1) is left alone
+    assert sorted(folder.name for folder in run_root.iterdir()) == ["1-0"]
+
+
+def test_failed_deck_is_kept(fake, tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"kept as .*run/failed/\w+\.sp"):
+        spice.run_decks([_deck(0, exit_code=2)], tmp_path, jobs=1)
+    [kept] = (tmp_path / "run" / "failed").glob("*.sp")
+    assert "fake exit 2" in kept.read_text()
+    assert [folder.name for folder in (tmp_path / "run").iterdir()] == ["failed"]
+
+
+@pytest.mark.parametrize("value, message", [("abc", "not a whole number"),
+                                            ("0", "must be 1 or more"),
+                                            ("-2", "must be 1 or more")])
+def test_garbled_worker_count_fails(monkeypatch, value, message):
+    monkeypatch.setenv("URVARY_JOBS", value)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.default_jobs()
+
+
+def test_worker_count_is_read(monkeypatch):
+    monkeypatch.setenv("URVARY_JOBS", "3")
+    assert spice.default_jobs() == 3
+
+
+# --------------------------------------------------------------- progress ---
+
+
+def test_progress_in_a_log_writes_each_tenth():
+    stream = io.StringIO()
+    progress = spice.Progress("dfrtp_4 mc", 20, "samples", stream)
+    for k in range(20):
+        progress.add(spice.Result({}, ["p0_cr"] if k in (3, 7) else [], cached=k < 5))
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 10
+    assert lines[1].startswith("dfrtp_4 mc [####")
+    assert "4/20 samples, 1 with a failed measurement, 4 from cache" in lines[1]
+    assert lines[-1].endswith("20/20 samples, 2 with a failed measurement, 5 from cache")
+
+
+def test_run_prints_progress(fake, tmp_path, capsys):
+    spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2, label="cell", unit="samples")
+    assert "cell [" in capsys.readouterr().err
