@@ -2,18 +2,32 @@
 # Makefile: install, test and run urvary
 # -----------------------------------------------------------------------------
 
-PYTHON ?= python3
-CORNER ?= tt_025C_1v80
-CELLS  ?= sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
-STAMP   = build/.installed
+SYSTEM_PYTHON ?= python3
+VENV          ?= .venv
+CORNER        ?= tt_025C_1v80
+CELLS         ?= sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
+SAMPLES       ?=
+PYTHON         = $(VENV)/bin/python
+STAMP          = $(VENV)/.installed
 
-.PHONY: all install test run release ci-sample signoff clean
+# A release holds the corner's own sample count only
+ifneq ($(SAMPLES),)
+ifneq ($(filter release,$(MAKECMDGOALS)),)
+$(error make release runs the corner's own sample count, so SAMPLES must be unset)
+endif
+endif
+
+.PHONY: all install test run release ci-sample signoff clean distclean
 
 all: run
 
 # ----------------------------------------------------------------- install ---
-$(STAMP): pyproject.toml
-	mkdir -p build
+# The packages go into a virtual environment of the project's own, so that
+# the python3 first on PATH is left as it was.
+$(PYTHON):
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+
+$(STAMP): pyproject.toml | $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
@@ -29,7 +43,7 @@ run: $(STAMP)
 	$(PYTHON) -m urvary.cli extract $(CELLS)
 	$(PYTHON) -m urvary.cli nominal --corner $(CORNER) $(CELLS)
 	$(PYTHON) -m urvary.cli ops --corner $(CORNER)
-	$(PYTHON) -m urvary.cli mc --corner $(CORNER) $(CELLS)
+	$(PYTHON) -m urvary.cli mc --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES)) $(CELLS)
 	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) $(CELLS)
 
 # ----------------------------------------------------------------- release ---
@@ -56,8 +70,12 @@ ci-sample: $(STAMP)
 	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 100 --no-gate \
 	    --write-sample reports/path/$(CORNER).ci_sample.json
 
-signoff:
-	signoff run signoff/urvary.toml
+# the sign-off's fault and rebuild commands call python3, which must be the venv's
+signoff: $(STAMP)
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/urvary.toml
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

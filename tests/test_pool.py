@@ -109,7 +109,7 @@ def test_signal_stops_at_once_and_keeps_what_finished(fake, tmp_path, number):
     stdout, stderr = again.communicate(timeout=60)
     assert again.returncode == 0, stderr
     assert stdout.split() == [f"v{k}={k}.5" for k in range(20)]
-    assert f"20/20 samples, 0 with a failed measurement, {kept} from cache" in stderr
+    assert f"20/20 samples, 0 failed, {kept} cached" in stderr
 
 
 def test_results_are_cached_as_they_return(fake, tmp_path):
@@ -221,8 +221,8 @@ def test_progress_in_a_log_writes_each_tenth():
     lines = stream.getvalue().splitlines()
     assert len(lines) == 10
     assert lines[1].startswith("dfrtp_4 mc [####")
-    assert "4/20 samples, 1 with a failed measurement, 4 from cache" in lines[1]
-    assert lines[-1].endswith("20/20 samples, 2 with a failed measurement, 5 from cache")
+    assert "4/20 samples, 1 failed, 4 cached" in lines[1]
+    assert lines[-1].endswith("20/20 samples, 2 failed, 5 cached")
 
 
 def test_run_prints_progress(fake, tmp_path, capsys):

@@ -76,7 +76,10 @@ def _step(name: str):
 
 
 def _fail(error: Exception):
-    raise click.ClickException(str(error))
+    failure = click.ClickException(str(error))
+    if isinstance(error, spice.Stopped):
+        failure.exit_code = 130
+    raise failure
 
 
 def _library_samples(libraries) -> int:
@@ -118,6 +121,7 @@ def _pending_rows() -> dict[str, str]:
 def main(context, build):
     """Local-mismatch sigma of sequential cells, written as Liberty."""
     context.obj = {"build": Path(build)}
+    spice.stop_on_sigterm()
 
 
 @main.command("kit")
@@ -258,8 +262,9 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
                                  "points": points})
             start = time.monotonic()
             try:
-                run = montecarlo.run_samples(cell_name, corner, vdd, temp, build, points,
-                                             base, samples, seed_base)
+                run = montecarlo.run_samples(
+                    cell_name, corner, vdd, temp, build, points, base, samples, seed_base,
+                    label=f"{cell_name.removeprefix(kit.LIBRARY + '__')} {title}")
             except spice.SpiceError as error:
                 _fail(error)
             click.echo(_count_line(f"{cell_name} {title}", run["ran"], run["cached"],
@@ -295,7 +300,8 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
               help="Samples (default the corner's library count).")
 @click.option("--seed-base", default=montecarlo.SEED_BASE, show_default=True)
 @click.option("--report", default=None, type=click.Path(dir_okay=False),
-              help="Short CSV report (default reports/sigma/CORNER.csv).")
+              help="Short CSV report (default BUILD/reports/sigma/CORNER.csv; urvary "
+                   "release copies it to reports/sigma/).")
 @click.option("--arcs", default="", help="Related pins to run, comma separated (default all).")
 @click.option("--no-refine", "no_refine", is_flag=True,
               help="Run the grid and design points only, without the interval midpoints "
@@ -308,7 +314,8 @@ def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cel
     samples = LIBRARY_SAMPLES[corner] if samples is None else samples
     chosen = {name for name in arcs.split(",") if name} or None
     _monte_carlo(context.obj["build"], corner, samples, seed_base, cells or DEFAULT_CELLS,
-                 chosen, "stats", report or Path("reports/sigma") / f"{corner}.csv", "mc",
+                 chosen, "stats",
+                 report or context.obj["build"] / "reports" / "sigma" / f"{corner}.csv", "mc",
                  refine=not no_refine)
 
 
@@ -711,7 +718,7 @@ def run_command(context, corner, samples, dry_run, workers, path_result, cells):
 @click.option("--corner", default="tt_025C_1v80")
 @click.pass_context
 def release_command(context, corner):
-    """Copy the built Liberty of a corner, both forms, to lib/."""
+    """Copy the built Liberty of a corner, both forms, to lib/ and its report to reports/."""
     from .liberty import LVF_FOLDER
 
     source = context.obj["build"] / "lib" / kit.LIBRARY / corner
@@ -724,6 +731,14 @@ def release_command(context, corner):
         for path in files:
             shutil.copyfile(path, target / folder / path.name)
             click.echo(f"copied {path} to {target / folder / path.name}")
+
+    # the Monte Carlo report behind the copied sigma
+    report = context.obj["build"] / "reports" / "sigma" / f"{corner}.csv"
+    if not report.is_file():
+        _fail(RuntimeError(f"{report} missing: run urvary mc first"))
+    Path("reports/sigma").mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(report, Path("reports/sigma") / report.name)
+    click.echo(f"copied {report} to {Path('reports/sigma') / report.name}")
 
     # one point's samples for the hand check of early and late sigma
     stats_folder = context.obj["build"] / "stats" / corner

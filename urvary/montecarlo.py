@@ -193,11 +193,11 @@ def sample_decks(cell_name: str, corner: str, vdd: float, temp: float, build: Pa
 
 def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
                 points: list, nominal: dict, samples: int = SAMPLES,
-                seed_base: int = SEED_BASE) -> dict:
+                seed_base: int = SEED_BASE, label: str | None = None) -> dict:
     """Values per point and table over all samples; NaN marks a failed measurement."""
     decks, plans, netlist, conditions_of = sample_decks(cell_name, corner, vdd, temp, build,
                                                         points, nominal, samples, seed_base)
-    results = spice.run_decks(decks, build)
+    results = spice.run_decks(decks, build, label=label, unit="samples")
     ran, cached = spice.count_run(decks, results)
     readings = [measure.read_points(result, cell_name, plan, conditions)
                 for result, (conditions, plan) in zip(results, plans)]
@@ -215,7 +215,8 @@ def run_samples(cell_name: str, corner: str, vdd: float, temp: float, build: Pat
                 cell_name, netlist, conditions, plan,
                 f"{cell_name} mismatch sample {k} seed {seed_base + k} {corner} long window"))
             long_plans.append((conditions, plan))
-        long_results = spice.run_decks(long_decks, build)
+        long_results = spice.run_decks(long_decks, build, unit="samples",
+                                       label=label and f"{label}, {WINDOW_RETRY}x window")
         for k, result, (conditions, plan) in zip(retry, long_results, long_plans):
             readings[k] = measure.read_points(result, cell_name, plan, conditions)
         long_ran, long_cached = spice.count_run(long_decks, long_results)

@@ -137,7 +137,8 @@ def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure
                     header: dict, largest_load: float, build: Path):
     def simulate(points):
         decks = point_decks(cell_name, arc, netlist, conditions, header, largest_load, points)
-        results = spice.run_decks([deck for _, deck in decks], build)
+        results = spice.run_decks([deck for _, deck in decks], build, unit="decks",
+                                  label=f"{cell_name.removeprefix(kit.LIBRARY + '__')} {arc} nominal")
         out = {}
         for (chunk, _), result in zip(decks, results):
             for point, reading in zip(chunk, measure.read_points(result, cell_name, chunk,

@@ -816,7 +816,8 @@ def simulate(exported: Exported, figures: dict, conditions_of, build: Path, samp
                           _title(figures, k, conditions))
                 for k, conditions in chosen]
 
-    results = spice.run_decks(decks(1.0, runs), build, jobs)
+    label = f"path {path_name(figures)}"
+    results = spice.run_decks(decks(1.0, runs), build, jobs, label=label, unit="runs")
     delays = [read_delay(result, figures, conditions)
               for result, (_, conditions) in zip(results, runs)]
 

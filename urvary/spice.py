@@ -246,7 +246,7 @@ def _cache_write(cache: Path, key: str, output: str) -> None:
 
 
 class Progress:
-    """Runs done, failed and cached, on one line of stderr.
+    """Runs done, failed (a measurement without a value) and cached, on stderr.
 
     On a terminal the line is redrawn as each run returns; in a log a line is
     written at every tenth of the runs.
@@ -275,7 +275,7 @@ class Progress:
         filled = self.WIDTH * self.done // max(self.total, 1)
         bar = "#" * filled + "." * (self.WIDTH - filled)
         text = (f"{self.label} [{bar}] {self.done}/{self.total} {self.unit}, "
-                f"{self.failed} with a failed measurement, {self.cached} from cache")
+                f"{self.failed} failed, {self.cached} cached")
         ran = self.done - self.cached
         elapsed = time.monotonic() - self.start
         if ran and self.done < self.total:
