@@ -29,17 +29,32 @@ Step  Command              Reads                                            Writ
 2     ``urvary extract``   ``signoff/urvary.toml``                          ``build/extracted/CELL.spice``
 3     ``urvary nominal``   netlists, header, kit index values               ``build/nominal/``, ``build/lib_nominal/``
 4     ``urvary ops``       design, SDC, nominal Liberty                     ``build/pipeline/mapped.v``, ``build/ops/``
-5     ``urvary mc``        operating points, netlists, ``tt_mm`` models     ``build/stats/``, ``reports/sigma/CORNER.csv``
+5     ``urvary mc``        operating points, netlists, ``tt_mm`` models     ``build/stats/``, ``build/reports/sigma/``
 6     ``urvary liberty``   nominal tables, statistics, header               ``build/lib/sky130_fd_sc_hd/CORNER/``
 7     ``urvary rerun``     as step 5, seeds 5000 + k, 200 samples           ``build/stats_rerun/``, ``reports/rerun/``
 8     ``urvary verify``    written Liberty read back, rerun report          ``build/verify/``, exit status
 ===== ==================== ================================================ =============================================
 
-``urvary release`` copies step 6's files to ``lib/sky130_fd_sc_hd/CORNER/``.
-Results of every ngspice run are cached in ``build/cache/``, keyed by the
-SHA-256 of the deck text, of every file it includes and of the ngspice
-version. Runs go to a local process pool with one ngspice thread per run and
-one run folder per worker.
+Steps 1 to 6 write under ``build/`` only. ``urvary release`` copies step 6's
+files to ``lib/sky130_fd_sc_hd/CORNER/`` and step 5's report to
+``reports/sigma/CORNER.csv``, which are committed.
+
+Each ngspice run is cached in ``build/cache/`` as the text ngspice printed,
+with its SHA-256, and is keyed by the SHA-256 of the deck text, of every file
+it includes, of the ngspice version and of the entry layout. On every read the
+hash of the stored text is checked and the text is parsed again as a fresh run
+would be. An entry that fails either check stops the run with its file name,
+because a value edited in the cache would otherwise move a sigma without a
+trace.
+
+Runs go to a pool of ``URVARY_JOBS`` workers (by default every core the
+process may use), each with one ngspice thread and its own folder
+``build/run/PID-N``, removed when the pool closes. Each result is cached as it
+returns. On Ctrl-C or SIGTERM the running ngspice processes are killed and the
+decks not yet started are dropped, so the command stops within a second and
+the same command goes on from the cache. A deck that fails is kept with its
+output in ``build/run/failed/``. A progress line shows the runs done, those
+with a failed measurement and those read from the cache.
 
 2. Kit and Corners
 ==================

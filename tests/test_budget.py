@@ -59,7 +59,7 @@ class FakeSpice:
         self.cached_first = cached_first
         self.calls = 0
 
-    def __call__(self, decks, build, jobs=None):
+    def __call__(self, decks, build, jobs=None, label=None, unit="runs"):
         self.calls += 1
         results = []
         for number, deck in enumerate(decks):
