@@ -112,6 +112,30 @@ def test_signal_stops_at_once_and_keeps_what_finished(fake, tmp_path, number):
     assert f"20/20 samples, 0 failed, {kept} cached" in stderr
 
 
+def test_killed_run_resumes_to_the_same_values(fake, tmp_path):
+    """SIGKILL leaves no chance to clean up; the next run clears the folders."""
+    build = tmp_path / "build"
+    process = _start(build, 1.0, 12)
+    time.sleep(3.5)
+    process.kill()
+    process.communicate(timeout=30)
+    kept = len(_entries(build))
+    assert 2 <= kept <= 6
+
+    # the killed run's ngspice processes finish on their own
+    for pid in fake.iterdir():
+        for _ in range(50):
+            if not _alive(int(pid.name)):
+                break
+            time.sleep(0.1)
+    again = _start(build, 0.0, 12)
+    stdout, stderr = again.communicate(timeout=60)
+    assert again.returncode == 0, stderr
+    assert stdout.split() == [f"v{k}={k}.5" for k in range(12)]
+    assert f"12/12 samples, 0 failed, {kept} cached" in stderr
+    assert not list((build / "run").iterdir())
+
+
 def test_results_are_cached_as_they_return(fake, tmp_path):
     build = tmp_path / "build"
     decks = [_deck(k) for k in range(3)] + [_deck(3, exit_code=1)]
