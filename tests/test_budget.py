@@ -266,3 +266,18 @@ def test_garbled_or_short_path_result_fails(tmp_path, text):
     result.write_text(text)
     with pytest.raises(click.ClickException):
         cli._path_plan(tmp_path, CORNER, Path("designs/pipeline"), result)
+
+
+# ----------------------------------------------------------- build only ---
+
+
+def test_mc_writes_under_the_build_folder_only(tmp_path, monkeypatch):
+    """A default run must leave the committed reports/sigma untouched."""
+    build = make_build(tmp_path / "build")
+    monkeypatch.setattr(spice, "run_decks", FakeSpice())
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("")
+    run = CliRunner().invoke(cli.main, ["--build", str(build), "mc", "--samples", "12", CELL])
+    assert (build / "reports" / "sigma" / f"{CORNER}.csv").is_file(), run.output
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "signoff"]
