@@ -192,6 +192,12 @@ def test_entry_of_another_ngspice_stops(fake, tmp_path):
         spice.run_decks([_deck(0)], tmp_path, jobs=1)
 
 
+def test_cache_that_cannot_be_written_stops(fake, tmp_path):
+    (tmp_path / "cache").write_text("a file where the folder should be")
+    with pytest.raises(spice.SpiceError, match="cannot write cache entry"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
 def test_cached_values_are_the_run_values(fake, tmp_path):
     first = spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2)
     again = spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2)

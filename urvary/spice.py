@@ -234,12 +234,17 @@ def _cache_read(cache: Path, key: str, expect: list[str]) -> Result | None:
 
 def _cache_write(cache: Path, key: str, output: str) -> None:
     path = _cache_path(cache, key)
-    path.parent.mkdir(parents=True, exist_ok=True)
     data = {"ngspice": ngspice_version(), "sha256": hashlib.sha256(output.encode()).hexdigest(),
             "output": output}
     temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-    temporary.write_bytes(gzip.compress(json.dumps(data).encode(), 6, mtime=0))
-    temporary.replace(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_bytes(gzip.compress(json.dumps(data).encode(), 6, mtime=0))
+        temporary.replace(path)
+    except OSError as error:
+        if temporary.is_file():
+            temporary.unlink()
+        raise SpiceError(f"cannot write cache entry {path}: {error.strerror}") from error
 
 
 # --------------------------------------------------------------- progress ---
