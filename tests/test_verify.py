@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 import copy
+import csv
+import io
 import json
 import math
 import re
@@ -493,7 +495,9 @@ def test_rerun_report_reads_back(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda text: second_data_line(text, lambda line: line.replace(",grid,", ",grid,x", 1)),
      "is not a number"),
-    (lambda text: text.replace(",200,5000,5199,", ",200,5000,51x9,", 1), "whole number"),
+    (lambda text: text.replace(",200,5000,5199,", ",200,5000,51x9,", 1),
+     "seed_last '51x9' is not a number"),
+    (lambda text: text.replace(",200,5000,5199,", ",200,5000,5199.5,", 1), "whole number"),
     (lambda text: second_data_line(text, lambda line: line.rsplit(",", 1)[0]), "fields"),
     (lambda text: text.replace("mean_ns,", ""), "header"),
     (lambda text: text.replace(",grid,", ",corner,", 1), "unknown point"),
@@ -501,7 +505,7 @@ def test_rerun_report_reads_back(tmp_path):
     (lambda text: "\n".join(line for line in text.splitlines() if ",grid," not in line
                             and ",design," not in line and ",midpoint," not in line) + "\n",
      "without rows"),
-], ids=["garbled-figure", "garbled-seed", "short-row", "missing-column", "unknown-point",
+], ids=["garbled-figure", "garbled-seed", "fractional-seed", "short-row", "missing-column", "unknown-point",
         "no-digest", "digest-alone"])
 def test_garbled_rerun_fails(tmp_path, change, message):
     path = edited(tmp_path, change)
@@ -514,7 +518,7 @@ def test_edited_figure_breaks_the_digest(tmp_path):
     text = path.read_text()
     lines = text.splitlines()
     fields = lines[3].split(",")
-    fields[10] = f"{float(fields[10]) * 3:.6g}"
+    fields[13] = f"{float(fields[13]) * 3:.6g}"
     lines[3] = ",".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(verify.VerifyError, match="does not match"):
@@ -531,6 +535,156 @@ def test_garbled_figure_names_its_line(tmp_path):
 def test_missing_rerun_report_fails(tmp_path):
     with pytest.raises(verify.VerifyError, match="missing"):
         verify.read_rerun(tmp_path / "none.csv")
+
+
+# -----------------------------------------------------------------------------
+# Numeric fields of every row kind
+# -----------------------------------------------------------------------------
+
+NUMBERS = verify.NUMBER_FIELDS + montecarlo.COUNT_FIELDS
+GARBLED = ("abc", "", "nan", "inf", "-inf", "1e999", "1_0", " 0.5", "0x1p-3")
+BLANK   = {"check": [name for name in verify.NUMBER_FIELDS if name not in ("slew_ns", "load_pf")],
+           "omitted": verify.NUMBER_FIELDS, "digest": NUMBERS}
+
+
+def every_kind(result):
+    with_checks(result)
+    result["arcs"][0]["omitted"] = {"fall_transition": "3 failed measurements"}
+
+
+def set_field(path, kind, name, value, comments=()):
+    """Set one field of the first row of a kind and take the digest again.
+
+    Returns the row's line number in the file, counted from 1.
+    """
+    lines = path.read_text().splitlines()
+    lines[:0] = comments
+    fields = [[] if line.startswith("#") else next(csv.reader([line])) for line in lines]
+    index = next(number for number, row in enumerate(fields)
+                 if len(row) > 5 and row[5] == kind)
+    fields[index][montecarlo.REPORT_FIELDS.index(name)] = value
+    buffer = io.StringIO()
+    csv.writer(buffer, lineterminator="").writerow(fields[index])
+    lines[index] = buffer.getvalue()
+    body = [line for line, row in zip(lines, fields) if not line.startswith("#")
+            and len(row) > 5 and row[5] not in ("point", "digest")]
+    digest = montecarlo.statistics_digest(body)
+    lines = [re.sub(r"[0-9a-f]{64}$", digest, line) for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    return index + 1
+
+
+def every_kind_report(tmp_path):
+    return write_rerun(tmp_path, rerun_result(change=every_kind))
+
+
+def test_report_of_every_kind_reads_back(tmp_path):
+    rows = verify.read_rerun(every_kind_report(tmp_path)).rows
+    assert {row["point"] for row in rows} == {"grid", "design", "midpoint", "check", "omitted"}
+
+
+@pytest.mark.parametrize("kind, name, value", [
+    *[("grid", name, value) for name in NUMBERS for value in GARBLED],
+    *[(kind, name, "abc") for kind in ("design", "midpoint") for name in NUMBERS],
+    *[(kind, name, value) for kind in ("check", "omitted") for name in NUMBERS
+      for value in ("abc", "nan")],
+    *[("digest", name, "abc") for name in NUMBERS],
+])
+def test_garbled_number_names_its_field_and_line(tmp_path, kind, name, value):
+    path = every_kind_report(tmp_path)
+    line = set_field(path, kind, name, value)
+    with pytest.raises(verify.VerifyError) as error:
+        verify.read_rerun(path)
+    assert str(error.value) == f"{path}:{line}: {name} {value!r} is not a number"
+
+
+@pytest.mark.parametrize("kind, name", [(kind, name) for kind, names in BLANK.items()
+                                        for name in names])
+def test_figure_in_a_row_that_carries_none_fails(tmp_path, kind, name):
+    path = every_kind_report(tmp_path)
+    line = set_field(path, kind, name, "0.5")
+    with pytest.raises(verify.VerifyError, match=rf"^{re.escape(str(path))}:{line}: a {kind} "
+                                                 rf"row carries no {name}, found '0.5'$"):
+        verify.read_rerun(path)
+
+
+def test_line_number_counts_comments_and_breaks_only_at_newlines(tmp_path):
+    path = every_kind_report(tmp_path)
+    comments = ["# form feed \x0c here", "# line separator \u2028 here",
+                "# carriage return \r here"]
+    line = set_field(path, "midpoint", "late_ns", "abc", comments)
+    lines = path.read_bytes().split(b"\n")
+    assert b",abc," in lines[line - 1] and line > len(comments) + 2
+    with pytest.raises(verify.VerifyError, match=rf"^{re.escape(str(path))}:{line}: late_ns "
+                                                 rf"'abc' is not a number$"):
+        verify.read_rerun(path)
+
+
+@pytest.mark.parametrize("value", ["1.7976931348623157e308", "-1.7976931348623157e308",
+                                   "+5E-1", ".5", "5.", "-0", "0"])
+def test_number_just_valid_passes(tmp_path, value):
+    path = every_kind_report(tmp_path)
+    set_field(path, "grid", "early_spread_ns", value)
+    rows = verify.read_rerun(path).rows
+    assert rows[0]["early_spread_ns"] == float(value)
+
+
+@pytest.mark.parametrize("value, fails", [("1e-9", False), ("0", True), ("-1e-9", True)])
+def test_check_row_slew_just_positive_passes(tmp_path, value, fails):
+    path = every_kind_report(tmp_path)
+    line = set_field(path, "check", "slew_ns", value)
+    if not fails:
+        verify.read_rerun(path)
+        return
+    with pytest.raises(verify.VerifyError, match=rf":{line}: slew_ns '{value}' is not positive$"):
+        verify.read_rerun(path)
+
+
+def test_number_just_past_the_largest_fails(tmp_path):
+    path = every_kind_report(tmp_path)
+    set_field(path, "grid", "early_spread_ns", "1.7976931348623159e308")
+    with pytest.raises(verify.VerifyError, match="early_spread_ns '1.7976931348623159e308' "
+                                                 "is not a number"):
+        verify.read_rerun(path)
+
+
+@pytest.mark.parametrize("factor, fails", [(1 + 0.9 * verify.MATCH, False),
+                                           (1 + 1.1 * verify.MATCH, True)])
+def test_sigma_over_mean_held_to_its_own_figures(tmp_path, factor, fails):
+    path = every_kind_report(tmp_path)
+    row = verify.read_rerun(path).rows[0]
+    value = f"{row['std_dev_ns'] / row['mean_ns'] * factor:.9g}"
+    line = set_field(path, "grid", "sigma_over_mean", value)
+    if not fails:
+        verify.read_rerun(path)
+        return
+    with pytest.raises(verify.VerifyError, match=rf":{line}: sigma_over_mean '{value}' is not "
+                                                 rf"std_dev_ns over mean_ns"):
+        verify.read_rerun(path)
+
+
+def test_crlf_report_reads_back(tmp_path):
+    path = every_kind_report(tmp_path)
+    rows = verify.read_rerun(path).rows
+    path.write_bytes(path.read_bytes().replace(b"\n", b"\r\n"))
+    assert verify.read_rerun(path).rows == rows
+
+
+def test_carriage_return_inside_a_row_fails(tmp_path):
+    path = every_kind_report(tmp_path)
+    line = set_field(path, "grid", "late_ns", "0.1x2")
+    path.write_bytes(path.read_bytes().replace(b"0.1x2", b"0.1\r2"))
+    with pytest.raises(verify.VerifyError, match=rf"^{re.escape(str(path))}:{line}: not a CSV "):
+        verify.read_rerun(path)
+
+
+def test_report_that_is_not_text_fails(tmp_path):
+    path = every_kind_report(tmp_path)
+    lines = path.read_bytes().split(b"\n")
+    lines[4] = lines[4].replace(b",grid,", b",grid\xff,", 1)
+    path.write_bytes(b"\n".join(lines))
+    with pytest.raises(verify.VerifyError, match=rf"^{re.escape(str(path))}:5: not UTF-8 text$"):
+        verify.read_rerun(path)
 
 
 # -----------------------------------------------------------------------------

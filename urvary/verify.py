@@ -57,10 +57,38 @@ class Rerun:
     cells: dict[str, RerunCell]
 
 
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def _number(text, where, name):
+    # float() alone would take blanks, underscores, nan and inf
+    if NUMBER.fullmatch(text) and math.isfinite(float(text)):
+        return float(text)
+    raise VerifyError(f"{where}: {name} {text!r} is not a number")
+
+
 def _count(text, where, name):
     if not re.fullmatch(r"\d+", text or ""):
+        _number(text or "", where, name)
         raise VerifyError(f"{where}: {name} {text!r} is not a whole number")
     return int(text)
+
+
+def _blank(row, names, where, kind):
+    """Fields that a row of this kind leaves empty, as montecarlo writes it."""
+    for name in names:
+        if row[name]:
+            _number(row[name], where, name)
+            raise VerifyError(f"{where}: a {kind} row carries no {name}, found {row[name]!r}")
+
+
+def _lines(path: Path):
+    """(line number, text) of every line, numbered as an editor shows them."""
+    for number, raw in enumerate(path.read_bytes().split(b"\n"), 1):
+        try:
+            yield number, raw.decode().removesuffix("\r")
+        except UnicodeDecodeError:
+            raise VerifyError(f"{path}:{number}: not UTF-8 text") from None
 
 
 def read_rerun(path: Path) -> Rerun:
@@ -70,11 +98,14 @@ def read_rerun(path: Path) -> Rerun:
         raise VerifyError(f"rerun report {path} missing")
 
     header, rows, cells = None, [], {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in _lines(path):
         if line.startswith("#") or not line.strip():
             continue
         where = f"{path}:{number}"
-        values = next(csv.reader([line]))
+        try:
+            values = next(csv.reader([line]))
+        except csv.Error as error:
+            raise VerifyError(f"{where}: not a CSV row ({error})") from None
         if header is None:
             if tuple(values) != REPORT_FIELDS:
                 raise VerifyError(f"{where}: header is not {','.join(REPORT_FIELDS)}")
@@ -88,6 +119,7 @@ def read_rerun(path: Path) -> Rerun:
             raise VerifyError(f"{where}: no cell")
 
         if row["point"] == "digest":
+            _blank(row, NUMBER_FIELDS + COUNT_FIELDS, where, "digest")
             entry = cells.get(cell)
             if entry is None or entry.digest:
                 raise VerifyError(f"{where}: digest row of {cell} without rows, or repeated")
@@ -110,6 +142,7 @@ def read_rerun(path: Path) -> Rerun:
                 raise VerifyError(f"{where}: no {name}")
 
         if row["point"] == "omitted":
+            _blank(row, NUMBER_FIELDS, where, "omitted")
             rows.append({**{name: row[name] for name in KEY_FIELDS}, "point": "omitted",
                          "note": row["note"]})
             continue
@@ -120,24 +153,22 @@ def read_rerun(path: Path) -> Rerun:
             parsed = {**{name: row[name] for name in KEY_FIELDS}, "point": "check",
                       "axis": int(match.group(1))}
             for name in ("slew_ns", "load_pf"):
-                try:
-                    parsed[name] = float(row[name])
-                except ValueError:
-                    raise VerifyError(f"{where}: {name} {row[name]!r} is not a number") from None
-                if not math.isfinite(parsed[name]) or parsed[name] <= 0:
-                    raise VerifyError(f"{where}: {name} is not a positive number")
+                parsed[name] = _number(row[name], where, name)
+                if parsed[name] <= 0:
+                    raise VerifyError(f"{where}: {name} {row[name]!r} is not positive")
+            _blank(row, [name for name in NUMBER_FIELDS if name not in parsed], where, "check")
             rows.append(parsed)
             continue
         if row["point"] not in ("grid", "design", "midpoint"):
             raise VerifyError(f"{where}: unknown point kind {row['point']!r}")
         parsed = {name: row[name] for name in KEY_FIELDS + ("point",)}
         for name in NUMBER_FIELDS:
-            try:
-                parsed[name] = float(row[name])
-            except ValueError:
-                raise VerifyError(f"{where}: {name} {row[name]!r} is not a number") from None
-            if not math.isfinite(parsed[name]):
-                raise VerifyError(f"{where}: {name} is not finite")
+            parsed[name] = _number(row[name], where, name)
+
+        # read by nothing below, so held to its own figures
+        if not _close(parsed["sigma_over_mean"] * parsed["mean_ns"], parsed["std_dev_ns"]):
+            raise VerifyError(f"{where}: sigma_over_mean {row['sigma_over_mean']!r} is not "
+                              f"std_dev_ns over mean_ns")
         rows.append(parsed)
 
     if header is None:
