@@ -212,6 +212,7 @@ def time_decks(decks: list[spice.Deck], build: Path) -> list[tuple[Count, float,
     The fit takes the processor time of ngspice, because wall time on a shared
     machine also holds the time spent waiting for a core.
     """
+    spice.ngspice_version()
     rows = []
     for deck in decks:
         start, used = time.monotonic(), _child_seconds()
