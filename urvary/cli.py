@@ -14,7 +14,7 @@ from pathlib import Path
 
 import click
 
-from . import budget, kit, montecarlo, nominal, spice
+from . import budget, kit, measure, montecarlo, nominal, spice
 from .verify import VerifyError
 
 CORNERS = {
@@ -111,7 +111,23 @@ def _pending_rows() -> dict[str, str]:
 # ---------------------------------------------------------------- commands ---
 
 
-@click.group()
+class _Command(click.Command):
+    """Cell names are checked before anything runs, and a step's missing or
+    unreadable input stops the command in one line wherever it is read."""
+
+    def invoke(self, context):
+        try:
+            measure.check_cells(context.params.get("cells") or ())
+            return super().invoke(context)
+        except (kit.StepError, measure.CellError) as error:
+            raise click.ClickException(str(error)) from None
+
+
+class _Group(click.Group):
+    command_class = _Command
+
+
+@click.group(cls=_Group)
 @click.option("--build", "build", default="build", type=click.Path(file_okay=False),
               help="Build folder.")
 @click.pass_context
@@ -198,9 +214,7 @@ def ops_command(context, corner, design):
 
     build = context.obj["build"]
     _corner(corner)
-    libraries = sorted((build / "lib_nominal" / corner).glob("*.lib"))
-    if not libraries:
-        _fail(RuntimeError(f"no nominal Liberty in {build / 'lib_nominal' / corner}"))
+    libraries = kit.step_files(build / "lib_nominal" / corner, "*.lib", "nominal")
     with _step(f"operating points {corner}"):
         try:
             ops = sta.operating_points(corner, libraries, Path(design), build)
@@ -210,10 +224,7 @@ def ops_command(context, corner, design):
 
 
 def _ops(build: Path, corner: str) -> dict:
-    path = build / "ops" / f"{corner}.json"
-    if not path.is_file():
-        _fail(RuntimeError(f"{path} missing: run urvary ops first"))
-    return json.loads(path.read_text())
+    return kit.load_step(build / "ops" / f"{corner}.json", "ops")
 
 
 def _count_line(name: str, ran: spice.Count, cached: spice.Count, seconds: float) -> str:
@@ -480,10 +491,7 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
             except (ValueError, verify.VerifyError) as error:
                 _fail(error)
         else:
-            stats_path = build / "stats" / corner / f"{cell_name}.json"
-            if not stats_path.is_file():
-                _fail(RuntimeError(f"{stats_path} missing: run urvary mc first"))
-            sigma = json.loads(stats_path.read_text())
+            sigma = kit.load_step(build / "stats" / corner / f"{cell_name}.json", "mc")
 
         # A sigma table missed by urvary verify stands in signoff/pending, by its
         # arc or by itself, and is left out here. Every table left out must
@@ -716,24 +724,25 @@ def release_command(context, corner):
 
     source = context.obj["build"] / "lib" / kit.LIBRARY / corner
     target = Path("lib") / kit.LIBRARY / corner
-    for folder in ("", LVF_FOLDER):
-        files = sorted((source / folder).glob("*.lib"))
-        if not files:
-            _fail(RuntimeError(f"no Liberty in {source / folder}"))
-        (target / folder).mkdir(parents=True, exist_ok=True)
-        for path in files:
-            shutil.copyfile(path, target / folder / path.name)
-            click.echo(f"copied {path} to {target / folder / path.name}")
+    forms = {folder: kit.step_files(source / folder, "*.lib", "liberty")
+             for folder in ("", LVF_FOLDER)}
 
     # one point's samples for the hand check of early and late sigma
     stats_folder = context.obj["build"] / "stats" / corner
     cell_name, related_pin, table = CHECK_POINT
+    result = kit.load_step(stats_folder / f"{cell_name}.json", "mc")
+    samples = kit.step_file(stats_folder / f"{cell_name}.samples.json", "mc")
     try:
-        result = json.loads((stats_folder / f"{cell_name}.json").read_text())
-        rows = json.loads((stats_folder / f"{cell_name}.samples.json").read_text())
-        point = montecarlo.check_point(result, rows, related_pin, table)
+        point = montecarlo.check_point(result, json.loads(samples.read_text()), related_pin,
+                                       table)
     except (OSError, ValueError) as error:
         _fail(error)
+
+    for folder, files in forms.items():
+        (target / folder).mkdir(parents=True, exist_ok=True)
+        for path in files:
+            shutil.copyfile(path, target / folder / path.name)
+            click.echo(f"copied {path} to {target / folder / path.name}")
     path = Path("reports/sigma") / f"{corner}.point.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(point, indent=1) + "\n")

@@ -348,7 +348,36 @@ def setup(build_dir: Path, kit: str = KIT) -> dict:
 
 
 def load_header(build_dir: Path) -> dict:
-    path = build_dir / "kit" / "header.json"
-    if not path.is_file():
-        raise KitError(f"{path} missing: run urvary kit first")
-    return json.loads(path.read_text())
+    return load_step(build_dir / "kit" / "header.json", "kit")
+
+
+# -------------------------------------------------------------- step files ---
+
+
+class StepError(KitError):
+    """A file that an earlier step writes is missing or unreadable."""
+
+
+def step_file(path: Path, step: str) -> Path:
+    """The file that urvary STEP writes, which must exist."""
+    if not Path(path).is_file():
+        raise StepError(f"{path} missing: run urvary {step} first")
+    return Path(path)
+
+
+def step_files(folder: Path, pattern: str, step: str) -> list[Path]:
+    files = sorted(Path(folder).glob(pattern))
+    if not files:
+        raise StepError(f"{folder} holds no {pattern}: run urvary {step} first")
+    return files
+
+
+def load_step(path: Path, step: str) -> dict:
+    """The JSON record that urvary STEP writes."""
+    try:
+        data = json.loads(step_file(path, step).read_text())
+    except (OSError, ValueError) as error:
+        raise StepError(f"{path} unreadable ({error}): run urvary {step} again") from None
+    if not isinstance(data, dict):
+        raise StepError(f"{path} holds no record of urvary {step}: run urvary {step} again")
+    return data

@@ -88,9 +88,22 @@ CELLS = {
 }
 
 
+class CellError(KeyError):
+    """A cell name that urvary has no arcs for."""
+
+    def __str__(self) -> str:
+        return self.args[0]
+
+
+def check_cells(names) -> None:
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise CellError(f"unknown cell {', '.join(unknown)}; urvary knows "
+                        f"{', '.join(CELLS)}")
+
+
 def cell(name: str) -> Cell:
-    if name not in CELLS:
-        raise KeyError(f"urvary has no arcs for {name}; cells: {', '.join(CELLS)}")
+    check_cells([name])
     return CELLS[name]
 
 

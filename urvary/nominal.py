@@ -239,7 +239,4 @@ def write(nominal: dict, build: Path) -> Path:
 
 
 def load(build: Path, corner: str, cell_name: str) -> dict:
-    path = build / "nominal" / corner / f"{cell_name}.json"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} missing: run urvary nominal first")
-    return json.loads(path.read_text())
+    return kit.load_step(build / "nominal" / corner / f"{cell_name}.json", "nominal")

@@ -1,0 +1,236 @@
+# -----------------------------------------------------------------------------
+# test_cli_steps.py: unknown cells, steps out of order, missing tools
+# -----------------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from click.testing import CliRunner
+
+from urvary import budget, cli, kit, spice
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases"
+CORNER  = "tt_025C_1v80"
+FLOP    = "sky130_fd_sc_hd__dfrtp_4"
+NOCELL  = "sky130_fd_sc_hd__nocell_1"
+KNOWN   = "sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1"
+KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
+           / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def invoke(build, *args, env=None):
+    return CliRunner().invoke(cli.main, ["--build", str(build), *args], env=env)
+
+
+def stops_in_one_line(result, line):
+    """A click error as the last line, after progress lines only, and no traceback."""
+    assert result.exit_code != 0, result.output
+    assert isinstance(result.exception, SystemExit), repr(result.exception)
+    assert "Traceback" not in result.output
+    lines = result.output.strip().splitlines()
+    assert lines[-1] == f"Error: {line}", result.output
+    assert all(text.startswith("urvary: ") for text in lines[:-1]), result.output
+
+
+def write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+
+
+def make_build(folder, *steps):
+    """A build folder holding the files of the given steps, from the test cases."""
+    liberty = CASES / "liberty"
+    if "kit" in steps:
+        write(folder / "kit" / "header.json", (liberty / "header.json").read_text())
+    if "nominal" in steps:
+        write(folder / "nominal" / CORNER / f"{FLOP}.json",
+              (liberty / "dfrtp_4_nominal.json").read_text())
+    if "ops" in steps:
+        write(folder / "ops" / f"{CORNER}.json", {"corner": CORNER, "design": "pipeline",
+                                                  "arcs": []})
+    if "liberty" in steps:
+        for form in ("", "lvf"):
+            write(folder / "lib" / kit.LIBRARY / CORNER / form / f"{FLOP}.lib", "library\n")
+    return folder
+
+
+@pytest.fixture
+def workspace(tmp_path, monkeypatch):
+    """An empty folder to run in, holding only the pending list."""
+    write(tmp_path / "signoff" / "pending", "# nothing listed\n")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+# ------------------------------------------------------------- unknown cell
+
+@pytest.mark.parametrize("command", [["extract"], ["nominal"], ["mc"], ["rerun"], ["liberty"],
+                                     ["calibrate"], ["run"], ["run", "--dry-run"]],
+                         ids=lambda command: " ".join(command))
+def test_unknown_cell_names_the_known_ones(workspace, command):
+    result = invoke(workspace / "build", *command, FLOP, NOCELL)
+    stops_in_one_line(result, f"unknown cell {NOCELL}; urvary knows {KNOWN}")
+    assert not (workspace / "build").exists()
+
+
+# ------------------------------------------------------ step before its input
+
+@pytest.mark.parametrize("steps, command, missing, step", [
+    ((), ["nominal"], "kit/header.json", "kit"),
+    ((), ["liberty"], "kit/header.json", "kit"),
+    (("kit",), ["ops"], f"lib_nominal/{CORNER} holds no *.lib", "nominal"),
+    (("kit", "nominal"), ["mc", FLOP], f"ops/{CORNER}.json", "ops"),
+    (("kit", "ops"), ["mc", FLOP], f"nominal/{CORNER}/{FLOP}.json", "nominal"),
+    (("kit", "nominal"), ["calibrate", FLOP], f"ops/{CORNER}.json", "ops"),
+    (("kit", "ops"), ["calibrate", FLOP], f"nominal/{CORNER}/{FLOP}.json", "nominal"),
+    (("kit",), ["liberty", FLOP], f"nominal/{CORNER}/{FLOP}.json", "nominal"),
+    (("kit", "nominal"), ["liberty", FLOP], f"stats/{CORNER}/{FLOP}.json", "mc"),
+    ((), ["release"], f"lib/{kit.LIBRARY}/{CORNER} holds no *.lib", "liberty"),
+    (("liberty",), ["release"], f"stats/{CORNER}/{FLOP}.json", "mc"),
+], ids=["nominal-kit", "liberty-kit", "ops-nominal", "mc-ops", "mc-nominal", "calibrate-ops",
+        "calibrate-nominal", "liberty-nominal", "liberty-mc", "release-liberty", "release-mc"])
+def test_step_before_its_input_names_the_step(workspace, steps, command, missing, step):
+    build = make_build(workspace / "build", *steps)
+    result = invoke(build, *command)
+    if " holds no " not in missing:
+        missing += " missing"
+    stops_in_one_line(result, f"{build}/{missing}: run urvary {step} first")
+    assert not (workspace / "lib").exists()
+
+
+def test_rerun_before_mc_names_the_step(workspace):
+    result = invoke(make_build(workspace / "build", "kit", "nominal", "ops"), "rerun", FLOP)
+    stops_in_one_line(result, f"library report reports/sigma/{CORNER}.csv missing: "
+                              f"run urvary mc first")
+
+
+def test_path_before_ops_names_the_step(tmp_path, monkeypatch):
+    # the released Liberty that path reads is in the repository
+    monkeypatch.chdir(ROOT)
+    result = invoke(tmp_path / "build", "path")
+    stops_in_one_line(result, f"{tmp_path}/build/pipeline/mapped.v missing: run urvary ops first")
+
+
+def test_nominal_before_extract_names_the_netlist(workspace):
+    build = make_build(workspace / "build", "kit")
+    result = invoke(build, "nominal", FLOP)
+    stops_in_one_line(result, f"{build}/extracted/{FLOP}.spice missing: run signoff extract "
+                              f"first")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("{", "unreadable (Expecting property name enclosed in double quotes: line 1 column 2 "
+          "(char 1)): run urvary ops again"),
+    ("[]", "holds no record of urvary ops: run urvary ops again"),
+])
+def test_garbled_step_file_names_the_step(workspace, text, reason):
+    build = make_build(workspace / "build", "kit", "nominal")
+    write(build / "ops" / f"{CORNER}.json", text)
+    result = invoke(build, "mc", FLOP)
+    stops_in_one_line(result, f"{build}/ops/{CORNER}.json {reason}")
+
+
+# --------------------------------------------------------------- kit missing
+
+def test_kit_missing_under_pdk_root(workspace):
+    empty = workspace / "pdk"
+    empty.mkdir()
+    result = invoke(workspace / "build", "kit", env={"PDK_ROOT": str(empty)})
+    stops_in_one_line(result, f"kit sky130A not found under {empty}")
+
+
+def test_pdk_root_not_set(workspace):
+    result = invoke(workspace / "build", "kit", env={"PDK_ROOT": None})
+    stops_in_one_line(result, "PDK_ROOT is not set")
+
+
+def test_kit_named_nokit_fails(tmp_path):
+    with pytest.raises(kit.KitError, match=r"^kit nokit not found under "):
+        kit.setup(tmp_path, kit="nokit")
+    assert not (tmp_path / "kit" / "header.json").exists()
+
+
+# ------------------------------------------------------------ tool missing
+
+def path_without(folder, tool):
+    """A PATH folder that links every program on PATH except one."""
+    folder.mkdir()
+    for where in os.environ["PATH"].split(os.pathsep):
+        if not os.path.isdir(where):
+            continue
+        for name in os.listdir(where):
+            target = Path(where) / name
+            if name != tool and not (folder / name).exists() and os.access(target, os.X_OK):
+                (folder / name).symlink_to(target)
+    assert shutil.which(tool, path=str(folder)) is None
+    return str(folder)
+
+
+def urvary(build, *args, path=None, cwd=ROOT):
+    """The command in its own process, so that no tool lookup is cached."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), URVARY_JOBS="1")
+    if path:
+        environment["PATH"] = path
+    return subprocess.run([sys.executable, "-m", "urvary.cli", "--build", str(build), *args],
+                          cwd=cwd, env=environment, capture_output=True, text=True,
+                          timeout=600)
+
+
+def ends_in_one_line(run, line):
+    output = run.stdout + run.stderr
+    assert run.returncode != 0, output
+    assert "Traceback" not in output
+    lines = run.stderr.strip().splitlines()
+    assert lines[-1].startswith(f"Error: {line}"), output
+    assert all(text.startswith("urvary: ") for text in lines[:-1]), output
+
+
+@pytest.fixture(scope="module")
+def ops_build(tmp_path_factory):
+    """A build whose nominal Liberty is the kit's own, which ops reads alone."""
+    build = tmp_path_factory.mktemp("ops")
+    (build / "lib_nominal" / CORNER).mkdir(parents=True)
+    (build / "lib_nominal" / CORNER / KIT_LIB.name).symlink_to(KIT_LIB)
+    return build
+
+
+@pytest.mark.parametrize("tool", ["yosys", "sta"])
+def test_ops_without_its_tool(tmp_path, ops_build, tool):
+    run = urvary(ops_build, "ops", path=path_without(tmp_path / "bin", tool))
+    ends_in_one_line(run, f"{tool} not found on PATH")
+
+
+def test_nominal_without_ngspice(tmp_path, extracted):
+    build = tmp_path / "build"
+    kit.setup(build)
+    shutil.copytree(extracted, build / "extracted")
+    run = urvary(build, "nominal", FLOP, path=path_without(tmp_path / "bin", "ngspice"))
+    ends_in_one_line(run, "ngspice is not on PATH")
+
+
+def test_calibrate_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    spice.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(spice.SpiceError, match="^ngspice is not on PATH$"):
+            budget.time_decks([], tmp_path)
+    finally:
+        spice.ngspice_version.cache_clear()
+
+
+def test_garbled_design_stops_at_yosys(tmp_path, ops_build):
+    design = tmp_path / "pipeline"
+    design.mkdir()
+    for name in ("synth.ys", "pipeline.sdc"):
+        shutil.copy(ROOT / "designs" / "pipeline" / name, design)
+    shutil.copy(CASES / "ops" / "pipeline_garbled.v", design / "pipeline.v")
+    shutil.copytree(ops_build / "lib_nominal", tmp_path / "build" / "lib_nominal",
+                    symlinks=True)
+    run = urvary(tmp_path / "build", "ops", "--design", str(design))
+    ends_in_one_line(run, "yosys failed: pipeline.v:14: ERROR: syntax error")
