@@ -156,6 +156,15 @@ def test_kit_named_nokit_fails(tmp_path):
     assert not (tmp_path / "kit" / "header.json").exists()
 
 
+# ------------------------------------------------------------------ extract
+
+def test_extract_writes_into_the_build_given(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    result = invoke(tmp_path / "build", "extract", FLOP)
+    assert result.exit_code == 0, result.output
+    assert (tmp_path / "build" / "extracted" / f"{FLOP}.spice").is_file()
+
+
 # ------------------------------------------------------------ tool missing
 
 def path_without(folder, tool):

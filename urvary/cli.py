@@ -159,7 +159,8 @@ def extract_command(context, cells):
     cells = cells or DEFAULT_CELLS
     if not shutil.which("signoff"):
         _fail(RuntimeError("signoff is not on PATH"))
-    run = subprocess.run(["signoff", "extract", str(CONFIG), *cells], check=False)
+    run = subprocess.run(["signoff", "extract", str(CONFIG), *cells, "--to",
+                          str(context.obj["build"] / "extracted")], check=False)
     if run.returncode:
         _fail(RuntimeError(f"signoff extract exited {run.returncode}"))
     for cell_name in cells:
