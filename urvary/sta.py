@@ -2,6 +2,7 @@
 # sta.py: operating points of sequential arcs from OpenSTA
 # -----------------------------------------------------------------------------
 
+import fcntl
 import json
 import math
 import os
@@ -68,9 +69,23 @@ def corner_conditions(corner):
 # -------------------------------------------------------------- synthesis
 
 def synthesise(liberty_files, design_dir, netlist, script=None, yosys="yosys"):
-    """Map the design with Yosys and return the written netlist."""
-    design_dir = Path(design_dir).resolve()
+    """Map the design with Yosys and return the written netlist.
+
+    A failed run leaves the netlist and its log as they were.
+    """
     netlist = Path(netlist).resolve()
+    files = {netlist: temporary(netlist), log_of(netlist): temporary(log_of(netlist))}
+    try:
+        _map(liberty_files, design_dir, files[netlist], files[log_of(netlist)], script, yosys)
+        replace(files, netlist.parent)
+    finally:
+        discard(files)
+    return netlist
+
+
+def _map(liberty_files, design_dir, netlist, log, script=None, yosys="yosys"):
+    """Run Yosys, writing exactly the netlist and log named, and check the mapping."""
+    design_dir = Path(design_dir).resolve()
     script = Path(script).resolve() if script else design_dir / "synth.ys"
     liberty_files = [Path(path).resolve() for path in liberty_files]
 
@@ -82,7 +97,6 @@ def synthesise(liberty_files, design_dir, netlist, script=None, yosys="yosys"):
     binary = _tool(yosys)
 
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    log = netlist.with_suffix(".yosys.log")
     # Yosys splits commands at blanks and semicolons and keeps quotes in a
     # script name, so such paths are refused rather than quoted.
     for path in [script, netlist, *liberty_files]:
@@ -90,8 +104,8 @@ def synthesise(liberty_files, design_dir, netlist, script=None, yosys="yosys"):
             raise StaError(f"path {path} holds a blank, quote or semicolon")
     commands = [f"read_liberty -lib {path}" for path in liberty_files]
     commands += [f"script {script}", f"write_verilog -noattr {netlist}"]
-    if netlist.exists():
-        netlist.unlink()
+    for path in (netlist, log):
+        path.unlink(missing_ok=True)
 
     result = _run([binary, "-q", "-l", str(log), "-p", "; ".join(commands)],
                   cwd=design_dir)
@@ -105,8 +119,39 @@ def synthesise(liberty_files, design_dir, netlist, script=None, yosys="yosys"):
     if not netlist.is_file():
         raise StaError(f"yosys wrote no netlist {netlist}")
 
-    check_mapping(netlist.read_text())
-    return netlist
+    return check_mapping(netlist.read_text())
+
+
+# ------------------------------------------------------------ output files
+
+def log_of(netlist):
+    return Path(netlist).with_suffix(".yosys.log")
+
+
+def temporary(path):
+    """A name beside path that no other process writes."""
+    path = Path(path)
+    return path.with_name(f"{path.name}.{os.getpid()}.tmp")
+
+
+def replace(files, folder):
+    """Rename each temporary onto its final name, in the order given.
+
+    The renames hold a lock on folder, so that of two runs in one build the
+    files in place all come from the same run.
+    """
+    descriptor = os.open(folder, os.O_RDONLY)
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX)
+        for final, written in files.items():
+            os.replace(written, final)
+    finally:
+        os.close(descriptor)
+
+
+def discard(files):
+    for written in files.values():
+        Path(written).unlink(missing_ok=True)
 
 
 def check_mapping(verilog):
@@ -485,32 +530,46 @@ def read_report(text, corner, pin_caps):
 
 def operating_points(corner, liberty_files, design_dir, build_dir, sdc=None,
                      sta="sta", yosys="yosys"):
-    """Synthesise the design, run OpenSTA and write build/ops/CORNER.json."""
+    """Synthesise the design, run OpenSTA and write build/ops/CORNER.json.
+
+    Every file is written under a temporary name and renamed into place only
+    once all steps have passed, the netlist last, so that no netlist is in
+    place before its own operating points and a failed run leaves the old
+    files as they were.
+    """
     corner_conditions(corner)
     design_dir = Path(design_dir)
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()
     design = design_dir.resolve().name
     sdc = Path(sdc) if sdc else design_dir / f"{design}.sdc"
-
-    netlist = synthesise(liberty_files, design_dir, build_dir / design / "mapped.v",
-                         yosys=yosys)
-    cells = sorted(set(check_mapping(netlist.read_text()).values()))
-    unknown = [cell for cell in cells if cell not in ARCS]
-    if unknown:
-        raise StaError(f"design uses cells without known arcs: {', '.join(unknown)}")
-
-    report = run_dcalc(liberty_files, netlist, sdc, design, sta=sta)
     output_dir = build_dir / "ops"
-    output_dir.mkdir(parents=True, exist_ok=True)
-    (output_dir / f"{corner}.dcalc.rpt").write_text(report)
+    netlist = build_dir / design / "mapped.v"
 
-    pin_caps = pin_capacitances(liberty_files, cells)
-    top, points = read_report(report, corner, pin_caps)
-    if top != design:
-        raise StaError(f"report is for design {top}, expected {design}")
+    report_file, ops_file = output_dir / f"{corner}.dcalc.rpt", output_dir / f"{corner}.json"
+    files = {final: temporary(final) for final in (report_file, ops_file, log_of(netlist),
+                                                   netlist)}
+    try:
+        output_dir.mkdir(parents=True, exist_ok=True)
+        mapped = _map(liberty_files, design_dir, files[netlist], files[log_of(netlist)],
+                      yosys=yosys)
+        cells = sorted(set(mapped.values()))
+        unknown = [cell for cell in cells if cell not in ARCS]
+        if unknown:
+            raise StaError(f"design uses cells without known arcs: {', '.join(unknown)}")
 
-    result = {"corner": corner, "design": design, "arcs": points}
-    (output_dir / f"{corner}.json").write_text(json.dumps(result, indent=2) + "\n")
+        report = run_dcalc(liberty_files, files[netlist], sdc, design, sta=sta)
+        files[report_file].write_text(report)
+
+        pin_caps = pin_capacitances(liberty_files, cells)
+        top, points = read_report(report, corner, pin_caps)
+        if top != design:
+            raise StaError(f"report is for design {top}, expected {design}")
+
+        result = {"corner": corner, "design": design, "arcs": points}
+        files[ops_file].write_text(json.dumps(result, indent=2) + "\n")
+        replace(files, build_dir)
+    finally:
+        discard(files)
     return result
 
 
