@@ -12,10 +12,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from click.testing import CliRunner
 
 from scipy.stats import skewnorm
 
-from urvary import liberty, montecarlo, stats, verify
+from urvary import cli, liberty, montecarlo, stats, verify
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -661,6 +662,17 @@ def test_sigma_over_mean_held_to_its_own_figures(tmp_path, factor, fails):
     with pytest.raises(verify.VerifyError, match=rf":{line}: sigma_over_mean '{value}' is not "
                                                  rf"std_dev_ns over mean_ns"):
         verify.read_rerun(path)
+
+
+def test_verify_stops_on_a_garbled_number_in_one_line(tmp_path):
+    path = every_kind_report(tmp_path)
+    line = set_field(path, "design", "mean_ns", "abc")
+    written = tmp_path / "flop.lib"
+    written.write_text(library())
+    result = CliRunner().invoke(cli.main, ["--build", str(tmp_path / "build"), "verify",
+                                           "--lib", str(written), "--rerun", str(path)])
+    assert result.exit_code != 0 and isinstance(result.exception, SystemExit)
+    assert result.output == f"Error: {path}:{line}: mean_ns 'abc' is not a number\n"
 
 
 def test_crlf_report_reads_back(tmp_path):
