@@ -735,13 +735,7 @@ def release_command(context, corner):
     forms = {folder: kit.step_files(source / folder, "*.lib", "liberty")
              for folder in ("", LVF_FOLDER)}
 
-    # the Monte Carlo report behind the copied sigma
-    report = context.obj["build"] / "reports" / "sigma" / f"{corner}.csv"
-    if not report.is_file():
-        _fail(RuntimeError(f"{report} missing: run urvary mc first"))
-    Path("reports/sigma").mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(report, Path("reports/sigma") / report.name)
-    click.echo(f"copied {report} to {Path('reports/sigma') / report.name}")
+    report = kit.step_file(context.obj["build"] / "reports" / "sigma" / f"{corner}.csv", "mc")
 
     # one point's samples for the hand check of early and late sigma
     stats_folder = context.obj["build"] / "stats" / corner
@@ -759,8 +753,11 @@ def release_command(context, corner):
         for path in files:
             shutil.copyfile(path, target / folder / path.name)
             click.echo(f"copied {path} to {target / folder / path.name}")
+    # the Monte Carlo report behind the copied sigma
+    Path("reports/sigma").mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(report, Path("reports/sigma") / report.name)
+    click.echo(f"copied {report} to {Path('reports/sigma') / report.name}")
     path = Path("reports/sigma") / f"{corner}.point.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(point, indent=1) + "\n")
     click.echo(f"wrote {path}: {cell_name} {related_pin} {table} at slew "
                f"{point['slew_ns']:.5g} ns, load {point['load_pf']:.5g} pF")
