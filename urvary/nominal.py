@@ -156,7 +156,7 @@ def _inputs(cell_name: str, corner: str, vdd: float, temp: float, build: Path) -
     header = kit.load_header(build)
     netlist = build / "extracted" / f"{cell_name}.spice"
     if not netlist.is_file():
-        raise spice.SpiceError(f"{netlist} missing: run signoff extract first")
+        raise spice.SpiceError(f"{netlist} missing: run urvary extract first")
     conditions = measure.Conditions.from_header(
         header, corner, vdd, temp, build / "kit" / "models_tt.spice", NOMINAL_STEP)
     indices = kit.kit_indices(cell_name)
