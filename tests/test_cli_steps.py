@@ -57,6 +57,8 @@ def make_build(folder, *steps):
     if "liberty" in steps:
         for form in ("", "lvf"):
             write(folder / "lib" / kit.LIBRARY / CORNER / form / f"{FLOP}.lib", "library\n")
+    if "report" in steps:
+        write(folder / "reports" / "sigma" / f"{CORNER}.csv", "# report\n")
     return folder
 
 
@@ -92,16 +94,18 @@ def test_unknown_cell_names_the_known_ones(workspace, command):
     (("kit",), ["liberty", FLOP], f"nominal/{CORNER}/{FLOP}.json", "nominal"),
     (("kit", "nominal"), ["liberty", FLOP], f"stats/{CORNER}/{FLOP}.json", "mc"),
     ((), ["release"], f"lib/{kit.LIBRARY}/{CORNER} holds no *.lib", "liberty"),
-    (("liberty",), ["release"], f"stats/{CORNER}/{FLOP}.json", "mc"),
+    (("liberty",), ["release"], f"reports/sigma/{CORNER}.csv", "mc"),
+    (("liberty", "report"), ["release"], f"stats/{CORNER}/{FLOP}.json", "mc"),
 ], ids=["nominal-kit", "liberty-kit", "ops-nominal", "mc-ops", "mc-nominal", "calibrate-ops",
-        "calibrate-nominal", "liberty-nominal", "liberty-mc", "release-liberty", "release-mc"])
+        "calibrate-nominal", "liberty-nominal", "liberty-mc", "release-liberty", "release-report",
+        "release-mc"])
 def test_step_before_its_input_names_the_step(workspace, steps, command, missing, step):
     build = make_build(workspace / "build", *steps)
     result = invoke(build, *command)
     if " holds no " not in missing:
         missing += " missing"
     stops_in_one_line(result, f"{build}/{missing}: run urvary {step} first")
-    assert not (workspace / "lib").exists()
+    assert not (workspace / "lib").exists() and not (workspace / "reports").exists()
 
 
 def test_rerun_before_mc_names_the_step(workspace):
