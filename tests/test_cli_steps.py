@@ -124,7 +124,7 @@ def test_path_before_ops_names_the_step(tmp_path, monkeypatch):
 def test_nominal_before_extract_names_the_netlist(workspace):
     build = make_build(workspace / "build", "kit")
     result = invoke(build, "nominal", FLOP)
-    stops_in_one_line(result, f"{build}/extracted/{FLOP}.spice missing: run signoff extract "
+    stops_in_one_line(result, f"{build}/extracted/{FLOP}.spice missing: run urvary extract "
                               f"first")
 
 
