@@ -14,41 +14,59 @@ drop the mean shift.
 
 ## 1. Use
 
-Two commands cover normal use. Each installs the Python packages it needs.
+Two commands cover normal use. The first `make` creates a virtual environment
+in `.venv/` with `python3` (3.11 or newer) and installs the Python packages
+there, so the Python first on PATH is left as it was.
 
 | command     | does                                                                                       |
 |-------------|--------------------------------------------------------------------------------------------|
 | `make run`  | the default design (`designs/pipeline`) at tt_025C_1v80: kit setup, extraction, nominal tables, operating points, Monte Carlo and Liberty in `build/lib/` |
 | `make test` | the unit tests                                                                             |
 
-Every sigma table covers the pin's declared range, from 10 ps and 0.5 fF to
-`max_transition` and `max_capacitance`, and gains a grid value where a sampled
-interval midpoint misses the interpolated sigma by more than 20 % or 1 ps.
-`urvary run --dry-run` counts the transients and time steps of every stage of
-a corner and prints the predicted core-hours before anything runs.
+`make run` writes under `build/` only. It characterises the library with the
+corner's own sample count (400 at tt_025C_1v80). RUN_DURATION
+`make run SAMPLES=100` runs fewer samples for a first look, and
+`urvary run --dry-run` prints the predicted core-hours of every stage before
+anything runs.
 
-`make release` characterises the corner's library with its own sample count
-(400 at tt_025C_1v80, set from that count and the budget of 3 hours on 8
-cores), copies the Liberty to `lib/sky130_fd_sc_hd/CORNER/`, which is
-committed, reruns every arc with 200 samples under other seeds at the written
-grid and one midpoint per axis (`reports/rerun/CORNER.csv`), judges each
-written figure against that rerun with `urvary verify` (`reports/verify/`),
-runs both timed paths with 1,000 samples (`reports/path/CORNER.json`) and
-writes the 100-sample copies of the CI sample to `lib/ci_sample/CORNER/` and
-`reports/path/CORNER.ci_sample.json`. The steps are also subcommands of
-`urvary` (`urvary --help`).
+The settings below are read from the environment.
 
-`urvary run --dry-run` counts every deck, transient and time step of a corner
-before anything runs and prints the predicted core-hours per stage and cell,
-and the total at 100, 200 and 400 library samples against the budget of 24
-core-hours (urvary Mismatch Characterisation Flow, section 10).
+| variable      | default                          | sets                                      |
+|---------------|----------------------------------|-------------------------------------------|
+| `URVARY_JOBS` | every core the process may use   | ngspice runs at once, one thread each     |
+| `PDK_ROOT`    | none                             | the folder holding the kit `sky130A`      |
+
+Long steps print a progress line per cell with the samples done, those with a
+failed measurement (each is run again with a five times longer window) and
+those read from the cache. Every finished ngspice run is cached in
+`build/cache/` as it returns. Ctrl-C or SIGTERM kills the running ngspice
+processes and stops within a second, and the same command then goes on from
+the cache. A cache entry whose stored output does not match its hash stops
+the run and names the file.
+
+Every sigma table covers the pin's declared range, from the first nominal
+index value to `max_transition` and `max_capacitance`, and gains a grid value
+where a sampled interval midpoint misses the interpolated sigma by more than
+10 % or 0.5 ps.
+
+`make release` runs `make run`, copies the Liberty to
+`lib/sky130_fd_sc_hd/CORNER/` and the Monte Carlo report to `reports/sigma/`,
+which are committed, reruns every arc with 200 samples under other seeds at
+the written grid and the midpoint checks (`reports/rerun/CORNER.csv`), judges
+each written figure against that rerun with `urvary verify`
+(`reports/verify/`), runs both timed paths with 1,000 samples
+(`reports/path/CORNER.json`) and writes the 100-sample copies of the CI sample
+to `lib/ci_sample/CORNER/` and `reports/path/CORNER.ci_sample.json`. Its
+sample count was set from the dry-run count and the budget of 24 core-hours
+(urvary Mismatch Characterisation Flow, section 10). The steps are also
+subcommands of `urvary` (`.venv/bin/urvary --help`).
 
 ## 2. Tools
 
 The flow needs these tools on the PATH, as the machine provides them: ngspice
 (45), OpenSTA `sta` (3.1.0), Yosys, and `signoff`, the project's sign-off command.
 The kit is read from `$PDK_ROOT/sky130A`. Python 3.11 with click, NumPy and SciPy
-is installed by `make`.
+is installed by `make` into `.venv/`.
 
 `signoff run signoff/urvary.toml` judges the written Liberty: OpenSTA and Yosys
 reading it, the cells' logic, the delay and slew tables against fresh ngspice runs
