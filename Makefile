@@ -24,10 +24,18 @@ all: run
 # ----------------------------------------------------------------- install ---
 # The packages go into a virtual environment of the project's own, so that
 # the python3 first on PATH is left as it was.
+# A venv left by an older Python is refused rather than used, because pip
+# would search every release for one that still supports it.
+OLD_PYTHON = import sys; sys.exit(sys.version_info < (3, 11))
+
 $(PYTHON):
+	@$(SYSTEM_PYTHON) -c '$(OLD_PYTHON)' || { echo "$(SYSTEM_PYTHON) is older than 3.11:" \
+	    "give make SYSTEM_PYTHON=python3.11 or newer"; exit 1; }
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 
 $(STAMP): pyproject.toml | $(PYTHON)
+	@$(PYTHON) -c '$(OLD_PYTHON)' || { echo "$(VENV) holds a Python older than 3.11:" \
+	    "remove it with make distclean"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 

@@ -31,7 +31,7 @@ Step  Command              Reads                                            Writ
 4     ``urvary ops``       design, SDC, nominal Liberty                     ``build/pipeline/mapped.v``, ``build/ops/``
 5     ``urvary mc``        operating points, netlists, ``tt_mm`` models     ``build/stats/``, ``build/reports/sigma/``
 6     ``urvary liberty``   nominal tables, statistics, header               ``build/lib/sky130_fd_sc_hd/CORNER/``
-7     ``urvary rerun``     as step 5, seeds 5000 + k, 200 samples           ``build/stats_rerun/``, ``reports/rerun/``
+7     ``urvary rerun``     step 5's report, seeds 5000 + k, 200 samples     ``build/stats_rerun/``, ``reports/rerun/``
 8     ``urvary verify``    written Liberty read back, rerun report          ``build/verify/``, exit status
 ===== ==================== ================================================ =============================================
 
@@ -40,21 +40,26 @@ files to ``lib/sky130_fd_sc_hd/CORNER/`` and step 5's report to
 ``reports/sigma/CORNER.csv``, which are committed.
 
 Each ngspice run is cached in ``build/cache/`` as the text ngspice printed,
-with its SHA-256, and is keyed by the SHA-256 of the deck text, of every file
-it includes, of the ngspice version and of the entry layout. On every read the
-hash of the stored text is checked and the text is parsed again as a fresh run
-would be. An entry that fails either check stops the run with its file name,
-because a value edited in the cache would otherwise move a sigma without a
-trace.
+with its SHA-256 and its key. The key is the SHA-256 of the deck text, of
+every file it includes, of the ngspice version and of the entry layout. On
+every read the hash and the key are checked, the title line that ngspice
+echoes must be the deck's own, and the text is parsed again as a fresh run
+would be. An entry that fails any check stops the run with its file name. The
+hash catches an output damaged or edited by itself, and the key and title
+catch an entry copied under another deck's key. An entry rewritten together
+with its hash is not caught.
 
 Runs go to a pool of ``URVARY_JOBS`` workers (by default every core the
-process may use), each with one ngspice thread and its own folder
-``build/run/PID-N``, removed when the pool closes. Each result is cached as it
-returns. On Ctrl-C or SIGTERM the running ngspice processes are killed and the
-decks not yet started are dropped, so the command stops within a second and
-the same command goes on from the cache. A deck that fails is kept with its
-output in ``build/run/failed/``. A progress line shows the runs done, those
-with a failed measurement and those read from the cache.
+process may use), each with one ngspice thread and a folder of its own in
+``build/run/``, held by a file lock and removed when the pool closes. A run
+removes the folders whose lock is free, which are those of runs that were
+killed. Each result is cached as it returns, once the title line ngspice
+echoed has been matched to the deck. On Ctrl-C or SIGTERM the running ngspice
+processes are killed, the decks not yet started are dropped and a second
+signal is ignored, so the command stops within a second with exit status 130,
+and the same command goes on from the cache. A deck that fails is kept with
+its output in ``build/run/failed/``. A progress line shows the runs done,
+those with a failed measurement and those read from the cache.
 
 2. Kit and Corners
 ==================

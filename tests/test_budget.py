@@ -281,3 +281,10 @@ def test_mc_writes_under_the_build_folder_only(tmp_path, monkeypatch):
     run = CliRunner().invoke(cli.main, ["--build", str(build), "mc", "--samples", "12", CELL])
     assert (build / "reports" / "sigma" / f"{CORNER}.csv").is_file(), run.output
     assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "signoff"]
+
+    # the rerun takes its grids from the report the run just wrote
+    run = CliRunner().invoke(cli.main, ["--build", str(build), "rerun", "--samples", "12",
+                                        "--report", str(build / "rerun.csv"), CELL])
+    assert run.exit_code == 0, run.output
+    assert (build / "rerun.csv").is_file()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "signoff"]

@@ -112,6 +112,41 @@ def test_signal_stops_at_once_and_keeps_what_finished(fake, tmp_path, number):
     assert f"20/20 samples, 0 failed, {kept} cached" in stderr
 
 
+def test_two_quick_signals_stop_once(fake, tmp_path):
+    build = tmp_path / "build"
+    process = _start(build, 1.0, 20)
+    time.sleep(3.5)
+    os.killpg(process.pid, signal.SIGINT)
+    time.sleep(0.001)
+    os.killpg(process.pid, signal.SIGINT)
+    stdout, stderr = process.communicate(timeout=30)
+    assert process.returncode == 130, stderr
+    assert "stopped by a signal" in stdout
+    assert not list((build / "run").iterdir())
+    assert not list((build / "cache").glob("*/*.tmp"))
+
+
+def test_signal_while_decks_are_handed_out(fake, tmp_path, monkeypatch):
+    calls = []
+    submit = spice._Pool.submit
+
+    def interrupted(pool, text):
+        calls.append(text)
+        if len(calls) == 4:
+            raise KeyboardInterrupt
+        return submit(pool, text)
+
+    monkeypatch.setenv("FAKE_NGSPICE_SLEEP", "0.5")
+    monkeypatch.setattr(spice._Pool, "submit", interrupted)
+    with pytest.raises(spice.Stopped, match="of 10 runs done"):
+        spice.run_decks([_deck(k) for k in range(10)], tmp_path, jobs=2)
+    started = len(list(fake.iterdir()))
+    time.sleep(1.0)
+    assert len(list(fake.iterdir())) == started <= 2
+    assert not [pid for pid in fake.iterdir() if _alive(int(pid.name))]
+    assert not list((tmp_path / "run").iterdir())
+
+
 def test_killed_run_resumes_to_the_same_values(fake, tmp_path):
     """SIGKILL leaves no chance to clean up; the next run clears the folders."""
     build = tmp_path / "build"
@@ -167,8 +202,8 @@ def test_entry_with_its_hash_is_parsed_again(fake, tmp_path):
     [path] = _entries(tmp_path)
 
     def drop(data):
-        data["output"] = ""
-        data["sha256"] = hashlib.sha256(b"").hexdigest()
+        data["output"] = "Circuit: * deck 0\n"
+        data["sha256"] = hashlib.sha256(data["output"].encode()).hexdigest()
     _rewrite(path, drop)
     with pytest.raises(spice.SpiceError, match="cache entry .*missing results: v0"):
         spice.run_decks([_deck(0)], tmp_path, jobs=1)
@@ -198,6 +233,51 @@ def test_cache_that_cannot_be_written_stops(fake, tmp_path):
         spice.run_decks([_deck(0)], tmp_path, jobs=1)
 
 
+def test_entry_under_another_key_stops(fake, tmp_path):
+    """A copied entry would count one die twice in the sigma."""
+    spice.run_decks([_deck(0), _deck(1)], tmp_path, jobs=1)
+    source = spice._cache_path(tmp_path / "cache", spice.deck_key(_deck(1).text))
+    target = spice._cache_path(tmp_path / "cache", spice.deck_key(_deck(0).text))
+    target.write_bytes(source.read_bytes())
+    with pytest.raises(spice.SpiceError, match="written for another deck"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
+def test_entry_of_another_deck_with_its_key_fails_the_title(fake, tmp_path):
+    spice.run_decks([_deck(0), _deck(1)], tmp_path, jobs=1)
+    source = spice._cache_path(tmp_path / "cache", spice.deck_key(_deck(1).text))
+    key = spice.deck_key(_deck(0).text)
+    _rewrite(source, lambda data: data.update(key=key))
+    spice._cache_path(tmp_path / "cache", key).write_bytes(source.read_bytes())
+    with pytest.raises(spice.SpiceError, match="output is not of this deck"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
+def test_output_of_another_deck_fails(fake, tmp_path):
+    deck = _deck(0)
+    with pytest.raises(spice.SpiceError, match="output is not of this deck"):
+        spice._finish(deck, "key", 0, "Circuit: * deck 1\nv0 = 0.5\n")
+    with pytest.raises(spice.SpiceError, match="ngspice echoed none"):
+        spice._finish(deck, "key", 0, "v0 = 0.5\n")
+    assert spice._finish(deck, "key", 0, "Circuit: * DECK  0\nv0 = 0.5\n").values == \
+        {"v0": 0.5}
+
+
+def test_flipped_byte_and_bad_text_are_unreadable(fake, tmp_path):
+    spice.run_decks([_deck(0)], tmp_path, jobs=1)
+    [path] = _entries(tmp_path)
+    content = bytearray(path.read_bytes())
+    content[len(content) // 2] ^= 0xFF
+    path.write_bytes(bytes(content))
+    with pytest.raises(spice.SpiceError, match="unreadable cache entry"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+    path.write_bytes(gzip.compress(json.dumps({"ngspice": "45", "key": "", "sha256": "",
+                                               "output": "\udc80"}).encode()))
+    with pytest.raises(spice.SpiceError, match="unreadable cache entry"):
+        spice.run_decks([_deck(0)], tmp_path, jobs=1)
+
+
 def test_cached_values_are_the_run_values(fake, tmp_path):
     first = spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2)
     again = spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2)
@@ -210,12 +290,37 @@ def test_cached_values_are_the_run_values(fake, tmp_path):
 
 def test_worker_folders_are_removed(fake, tmp_path):
     run_root = tmp_path / "run"
-    for name in ("worker-999999999", "999999999-0", "1-0"):
+    for name in ("worker-999999999", "999999999-0-free", "999999999-1-held"):
         (run_root / name).mkdir(parents=True)
-    spice.run_decks([_deck(k) for k in range(6)], tmp_path, jobs=3)
+    (run_root / "999999999-0-free" / "lock").write_text("")
 
-    # the folder of a process that still runs (process 1) is left alone
-    assert sorted(folder.name for folder in run_root.iterdir()) == ["1-0"]
+    # a run in another process namespace holds its folder's lock
+    holder = subprocess.Popen([sys.executable, "-c",
+                               "import fcntl, sys, time\n"
+                               "handle = open(sys.argv[1], 'a')\n"
+                               "fcntl.flock(handle, fcntl.LOCK_EX)\n"
+                               "print('held', flush=True)\n"
+                               "time.sleep(60)\n",
+                               str(run_root / "999999999-1-held" / "lock")],
+                              stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        spice.run_decks([_deck(k) for k in range(6)], tmp_path, jobs=3)
+        assert sorted(folder.name for folder in run_root.iterdir()) == ["999999999-1-held"]
+    finally:
+        holder.kill()
+        holder.wait()
+
+
+def test_two_pools_in_one_process_take_their_own_folders(tmp_path):
+    first = spice._Pool(tmp_path, 2)
+    second = spice._Pool(tmp_path, 2)
+    try:
+        assert len(set(first.made) | set(second.made)) == 4
+    finally:
+        first.close()
+        second.close()
+    assert not list(tmp_path.iterdir())
 
 
 def test_failed_deck_is_kept(fake, tmp_path):
@@ -258,3 +363,15 @@ def test_progress_in_a_log_writes_each_tenth():
 def test_run_prints_progress(fake, tmp_path, capsys):
     spice.run_decks([_deck(k) for k in range(4)], tmp_path, jobs=2, label="cell", unit="samples")
     assert "cell [" in capsys.readouterr().err
+
+
+def test_signal_outside_the_pool_exits_130(monkeypatch, tmp_path):
+    from click.testing import CliRunner
+    from urvary import cli, kit
+
+    def interrupted(build):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(kit, "setup", interrupted)
+    result = CliRunner().invoke(cli.main, ["--build", str(tmp_path), "kit"])
+    assert result.exit_code == 130
+    assert result.output.strip() == "Error: stopped by a signal"

@@ -124,6 +124,10 @@ class _Command(click.Command):
             return super().invoke(context)
         except (kit.StepError, measure.CellError) as error:
             raise click.ClickException(str(error)) from None
+        except KeyboardInterrupt:
+            failure = click.ClickException("stopped by a signal")
+            failure.exit_code = 130
+            raise failure from None
 
 
 class _Group(click.Group):
@@ -341,13 +345,14 @@ def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cel
 @click.option("--library-report", "library_report", default=None,
               type=click.Path(dir_okay=False),
               help="The library run's report, for its grids and midpoint checks "
-                   "(default reports/sigma/CORNER.csv).")
+                   "(default BUILD/reports/sigma/CORNER.csv, which urvary mc writes).")
 @click.argument("cells", nargs=-1)
 @click.pass_context
 def rerun_command(context, corner, samples, seed_base, arcs, report, library_report, cells):
     """Independent Monte Carlo under other seeds, for urvary verify."""
     chosen = {name for name in arcs.split(",") if name} or None
-    library_report = library_report or Path("reports/sigma") / f"{corner}.csv"
+    library_report = library_report or \
+        context.obj["build"] / "reports" / "sigma" / f"{corner}.csv"
     if not Path(library_report).is_file():
         _fail(RuntimeError(f"library report {library_report} missing: run urvary mc first"))
     _monte_carlo(context.obj["build"], corner, samples, seed_base, cells or DEFAULT_CELLS,

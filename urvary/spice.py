@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import concurrent.futures
+import fcntl
 import gzip
 import hashlib
 import json
@@ -13,8 +14,10 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import threading
 import time
+import zlib
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -143,6 +146,16 @@ def parse_output(text: str, expect: list[str]) -> tuple[dict[str, float], list[s
     return values, sorted(failed)
 
 
+def check_title(deck: "Deck", output: str) -> None:
+    """The output must come from this deck: ngspice echoes its title line."""
+    title = " ".join(deck.text.split("\n", 1)[0].split()).lower()
+    echoed = {" ".join(line.split()[1:]).lower() for line in output.splitlines()
+              if line.startswith("Circuit:")}
+    if echoed != {title}:
+        shown = ", ".join(sorted(echoed)) or "none"
+        raise SpiceError(f"output is not of this deck: title {title!r}, ngspice echoed {shown}")
+
+
 # --------------------------------------------------------------- counting ---
 
 TRAN = re.compile(rf"^\s*tran\s+({NUMBER})\s+({NUMBER})\s*$", re.M | re.I)
@@ -209,24 +222,30 @@ def _cache_path(cache: Path, key: str) -> Path:
     return cache / key[:2] / f"{key}.json.gz"
 
 
-def _cache_read(cache: Path, key: str, expect: list[str]) -> Result | None:
-    """The stored ngspice output, checked against its hash and parsed again."""
+def _cache_read(cache: Path, key: str, deck: Deck) -> Result | None:
+    """The stored ngspice output, checked against its hash, key and title and parsed again."""
     path = _cache_path(cache, key)
     if not path.is_file():
         return None
     try:
         data = json.loads(gzip.decompress(path.read_bytes()))
         output, stored = data["output"], data["sha256"]
-        version = data["ngspice"]
-    except (OSError, EOFError, ValueError, KeyError, TypeError) as error:
+        version, written_key = data["ngspice"], data["key"]
+        matches = hashlib.sha256(output.encode()).hexdigest() == stored
+    except (OSError, EOFError, zlib.error, UnicodeError, ValueError, KeyError, TypeError,
+            AttributeError) as error:
         raise SpiceError(f"unreadable cache entry {path}: {error}") from error
-    if not isinstance(output, str) or hashlib.sha256(output.encode()).hexdigest() != stored:
+    if not matches:
         raise SpiceError(f"cache entry {path} does not match its hash: "
+                         f"remove it and run again")
+    if written_key != key:
+        raise SpiceError(f"cache entry {path} was written for another deck: "
                          f"remove it and run again")
     if version != ngspice_version():
         raise SpiceError(f"cache entry {path} was written by another ngspice")
     try:
-        values, failed = parse_output(output, expect)
+        check_title(deck, output)
+        values, failed = parse_output(output, deck.expect)
     except SpiceError as error:
         raise SpiceError(f"cache entry {path}: {error}") from error
     return Result(values, failed, key, cached=True)
@@ -234,8 +253,8 @@ def _cache_read(cache: Path, key: str, expect: list[str]) -> Result | None:
 
 def _cache_write(cache: Path, key: str, output: str) -> None:
     path = _cache_path(cache, key)
-    data = {"ngspice": ngspice_version(), "sha256": hashlib.sha256(output.encode()).hexdigest(),
-            "output": output}
+    data = {"ngspice": ngspice_version(), "key": key,
+            "sha256": hashlib.sha256(output.encode()).hexdigest(), "output": output}
     temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -304,7 +323,8 @@ class Progress:
 
 # ------------------------------------------------------------------ runs ---
 
-WORKER = re.compile(r"^(?:worker-)?(\d+)(?:-\d+)?$")
+LEGACY = re.compile(r"^worker-(\d+)$")
+LOCK = "lock"
 
 
 def _alive(pid: int) -> bool:
@@ -317,14 +337,38 @@ def _alive(pid: int) -> bool:
     return True
 
 
+def _lock(folder: Path, wait: bool = True):
+    """An exclusive lock on a worker folder, held while the file stays open."""
+    handle = open(folder / LOCK, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
 def _clear_stale(run_root: Path) -> None:
-    """Remove worker folders whose process has ended."""
+    """Remove worker folders that no process holds.
+
+    A folder is held by the lock on its lock file, so runs from other process
+    namespaces, whose process numbers mean nothing here, are left alone.
+    """
     if not run_root.is_dir():
         return
     for folder in run_root.iterdir():
-        match = WORKER.match(folder.name)
-        if folder.is_dir() and match and not _alive(int(match.group(1))):
+        if not folder.is_dir() or folder.name == "failed":
+            continue
+        if (folder / LOCK).is_file():
+            handle = _lock(folder, wait=False)
+            if handle is None:
+                continue
             shutil.rmtree(folder, ignore_errors=True)
+            handle.close()
+        else:
+            legacy = LEGACY.match(folder.name)
+            if legacy and not _alive(int(legacy.group(1))):
+                shutil.rmtree(folder, ignore_errors=True)
 
 
 def _prepare(folder: Path) -> Path:
@@ -356,6 +400,7 @@ def _finish(deck: Deck, key: str, returncode: int, output: str) -> Result:
         tail = "\n".join(output.strip().splitlines()[-5:])
         raise SpiceError(f"ngspice exited {returncode} on {deck.label or key[:12]}:\n{tail}")
     try:
+        check_title(deck, output)
         values, failed = parse_output(output, deck.expect)
     except SpiceError as error:
         raise SpiceError(f"{deck.label or key[:12]}: {error}") from error
@@ -384,8 +429,12 @@ class _Pool:
 
     def __init__(self, run_root: Path, jobs: int):
         self.folders: queue.SimpleQueue = queue.SimpleQueue()
-        self.made = [run_root / f"{os.getpid()}-{number}" for number in range(jobs)]
-        for folder in self.made:
+        run_root.mkdir(parents=True, exist_ok=True)
+        self.made, self.locks = [], []
+        for number in range(jobs):
+            folder = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-{number}-", dir=run_root))
+            self.locks.append(_lock(folder))
+            self.made.append(folder)
             self.folders.put(folder)
         self.processes: set = set()
         self.lock = threading.Lock()
@@ -426,8 +475,9 @@ class _Pool:
 
     def close(self) -> None:
         self.executor.shutdown(wait=True)
-        for folder in self.made:
+        for folder, handle in zip(self.made, self.locks):
             shutil.rmtree(folder, ignore_errors=True)
+            handle.close()
 
 
 def _keep_failed(run_root: Path, deck: Deck, key: str, output: str) -> Path:
@@ -453,6 +503,31 @@ def _keep_finished(futures: dict, decks: list[Deck], results: list, cache: Path)
         _cache_write(cache, key, output)
 
 
+class _first_signal_stops:
+    """Ctrl-C or SIGTERM raises KeyboardInterrupt once; later ones are ignored.
+
+    The handler ignores both signals before it raises, so that a second Ctrl-C
+    cannot cut short the stop of the pool or the caching of finished runs.
+    """
+
+    NUMBERS = (signal.SIGINT, signal.SIGTERM)
+
+    def __enter__(self):
+        self.saved = None
+        if threading.current_thread() is threading.main_thread():
+            self.saved = [signal.signal(number, self._handler) for number in self.NUMBERS]
+
+    def _handler(self, number, frame):
+        for each in self.NUMBERS:
+            signal.signal(each, signal.SIG_IGN)
+        raise KeyboardInterrupt
+
+    def __exit__(self, kind, value, trace):
+        if self.saved:
+            for number, handler in zip(self.NUMBERS, self.saved):
+                signal.signal(number, handler)
+
+
 def stop_on_sigterm() -> None:
     """Treat SIGTERM as Ctrl-C, so that a killed run stops its ngspice runs too."""
     def handler(number, frame):
@@ -476,7 +551,7 @@ def run_decks(decks: list[Deck], build: Path, jobs: int | None = None,
 
     for number, deck in enumerate(decks):
         key = deck_key(deck.text)
-        cached = _cache_read(cache, key, deck.expect)
+        cached = _cache_read(cache, key, deck)
         if cached:
             results[number] = cached
             if progress:
@@ -487,35 +562,42 @@ def run_decks(decks: list[Deck], build: Path, jobs: int | None = None,
         return results  # type: ignore[return-value]
 
     _clear_stale(run_root)
-    pool = _Pool(run_root, min(jobs or default_jobs(), len(pending)))
-    futures = {pool.submit(decks[number].text): (number, key) for number, key in pending}
-    try:
-        for future in concurrent.futures.as_completed(futures):
-            number, key = futures[future]
-            returncode, output = future.result()
-            try:
-                result = _finish(decks[number], key, returncode, output)
-            except SpiceError as error:
-                kept = _keep_failed(run_root, decks[number], key, output)
-                raise SpiceError(f"{error}\n(deck and output kept as {kept} and .log)") \
-                    from error
-            _cache_write(cache, key, output)
-            results[number] = result
+    pool = None
+    futures: dict = {}
+    with _first_signal_stops():
+        try:
+            pool = _Pool(run_root, min(jobs or default_jobs(), len(pending)))
+            for number, key in pending:
+                futures[pool.submit(decks[number].text)] = (number, key)
+            for future in concurrent.futures.as_completed(futures):
+                number, key = futures[future]
+                returncode, output = future.result()
+                try:
+                    result = _finish(decks[number], key, returncode, output)
+                except SpiceError as error:
+                    kept = _keep_failed(run_root, decks[number], key, output)
+                    raise SpiceError(f"{error}\n(deck and output kept as {kept} and .log)") \
+                        from error
+                _cache_write(cache, key, output)
+                results[number] = result
+                if progress:
+                    progress.add(result)
+        except KeyboardInterrupt:
+            if pool:
+                pool.stop()
+            _keep_finished(futures, decks, results, cache)
+            done = sum(result is not None for result in results)
+            raise Stopped(f"stopped by a signal with {done} of {len(decks)} runs done and "
+                          f"cached; the same command goes on from there") from None
+        except BaseException:
+            if pool:
+                pool.stop()
+            raise
+        finally:
             if progress:
-                progress.add(result)
-    except KeyboardInterrupt:
-        pool.stop()
-        _keep_finished(futures, decks, results, cache)
-        done = sum(result is not None for result in results)
-        raise Stopped(f"stopped by a signal with {done} of {len(decks)} runs done and "
-                      f"cached; the same command goes on from there") from None
-    except BaseException:
-        pool.stop()
-        raise
-    finally:
-        if progress:
-            progress.close()
-        pool.close()
+                progress.close()
+            if pool:
+                pool.close()
     return results  # type: ignore[return-value]
 
 
