@@ -657,3 +657,98 @@ whose delay sigma missed is left out whole.
      - Not changed. Both forms carry the same tables, and the rows say which
        form missed.
      - the dlxtp_1 ``rise_transition`` rows of ``signoff/pending``
+
+10. Review of the Run Pool, Cache and Install
+=============================================
+
+Interruption, cache damage and a first run from a clean clone were repaired
+together: the cache holds ngspice's output with its hash, the pool stops on
+Ctrl-C or SIGTERM, the default run writes under ``build/`` only and ``make``
+installs into a venv of its own. The change was reviewed once by a reader who
+was given the requirements, the plan and the change, and who ran probe
+scripts with the stand-in ngspice of the tests, real ngspice on dfrtp_4
+decks, ``unshare --pid`` and a Python 3.10 interpreter. The findings are
+listed below, with the fix taken for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 52
+     - A Ctrl-C while the decks were handed to the pool was raised before
+       the stop handler. The threads ran every deck handed out, none was
+       cached, and the exit was 1.
+     - medium
+     - The pool is made and fed inside the stop handler.
+     - ``tests/test_pool.py`` (``test_signal_while_decks_are_handed_out``)
+   * - 53
+     - Two runs on one build folder from two process namespaces named their
+       worker folders alike. Each cached 5 to 27 of the other's 300 outputs
+       under its own keys, and one removed the other's live folders.
+     - medium
+     - Each worker folder has a name of its own and is held by a file lock.
+       Only folders whose lock is free are removed. The title line that
+       ngspice echoes must be the deck's before a result is cached.
+     - ``tests/test_pool.py`` (``test_worker_folders_are_removed``,
+       ``test_two_pools_in_one_process_take_their_own_folders``,
+       ``test_output_of_another_deck_fails``)
+   * - 54
+     - The entry of dfrtp_4 sample 1 copied under the key of sample 0 was
+       read back without error, so one die counted twice.
+     - low
+     - The entry holds its key, and the echoed title is checked on every
+       read.
+     - ``tests/test_pool.py`` (``test_entry_under_another_key_stops``,
+       ``test_entry_of_another_deck_with_its_key_fails_the_title``)
+   * - 55
+     - An output edited together with a recomputed hash is accepted, while
+       the flow description said that no edit could pass.
+     - low
+     - Not preventable by a hash kept beside the data. The flow description
+       now says which edits are caught and which are not.
+     - none
+   * - 56
+     - A flipped byte in the compressed entry, or a lone surrogate in the
+       output, ended in a traceback.
+     - low
+     - Both are read as an unreadable entry.
+     - ``tests/test_pool.py``
+       (``test_flipped_byte_and_bad_text_are_unreadable``)
+   * - 57
+     - Two Ctrl-C 1 to 10 ms apart gave exit 1, left worker folders, and
+       could leave a ``.tmp`` file and drop a finished result.
+     - low
+     - The first signal sets both signals to be ignored until the pool has
+       stopped and its finished results are cached.
+     - ``tests/test_pool.py`` (``test_two_quick_signals_stop_once``)
+   * - 58
+     - A Ctrl-C outside the pool, such as in the cache reads of a resumed
+       run, exited 1 with ``Aborted!``.
+     - low
+     - Every command exits 130 with one line on a signal.
+     - ``tests/test_pool.py`` (``test_signal_outside_the_pool_exits_130``)
+   * - 59
+     - With Python 3.10 first on PATH, ``make install`` built a 3.10 venv
+       and pip searched release after release for over 600 s. A later call
+       with the right Python kept the old venv.
+     - medium
+     - ``make`` refuses a Python older than 3.11 for a new venv, and a venv
+       holding one, with a line that names the fix.
+     - ``make install SYSTEM_PYTHON=`` a 3.10 interpreter, run by hand
+   * - 60
+     - ``urvary rerun`` after ``urvary mc`` read the committed report of the
+       last release, not the report the run had just written.
+     - medium
+     - The rerun reads ``BUILD/reports/sigma/CORNER.csv`` by default.
+     - ``tests/test_budget.py``
+       (``test_mc_writes_under_the_build_folder_only``)
+   * - 61
+     - The README held an unfilled duration.
+     - low
+     - The measured duration of ``make run`` is given.
+     - ``README.md`` section 1
