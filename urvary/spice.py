@@ -566,10 +566,16 @@ def run_decks(decks: list[Deck], build: Path, jobs: int | None = None,
     futures: dict = {}
     with _first_signal_stops():
         try:
+            # Results are taken from a queue fed by done callbacks, because a
+            # signal inside as_completed can leave a future's lock held.
+            finished: queue.SimpleQueue = queue.SimpleQueue()
             pool = _Pool(run_root, min(jobs or default_jobs(), len(pending)))
             for number, key in pending:
-                futures[pool.submit(decks[number].text)] = (number, key)
-            for future in concurrent.futures.as_completed(futures):
+                future = pool.submit(decks[number].text)
+                futures[future] = (number, key)
+                future.add_done_callback(finished.put)
+            for _ in pending:
+                future = finished.get()
                 number, key = futures[future]
                 returncode, output = future.result()
                 try:
