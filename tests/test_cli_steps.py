@@ -109,8 +109,9 @@ def test_step_before_its_input_names_the_step(workspace, steps, command, missing
 
 
 def test_rerun_before_mc_names_the_step(workspace):
-    result = invoke(make_build(workspace / "build", "kit", "nominal", "ops"), "rerun", FLOP)
-    stops_in_one_line(result, f"library report reports/sigma/{CORNER}.csv missing: "
+    build = make_build(workspace / "build", "kit", "nominal", "ops")
+    result = invoke(build, "rerun", FLOP)
+    stops_in_one_line(result, f"library report {build}/reports/sigma/{CORNER}.csv missing: "
                               f"run urvary mc first")
 
 
