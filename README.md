@@ -27,10 +27,11 @@ there, so the Python first on PATH is left as it was.
 corner's own sample count (400 at tt_025C_1v80). From a clean clone with an
 empty HOME it took 2 h 22 min (8,536 s) on an 8-core Intel Xeon at 2.0 GHz
 with 24 GB, with `URVARY_JOBS=6` while the other two cores ran tests and CI
-(run of 2026-12-21 at commit f5b7cda). Its Liberty and report matched the
-committed release apart from the date and commit lines. The Monte Carlo of dfrtp_4 took 72 min and that
-of dlxtp_1 67 min, and every other step 2.5 min together. The dry run
-predicts 13.4 core-hours for these steps, about 7 hours on 2 cores.
+(run of 2026-12-21 at commit f5b7cda). The Monte Carlo of dfrtp_4 took 72 min
+and that of dlxtp_1 67 min, and every other step 2.5 min together. Its
+Liberty and report matched the committed release apart from the date and
+commit lines. The dry run predicts 13.4 core-hours for these steps, about 7
+hours on 2 cores.
 `make run SAMPLES=100` runs fewer samples for a first look, and
 `urvary run --dry-run` prints the predicted core-hours of every stage before
 anything runs.
