@@ -80,6 +80,8 @@ reading it, the cells' logic, the delay and slew tables against fresh ngspice ru
 and the median error against the kit's own tables. Only a verdict of SIGNOFF PASS
 is signed off. A verdict of SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`, which also lists every part of the plan not built yet.
+`make signoff` runs it with `.venv/bin` first on PATH, because its fault
+commands call `python3 -m urvary.cli`.
 
 ## 3. Layout
 
