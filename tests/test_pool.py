@@ -290,9 +290,13 @@ def test_cached_values_are_the_run_values(fake, tmp_path):
 
 def test_worker_folders_are_removed(fake, tmp_path):
     run_root = tmp_path / "run"
-    for name in ("worker-999999999", "999999999-0-free", "999999999-1-held"):
+    for name in ("worker-999999999", "999999999-0-free", "999999999-1-held",
+                 ".999999999-2-starting"):
         (run_root / name).mkdir(parents=True)
     (run_root / "999999999-0-free" / "lock").write_text("")
+
+    # a folder still under its hidden name is being locked by a run starting now
+    (run_root / ".999999999-2-starting" / "lock").write_text("")
 
     # a run in another process namespace holds its folder's lock
     holder = subprocess.Popen([sys.executable, "-c",
@@ -306,7 +310,8 @@ def test_worker_folders_are_removed(fake, tmp_path):
     try:
         assert holder.stdout.readline().strip() == "held"
         spice.run_decks([_deck(k) for k in range(6)], tmp_path, jobs=3)
-        assert sorted(folder.name for folder in run_root.iterdir()) == ["999999999-1-held"]
+        assert sorted(folder.name for folder in run_root.iterdir()) == \
+            [".999999999-2-starting", "999999999-1-held"]
     finally:
         holder.kill()
         holder.wait()

@@ -357,7 +357,7 @@ def _clear_stale(run_root: Path) -> None:
     if not run_root.is_dir():
         return
     for folder in run_root.iterdir():
-        if not folder.is_dir() or folder.name == "failed":
+        if not folder.is_dir() or folder.name == "failed" or folder.name.startswith("."):
             continue
         if (folder / LOCK).is_file():
             handle = _lock(folder, wait=False)
@@ -432,8 +432,11 @@ class _Pool:
         run_root.mkdir(parents=True, exist_ok=True)
         self.made, self.locks = [], []
         for number in range(jobs):
-            folder = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-{number}-", dir=run_root))
-            self.locks.append(_lock(folder))
+            # locked under a hidden name first, so that another run's clearing
+            # never sees the folder before its lock is taken
+            staging = Path(tempfile.mkdtemp(prefix=f".{os.getpid()}-{number}-", dir=run_root))
+            self.locks.append(_lock(staging))
+            folder = staging.rename(run_root / staging.name[1:])
             self.made.append(folder)
             self.folders.put(folder)
         self.processes: set = set()
