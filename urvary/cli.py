@@ -280,7 +280,7 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
             try:
                 run = montecarlo.run_samples(
                     cell_name, corner, vdd, temp, build, points, base, samples, seed_base,
-                    label=f"{cell_name.removeprefix(kit.LIBRARY + '__')} {title}")
+                    label=f"{kit.short_name(cell_name)} {title}")
             except spice.SpiceError as error:
                 _fail(error)
             click.echo(_count_line(f"{cell_name} {title}", run["ran"], run["cached"],

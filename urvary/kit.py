@@ -347,6 +347,10 @@ def setup(build_dir: Path, kit: str = KIT) -> dict:
     return header
 
 
+def short_name(cell_name: str) -> str:
+    return cell_name.removeprefix(f"{LIBRARY}__")
+
+
 def load_header(build_dir: Path) -> dict:
     return load_step(build_dir / "kit" / "header.json", "kit")
 

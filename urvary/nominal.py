@@ -138,7 +138,7 @@ def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure
     def simulate(points):
         decks = point_decks(cell_name, arc, netlist, conditions, header, largest_load, points)
         results = spice.run_decks([deck for _, deck in decks], build, unit="decks",
-                                  label=f"{cell_name.removeprefix(kit.LIBRARY + '__')} {arc} nominal")
+                                  label=f"{kit.short_name(cell_name)} {arc} nominal")
         out = {}
         for (chunk, _), result in zip(decks, results):
             for point, reading in zip(chunk, measure.read_points(result, cell_name, chunk,
@@ -154,9 +154,7 @@ def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure
 
 def _inputs(cell_name: str, corner: str, vdd: float, temp: float, build: Path) -> tuple:
     header = kit.load_header(build)
-    netlist = build / "extracted" / f"{cell_name}.spice"
-    if not netlist.is_file():
-        raise spice.SpiceError(f"{netlist} missing: run urvary extract first")
+    netlist = kit.step_file(build / "extracted" / f"{cell_name}.spice", "extract")
     conditions = measure.Conditions.from_header(
         header, corner, vdd, temp, build / "kit" / "models_tt.spice", NOMINAL_STEP)
     indices = kit.kit_indices(cell_name)

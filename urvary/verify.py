@@ -12,6 +12,7 @@ from scipy.stats import norm
 
 from .interpolate import interpolate
 from .liberty import MOMENTS, read_tables
+from . import spice
 from .montecarlo import COUNT_FIELDS, REPORT_FIELDS, statistics_digest
 
 # ------------------------------------------------------------------ bounds ---
@@ -57,7 +58,7 @@ class Rerun:
     cells: dict[str, RerunCell]
 
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NUMBER = re.compile(spice.NUMBER)
 
 
 def _number(text, where, name):
