@@ -64,8 +64,9 @@ def make_build(folder, *steps):
 
 @pytest.fixture
 def workspace(tmp_path, monkeypatch):
-    """An empty folder to run in, holding only the pending list."""
+    """An empty checkout to run in, holding only the pending list."""
     write(tmp_path / "signoff" / "pending", "# nothing listed\n")
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
     monkeypatch.chdir(tmp_path)
     return tmp_path
 

@@ -56,6 +56,17 @@ def _commit() -> str:
     return head + ("-modified" if dirty else "")
 
 
+def _changes_under(folder: str) -> list[str]:
+    """Files under folder that differ from the commit, new files included."""
+    try:
+        status = subprocess.run(["git", "status", "--porcelain", "--", folder],
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise click.ClickException(f"cannot read the work tree's state with git: {error}") \
+            from None
+    return [line[3:] for line in status.splitlines()]
+
+
 def run_record(command: str, settings: dict) -> dict:
     digest = hashlib.sha256(json.dumps(settings, sort_keys=True).encode()).hexdigest()
     return {"date": datetime.date.today().isoformat(), "commit": _commit(),
@@ -374,18 +385,34 @@ def rerun_command(context, corner, samples, seed_base, arcs, report, library_rep
 @click.option("--pending", default="signoff/pending", show_default=True,
               type=click.Path(dir_okay=False),
               help="Pending list whose left_out: rows must name every sigma left out.")
+@click.option("--statistics", "statistics", default=None, type=click.Path(dir_okay=False),
+              help="Statistics report that the files name by its digest (default "
+                   "reports/sigma/CORNER.csv, the corner read from each library name).")
 @click.pass_context
-def verify_command(context, libraries, rerun, arcs, out, report, pending):
-    """Each written sigma and moment against an independent rerun."""
-    from . import verify
+def verify_command(context, libraries, rerun, arcs, out, report, pending, statistics):
+    """Each written sigma and moment against an independent rerun and its statistics."""
+    from . import liberty, verify
 
     chosen = {name for name in arcs.split(",") if name} or None
     try:
         report_rows = verify.read_rerun(Path(rerun))
+        verify.check_commit(report_rows, Path(rerun))
         rows = verify.left_out_rows(Path(pending))
-        results = []
+        results, read = [], set()
         for path in libraries:
-            results += verify.check_library(Path(path).read_text(), report_rows, chosen, rows)
+            text = Path(path).read_text()
+            if statistics:
+                source = Path(statistics)
+            else:
+                library = liberty.read_tables(text)
+                corner = {verify.library_corner(library, name) for name in library["cells"]}
+                if len(corner) != 1:
+                    raise verify.VerifyError(f"{path} holds no cell or cells of several corners")
+                source = Path("reports/sigma") / f"{corner.pop()}.csv"
+            if source not in read:
+                verify.check_commit(verify.read_rerun(source), source)
+                read.add(source)
+            results += verify.check_library(text, report_rows, source, chosen, rows)
     except (verify.VerifyError, ValueError) as error:
         _fail(error)
 
@@ -414,19 +441,28 @@ def verify_command(context, libraries, rerun, arcs, out, report, pending):
             lines.append(f"FAIL {where(item)}: {text}")
 
     result = verify.summary(results)
-    lines.append(f"{'figure':<9} {'judged':>6} {'failed':>6} {'worst/bound':>11} "
+    lines.append(f"{'figure':<12} {'judged':>6} {'failed':>6} {'worst/bound':>11} "
                  f"{'chance':>7}  worst at")
     for kind, entry in result["kinds"].items():
         worst = entry["worst"]
         ratio = f"{worst['error'] / worst['bound']:+.2f}" if worst else "-"
-        lines.append(f"{kind:<9} {entry['judged']:>6} {entry['failed']:>6} {ratio:>11} "
+        lines.append(f"{kind:<12} {entry['judged']:>6} {entry['failed']:>6} {ratio:>11} "
                      f"{100 * entry['chance']:>6.2f}%  {where(worst) if worst else 'none'}")
+    for kind, entry in result["checks"].items():
+        lines.append(f"{kind:<12} {entry['judged']:>6} {entry['failed']:>6}  tables, "
+                     + ("against the statistics report to its digits" if kind == "statistics"
+                        else "of the cell's definition against the file and signoff/pending"))
+    worst = result["findings"]["worst"]
+    lines.append(f"shift between grid points, not judged: {result['findings']['count']} points"
+                 + (f", largest {worst['error'] / worst['bound']:+.2f} of the bound at "
+                    f"{where(worst)}, written {worst['written'] * 1e3:.3f} ps, rerun "
+                    f"{worst['rerun'] * 1e3:.3f} ps" if worst else ""))
     gone = [f"{item['cell']} {item['related_pin']} to {item['pin']} {item['table']}"
             for item in results if item["figure"] == "left out" and item["status"] != "fail"]
     lines.append(f"left out: {'; '.join(gone) if gone else 'none'} (sigma tables listed in "
                  f"signoff/pending)")
     ranges = [item for item in results if item["figure"] == "range"]
-    lines.append(f"{'range':<9} {len(ranges):>6} "
+    lines.append(f"{'range':<12} {len(ranges):>6} "
                  f"{sum(item['status'] == 'fail' for item in ranges):>6}  least sigma over "
                  f"the declared range: " + (
                      f"{min(item.get('least', float('inf')) for item in ranges) * 1e3:.3f} ps"
@@ -735,6 +771,11 @@ def release_command(context, corner):
     """Copy the built Liberty of a corner, both forms, to lib/ and its report to reports/."""
     from .liberty import LVF_FOLDER
 
+    changed = _changes_under("urvary")
+    if changed:
+        _fail(RuntimeError(f"uncommitted changes under urvary/ ({changed[0]}"
+                           f"{f' and {len(changed) - 1} more' if len(changed) > 1 else ''}): "
+                           f"commit them, then run the release again"))
     source = context.obj["build"] / "lib" / kit.LIBRARY / corner
     target = Path("lib") / kit.LIBRARY / corner
     forms = {folder: kit.step_files(source / folder, "*.lib", "liberty")

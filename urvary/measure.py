@@ -12,6 +12,7 @@ from .spice import Deck, Result, SpiceError
 
 # ----------------------------------------------------------- cell library ---
 
+OUTPUT = "Q"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SHORT = {"cell_rise": "cr", "cell_fall": "cf", "rise_transition": "tr", "fall_transition": "tf"}
 EDGE = {"cell_rise": "rise", "rise_transition": "rise",

@@ -1,0 +1,140 @@
+# -----------------------------------------------------------------------------
+# test_verify_release.py: faults planted in copies of the release
+# -----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from urvary import verify
+
+CORNER   = "tt_025C_1v80"
+RELEASE  = Path("lib/sky130_fd_sc_hd") / CORNER
+RERUN    = Path("reports/rerun") / f"{CORNER}.csv"
+REPORT   = Path("reports/sigma") / f"{CORNER}.csv"
+FLOP     = "sky130_fd_sc_hd__dfrtp_4"
+LATCH    = "sky130_fd_sc_hd__dlxtp_1"
+NUMBER   = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+
+
+def release(cell, lvf=False):
+    return (RELEASE / ("lvf" if lvf else "") / f"{cell}.lib").read_text()
+
+
+def judge(text, pending=None):
+    rows = verify.left_out_rows(Path("signoff/pending")) | (pending or set())
+    return verify.check_library(text, verify.read_rerun(RERUN), REPORT, pending=rows)
+
+
+def failed(results, figure=None):
+    return [item for item in results if item["status"] == "fail"
+            and (figure is None or item["figure"] == figure)]
+
+
+def timing(text, related_pin):
+    """Start and end of the timing group of one related pin."""
+    start = text.rindex("timing ()", 0, text.index(f'related_pin : "{related_pin}";'))
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return start, position + 1
+    raise AssertionError("unbalanced timing group")
+
+
+def edit_group(text, related_pin, group, change, sigma_type=None):
+    """Apply change to every value of one table group of one timing group."""
+    start, end = timing(text, related_pin)
+    block = text[start:end]
+    kind = rf'\s*sigma_type : "{sigma_type}";' if sigma_type else ""
+    pattern = re.compile(rf'({group} \("[^"]*"\) \{{{kind}.*?values \()(.*?)(\);)', re.DOTALL)
+    found = pattern.search(block)
+    assert found, f"{group} not in the {related_pin} timing group"
+    values = NUMBER.sub(lambda number: f"{change(float(number.group())):.9g}", found.group(2))
+    block = block[:found.start(2)] + values + block[found.end(2):]
+    return text[:start] + block + text[end:]
+
+
+# -----------------------------------------------------------------------------
+# Copies as released
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", [FLOP, LATCH])
+@pytest.mark.parametrize("lvf", [False, True])
+def test_release_as_committed_passes(cell, lvf):
+    results = judge(release(cell, lvf))
+    assert not failed(results)
+    assert {item["status"] for item in results if item["figure"] == "statistics"} == {"pass"}
+
+
+# -----------------------------------------------------------------------------
+# Planted faults
+# -----------------------------------------------------------------------------
+
+def test_negated_shift_fails():
+    text = edit_group(release(FLOP, True), "CLK", "ocv_mean_shift_cell_rise", lambda x: -x)
+    results = judge(text)
+    assert [item["table"] for item in failed(results, "statistics")] == ["cell_rise"]
+    assert {item["table"] for item in failed(results, "shift")} == {"cell_rise"}
+
+
+def test_shift_raised_by_15_ps_fails():
+    text = edit_group(release(FLOP, True), "CLK", "ocv_mean_shift_cell_rise",
+                      lambda x: x + 0.015)
+    results = judge(text)
+    assert [item["table"] for item in failed(results, "statistics")] == ["cell_rise"]
+    shifts = failed(results, "shift")
+    assert shifts and all(item["error"] > 0.010 for item in shifts)
+    # the mean bound alone is wider than the fault
+    assert not failed(results, "mean")
+
+
+def test_early_late_exchange_on_rise_slew_fails():
+    text = release(FLOP)
+    start, end = timing(text, "CLK")
+    block, count = re.subn(
+        r'(ocv_sigma_rise_transition \("[^"]*"\) \{\s*sigma_type : ")(early|late)',
+        lambda found: found.group(1) + {"early": "late", "late": "early"}[found.group(2)],
+        text[start:end])
+    assert count == 2
+    results = judge(text[:start] + block + text[end:])
+    assert [item["table"] for item in failed(results, "statistics")] == ["rise_transition"]
+    shifts = failed(results, "shift")
+    assert shifts and {item["table"] for item in shifts} == {"rise_transition"}
+    assert max(abs(item["error"]) / item["bound"] for item in shifts) > 1.5
+
+
+def test_zeroed_skewness_fails():
+    text = edit_group(release(LATCH, True), "GATE", "ocv_skewness_cell_fall", lambda x: 0.0)
+    results = judge(text)
+    assert [(item["table"], item["figure"]) for item in failed(results)] == \
+        [("cell_fall", "statistics")]
+
+
+def test_deleted_timing_group_fails():
+    text = release(FLOP)
+    start, end = timing(text, "RESET_B")
+    results = judge(text[:start] + text[end:])
+    reasons = {item["table"]: item["reason"] for item in failed(results, "completeness")}
+    assert reasons == {
+        "cell_fall": "no nominal, early, late table, and no left_out: row of signoff/pending "
+                     "names it",
+        "fall_transition": "no nominal table"}
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "cell_rise"])
+def test_row_naming_a_table_the_file_holds_fails(table):
+    row = f"left_out:{FLOP}/{CORNER}/Q/CLK/rising_edge/{table}"
+    results = failed(judge(release(FLOP), {row}), "completeness")
+    assert results and all(" but the file holds its " in item["reason"] for item in results)
+    assert {item["table"] for item in results} == \
+        ({"rise_transition"} if table == "rise_transition" else
+         {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+
+
+def test_row_naming_no_arc_of_the_cell_fails():
+    row = f"left_out:{FLOP}/{CORNER}/Q/D/setup_rising/rise_constraint"
+    results = failed(judge(release(FLOP), {row}), "completeness")
+    assert [item["reason"] for item in results] == \
+        [f"{row} names no arc or table of the cell's definition"]
