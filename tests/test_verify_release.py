@@ -138,3 +138,17 @@ def test_row_naming_no_arc_of_the_cell_fails():
     results = failed(judge(release(FLOP), {row}), "completeness")
     assert [item["reason"] for item in results] == \
         [f"{row} names no arc or table of the cell's definition"]
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the shift interpolated between grid points carries the nominal table's "
+    "own interpolation error; at the rerun midpoint (0.01 ns, 298.6 fF) of dfrtp_4 CLK to Q "
+    "cell_fall it is 0.47 ps against 5.72 ps, 1.33 times the shift bound"))
+def test_shift_between_grid_points_within_its_bound():
+    between = [item for item in judge(release(FLOP, True)) if item["status"] == "finding"]
+    assert between and all(abs(item["error"]) <= item["bound"] for item in between)
+
+
+def test_latch_shift_between_grid_points_within_its_bound():
+    between = [item for item in judge(release(LATCH, True)) if item["status"] == "finding"]
+    assert between and all(abs(item["error"]) <= item["bound"] for item in between)
