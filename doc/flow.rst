@@ -387,6 +387,15 @@ std dev, early, late        each figure read back from the written file        2
                             the midpoint checks of each axis
 mean                        nominal table plus mean shift against the rerun's  5 % or 2 ps          ``urvary verify``
                             mean, at the same points
+mean shift                  each written shift against the rerun's, at every   three spreads, or    ``urvary verify``
+                            grid and design point; the released form's shift   0.5 ps where larger
+                            of a delay table is 1.5 (late - early)
+file against statistics     every written sigma and moment at every grid       the report's six     ``urvary verify``
+                            point against the statistics report whose digest   digits
+                            the file names (``reports/sigma/CORNER.csv``)
+completeness                every arc and table of the cell's definition is    exact                ``urvary verify``
+                            in the file or named by a ``left_out:`` row, and
+                            no such row names a table the file holds
 skewness                    the written skewness at each table's most skewed   three spreads        ``urvary verify``
                             grid point against the rerun
 sigma range                 early, late and std dev at the ends of the         positive             ``urvary verify``
@@ -414,9 +423,22 @@ both estimates lie more than three of their own spreads from zero. Note that
 the difference bound already fails every such case, so the sign rule only
 names the cause.
 
+The spread of a shift difference is the hypot of each std dev over the square
+root of its sample count, so a correct shift misses three spreads in 0.27 % of
+cases. The shift interpolated between grid points carries the nominal table's
+own interpolation error there, so at a rerun midpoint it is printed beside its
+bound and not judged (``plan:miss:nominal_grid_bias``). The file against
+statistics check sees a writer fault whatever the rerun's noise, such as a
+skewness table of zeros, which the skewness bound of 0.5 to 0.8 cannot see. A
+``left_out:`` row for a delay table leaves its arc out whole, and one for a
+transition table only that table's sigma.
+
 ``urvary verify`` refuses a rerun of fewer than 200 samples, one whose seeds
 overlap the library's, one whose digest equals the library's own statistics
-and a report whose digest does not match its rows. It prints, for each kind
+and a report whose digest does not match its rows. It also refuses a rerun or
+statistics report whose header names a commit marked ``-modified`` (a work
+tree with uncommitted changes) or no commit, and ``urvary release`` refuses to
+run while any file under ``urvary/`` differs from the commit. It prints, for each kind
 of figure, the largest chance that a correct figure misses its bound by
 sampling alone, and the sum of these chances over every judged figure as the
 number of misses to expect. The chances come from normal samples: a std dev
