@@ -184,18 +184,23 @@ Besides the grid and design points, each deck holds the midpoint of every
 interval on each axis at every value of the other axis, and the centre of every
 grid cell. After the run, a midpoint joins the grid, with its whole row or
 column, where the std dev, early or late sigma interpolated between its two
-neighbours misses the sampled value by more than 20 % or 1 ps, whichever is
-larger. This is the bound that ``urvary verify`` applies against the rerun.
+neighbours misses the sampled value by more than 10 % or 0.5 ps, whichever is
+larger, at any value of the other axis. This is half the bound that ``urvary
+verify`` applies against the rerun, because a kept midpoint whose error lies
+near the full bound would fail against the rerun in about half the releases.
 There is one round only, because every added value must have been simulated
-in the same decks as the grid. Of the midpoints kept out, the one on each axis
-that comes nearest to its bound is named in the report as a ``check`` row, and
-the rerun simulates it as an unseen point. Where every midpoint of an axis
-joined the grid, the midpoint of the widest new interval is checked instead.
+in the same decks as the grid, so the library run never tests the halves of a
+split interval.
+
+The points that the rerun simulates as unseen points are named in the report
+as ``check`` rows. On each axis these are the kept midpoint that comes nearest
+to its bound, and for every added value the midpoints of both halves of the
+interval it split, at the value of the other axis where the split missed most.
 
 The rerun used by ``urvary verify`` has 200 samples with seeds 5000 + *k*. It
-reads the grid of every table and the two check points from the library's
-report, so that it runs at exactly the written grid values, the design points
-and one midpoint per axis, and no refinement midpoints.
+reads the grid and the check points of every table from the library's report,
+so that it runs at exactly the written grid values, the design points and the
+check points, and at no other midpoint.
 
 7. Statistics
 =============
@@ -537,7 +542,9 @@ prediction:
   dfrtp_4 had 459 transients, 120 more than the first round),
 * Monte Carlo samples and path runs repeated with a window five times longer
   after a failed measurement,
-* grid points that the rerun adds after the library run.
+* rerun transients at the grid values that the refinement added and at the
+  checks of both halves of every split interval, because the dry run counts
+  the rerun on the grid before refinement with one midpoint check per axis.
 
 For each cell the dry run also prints what one sample run again adds, 602,336
 steps (0.063 core-hours) for dfrtp_4 and 969,697 steps (0.054 core-hours) for
