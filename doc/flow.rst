@@ -344,12 +344,13 @@ Cell      Arc        Table             Miss                                     
 ========= ========== ================= ================================================ ===============
 dfrtp_4   CLK to Q   fall_transition   early 5.14 ps against 3.93 ps (+30.6 %) at the   0.07 %
                                        midpoint 10 ps, 172.4 fF
-dfrtp_4   RESET_B    fall_transition   std dev 3.44 ps against 1.51 ps (+128 %) at      0.03 % or less
+dfrtp_4   RESET_B    fall_transition   std dev 3.44 ps against 1.51 ps (+128 %) at      0.12 % or less
                                        0.675 ns, 0.5 fF, and 7.20 against 3.84 ps
-                                       (+87 %) at 1.5 ns, 172.4 fF
+                                       (+87 %) at 1.5 ns, 172.4 fF, with early and
+                                       late missing alike
 dlxtp_1   D to Q     cell_fall         late 9.08 ps against 7.47 ps (+21.5 %) at the    0.11 %
                                        design point 0.115 ns, 30 fF
-dlxtp_1   GATE to Q  rise_transition   skewness -0.124 against +0.379 at 1.5 ns,        0.27 %
+dlxtp_1   GATE to Q  rise_transition   skewness -0.124 against +0.378 at 1.5 ns,        0.27 %
                                        0.5 fF, beyond three spreads
 dlxtp_1   D to Q     rise_transition   skewness -0.180 against +0.315 at 52 ps,         0.27 %
                                        0.5 fF, beyond three spreads
