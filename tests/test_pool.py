@@ -46,14 +46,22 @@ def _deck(number: int, exit_code: int = 0) -> spice.Deck:
 
 @pytest.fixture
 def fake(monkeypatch, tmp_path):
-    """The stand-in ngspice first on PATH; its process numbers land in a folder."""
+    """The stand-in ngspice first on PATH; its process numbers land in a folder
+    and its run tickets in tmp_path/runs."""
     pids = tmp_path / "pids"
     pids.mkdir()
+    (tmp_path / "runs").mkdir()
     monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_NGSPICE_PIDS", str(pids))
+    monkeypatch.setenv("FAKE_NGSPICE_RUNS", str(tmp_path / "runs"))
     spice.ngspice_version.cache_clear()
     yield pids
     spice.ngspice_version.cache_clear()
+
+    # held runs of a failed test
+    for pid in pids.iterdir():
+        if _alive(int(pid.name)):
+            os.kill(int(pid.name), signal.SIGKILL)
 
 
 def _entries(build: Path) -> list[Path]:
@@ -70,12 +78,45 @@ def _alive(pid: int) -> bool:
     return status.is_file() and status.read_text().split()[2] != "Z"
 
 
-def _start(build: Path, sleep: float, count: int) -> subprocess.Popen:
+def _start(build: Path, count: int, free: int | None = None) -> subprocess.Popen:
+    """count decks on two workers; runs from ticket free on are held."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    if free is not None:
+        environment["FAKE_NGSPICE_FREE"] = str(free)
     return subprocess.Popen([sys.executable, "-c", RUN, str(build), "", str(count)],
                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                            text=True, start_new_session=True,
-                            env=dict(os.environ, PYTHONPATH=str(ROOT),
-                                     FAKE_NGSPICE_SLEEP=str(sleep)))
+                            text=True, start_new_session=True, env=environment)
+
+
+def _tickets(runs: Path) -> int:
+    return len(list(runs.glob("run-*")))
+
+
+def _hold(process: subprocess.Popen, build: Path, runs: Path, finished: int) -> None:
+    """Wait until finished runs are cached and both workers are held.
+
+    The limit keeps a broken pool from hanging the test and is no measure of
+    speed.
+    """
+    deadline = time.monotonic() + 300
+    while len(_entries(build)) < finished or _tickets(runs) < finished + 2:
+        if process.poll() is not None:
+            pytest.fail(f"run ended before the signal: {process.communicate()}")
+        if time.monotonic() > deadline:
+            process.kill()
+            pytest.fail(f"{len(_entries(build))} runs cached and {_tickets(runs)} started "
+                        f"after 300 s")
+        time.sleep(0.05)
+    assert len(_entries(build)) == finished and _tickets(runs) == finished + 2
+
+
+def _finish(process: subprocess.Popen, timeout: float) -> tuple[str, str]:
+    try:
+        return process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        pytest.fail(f"still running {timeout:g} s after the signal")
 
 
 # ------------------------------------------------------------------- stop ---
@@ -84,42 +125,41 @@ def _start(build: Path, sleep: float, count: int) -> subprocess.Popen:
 @pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
 def test_signal_stops_at_once_and_keeps_what_finished(fake, tmp_path, number):
     build = tmp_path / "build"
-    process = _start(build, 1.0, 20)
-    time.sleep(3.5)
+    process = _start(build, 20, free=5)
+    _hold(process, build, tmp_path / "runs", 5)
 
     # as a terminal does: the signal goes to urvary's process group
-    sent = time.monotonic()
     if number == signal.SIGINT:
         os.killpg(process.pid, signal.SIGINT)
     else:
         process.terminate()
-    stdout, stderr = process.communicate(timeout=30)
-    waited = time.monotonic() - sent
+
+    # The two held runs would not end for ten minutes, so a stop that waited
+    # for them instead of killing them runs into the time-out.
+    stdout, stderr = _finish(process, 60)
 
     assert process.returncode == 130, stderr
-    assert waited < 2.0
-    kept = len(_entries(build))
-    assert f"stopped by a signal with {kept} of 20 runs done and cached" in stdout
-    assert 4 <= kept <= 8
+    assert "stopped by a signal with 5 of 20 runs done and cached" in stdout
+    assert len(_entries(build)) == 5
     assert not [pid for pid in fake.iterdir() if _alive(int(pid.name))]
     assert not [folder for folder in (build / "run").iterdir() if folder.name != "failed"]
 
     # the same command goes on and gives what an unbroken run gives
-    again = _start(build, 0.0, 20)
-    stdout, stderr = again.communicate(timeout=60)
+    again = _start(build, 20)
+    stdout, stderr = again.communicate(timeout=300)
     assert again.returncode == 0, stderr
     assert stdout.split() == [f"v{k}={k}.5" for k in range(20)]
-    assert f"20/20 samples, 0 failed, {kept} cached" in stderr
+    assert "20/20 samples, 0 failed, 5 cached" in stderr
 
 
 def test_two_quick_signals_stop_once(fake, tmp_path):
     build = tmp_path / "build"
-    process = _start(build, 1.0, 20)
-    time.sleep(3.5)
+    process = _start(build, 20, free=5)
+    _hold(process, build, tmp_path / "runs", 5)
     os.killpg(process.pid, signal.SIGINT)
     time.sleep(0.001)
     os.killpg(process.pid, signal.SIGINT)
-    stdout, stderr = process.communicate(timeout=30)
+    stdout, stderr = _finish(process, 60)
     assert process.returncode == 130, stderr
     assert "stopped by a signal" in stdout
     assert not list((build / "run").iterdir())
@@ -136,9 +176,10 @@ def test_signal_while_decks_are_handed_out(fake, tmp_path, monkeypatch):
             raise KeyboardInterrupt
         return submit(pool, text)
 
-    monkeypatch.setenv("FAKE_NGSPICE_SLEEP", "0.5")
+    # every run is held, so none ends and frees a worker for a third
+    monkeypatch.setenv("FAKE_NGSPICE_FREE", "0")
     monkeypatch.setattr(spice._Pool, "submit", interrupted)
-    with pytest.raises(spice.Stopped, match="of 10 runs done"):
+    with pytest.raises(spice.Stopped, match="with 0 of 10 runs done"):
         spice.run_decks([_deck(k) for k in range(10)], tmp_path, jobs=2)
     started = len(list(fake.iterdir()))
     time.sleep(1.0)
@@ -150,24 +191,23 @@ def test_signal_while_decks_are_handed_out(fake, tmp_path, monkeypatch):
 def test_killed_run_resumes_to_the_same_values(fake, tmp_path):
     """SIGKILL leaves no chance to clean up; the next run clears the folders."""
     build = tmp_path / "build"
-    process = _start(build, 1.0, 12)
-    time.sleep(3.5)
+    process = _start(build, 12, free=4)
+    _hold(process, build, tmp_path / "runs", 4)
     process.kill()
-    process.communicate(timeout=30)
-    kept = len(_entries(build))
-    assert 2 <= kept <= 6
+    process.communicate(timeout=60)
+    assert len(_entries(build)) == 4
 
-    # the killed run's ngspice processes finish on their own
-    for pid in fake.iterdir():
-        for _ in range(50):
-            if not _alive(int(pid.name)):
-                break
-            time.sleep(0.1)
-    again = _start(build, 0.0, 12)
-    stdout, stderr = again.communicate(timeout=60)
+    # the killed run's ngspice processes finish on their own once released
+    (tmp_path / "runs" / "release").write_text("")
+    deadline = time.monotonic() + 300
+    while [pid for pid in fake.iterdir() if _alive(int(pid.name))]:
+        assert time.monotonic() < deadline, "held runs still alive 300 s after release"
+        time.sleep(0.05)
+    again = _start(build, 12)
+    stdout, stderr = again.communicate(timeout=300)
     assert again.returncode == 0, stderr
     assert stdout.split() == [f"v{k}={k}.5" for k in range(12)]
-    assert f"12/12 samples, 0 failed, {kept} cached" in stderr
+    assert "12/12 samples, 0 failed, 4 cached" in stderr
     assert not list((build / "run").iterdir())
 
 
