@@ -18,6 +18,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 CORNER  = "tt_025C_1v80"
 FLOP    = "sky130_fd_sc_hd__dfrtp_4"
+LATCH   = "sky130_fd_sc_hd__dlxtp_1"
 NOCELL  = "sky130_fd_sc_hd__nocell_1"
 KNOWN   = "sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1"
 KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
@@ -168,6 +169,48 @@ def test_extract_writes_into_the_build_given(tmp_path, monkeypatch):
     result = invoke(tmp_path / "build", "extract", FLOP)
     assert result.exit_code == 0, result.output
     assert (tmp_path / "build" / "extracted" / f"{FLOP}.spice").is_file()
+
+
+@pytest.fixture
+def old_netlists(workspace, monkeypatch):
+    """Netlists of an earlier extract, and the stand-in signoff first on PATH."""
+    folder = workspace / "build" / "extracted"
+    folder.mkdir(parents=True)
+    for cell_name in (FLOP, LATCH):
+        (folder / f"{cell_name}.spice").write_text(f"* old netlist {cell_name}\n")
+    monkeypatch.setenv("PATH", f"{CASES / 'extract'}{os.pathsep}{os.environ['PATH']}")
+    return folder
+
+
+def netlists(folder):
+    return {path.name: (path.read_text(), path.stat().st_ino) for path in folder.iterdir()}
+
+
+@pytest.mark.parametrize("cells", [[], [LATCH]], ids=["both", "latch"])
+@pytest.mark.parametrize("settings, line", [
+    ({"FAKE_SIGNOFF_EXIT": "1"}, f"signoff extract exited 1: FAIL  {LATCH}: stand-in failure"),
+    ({"FAKE_SIGNOFF_SKIP": LATCH}, f"signoff extract wrote no {LATCH}.spice"),
+], ids=["failed", "netlist-missing"])
+def test_failed_extract_leaves_the_old_netlists(old_netlists, monkeypatch, cells, settings,
+                                                line):
+    before = netlists(old_netlists)
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    result = invoke(old_netlists.parent, "extract", *cells)
+    stops_in_one_line(result, line)
+    assert netlists(old_netlists) == before
+    assert [path.name for path in old_netlists.parent.iterdir()] == ["extracted"]
+
+
+def test_extract_renames_the_new_netlists_into_place(old_netlists):
+    result = invoke(old_netlists.parent, "extract")
+    assert result.exit_code == 0, result.output
+    assert result.output.splitlines() == [f"wrote {old_netlists / f'{cell_name}.spice'}"
+                                          for cell_name in (FLOP, LATCH)]
+    for cell_name in (FLOP, LATCH):
+        assert (old_netlists / f"{cell_name}.spice").read_text() == \
+            f"* new netlist {cell_name}\n"
+    assert [path.name for path in old_netlists.parent.iterdir()] == ["extracted"]
 
 
 # ------------------------------------------------------------ tool missing

@@ -164,17 +164,38 @@ def kit_command(context):
 @click.pass_context
 def extract_command(context, cells):
     """Extracted netlists from signoff extract."""
+    from . import sta
+
     cells = cells or DEFAULT_CELLS
     if not shutil.which("signoff"):
         _fail(RuntimeError("signoff is not on PATH"))
-    run = subprocess.run(["signoff", "extract", str(CONFIG), *cells, "--to",
-                          str(context.obj["build"] / "extracted")], check=False)
-    if run.returncode:
-        _fail(RuntimeError(f"signoff extract exited {run.returncode}"))
-    for cell_name in cells:
-        path = context.obj["build"] / "extracted" / f"{cell_name}.spice"
-        if not path.is_file():
-            _fail(RuntimeError(f"signoff extract wrote no {path}"))
+
+    # signoff writes into a folder of its own and the netlists are renamed into
+    # place once every one is written, because signoff removes a cell's netlist
+    # before it extracts the cell
+    folder = context.obj["build"] / "extracted"
+    staging = sta.temporary(folder)
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    try:
+        run = subprocess.run(["signoff", "extract", str(CONFIG), *cells, "--to", str(staging)],
+                             capture_output=True, text=True, check=False)
+        if run.returncode:
+            lines = (run.stdout + run.stderr).strip().splitlines()
+            _fail(RuntimeError(f"signoff extract exited {run.returncode}"
+                               + (f": {lines[-1].strip()}" if lines else "")))
+        files = {}
+        for cell_name in cells:
+            for path in sorted(staging.glob(f"{cell_name}.*")):
+                files[folder / path.name] = path
+            if folder / f"{cell_name}.spice" not in files:
+                _fail(RuntimeError(f"signoff extract wrote no {cell_name}.spice"))
+        folder.mkdir(exist_ok=True)
+        sta.replace(files, folder)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    for path in files:
+        click.echo(f"wrote {path}")
 
 
 @main.command("nominal")
