@@ -213,6 +213,61 @@ def test_extract_renames_the_new_netlists_into_place(old_netlists):
     assert [path.name for path in old_netlists.parent.iterdir()] == ["extracted"]
 
 
+# ------------------------------------------------------------- sample count
+
+SAMPLE_OPS = {"corner": CORNER, "design": "pipeline", "arcs": [
+    {"instance": "stage0", "cell": FLOP, "from": "CLK", "to": "Q", "slew": {"rise": 0.15},
+     "load": 0.004193},
+    {"instance": "stage0", "cell": FLOP, "from": "RESET_B", "to": "Q",
+     "slew": {"fall": 0.067661}, "load": 0.004187},
+]}
+
+
+@pytest.fixture
+def calls(workspace, monkeypatch):
+    """A build that mc takes as far as ngspice, with the stand-in ngspice
+    logging every call it gets."""
+    build = make_build(workspace / "build", "kit", "nominal", "report")
+    write(build / "ops" / f"{CORNER}.json", SAMPLE_OPS)
+    write(build / "kit" / "models_tt_mm.spice", "* models\n")
+    write(build / "extracted" / f"{FLOP}.spice",
+          f".subckt {FLOP} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    log = workspace / "calls"
+    monkeypatch.setenv("PATH", f"{CASES / 'spice'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE_CALLS", str(log))
+    monkeypatch.setenv("URVARY_JOBS", "1")
+    spice.ngspice_version.cache_clear()
+    yield log
+    spice.ngspice_version.cache_clear()
+
+
+SAMPLE_COMMANDS = [["mc", FLOP], ["rerun", FLOP], ["path"], ["run", FLOP],
+                   ["run", "--dry-run", FLOP]]
+
+
+@pytest.mark.parametrize("samples", [0, 2])
+@pytest.mark.parametrize("command", SAMPLE_COMMANDS, ids=" ".join)
+def test_too_few_samples_stop_before_ngspice(calls, command, samples):
+    result = invoke(calls.parent / "build", *command, "--samples", str(samples))
+    stops_in_one_line(result, f"--samples {samples} is too few, as a std dev and skewness "
+                              f"need at least 3 samples")
+    assert not calls.exists()
+
+
+@pytest.mark.parametrize("command", SAMPLE_COMMANDS, ids=" ".join)
+def test_three_samples_pass_the_count(calls, command):
+    # may stop later on this build, for another reason
+    result = invoke(calls.parent / "build", *command, "--samples", "3")
+    assert "is too few" not in result.output
+    assert "Traceback" not in result.output
+
+
+def test_the_sample_build_reaches_ngspice(calls):
+    # so that no call above is down to the build
+    invoke(calls.parent / "build", "mc", FLOP, "--samples", "3")
+    assert calls.exists()
+
+
 # ------------------------------------------------------------ tool missing
 
 def path_without(folder, tool):

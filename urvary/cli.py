@@ -257,6 +257,14 @@ def _ops(build: Path, corner: str) -> dict:
     return kit.load_step(build / "ops" / f"{corner}.json", "ops")
 
 
+def _check_samples(samples: int | None) -> None:
+    from .stats import MIN_SAMPLES
+
+    if samples is not None and samples < MIN_SAMPLES:
+        raise click.ClickException(f"--samples {samples} is too few, as a std dev and "
+                                   f"skewness need at least {MIN_SAMPLES} samples")
+
+
 def _count_line(name: str, ran: spice.Count, cached: spice.Count, seconds: float) -> str:
     def figures(count):
         return (f"{count.decks:,} decks, {count.transients:,} transients, "
@@ -347,6 +355,7 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
 @click.pass_context
 def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cells):
     """Mismatch Monte Carlo and statistics at the operating points."""
+    _check_samples(samples)
     _corner(corner)
     samples = LIBRARY_SAMPLES[corner] if samples is None else samples
     chosen = {name for name in arcs.split(",") if name} or None
@@ -371,6 +380,7 @@ def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cel
 @click.pass_context
 def rerun_command(context, corner, samples, seed_base, arcs, report, library_report, cells):
     """Independent Monte Carlo under other seeds, for urvary verify."""
+    _check_samples(samples)
     chosen = {name for name in arcs.split(",") if name} or None
     library_report = library_report or \
         context.obj["build"] / "reports" / "sigma" / f"{corner}.csv"
@@ -729,6 +739,7 @@ def calibrate_command(context, corner, cells):
 @click.pass_context
 def run_command(context, corner, samples, dry_run, workers, path_result, cells):
     """Kit, nominal, operating points, Monte Carlo and Liberty in turn."""
+    _check_samples(samples)
     cells = cells or DEFAULT_CELLS
     if dry_run:
         _dry_run(context.obj["build"], corner, samples, cells, workers,
@@ -814,6 +825,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
     """Timed paths in ngspice against OpenSTA's early and late arrival, both POCV modes."""
     from . import liberty, measure, paths
 
+    _check_samples(samples)
     build = context.obj["build"]
     vdd, temp = _corner(corner)
     if no_simulate and not committed:
