@@ -32,9 +32,23 @@ and that of dlxtp_1 67 min, and every other step 2.5 min together. Its
 Liberty and report matched the committed release apart from the date and
 commit lines. The dry run predicts 13.4 core-hours for these steps, about 7
 hours on 2 cores.
-`make run SAMPLES=100` runs fewer samples for a first look, and
-`urvary run --dry-run` prints the predicted core-hours of every stage before
-anything runs.
+`make run SAMPLES=100` runs fewer samples for a first look, the count that CI
+uses. A count below 3 is refused before any Monte Carlo run, because no std dev
+and skewness can be taken from fewer samples.
+
+`.venv/bin/urvary run --dry-run` prints the predicted core-hours of every stage
+and simulates nothing. It reads the nominal tables and operating points, so the
+steps up to `ops` must have run first. From a clone without `build/` these
+commands took 7 min 52 s with `URVARY_JOBS=2` on two cores of such a machine,
+while other jobs ran on it:
+
+```
+.venv/bin/urvary kit
+.venv/bin/urvary extract
+.venv/bin/urvary nominal
+.venv/bin/urvary ops
+.venv/bin/urvary run --dry-run
+```
 
 The settings below are read from the environment.
 
