@@ -175,17 +175,38 @@ def kit_command(context):
 @click.pass_context
 def extract_command(context, cells):
     """Extracted netlists from signoff extract."""
+    from . import sta
+
     cells = cells or DEFAULT_CELLS
     if not shutil.which("signoff"):
         _fail(RuntimeError("signoff is not on PATH"))
-    run = subprocess.run(["signoff", "extract", str(CONFIG), *cells, "--to",
-                          str(context.obj["build"] / "extracted")], check=False)
-    if run.returncode:
-        _fail(RuntimeError(f"signoff extract exited {run.returncode}"))
-    for cell_name in cells:
-        path = context.obj["build"] / "extracted" / f"{cell_name}.spice"
-        if not path.is_file():
-            _fail(RuntimeError(f"signoff extract wrote no {path}"))
+
+    # signoff writes into a folder of its own and the netlists are renamed into
+    # place once every one is written, because signoff removes a cell's netlist
+    # before it extracts the cell
+    folder = context.obj["build"] / "extracted"
+    staging = sta.temporary(folder)
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    try:
+        run = subprocess.run(["signoff", "extract", str(CONFIG), *cells, "--to", str(staging)],
+                             capture_output=True, text=True, check=False)
+        if run.returncode:
+            lines = (run.stdout + run.stderr).strip().splitlines()
+            _fail(RuntimeError(f"signoff extract exited {run.returncode}"
+                               + (f": {lines[-1].strip()}" if lines else "")))
+        files = {}
+        for cell_name in cells:
+            for path in sorted(staging.glob(f"{cell_name}.*")):
+                files[folder / path.name] = path
+            if folder / f"{cell_name}.spice" not in files:
+                _fail(RuntimeError(f"signoff extract wrote no {cell_name}.spice"))
+        folder.mkdir(exist_ok=True)
+        sta.replace(files, folder)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    for path in files:
+        click.echo(f"wrote {path}")
 
 
 @main.command("nominal")
@@ -245,6 +266,14 @@ def ops_command(context, corner, design):
 
 def _ops(build: Path, corner: str) -> dict:
     return kit.load_step(build / "ops" / f"{corner}.json", "ops")
+
+
+def _check_samples(samples: int | None) -> None:
+    from .stats import MIN_SAMPLES
+
+    if samples is not None and samples < MIN_SAMPLES:
+        raise click.ClickException(f"--samples {samples} is too few, as a std dev and "
+                                   f"skewness need at least {MIN_SAMPLES} samples")
 
 
 def _count_line(name: str, ran: spice.Count, cached: spice.Count, seconds: float) -> str:
@@ -337,6 +366,7 @@ def _monte_carlo(build, corner, samples, seed_base, cells, arcs, stats_folder, r
 @click.pass_context
 def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cells):
     """Mismatch Monte Carlo and statistics at the operating points."""
+    _check_samples(samples)
     _corner(corner)
     samples = LIBRARY_SAMPLES[corner] if samples is None else samples
     chosen = {name for name in arcs.split(",") if name} or None
@@ -361,6 +391,7 @@ def mc_command(context, corner, samples, seed_base, report, arcs, no_refine, cel
 @click.pass_context
 def rerun_command(context, corner, samples, seed_base, arcs, report, library_report, cells):
     """Independent Monte Carlo under other seeds, for urvary verify."""
+    _check_samples(samples)
     chosen = {name for name in arcs.split(",") if name} or None
     library_report = library_report or \
         context.obj["build"] / "reports" / "sigma" / f"{corner}.csv"
@@ -744,6 +775,7 @@ def calibrate_command(context, corner, cells):
 @click.pass_context
 def run_command(context, corner, samples, dry_run, workers, path_result, cells):
     """Kit, nominal, operating points, Monte Carlo and Liberty in turn."""
+    _check_samples(samples)
     cells = cells or DEFAULT_CELLS
     if dry_run:
         _dry_run(context.obj["build"], corner, samples, cells, workers,
@@ -834,6 +866,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
     """Timed paths in ngspice against OpenSTA's early and late arrival, both POCV modes."""
     from . import liberty, measure, paths
 
+    _check_samples(samples)
     build = context.obj["build"]
     vdd, temp = _corner(corner)
     if no_simulate and not committed:
