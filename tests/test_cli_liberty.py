@@ -116,3 +116,12 @@ def test_clean_statistics_write_the_cell(tmp_path, monkeypatch):
     arcs, sigma, text = written_arcs(tmp_path)
     assert ("CLK", "rising_edge") in arcs and ("CLK", "rising_edge", "cell_fall") in sigma
     assert "urvary_left_out" not in text
+
+
+def test_garbled_pending_list_fails_in_one_line(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{ROW}\n")
+    assert result.exit_code == 1
+    assert result.output.strip().splitlines() == [
+        f"Error: signoff/pending:1: row {ROW} gives no reason"]
+    assert not (tmp_path / LIBRARY).exists()

@@ -98,19 +98,6 @@ def _library_samples(libraries) -> int:
     return counts.pop()
 
 
-def _pending_rows() -> dict[str, str]:
-    """Rows of signoff/pending as key and reason."""
-    path = Path("signoff/pending")
-    if not path.is_file():
-        raise click.ClickException(f"{path} missing")
-    rows = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
-    return rows
-
-
 # ---------------------------------------------------------------- commands ---
 
 
@@ -486,13 +473,16 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
     ocv_sigma groups, which would drop the mean shift, so the LVF moments go in
     a second file in the subfolder lvf/ for its skew_normal mode.
     """
-    from . import liberty, verify
+    from . import liberty, pending, verify
 
     build = context.obj["build"]
     _corner(corner)
     header = kit.load_header(build)
     folder = Path(out) if out else build / "lib" / kit.LIBRARY / corner
-    pending = _pending_rows()
+    try:
+        pending_rows = pending.left_out(pending.read_rows())
+    except pending.PendingError as error:
+        _fail(error)
     for cell_name in cells or DEFAULT_CELLS:
         base = nominal.load(build, corner, cell_name)
         if from_report:
@@ -515,8 +505,8 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
             for table in list(arc.get("sigma", {})):
                 for row in (liberty.left_out_key(cell_name, corner, key),
                             liberty.left_out_key(cell_name, corner, key, table)):
-                    if row in pending:
-                        arc["omitted"][table] = f"listed in signoff/pending, {pending[row]}"
+                    if row in pending_rows:
+                        arc["omitted"][table] = f"listed in signoff/pending, {pending_rows[row]}"
                         del arc["sigma"][table]
                         break
         for arc in sigma["arcs"]:
@@ -526,7 +516,7 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
                            f"sigma, {reason}")
                 rows = (liberty.left_out_key(cell_name, corner, key),
                         liberty.left_out_key(cell_name, corner, key, table))
-                if not any(row in pending for row in rows):
+                if not any(row in pending_rows for row in rows):
                     _fail(RuntimeError(f"{cell_name} {key[1]} to {key[0]} {table} sigma is left "
                                        f"out at {corner}; add a row {rows[1]} with the "
                                        f"measured error to signoff/pending"))

@@ -23,7 +23,7 @@ def read_rows(path: Path = PATH) -> dict[str, str]:
         text = line.strip()
         if not text or text.startswith("#"):
             continue
-        key, _, reason = text.partition(" ")
+        key, _, reason = text.replace("\t", " ").partition(" ")
         where = f"{path}:{number}"
         if not KEY.fullmatch(key) or ":" not in key:
             raise PendingError(f"{where}: {key!r} is not a pending key")
