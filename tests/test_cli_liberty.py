@@ -1,11 +1,12 @@
 # -----------------------------------------------------------------------------
-# test_cli_liberty.py: a sigma that missed is left out and listed
+# test_cli_liberty.py: sigma left out, arcs without statistics and the banner
 # -----------------------------------------------------------------------------
 
 import json
 import shutil
 from pathlib import Path
 
+import pytest
 from click.testing import CliRunner
 
 from urvary import liberty
@@ -32,10 +33,10 @@ def build(tmp_path, omitted):
     return folder
 
 
-def run(tmp_path, monkeypatch, pending):
+def run(tmp_path, monkeypatch, pending, options=("--arcs", "CLK")):
     (tmp_path / "signoff" / "pending").write_text(pending)
     monkeypatch.chdir(tmp_path)
-    return CliRunner().invoke(main, ["--build", "build", "liberty", CELL])
+    return CliRunner().invoke(main, ["--build", "build", "liberty", *options, CELL])
 
 
 ROW = f"left_out:{CELL}/{CORNER}/Q/CLK/rising_edge"
@@ -125,3 +126,92 @@ def test_garbled_pending_list_fails_in_one_line(tmp_path, monkeypatch):
     assert result.output.strip().splitlines() == [
         f"Error: signoff/pending:1: row {ROW} gives no reason"]
     assert not (tmp_path / LIBRARY).exists()
+
+
+# -----------------------------------------------------------------------------
+# Arcs without statistics
+# -----------------------------------------------------------------------------
+
+RESET = f"left_out:{CELL}/{CORNER}/Q/RESET_B/clear"
+
+
+def test_arc_without_statistics_fails_in_one_line(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=())
+    assert result.exit_code == 1
+    lines = result.output.strip().splitlines()
+    assert len(lines) == 1
+    assert f"{CELL} RESET_B to Q cell_fall has no statistics at {CORNER}" in lines[0]
+    assert f"{RESET}/cell_fall" in lines[0]
+    assert not (tmp_path / LIBRARY).exists()
+
+
+def test_arc_without_statistics_listed_is_left_out(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{RESET}   no statistics at 1.8 V\n", options=())
+    assert result.exit_code == 0, result.output
+    assert "RESET_B to Q cell_fall sigma, no statistics, listed in signoff/pending" in \
+        result.output
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("RESET_B", "clear") not in arcs
+    assert ("CLK", "rising_edge", "cell_fall") in sigma
+    assert 'urvary_left_out : "Q/RESET_B/clear";' in text
+    assert "sigma arcs" not in text
+
+
+@pytest.mark.parametrize("listed, missing", [
+    ("cell_fall", "fall_transition"),
+    ("fall_transition", "cell_fall"),
+])
+def test_arc_without_statistics_listed_for_one_table_fails_on_the_other(
+        tmp_path, monkeypatch, listed, missing):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{RESET}/{listed}   no statistics\n", options=())
+    assert result.exit_code == 1
+    assert f"RESET_B to Q {missing} has no statistics" in result.output
+    assert not (tmp_path / LIBRARY).exists()
+
+
+def test_arcs_option_writes_the_others_nominal_only(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=("--arcs", "CLK"))
+    assert result.exit_code == 0, result.output
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("RESET_B", "clear") in arcs
+    assert not any(key[0] == "RESET_B" for key in sigma)
+    assert ("CLK", "rising_edge", "cell_fall") in sigma
+    assert "   sigma arcs      CLK; other arcs nominal only\n" in text
+    lvf = (tmp_path / LIBRARY.parent / "lvf" / LIBRARY.name).read_text()
+    assert "   sigma arcs      CLK; other arcs nominal only\n" in lvf
+
+
+def test_statistics_of_an_arc_left_out_of_the_option_are_not_written(tmp_path, monkeypatch):
+    # CLK holds statistics, and a table that the Monte Carlo omitted, yet needs no row
+    build(tmp_path, omitted=True)
+    result = run(tmp_path, monkeypatch, f"{RESET}   no statistics at 1.8 V\n",
+                 options=("--arcs", "RESET_B"))
+    assert result.exit_code == 0, result.output
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") in arcs and ("RESET_B", "clear") not in arcs
+    assert not sigma
+    assert 'urvary_left_out : "Q/RESET_B/clear";' in text
+    assert "   sigma arcs      RESET_B; other arcs nominal only\n" in text
+
+
+def test_arc_named_in_the_option_without_statistics_fails(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=("--arcs", "RESET_B,CLK"))
+    assert result.exit_code == 1
+    assert "RESET_B to Q cell_fall has no statistics" in result.output
+    assert "leave RESET_B out of --arcs" in result.output
+
+
+@pytest.mark.parametrize("arcs", ["GATE", "CLK,GATE", "CLK,,clk"])
+def test_arcs_option_naming_no_arc_of_the_cell_fails(tmp_path, monkeypatch, arcs):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=("--arcs", arcs))
+    assert result.exit_code == 1
+    assert len(result.output.strip().splitlines()) == 1
+    assert "the related pin of no arc of" in result.output
+    assert not (tmp_path / LIBRARY).exists()
+

@@ -477,9 +477,12 @@ def verify_command(context, libraries, rerun, arcs, out, report, pending):
               type=click.Path(dir_okay=False, exists=True),
               help="Take the statistics from this report (reports/sigma/CORNER.csv) "
                    "in place of BUILD/stats.")
+@click.option("--arcs", default="",
+              help="Related pins whose sigma is written, comma separated; every other arc "
+                   "gets its nominal tables only (default every arc, each with its sigma).")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def liberty_command(context, corner, out, opensta_constraint_alias, from_report, cells):
+def liberty_command(context, corner, out, opensta_constraint_alias, from_report, arcs, cells):
     """Liberty with nominal tables and early and late ocv_sigma, and its LVF form.
 
     OpenSTA 3.1.0 in normal mode takes ocv_std_dev over the early and late
@@ -492,11 +495,23 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
     _corner(corner)
     header = kit.load_header(build)
     folder = Path(out) if out else build / "lib" / kit.LIBRARY / corner
+    cells = cells or DEFAULT_CELLS
+    chosen = {name for name in arcs.split(",") if name} or None
+    if chosen:
+        known = {arc.related_pin for name in cells for arc in measure.cell(name).arcs}
+        if chosen - known:
+            _fail(RuntimeError(f"--arcs names {', '.join(sorted(chosen - known))}, which is "
+                               f"the related pin of no arc of {', '.join(cells)}"))
+        for cell_name in cells:
+            if not chosen & {arc.related_pin for arc in measure.cell(cell_name).arcs}:
+                _fail(RuntimeError(f"{cell_name} has none of the arcs "
+                                   f"{', '.join(sorted(chosen))}"))
     try:
         pending_rows = pending.left_out(pending.read_rows())
     except pending.PendingError as error:
         _fail(error)
-    for cell_name in cells or DEFAULT_CELLS:
+
+    for cell_name in cells:
         base = nominal.load(build, corner, cell_name)
         if from_report:
             try:
@@ -508,6 +523,8 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
                 _fail(error)
         else:
             sigma = kit.load_step(build / "stats" / corner / f"{cell_name}.json", "mc")
+        if chosen:
+            sigma["arcs"] = [arc for arc in sigma["arcs"] if arc["related_pin"] in chosen]
 
         # A sigma table missed by urvary verify stands in signoff/pending, by its
         # arc or by itself, and is left out here. Every table left out must
@@ -522,6 +539,40 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
                         arc["omitted"][table] = f"listed in signoff/pending, {pending_rows[row]}"
                         del arc["sigma"][table]
                         break
+
+        # every table of a characterised arc has its statistics or a pending row
+        for definition in measure.cell(cell_name).arcs:
+            if chosen and definition.related_pin not in chosen:
+                continue
+            pins = [entry["pin"] for entry in base["arcs"]
+                    if (entry["related_pin"], entry["timing_type"]) ==
+                    (definition.related_pin, definition.timing_type)]
+            if len(pins) != 1:
+                _fail(RuntimeError(f"{cell_name} has {len(pins)} nominal arcs from "
+                                   f"{definition.related_pin} ({definition.timing_type}); "
+                                   f"run urvary nominal again"))
+            key = (pins[0], definition.related_pin, definition.timing_type)
+            arc = next((arc for arc in sigma["arcs"]
+                        if (arc["pin"], arc["related_pin"], arc["timing_type"]) == key), None)
+            if arc is None:
+                arc = {"pin": key[0], "related_pin": key[1], "timing_type": key[2],
+                       "sigma": {}, "omitted": {}}
+                sigma["arcs"].append(arc)
+            for table in definition.tables:
+                if table in arc.get("sigma", {}) or table in arc["omitted"]:
+                    continue
+                rows = (liberty.left_out_key(cell_name, corner, key),
+                        liberty.left_out_key(cell_name, corner, key, table))
+                listed = [row for row in rows if row in pending_rows]
+                if not listed:
+                    hint = (f"leave {key[1]} out of --arcs" if chosen
+                            else "name only the other arcs in --arcs")
+                    _fail(RuntimeError(f"{cell_name} {key[1]} to {key[0]} {table} has no "
+                                       f"statistics at {corner}; run urvary mc on it, {hint}, "
+                                       f"or add a row {rows[1]} to signoff/pending"))
+                arc["omitted"][table] = (f"no statistics, listed in signoff/pending, "
+                                         f"{pending_rows[listed[0]]}")
+
         for arc in sigma["arcs"]:
             key = (arc["pin"], arc["related_pin"], arc["timing_type"])
             for table, reason in sorted(arc["omitted"].items()):
@@ -538,7 +589,7 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
             try:
                 text = liberty.write_cell_library(
                     header, base, sigma, opensta_constraint_alias=opensta_constraint_alias,
-                    moments=moments)
+                    moments=moments, sigma_arcs=chosen)
             except (KeyError, ValueError) as error:
                 _fail(error)
             liberty.write_file(target / f"{cell_name}.lib", text)

@@ -252,8 +252,12 @@ def _arc_key(arc, where):
             _field(arc, "timing_type", where))
 
 
-def _collect_sigma(nominal, stats, alias, moments):
-    """Match the statistics to nominal arcs; return {arc key: {table: entries}}."""
+def _collect_sigma(nominal, stats, alias, moments, sigma_arcs=None):
+    """Match the statistics to nominal arcs; return {arc key: {table: entries}}.
+
+    With sigma_arcs, the statistics of an arc from any other related pin are
+    dropped, and that arc is written with its nominal tables only.
+    """
     if stats is None:
         return {}
 
@@ -270,6 +274,8 @@ def _collect_sigma(nominal, stats, alias, moments):
     for number, arc in enumerate(_field(stats, "arcs", "statistics")):
         where = f"statistics arc {number}"
         key = _arc_key(arc, where)
+        if sigma_arcs is not None and key[1] not in sigma_arcs:
+            continue
         if key not in nominal_tables:
             raise ValueError(f"{where}: {key} has no nominal arc")
         if key in sigma:
@@ -329,13 +335,14 @@ def left_out_key(cell, corner, arc_key, table=None):
 
 
 def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=False,
-                       moments=True):
+                       moments=True, sigma_arcs=None):
     """Return the Liberty text of one cell at one corner.
 
     moments=False leaves out the LVF moment groups, so that OpenSTA 3.1.0 in
     normal mode reads the early and late sigma and with them the mean shift.
     With the moments, which skew_normal mode reads, the library name ends in
-    __lvf.
+    __lvf. sigma_arcs names the related pins whose sigma is written; the
+    other arcs get their nominal tables only, and the banner says so.
     """
     cell = _text(_field(nominal, "cell", "nominal"), "nominal cell")
     corner = _text(_field(nominal, "corner", "nominal"), "nominal corner")
@@ -348,7 +355,7 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     pg_pins = _field(nominal, "pg_pins", "nominal")
     arcs = _field(nominal, "arcs", "nominal")
     run = _field(nominal, "run", "nominal")
-    sigma = _collect_sigma(nominal, stats, opensta_constraint_alias, moments)
+    sigma = _collect_sigma(nominal, stats, opensta_constraint_alias, moments, sigma_arcs)
 
     # nominal tables per arc
     arc_tables = []
@@ -398,7 +405,8 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
         arc_tables.append((arc, written))
 
     out = _Writer()
-    _write_banner(out, cell, corner, run, stats, moments)
+    _write_banner(out, cell, corner, run, stats, moments,
+                  None if stats is None else _sigma_arcs_row(arcs, sigma_arcs))
     out.open(f'library ("{library_name(cell, corner, moments and stats is not None)}")')
     _write_header(out, header, corner, vdd, temperature)
     _write_templates(out, header, templates)
@@ -438,7 +446,18 @@ def write_cell_library(header, nominal, stats=None, *, opensta_constraint_alias=
     return out.text()
 
 
-def _write_banner(out, cell, corner, run, stats, moments):
+def _sigma_arcs_row(arcs, sigma_arcs):
+    """Banner text of the related pins whose sigma is written, or None for every arc."""
+    if sigma_arcs is None:
+        return None
+    related = list(dict.fromkeys(_field(arc, "related_pin", "nominal arc") for arc in arcs))
+    chosen = [pin for pin in related if pin in sigma_arcs]
+    if not chosen:
+        raise ValueError(f"nominal: no arc from {', '.join(sorted(sigma_arcs))}")
+    return ", ".join(chosen) + ("; other arcs nominal only" if len(chosen) < len(related) else "")
+
+
+def _write_banner(out, cell, corner, run, stats, moments, sigma_arcs=None):
     rows = [
         ("library", library_name(cell, corner, moments and stats is not None)),
         ("date", _field(run, "date", "nominal run")),
@@ -455,6 +474,8 @@ def _write_banner(out, cell, corner, run, stats, moments):
             ("sigma commit", _field(stats_run, "commit", "statistics run")),
             ("sigma command", _field(stats_run, "command", "statistics run")),
         ]
+        if sigma_arcs:
+            rows.append(("sigma arcs", sigma_arcs))
     else:
         rows.append(("sigma", "none, nominal tables only"))
 
