@@ -517,8 +517,7 @@ def liberty_command(context, corner, out, opensta_constraint_alias, from_report,
             try:
                 sigma = montecarlo.statistics_from_report(
                     Path(from_report), cell_name, corner,
-                    run_record(f"urvary liberty --from-report {from_report}",
-                               {"report": from_report, "cell": cell_name}))
+                    montecarlo.report_run(Path(from_report), cell_name))
             except (ValueError, verify.VerifyError) as error:
                 _fail(error)
         else:

@@ -474,6 +474,8 @@ def _write_banner(out, cell, corner, run, stats, moments, sigma_arcs=None):
             ("sigma commit", _field(stats_run, "commit", "statistics run")),
             ("sigma command", _field(stats_run, "command", "statistics run")),
         ]
+        if stats_run.get("report"):
+            rows.append(("sigma report", stats_run["report"]))
         if sigma_arcs:
             rows.append(("sigma arcs", sigma_arcs))
     else:
