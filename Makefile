@@ -74,7 +74,8 @@ release: run
 ci-sample: $(STAMP)
 	$(PYTHON) -m urvary.cli mc --corner $(CORNER) --samples 100 --arcs CLK,GATE --no-refine \
 	    --report build/reports/sigma/$(CORNER).ci_sample.csv $(CELLS)
-	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) --out lib/ci_sample/$(CORNER) $(CELLS)
+	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) --arcs CLK,GATE \
+	    --out lib/ci_sample/$(CORNER) $(CELLS)
 	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 100 --no-gate \
 	    --write-sample reports/path/$(CORNER).ci_sample.json
 

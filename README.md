@@ -102,7 +102,11 @@ The repository is laid out as follows.
 CI runs `.ci/run` on two cores: it installs everything, runs `make test`,
 characterises dfrtp_4 CLK to Q and dlxtp_1 GATE to Q at tt_025C_1v80 afresh
 with 100 samples on the range grid without refinement midpoints, and runs both
-timed paths afresh with 100 samples. It judges the committed library against
+timed paths afresh with 100 samples. The sample's Liberty is written by
+`urvary liberty --arcs CLK,GATE`, which gives the other arcs their nominal
+tables only and says so in the banner, because without `--arcs` the command
+refuses every characterised arc or table that has no statistics and no
+`left_out:` row in `signoff/pending`. It judges the committed library against
 the committed rerun and the committed 1,000-sample paths against OpenSTA, and
 ends with `signoff run`, which also compares the fresh sample and paths with
 their committed copies.
