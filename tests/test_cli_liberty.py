@@ -336,3 +336,22 @@ def test_report_without_its_run_line_says_so(tmp_path, monkeypatch):
     rows = banner(tmp_path / "from_report" / f"{CELL}.lib")
     for label in ("sigma date", "sigma commit", "sigma command"):
         assert rows[label] == "not recorded in report bare.csv"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace(": urvary mc", ": mc"), "is not a cell's command"),
+    (lambda line: line + line, "given twice"),
+])
+def test_report_with_a_garbled_command_fails(tmp_path, monkeypatch, change, message):
+    run_mc(tmp_path, monkeypatch, ("--arcs", "CLK"))
+    lines = (tmp_path / REPORT).read_text().splitlines(keepends=True)
+    edited = tmp_path / "edited.csv"
+    edited.write_text("".join(change(line) if line.startswith("# command ") else line
+                              for line in lines))
+    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
+                                       "--from-report", "edited.csv", "--out", "from_report",
+                                       CELL])
+    assert result.exit_code == 1
+    assert len(result.output.strip().splitlines()) == 1
+    assert message in result.output
+    assert not (tmp_path / "from_report" / f"{CELL}.lib").exists()
