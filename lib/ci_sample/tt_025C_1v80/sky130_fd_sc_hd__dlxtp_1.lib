@@ -1,15 +1,16 @@
 /* --------------------------------------------------------------------------
    Generated file, written by urvary. Edits are lost on the next run.
    library         urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80
-   date            2026-12-20
-   commit          30359cfd3c90
+   date            2026-12-21
+   commit          f50012b06a8c
    configuration   860a56a2e9da53e7
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1
    sigma samples   100
    sigma seeds     from 1000
    sigma date      2026-12-21
-   sigma commit    897d9ca60c39
-   sigma command   urvary mc --corner tt_025C_1v80 --samples 100 --seed-base 1000 sky130_fd_sc_hd__dlxtp_1
+   sigma commit    f50012b06a8c
+   sigma command   urvary mc --corner tt_025C_1v80 --samples 100 --seed-base 1000 --arcs GATE --no-refine sky130_fd_sc_hd__dlxtp_1
+   sigma arcs      GATE; other arcs nominal only
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
     technology ("cmos");
