@@ -1,14 +1,16 @@
 # -----------------------------------------------------------------------------
-# test_cli_liberty.py: a sigma that missed is left out and listed
+# test_cli_liberty.py: sigma left out, arcs without statistics and the banner
 # -----------------------------------------------------------------------------
 
 import json
+import re
 import shutil
 from pathlib import Path
 
+import pytest
 from click.testing import CliRunner
 
-from urvary import liberty
+from urvary import cli, liberty, montecarlo, spice
 from urvary.cli import main
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -32,10 +34,10 @@ def build(tmp_path, omitted):
     return folder
 
 
-def run(tmp_path, monkeypatch, pending):
+def run(tmp_path, monkeypatch, pending, options=("--arcs", "CLK")):
     (tmp_path / "signoff" / "pending").write_text(pending)
     monkeypatch.chdir(tmp_path)
-    return CliRunner().invoke(main, ["--build", "build", "liberty", CELL])
+    return CliRunner().invoke(main, ["--build", "build", "liberty", *options, CELL])
 
 
 ROW = f"left_out:{CELL}/{CORNER}/Q/CLK/rising_edge"
@@ -116,3 +118,240 @@ def test_clean_statistics_write_the_cell(tmp_path, monkeypatch):
     arcs, sigma, text = written_arcs(tmp_path)
     assert ("CLK", "rising_edge") in arcs and ("CLK", "rising_edge", "cell_fall") in sigma
     assert "urvary_left_out" not in text
+
+
+def test_garbled_pending_list_fails_in_one_line(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{ROW}\n")
+    assert result.exit_code == 1
+    assert result.output.strip().splitlines() == [
+        f"Error: signoff/pending:1: row {ROW} gives no reason"]
+    assert not (tmp_path / LIBRARY).exists()
+
+
+# -----------------------------------------------------------------------------
+# Arcs without statistics
+# -----------------------------------------------------------------------------
+
+RESET = f"left_out:{CELL}/{CORNER}/Q/RESET_B/clear"
+
+
+def test_arc_without_statistics_fails_in_one_line(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=())
+    assert result.exit_code == 1
+    lines = result.output.strip().splitlines()
+    assert len(lines) == 1
+    assert f"{CELL} RESET_B to Q cell_fall has no statistics at {CORNER}" in lines[0]
+    assert f"{RESET}/cell_fall" in lines[0]
+    assert not (tmp_path / LIBRARY).exists()
+
+
+def test_arc_without_statistics_listed_is_left_out(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{RESET}   no statistics at 1.8 V\n", options=())
+    assert result.exit_code == 0, result.output
+    assert "RESET_B to Q cell_fall sigma, no statistics, listed in signoff/pending" in \
+        result.output
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("RESET_B", "clear") not in arcs
+    assert ("CLK", "rising_edge", "cell_fall") in sigma
+    assert 'urvary_left_out : "Q/RESET_B/clear";' in text
+    assert "sigma arcs" not in text
+
+
+@pytest.mark.parametrize("listed, missing", [
+    ("cell_fall", "fall_transition"),
+    ("fall_transition", "cell_fall"),
+])
+def test_arc_without_statistics_listed_for_one_table_fails_on_the_other(
+        tmp_path, monkeypatch, listed, missing):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, f"{RESET}/{listed}   no statistics\n", options=())
+    assert result.exit_code == 1
+    assert f"RESET_B to Q {missing} has no statistics" in result.output
+    assert not (tmp_path / LIBRARY).exists()
+
+
+def test_arcs_option_writes_the_others_nominal_only(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=("--arcs", "CLK"))
+    assert result.exit_code == 0, result.output
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("RESET_B", "clear") in arcs
+    assert not any(key[0] == "RESET_B" for key in sigma)
+    assert ("CLK", "rising_edge", "cell_fall") in sigma
+    assert "   sigma arcs      CLK; other arcs nominal only\n" in text
+    lvf = (tmp_path / LIBRARY.parent / "lvf" / LIBRARY.name).read_text()
+    assert "   sigma arcs      CLK; other arcs nominal only\n" in lvf
+
+
+def test_statistics_of_an_arc_left_out_of_the_option_are_not_written(tmp_path, monkeypatch):
+    # CLK holds statistics, and a table that the Monte Carlo omitted, yet needs no row
+    build(tmp_path, omitted=True)
+    result = run(tmp_path, monkeypatch, f"{RESET}   no statistics at 1.8 V\n",
+                 options=("--arcs", "RESET_B"))
+    assert result.exit_code == 0, result.output
+    arcs, sigma, text = written_arcs(tmp_path)
+    assert ("CLK", "rising_edge") in arcs and ("RESET_B", "clear") not in arcs
+    assert not sigma
+    assert 'urvary_left_out : "Q/RESET_B/clear";' in text
+    assert "   sigma arcs      RESET_B; other arcs nominal only\n" in text
+
+
+def test_arc_named_in_the_option_without_statistics_fails(tmp_path, monkeypatch):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=("--arcs", "RESET_B,CLK"))
+    assert result.exit_code == 1
+    assert "RESET_B to Q cell_fall has no statistics" in result.output
+    assert "leave RESET_B out of --arcs" in result.output
+
+
+@pytest.mark.parametrize("arcs", ["GATE", "CLK,GATE", "CLK,,clk"])
+def test_arcs_option_naming_no_arc_of_the_cell_fails(tmp_path, monkeypatch, arcs):
+    build(tmp_path, omitted=False)
+    result = run(tmp_path, monkeypatch, "", options=("--arcs", arcs))
+    assert result.exit_code == 1
+    assert len(result.output.strip().splitlines()) == 1
+    assert "the related pin of no arc of" in result.output
+    assert not (tmp_path / LIBRARY).exists()
+
+
+# -----------------------------------------------------------------------------
+# Command of the statistics
+# -----------------------------------------------------------------------------
+
+MC = f"urvary mc --corner {CORNER} --samples 100 --seed-base 1000"
+REPORT = Path("build") / "reports" / "sigma" / f"{CORNER}.csv"
+REPORT_COMMIT = re.compile(r"^# Generated by urvary mc; do not edit\. Run \S+, commit (\S+)\.$",
+                           re.MULTILINE)
+
+
+def full_statistics(meta):
+    """The test statistics with every report figure, as summarise gives them."""
+    stats = json.loads((CASES / "dfrtp_4_stats.json").read_text())
+    for arc in stats["arcs"]:
+        arc.update({"omitted": {}, "offgrid": {}, "failures": {}})
+        for data in arc["sigma"].values():
+            def each(rule):
+                return [[rule(*values) for values in zip(*rows)]
+                        for rows in zip(data["nominal"], data["mean_shift"], data["std_dev"])]
+            data["mean"] = each(lambda nominal, shift, std_dev: nominal + shift)
+            data["quantile_low"] = each(lambda nominal, shift, std_dev:
+                                        nominal + shift - 3 * std_dev)
+            data["quantile_high"] = each(lambda nominal, shift, std_dev:
+                                         nominal + shift + 3 * std_dev)
+            for name in ("mean", "std_dev", "early", "late", "skewness"):
+                data[f"{name}_spread"] = [[0.05 * abs(value) for value in row]
+                                          for row in data[name]]
+    stats["run"] = meta
+    stats["statistics_sha256"] = montecarlo.statistics_digest(montecarlo.report_lines(stats))
+    return stats
+
+
+def run_mc(tmp_path, monkeypatch, options):
+    """urvary mc with the simulation replaced by the test statistics."""
+    build(tmp_path, omitted=False)
+    (tmp_path / "signoff" / "pending").write_text("")
+    monkeypatch.chdir(tmp_path)
+
+    def grids(ops, cell_name, nominal, max_transition):
+        return [{"arc": arc, "table": "cell_fall", "index_1": [0.01, 0.5],
+                 "index_2": [0.001, 0.05], "offgrid": [], "candidates": [(0.25, 0.001)]}
+                for arc in ("CLK", "RESET_B")]
+
+    def samples(*args, **options):
+        return {"values": {}, "retried": [], "ran": spice.Count(), "cached": spice.Count()}
+
+    monkeypatch.setattr(cli, "_ops", lambda build, corner: {})
+    monkeypatch.setattr(montecarlo, "arc_grids", grids)
+    monkeypatch.setattr(montecarlo, "run_samples", samples)
+    monkeypatch.setattr(montecarlo, "summarise",
+                        lambda *args: full_statistics(args[-1]))
+    result = CliRunner().invoke(main, ["--build", "build", "mc", "--samples", "100",
+                                       *options, CELL])
+    assert result.exit_code == 0, result.output
+
+
+def banner(path):
+    text = path.read_text()
+    return {line[3:18].strip(): line[19:] for line in text.split(" */")[0].splitlines()[2:-1]}
+
+
+@pytest.mark.parametrize("options, command", [
+    ((),                                      f"{MC} {CELL}"),
+    (("--arcs", "CLK"),                       f"{MC} --arcs CLK {CELL}"),
+    (("--no-refine",),                        f"{MC} --no-refine {CELL}"),
+    (("--arcs", "RESET_B,CLK", "--no-refine"), f"{MC} --arcs CLK,RESET_B --no-refine {CELL}"),
+])
+def test_sigma_command_is_the_monte_carlo_command(tmp_path, monkeypatch, options, command):
+    run_mc(tmp_path, monkeypatch, options)
+    assert f"# command {CELL}: {command}\n" in (tmp_path / REPORT).read_text()
+
+    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK", CELL])
+    assert result.exit_code == 0, result.output
+    rows = banner(tmp_path / LIBRARY)
+    assert rows["sigma command"] == command
+    assert rows["sigma arcs"] == "CLK; other arcs nominal only"
+    assert "sigma report" not in rows
+
+
+def test_sigma_command_from_a_report(tmp_path, monkeypatch):
+    run_mc(tmp_path, monkeypatch, ("--arcs", "CLK", "--no-refine"))
+    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
+                                       "--from-report", str(REPORT), "--out", "from_report",
+                                       CELL])
+    assert result.exit_code == 0, result.output
+    rows = banner(tmp_path / "from_report" / f"{CELL}.lib")
+    assert rows["sigma command"] == f"{MC} --arcs CLK --no-refine {CELL}"
+    assert rows["sigma report"] == str(REPORT)
+    assert rows["sigma commit"] == REPORT_COMMIT.search((tmp_path / REPORT).read_text())[1]
+
+
+def test_report_without_a_command_says_so(tmp_path, monkeypatch):
+    # as written before the header named each cell's command
+    run_mc(tmp_path, monkeypatch, ("--arcs", "CLK", "--no-refine"))
+    lines = (tmp_path / REPORT).read_text().splitlines(keepends=True)
+    old = tmp_path / "old.csv"
+    old.write_text("".join(line for line in lines if not line.startswith("# command ")))
+    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
+                                       "--from-report", "old.csv", "--out", "from_report",
+                                       CELL])
+    assert result.exit_code == 0, result.output
+    rows = banner(tmp_path / "from_report" / f"{CELL}.lib")
+    assert rows["sigma command"] == "not recorded in report old.csv"
+    assert rows["sigma report"] == "old.csv"
+    assert "urvary liberty" not in (tmp_path / "from_report" / f"{CELL}.lib").read_text()
+
+
+def test_report_without_its_run_line_says_so(tmp_path, monkeypatch):
+    run_mc(tmp_path, monkeypatch, ("--arcs", "CLK"))
+    lines = (tmp_path / REPORT).read_text().splitlines(keepends=True)
+    bare = tmp_path / "bare.csv"
+    bare.write_text("".join(line for line in lines if not line.startswith("#")))
+    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
+                                       "--from-report", "bare.csv", "--out", "from_report",
+                                       CELL])
+    assert result.exit_code == 0, result.output
+    rows = banner(tmp_path / "from_report" / f"{CELL}.lib")
+    for label in ("sigma date", "sigma commit", "sigma command"):
+        assert rows[label] == "not recorded in report bare.csv"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace(": urvary mc", ": mc"), "is not a cell's command"),
+    (lambda line: line + line, "given twice"),
+])
+def test_report_with_a_garbled_command_fails(tmp_path, monkeypatch, change, message):
+    run_mc(tmp_path, monkeypatch, ("--arcs", "CLK"))
+    lines = (tmp_path / REPORT).read_text().splitlines(keepends=True)
+    edited = tmp_path / "edited.csv"
+    edited.write_text("".join(change(line) if line.startswith("# command ") else line
+                              for line in lines))
+    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
+                                       "--from-report", "edited.csv", "--out", "from_report",
+                                       CELL])
+    assert result.exit_code == 1
+    assert len(result.output.strip().splitlines()) == 1
+    assert message in result.output
+    assert not (tmp_path / "from_report" / f"{CELL}.lib").exists()
