@@ -159,7 +159,7 @@ library ("urvary_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80__lvf") {
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            /* rise_transition sigma of timing from GATE (rising_edge) left out: rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (1.5 ns, 0.5 fF) is -0.124 against +0.379 in the rerun, a difference of 0.50 against the bound of 0.50 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
+            /* rise_transition sigma of timing from GATE (rising_edge) left out: rise_transition: listed in signoff/pending, skewness of the LVF form at its most skewed point (1.5 ns, 0.5 fF) is -0.124 against +0.378 in the rerun, a difference of 0.503 against the bound of 0.500 (three spreads), printed chance 0.27 % (release run of 2026-12-21) */
             timing () {
                 related_pin : "GATE";
                 timing_sense : "non_unate";
