@@ -488,9 +488,11 @@ def verify_command(context, libraries, rerun, arcs, out, report, pending, statis
                  + (f", largest {worst['error'] / worst['bound']:+.2f} of the bound at "
                     f"{where(worst)}, written {worst['written'] * 1e3:.3f} ps, rerun "
                     f"{worst['rerun'] * 1e3:.3f} ps" if worst else ""))
-    gone = [f"{item['cell']} {item['related_pin']} to {item['pin']} {item['table']}"
-            for item in results if item["figure"] == "left out" and item["status"] != "fail"]
-    lines.append(f"left out: {'; '.join(gone) if gone else 'none'} (sigma tables listed in "
+    gone = {f"{item['cell']} {item['related_pin']} to {item['pin']}"
+            + (" (whole arc)" if item["left_out"] == "arc" else f" {item['table']} sigma")
+            for item in results if item["figure"] == "completeness" and item.get("left_out")
+            and item["status"] == "pass"}
+    lines.append(f"left out: {'; '.join(sorted(gone)) if gone else 'none'} (listed in "
                  f"signoff/pending)")
     ranges = [item for item in results if item["figure"] == "range"]
     lines.append(f"{'range':<12} {len(ranges):>6} "

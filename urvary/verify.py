@@ -620,7 +620,9 @@ def check_completeness(cell_name: str, corner: str, held: dict, rows: set[str], 
                 missing = [name for name in needed if name not in found]
                 reason = (f"no {', '.join(missing)} table, and no left_out: row of "
                           f"signoff/pending names it") if missing else ""
-            results.append({**base, "status": "fail" if reason else "pass", "reason": reason})
+            listed = whole or table_rows[table] in rows
+            results.append({**base, "status": "fail" if reason else "pass", "reason": reason,
+                            "left_out": "arc" if whole else "sigma" if listed else ""})
 
     for key in sorted(set(held) - known):
         if arcs is None or key[1] in arcs:
