@@ -251,6 +251,15 @@ of one grid point, dfrtp_4 CLK to Q rise where the mean shift is largest against
 the std dev, to ``reports/sigma/CORNER.point.json``, so that a test recomputes
 the written early and late sigma from them.
 
+``urvary liberty`` writes every arc and table of the cell's definition with its
+sigma, or leaves it out where a ``left_out:`` row of ``signoff/pending`` names
+it, and refuses in one line any other table without statistics. ``--arcs``
+writes the sigma of the named related pins only and gives every other arc its
+nominal tables, as the CI sample does, and the banner says so. The banner's
+``sigma command`` is the Monte Carlo command with every option that changes the
+statistics (``--arcs``, ``--no-refine``), and each report header records it
+per cell for ``--from-report``.
+
 8. Results at tt_025C_1v80
 ==========================
 

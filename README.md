@@ -77,7 +77,12 @@ the written grid and the midpoint checks (`reports/rerun/CORNER.csv`), judges
 each written figure against that rerun with `urvary verify`
 (`reports/verify/`), runs both timed paths with 1,000 samples
 (`reports/path/CORNER.json`) and writes the 100-sample copies of the CI sample
-to `lib/ci_sample/CORNER/` and `reports/path/CORNER.ci_sample.json`. Its
+to `lib/ci_sample/CORNER/` and `reports/path/CORNER.ci_sample.json`. The
+verification also holds every written figure to the Monte Carlo report that
+the file names by its digest, and every arc and table of the cell to the file
+or a `left_out:` row of `signoff/pending`. `urvary release` refuses a work tree
+with uncommitted changes under `urvary/`, and `urvary verify` refuses a report
+made in one. Its
 sample count was set from the dry-run count and the budget of 24 core-hours
 (urvary Mismatch Characterisation Flow, section 10). The steps are also
 subcommands of `urvary` (`.venv/bin/urvary --help`).
