@@ -308,34 +308,24 @@ def test_sigma_command_from_a_report(tmp_path, monkeypatch):
     assert rows["sigma commit"] == REPORT_COMMIT.search((tmp_path / REPORT).read_text())[1]
 
 
-def test_report_without_a_command_says_so(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name, kept, labels", [
     # as written before the header named each cell's command
+    ("old.csv", lambda line: not line.startswith("# command "), ("sigma command",)),
+    ("bare.csv", lambda line: not line.startswith("#"),
+     ("sigma date", "sigma commit", "sigma command")),
+])
+def test_report_without_its_header_lines_says_so(tmp_path, monkeypatch, name, kept, labels):
     run_mc(tmp_path, monkeypatch, ("--arcs", "CLK", "--no-refine"))
     lines = (tmp_path / REPORT).read_text().splitlines(keepends=True)
-    old = tmp_path / "old.csv"
-    old.write_text("".join(line for line in lines if not line.startswith("# command ")))
+    (tmp_path / name).write_text("".join(line for line in lines if kept(line)))
     result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
-                                       "--from-report", "old.csv", "--out", "from_report",
-                                       CELL])
+                                       "--from-report", name, "--out", "from_report", CELL])
     assert result.exit_code == 0, result.output
     rows = banner(tmp_path / "from_report" / f"{CELL}.lib")
-    assert rows["sigma command"] == "not recorded in report old.csv"
-    assert rows["sigma report"] == "old.csv"
+    for label in labels:
+        assert rows[label] == f"not recorded in report {name}"
+    assert rows["sigma report"] == name
     assert "urvary liberty" not in (tmp_path / "from_report" / f"{CELL}.lib").read_text()
-
-
-def test_report_without_its_run_line_says_so(tmp_path, monkeypatch):
-    run_mc(tmp_path, monkeypatch, ("--arcs", "CLK"))
-    lines = (tmp_path / REPORT).read_text().splitlines(keepends=True)
-    bare = tmp_path / "bare.csv"
-    bare.write_text("".join(line for line in lines if not line.startswith("#")))
-    result = CliRunner().invoke(main, ["--build", "build", "liberty", "--arcs", "CLK",
-                                       "--from-report", "bare.csv", "--out", "from_report",
-                                       CELL])
-    assert result.exit_code == 0, result.output
-    rows = banner(tmp_path / "from_report" / f"{CELL}.lib")
-    for label in ("sigma date", "sigma commit", "sigma command"):
-        assert rows[label] == "not recorded in report bare.csv"
 
 
 @pytest.mark.parametrize("change, message", [
