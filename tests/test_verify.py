@@ -1032,7 +1032,7 @@ def test_index_off_the_report_fails(tmp_path, axis):
 
 
 def test_garbled_or_missing_statistics_report_fails(tmp_path):
-    with pytest.raises(verify.VerifyError, match="missing"):
+    with pytest.raises(verify.VerifyError, match=r"^statistics report .*none\.csv missing"):
         check(tmp_path, statistics=tmp_path / "none.csv")
     path = write_statistics(tmp_path)
     path.write_text(path.read_text().replace(",grid,", ",grid,x", 1))
@@ -1070,3 +1070,17 @@ def test_verify_refuses_a_rerun_of_a_changed_tree(tmp_path):
     assert result.exit_code == 1 and isinstance(result.exception, SystemExit)
     assert result.output == (f"Error: {rerun} was made at commit 0123456789ab-modified, not a "
                              f"committed tree: make it again from a clean work tree\n")
+
+
+def test_verify_names_a_missing_statistics_report(tmp_path, monkeypatch):
+    written = tmp_path / "flop.lib"
+    written.write_text(library())
+    rerun = write_rerun(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(f"{RESET_ROW}   not in the flop case\n")
+    monkeypatch.chdir(tmp_path)
+    result = CliRunner().invoke(cli.main, ["verify", "--lib", str(written), "--rerun",
+                                           str(rerun)])
+    assert result.exit_code == 1 and isinstance(result.exception, SystemExit)
+    assert result.output == ("Error: statistics report reports/sigma/tt_025C_1v80.csv "
+                             "missing: give it with --statistics\n")

@@ -441,7 +441,7 @@ def verify_command(context, libraries, rerun, arcs, out, report, pending, statis
                     raise verify.VerifyError(f"{path} holds no cell or cells of several corners")
                 source = Path("reports/sigma") / f"{corner.pop()}.csv"
             if source not in read:
-                verify.check_commit(verify.read_rerun(source), source)
+                verify.check_commit(verify.read_statistics(source), source)
                 read.add(source)
             results += verify.check_library(text, report_rows, source, chosen, rows)
     except (verify.VerifyError, ValueError) as error:

@@ -565,8 +565,16 @@ def check_statistics(groups: dict, figures: dict) -> list[str]:
     return misses
 
 
+def read_statistics(path: Path) -> Rerun:
+    """The library run's report, which has the rerun report's form."""
+    if not Path(path).is_file():
+        raise VerifyError(f"statistics report {path} missing: give it with --statistics")
+    return read_rerun(path)
+
+
 def library_statistics(path: Path, cell_name: str, corner: str) -> dict:
     """One cell's statistics from the report that the written file names."""
+    read_statistics(path)
     try:
         return montecarlo.statistics_from_report(Path(path), cell_name, corner, {})
     except ValueError as error:
