@@ -1272,7 +1272,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
             if not no_simulate:
                 header = kit.load_header(build)
                 cells = paths.write_core_wrapper(
-                    [build / "extracted" / f"{name}.spice" for name in DEFAULT_CELLS],
+                    [build / "extracted" / f"{name}.spice" for name in ALL_CELLS],
                     folder / "cells.spice")
             for path_args in paths.PATHS:
                 where = folder / paths.path_folder(path_args)
@@ -1301,6 +1301,8 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
         for entry, run in zip(entries, simulated):
             click.echo(paths.header_line(entry["name"], entry["opensta"], entry["ngspice"],
                                          samples, run["retried"]))
+            for line in paths.stage_lines(entry["name"], entry):
+                click.echo(line)
             for item in entry["gates"]:
                 click.echo(paths.gate_line(entry["name"], item))
             for item in entry["finding"]:

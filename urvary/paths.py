@@ -39,10 +39,17 @@ DIGITS           = 9                   # significant digits of every number in a
 # check. The end edge is named because the min path of a plain -to would take
 # the faster edge. write_path_spice in sta 3.1.0 crashes on every path through
 # a second sequential arc (latch D to Q, or RESET_B to Q with the clear arcs
-# enabled), so each path stops at the latch input.
+# enabled), so each path stops at a flop or latch input.
+#
+# The counter paths run through the gated clock (nand2_1 and inv_1) and the
+# counter logic. Each is pinned with -through, because the min path of a plain
+# -from and -to takes another branch and another Q edge than the max path.
 PATHS = (
     ("-from", "stage0/CLK", "-fall_to", "latch0/D", "-unconstrained"),
     ("-from", "stage0/CLK", "-rise_to", "latch0/D", "-unconstrained"),
+    ("-from", "count1/CLK", "-through", "_24_/Y", "-rise_to", "count1/D", "-unconstrained"),
+    ("-from", "count0/CLK", "-through", "_26_/Y", "-through", "_46_/Y", "-fall_to",
+     "count3/D", "-unconstrained"),
 )
 
 # sta's late arrival is its max path, the early one its min path. Each mode is
@@ -222,6 +229,15 @@ class StaPath:
         """Mean, mean shift, std dev and skewness of each stage, as skew_normal mode prints."""
         return [row.moments for row in self.rows if row.moments is not None]
 
+    def stages(self) -> list[dict]:
+        """Each row with variation lines, with the row before it as its input."""
+        found = []
+        for before, row in zip(self.rows, self.rows[1:]):
+            if row.sigma is not None or row.moments is not None:
+                found.append({"input": before.pin, "input_edge": before.edge,
+                              "output": row.pin, "edge": row.edge, "cell": row.cell})
+        return found
+
     def signature(self) -> list[tuple[str, str, str]]:
         return [(row.pin, row.edge, row.cell) for row in self.rows]
 
@@ -399,58 +415,62 @@ def sta_figures(forms: dict, netlist, sdc, top, folder: Path, path_args, subckt=
                             f"variation lines {printed} in the {'pocv' if pocv else 'scalar'} "
                             f"{mode} run of the {side} path, where {wanted} was expected")
 
-    # One nominal arrival: the two forms share their nominal tables, and the
-    # scalar max and min paths of a path from the clock port are the same.
-    nominals = [run.delay for (_, pocv, _), run in runs.items() if not pocv]
-    if max(nominals) - min(nominals) > STA_MATCH:
-        raise PathError(f"scalar arrivals {', '.join(f'{value:.6f}' for value in nominals)} ns "
-                        "differ between the Liberty forms or the max and min path")
-    nominal = round(runs[("normal", False, "late")].delay, 6)
+    # One nominal arrival per side: the two forms share their nominal tables.
+    # The max and min paths of a gate with two inputs differ, because the max
+    # path takes the slower slew of both input arcs on to the next stage.
+    nominals = {}
+    for side, delay in SIDES.items():
+        values = [run.delay for (_, pocv, run_side), run in runs.items()
+                  if not pocv and run_side == side]
+        if max(values) - min(values) > STA_MATCH:
+            raise PathError(f"scalar {delay} arrivals "
+                            f"{', '.join(f'{value:.6f}' for value in values)} ns differ "
+                            "between the Liberty forms")
+        nominals[side] = round(runs[("normal", False, side)].delay, 6)
 
-    # sta's formula is applied to the samples of the whole path, which stands
-    # for the per-stage formula only where the path holds one characterised
-    # stage; a longer path would need the per-stage sum, which is not built.
+    # stages with variation lines, the same in every pocv run
+    stages = late.stages()
+    for (mode, pocv, side), run in runs.items():
+        if pocv and run.stages() != stages:
+            raise PathError(f"sta printed other stages in the {mode} run of the {side} path")
+    if not stages:
+        raise PathError("the path holds no stage with variation lines")
+
+    # the printed stage figures must give the arrival by sta's sum
     stage_sigmas, stage_moments = {}, {}
     for side in SIDES:
-        sign = 1 if side == "late" else -1
-        for mode, printed in (("normal", "stage_sigmas"), ("skew_normal", "stage_moments")):
-            run = runs[(mode, True, side)]
-            stages = getattr(run, printed)
-            if len(stages) != 1:
-                raise PathError(f"the {SIDES[side]} path holds {len(stages)} characterised "
-                                f"stages in {mode} mode; the check applies sta's formula to "
-                                "the path samples, which holds for one stage only")
-
-        # the printed stage figures must give the arrival by sta's formula
-        sigma = runs[("normal", True, side)].stage_sigmas[0]
+        sigmas = runs[("normal", True, side)].stage_sigmas
         arrival = runs[("normal", True, side)].delay
-        if abs(arrival - (nominal + sign * QUANTILE * sigma)) > STA_MATCH * (2 + QUANTILE):
-            raise PathError(f"sta normal {side} arrival {arrival:.6f} ns is not the nominal "
-                            f"{nominal:.6f} ns {'+' if sign > 0 else '-'} {QUANTILE:g} times "
-                            f"its stage sigma {sigma:.6f} ns")
-        moments = runs[("skew_normal", True, side)].stage_moments[0]
+        expected = sta_arrival(nominals[side], "normal", side, sigmas=sigmas)
+        if abs(arrival - expected) > STA_MATCH * (2 + QUANTILE * len(stages)):
+            raise PathError(f"sta normal {side} arrival {arrival:.6f} ns is not {expected:.6f} "
+                            f"ns from its nominal and {len(stages)} printed stage sigmas")
+        moments = runs[("skew_normal", True, side)].stage_moments
         arrival = runs[("skew_normal", True, side)].delay
-        expected = nominal + moments["mean_shift"] + sign * moments["std_dev"] * (
-            QUANTILE + moments["skewness"] * (QUANTILE ** 2 - 1) / 6)
-        if abs(arrival - expected) > STA_MATCH * (3 + 2 * QUANTILE):
+        expected = sta_arrival(nominals[side], "skew_normal", side, moments=moments)
+        if abs(arrival - expected) > STA_MATCH * (3 + 2 * QUANTILE) * len(stages):
             raise PathError(f"sta skew_normal {side} arrival {arrival:.6f} ns is not "
-                            f"{expected:.6f} ns from its printed stage moments")
-        stage_sigmas[side] = sigma
+                            f"{expected:.6f} ns from its nominal and {len(stages)} printed "
+                            "stage moments")
+        stage_sigmas[side] = sigmas
         stage_moments[side] = moments
 
     figures = {
         "path_args":      list(path_args),
         "clock":          late.launch.pin,
-        "start":          late.rows[1].pin,
+        "start":          next((stage["input"] for stage in stages
+                                if stage["cell"] in LAUNCH), late.rows[1].pin),
         "end":            late.end.pin,
         "edge":           late.end.edge,
         "launch_edge":    late.launch.edge,
         "launch_slew_ns": late.launch.slew,
         "end_cell":       late.end.cell,
         "pins":           [f"{row.pin} {row.edge}" for row in late.rows],
-        "nominal_ns":     nominal,
+        "stages":         stages,
+        "nominal_ns":     nominals["late"],
+        "nominal_side_ns": nominals,
         "stage_sigma_ns": stage_sigmas,
-        "stage_moments": stage_moments,
+        "stage_moments":  stage_moments,
         **{mode: {f"{side}_ns": round(runs[(mode, True, side)].delay, 6) for side in SIDES}
            for mode in MODES},
     }
@@ -486,6 +506,8 @@ class Exported:
     instances: dict[str, str]
     sources: dict[tuple[str, str], int]
     gates: list[tuple[str, str, str]]
+    stage_instances: dict[str, list[str]] = field(default_factory=dict)
+    stage_order: list[str] = field(default_factory=list)
 
 
 EXPORT = {
@@ -518,6 +540,7 @@ def parse_export(text: str, folder: Path) -> Exported:
         raise PathError("exported deck does not start with its title line")
     includes, clock, points, body = [], None, [], []
     top_nodes, instances, sources, gates = set(), {}, {}, []
+    stage_instances, stage_order = {}, []
     inside, in_source, ended, seen = None, False, False, set()
     no_parasitics = False
 
@@ -562,12 +585,14 @@ def parse_export(text: str, folder: Path) -> Exported:
             continue
         if kind == "stage" and not inside:
             top_nodes.update(line.split()[1:-1])
+            stage_order.append(match.group(3))
             body.append(line)
             continue
         if kind == "subckt":
             if inside:
                 fail("nested subcircuit")
             inside = match.group(1)
+            stage_instances.setdefault(inside, [])
             body.append(line)
             continue
         if kind == "ends":
@@ -599,7 +624,10 @@ def parse_export(text: str, folder: Path) -> Exported:
             fail("circuit line outside the stage subcircuits")
 
         if kind == "instance":
+            if match.group(1) in instances:
+                fail("instance written twice")
             instances[match.group(1)] = match.group(3)
+            stage_instances[inside].append(match.group(1))
         elif kind == "volts":
             sources[(match.group(2), match.group(3))] = len(body)
         elif kind == "short":
@@ -629,7 +657,7 @@ def parse_export(text: str, folder: Path) -> Exported:
     if not subckt.is_file():
         raise PathError(f"exported subcircuit file missing: {subckt}")
     return Exported(lines[0], subckt, clock, points, body, top_nodes,
-                    instances, sources, gates)
+                    instances, sources, gates, stage_instances, stage_order)
 
 
 def clock_edges(points: list[tuple[float, float]]) -> list[tuple[float, float, str]]:
@@ -677,25 +705,72 @@ def plan(exported: Exported, figures: dict, conditions: measure.Conditions,
     return Plan(trigger=second[0] - 1e-12, toggle=(between[-1][1] + second[0]) / 2, stop=stop)
 
 
+def stage_nodes(exported: Exported, figures: dict) -> list[dict]:
+    """Input and output node and edge of each stage, the export's gates against sta's stages."""
+    stages = figures.get("stages")
+    if not isinstance(stages, list) or not stages:
+        raise PathError("sta's figures name no stages")
+    if len(exported.gates) != len(stages):
+        raise PathError(f"the export holds {len(exported.gates)} gate stages, sta's report "
+                        f"{len(stages)} stages with variation lines")
+    nodes = []
+    for number, ((instance, source, target), stage) in enumerate(zip(exported.gates, stages), 1):
+        output = f"{instance}/{target}"
+        if output != stage.get("output"):
+            raise PathError(f"stage {number} of the export ends at {output}, sta's at "
+                            f"{stage.get('output')}")
+        node = {"input": f"{instance}/{source}", "input_edge": stage.get("input_edge"),
+                "output": output, "edge": stage.get("edge")}
+        for name in ("input", "output"):
+            if node[name] not in exported.top_nodes:
+                raise PathError(f"stage {number} pin {node[name]} is not a node of the deck")
+        if {node["input_edge"], node["edge"]} - {"rise", "fall"}:
+            raise PathError(f"stage {number} edges {node['input_edge']}, {node['edge']} are "
+                            "not rise or fall")
+        nodes.append(node)
+    return nodes
+
+
 def _launch_lines(exported: Exported, figures: dict, conditions: measure.Conditions,
                   times: Plan) -> dict[int, str]:
     """Replacement lines for the launching cell's side inputs, by body index."""
     if not exported.gates:
         raise PathError("exported deck has no gate stage")
-    instance, pin, _ = exported.gates[0]
-    if len(exported.gates) > 1:
-        extra = ", ".join(f"{name} {source} -> {target}"
-                          for name, source, target in exported.gates[1:])
-        raise PathError(f"gate stages after the launch are not sensitised by urvary: {extra}")
-    cell_name = exported.instances.get(instance)
-    if cell_name not in LAUNCH or LAUNCH[cell_name].clock != pin:
+
+    # one launching cell, after the gates of the clock network
+    sequential = [number for number, (name, _, _) in enumerate(exported.gates)
+                  if exported.instances.get(name) in LAUNCH]
+    if not sequential:
+        instance, pin, _ = exported.gates[0]
+        raise PathError(f"path starts at {instance}/{pin} "
+                        f"({exported.instances.get(instance)}), which is not a clock pin of a "
+                        "launching cell")
+    if len(sequential) > 1:
+        raise PathError("exported path holds more than one sequential stage")
+    instance, pin, _ = exported.gates[sequential[0]]
+    cell_name = exported.instances[instance]
+    if LAUNCH[cell_name].clock != pin:
         raise PathError(f"path starts at {instance}/{pin} ({cell_name}), which is not a "
                         "clock pin of a launching cell")
     launch = LAUNCH[cell_name]
+
+    # write_path_spice holds every side input of a gate at its sensitising level
+    for name, source, _ in exported.gates:
+        if name == instance:
+            continue
+        cell_name_of = exported.instances.get(name)
+        try:
+            inputs = measure.cell(cell_name_of).inputs
+        except measure.CellError:
+            raise PathError(f"gate {name} ({cell_name_of}) is not a known cell") from None
+        held = [port for port in inputs if port != source and (name, port) not in exported.sources]
+        if held:
+            raise PathError(f"exported deck holds no source on side input "
+                            f"{', '.join(f'{name}/{port}' for port in held)}")
     vdd = conditions.vdd
 
-    # the first launch edge stores the opposite of the measured edge
-    final = vdd if figures["edge"] == "rise" else 0.0
+    # the first launch edge stores the opposite of the launched Q edge
+    final = vdd if stage_nodes(exported, figures)[sequential[0]]["edge"] == "rise" else 0.0
     start = vdd - final
     lines = {}
     for name, level in ((launch.data, None), *launch.held):
@@ -718,7 +793,9 @@ def _end_instance(exported: Exported, figures: dict, conditions: measure.Conditi
     cell_name = figures["end_cell"]
     if cell_name in ("in", "out"):
         raise PathError("a path ending at a port needs its port load, which is not written")
-    if instance in exported.instances:
+    # the end instance counts as the load only where the last stage writes it
+    last = exported.stage_order[-1] if exported.stage_order else None
+    if instance in exported.stage_instances.get(last, []):
         return []
     cell_def = measure.cell(cell_name)
     if pin not in cell_def.inputs:
@@ -761,6 +838,11 @@ def path_deck(exported: Exported, figures: dict, conditions: measure.Conditions,
                                   f"val={vout:.6g} td={times.trigger:.6e} {edge}=1").rstrip(),
         measure._measure("before", f"find v({end_node}) at={times.trigger:.6e}").rstrip(),
         measure._measure("after", f"find v({end_node}) at={times.stop:.6e}").rstrip(),
+        *[measure._measure(f"stage{number}",
+                           f"trig v({node['input']}) val={vin:.6g} td={times.trigger:.6e} "
+                           f"{node['input_edge']}=1 targ v({node['output']}) val={vout:.6g} "
+                           f"td={times.trigger:.6e} {node['edge']}=1").rstrip()
+          for number, node in enumerate(stage_nodes(exported, figures), start=1)],
         ".endc",
     ]
     seed = f".option seed={conditions.seed}" if conditions.seed is not None else "* no seed"
@@ -777,21 +859,37 @@ def path_deck(exported: Exported, figures: dict, conditions: measure.Conditions,
         *control,
         ".end",
     ]) + "\n"
-    return spice.Deck(text, ["delay", "before", "after"], title)
+    count = len(figures["stages"])
+    return spice.Deck(text, ["delay", "before", "after",
+                             *[f"stage{number}" for number in range(1, count + 1)]], title)
 
 
 
 def read_delay(result: spice.Result, figures: dict, conditions: measure.Conditions) -> float:
     """Path delay of one run in ns, or NaN when it failed."""
+    return read_run(result, figures, conditions)[0]
+
+
+def read_run(result: spice.Result, figures: dict,
+             conditions: measure.Conditions) -> tuple[float, list[float]]:
+    """Path delay and stage delays of one run in ns, NaN where the run failed."""
+    count = len(figures["stages"])
+    failed = (math.nan, [math.nan] * count)
     if result.failed:
-        return math.nan
+        return failed
+    names = [f"stage{number}" for number in range(1, count + 1)]
+    missing = [name for name in ["delay", "before", "after", *names]
+               if name not in result.values]
+    if missing:
+        raise PathError(f"path run printed no {', '.join(missing)}")
+    stages = [result.values[name] * 1e9 for name in names]
     vdd = conditions.vdd
     final = vdd if figures["edge"] == "rise" else 0.0
     if abs(result.values["before"] - (vdd - final)) > 0.1 * vdd:
-        return math.nan
+        return failed
     if abs(result.values["after"] - final) > 0.1 * vdd:
-        return math.nan
-    return result.values["delay"] * 1e9
+        return failed
+    return result.values["delay"] * 1e9, stages
 
 
 # -----------------------------------------------------------------------------
@@ -800,7 +898,10 @@ def read_delay(result: spice.Result, figures: dict, conditions: measure.Conditio
 
 def simulate(exported: Exported, figures: dict, conditions_of, build: Path, samples: int,
              seed_base: int = SEED_BASE, jobs: int | None = None) -> dict:
-    """Nominal delay and one delay per sample, ns; a failed sample stops the run."""
+    """Nominal delay and one delay per sample of the path and of each stage, ns.
+
+    A failed sample stops the run.
+    """
     if samples < stats.MIN_SAMPLES:
         raise PathError(f"a path skewness needs at least {stats.MIN_SAMPLES} samples")
     # The window is rounded up to a coarse grid, so that a small change of the
@@ -818,24 +919,31 @@ def simulate(exported: Exported, figures: dict, conditions_of, build: Path, samp
 
     label = f"path {path_name(figures)}"
     results = spice.run_decks(decks(1.0, runs), build, jobs, label=label, unit="runs")
-    delays = [read_delay(result, figures, conditions)
-              for result, (_, conditions) in zip(results, runs)]
+    read = [read_run(result, figures, conditions)
+            for result, (_, conditions) in zip(results, runs)]
 
     # a run without a crossing is repeated once, whole, with a longer window
-    retry = [number for number, delay in enumerate(delays) if math.isnan(delay)]
+    def missed(item):
+        return math.isnan(item[0]) or any(math.isnan(value) for value in item[1])
+
+    retry = [number for number, item in enumerate(read) if missed(item)]
     if retry:
         chosen = [runs[number] for number in retry]
         for number, result in zip(retry, spice.run_decks(decks(WINDOW_RETRY, chosen), build,
                                                          jobs)):
-            delays[number] = read_delay(result, figures, runs[number][1])
-    failed = [runs[number][0] for number, delay in enumerate(delays) if math.isnan(delay)]
+            read[number] = read_run(result, figures, runs[number][1])
+    failed = [runs[number][0] for number, item in enumerate(read) if missed(item)]
     if failed:
         names = ", ".join("nominal" if k is None else f"sample {k}" for k in failed[:8])
         raise PathError(f"path delay not measured in {len(failed)} runs after a "
                         f"{WINDOW_RETRY}x window: {names}")
     # rounded as the result file holds them, so that a committed file is judged
     # on exactly the numbers of the run that wrote it
+    delays = [item[0] for item in read]
+    stages = [[item[1][number] for item in read] for number in range(len(figures["stages"]))]
     return {"nominal_ns": _number(delays[0]), "delays_ns": [_number(d) for d in delays[1:]],
+            "stage_nominal_ns": [_number(values[0]) for values in stages],
+            "stage_delays_ns": [[_number(d) for d in values[1:]] for values in stages],
             "retried": len(retry)}
 
 
@@ -891,25 +999,125 @@ def formula(mean, std_dev, skewness, mode: str, side: str):
     raise PathError(f"unknown side {side!r}")
 
 
-def sample_figures(delays, nominal: float) -> dict:
+def _sum(values):
+    return np.sum(np.asarray(values, dtype=float), axis=0)
+
+
+def sta_arrival(nominal, mode: str, side: str, sigmas=None, moments=None):
+    """sta's arrival from its stage figures, as measured on sta 3.1.0, ns.
+
+    normal mode adds the early or late stage sigmas in quadrature. skew_normal
+    mode adds the mean shifts, the variances and the third moments (skewness
+    times std dev cubed), and takes its bound on the sums.
+    """
+    sign = {"late": 1, "early": -1}.get(side)
+    if sign is None:
+        raise PathError(f"unknown side {side!r}")
+    if mode == "normal":
+        return nominal + sign * QUANTILE * np.sqrt(_sum([np.square(value) for value in sigmas]))
+    if mode != "skew_normal":
+        raise PathError(f"unknown POCV mode {mode!r}")
+    shift = _sum([stage["mean_shift"] for stage in moments])
+    variance = _sum([np.square(stage["std_dev"]) for stage in moments])
+    third = _sum([stage["skewness"] * np.power(stage["std_dev"], 3) for stage in moments])
+    std_dev = np.sqrt(variance)
+    skewness = np.divide(third, np.power(std_dev, 3), out=np.zeros_like(std_dev),
+                         where=std_dev > 0)
+    return nominal + shift + sign * std_dev * (QUANTILE + skewness * (QUANTILE ** 2 - 1) / 6)
+
+
+def stage_formula(nominal, stages: list[dict], mode: str, side: str):
+    """sta's arrival from the sample moments of each stage, ns.
+
+    Each stage is given as the Liberty would hold it at its own point: the
+    late sigma std dev + shift / q and the early one std dev - shift / q, or
+    the three moments, the shift being the stage mean less its nominal run.
+    With one stage the sigma part equals that of formula() on the same
+    samples. Works on arrays as well as numbers.
+    """
+    shifted = [{"mean_shift": np.asarray(stage["mean"]) - stage["nominal"],
+                "std_dev": np.asarray(stage["std_dev"]),
+                "skewness": np.asarray(stage["skewness"])} for stage in stages]
+    if mode == "normal" and side in SIDES:
+        sign = 1 if side == "late" else -1
+        sigmas = [stage["std_dev"] + sign * stage["mean_shift"] / QUANTILE for stage in shifted]
+        return sta_arrival(nominal, mode, side, sigmas=sigmas)
+    return sta_arrival(nominal, mode, side, moments=shifted)
+
+
+def sample_figures(delays, nominal: float, stage_delays=None, stage_nominals=None) -> dict:
     """Moments and fitted tails of the path samples, and the spread of each formula, ns.
 
     The moments are the sample mean, std dev (n - 1) and adjusted sample
     skewness, and the tails come from urvary.stats' skew-normal
     maximum-likelihood fit. Each spread is the standard deviation of the
-    formula over the bootstrap resamples that urvary.stats draws.
+    formula over the bootstrap resamples that urvary.stats draws. With the
+    delays of more than one stage, the spread is that of the stage formula,
+    every stage drawn with the same picks as the path.
     """
+    stage_delays = [] if stage_delays is None else list(stage_delays)
+    stage_nominals = [] if stage_nominals is None else list(stage_nominals)
+    if len(stage_delays) != len(stage_nominals):
+        raise PathError(f"{len(stage_delays)} stages of samples against "
+                        f"{len(stage_nominals)} stage nominal runs")
     try:
         summary = stats.summarise(delays, nominal)
         mean, std_dev, skewness = stats.resample_moments(delays)
+        stages, resampled = [], []
+        for number, (values, stage_nominal) in enumerate(zip(stage_delays, stage_nominals), 1):
+            if len(values) != len(delays):
+                raise ValueError(f"stage {number} holds {len(values)} delays, the path "
+                                 f"{len(delays)}")
+            moments = stats._row_moments(stats._as_samples(values)[None, :])
+            stages.append({"nominal_ns": _finite(f"stage {number} nominal", stage_nominal),
+                           **{name: float(value[0]) for name, value in
+                              zip(("mean_ns", "std_dev_ns", "skewness"), moments)}})
+            picks = stats.resample_moments(values)
+            resampled.append({"nominal": stages[-1]["nominal_ns"], "mean": picks[0],
+                              "std_dev": picks[1], "skewness": picks[2]})
     except ValueError as error:
         raise PathError(f"path samples: {error}") from None
-    spreads = {mode: {side: float(np.std(formula(mean, std_dev, skewness, mode, side), ddof=1))
-                      for side in SIDES} for mode in MODES}
-    return {"nominal_ns": float(nominal), "mean_ns": summary["mean"],
-            "std_dev_ns": summary["std_dev"], "skewness": summary["skewness"],
-            "quantile_low_ns": summary["quantile_low"],
-            "quantile_high_ns": summary["quantile_high"], "spread_ns": spreads}
+
+    def spread(mode, side):
+        if len(stages) > 1:
+            return stage_formula(nominal, resampled, mode, side)
+        return formula(mean, std_dev, skewness, mode, side)
+
+    spreads = {mode: {side: float(np.std(spread(mode, side), ddof=1)) for side in SIDES}
+               for mode in MODES}
+    figures = {"nominal_ns": float(nominal), "mean_ns": summary["mean"],
+               "std_dev_ns": summary["std_dev"], "skewness": summary["skewness"],
+               "quantile_low_ns": summary["quantile_low"],
+               "quantile_high_ns": summary["quantile_high"], "spread_ns": spreads}
+    if stages:
+        figures["stages"] = stages
+    return figures
+
+
+def stage_reference(samples: dict, stages: int, mode: str, side: str) -> float:
+    """The formula's arrival on the samples of a path of the given stage count, ns.
+
+    One stage takes formula() on the path samples, as every committed
+    one-stage result was judged. More stages take the stage formula, which
+    starts from the ngspice nominal run of the path.
+    """
+    if stages == 1:
+        moments = [_finite(f"ngspice {name}", samples.get(name))
+                   for name in ("mean_ns", "std_dev_ns", "skewness")]
+        return formula(*moments, mode, side)
+    measured = samples.get("stages")
+    if not isinstance(measured, list) or len(measured) != stages:
+        count = len(measured) if isinstance(measured, list) else "no"
+        raise PathError(f"sta reports {stages} stages, the samples hold {count} measured stages")
+    figures = []
+    for number, stage in enumerate(measured, start=1):
+        if not isinstance(stage, dict):
+            raise PathError(f"stage {number} of the samples is not a set of moments")
+        figures.append({key: _finite(f"ngspice stage {number} {name}", stage.get(name))
+                        for key, name in (("nominal", "nominal_ns"), ("mean", "mean_ns"),
+                                          ("std_dev", "std_dev_ns"), ("skewness", "skewness"))})
+    nominal = _finite("ngspice nominal", samples.get("nominal_ns"))
+    return float(stage_formula(nominal, figures, mode, side))
 
 
 # -----------------------------------------------------------------------------
@@ -929,8 +1137,8 @@ def chance(bound: float, spread: float, counts: tuple[int, int]) -> float:
     The path formula's bootstrap spread stands for the ngspice side; the
     library's figure is taken to spread as the same formula on its own sample
     count, so its spread is the path's scaled by the square root of the counts
-    (urvary.verify.chance). This holds because the path has one stage, whose
-    samples stand for the cell's at the library point. The two sides are taken
+    (urvary.verify.chance). This holds because each stage's samples stand for
+    the cell's at the library point. The two sides are taken
     as independent with a normal difference; the spread that interpolation
     between grid points adds or removes is left out, and sta's and ngspice's
     nominal runs do not scatter.
@@ -946,19 +1154,23 @@ def judge_path(opensta: dict, samples: dict, counts: tuple[int, int]) -> list[di
     """Arrival and sigma part of each mode and side against sta's formula.
 
     The arrival bound is ARRIVAL_LIMIT of the formula's arrival. The sigma part
-    is sta's arrival less sta's nominal against the formula's arrival less the
-    ngspice nominal run, bound SIGMA_LIMIT of the latter or SIGMA_FLOOR,
-    whichever is larger.
+    is sta's arrival less sta's nominal of the same side against the formula's
+    arrival less the ngspice nominal run, bound SIGMA_LIMIT of the latter or
+    SIGMA_FLOOR, whichever is larger.
     """
-    nominal = _finite("OpenSTA nominal", opensta.get("nominal_ns"))
+    stages = opensta.get("stages")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+        raise PathError(f"OpenSTA stage count {stages!r} cannot be judged")
+    sides = opensta.get("nominal_side_ns")
+    if not isinstance(sides, dict):
+        raise PathError("OpenSTA nominal of each side missing")
     spice_nominal = _finite("ngspice nominal", samples.get("nominal_ns"))
-    moments = [_finite(f"ngspice {name}", samples.get(name))
-               for name in ("mean_ns", "std_dev_ns", "skewness")]
     items = []
     for mode in MODES:
         for side in SIDES:
+            nominal = _finite(f"OpenSTA {side} nominal", sides.get(side))
             arrival = _finite(f"OpenSTA {mode} {side}", opensta.get(mode, {}).get(f"{side}_ns"))
-            expected = formula(*moments, mode, side)
+            expected = stage_reference(samples, stages, mode, side)
             spread = _finite(f"spread of {mode} {side}",
                              samples.get("spread_ns", {}).get(mode, {}).get(side))
             part = expected - spice_nominal
@@ -996,6 +1208,24 @@ def header_line(name: str, opensta: dict, samples: dict, count: int,
             f"{samples['nominal_ns']:.4f} ns, {count} samples mean {samples['mean_ns']:.4f} ns "
             f"std dev {samples['std_dev_ns'] * 1e3:.2f} ps skewness {samples['skewness']:+.3f}")
     return text + (f", {retried} runs retried" if retried is not None else "")
+
+
+def stage_lines(name: str, entry: dict) -> list[str]:
+    """The sample moments of each stage beside the stage figures sta printed."""
+    measured = entry["ngspice"].get("stages", [])
+    opensta = entry["opensta"]
+    lines = []
+    for number, stage in enumerate(measured):
+        late = opensta["stage_moments"]["late"][number]
+        lines.append(
+            f"stage {number + 1} of path {name}, {opensta['stage_pins'][number]}: ngspice "
+            f"nominal {stage['nominal_ns']:.4f} ns, mean {stage['mean_ns']:.4f} ns, std dev "
+            f"{stage['std_dev_ns'] * 1e3:.2f} ps, skewness {stage['skewness']:+.3f}; OpenSTA "
+            f"late sigma {opensta['stage_sigma_ns']['late'][number] * 1e3:.2f} ps, early sigma "
+            f"{opensta['stage_sigma_ns']['early'][number] * 1e3:.2f} ps, std dev "
+            f"{late['std_dev'] * 1e3:.2f} ps, mean shift {late['mean_shift'] * 1e3:+.2f} ps, "
+            f"skewness {late['skewness']:+.3f}")
+    return lines
 
 
 def gate_line(name: str, item: dict) -> str:
@@ -1041,23 +1271,32 @@ def file_hashes(paths: list[Path]) -> dict[str, str]:
     return hashes
 
 
+def opensta_figures(figures: dict) -> dict:
+    """sta's figures of one path as the judge reads them."""
+    return {"nominal_ns": figures["nominal_ns"], "nominal_side_ns": figures["nominal_side_ns"],
+            "stages": len(figures["stages"]), **{mode: figures[mode] for mode in MODES}}
+
+
 def path_entry(figures: dict, simulated: dict, counts: tuple[int, int]) -> dict:
     """One path of a result: sta's figures, the samples, the gates and the finding."""
-    samples = sample_figures(simulated["delays_ns"], simulated["nominal_ns"])
-    opensta = {"nominal_ns": figures["nominal_ns"],
-               **{mode: figures[mode] for mode in MODES},
+    samples = sample_figures(simulated["delays_ns"], simulated["nominal_ns"],
+                             simulated["stage_delays_ns"], simulated["stage_nominal_ns"])
+    opensta = {**opensta_figures(figures),
+               "stage_pins": [f"{stage['output']} {stage['edge']}" for stage in figures["stages"]],
                "stage_sigma_ns": figures["stage_sigma_ns"],
                "stage_moments": figures["stage_moments"]}
     return {
         "name":      path_name(figures),
         "path_args": list(figures["path_args"]),
         "pins":      list(figures["pins"]),
-        "stages":    1,
+        "stages":    len(figures["stages"]),
         "opensta":   opensta,
         "ngspice":   {**samples, "retried": simulated["retried"]},
         "gates":     judge_path(opensta, samples, counts),
         "finding":   finding(opensta, samples),
         "delays_ns": list(simulated["delays_ns"]),
+        "stage_nominal_ns": list(simulated["stage_nominal_ns"]),
+        "stage_delays_ns": [list(values) for values in simulated["stage_delays_ns"]],
     }
 
 
@@ -1078,7 +1317,8 @@ def result_record(command: str, corner: str, entries: list[dict], samples: int,
         "liberty_sha256": dict(sorted(hashes.items())),
         "formula": {"normal": "mean -+ 3 std dev",
                     "skew_normal": "mean -+ std dev (3 + 4 skewness / 3)",
-                    "applied_to": "the path samples; every path holds one characterised stage"},
+                    "applied_to": "the path samples where the path holds one stage, else "
+                                  "each stage's samples, summed as sta sums its stages"},
         "paths": entries,
         "expected_misses": sum(item["chance"] for entry in entries for item in entry["gates"]),
     })
@@ -1151,9 +1391,34 @@ def read_result(path: Path) -> dict:
         for name, value in [("delay", value) for value in delays] + \
                 [(name, entry["ngspice"].get(name)) for name in SAMPLE_FIELDS]:
             _finite(f"{where} {name}", value)
-        samples = sample_figures(delays, entry["ngspice"]["nominal_ns"])
+        stages = entry.get("stages", 1)
+        if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+            raise PathError(f"{where}: stage count {stages!r} is not a positive integer")
+        stage_delays = entry.get("stage_delays_ns")
+        stage_nominals = entry.get("stage_nominal_ns")
+        if stages > 1 and not (isinstance(stage_delays, list) and
+                               isinstance(stage_nominals, list) and
+                               len(stage_delays) == len(stage_nominals) == stages):
+            raise PathError(f"{where}: {stages} stages without the delays and nominal run of "
+                            "each")
+        for values in stage_delays or []:
+            if not isinstance(values, list):
+                raise PathError(f"{where}: stage delays are not a list")
+            for value in values:
+                _finite(f"{where} stage delay", value)
+        samples = sample_figures(delays, entry["ngspice"]["nominal_ns"], stage_delays,
+                                 stage_nominals)
         changed = [name for name in SAMPLE_FIELDS
                    if not _same(samples[name], entry["ngspice"][name])]
+        for number, stage in enumerate(samples.get("stages", []), start=1):
+            stored = entry["ngspice"].get("stages")
+            if not isinstance(stored, list) or len(stored) != len(samples["stages"]) or \
+                    not isinstance(stored[number - 1], dict):
+                changed.append("stage moments")
+                break
+            changed += [f"stage {number} {name}" for name, value in stage.items()
+                        if not isinstance(stored[number - 1].get(name), (int, float)) or
+                        not _same(value, stored[number - 1][name])]
         if changed:
             raise PathError(f"{where}: {', '.join(changed)} differ from its delays")
         entry["samples"] = samples
@@ -1197,7 +1462,11 @@ def check_committed(record: dict, corner: str, hashes: dict, figures: list[dict]
         if entry["pins"] != item["pins"]:
             reasons.append(f"stale: path {name} now runs through {', '.join(item['pins'])}, "
                            f"the committed run through {', '.join(entry['pins'])}")
-        opensta = {"nominal_ns": item["nominal_ns"], **{mode: item[mode] for mode in MODES}}
+        if entry.get("stages", 1) != len(item["stages"]):
+            reasons.append(f"stale: path {name} now holds {len(item['stages'])} stages, the "
+                           f"committed run {entry.get('stages', 1)}")
+            continue
+        opensta = opensta_figures(item)
         judged.append({"name": name, "opensta": opensta, "samples": entry["samples"],
                        "gates": judge_path(opensta, entry["samples"], counts),
                        "finding": finding(opensta, entry["samples"])})
