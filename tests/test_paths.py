@@ -22,7 +22,9 @@ FORMS = {"normal": LIBRARIES,
 FIGURES = {"clock": "clk", "start": "stage0/CLK", "end": "latch0/D", "edge": "fall",
            "launch_edge": "rise", "launch_slew_ns": 0.15,
            "end_cell": "sky130_fd_sc_hd__dlxtp_1", "nominal_ns": 0.529321,
-           "normal": {"late_ns": 0.569245, "early_ns": 0.489397}}
+           "normal": {"late_ns": 0.569245, "early_ns": 0.489397},
+           "stages": [{"input": "stage0/CLK", "input_edge": "rise", "output": "stage0/Q",
+                       "edge": "fall", "cell": "sky130_fd_sc_hd__dfrtp_4"}]}
 
 
 def conditions(seed=9000, models="models_tt_mm.spice", folder=Path(".")):
@@ -43,7 +45,9 @@ COUNTS = (400, 1000)
 def exact_opensta(samples=SAMPLES, nominal=None):
     """sta figures that equal the formula on the samples, sta nominal = ngspice nominal."""
     moments = (samples["mean_ns"], samples["std_dev_ns"], samples["skewness"])
-    return {"nominal_ns": samples["nominal_ns"] if nominal is None else nominal,
+    nominal = samples["nominal_ns"] if nominal is None else nominal
+    return {"nominal_ns": nominal, "nominal_side_ns": {side: nominal for side in paths.SIDES},
+            "stages": 1,
             **{mode: {f"{side}_ns": paths.formula(*moments, mode, side) for side in paths.SIDES}
                for mode in paths.MODES}}
 
@@ -114,7 +118,7 @@ def test_sigma_part_just_past_twenty_percent(mode, side, sign, past, passed):
     opensta = exact_opensta(nominal=SAMPLES["nominal_ns"] + 0.001)
     part = opensta[mode][f"{side}_ns"] - SAMPLES["nominal_ns"]
     assert abs(part) * paths.SIGMA_LIMIT > paths.SIGMA_FLOOR
-    opensta[mode][f"{side}_ns"] = opensta["nominal_ns"] + part * (
+    opensta[mode][f"{side}_ns"] = opensta["nominal_side_ns"][side] + part * (
         1 + sign * (paths.SIGMA_LIMIT + past))
     item = gate(paths.judge_path(opensta, SAMPLES, COUNTS), mode, side, "sigma part")
     assert item["formula_ns"] == pytest.approx(part)
@@ -230,6 +234,185 @@ def test_expected_miss_rate_against_simulated_trials():
         paths.chance(bound, spread, (400, 2))
     with pytest.raises(paths.PathError):
         paths.chance(bound, 0.0, (400, 100))
+
+
+# -----------------------------------------------------------------------------
+# Stage sums
+# -----------------------------------------------------------------------------
+
+STAGES = [{"nominal": 0.100, "mean": 0.103, "std_dev": 0.004, "skewness": 0.5},
+          {"nominal": 0.200, "mean": 0.201, "std_dev": 0.003, "skewness": -0.2}]
+
+
+def stage_samples(stages=STAGES, nominal=0.3005):
+    """Sample figures of a path whose stages hold the moments given."""
+    return dict(SAMPLES, nominal_ns=nominal,
+                stages=[{"nominal_ns": stage["nominal"], "mean_ns": stage["mean"],
+                         "std_dev_ns": stage["std_dev"], "skewness": stage["skewness"]}
+                        for stage in stages])
+
+
+@pytest.mark.parametrize("mode, side, expected", [
+    # late sigmas 4 + 3 / 3 = 5 ps and 3 + 1 / 3 ps: 3 (25 + 11.111)^0.5 = 18.02776 ps
+    ("normal", "late", 0.31852776),
+    # early sigmas 4 - 1 = 3 ps and 3 - 1 / 3 ps: 3 (9 + 7.111)^0.5 = 12.04159 ps
+    ("normal", "early", 0.28845841),
+    # shift 4 ps; std dev (16 + 9)^0.5 = 5 ps; third moment 0.5 * 64 - 0.2 * 27 = 26.6 ps^3,
+    # skewness 26.6 / 125 = 0.2128; 5 (3 + 0.2128 * 8 / 6) = 16.41867 ps
+    ("skew_normal", "late", 0.32091867),
+    ("skew_normal", "early", 0.28808133),
+])
+def test_stage_formula_by_hand(mode, side, expected):
+    assert paths.stage_formula(0.3005, STAGES, mode, side) == pytest.approx(expected, abs=2e-8)
+    assert paths.stage_formula(0.3005, STAGES[::-1], mode, side) == \
+        pytest.approx(expected, abs=2e-8)
+    assert paths.stage_reference(stage_samples(), 2, mode, side) == \
+        pytest.approx(expected, abs=2e-8)
+
+
+def test_stage_sums_against_a_linear_sum_and_a_swapped_side():
+    # sta's printed stage figures: quadrature, not the linear sum of the sigmas
+    assert paths.sta_arrival(1.0, "normal", "late", sigmas=[0.003, 0.004]) == \
+        pytest.approx(1.015, abs=1e-12)
+    assert paths.sta_arrival(1.0, "normal", "early", sigmas=[0.004, 0.003]) == \
+        pytest.approx(0.985, abs=1e-12)
+    moments = [{"mean_shift": 0.001, "std_dev": 0.003, "skewness": 0.0},
+               {"mean_shift": 0.002, "std_dev": 0.004, "skewness": 0.0}]
+    assert paths.sta_arrival(1.0, "skew_normal", "late", moments=moments) == \
+        pytest.approx(1.018, abs=1e-12)
+    assert paths.sta_arrival(1.0, "skew_normal", "early", moments=moments[::-1]) == \
+        pytest.approx(0.988, abs=1e-12)
+    with pytest.raises(paths.PathError):
+        paths.sta_arrival(1.0, "scalar", "late", sigmas=[0.003])
+    with pytest.raises(paths.PathError):
+        paths.sta_arrival(1.0, "normal", "max", sigmas=[0.003])
+
+
+def test_sta_report_of_nine_stages_gives_its_arrival_by_the_stage_sum():
+    # gates with made-up sigma, from sta 3.1.0 on the counter path
+    for scalar, pocv, mode, side in (("count_scalar_max", "count_normal_max", "normal", "late"),
+                                     ("count_scalar_min", "count_skew_min", "skew_normal",
+                                      "early")):
+        nominal = paths.parse_report((CASES / f"report_{scalar}.txt").read_text()).delay
+        path = paths.parse_report((CASES / f"report_{pocv}.txt").read_text())
+        assert len(path.stages()) == 9
+        assert path.stages()[0] == {"input": "clk", "input_edge": "rise", "output": "_41_/Y",
+                                    "edge": "fall", "cell": "sky130_fd_sc_hd__nand2_1"}
+        assert path.stages()[2]["input"] == "count0/CLK"
+        arrival = paths.sta_arrival(nominal, mode, side, sigmas=path.stage_sigmas,
+                                    moments=path.stage_moments)
+        assert arrival == pytest.approx(path.delay, abs=3e-6)
+        # the sigmas added linearly or the skewness values added miss by far more
+        if mode == "normal":
+            linear = nominal + 3 * sum(path.stage_sigmas)
+            assert abs(linear - path.delay) > 0.05
+        else:
+            moments = path.stage_moments
+            std_dev = math.sqrt(sum(stage["std_dev"] ** 2 for stage in moments))
+            added = sum(stage["skewness"] for stage in moments)
+            wrong = nominal + sum(stage["mean_shift"] for stage in moments) - \
+                std_dev * (3 + added * 8 / 6)
+            assert abs(wrong - path.delay) > 0.01
+
+
+@pytest.mark.parametrize("mode", paths.MODES)
+@pytest.mark.parametrize("side", list(paths.SIDES))
+def test_one_stage_equals_the_path_formula(mode, side):
+    # the stage formula on one stage, and the judge of a one-stage path whatever
+    # stage figures the samples carry
+    stage = {"nominal": 0.5, "mean": 0.502, "std_dev": 0.010, "skewness": 0.3}
+    assert paths.stage_formula(0.5, [stage], mode, side) == pytest.approx(
+        paths.formula(0.502, 0.010, 0.3, mode, side), abs=1e-15)
+    samples = stage_samples([dict(stage, mean=0.6)], nominal=0.5)
+    items = paths.judge_path(exact_opensta(SAMPLES), samples, COUNTS)
+    assert all(item["pass"] for item in items)
+    assert gate(items, mode, side, "arrival")["formula_ns"] == \
+        paths.formula(0.502, 0.010, 0.3, mode, side)
+
+
+def test_judge_of_two_stages_uses_the_stage_formula():
+    samples = stage_samples()
+    opensta = dict(exact_opensta(SAMPLES), stages=2)
+    for mode in paths.MODES:
+        opensta[mode] = {f"{side}_ns": paths.stage_formula(0.3005, STAGES, mode, side)
+                         for side in paths.SIDES}
+    opensta["nominal_side_ns"] = {side: 0.3005 for side in paths.SIDES}
+    assert all(item["pass"] for item in paths.judge_path(opensta, samples, COUNTS))
+
+    # a sigma part 21 % short of the stage sum misses, 19 % short passes
+    for short, passed in ((0.21, False), (0.19, True)):
+        late = dict(opensta["normal"], late_ns=0.3005 + 0.01802776 * (1 - short))
+        items = paths.judge_path(dict(opensta, normal=late), samples, COUNTS)
+        assert gate(items, "normal", "late", "sigma part")["pass"] is passed
+
+    # early and late swapped on the normal side fail both sigma parts
+    swapped = dict(opensta, normal={"late_ns": 0.3005 + 0.01204159,
+                                    "early_ns": 0.3005 - 0.01802776})
+    items = paths.judge_path(swapped, samples, COUNTS)
+    assert not gate(items, "normal", "late", "sigma part")["pass"]
+    assert not gate(items, "normal", "early", "sigma part")["pass"]
+
+
+def test_sigma_part_takes_each_side_its_own_nominal():
+    # sta's max and min nominal differ by 9 ps; each side is judged on its own
+    opensta = exact_opensta()
+    opensta["nominal_side_ns"] = {"late": 0.500, "early": 0.491}
+    for mode in paths.MODES:
+        opensta[mode]["early_ns"] -= 0.009
+    assert all(item["pass"] for item in paths.judge_path(opensta, SAMPLES, COUNTS))
+    opensta["nominal_side_ns"] = {"late": 0.491, "early": 0.500}
+    items = paths.judge_path(opensta, SAMPLES, COUNTS)
+    assert not any(item["pass"] for item in items if item["figure"] == "sigma part")
+
+
+@pytest.mark.parametrize("stages, reason", [
+    (3, "sta reports 3 stages, the samples hold 2"),
+    (2, "stage 2 std_dev_ns"),
+])
+def test_stage_count_or_garbled_stage_moments_fail(stages, reason):
+    samples = stage_samples()
+    if stages == 2:
+        samples["stages"][1]["std_dev_ns"] = "0.003"
+    with pytest.raises(paths.PathError, match=reason):
+        paths.judge_path(dict(exact_opensta(), stages=stages), samples, COUNTS)
+    with pytest.raises(paths.PathError, match="no measured stages"):
+        paths.judge_path(dict(exact_opensta(), stages=2), SAMPLES, COUNTS)
+    for count in (0, True, None):
+        with pytest.raises(paths.PathError, match="stage count"):
+            paths.judge_path(dict(exact_opensta(), stages=count), samples, COUNTS)
+
+
+def test_stage_count_of_export_against_report_fails():
+    exported = paths.parse_export((CASES / "exported.sp").read_text(), CASES)
+    two = dict(FIGURES, stages=FIGURES["stages"] * 2)
+    with pytest.raises(paths.PathError, match="export holds 1 gate stages, sta's report 2"):
+        paths.path_deck(exported, two, conditions(), 1.6e-9, "test path")
+    elsewhere = dict(FIGURES, stages=[dict(FIGURES["stages"][0], output="stage1/Q")])
+    with pytest.raises(paths.PathError, match="ends at stage0/Q, sta's at stage1/Q"):
+        paths.path_deck(exported, elsewhere, conditions(), 1.6e-9, "test path")
+    with pytest.raises(paths.PathError, match="no stages"):
+        paths.path_deck(exported, dict(FIGURES, stages=[]), conditions(), 1.6e-9, "test path")
+
+
+def test_missing_or_garbled_stage_line_of_a_run_fails():
+    exported = paths.parse_export((CASES / "exported.sp").read_text(), CASES)
+    deck = paths.path_deck(exported, FIGURES, conditions(), 1.6e-9, "test path")
+    output = "delay = 5.3e-10\nbefore = 1.8\nafter = 0\nstage1 = 5.2e-10\n"
+    values, failed = paths.spice.parse_output(output, deck.expect)
+    result = paths.spice.Result(values, failed, "key")
+    delay, stages = paths.read_run(result, FIGURES, conditions())
+    assert delay == pytest.approx(0.53) and stages == [pytest.approx(0.52)]
+    with pytest.raises(paths.spice.SpiceError):
+        paths.spice.parse_output(output.replace("stage1 = 5.2e-10\n", ""), deck.expect)
+    with pytest.raises(paths.spice.SpiceError):
+        paths.spice.parse_output(output.replace("stage1 = 5.2e-10", "stage1 = x"), deck.expect)
+    with pytest.raises(paths.PathError, match="printed no stage1"):
+        paths.read_run(paths.spice.Result({k: v for k, v in values.items() if k != "stage1"},
+                                          [], "key"), FIGURES, conditions())
+    failed_stage = paths.spice.Result({k: v for k, v in values.items() if k != "stage1"},
+                                      ["stage1"], "key")
+    delay, stages = paths.read_run(failed_stage, FIGURES, conditions())
+    assert math.isnan(delay) and math.isnan(stages[0])
 
 
 # -----------------------------------------------------------------------------
@@ -372,7 +555,9 @@ def test_deck_from_exported_path():
     assert re.search(r"^xurvary_latch0 latch0/D urvary_latch0/GATE .* sky130_fd_sc_hd__dlxtp_1$",
                      text, re.M)
     assert "tran 5.000e-12 1.273000000e-08" in lines
-    assert deck.expect == ["delay", "before", "after"]
+    assert deck.expect == ["delay", "before", "after", "stage1"]
+    assert re.search(r"^meas tran stage1 trig v\(stage0/CLK\) val=0\.9 td=\S+ rise=1 "
+                     r"targ v\(stage0/Q\) val=0\.9 td=\S+ fall=1$", text, re.M)
 
 
 @pytest.mark.parametrize("old, new, reason", [
@@ -408,25 +593,47 @@ def normal_delays(count, mean, sd):
     return list(mean + sd * z / z.std(ddof=1))
 
 
-def synthetic_figures(path_args, edge, delays, nominal=0.5):
-    """sta figures of one path that equal the formula on its delays."""
-    samples = paths.sample_figures(delays, nominal)
-    return {"path_args": list(path_args), "start": "stage0/CLK", "end": "latch0/D",
-            "edge": edge, "pins": ["clk rise", "stage0/CLK rise", f"stage0/Q {edge}",
-                                   f"latch0/D {edge}"],
-            "stage_sigma_ns": {"late": 0.01, "early": 0.01}, "stage_moments": {},
-            **exact_opensta(samples, nominal)}
+def synthetic_run(path_args, edge, delays, stages=1, nominal=0.5):
+    """sta figures of one path that equal the formula on its delays, and its run.
+
+    A path of two stages splits each delay 2 to 3 between them.
+    """
+    if stages == 1:
+        stage_delays, stage_nominals = [delays], [0.49]
+    else:
+        stage_delays = [[paths._number(share * value) for value in delays] for share in (0.4, 0.6)]
+        stage_nominals = [0.2, 0.3]
+    samples = paths.sample_figures(delays, nominal, stage_delays, stage_nominals)
+    opensta = exact_opensta(samples, nominal)
+    for mode in paths.MODES:
+        opensta[mode] = {f"{side}_ns": paths.stage_reference(samples, stages, mode, side)
+                         for side in paths.SIDES}
+    stage = FIGURES["stages"][0]
+    figures = {"path_args": list(path_args), "start": "stage0/CLK", "end": "latch0/D",
+               "edge": edge, "pins": ["clk rise", "stage0/CLK rise", f"stage0/Q {edge}",
+                                      f"latch0/D {edge}"],
+               **opensta, "stages": [stage] * stages,
+               "stage_sigma_ns": {"late": [0.01] * stages, "early": [0.01] * stages},
+               "stage_moments": {side: [{"mean": 0.5, "mean_shift": 0.0, "std_dev": 0.01,
+                                         "skewness": 0.0}] * stages for side in paths.SIDES}}
+    run = {"nominal_ns": nominal, "delays_ns": delays, "stage_nominal_ns": stage_nominals,
+           "stage_delays_ns": stage_delays, "retried": 0}
+    return figures, run
 
 
 def committed(tmp_path, hashes=None, run=None, **changes):
-    """A written result of both paths, sta's figures of it and the hashes it holds."""
+    """A written result of every path, sta's figures of it and the hashes it holds.
+
+    The counter paths are given two stages each.
+    """
     hashes = hashes or {"lib/a.lib": "0" * 64, "lib/lvf/a.lib": "1" * 64}
     figures, entries = [], []
-    for path_args, edge, mean in zip(paths.PATHS, ("fall", "rise"), (0.53, 0.44)):
+    for path_args, edge, mean, stages in zip(paths.PATHS, ("fall", "rise", "rise", "fall"),
+                                             (0.53, 0.44, 0.97, 1.14), (1, 1, 2, 2)):
         delays = [paths._number(value) for value in normal_delays(200, mean, 0.014)]
-        figures.append(synthetic_figures(path_args, edge, delays))
-        entries.append(paths.path_entry(figures[-1], {"nominal_ns": 0.5, "delays_ns": delays,
-                                                      "retried": 0}, COUNTS))
+        item, simulated = synthetic_run(path_args, edge, delays, stages)
+        figures.append(item)
+        entries.append(paths.path_entry(item, simulated, COUNTS))
     record = paths.result_record("urvary path --samples 200", CORNER, entries, 200, 9000,
                                  hashes, COUNTS[0], run)
     record.update(changes)
@@ -441,7 +648,10 @@ def test_committed_result_stands(tmp_path):
     reasons, judged = paths.check_committed(record, CORNER, hashes, figures, COUNTS[0])
     assert reasons == []
     assert [entry["name"] for entry in judged] == ["stage0/CLK to latch0/D fall",
-                                                   "stage0/CLK to latch0/D rise"]
+                                                   "stage0/CLK to latch0/D rise",
+                                                   "stage0/CLK to latch0/D rise",
+                                                   "stage0/CLK to latch0/D fall"]
+    assert [len(entry["samples"].get("stages", [])) for entry in judged] == [1, 1, 2, 2]
     assert all(item["pass"] for entry in judged for item in entry["gates"])
     assert all(len(entry["gates"]) == 8 and len(entry["finding"]) == 4 for entry in judged)
 
@@ -452,7 +662,7 @@ def test_result_file_is_byte_stable(tmp_path):
     assert first.read_bytes() == second.read_bytes()
     record = json.loads(first.read_text())
     assert "run" not in record and "date" not in first.read_text()
-    assert record["format"] == paths.FORMAT and len(record["paths"]) == 2
+    assert record["format"] == paths.FORMAT and len(record["paths"]) == 4
 
     # every number at nine significant digits at most
     def numbers(item):
@@ -502,6 +712,13 @@ def test_missing_or_garbled_committed_result_fails(tmp_path):
         ("skewness", lambda r: r["paths"][1]["ngspice"].pop("skewness")),
         ("pins", lambda r: r["paths"][1].pop("pins")),
         ("twice", lambda r: r["paths"].append(r["paths"][0])),
+        ("2 stages without the delays", lambda r: r["paths"][2].pop("stage_delays_ns")),
+        ("2 stages without the delays", lambda r: r["paths"][3]["stage_nominal_ns"].pop()),
+        ("stage delay", lambda r: r["paths"][3]["stage_delays_ns"][1].__setitem__(4, "x")),
+        ("stage 2 std_dev_ns differ",
+         lambda r: r["paths"][3]["ngspice"]["stages"][1].update(std_dev_ns=0.1)),
+        ("stage moments differ", lambda r: r["paths"][2]["ngspice"].pop("stages")),
+        ("stage count", lambda r: r["paths"][2].update(stages=0)),
     ]
     for reason, edit in edits:
         changed = json.loads(text)
@@ -532,9 +749,12 @@ def test_stale_committed_result_fails(tmp_path):
     assert len(found) == 1 and "lib/lvf/a.lib was read by the committed run and is gone" in found[0]
     assert len(reasons(corner="nokit_corner")) == 1
     assert len(reasons(figures=figures[:1])) == 1
-    moved = [dict(figures[0], pins=["clk rise", "latch0/D fall"]), figures[1]]
+    moved = [dict(figures[0], pins=["clk rise", "latch0/D fall"]), *figures[1:]]
     found = reasons(figures=moved)
     assert len(found) == 1 and "now runs through" in found[0]
+    longer = [*figures[:3], dict(figures[3], stages=figures[3]["stages"] * 2)]
+    found = reasons(figures=longer)
+    assert len(found) == 1 and "now holds 4 stages, the committed run 2" in found[0]
 
 
 def test_figure_miss_is_judged_when_stale(tmp_path):
@@ -577,8 +797,8 @@ def test_command_judges_a_committed_result_without_simulation(
     result = run_committed(tmp_path, path)
     assert result.exit_code == 0, result.output
     assert "FAIL" not in result.output
-    assert result.output.count("PASS path ") == 16 and result.output.count("finding path ") == 8
-    assert "gates: 16 judged, 0 missed" in result.output
+    assert result.output.count("PASS path ") == 32 and result.output.count("finding path ") == 16
+    assert "gates: 32 judged, 0 missed" in result.output
 
 
 def test_command_prints_a_figure_miss_and_a_stale_hash(tmp_path, committed_on_the_released_files):
@@ -632,6 +852,9 @@ def test_no_simulate_needs_a_committed_result(tmp_path):
 # Real runs
 # -----------------------------------------------------------------------------
 
+LATCH_PATHS = {"fall": paths.PATHS[0], "rise": paths.PATHS[1]}
+
+
 @pytest.fixture(scope="module")
 def exported_path(tmp_path_factory, extracted):
     build = tmp_path_factory.mktemp("build")
@@ -645,7 +868,7 @@ def exported_path(tmp_path_factory, extracted):
         figures = paths.sta_figures(FORMS, netlist, Path("designs/pipeline/pipeline.sdc"),
                                     "pipeline", where, path_args, cells,
                                     build / "kit" / "models_tt.spice")
-        runs[figures["edge"]] = (figures, paths.parse_export(Path(figures["spice"]).read_text(),
+        runs[path_args] = (figures, paths.parse_export(Path(figures["spice"]).read_text(),
                                                              where))
     return build, netlist, cells, runs
 
@@ -653,7 +876,7 @@ def exported_path(tmp_path_factory, extracted):
 @pytest.mark.parametrize("edge", ["fall", "rise"])
 def test_sta_figures_and_export(exported_path, edge):
     _, _, _, runs = exported_path
-    figures, exported = runs[edge]
+    figures, exported = runs[LATCH_PATHS[edge]]
     assert figures["start"] == "stage0/CLK" and figures["end"] == "latch0/D"
     assert figures["pins"] == ["clk rise", "stage0/CLK rise", f"stage0/Q {edge}",
                                f"latch0/D {edge}"]
@@ -676,7 +899,7 @@ def test_sta_figures_without_export(exported_path, tmp_path):
                                 "pipeline", tmp_path, paths.PATHS[1])
     assert "spice" not in figures and not list(tmp_path.glob("path_*"))
     assert {mode: figures[mode] for mode in paths.MODES} == \
-        {mode: runs["rise"][0][mode] for mode in paths.MODES}
+        {mode: runs[LATCH_PATHS["rise"]][0][mode] for mode in paths.MODES}
     with pytest.raises(paths.PathError, match="Liberty forms"):
         paths.sta_figures({"normal": LIBRARIES}, netlist, Path("designs/pipeline/pipeline.sdc"),
                           "pipeline", tmp_path, paths.PATHS[1])
@@ -685,7 +908,7 @@ def test_sta_figures_without_export(exported_path, tmp_path):
 @pytest.mark.parametrize("edge", ["fall", "rise"])
 def test_ngspice_path_delay_is_finite(exported_path, edge):
     build, _, _, runs = exported_path
-    figures, exported = runs[edge]
+    figures, exported = runs[LATCH_PATHS[edge]]
 
     def conditions_of(seed):
         return conditions(seed, "models_tt.spice" if seed is None else "models_tt_mm.spice",
@@ -698,9 +921,38 @@ def test_ngspice_path_delay_is_finite(exported_path, edge):
     assert np.all(np.abs(delays / figures["nominal_ns"] - 1) < 0.2)
 
 
+@pytest.mark.parametrize("index, count, edge", [(2, 6, "rise"), (3, 9, "fall")])
+def test_counter_paths_export_every_stage(exported_path, index, count, edge):
+    _, _, _, runs = exported_path
+    figures, exported = runs[paths.PATHS[index]]
+    assert len(figures["stages"]) == count and figures["edge"] == edge
+    assert [stage["cell"] for stage in figures["stages"][:3]] == [
+        "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_4"]
+    # the max path carries the slower slew of the clock gate's other input on
+    assert figures["nominal_side_ns"]["late"] > figures["nominal_side_ns"]["early"]
+    deck = paths.path_deck(exported, figures, conditions(), 2e-9, "counter path")
+    assert deck.expect[3:] == [f"stage{number}" for number in range(1, count + 1)]
+    end = figures["end"].split("/")[0]
+    assert re.search(rf"^xurvary_{end} ", deck.text, re.M)
+
+
+def test_counter_stages_add_up_to_the_path(exported_path):
+    build, _, _, runs = exported_path
+    figures, exported = runs[paths.PATHS[2]]
+
+    def conditions_of(seed):
+        return conditions(seed, "models_tt.spice" if seed is None else "models_tt_mm.spice",
+                          build / "kit")
+
+    simulated = paths.simulate(exported, figures, conditions_of, build, 3, jobs=2)
+    sums = np.sum(simulated["stage_delays_ns"], axis=0)
+    assert np.all(np.abs(sums - np.array(simulated["delays_ns"])) < 0.002)
+    assert abs(sum(simulated["stage_nominal_ns"]) - simulated["nominal_ns"]) < 0.002
+
+
 def test_short_window_gives_a_failed_sample(exported_path):
     build, _, _, runs = exported_path
-    figures, exported = runs["fall"]
+    figures, exported = runs[LATCH_PATHS["fall"]]
     deck = paths.path_deck(exported, figures, conditions(None, "models_tt.spice", build / "kit"),
                            0.05e-9, "window too short for the path")
     result = paths.spice.run_deck(deck, build)
