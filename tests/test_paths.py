@@ -883,11 +883,14 @@ def test_sta_figures_and_export(exported_path, edge):
     for mode in paths.MODES:
         early, late = figures[mode]["early_ns"], figures[mode]["late_ns"]
         assert early < figures["nominal_ns"] < late < 1.2 * figures["nominal_ns"]
+    assert len(figures["stages"]) == 1
+    assert figures["nominal_side_ns"] == {"late": figures["nominal_ns"],
+                                          "early": figures["nominal_ns"]}
     # normal mode: nominal -+ 3 times the printed early or late stage sigma
     assert figures["normal"]["late_ns"] == pytest.approx(
-        figures["nominal_ns"] + 3 * figures["stage_sigma_ns"]["late"], abs=1e-5)
+        figures["nominal_ns"] + 3 * figures["stage_sigma_ns"]["late"][0], abs=1e-5)
     assert figures["normal"]["early_ns"] == pytest.approx(
-        figures["nominal_ns"] - 3 * figures["stage_sigma_ns"]["early"], abs=1e-5)
+        figures["nominal_ns"] - 3 * figures["stage_sigma_ns"]["early"][0], abs=1e-5)
     subckt = exported.subckt.read_text()
     for cell_name in ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"):
         assert f".subckt {cell_name}_core " in subckt
