@@ -442,9 +442,12 @@ missed in the two former releases, and the four transition tables that were
 left out then pass every figure. No ``left_out:`` row stands in
 ``signoff/pending``.
 
-Both timed paths were run with 1,000 samples (seeds 9000 to 9999) on the
-released files and the RTL pipeline, whose path from stage0 to latch0 holds no
-gate, so its figures equal those of the hand-placed design before it. All 16 gates passed, with 0.04 misses expected by sampling.
+Both stage0 timed paths were run with 1,000 samples (seeds 9000 to 9999) on
+the released files and the RTL pipeline, whose path from stage0 to latch0 holds
+no gate, so its figures equal those of the hand-placed design before it. The
+two counter paths through gates were added to the check afterwards and have no
+committed samples yet, so the committed check fails as stale until a release
+run of all four paths (Timed Path Check, section 9). All 16 gates passed, with 0.04 misses expected by sampling.
 The figures in ``normal`` mode are listed below; the Timed Path Check note
 gives both modes.
 
@@ -503,12 +506,14 @@ mapping                     Yosys maps a reset shift register with latches     a
                             using both written files, and the pipeline
                             with every written file, the gates joined into
                             one library for abc
-timed path                  two ``write_path_spice`` paths (Q fall, Q rise),   10 % on arrival,     ``urvary path``
-                            early and late arrival in ``normal`` and           20 % or 1 ps on
-                            ``skew_normal`` mode against sta's formula on the  sigma part
-                            path samples, with 1,000 samples committed and
-                            judged by OpenSTA alone and 100 afresh in CI
-                            (Timed Path Check)
+timed path                  four ``write_path_spice`` paths (stage0 Q fall and 10 % on arrival,     ``urvary path``
+                            Q rise, and two counter paths of 6 and 9 stages),  20 % or 1 ps on
+                            early and late arrival in ``normal`` and           sigma part
+                            ``skew_normal`` mode against sta's formula on the
+                            path samples (one stage) or sta's stage sum on
+                            each stage's samples, with 1,000 samples
+                            committed and judged by OpenSTA alone and 100
+                            afresh in CI (Timed Path Check)
 =========================== ================================================== ==================== ===========================
 
 The rerun runs every coarse point of each table and the four other nominal

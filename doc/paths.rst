@@ -10,13 +10,39 @@ Timed Path Check
 1. Paths
 ========
 
-The check takes two timed paths of ``designs/pipeline`` at tt_025C_1v80,
+The check takes four timed paths of ``designs/pipeline`` at tt_025C_1v80,
 exports each with OpenSTA's ``write_path_spice``, runs it in ngspice with the
 kit's mismatch models and compares the spread of its delay with the early and
 late arrival that OpenSTA computes from the committed Liberty, in ``normal``
-and in ``skew_normal`` mode. Both paths run from ``stage0/CLK`` to the D pin of
+and in ``skew_normal`` mode. Two paths run from ``stage0/CLK`` to the D pin of
 ``latch0``, one for each edge of Q, because the min path of a plain ``-to``
-would take the faster edge. They are listed below.
+would take the faster edge. Two run from a counter flop through the gated
+clock and the counter logic to a counter D pin. Each counter path is pinned
+with ``-through``, because the min path of a plain ``-from`` and ``-to`` takes
+another branch and the other Q edge. The paths are listed below, with the
+stages that carry variation lines in sta's report.
+
+======================= ============================================= ====== ========
+Path                    OpenSTA arguments                             Stages End edge
+======================= ============================================= ====== ========
+Q fall                  ``-from stage0/CLK -fall_to latch0/D``        1      fall
+                        ``-unconstrained``
+Q rise                  ``-from stage0/CLK -rise_to latch0/D``        1      rise
+                        ``-unconstrained``
+count1                  ``-from count1/CLK -through _24_/Y``          6      rise
+                        ``-rise_to count1/D -unconstrained``
+count0 to count3        ``-from count0/CLK -through _26_/Y``          9      fall
+                        ``-through _46_/Y -fall_to count3/D``
+                        ``-unconstrained``
+======================= ============================================= ====== ========
+
+The stages of the count1 path are ``_41_`` (nand2_1, ``clk`` to ``_16_``),
+``_42_`` (inv_1, to ``gclk``), ``count1`` CLK to Q fall, ``_24_``, ``_27_``
+and ``_29_``. The count0 path has the same two clock stages, ``count0`` CLK to
+Q fall and the six gates ``_25_``, ``_26_``, ``_33_``, ``_46_``, ``_47_`` and
+``_48_``. The gate names are those that Yosys gives, so a change of the mapping
+can move them, and sta then stops on the unknown pin. The two paths from
+``stage0`` are detailed below.
 
 ======================= ============================================= =====================
 Path                    OpenSTA arguments                             Characterised arc
@@ -43,7 +69,7 @@ and late sigma differ more: at the path's slew and load the released file gives
 a late sigma of 18.091 ps and an early sigma of 15.331 ps for Q rise, against
 14.444 ps and 13.106 ps for Q fall, as OpenSTA printed them.
 
-Each path holds one characterised arc. A path on through the latch D to Q arc
+A path on through the latch D to Q arc
 to the port ``q0`` would hold two, but ``write_path_spice`` in sta 3.1.0 ends
 with a segmentation fault on every path whose second cell arc is sequential.
 It does so for ``latch0`` D to Q, for RESET_B to Q with
@@ -72,13 +98,13 @@ LVF, ``lvf/*.lib``       ``skew_normal`` max and min       late and early arriva
 ======================== =============== ================= ===========================
 
 The run stops when the eight reports name different pins or edges, when the
-four nominal arrivals differ by more than sta's printing step, or when a report
-prints variation lines that its mode does not print: one ``sigma`` line per
-stage in ``normal`` mode, four lines ``mean``, ``mean_shift``, ``std_dev`` and
-``skewness`` per stage in ``skew_normal`` mode, and none in ``scalar`` mode. It
-also stops when a path holds more or less than one stage with such lines, and
-when the printed stage figures do not give the printed arrival by the formula
-of section 5. The parser accepts only the line forms that sta prints for a path
+nominal arrivals of the two forms differ on one side by more than sta's
+printing step, or when a report prints variation lines that its mode does not
+print: one ``sigma`` line per stage in ``normal`` mode, four lines ``mean``,
+``mean_shift``, ``std_dev`` and ``skewness`` per stage in ``skew_normal`` mode,
+and none in ``scalar`` mode. It also stops when the four ``normal`` and
+``skew_normal`` runs print different stages, and when the printed stage
+figures do not give the printed arrival by sta's stage sum of section 5. The parser accepts only the line forms that sta prints for a path
 and stops on any other line. Arrivals are taken relative to the arrival at the
 clock port, which is the launch clock edge because the SDC sets no source
 latency.
@@ -106,20 +132,22 @@ subcircuit include made absolute, ``.temp 25``    the deck runs in a worker fold
 added                                             export sets no temperature
 ``.tran`` and ``.print`` replaced by a            the measurements follow the cell decks,
 ``.control`` block                                and ``.print`` would list every time point
-``stage0/RESET_B`` held at VDD                    sta ties inputs of unknown value to ground,
+RESET_B of the launching flop held at VDD        sta ties inputs of unknown value to ground,
                                                   which holds the flop in reset
-``stage0/D`` switched at 8.5 ns, from high to     the clock edge at 1 ns stores the level
-low for Q fall and from low to high for Q rise    opposite to the measured edge, and the
-                                                  edge at 11 ns launches the measured edge
-``latch0`` added at ``latch0/D`` with GATE low    the export writes the side loads of the last
-                                                  net but not the end instance, which would
-                                                  drop 2.0 fF of the 4.2 fF load
+D of the launching flop switched at 8.5 ns, to    the clock edge at 1 ns stores the level
+the level of the launched Q edge                  opposite to the launched edge, and the
+                                                  edge at 11 ns launches it
+the end instance added at the end pin, other    the export writes the side loads of the last
+inputs low                                        net but not the end instance, which would
+                                                  drop 2.0 fF of the 4.2 fF load of latch0/D
 0.1 milliohm ties of nets without parasitics      at 0.1 milliohm one run took 50,781 Newton
 raised to 1 ohm                                   iterations against 7,096 at 1 ohm, and the
                                                   nominal delay moved by 0.004 ps
 ================================================= ===========================================
 
-GATE is held low on the added latch because sta ties the side loads it writes
+The side inputs of the gates are held by the export at their sensitising
+levels (for example ``_41_/B`` high), and the run stops when a gate input
+other than the path's has no source. GATE is held low on the added latch because sta ties the side loads it writes
 in the same way and the Liberty pin capacitance is measured in that state. In
 the design ``latch0/GATE`` is the clock, so the real latch is transparent while
 its D pin switches.
@@ -138,8 +166,12 @@ just before that edge and of the other rail at the end of the run, and every
 measurement prints an explicit failure marker when it finds no crossing. The
 run ends one window after the edge. The window is twice OpenSTA's late arrival
 in ``normal`` mode plus 0.5 ns, rounded up to a multiple of 0.5 ns, which gives
-2.0 ns for Q fall and 1.5 ns for Q rise. A sample without a delay is run again once with a window
-five times longer. A sample that still fails stops the check, and no sample is
+2.0 ns for Q fall and 1.5 ns for Q rise. Each stage delay runs from the 50 % crossing of the stage's input pin to the
+50 % crossing of its output pin in the stage's edges, in the same run, and the
+export's gate stages must name the output pins of sta's stages in the same
+order. With no parasitics the stage delays add up to the path delay within
+0.03 ps over 20 samples of each path. A sample without a delay, or without a
+stage delay, is run again once with a window five times longer. A sample that still fails stops the check, and no sample is
 dropped. Each delay is kept at nine significant digits, as the result file
 holds it, so that a committed result is judged on the numbers of its run.
 
@@ -168,11 +200,38 @@ sigma std dev - mean shift / 3, so these equal the mean -+ 3 std dev of the
 library's samples. In ``skew_normal`` mode sta gives nominal + mean shift -+
 std dev (3 + 4 skewness / 3), with the same skew term on both sides.
 
-The architecture applies the formula per stage: in ``normal`` mode the stage
-sigmas add in quadrature and the stage shifts add linearly. Every path that
-``write_path_spice`` exports today holds one characterised stage, so the
-check applies the formula to the samples of the whole path and builds no
-per-stage sum. A path with more than one stage stops the run (section 2).
+On a path of more than one stage sta sums its stages, as measured in Sigma
+Groups in OpenSTA 3.1.0, section 5, and again on the count0 path of this
+design (below). In ``normal`` mode the nominal delays add and the late (max
+path) or early (min path) stage sigmas add in quadrature. In ``skew_normal``
+mode the mean shifts, the variances and the third moments (skewness times std
+dev cubed) add, and the bound of the table above is taken on the sums. The
+samples' own mean shifts add linearly, so the formula on the whole-path samples
+would differ from sta's sum by up to (N - N^½) times the stage shift on N
+stages. The check therefore applies sta's sum to the moments of each stage's
+samples. A stage's late sigma is its std dev + shift / 3 and its early sigma
+std dev - shift / 3, the shift being its sample mean less its delay in the
+nominal run, and the sum starts from the ngspice nominal run of the path.
+
+The sum was measured on the count0 path with the gates' nominal tables given
+made-up sigma (``ocv_sigma`` early 3 % and late 5 % of the nominal delay, and
+in the LVF form std dev 4 %, mean shift 1 % and skewness 2 times the nominal
+value plus 0.1). The results are given below, in ns.
+
+============== ========= =========== ============ ===========================
+Path           Nominal   sta printed Stage sum    Alternative
+============== ========= =========== ============ ===========================
+normal max     1.105977  1.156210    1.156210     1.229910 (sigmas added)
+normal min     1.088831  1.045787    1.045786     1.000448 (sigmas added)
+skew max       1.105977  1.159424    1.159425     1.199646 (skewness added)
+skew min       1.088831  1.046909    1.046909     1.007735 (skewness added)
+============== ========= =========== ============ ===========================
+
+The max and min nominal arrivals differ because the max path takes the slower
+slew of both input arcs of ``_41_`` on to ``_42_``. Each side's sigma part is
+therefore taken from sta's nominal of the same side. A path of one stage keeps
+the formula on the whole-path samples, so a committed one-stage result is
+judged exactly as before.
 
 For each path, mode and side the check judges the two figures listed below.
 
@@ -181,10 +240,10 @@ Figure         OpenSTA                                Reference                 
 ============== ====================================== ================================ ============================
 arrival        arrival                                formula on the samples           10 % of the reference
 sigma part     arrival less OpenSTA's nominal         formula less the ngspice         20 % of the reference or
-               arrival                                nominal run                      1 ps, whichever is larger
+               arrival of the same side               nominal run                      1 ps, whichever is larger
 ============== ====================================== ================================ ============================
 
-Two paths, two modes and two sides give 16 gates. Each gate line starts with
+Four paths, two modes and two sides give 32 gates. Each gate line starts with
 ``PASS`` or ``FAIL`` and names the path, the mode, the side and the figure, for
 example ``FAIL path stage0/CLK to latch0/D fall, normal, late, sigma part``.
 
@@ -210,8 +269,9 @@ from M samples. It is computed as follows.
    deviation is the path's spread.
 2. The library's figure is taken to spread as the same formula on N samples,
    which is the path's spread times the square root of M / N. This holds
-   because the path has one stage, whose samples stand for the cell's at the
-   library point.
+   because each stage's samples stand for the cell's at the library point. On
+   a path of more than one stage the formula is the stage sum, each resample
+   drawing every stage with the same picks.
 3. The two are taken as independent with a normal difference, so the chance
    is 2 Q(bound / (spread (1 + M / N)^½)), as ``urvary.verify.chance``
    computes it for the sigma check.
@@ -231,7 +291,11 @@ library's sample count, the SHA-256 of the four Liberty files of both forms,
 and for each path its arguments and pins, OpenSTA's nominal, early and late
 arrivals in both modes with the stage figures sta printed, the ngspice nominal
 delay, every sample delay, the moments, fitted quantiles and formula spreads,
-the gates and the finding. Every number is written at nine significant digits.
+the gates and the finding. A path also holds its stage count, the output pin
+of each stage, the nominal run and every sample delay of each stage and their
+moments. The committed check recomputes the stage moments from the stage
+delays and fails on a path of more than one stage without them. Every number
+is written at nine significant digits.
 ``--write`` adds the date, commit and command of the run. ``--write-sample``
 leaves them out, so that the same inputs give the same bytes. A form 1 result,
 which held one path in ``normal`` mode without its samples, is refused and
@@ -240,8 +304,11 @@ must be made again.
 9. Results
 ==========
 
-The committed result ``reports/path/tt_025C_1v80.json`` comes from the release
-run of 2026-12-21: 1,000 samples of both paths (seeds 9000 to 9999) on the
+The committed result ``reports/path/tt_025C_1v80.json`` holds the two
+``stage0`` paths only, so the committed check now fails with one stale line
+for the counter paths until a release run of all four paths replaces it. Its
+16 gate lines are the same as before the counter paths were added. It comes
+from the release run of 2026-12-21: 1,000 samples of both ``stage0`` paths (seeds 9000 to 9999) on the
 released 400-sample library, made with the first command of section 10. It
 retried no run. The samples are summarised below.
 
@@ -304,6 +371,28 @@ A 100-sample run of 2026-12-21 on the library of 2026-12-20 gave the same
 OpenSTA figures, because the path's design point lies on grid values that both
 libraries share.
 
+A development run of 20 samples (seeds 9000 to 9019, ``--no-gate``) on the
+released files, whose gates carry nominal tables only, exported and simulated
+all four paths with no retried run. The counter paths are summarised below.
+Each gate stage had a sample std dev of 1.0 to 3.7 ps, against none in sta,
+and the flop stage 14.8 ps against 12.9 to 13.2 ps.
+
+================================= ============== ==============
+Figure                            count1         count0 to
+                                                 count3
+================================= ============== ==============
+OpenSTA nominal, max (ns)         0.9314         1.1060
+ngspice nominal (ns)              0.8783         1.0597
+sample std dev (ps)               17.44          17.61
+OpenSTA normal late sigma part    +39.54         +38.70
+(ps)
+stage sum, normal late (ps)       +50.66         +52.06
+================================= ============== ==============
+
+Of the 32 gates, 7 missed, against 3.08 misses expected by sampling alone at
+20 samples. Five were sigma parts of the counter paths and two of the
+``stage0`` paths. The arrival gates of all four paths passed.
+
 10. Use in CI
 =============
 
@@ -314,8 +403,8 @@ on any input it cannot read; a reason is printed on one line starting with
 ========================================================== ======================================
 Command                                                    Does
 ========================================================== ======================================
-``python3 -m urvary.cli path --samples 1000 --write``      release result, 1,000 samples of both
-``reports/path/tt_025C_1v80.json``                         paths, seeds 9000 to 9999
+``python3 -m urvary.cli path --samples 1000 --write``      release result, 1,000 samples of every
+``reports/path/tt_025C_1v80.json``                         path, seeds 9000 to 9999
 ``python3 -m urvary.cli path --check-committed``           committed check: OpenSTA only, both
 ``reports/path/tt_025C_1v80.json --no-simulate``           modes, on the committed Liberty
 ``python3 -m urvary.cli path --samples 100 --no-gate``     fresh CI copy, 100 samples, seeds 9000
@@ -355,9 +444,15 @@ margins are given in its comment.
 11. Limits
 ==========
 
-Each path holds one characterised arc, for the reason given in section 1, so
-the check does not test how sta combines the moments of two stages; the
-formula on the path samples stands in for the per-stage formula. The fresh CI
+The gates of the counter paths carry no sigma in this release, so sta's sum
+holds the flop stage alone and the sigma parts of those paths fail (section
+9). The export writes the pin loads of each net but not the load that the SDC
+sets on an output port, so ``count1_q`` lacks 15 fF of ``count[1]`` and
+``count0_q`` 5 fF of ``count[0]``. On the counter paths sta's nominal
+therefore lies 6 and 4 % above the ngspice run, and its flop stage is looked
+up at a larger load than the deck drives. The end-to-end gap of sta's
+arrival against the fitted 0.135 % and 99.865 % points of the path samples is
+printed as the finding and never gates. The fresh CI
 copy is repeatable because its seeds are fixed, but with 100 samples a correct
 Liberty is expected to miss about 0.4 gates by sampling alone on this library, which
 is why the copy does not gate. The added end
