@@ -323,7 +323,8 @@ def test_dry_run_prints_every_stage_and_fails_past_the_budget(tmp_path, monkeypa
     assert rows[("library", CELL)][:2] == ["380", f"{380 * FEW:,}"]
     assert rows[("rerun", CELL)][:2] == ["200", f"{200 * RERUN:,}"]
     assert rows[("design", CELL)][:2] == ["201", f"{201 * DESIGN:,}"]
-    assert rows[("path", "pipeline")][:2] == ["2,002", "2,002"]
+    runs = f"{len(paths.PATHS) * (paths.SAMPLES + 1):,}"
+    assert rows[("path", "pipeline")][:2] == [runs, runs]
     # 58 arc decks, the capacitance deck and the 1.8 V lead probe
     assert rows[("nominal", CELL)][0] == "60"
     assert "library samples that fit: 400" in result.output
@@ -405,12 +406,14 @@ def test_garbled_grid_file_stops_the_dry_run_in_one_line(tmp_path, monkeypatch, 
 
 
 def test_path_windows_come_from_each_committed_late_arrival(tmp_path):
-    # 2 x 0.57 + 0.5 = 1.64 ns rounds up to 2.0 ns; 2 x 0.49 + 0.5 = 1.48 ns to 1.5 ns
+    # 2 x 0.57 + 0.5 = 1.64 ns rounds up to 2.0 ns, 0.49 to 1.5 ns, 0.97 to 2.5 ns and
+    # 1.14 to 3.0 ns
     result = tmp_path / "path.json"
-    result.write_text(json.dumps({"paths": [{"opensta": {"normal": {"late_ns": 0.57}}},
-                                            {"opensta": {"normal": {"late_ns": 0.49}}}]}))
+    result.write_text(json.dumps({"paths": [{"opensta": {"normal": {"late_ns": late}}}
+                                            for late in (0.57, 0.49, 0.97, 1.14)]}))
     plan, _ = cli._path_plan(tmp_path, CORNER, Path("designs/pipeline"), result)
-    assert [window for _, window in plan] == [pytest.approx(2.0e-9), pytest.approx(1.5e-9)]
+    assert [window for _, window in plan] == [pytest.approx(value * 1e-9)
+                                              for value in (2.0, 1.5, 2.5, 3.0)]
 
 
 @pytest.mark.parametrize("text", ['{"paths": [{"opensta": {}}]}', "not json",
