@@ -18,7 +18,7 @@ $(error make release runs the corner's own sample count, so SAMPLES must be unse
 endif
 endif
 
-.PHONY: all install test prepare run release ci-sample signoff clean distclean
+.PHONY: all install test prepare run release ci-sample ci-path signoff clean distclean
 
 all: run
 
@@ -78,17 +78,22 @@ release: prepare
 	$(MAKE) ci-sample
 
 # The copies of the CI sample (100 samples, seeds 1000 + k, dfrtp_4 CLK to Q on
-# the committed coarse grids) and of the CI path run (100 samples, seeds
-# 9000 + k) that CI must rebuild. The sample overwrites build/stats.
-CI_CELL = sky130_fd_sc_hd__dfrtp_4
+# the committed coarse grids) and of the CI path run (20 samples, seeds
+# 9000 + k) that CI must rebuild. The sample overwrites build/stats. A counter
+# path run costs about 7 s, so 100 samples of four paths do not fit CI's two
+# cores.
+CI_CELL         = sky130_fd_sc_hd__dfrtp_4
+CI_PATH_SAMPLES = 20
 
-ci-sample: $(STAMP)
+ci-sample: $(STAMP) ci-path
 	$(PYTHON) -m urvary.cli mc --corner $(CORNER) --samples 100 --arcs CLK \
 	    --report build/reports/sigma/$(CORNER).ci_sample.csv $(CI_CELL)
 	rm -rf lib/ci_sample/$(CORNER)
 	$(PYTHON) -m urvary.cli liberty --corner $(CORNER) --arcs CLK \
 	    --out lib/ci_sample/$(CORNER) $(CI_CELL)
-	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples 100 --no-gate \
+
+ci-path: $(STAMP)
+	$(PYTHON) -m urvary.cli path --corner $(CORNER) --samples $(CI_PATH_SAMPLES) --no-gate \
 	    --write-sample reports/path/$(CORNER).ci_sample.json
 
 # the sign-off's fault and rebuild commands call python3, which must be the venv's

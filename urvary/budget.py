@@ -304,10 +304,15 @@ def calibration_decks(cell_name: str, corner: str, vdd: float, temp: float,
 PWL_POINT = re.compile(rf"^\+\s*({spice.NUMBER})\s+({spice.NUMBER})\s*$")
 
 
-def launch_lead(text: str, edge: str) -> float:
-    """End of the second edge of a kind in an exported clock waveform, s."""
+def launch_lead(text: str, edge: str, window: float) -> float:
+    """End of the second edge of a kind in an exported clock waveform, s.
+
+    The path deck holds each clock phase for at most half its window.
+    """
     points = [(float(match.group(1)), float(match.group(2)))
               for match in map(PWL_POINT.match, text.splitlines()) if match]
+    if points:
+        points = paths.shorten(points, window / 2)
     ends = [t_1 for (t_0, v_0), (t_1, v_1) in zip(points, points[1:])
             if (v_1 > v_0 if edge == "rise" else v_1 < v_0)]
     if len(ends) < 2:

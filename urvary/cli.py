@@ -995,21 +995,25 @@ def _path_plan(build: Path, corner: str, design: Path, report: Path) -> tuple[li
         notes = [f"window {budget.PATH_WINDOW * 1e9:g} ns per path by default, as {report} "
                  f"is missing"]
 
-    exported = build / "paths" / corner / "path_1.sp"
-    if exported.is_file():
-        lead = budget.launch_lead(exported.read_text(), "rise")
-        notes.append(f"launch edge ends at {lead * 1e9:g} ns in {exported}")
-    else:
-        sdc = design / f"{design.name}.sdc"
-        found = re.search(r"create_clock\b.*-period\s+(\S+)",
-                          sdc.read_text() if sdc.is_file() else "")
-        if not found:
+    # each path's own export where one is built, else two clock periods
+    sdc = design / f"{design.name}.sdc"
+    found = re.search(r"create_clock\b.*-period\s+(\S+)",
+                      sdc.read_text() if sdc.is_file() else "")
+    timed = []
+    for path_args, window in zip(paths.PATHS, windows):
+        exported = build / "paths" / corner / paths.path_folder(path_args) / "path_1.sp"
+        if exported.is_file():
+            lead = budget.launch_lead(exported.read_text(), "rise", window)
+            notes.append(f"launch edge ends at {lead * 1e9:g} ns in {exported}")
+        elif found:
+            lead = 2 * min(float(found.group(1)) * 1e-9, window)
+            notes.append(f"launch edge taken at {lead * 1e9:g} ns, two clock periods of "
+                         f"{sdc} of at most the window, as {exported} is not built")
+        else:
             _fail(RuntimeError(f"no exported path in {exported.parent} and no clock period "
                                f"in {sdc}"))
-        lead = 2 * float(found.group(1)) * 1e-9
-        notes.append(f"launch edge taken at twice the clock period of {sdc}, "
-                     f"{lead * 1e9:g} ns, as no exported path is built")
-    return [(lead, window) for window in windows], notes
+        timed.append((lead, window))
+    return timed, notes
 
 
 def _pilot_first(context, corner: str, cells, grid_path: Path) -> tuple[list, float]:
@@ -1328,7 +1332,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
             if not no_simulate:
                 header = kit.load_header(build)
                 cells = paths.write_core_wrapper(
-                    [build / "extracted" / f"{name}.spice" for name in measure.SEQUENTIAL],
+                    [build / "extracted" / f"{name}.spice" for name in ALL_CELLS],
                     folder / "cells.spice")
             for path_args in paths.PATHS:
                 where = folder / paths.path_folder(path_args)
@@ -1357,6 +1361,8 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
         for entry, run in zip(entries, simulated):
             click.echo(paths.header_line(entry["name"], entry["opensta"], entry["ngspice"],
                                          samples, run["retried"]))
+            for line in paths.stage_lines(entry["name"], entry):
+                click.echo(line)
             for item in entry["gates"]:
                 click.echo(paths.gate_line(entry["name"], item))
             for item in entry["finding"]:

@@ -29,6 +29,17 @@ proc run {} {
   link_design [setting URVARY_TOP]
   read_sdc [setting URVARY_SDC]
 
+  # output port loads, which write_path_spice leaves out of its deck
+  foreach net [get_nets *] {
+    foreach pin [sta::net_load_pins $net] {
+      if {[$pin is_top_level_port]} {
+        set port [get_ports [get_full_name $pin]]
+        puts "urvary port_load [get_full_name $net] [get_full_name $port]\
+          [sta::port_ext_pin_cap $port max] [sta::port_ext_wire_cap $port max]"
+      }
+    }
+  }
+
   # the one path
   set path_args [setting URVARY_PATH]
   set delay [setting URVARY_DELAY]
