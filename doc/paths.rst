@@ -31,17 +31,21 @@ Q rise                  ``-from stage0/CLK -rise_to latch0/D``        1      ris
                         ``-unconstrained``
 count1                  ``-from count1/CLK -through _24_/Y``          6      rise
                         ``-rise_to count1/D -unconstrained``
-count0 to count3        ``-from count0/CLK -through _26_/Y``          9      fall
-                        ``-through _46_/Y -fall_to count3/D``
+count0 to count2        ``-from count0/CLK -through _26_/Y``          8      fall
+                        ``-through _34_/Y -fall_to count2/D``
                         ``-unconstrained``
 ======================= ============================================= ====== ========
 
 The stages of the count1 path are ``_41_`` (nand2_1, ``clk`` to ``_16_``),
 ``_42_`` (inv_1, to ``gclk``), ``count1`` CLK to Q fall, ``_24_``, ``_27_``
 and ``_29_``. The count0 path has the same two clock stages, ``count0`` CLK to
-Q fall and the six gates ``_25_``, ``_26_``, ``_33_``, ``_46_``, ``_47_`` and
-``_48_``. The gate names are those that Yosys gives, so a change of the mapping
-can move them, and sta then stops on the unknown pin. The two paths from
+Q rise and the five gates ``_25_`` (nand2_1 B), ``_26_``, ``_33_``, ``_34_``
+and ``_35_``. The gate names are those that Yosys gives, so a change of the
+mapping can move them, and sta then stops on the unknown pin. The count0 path
+ends at ``count2/D`` and not at ``count3/D``, because every path to
+``count3/D`` runs through nor2_1 B to Y (``_31_`` or ``_46_``), which the
+written files leave out (``signoff/pending``), so sta finds no such path in
+them. The two paths from
 ``stage0`` are detailed below.
 
 ======================= ============================================= =====================
@@ -134,9 +138,15 @@ added                                             export sets no temperature
 ``.control`` block                                and ``.print`` would list every time point
 RESET_B of the launching flop held at VDD        sta ties inputs of unknown value to ground,
                                                   which holds the flop in reset
-D of the launching flop switched at 8.5 ns, to    the clock edge at 1 ns stores the level
-the level of the launched Q edge                  opposite to the launched edge, and the
-                                                  edge at 11 ns launches it
+D of the launching flop switched halfway          the first launch edge stores the level
+between the opposite clock edge and the second    opposite to the launched edge, and the
+launch edge, to the level of the launched Q edge  second launches it
+every flat part of the clock cut to half the      the path settles within its late arrival,
+window (section 4), ramps kept                    and the 10 ns period left the deck idle
+                                                  for most of its 5 ps steps
+a capacitor of the SDC's ``set_load`` on the      the export writes the port node but not
+driver of each net that reaches an output port    its load (15 fF on ``count1_q``, 5 fF on
+                                                  ``count0_q``)
 the end instance added at the end pin, other    the export writes the side loads of the last
 inputs low                                        net but not the end instance, which would
                                                   drop 2.0 fF of the 4.2 fF load of latch0/D
@@ -160,13 +170,18 @@ The run stops when the exported ramp differs from that by more than 2 ps.
 ==============
 
 The path delay runs from the 50 % crossing of ``clk`` on the second rising
-edge to the 50 % crossing of ``latch0/D`` in the path's edge, at the Liberty's
-delay thresholds. ``latch0/D`` must be within 10 % of VDD of its starting rail
+edge to the 50 % crossing of the end pin in the path's edge, at the Liberty's
+delay thresholds. The end pin must be within 10 % of VDD of its starting rail
 just before that edge and of the other rail at the end of the run, and every
 measurement prints an explicit failure marker when it finds no crossing. The
 run ends one window after the edge. The window is twice OpenSTA's late arrival
 in ``normal`` mode plus 0.5 ns, rounded up to a multiple of 0.5 ns, which gives
-2.0 ns for Q fall and 1.5 ns for Q rise. Each stage delay runs from the 50 % crossing of the stage's input pin to the
+2.0 ns for Q fall, 1.5 ns for Q rise and 2.5 ns for both counter paths. Each
+flat part of the clock lasts at most half the window, so the first launch
+edge has settled the path before the second one. On the nominal runs of the
+counter paths this moved the count1 path delay by 0.24 ps (its ``_27_`` stage
+by 0.18 ps) and the count0 path delay by 0.001 ps, and cut the count0 run from
+11.1 to 6.8 s. Each stage delay runs from the 50 % crossing of the stage's input pin to the
 50 % crossing of its output pin in the stage's edges, in the same run, and the
 export's gate stages must name the output pins of sta's stages in the same
 order. With no parasitics the stage delays add up to the path delay within
