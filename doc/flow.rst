@@ -782,15 +782,24 @@ nominal, a whole sample for Monte Carlo), and the Monte Carlo decks then ran at
 a uniform 5 ps step. The path decks were fifteen decks built by the functions
 of ``urvary path`` for the committed path, five seeds each at its 2 ns window
 and at 5 and 10 times that. The costs were not measured again on decks of the
-per-point step. The fitted costs are listed below.
+per-point step. The costs of the gates were measured on 2026-12-22 by
+``urvary calibrate`` at commit 4bf0610578b6, fitted in the same way on decks
+that carried the step of each point. That run was pinned to two cores while the
+other six ran ngspice for another run. The fitted costs are listed below.
 
 ========= =========== ============== ==============
 Stage     Deck of     Start (s)      Step (ms)
 ========= =========== ============== ==============
 nominal   dfrtp_4     0.497          0.370
 nominal   dlxtp_1     0.379          0.176
+nominal   inv_1       0.340          0.067
+nominal   nand2_1     0.256          0.076
+nominal   nor2_1      0.491          0.055
 mc        dfrtp_4     0.703          0.376
 mc        dlxtp_1     0.241          0.202
+mc        inv_1       0.473          0.038
+mc        nand2_1     0.406          0.065
+mc        nor2_1      0.375          0.072
 path      pipeline    1.024          0.708
 ========= =========== ============== ==============
 
@@ -822,6 +831,51 @@ that it leaves 0.10 core-hours for the work that the dry run does not count.
 The dry run exits with status 1 when the requested sample count does not fit.
 The previous method, in which every die ran 110 points of dfrtp_4 and 174 of
 dlxtp_1, counted 19.6 core-hours, 13.3 of them in the library's Monte Carlo.
+
+The gates were first counted by the dry run of 2026-12-22 at commit
+4bf0610578b6, for all five cells and 400 library samples. The committed path
+result holds two of the four timed paths, which stops the dry run, so that run
+was given no path result and priced each path at the 2 ns default window
+(2.08 core-hours). The rows of inv_1, nand2_1 and nor2_1 are summed in the
+table below.
+
+========= ======= ============ ============== ==========
+Stage     Decks   Transients   Steps          Core-hours
+========= ======= ============ ============== ==========
+nominal   151     851          1,099,397      0.04
+pilot     63      12,747       17,888,367     0.31
+library   1,140   226,860      320,986,000    5.58
+rerun     600     120,200      169,434,800    2.94
+design    603     13,266       10,289,190     0.24
+total     2,557   373,924      519,697,754    9.11
+========= ======= ============ ============== ==========
+
+With the gates the same run counted 33.01 core-hours at 400 library samples,
+23.42 at 200 and 18.63 at 100, so only 200 fit the budget. The release of
+tt_025C_1v80 still runs 400.
+
+The release of 2026-12-21 logged the wall time of each gate's 380 new library
+dies and 200 rerun dies on six ngspice workers that other runs shared. These
+are wall times on shared workers, so they include time spent waiting for a
+core. The table below sets them against the dry run's core-hours spread over
+six workers.
+
+========= ======== ========== ================ ============= =====
+Cell      Stage    Predicted  Predicted on six Measured wall Ratio
+                   (core-h)   workers (s)      (s)
+========= ======== ========== ================ ============= =====
+inv_1     library  0.88       527              798           0.66
+nand2_1   library  1.96       1,175            1,300         0.90
+nor2_1    library  2.74       1,643            1,316         1.25
+inv_1     rerun    0.46       277              261           1.06
+nand2_1   rerun    1.04       624              709           0.88
+nor2_1    rerun    1.44       865              803           1.08
+========= ======== ========== ================ ============= =====
+
+The ratio mixes the error of the costs with the wait on a shared machine. A
+prediction above the measured time cannot come from waiting, and the nor2_1
+library needs 7.5 busy cores to finish in 1,316 s. Its cost therefore lies at
+least 25 % above what that release ran, if it ran the same decks.
 
 The step of each point raised the steps of a Monte Carlo transient from about
 1,500 to about 2,100 for dfrtp_4 and about 4,100 for dlxtp_1. The coarse grids

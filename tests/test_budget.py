@@ -12,7 +12,7 @@ import pytest
 import click
 from click.testing import CliRunner
 
-from urvary import budget, cli, coarse, montecarlo, nominal, paths, spice
+from urvary import budget, cli, coarse, measure, montecarlo, nominal, paths, spice
 from urvary.spice import Count
 
 CASES = Path(__file__).parent / "cases"
@@ -275,10 +275,11 @@ def test_corner_without_measured_cost_fails(monkeypatch):
         budget.cost(CORNER, "mc", CELL)
 
 
-def dry_run(tmp_path, build, *options):
+def dry_run(tmp_path, build, *options, cells=(CELL,)):
     return CliRunner().invoke(cli.main, ["--build", str(build), "run", "--dry-run",
                                          "--path-result", str(tmp_path / "no_path.json"),
-                                         "--grid", str(tmp_path / "grid.json"), *options, CELL])
+                                         "--grid", str(tmp_path / "grid.json"), *options,
+                                         *cells])
 
 
 ROW = re.compile(r"^(\w+) +(\S+) +([\d,]+) +([\d,]+) +([\d,]+) +([\d.]+)$", re.M)
@@ -381,6 +382,124 @@ def test_dry_run_runs_the_pilot_where_the_grid_file_lacks_the_cell(tmp_path, mon
     assert result.exit_code == 0, result.output
     assert "pilot runs first" not in result.output and fake.calls == 2
     assert "pilot of this dry run" not in result.output
+
+
+# --------------------------------------------------------------- gates ---
+
+# The test inverter takes the dfrtp_4 CLK to Q tables as its A to Y tables.
+# Points per die, counted by hand:
+#   every nominal point   16
+#   coarse                {0.01, 0.5, 1.5} x {0.001, 0.2}                   6
+#   coarse and worst      6 + (0.1, 0.01), (0.1, 0.05), (0.5, 0.05)         9
+#   design                fall slew for cell_rise, rise slew for cell_fall   2
+GATE = "sky130_fd_sc_hd__inv_1"
+GATE_COARSE = {
+    "A/cell_rise":       (ENDS_1, ENDS_2, [[0.1, 0.01]]),
+    "A/cell_fall":       ([0.01, 0.5, 1.5], ENDS_2, [[0.1, 0.01], [0.1, 0.05]]),
+    "A/rise_transition": (ENDS_1, ENDS_2, []),
+    "A/fall_transition": (ENDS_1, ENDS_2, [[0.5, 0.05]]),
+}
+GATE_EVERY, GATE_FEW, GATE_RERUN, GATE_DESIGN = 16, 6, 9, 2
+GATE_OPS = [
+    {"instance": "inv0", "cell": GATE, "from": "A", "to": "Y",
+     "slew": {"rise": 0.05, "fall": 0.08}, "load": 0.003},
+    {"instance": "inv1", "cell": GATE, "from": "A", "to": "Y",
+     "slew": {"rise": 0.052, "fall": 0.083}, "load": 0.0031},
+]
+# kit grid 7 x 7 and its 120 candidates in decks of 6, lead probe, capacitance
+GATE_NOMINAL = (1 + 9 + 20 + 1, 1 + 49 + 120 + 1)
+
+
+def add_gate(build: Path, tmp_path: Path, ops=GATE_OPS) -> None:
+    (build / "extracted" / f"{GATE}.spice").write_text(
+        f".subckt {GATE} A VGND VNB VPB VPWR Y\n.ends\n")
+
+    data = json.loads((CASES / "liberty" / "dfrtp_4_nominal.json").read_text())
+    clock, = [arc for arc in data["arcs"]
+              if (arc["related_pin"], arc["timing_type"]) == ("CLK", "rising_edge")]
+    record = {"cell": GATE, "corner": CORNER, "vdd": 1.8, "temp": 25.0, "storage": None,
+              "leads": data["leads"],
+              "arcs": [{"pin": "Y", "related_pin": "A", "timing_type": "combinational",
+                        "timing_sense": "negative_unate", "tables": clock["tables"]}],
+              # a nominal run whose first round added no point
+              "refinement": [{"related_pin": "A", "added": [], "unresolved": [],
+                              "simulated": 49 + 120}]}
+    (build / "nominal" / CORNER / f"{GATE}.json").write_text(json.dumps(record))
+
+    design = json.loads((build / "ops" / f"{CORNER}.json").read_text())
+    design["arcs"] += ops
+    (build / "ops" / f"{CORNER}.json").write_text(json.dumps(design))
+
+    grid = grid_record()
+    grid["cells"][GATE] = grid_record((GATE,), GATE_COARSE)["cells"][GATE]
+    write_grid(tmp_path, grid)
+
+
+def test_dry_run_counts_a_gate_beside_a_flop(tmp_path, monkeypatch):
+    build = make_build(tmp_path / "build")
+    add_gate(build, tmp_path)
+    fake = FakeSpice()
+    monkeypatch.setattr(spice, "run_decks", fake)
+    result = dry_run(tmp_path, build, cells=(CELL, GATE))
+    assert result.exit_code == 0, result.output
+    assert fake.calls == 0
+
+    rows = stage_rows(result.output)
+    assert {stage: rows[(stage, GATE)][:2] for stage in budget.STAGES if stage != "path"} == {
+        "nominal": [f"{GATE_NOMINAL[0]}", f"{GATE_NOMINAL[1]}"],
+        "pilot":   ["21", f"{21 * GATE_EVERY:,}"],
+        "library": ["380", f"{380 * GATE_FEW:,}"],
+        "rerun":   ["200", f"{200 * GATE_RERUN:,}"],
+        "design":  ["201", f"{201 * GATE_DESIGN:,}"]}
+    assert rows[("library", CELL)][:2] == ["380", f"{380 * FEW:,}"]
+    assert f"nominal {GATE}: points added by refinement after the first round (the last " \
+           f"run had {GATE_NOMINAL[1]} transients, 0 of them added)" in result.output
+
+    # the gate's rows are priced at its own measured cost
+    price = budget.cost(CORNER, "mc", GATE)
+    library = [int(value.replace(",", "")) for value in rows[("library", GATE)][:3]]
+    assert float(rows[("library", GATE)][3]) == \
+        pytest.approx(budget.core_seconds(Count(*library), price) / 3600, abs=0.005)
+
+
+@pytest.mark.parametrize("stage", ["nominal", "mc"])
+def test_dry_run_without_a_gate_cost_fails_in_one_line(tmp_path, monkeypatch, stage):
+    build = make_build(tmp_path / "build")
+    add_gate(build, tmp_path)
+    monkeypatch.delitem(budget.COSTS, (CORNER, stage, GATE))
+    result = dry_run(tmp_path, build, cells=(CELL, GATE))
+    assert result.exit_code == 1
+    assert result.output.strip().count("\n") == 0, result.output
+    assert f"no measured ngspice cost of {stage} decks of {GATE} at {CORNER}" in result.output
+
+
+def test_dry_run_of_a_gate_the_design_lacks_fails_in_one_line(tmp_path, monkeypatch):
+    build = make_build(tmp_path / "build")
+    add_gate(build, tmp_path, ops=[])
+    monkeypatch.setattr(spice, "run_decks", FakeSpice())
+    result = dry_run(tmp_path, build, cells=(CELL, GATE))
+    assert result.exit_code == 1
+    assert result.output.strip().count("\n") == 0, result.output
+    assert f"the design has no operating points for {GATE} A" in result.output
+
+
+def test_dry_run_of_a_gate_without_its_nominal_arc_fails_in_one_line(tmp_path, monkeypatch):
+    build = make_build(tmp_path / "build")
+    add_gate(build, tmp_path)
+    path = build / "nominal" / CORNER / f"{GATE}.json"
+    path.write_text(json.dumps({**json.loads(path.read_text()), "arcs": []}))
+    monkeypatch.setattr(spice, "run_decks", FakeSpice())
+    result = dry_run(tmp_path, build, cells=(CELL, GATE))
+    assert result.exit_code == 1
+    assert result.output.strip().count("\n") == 0, result.output
+    assert f"{GATE} has 0 nominal arcs from A; run urvary nominal again" in result.output
+
+
+def test_every_gate_has_a_measured_cost_at_the_released_corner():
+    for name in measure.COMBINATIONAL:
+        for stage in ("nominal", "mc"):
+            price = budget.cost(CORNER, stage, name)
+            assert price.start > 0 and price.step > 0
 
 
 def other_index() -> dict:

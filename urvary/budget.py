@@ -47,6 +47,16 @@ COSTS = {
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__dfrtp_4"): Cost(0.703,     3.7606e-04),
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__dlxtp_1"): Cost(0.241,     2.0174e-04),
     ("tt_025C_1v80", "path",    "pipeline"):                 Cost(1.024,     7.0832e-04),
+
+    # Measured on 2026-12-22 by urvary calibrate at commit 4bf0610578b6, pinned
+    # to two cores while six other cores ran ngspice for another run. The Monte
+    # Carlo decks already carried the step of each point, unlike the rows above.
+    ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__inv_1"):   Cost(0.340,     6.6599e-05),
+    ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__nand2_1"): Cost(0.256,     7.5793e-05),
+    ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__nor2_1"):  Cost(0.491,     5.5139e-05),
+    ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__inv_1"):   Cost(0.473,     3.7587e-05),
+    ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__nand2_1"): Cost(0.406,     6.4920e-05),
+    ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__nor2_1"):  Cost(0.375,     7.1747e-05),
 }
 
 

@@ -1049,13 +1049,15 @@ def _dry_run(context, corner: str, samples: int | None, cells, workers: int | No
     workers = workers or spice.default_jobs()
     design = Path("designs/pipeline")
     ops = _ops(build, corner)
+    # last nominal run, lead probe and capacitance run included
+    probes = len({vdd, nominal.REFERENCE_VDD})
     previous = {}
     for cell_name in cells:
         try:
             refinement = nominal.load(build, corner, cell_name).get("refinement", [])
         except FileNotFoundError as error:
             _fail(error)
-        previous[cell_name] = sum(entry["simulated"] for entry in refinement) + 1
+        previous[cell_name] = sum(entry["simulated"] for entry in refinement) + probes + 1
     try:
         budget.check_samples(samples)
         for cell_name in cells:
