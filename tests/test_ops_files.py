@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -136,3 +137,90 @@ def test_failed_synthesis_leaves_the_old_netlist(tmp_path):
         sta.synthesise([CASES / "sta" / "empty.lib"], DESIGN, netlist)
     assert netlist.read_text() == "old netlist\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["mapped.v"]
+
+
+# ------------------------------------------------------------ arcs left out
+
+PIPELINE = ROOT / "designs" / "pipeline"
+PENDING  = ROOT / "signoff" / "pending"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+ARC_ROW  = f"left_out:{INVERTER}/{CORNER}/Y/A/combinational/cell_fall"
+NOTICE   = "left out of the written library: "
+# the test gates stand in for the nominal gate files, as in the mapping tests
+GATE_FILES = sorted(path for path in (ROOT / "lib" / "sky130_fd_sc_hd" / CORNER).glob("*.lib")
+                    if "dfrtp_4" in path.name or "dlxtp_1" in path.name) + \
+    sorted((CASES / "mapping").glob("*.lib"))
+
+
+def planted(tmp_path, name, *rows):
+    """A copy of the committed pending list with rows added."""
+    path = tmp_path / name
+    path.write_text(PENDING.read_text()
+                    + "".join(f"{row}   planted for the test\n" for row in rows))
+    return path
+
+
+@pytest.fixture(scope="module")
+def gate_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("gates")
+    (build / "lib_nominal" / CORNER).mkdir(parents=True)
+    for path in GATE_FILES:
+        (build / "lib_nominal" / CORNER / path.name).symlink_to(path)
+    return build
+
+
+def pipeline_ops(gate_build, tmp_path, name, *rows):
+    build = tmp_path / name
+    shutil.copytree(gate_build, build, symlinks=True)
+    status, output = finish(start(build, "--design", str(PIPELINE), "--pending",
+                                  str(planted(tmp_path, f"{name}.pending", *rows))))
+    assert status == 0, output
+    files = {name: (build / name).read_bytes() for name in OUTPUTS if not name.endswith(".log")}
+    notices = [line.replace(str(build), "BUILD") for line in output.splitlines()
+               if line.startswith(NOTICE)]
+    return notices, files
+
+
+def test_left_out_arc_changes_no_file_and_is_named(gate_build, tmp_path):
+    plain, before = pipeline_ops(gate_build, tmp_path, "plain")
+    notices, after = pipeline_ops(gate_build, tmp_path, "planted", ARC_ROW)
+    assert after == before
+
+    points = json.loads(after[f"ops/{CORNER}.json"])["arcs"]
+    users = sorted(point["instance"] for point in points if point["cell"] == INVERTER)
+    assert len(users) > 1
+    assert [line for line in notices if line not in plain] == \
+        [f"{NOTICE}{INVERTER} A to Y, used by {', '.join(users[:-1])} and {users[-1]}; "
+         f"operating points taken from BUILD/lib_nominal/{CORNER}"]
+
+
+def test_rows_that_leave_no_used_arc_out_print_nothing(gate_build, tmp_path):
+    plain, _ = pipeline_ops(gate_build, tmp_path, "plain")
+    notices, _ = pipeline_ops(
+        gate_build, tmp_path, "unused",
+        f"left_out:{INVERTER}/tt_025C_1v20/Y/A/combinational",
+        f"left_out:{INVERTER}/{CORNER}/Y/A/combinational/rise_transition",
+        f"left_out:sky130_fd_sc_hd__dfrtp_4/{CORNER}/D/CLK/setup_rising")
+    assert notices == plain
+
+
+def test_arc_the_design_does_not_use_prints_nothing(build, tmp_path):
+    # the placed pipeline holds flops and latches only
+    status, output = finish(start(build, "--pending", str(planted(tmp_path, "pending",
+                                                                  ARC_ROW))))
+    assert status == 0, output
+    assert NOTICE not in output and "arcs from pipeline" in output
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("garbled_key", r"\S+/garbled_key:6: 'left_out:\S+,fall_transition' is not a pending key"),
+    ("short_arc",   r"\S+/short_arc: row left_out:\S+/Y/B does not name cell/corner/pin/.*"),
+    ("absent",      r"pending list \S+/absent missing"),
+])
+def test_unreadable_pending_list_stops_ops(build, case, reason):
+    before = snapshot(build)
+    status, output = finish(start(build, "--pending", str(CASES / "pending" / case)))
+    assert status != 0 and "Traceback" not in output
+    assert re.fullmatch(f"Error: {reason}", output.strip().splitlines()[-1]), output
+    assert snapshot(build) == before
+    assert leftovers(build) == []

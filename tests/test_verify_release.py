@@ -6,8 +6,9 @@ import re
 from pathlib import Path
 
 import pytest
+from click.testing import CliRunner
 
-from urvary import coarse, verify
+from urvary import cli, coarse, verify
 
 CORNER   = "tt_025C_1v80"
 RELEASE  = Path("lib/sky130_fd_sc_hd") / CORNER
@@ -152,3 +153,43 @@ def test_shift_off_the_grid_within_its_bound(cell):
     between = [item for item in judge(release(cell, True))
                if item["figure"] == "shift" and item.get("point") == "design"]
     assert between and all(abs(item["error"]) <= item["bound"] for item in between)
+
+
+# -----------------------------------------------------------------------------
+# Planted leave-out
+# -----------------------------------------------------------------------------
+
+GATE = "sky130_fd_sc_hd__nand2_1"
+
+
+def verify_gate(tmp_path, rows):
+    """urvary verify on a copy of nand2_1 with its A to Y arc left out."""
+    text = release(GATE)
+    start, end = timing(text, "A")
+    anchor = re.search(r'    urvary_statistics_sha256 : "\w+";\n', text).end()
+    text = (text[:anchor] + '    define (urvary_left_out, library, string);\n'
+            '    urvary_left_out : "Y/A/combinational";\n' + text[anchor:start] + text[end:])
+    written = tmp_path / f"{GATE}.lib"
+    written.write_text(text)
+    listed = tmp_path / "pending"
+    listed.write_text(Path("signoff/pending").read_text()
+                      + "".join(f"{row}   planted for the test\n" for row in rows))
+    return CliRunner().invoke(cli.main, [
+        "--build", str(tmp_path / "build"), "verify", "--lib", str(written), "--rerun",
+        str(RERUN), "--statistics", str(REPORT), "--grid", str(GRID), "--design", str(DESIGN),
+        "--pending", str(listed)])
+
+
+def test_verify_names_a_planted_left_out_gate(tmp_path):
+    result = verify_gate(tmp_path, [f"left_out:{GATE}/{CORNER}/Y/A/combinational/cell_fall"])
+    assert result.exit_code == 0, result.output
+    assert f"left out: {GATE} A to Y (whole arc) (listed in signoff/pending)\n" in result.output
+    assert f"{GATE} B to Y combinational cell_fall: rerun judged" in result.output
+
+
+def test_planted_left_out_gate_without_its_row_fails(tmp_path):
+    result = verify_gate(tmp_path, [])
+    assert result.exit_code == 1
+    assert "Y/A/combinational is left out of the file but not listed in signoff/pending" in \
+        result.output
+    assert "left out: none" in result.output

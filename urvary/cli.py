@@ -247,15 +247,23 @@ def nominal_command(context, corner, cells):
 @click.option("--corner", default="tt_025C_1v80")
 @click.option("--design", default="designs/pipeline", type=click.Path(file_okay=False),
               help="Folder holding synth.ys and RTL, or mapped.v, and DESIGN.sdc.")
+@click.option("--pending", "pending_list", default="signoff/pending", show_default=True,
+              type=click.Path(dir_okay=False),
+              help="Pending list whose left_out: rows name the arcs the written files lack.")
 @click.pass_context
-def ops_command(context, corner, design):
+def ops_command(context, corner, design, pending_list):
     """Operating points of the design from OpenSTA report_dcalc."""
-    from . import extra, sta
+    from . import extra, pending, sta
 
     build = context.obj["build"]
     vdd, temp = _corner(corner)
     design = Path(design)
-    libraries = kit.step_files(build / "lib_nominal" / corner, "*.lib", "nominal")
+    nominal_folder = build / "lib_nominal" / corner
+    libraries = kit.step_files(nominal_folder, "*.lib", "nominal")
+    try:
+        left_out = pending.read_left_out(Path(pending_list), corner)
+    except pending.PendingError as error:
+        _fail(error)
     known, ties = dict(sta.ARCS), {}
     try:
         if sta.design_form(design) == "mapped":
@@ -270,6 +278,18 @@ def ops_command(context, corner, design):
         _fail(error)
     held = f", {len(ops['held'])} held by ties" if ops.get("held") else ""
     click.echo(f"{len(ops['arcs'])} arcs from {design.name}{held}")
+
+    # arcs the written files leave out, which the nominal files still hold
+    for arc in left_out:
+        users = sorted({point["instance"] for point in ops["arcs"]
+                        if (point["cell"], point["from"], point["to"]) ==
+                        (arc.cell, arc.related_pin, arc.pin)})
+        if users:
+            names = users[0] if len(users) == 1 else \
+                f"{', '.join(users[:-1])} and {users[-1]}"
+            click.echo(f"left out of the written library: {arc.cell} {arc.related_pin} to "
+                       f"{arc.pin}, used by {names}; operating points taken from "
+                       f"{nominal_folder}")
 
 
 def _extra_cells(build: Path, corner: str, vdd: float, temp: float, design: Path) -> tuple:

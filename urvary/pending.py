@@ -4,6 +4,7 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 PATH = Path("signoff/pending")
 KEY  = re.compile(r"[A-Za-z0-9_.*:/-]+")
@@ -38,3 +39,40 @@ def read_rows(path: Path = PATH) -> dict[str, str]:
 def left_out(rows: dict[str, str]) -> dict[str, str]:
     """The rows that name an arc, or one table of it, left out of the written library."""
     return {key: reason for key, reason in rows.items() if key.startswith("left_out:")}
+
+
+class Arc(NamedTuple):
+    cell: str
+    corner: str
+    pin: str
+    related_pin: str
+    timing_type: str
+
+
+def left_out_arcs(rows: dict[str, str], corner: str | None = None) -> list[Arc]:
+    """Arcs that the written library leaves out whole, of one corner or of every corner.
+
+    A row for the arc or for one of its delay or constraint tables leaves the
+    arc out, while a transition table alone leaves the arc in its file.
+    """
+    arcs = set()
+    for key in left_out(rows):
+        parts = key.removeprefix("left_out:").split("/")
+        if len(parts) not in (5, 6) or not all(parts):
+            raise PendingError(f"row {key} does not name cell/corner/pin/related pin/timing "
+                               f"type, with or without a table")
+        if len(parts) == 6 and parts[5].endswith("_transition"):
+            continue
+        arc = Arc(*parts[:5])
+        if corner is None or arc.corner == corner:
+            arcs.add(arc)
+    return sorted(arcs)
+
+
+def read_left_out(path: Path = PATH, corner: str | None = None) -> list[Arc]:
+    """The arcs left out whole by the rows of a pending list."""
+    rows = read_rows(path)
+    try:
+        return left_out_arcs(rows, corner)
+    except PendingError as error:
+        raise PendingError(f"{path}: {error}") from None
