@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from click.testing import CliRunner
 
-from urvary import cli, kit, liberty, measure, paths, sta
+from urvary import cli, kit, liberty, measure, paths, pending, sta
 
 CASES = Path(__file__).parent / "cases" / "paths"
 HEADER = json.loads((Path(__file__).parent / "cases" / "liberty" / "header.json").read_text())
@@ -507,6 +507,71 @@ def test_missing_sta_fails(tmp_path):
     with pytest.raises(paths.PathError, match="not max or min"):
         paths.run_sta(LIBRARIES, CASES / "exported.sp", CASES / "exported.sp", "pipeline",
                       paths.PATHS[0], "normal", 3, "late")
+
+
+# ------------------------------------------------------------ arcs left out
+
+NOR_ARC     = "left_out:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/Y/B/combinational"
+THROUGH_NOR = ("-from", "count0/CLK", "-through", "_46_/B", "-fall_to", "count3/D",
+               "-unconstrained")
+NO_PATH     = "sta report line 11: the path arguments must select exactly one path"
+
+
+def pending_list(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{row}   planted for the test\n" for row in rows))
+    return path
+
+
+def no_path(path_args, listed, netlist=CASES / "left_out.v"):
+    text = (CASES / "report_left_out.txt").read_text()
+    with pytest.raises(paths.PathError) as error:
+        paths.parse_report(text, lambda: paths.left_out_note(path_args, netlist, listed))
+    return str(error.value)
+
+
+@pytest.mark.parametrize("rows, path_args, named", [
+    ((NOR_ARC,), THROUGH_NOR, "sky130_fd_sc_hd__nor2_1 B to Y at tt_025C_1v80 on _46_"),
+    ((f"{NOR_ARC}/cell_fall",), THROUGH_NOR,
+     "sky130_fd_sc_hd__nor2_1 B to Y at tt_025C_1v80 on _46_"),
+    ((f"{NOR_ARC}/fall_transition",), THROUGH_NOR, None),
+    (("left_out:sky130_fd_sc_hd__inv_1/tt_025C_1v80/Y/A/combinational",), THROUGH_NOR, None),
+    (("left_out:sky130_fd_sc_hd__inv_1/tt_025C_1v80/Y/A/combinational",),
+     ("-through", "_45_/Y", "-to", "_46_/A"),
+     "sky130_fd_sc_hd__inv_1 A to Y at tt_025C_1v80 on _45_"),
+    ((NOR_ARC, "left_out:sky130_fd_sc_hd__inv_1/tt_025C_1v80/Y/A/combinational"),
+     ("-through", "_45_/Y", "-through", "_46_/Y"),
+     "sky130_fd_sc_hd__inv_1 A to Y at tt_025C_1v80 on _45_, "
+     "sky130_fd_sc_hd__nor2_1 B to Y at tt_025C_1v80 on _46_"),
+], ids=["arc", "delay-table", "transition-only", "other-cell", "inverter", "both"])
+def test_no_path_names_the_left_out_arcs_of_its_cells(tmp_path, rows, path_args, named):
+    listed = pending_list(tmp_path, *rows)
+    expected = NO_PATH + (f" (left out of the written files by {listed}: {named})"
+                          if named else "")
+    assert no_path(path_args, listed) == f"{expected}: 'urvary paths 0'"
+
+
+def test_no_path_without_a_note_keeps_its_line():
+    text = (CASES / "report_left_out.txt").read_text()
+    with pytest.raises(paths.PathError) as error:
+        paths.parse_report(text)
+    assert str(error.value) == f"{NO_PATH}: 'urvary paths 0'"
+
+
+@pytest.mark.parametrize("listed, netlist, reason", [
+    (Path(__file__).parent / "cases" / "pending" / "garbled_key", CASES / "left_out.v",
+     "garbled_key:6: 'left_out:.*' is not a pending key"),
+    (Path(__file__).parent / "cases" / "pending" / "short_arc", CASES / "left_out.v",
+     "short_arc: row left_out:.*/Y/B does not name cell/corner/pin/related pin/timing type"),
+    (Path(__file__).parent / "cases" / "pending" / "absent", CASES / "left_out.v",
+     "pending list .*absent missing"),
+    (None, CASES / "absent.v", "No such file"),
+], ids=["garbled-list", "short-row", "missing-list", "missing-netlist"])
+def test_no_path_with_unreadable_inputs_still_fails(tmp_path, listed, netlist, reason):
+    listed = listed or pending_list(tmp_path, NOR_ARC)
+    message = no_path(THROUGH_NOR, listed, netlist)
+    assert re.fullmatch(rf"{NO_PATH} \(the left-out arcs of its cells cannot be named: "
+                        rf".*{reason}.*\): 'urvary paths 0'", message), message
 
 
 # -----------------------------------------------------------------------------
@@ -1055,3 +1120,39 @@ def test_path_through_the_latch_exports(exported_path, tmp_path):
         if "crashed" not in str(error):
             pytest.fail(f"failed for another reason: {error}")
         raise
+
+
+@pytest.fixture(scope="module")
+def mapped_pipeline(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mapped")
+    return sta.synthesise(MAPPING, Path("designs/pipeline"), folder / "mapped.v")
+
+
+def test_path_through_a_planted_left_out_arc_names_it(mapped_pipeline, tmp_path, monkeypatch):
+    # inv_1 A to Y is cut from copies of both forms and listed in a planted pending list
+    inverter = "sky130_fd_sc_hd__inv_1"
+    forms = {}
+    for mode, files in FORMS.items():
+        forms[mode] = []
+        for path in files:
+            text = path.read_text()
+            if path.stem == inverter:
+                start = text.rindex("timing ()", 0, text.index('related_pin : "A";'))
+                depth, end = 0, start
+                for end in range(text.index("{", start), len(text)):
+                    depth += {"{": 1, "}": -1}.get(text[end], 0)
+                    if depth == 0:
+                        break
+                text = text[:start] + text[end + 1:]
+                assert "timing ()" not in text
+            forms[mode].append(liberty.write_file(tmp_path / mode / path.name, text))
+    listed = pending_list(tmp_path, f"left_out:{inverter}/{CORNER}/Y/A/combinational")
+    monkeypatch.setattr(pending, "PATH", listed)
+    cells = sta.check_mapping(mapped_pipeline.read_text())
+    assert cells["_24_"] == inverter
+
+    with pytest.raises(paths.PathError) as error:
+        paths.sta_figures(forms, mapped_pipeline, Path("designs/pipeline/pipeline.sdc"),
+                          "pipeline", tmp_path / "run", paths.PATHS[2])
+    assert str(error.value) == (f"{NO_PATH} (left out of the written files by {listed}: "
+                                f"{inverter} A to Y at {CORNER} on _24_): 'urvary paths 0'")

@@ -248,8 +248,12 @@ def _fail(number, line, reason):
     raise PathError(f"sta report line {number}: {reason}: {line!r}")
 
 
-def parse_report(text: str) -> StaPath:
-    """The one reported path; any line out of place stops the run."""
+def parse_report(text: str, left_out=None) -> StaPath:
+    """The one reported path; any line out of place stops the run.
+
+    left_out, when given, is called where sta selects no path or several, and
+    its text goes on the error line.
+    """
     path = None
     paths = None
     state = "head"      # head, report, arrival, required, tail, done
@@ -288,7 +292,8 @@ def parse_report(text: str) -> StaPath:
         if kind == "paths":
             paths = int(match.group(1))
             if paths != 1:
-                _fail(number, line, "the path arguments must select exactly one path")
+                _fail(number, line, "the path arguments must select exactly one path"
+                      + (left_out() if left_out else ""))
             continue
         if kind == "begin":
             if paths != 1 or state != "head":
@@ -383,6 +388,25 @@ def parse_report(text: str) -> StaPath:
     return path
 
 
+def left_out_note(path_args, netlist, listed=None) -> str:
+    """The pending left-out arcs of the instances that the path arguments name."""
+    from . import pending, sta
+
+    listed = pending.PATH if listed is None else Path(listed)
+    instances = {arg.split("/")[0] for arg in path_args if "/" in arg}
+    try:
+        cells = sta.check_mapping(Path(netlist).read_text())
+        arcs = pending.read_left_out(listed)
+    except (OSError, sta.StaError, pending.PendingError) as error:
+        return f" (the left-out arcs of its cells cannot be named: {error})"
+    found = [f"{arc.cell} {arc.related_pin} to {arc.pin} at {arc.corner} on {instance}"
+             for instance in sorted(instances) for arc in arcs
+             if cells.get(instance) == arc.cell]
+    if not found:
+        return ""
+    return f" (left out of the written files by {listed}: {', '.join(found)})"
+
+
 def sta_figures(forms: dict, netlist, sdc, top, folder: Path, path_args, subckt=None,
                 model=None, sta="sta") -> dict:
     """Nominal, early and late arrival of one path in both POCV modes.
@@ -408,7 +432,7 @@ def sta_figures(forms: dict, netlist, sdc, top, folder: Path, path_args, subckt=
                                delay, prefix, subckt, model, sta)
                 name = f"{mode}_{'nominal' if run_mode == 'scalar' else 'pocv'}_{delay}"
                 (folder / f"sta_{name}.rpt").write_text(text)
-                run = parse_report(text)
+                run = parse_report(text, lambda: left_out_note(path_args, netlist))
                 if (run.mode, run.quantile, run.delay_type) != (run_mode, QUANTILE, delay):
                     raise PathError(f"sta ran in mode {run.mode} quantile {run.quantile:g} for "
                                     f"the {run.delay_type} path, not {run_mode} "
