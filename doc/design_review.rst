@@ -958,9 +958,13 @@ the plan's review in brackets.
      - ``tests/test_mapping.py`` (``test_gate_with_an_arc_left_out_stops_abc``)
        shows the failure. The release of 2026-12-21 leaves nor2_1 B to Y out
        of the written files, and the pipeline still maps from the nominal
-       library. A timed path through that arc would find no arc in the
-       written files. Not built: the planted miss with the checks
-       naming the cell (``plan:verify:gate_left_out``).
+       library. A timed path through that arc finds no path in the
+       written files, and ``urvary path`` names the left-out arc of the
+       instances in its arguments. Planted leave-outs of an inv_1 and a
+       nand2_1 arc leave the netlist and operating points unchanged and are
+       named by ``urvary ops``, ``urvary path`` and ``urvary verify``
+       (``tests/test_ops_files.py``, ``tests/test_paths.py``,
+       ``tests/test_verify_release.py``).
    * - 73 (21)
      - Over N stages sta adds stage sigmas in quadrature while the samples'
        mean shifts add linearly, so its sigma part falls 7 % short at N = 3

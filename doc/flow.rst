@@ -213,8 +213,18 @@ file's cells, and a difference in units or a cell given twice stops the run.
 abc runs the ``map`` script, because its default script ended with a
 segmentation fault on a library without a buffer. The flops and latches are
 then named after their registers, and their output nets carry the suffix
-``_q``. Mapping, operating points and timed paths read the complete nominal
-library of the corner (``build/lib_nominal/``), never the written one.
+``_q``. Mapping and operating points read the complete nominal library of the
+corner (``build/lib_nominal/``), never the written one, and the timed paths run
+on the netlist mapped from it.
+
+An arc that a ``left_out:`` row of ``signoff/pending`` leaves out of the
+written files therefore changes neither the mapped netlist nor the operating
+points. ``urvary ops`` prints one line for each such arc of the corner that the
+design uses, with the cell, the arc and its instances, and exits as before. A
+row that names a transition table alone leaves the arc in its file and is not
+printed. The timed paths are timed on the written files, where a path through a
+left-out arc is not found, and ``urvary path`` then names the left-out arcs of
+the instances in the path's arguments.
 
 Mapped at tt_025C_1v80, the design holds 8 dfrtp_4, 5 dlxtp_1, 9 inv_1,
 16 nand2_1 and 2 nor2_1. The sequential instances and their clocks are listed
