@@ -953,8 +953,9 @@ the plan's review in brackets.
        ``dfflibmap`` abort ("D latches are not supported") and lets ``abc``
        map around a gate.
      - high
-     - Mapping, operating points and paths read the complete nominal library
-       in ``build/lib_nominal/``, which no leave-out touches.
+     - Mapping and operating points read the complete nominal library in
+       ``build/lib_nominal/``, which no leave-out touches. Timed paths run on
+       that netlist and are timed on the written files.
      - ``tests/test_mapping.py`` (``test_gate_with_an_arc_left_out_stops_abc``)
        shows the failure. The release of 2026-12-21 leaves nor2_1 B to Y out
        of the written files, and the pipeline still maps from the nominal

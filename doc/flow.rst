@@ -575,12 +575,15 @@ delay lies near zero, the written mean (nominal table and shift) was
 At the design point of 0.080 ns and 2.5 fF the written shift was +0.120 ps
 against -0.551 ps in the design run, 0.671 ps against a bound of 0.669 ps. The
 chance printed for the first miss is 52.9 %, and the means of inv_1 near
-1.5 ns and light load, which passed, carry up to 54.9 %. A gate that a correct figure misses that often judges
-nothing, so the mean near zero delay is listed as a weakness of the method
-(``plan:miss:mean_near_zero``) beside the left-out arc. dlxtp_1 D to Q, whose ``cell_fall``
-missed in the two former releases, and the four transition tables that were
-left out then pass every figure. No ``left_out:`` row stands in
-``signoff/pending``.
+1.5 ns and light load, which passed, carry up to 54.9 %. These chances come
+from the sampling of both means, because at 1.5 ns input slew the std dev (37
+to 41 ps) is as large as the delay, so 400 and 200 dies spread the difference
+by about 3.5 ps against the 2 ps floor. A gate that a correct figure misses
+that often judges nothing, so the mean gate at slow input slews is listed as a
+weakness of the method (``plan:miss:mean_near_zero``) beside the left-out arc.
+dlxtp_1 D to Q, whose ``cell_fall`` missed in the two former releases, and
+the four transition tables that were left out then pass every figure. The
+only ``left_out:`` row in ``signoff/pending`` is that of nor2_1 B to Y.
 
 Both stage0 timed paths were run with 1,000 samples (seeds 9000 to 9999) on
 the released files and the RTL pipeline, whose path from stage0 to latch0 holds
