@@ -972,10 +972,16 @@ the plan's review in brackets.
        and 15 % at N = 5 for a shift of 0.49 std dev, and a correct library
        fails the path's sigma gate.
      - high
-     - Not built: the path deck that measures each stage and the gate that
-       applies sta's formula to the stages' moments. The gates now carry
-       sigma, but the pipeline's paths through 3 and 6 gates are not judged.
-     - ``plan:miss:path_one_stage``
+     - The path deck measures every stage, and the gate applies sta's stage
+       sum to the moments of each stage's samples: stage sigmas in
+       quadrature in ``normal`` mode, mean shifts, variances and third
+       moments added in ``skew_normal`` mode.
+     - ``tests/test_paths.py`` (``test_counter_paths_export_every_stage``,
+       ``test_counter_stages_add_up_to_the_path`` and the stage-sum tests);
+       the release run of 2026-12-22, 1,000 samples of the count1 path (6
+       stages) and the count0 path (8 stages), all 16 of their gates passed
+       (Timed Path Check, section 9). Paths through a left-out arc or a
+       second sequential arc stay in ``plan:miss:path_one_stage``.
    * - 74 (22)
      - A netlist mapped with the kit library holds types outside urvary's
        list (a2bb2oi_1, conb_1), so a user's mapped design is refused at

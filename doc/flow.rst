@@ -585,23 +585,25 @@ dlxtp_1 D to Q, whose ``cell_fall`` missed in the two former releases, and
 the four transition tables that were left out then pass every figure. The
 only ``left_out:`` row in ``signoff/pending`` is that of nor2_1 B to Y.
 
-Both stage0 timed paths were run with 1,000 samples (seeds 9000 to 9999) on
-the released files and the RTL pipeline, whose path from stage0 to latch0 holds
-no gate, so its figures equal those of the hand-placed design before it. The
-two counter paths through gates were added to the check afterwards and have no
-committed samples yet, so the committed check fails as stale until a release
-run of all four paths (Timed Path Check, section 9). All 16 gates passed, with 0.04 misses expected by sampling.
-The figures in ``normal`` mode are listed below; the Timed Path Check note
-gives both modes.
+The four timed paths were run with 1,000 samples (seeds 9000 to 9999) on the
+released files and the RTL pipeline, in the release run of 2026-12-22 (Timed
+Path Check, section 9). The two stage0 paths hold one stage, the count1 path 6
+and the count0 path 8. All 32 gates passed, with 0.08 misses expected by
+sampling. The figures in ``normal`` mode are listed below. The Timed Path Check
+gives both modes and the stages.
 
 =========== ======= ============ ============ ============== ============== ==============
 Path        Side    OpenSTA      Formula      Arrival error  Sigma part     Sigma part
                     arrival (ns) arrival (ns)                OpenSTA (ps)   formula (ps)
 =========== ======= ============ ============ ============== ============== ==============
-Q fall      late    0.5713       0.5707       +0.10 %        +41.97         +42.48
-Q fall      early   0.4871       0.4852       +0.39 %        -42.20         -43.01
-Q rise      late    0.4890       0.4913       -0.47 %        +53.06         +56.48
-Q rise      early   0.3872       0.3812       +1.56 %        -48.82         -53.66
+Q fall      late    0.5713       0.5707       +0.10 %        +41.97         +42.45
+Q fall      early   0.4871       0.4852       +0.39 %        -42.20         -43.04
+Q rise      late    0.4890       0.4911       -0.42 %        +53.06         +56.50
+Q rise      early   0.3872       0.3810       +1.62 %        -48.82         -53.62
+count1      late    0.9749       0.9736       +0.13 %        +43.49         +47.92
+count1      early   0.8776       0.8795       -0.21 %        -43.42         -46.19
+count0      late    1.0254       1.0071       +1.82 %        +55.35         +61.20
+count0      early   0.8963       0.8881       +0.93 %        -51.02         -57.89
 =========== ======= ============ ============ ============== ============== ==============
 
 9. Verification
@@ -930,8 +932,9 @@ writes the sample with ``urvary liberty --arcs CLK sky130_fd_sc_hd__dfrtp_4``,
 which gives the cell's other arcs their nominal tables only. The sample counts
 about 1.0 core-hours, about 30 minutes on two cores. dlxtp_1 GATE to Q would
 add about 0.8 core-hours and is left out of the sample (``plan:ci:sample_gate``
-in ``signoff/pending``). CI also runs both timed paths afresh with 100 samples
-(seeds 9000 to 9099).
+in ``signoff/pending``). CI also runs the four timed paths afresh with 20
+samples (seeds 9000 to 9019), because 100 samples of the counter paths would
+take about half an hour of its two cores.
 
 Because a fresh draw is fixed by its seeds, both fresh results only prove
 that the flow reproduces the committed copies that ``make ci-sample`` writes in

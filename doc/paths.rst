@@ -42,10 +42,10 @@ and ``_29_``. The count0 path has the same two clock stages, ``count0`` CLK to
 Q rise and the five gates ``_25_`` (nand2_1 B), ``_26_``, ``_33_``, ``_34_``
 and ``_35_``. The gate names are those that Yosys gives, so a change of the
 mapping can move them, and sta then stops on the unknown pin. The count0 path
-ends at ``count2/D`` and not at ``count3/D``, because every path to
-``count3/D`` runs through nor2_1 B to Y (``_31_`` or ``_46_``), which the
-written files leave out (``signoff/pending``), so sta finds no such path in
-them. The two paths from
+ends at ``count2/D`` and not at ``count3/D``, because every path from
+``count0`` to ``count3/D`` runs through nor2_1 B to Y (``_31_`` or ``_46_``),
+which the written files leave out (``signoff/pending``), so sta finds no such
+path in them. The two paths from
 ``stage0`` are detailed below.
 
 ======================= ============================================= =====================
@@ -319,94 +319,125 @@ must be made again.
 9. Results
 ==========
 
-The committed result ``reports/path/tt_025C_1v80.json`` holds the two
-``stage0`` paths only, so the committed check now fails with one stale line
-for the counter paths until a release run of all four paths replaces it. Its
-16 gate lines are the same as before the counter paths were added. It comes
-from the release run of 2026-12-21: 1,000 samples of both ``stage0`` paths (seeds 9000 to 9999) on the
-released 400-sample library, made with the first command of section 10. It
-retried no run. The samples are summarised below.
+The committed result ``reports/path/tt_025C_1v80.json`` comes from the release
+run of 2026-12-22 at commit 4bf0610: 1,000 samples of each of the four paths
+(seeds 9000 to 9999) on the released 400-sample library, made with the first
+command of section 10 on six workers in 3,160 s. It retried no run. The samples
+are summarised below.
 
-================================= ============== ==============
-Figure                            Q fall         Q rise
-================================= ============== ==============
-OpenSTA nominal (ns)              0.529332       0.435972
-ngspice nominal (ns)              0.528255       0.434862
-sample mean (ns)                  0.527987       0.436274
-sample std dev (ps)               14.248         18.356
-sample skewness                   +0.067         +0.232
-================================= ============== ==============
+================================= ========== ========== ========== ==========
+Figure                            Q fall     Q rise     count1     count0 to
+                                                                   count2
+================================= ========== ========== ========== ==========
+stages                            1          1          6          8
+end edge                          fall       rise       rise       fall
+OpenSTA nominal, max (ns)         0.5293     0.4360     0.9314     0.9701
+ngspice nominal (ns)              0.5283     0.4346     0.9257     0.9460
+sample mean (ns)                  0.5280     0.4360     0.9270     0.9478
+sample std dev (ps)               14.25      18.35      16.31      19.99
+sample skewness                   +0.067     +0.232     +0.155     +0.261
+================================= ========== ========== ========== ==========
 
-The gates are listed below, sigma parts in ps. All 16 passed, and 0.04 misses
+The gates are listed below, sigma parts in ps. All 32 passed, and 0.08 misses
 were to be expected by sampling alone.
 
-======= =============== ===== ======== ======== ======== ======= ===========
-Path    Mode            Side  Arrival  OpenSTA  Formula  Error   Miss rate
-                              error    sigma    sigma    (bound)
-                                       part     part
-======= =============== ===== ======== ======== ======== ======= ===========
-Q fall  ``normal``      late  +0.34 %  +43.33   +42.48   +0.86   0.00 %
-                                                         (8.50)
-Q fall  ``normal``      early +0.98 %  -39.32   -43.01   +3.69   0.00 %
-                                                         (8.60)
-Q fall  ``skew_normal`` late  +0.19 %  +43.73   +43.74   -0.01   1.11 %
-                                                         (8.75)
-Q fall  ``skew_normal`` early +1.16 %  -39.72   -44.28   +4.56   0.95 %
-                                                         (8.86)
-Q rise  ``normal``      late  -0.22 %  +54.27   +56.48   -2.21   0.00 %
-                                                         (11.30)
-Q rise  ``normal``      early +2.30 %  -46.00   -53.66   +7.66   0.00 %
-                                                         (10.73)
-Q rise  ``skew_normal`` late  +0.25 %  +62.32   +62.16   +0.16   0.64 %
-                                                         (12.43)
-Q rise  ``skew_normal`` early +1.71 %  -54.04   -59.34   +5.30   0.79 %
-                                                         (11.87)
-======= =============== ===== ======== ======== ======== ======= ===========
+========= =============== ===== ======== ======== ======== ======= ===========
+Path      Mode            Side  Arrival  OpenSTA  Formula  Error   Miss rate
+                                error    sigma    sigma    (bound)
+                                         part     part
+========= =============== ===== ======== ======== ======== ======= ===========
+Q fall    ``normal``      late  +0.10 %  +41.97   +42.45   -0.49   0.00 %
+                                                           (8.49)
+Q fall    ``normal``      early +0.39 %  -42.20   -43.04   +0.84   0.00 %
+                                                           (8.61)
+Q fall    ``skew_normal`` late  -0.01 %  +42.58   +43.73   -1.15   1.12 %
+                                                           (8.75)
+Q fall    ``skew_normal`` early +0.53 %  -42.82   -44.31   +1.50   0.95 %
+                                                           (8.86)
+Q rise    ``normal``      late  -0.42 %  +53.06   +56.50   -3.44   0.00 %
+                                                           (11.30)
+Q rise    ``normal``      early +1.62 %  -48.82   -53.62   +4.80   0.00 %
+                                                           (10.72)
+Q rise    ``skew_normal`` late  +0.06 %  +61.11   +62.19   -1.08   0.63 %
+                                                           (12.44)
+Q rise    ``skew_normal`` early +1.02 %  -56.87   -59.31   +2.44   0.79 %
+                                                           (11.86)
+count1    ``normal``      late  +0.13 %  +43.49   +47.92   -4.42   0.00 %
+                                                           (9.58)
+count1    ``normal``      early -0.21 %  -43.42   -46.19   +2.77   0.00 %
+                                                           (9.24)
+count1    ``skew_normal`` late  -0.06 %  +44.87   +51.11   -6.24   0.62 %
+                                                           (10.22)
+count1    ``skew_normal`` early -0.07 %  -44.41   -48.47   +4.06   0.69 %
+                                                           (9.69)
+count0    ``normal``      late  +1.82 %  +55.35   +61.20   -5.85   0.00 %
+                                                           (12.24)
+count0    ``normal``      early +0.93 %  -51.02   -57.89   +6.87   0.00 %
+                                                           (11.58)
+count0    ``skew_normal`` late  +1.89 %  +63.15   +68.09   -4.94   1.40 %
+                                                           (13.62)
+count0    ``skew_normal`` early +0.88 %  -57.92   -64.31   +6.39   1.41 %
+                                                           (12.86)
+========= =============== ===== ======== ======== ======== ======= ===========
 
 The miss rate is that of the sigma part; every arrival's rounds to 0.00 %.
-The Q rise early sigma part in ``normal`` mode is the closest to its bound, at
-0.71 of it, while its printed miss rate rounds to 0.00 %. The rate counts the
-sampling of the library's std dev and of the path samples only. The written
-mean shift there also carries the nominal table's own interpolation error
-(``plan:miss:nominal_grid_bias``), which the rate leaves out, so the rate
-understates the chance of a miss at that gate (``plan:miss:path_chance``).
+On the counter paths the formula is the stage sum of section 5. The count0
+``normal`` early sigma part is the closest to its bound, at 0.59 of it, while
+its printed miss rate rounds to 0.00 %. The rate counts the sampling of the
+library's std dev and of the path samples only, not the interpolation error of
+the written tables, so it understates the chance of a miss in ``normal`` mode
+(``plan:miss:path_chance``). On every counter path the stage sum of the
+samples lies above sta's sigma part, by 6 to 14 %. The flop stage carries most
+of it: its sample std dev is 14.46 ps (count1 Q fall) and 18.47 ps (count0 Q
+rise) against a written 13.18 and 16.21 ps at the point sta looks up, while
+each gate stage lies within 0.4 ps of its written std dev.
+
+The stages of the counter paths are listed below, std devs in ps, as the run
+printed them. OpenSTA's figures are those of the LVF form at the stage's slew
+and load.
+
+========= ============== ======== ========== ========= =========== ===========
+Path      Stage          Edge     ngspice    Sample    OpenSTA     OpenSTA
+                                  nominal    std dev   std dev     mean shift
+                                  (ns)                             (ps)
+========= ============== ======== ========== ========= =========== ===========
+count1    ``_41_/Y``     fall     0.0652     4.62      4.80        -0.05
+count1    ``_42_/Y``     rise     0.0942     1.91      1.97        +0.06
+count1    ``count1/Q``   fall     0.5697     14.46     13.18       +0.01
+count1    ``_24_/Y``     rise     0.0897     1.80      1.55        +0.05
+count1    ``_27_/Y``     fall     0.0518     2.73      2.45        +0.12
+count1    ``_29_/Y``     rise     0.0550     1.06      1.00        +0.03
+count0    ``_41_/Y``     fall     0.0652     4.62      4.80        -0.05
+count0    ``_42_/Y``     rise     0.0942     1.91      1.97        +0.06
+count0    ``count0/Q``   rise     0.4561     18.47     16.21       +2.23
+count0    ``_25_/Y``     fall     0.0727     3.15      3.13        +0.18
+count0    ``_26_/Y``     rise     0.0862     1.96      1.55        +0.05
+count0    ``_33_/Y``     fall     0.0620     2.79      2.77        +0.03
+count0    ``_34_/Y``     rise     0.0651     1.39      1.12        +0.03
+count0    ``_35_/Y``     fall     0.0444     2.06      2.16        +0.01
+========= ============== ======== ========== ========= =========== ===========
 
 The finding is given below, as OpenSTA's arrival less the fitted quantile.
 
-======= =============== ======================= =======================
-Path    Mode            Early against 0.135 %   Late against 99.865 %
-======= =============== ======================= =======================
-Q fall  ``normal``      +3.73 ps (+0.77 %)      +0.59 ps (+0.10 %)
-Q fall  ``skew_normal`` +3.33 ps (+0.68 %)      +1.00 ps (+0.17 %)
-Q rise  ``normal``      +3.90 ps (+1.01 %)      -7.27 ps (-1.46 %)
-Q rise  ``skew_normal`` -4.15 ps (-1.07 %)      +0.77 ps (+0.15 %)
-======= =============== ======================= =======================
+========= =============== ======================= =======================
+Path      Mode            Early against 0.135 %   Late against 99.865 %
+========= =============== ======================= =======================
+Q fall    ``normal``      +0.85 ps (+0.18 %)      -0.77 ps (-0.13 %)
+Q fall    ``skew_normal`` +0.24 ps (+0.05 %)      -0.16 ps (-0.03 %)
+Q rise    ``normal``      +1.29 ps (+0.33 %)      -8.26 ps (-1.66 %)
+Q rise    ``skew_normal`` -6.76 ps (-1.75 %)      -0.21 ps (-0.04 %)
+count1    ``normal``      -3.23 ps (-0.37 %)      -4.69 ps (-0.48 %)
+count1    ``skew_normal`` -4.22 ps (-0.48 %)      -3.32 ps (-0.34 %)
+count0    ``normal``      +3.03 ps (+0.34 %)      +10.84 ps (+1.07 %)
+count0    ``skew_normal`` -3.87 ps (-0.43 %)      +18.64 ps (+1.84 %)
+========= =============== ======================= =======================
 
-A 100-sample run of 2026-12-21 on the library of 2026-12-20 gave the same
-OpenSTA figures, because the path's design point lies on grid values that both
-libraries share.
-
-A development run of 20 samples (seeds 9000 to 9019, ``--no-gate``) on the
-released files, whose gates carry nominal tables only, exported and simulated
-all four paths with no retried run. The counter paths are summarised below.
-Each gate stage had a sample std dev of 1.0 to 3.7 ps, against none in sta,
-and the flop stage 14.8 ps against 12.9 to 13.2 ps.
-
-================================= ============== ==============
-Figure                            count1         count0 to
-                                                 count3
-================================= ============== ==============
-OpenSTA nominal, max (ns)         0.9314         1.1060
-ngspice nominal (ns)              0.8783         1.0597
-sample std dev (ps)               17.44          17.61
-OpenSTA normal late sigma part    +39.54         +38.70
-(ps)
-stage sum, normal late (ps)       +50.66         +52.06
-================================= ============== ==============
-
-Of the 32 gates, 7 missed, against 3.08 misses expected by sampling alone at
-20 samples. Five were sigma parts of the counter paths and two of the
-``stage0`` paths. The arrival gates of all four paths passed.
+The count0 path's late arrival lies 11 and 19 ps above the fitted point,
+mostly because sta's nominal lies 24 ps (2.5 %) above the ngspice nominal run
+on that path. The stage0 paths' sample std devs and skewnesses equal those of
+the result of 2026-12-21 to the printed digits, while OpenSTA's figures differ
+from the ones printed then (Q fall early sigma part -42.20 against -39.32 ps),
+which came from an earlier release of the written files.
 
 10. Use in CI
 =============
@@ -422,8 +453,8 @@ Command                                                    Does
 ``reports/path/tt_025C_1v80.json``                         path, seeds 9000 to 9999
 ``python3 -m urvary.cli path --check-committed``           committed check: OpenSTA only, both
 ``reports/path/tt_025C_1v80.json --no-simulate``           modes, on the committed Liberty
-``python3 -m urvary.cli path --samples 100 --no-gate``     fresh CI copy, 100 samples, seeds 9000
-``--write-sample build/path/tt_025C_1v80.sample.json``     to 9099, compared by ``[[rebuilt]]``
+``python3 -m urvary.cli path --samples 20 --no-gate``      fresh CI copy, 20 samples, seeds 9000
+``--write-sample build/path/tt_025C_1v80.sample.json``     to 9019, compared by ``[[rebuilt]]``
 ========================================================== ======================================
 
 The committed check reads the committed result, recomputes the moments,
@@ -436,12 +467,18 @@ and one for a missing or garbled file. Gate misses are printed even when the
 result is stale.
 
 The committed copy of the fresh CI run is
-``reports/path/tt_025C_1v80.ci_sample.json``, which ``make ci-sample`` writes
-with the same command on the released library.
+``reports/path/tt_025C_1v80.ci_sample.json``, which ``make ci-path`` writes
+with the same command on the released library. The copy holds 20 samples of
+each path, not the 100 of the Monte Carlo sample, because a counter path run
+takes about 7 s of one core here (11 s before the clock was shortened) and 100
+samples of four paths would take about half an hour of CI's two cores. The copy
+proves that the path flow rebuilds its committed numbers, which 20 samples do
+as well as 100, and gates nothing.
 
 ``--no-gate`` prints the fresh run's gate lines but leaves its exit status to
 errors alone, because the accuracy gate of CI is the committed 1,000-sample
-result; 100 samples give 0.44 misses to expect on this library. ``signoff``'s
+result; 20 samples give 3.46 misses to expect on this library, and the run
+that wrote the copy printed 4. ``signoff``'s
 ``[[rebuilt]]`` check compares a file other than Liberty as text with runs of
 white space taken as equal, and gives numbers no leeway: in a trial on
 throw-away files, ``1.0`` against ``1.000000`` and ``1.000000`` against
@@ -459,17 +496,17 @@ margins are given in its comment.
 11. Limits
 ==========
 
-The gates of the counter paths carry no sigma in this release, so sta's sum
-holds the flop stage alone and the sigma parts of those paths fail (section
-9). The export writes the pin loads of each net but not the load that the SDC
-sets on an output port, so ``count1_q`` lacks 15 fF of ``count[1]`` and
-``count0_q`` 5 fF of ``count[0]``. On the counter paths sta's nominal
-therefore lies 6 and 4 % above the ngspice run, and its flop stage is looked
-up at a larger load than the deck drives. The end-to-end gap of sta's
-arrival against the fitted 0.135 % and 99.865 % points of the path samples is
-printed as the finding and never gates. The fresh CI
-copy is repeatable because its seeds are fixed, but with 100 samples a correct
-Liberty is expected to miss about 0.4 gates by sampling alone on this library, which
-is why the copy does not gate. The added end
+The export writes the port node of a net that leaves the design but not the
+load that the SDC sets on it. The deck puts that load back as one capacitor on
+the net's driver (section 3), which moved the ngspice nominal of the count1
+path from 0.8783 to 0.9259 ns and of the count0 path from 0.9264 to 0.9460
+ns, against sta's 0.9314 and 0.9701 ns. On a net with parasitics the load
+would sit at the driver, not at the port. No judged path runs through nor2_1
+B to Y, which the written files leave out.
+The end-to-end gap of sta's arrival against the fitted 0.135 % and 99.865 %
+points of the path samples is printed as the finding and never gates. The
+fresh CI copy is repeatable because its seeds are fixed, but with 20 samples a
+correct Liberty is expected to miss about 3.5 gates by sampling alone on this
+library, which is why the copy does not gate. The added end
 latch holds GATE low, as noted in section 3. The check covers tt_025C_1v80
 only.

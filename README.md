@@ -89,9 +89,9 @@ the design run, 200 dies under seeds of their own at the design's operating
 points (`reports/design/CORNER.csv`). `urvary verify` judges each written
 figure against those runs and names, per table, the entries that the rerun
 judged and those that the pilot alone judged (`reports/verify/`). The release
-ends with both timed paths at 1,000 samples (`reports/path/CORNER.json`) and
-the 100-sample copies of the CI sample in `lib/ci_sample/CORNER/` and
-`reports/path/CORNER.ci_sample.json`. The verification also holds every
+ends with the four timed paths at 1,000 samples (`reports/path/CORNER.json`),
+the 100-sample copy of the CI sample in `lib/ci_sample/CORNER/` and the
+20-sample copy of the CI path run in `reports/path/CORNER.ci_sample.json`. The verification also holds every
 written figure to the Monte Carlo report that the file names by its digest,
 and every arc and table of the cell to the file or a `left_out:` row of
 `signoff/pending`. `urvary release` refuses a work tree with uncommitted
@@ -135,8 +135,8 @@ The repository is laid out as follows.
 CI runs `.ci/run` on two cores: it installs everything, runs `make test`,
 characterises dfrtp_4 CLK to Q at tt_025C_1v80 afresh with 100 samples on the
 committed coarse grid, writes the gates' files afresh from fresh nominal
-tables and the committed statistics, and runs both timed paths afresh with 100
-samples.
+tables and the committed statistics, and runs the four timed paths afresh
+with 20 samples.
 dlxtp_1 GATE to Q is not in the sample, because it would add about 0.8
 core-hours to a budget of 60 minutes on two cores (`plan:ci:sample_gate` in
 `signoff/pending`). The sample's Liberty is written by
