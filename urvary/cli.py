@@ -275,8 +275,9 @@ def ops_command(context, corner, design):
 def _extra_cells(build: Path, corner: str, vdd: float, temp: float, design: Path) -> tuple:
     """Liberty of the mapped netlist's cells outside the five, in build/lib_extra/CORNER.
 
-    A gate gets nominal tables from its extracted netlist, a cell without arcs
-    its pins only. Neither is a written library cell.
+    A gate gets nominal tables from its extracted netlist, a cell with inputs
+    only its pin capacitances from the same netlist, and a cell without pins
+    or with constant outputs its pins only. None is a written library cell.
     """
     from . import extra, liberty, sta
 
@@ -290,6 +291,7 @@ def _extra_cells(build: Path, corner: str, vdd: float, temp: float, design: Path
     classes = {name: extra.classify(name) for name in types if name not in measure.CELLS}
     gates = {name: value for name, (kind, value) in classes.items() if kind == "gate"}
     plain = {name: value for name, (kind, value) in classes.items() if kind == "plain"}
+    inputs = {name: value for name, (kind, value) in classes.items() if kind == "input"}
 
     header = kit.load_header(build)
     folder = build / "lib_extra" / corner
@@ -301,25 +303,34 @@ def _extra_cells(build: Path, corner: str, vdd: float, temp: float, design: Path
                                                                      run))
         files.append(liberty.write_file(folder / f"{name}.lib", text))
 
-    if gates:
-        with _step(f"extract {', '.join(kit.short_name(name) for name in gates)}"):
-            _signoff_extract(list(gates), build / "extracted_extra")
-    for name, cell_def in gates.items():
+    if gates or inputs:
+        names = [*gates, *inputs]
+        with _step(f"extract {', '.join(kit.short_name(name) for name in names)}"):
+            _signoff_extract(names, build / "extracted_extra")
+    for name, cell_def in inputs.items():
         measure.EXTRA[name] = cell_def
+        with _step(f"pin capacitance {name} {corner}"):
+            record = run_record(command, {"cell": name, "corner": corner,
+                                          "step": nominal.NOMINAL_STEP})
+            plain[name] = extra.input_record(name, corner, vdd, temp, build, record,
+                                             build / "extracted_extra" / f"{name}.spice")
+        text = liberty.write_cell_library(header, plain[name])
+        files.append(liberty.write_file(folder / f"{name}.lib", text))
+    for name, views in gates.items():
         with _step(f"nominal {name} {corner}, operating points only"):
             record = run_record(command, {"cell": name, "corner": corner,
                                           "step": nominal.NOMINAL_STEP,
                                           "limit_pct": nominal.LIMIT_PCT,
                                           "limit_ns": nominal.LIMIT_NS})
-            result = nominal.characterise(name, corner, vdd, temp, build, record,
-                                          build / "extracted_extra" / f"{name}.spice")
+            result = extra.characterise(views, corner, vdd, temp, build, record,
+                                        build / "extracted_extra" / f"{name}.spice")
         nominal.write(result, build, "nominal_extra")
         text = liberty.write_cell_library(header, result)
         files.append(liberty.write_file(folder / f"{name}.lib", text))
         for entry in result["refinement"]:
-            click.echo(f"urvary: {name} {entry['related_pin']}: {entry['simulated']} points, "
-                       f"{len(entry['added'])} index values added, "
-                       f"{len(entry['unresolved'])} misses left", err=True)
+            click.echo(f"urvary: {name} {entry['related_pin']} to {entry['pin']}: "
+                       f"{entry['simulated']} points, {len(entry['added'])} index values "
+                       f"added, {len(entry['unresolved'])} misses left", err=True)
     return files, gates, plain
 
 

@@ -499,6 +499,14 @@ def cap_deck(cell_name: str, netlist: Path, conditions: Conditions, slew: float,
     for pin in cell_def.inputs:
         levels = {float(state[pin]) for other, state in cell_def.cap_state
                   if other != pin and pin in state}
+
+        # a pin without a slot of its own is held at its one level throughout
+        if pin not in schedule:
+            if len(levels) != 1:
+                raise SpiceError(f"{cell_name}/{pin}: no slot and no single level to hold")
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 {levels.pop() * conditions.vdd:g}")
+            continue
+
         rise, fall = schedule[pin]
         if len(levels) > 1:
             wave = _stepped_wave(cell_def, pin, schedule, ramp, conditions)
@@ -533,7 +541,7 @@ def cap_deck(cell_name: str, netlist: Path, conditions: Conditions, slew: float,
         "SOURCES": "\n".join(sources),
         "PORTS": port_nodes(subckt_ports(netlist, cell_name)),
         "CELL": cell_name,
-        "OUTPUT": cell_def.output.lower(),
+        "LOAD": f"cload {cell_def.output.lower()} 0 1f" if cell_def.output else "* no output",
         "POINTS": f"tran {conditions.step:.3e} {stop:.6e}\n" + "".join(blocks),
     })
     return Deck(text, expect, title), windows
@@ -567,7 +575,7 @@ def read_caps(result: Result, cell_name: str, conditions: Conditions) -> dict:
     if result.failed:
         raise SpiceError(f"{cell_name} capacitance run failed: {', '.join(result.failed)}")
     caps = {}
-    for pin in cell(cell_name).inputs:
+    for pin, _ in cell(cell_name).cap_state:
         # the source delivers charge on a rising edge, so its current is negative then
         rise = -result.values[f"c_{pin.lower()}_r"] / conditions.vdd * 1e12
         fall = result.values[f"c_{pin.lower()}_f"] / conditions.vdd * 1e12

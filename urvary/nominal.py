@@ -221,12 +221,12 @@ def point_simulator(cell_name: str, arc: str, netlist: Path, conditions: measure
 
 
 def _inputs(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
-            netlist: Path | None = None) -> tuple:
+            netlist: Path | None = None, indices: dict | None = None) -> tuple:
     header = kit.load_header(build)
     netlist = kit.step_file(netlist or build / "extracted" / f"{cell_name}.spice", "extract")
     conditions = measure.Conditions.from_header(
         header, corner, vdd, temp, build / "kit" / "models_tt.spice", NOMINAL_STEP)
-    indices = kit.kit_indices(cell_name)
+    indices = indices or kit.kit_indices(cell_name)
     for arc in measure.cell(cell_name).arcs:
         if arc.related_pin not in indices:
             raise kit.KitError(f"no kit index values for {cell_name} {arc.related_pin}")
@@ -257,10 +257,14 @@ def first_round(cell_name: str, corner: str, vdd: float, temp: float,
 
 
 def characterise(cell_name: str, corner: str, vdd: float, temp: float, build: Path,
-                 run: dict, netlist: Path | None = None) -> dict:
-    """Nominal tables and capacitances of one cell at one corner."""
+                 run: dict, netlist: Path | None = None, indices: dict | None = None) -> dict:
+    """Nominal tables and capacitances of one cell at one corner.
+
+    indices, keyed by related pin, replaces the kit's index values, which a
+    cell with two outputs holds per output.
+    """
     header, netlist, conditions, indices = _inputs(cell_name, corner, vdd, temp, build,
-                                                   netlist)
+                                                   netlist, indices)
     cell_def = measure.cell(cell_name)
     lead_record = probe(cell_name, netlist, conditions, build)
     conditions = measure.apply_leads(conditions, {"leads": lead_record})

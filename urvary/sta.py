@@ -687,13 +687,21 @@ def parse_report(text, corner):
     return design, instances, arcs, fanouts
 
 
-def check_loads(fanouts, pin_caps, loads, tolerance=LOAD_TOLERANCE):
-    """Compare each output load with the sum of its fanout pin capacitances."""
+def check_loads(fanouts, pin_caps, loads, tolerance=LOAD_TOLERANCE, instances=None):
+    """Compare each output load with the sum of its fanout pin capacitances.
+
+    OpenSTA adds the driver's own pin capacitance to its load, which only a
+    three-state output carries, so instances (name to cell) brings it in.
+    """
     for (pin, edge), load in sorted(loads.items()):
         if pin not in fanouts:
             raise StaError(f"report has no fanout section for {pin}")
         fanout = fanouts[pin]
         expected = fanout.wire + fanout.ports
+        instance, port = pin.rsplit("/", 1)
+        own = pin_caps.get(((instances or {}).get(instance), port))
+        if own:
+            expected += own[edge]
         for cell, port in fanout.pins:
             if (cell, port) not in pin_caps:
                 raise StaError(f"no capacitance for {cell}/{port} on net {fanout.net}")
@@ -713,9 +721,15 @@ def read_report(text, corner, pin_caps, known=None, ties=None):
     known, ties = known or ARCS, ties or {}
     design, instances, arcs, fanouts = parse_report(text, corner)
 
-    # pins on the nets of tie outputs
+    # pins on the nets of tie outputs, then of outputs whose every arc is held
     tied = {name for pin, fanout in fanouts.items()
             if instances.get(pin.rsplit("/", 1)[0]) in ties for name in fanout.names}
+    while True:
+        carried = {name for pin, fanout in fanouts.items() for name in fanout.names
+                   if name not in tied and _held_output(pin, arcs)}
+        if not carried:
+            break
+        tied |= carried
 
     points = []
     held = []
@@ -728,9 +742,13 @@ def read_report(text, corner, pin_caps, known=None, ties=None):
         for start, end, edges in known[cell]:
             timings = arcs.get((instance, start, end))
             if (instance, start, end) in arcs and timings is None:
-                if f"{instance}/{start}" not in tied:
+                # a tied input that fixes the output holds the other inputs' arcs too
+                driven = [f"{instance}/{other}" in tied for other, to, _ in known[cell]
+                          if to == end and (instance, other, to) in arcs]
+                if not any(driven):
                     raise StaError(f"{instance} {start} -> {end}: held constant, but no tie "
-                                   "output drives it")
+                                   f"output drives {instance}, directly or through gates "
+                                   "whose every arc is held")
                 held.append({"instance": instance, "cell": cell, "from": start, "to": end})
                 continue
             if not timings:
@@ -769,8 +787,16 @@ def read_report(text, corner, pin_caps, known=None, ties=None):
                 "output_load": dict(sorted(output.items())),
             })
 
-    check_loads(fanouts, pin_caps, loads)
+    check_loads(fanouts, pin_caps, loads, instances=instances)
     return design, points, held
+
+
+def _held_output(pin, arcs):
+    """True where the report holds every arc into an output pin."""
+    instance, output = pin.rsplit("/", 1)
+    into = [timings for (name, _, end), timings in arcs.items()
+            if name == instance and end == output]
+    return bool(into) and all(timings is None for timings in into)
 
 
 # -------------------------------------------------------------- entry point

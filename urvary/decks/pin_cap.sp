@@ -19,7 +19,7 @@ vgnd vgnd 0 0
 
 * ---------------------------------------------------------------- device ---
 xdut @PORTS@ @CELL@
-cload @OUTPUT@ 0 1f
+@LOAD@
 
 .control
 @POINTS@

@@ -27,6 +27,16 @@ proc user_cap {value} {
   return [sta::capacitance_sta_ui $value]
 }
 
+# A pin that sta's logic simulation holds at 0 or 1 never switches and has no
+# slew. This covers a tie output carried through gates as well as a direct tie.
+proc held {name} {
+  set pin [sta::find_pin $name]
+  if {$pin eq "NULL"} {
+    return 0
+  }
+  return [expr {[sta::pin_sim_logic_value $pin] in {0 1}}]
+}
+
 proc report_fanout {scene net} {
   puts "urvary wire [user_cap [$net wire_capacitance $scene min]]\
     [user_cap [$net wire_capacitance $scene max]]"
@@ -71,25 +81,6 @@ proc run {} {
     set cells([get_full_name $instance]) [get_name [$instance cell]]
   }
 
-  # Pins that a tie output drives never switch and have no slew, so their
-  # arcs are listed as constant and not reported.
-  foreach name [array names cells] {
-    if {![info exists ties($cells($name))]} {
-      continue
-    }
-    foreach to $ties($cells($name)) {
-      set net [[sta::find_pin $name/$to] net]
-      if {$net eq "NULL"} {
-        continue
-      }
-      foreach pin [sta::net_connected_pins_sorted $net] {
-        if {[$pin is_load] && [$pin is_leaf]} {
-          set constant([get_full_name $pin]) 1
-        }
-      }
-    }
-  }
-
   foreach name [lsort [array names cells]] {
     set cell $cells($name)
     puts "urvary instance $name $cell"
@@ -110,7 +101,7 @@ proc run {} {
 
     set outputs {}
     foreach {from to} $arcs($cell) {
-      if {[info exists constant($name/$from)]} {
+      if {[held $name/$from] || [held $name/$to]} {
         puts "urvary constant $name $from $to"
       } else {
         puts "urvary arc $name $from $to"
