@@ -284,16 +284,18 @@ Every cell type of the netlist outside the five cells of urvary must have a
 ``.subckt`` in the kit's SPICE netlists
 (``libs.ref/sky130_fd_sc_hd/spice/``), or the run stops naming the type. Its
 kind is then taken from the cell's group in the kit's tt_025C_1v80 Liberty,
-of which only pin names, directions, ``function`` strings and the presence of
-``ff``, ``latch``, ``statetable`` or ``three_state`` are read. The kinds are
+of which only pin names, directions, ``function`` and ``three_state`` strings
+and the presence of ``ff``, ``latch`` or ``statetable`` are read. The kinds are
 treated as follows.
 
 ============================== ========================================= =======================================
 Kind                           Example                                   Treatment
 ============================== ========================================= =======================================
-Gate, one output, no storage   a2bb2oi_1, xor2_1                         nominal tables from ngspice
+Gate, no storage               a2bb2oi_1, xor2_1, ha_1, fa_1             nominal tables from ngspice
+Three-state, one output        ebufn_1                                   data arcs, output capacitance
+Input pins and no output       diode_2                                   input pins and their capacitance
 No input pins                  conb_1, decap_3, tapvpwrvgnd_1, fill_1    Liberty with pins only
-Anything else                  dfxtp_1, ebufn_1, fa_1, diode_2           stops the run in one line
+Anything else                  dfxtp_1                                   stops the run in one line
 ============================== ========================================= =======================================
 
 A gate is characterised on the netlist that ``signoff extract`` writes to
@@ -313,19 +315,52 @@ the input being charged. The record goes to ``build/nominal_extra/CORNER/``
 and the Liberty to ``build/lib_extra/CORNER/``, which are read by
 ``urvary ops`` only and are never written to ``build/lib/`` or ``lib/``.
 
+A gate with more than one output (ha_1, fa_1) is characterised one output at
+a time. Each output's arcs are timed at the side levels that its own function
+gives and on the kit index values of its own timing groups, and the outputs
+not being timed are left unloaded. The pin capacitances are those of the
+first output's run (COUT), with the side levels of that output.
+
+A cell with input pins and no output (diode_2) gets a Liberty with its input
+pins, whose rise and fall capacitances come from ``pin_cap.sp`` on the
+extracted netlist as for a gate, with no load capacitor in the deck. OpenSTA
+then counts the diode in the load of its net, and the load check against the
+fanout includes it. The deck gave 0.966 fF for diode_2 at tt_025C_1v80. Worked by
+hand, the wiring capacitors on DIODE in the extracted netlist (0.444 fF) and
+the charge of the pw2nd junction over the 0 to 1.8 V swing (0.427 fF of area
+and 0.095 fF of sidewall) give 0.966 fF as well.
+
+A three-state output (ebufn_1) is timed from its data inputs, with the pins of
+its ``three_state`` expression at the first levels that turn the driver on
+(TE_B low). The enable and disable arcs from those pins are not
+characterised, so a path through TE_B is not timed. The output pin carries
+the ``three_state`` expression and its capacitance with the driver off (A low,
+TE_B high), taken by ``pin_cap.sp`` with Z charged in place of an input. The
+deck gave 2.770 fF for ebufn_1. Small-signal runs at 1 MHz every 50 mV from 0
+to 1.8 V, averaged, gave 2.821 fF, which is 1.8 % more. OpenSTA adds this
+capacitance to the load of the buffer's own net, and the load check does the
+same. Note that the tables already hold the output's own junctions, so at
+that net the load is counted twice, by 2.77 fF for ebufn_1.
+
 A cell without input pins gets a Liberty with its pg_pins (from the ports of
 its kit netlist), its area from the kit LEF and, for a tie, its outputs with
 function ``1`` or ``0``. Tap and fill cells have no group in the kit Liberty
 and only supply ports, so they get pg_pins alone.
 
 The arcs of the gates are read from ``report_dcalc`` like those of the fixed
-list and written to the operating points with their load checks. OpenSTA
-gives a pin driven by a tie output a slew of zero, so ``dcalc.tcl`` reports
-the fanout of every tie output, and an arc from a pin on such a net is listed
-as held under ``held`` in ``build/ops/CORNER.json`` instead of being timed.
-The parser accepts a held arc only where its pin is a load of a tie net. A
-constant carried through a gate still reaches the next pin with a zero slew
-and stops the run.
+list and written to the operating points with their load checks. A pin that
+OpenSTA's logic simulation holds at 0 or 1 never switches, so ``dcalc.tcl``
+lists an arc from or to such a pin as held, under ``held`` in
+``build/ops/CORNER.json``, instead of timing it. It also reports the fanout of
+every tie output. The parser accepts a held arc where a tie output drives its
+pin, directly or through gates whose every arc is held, or where such a pin
+drives another input of the same output (a LO on a nand2_1 input holds the
+output high, and with it the other input's arc). A constant that no tie
+explains, such as one set by ``set_case_analysis``, stops the run in one line
+naming the instance and arc. Without the logic simulation, a tie carried
+through an inv_1 reached the next nor2_1 input with the slew that inv_1 gives
+at zero input slew (0.041 ns rising, 0.016 ns falling), and that arc got an
+operating point although it never switches.
 
 The case design ``tests/cases/ops/mixed`` holds two dfrtp_4, one a2bb2oi_1,
 one conb_1 (HI on one flop's RESET_B), one decap_3 and one tap cell. Its
@@ -346,6 +381,32 @@ At the design's point of A1_N to Y (12 fF) the rise delay is 0.221 ns and the
 rise slew 0.217 ns at an input slew of 0.066 ns, and the fall delay 0.199 ns
 and the fall slew 0.075 ns at 0.051 ns. A1_N is timed with A2_N, B1 and B2
 low.
+
+Four more case designs sit beside it. ``diode`` hangs one diode_2 on an
+inverter output and one on an input port. ``tristate`` drives an inv_1 and a
+dfrtp_4 from one ebufn_1, whose A to Z arc took 169 points and added no index
+value. ``carried`` takes conb_1 HI through
+an inv_1 to a nor2_1 input, and conb_1 LO to a nand2_1 input ahead of an
+inv_1, and its ``urvary ops`` gave 4 arcs and 5 held arcs. ``adder`` loads
+both outputs of one ha_1. The nominal run of ha_1 took 582 s on two cores
+shared with other runs and added the index values counted below, with no
+midpoint miss left.
+
+The following table gives the refinement of each ha_1 arc.
+
+======== ======== =================== ===================
+Arc      Output   Points simulated    Index values added
+======== ======== =================== ===================
+A        COUT     221                 2
+B        COUT     195                 1
+A        SUM      221                 2
+B        SUM      221                 2
+======== ======== =================== ===================
+
+A second deck, written by hand apart from ``gate.sp``, ramps A with B at its
+side level on the same extracted netlist. At 0.0531 ns input slew it gave an
+A to SUM rise delay of 0.1785 ns at 9.40 fF and an A to COUT fall delay of
+0.2313 ns at 8.87 fF, against 0.1785 ns and 0.2312 ns in the tables.
 
 6. Monte Carlo
 ==============
