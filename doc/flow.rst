@@ -325,10 +325,11 @@ A cell with input pins and no output (diode_2) gets a Liberty with its input
 pins, whose rise and fall capacitances come from ``pin_cap.sp`` on the
 extracted netlist as for a gate, with no load capacitor in the deck. OpenSTA
 then counts the diode in the load of its net, and the load check against the
-fanout includes it. The deck gave 0.966 fF for diode_2 at tt_025C_1v80. Worked by
-hand, the wiring capacitors on DIODE in the extracted netlist (0.444 fF) and
-the charge of the pw2nd junction over the 0 to 1.8 V swing (0.427 fF of area
-and 0.095 fF of sidewall) give 0.966 fF as well.
+fanout includes it. The deck gave 0.966 fF for diode_2 at tt_025C_1v80. The
+wiring capacitors on DIODE in the extracted netlist (0.444 fF) and the charge
+of the pw2nd junction over the 0 to 1.8 V swing, worked out from the model's
+``cj``, ``mj``, ``pb``, ``cjsw``, ``mjsw`` and ``php`` (0.427 fF of area and
+0.095 fF of sidewall), give 0.966 fF as well.
 
 A three-state output (ebufn_1) is timed from its data inputs, with the pins of
 its ``three_state`` expression at the first levels that turn the driver on
@@ -385,10 +386,9 @@ low.
 Four more case designs sit beside it. ``diode`` hangs one diode_2 on an
 inverter output and one on an input port. ``tristate`` drives an inv_1 and a
 dfrtp_4 from one ebufn_1, whose A to Z arc took 169 points and added no index
-value. ``carried`` takes conb_1 HI through
-an inv_1 to a nor2_1 input, and conb_1 LO to a nand2_1 input ahead of an
-inv_1, and its ``urvary ops`` gave 4 arcs and 5 held arcs. ``adder`` loads
-both outputs of one ha_1. The nominal run of ha_1 took 582 s on two cores
+value. ``carried`` takes conb_1 HI through an inv_1 to a nor2_1 input, and
+conb_1 LO to a nand2_1 input ahead of an inv_1, and its ``urvary ops`` gave 4
+arcs and 5 held arcs. ``adder`` loads both outputs of one ha_1. The nominal run of ha_1 took 582 s on two cores
 shared with other runs and added the index values counted below, with no
 midpoint miss left.
 
@@ -403,8 +403,8 @@ A        SUM      221                 2
 B        SUM      221                 2
 ======== ======== =================== ===================
 
-A second deck, written by hand apart from ``gate.sp``, ramps A with B at its
-side level on the same extracted netlist. At 0.0531 ns input slew it gave an
+A second deck, which the test writes apart from ``gate.sp``, ramps A with B
+at its side level on the same extracted netlist. At 0.0531 ns input slew it gave an
 A to SUM rise delay of 0.1785 ns at 9.40 fF and an A to COUT fall delay of
 0.2313 ns at 8.87 fF, against 0.1785 ns and 0.2312 ns in the tables.
 
