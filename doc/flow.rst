@@ -404,9 +404,17 @@ B        SUM      221                 2
 ======== ======== =================== ===================
 
 A second deck, which the test writes apart from ``gate.sp``, ramps A with B
-at its side level on the same extracted netlist. At 0.0531 ns input slew it gave an
-A to SUM rise delay of 0.1785 ns at 9.40 fF and an A to COUT fall delay of
-0.2313 ns at 8.87 fF, against 0.1785 ns and 0.2312 ns in the tables.
+at its side level on the same extracted netlist at 0.0531 ns input slew. The
+following table compares it with the written tables.
+
+========== ================ ======= ============ ============
+Arc        Table            Load    Table value  Second deck
+========== ================ ======= ============ ============
+A to SUM   cell_rise        9.40 fF 0.1785 ns    0.1785 ns
+A to SUM   rise_transition  9.40 fF 0.1172 ns    0.1171 ns
+A to COUT  cell_fall        8.87 fF 0.2312 ns    0.2313 ns
+A to COUT  fall_transition  8.87 fF 0.0707 ns    0.0706 ns
+========== ================ ======= ============ ============
 
 6. Monte Carlo
 ==============

@@ -451,9 +451,10 @@ def test_adder_file_holds_both_outputs(adder):
             f'timing_sense : "{sense}";'
 
 
-@pytest.mark.parametrize("output, group, side", [("SUM", "cell_rise", 0.0),
-                                                 ("COUT", "cell_fall", 1.8)])
-def test_adder_delay_against_a_second_deck(adder, output, group, side):
+@pytest.mark.parametrize("output, group, side", [
+    ("SUM", "cell_rise", 0.0), ("SUM", "rise_transition", 0.0),
+    ("COUT", "cell_fall", 1.8), ("COUT", "fall_transition", 1.8)])
+def test_adder_tables_against_a_second_deck(adder, output, group, side):
     """A ramp on A with B at its side level, in a deck written here, at the
     table's 0.0531 ns slew and its load nearest 10 fF."""
     build, _, _ = adder
@@ -467,9 +468,15 @@ def test_adder_delay_against_a_second_deck(adder, output, group, side):
 
     # 20 to 80 % thresholds and a derate of 1 put 60 % of the ramp within the slew
     ramp = slew / 0.6 * 1e-9
-    edge = "rise" if group == "cell_rise" else "fall"
+    edge = "rise" if group.startswith(("cell_rise", "rise")) else "fall"
     start, end = (0.0, 1.8) if edge == "rise" else (1.8, 0.0)
-    deck = build / f"second_{output}.sp"
+    node = output.lower()
+    if group.startswith("cell_"):
+        line = f"trig v(a) val=0.9 {edge}=1 targ v({node}) val=0.9 {edge}=1"
+    else:
+        first, last = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
+        line = f"trig v({node}) val={first} {edge}=1 targ v({node}) val={last} {edge}=1"
+    deck = build / f"second_{output}_{group}.sp"
     deck.write_text(
         f"* second deck, ha_1 A to {output}\n"
         f".include {build / 'kit' / 'models_tt.spice'}\n"
@@ -479,13 +486,12 @@ def test_adder_delay_against_a_second_deck(adder, output, group, side):
         f"va a 0 pwl(0 {start} 1n {start} {1e-9 + ramp:.6e} {end})\n"
         f"vb b 0 {side}\n"
         f"xdut a b vgnd vgnd vpwr vpwr cout sum {HALF}\n"
-        f"cl {output.lower()} 0 {load:.6e}p\n"
-        ".control\ntran 1p 4n\n"
-        f"meas tran delay trig v(a) val=0.9 {edge}=1 targ v({output.lower()}) val=0.9 {edge}=1\n"
-        "echo \"delay = $&delay\"\n.endc\n.end\n")
+        f"cl {node} 0 {load:.6e}p\n"
+        f".control\ntran 1p 4n\nmeas tran figure {line}\n"
+        "echo \"figure = $&figure\"\n.endc\n.end\n")
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                          timeout=300)
-    found = re.search(r"^delay = (\S+)$", run.stdout, re.M)
+    found = re.search(r"^figure = (\S+)$", run.stdout, re.M)
     assert run.returncode == 0 and found, run.stdout + run.stderr
     assert float(found.group(1)) * 1e9 == pytest.approx(table["values"][row][column], rel=0.02)
 
