@@ -176,7 +176,8 @@ just before that edge and of the other rail at the end of the run, and every
 measurement prints an explicit failure marker when it finds no crossing. The
 run ends one window after the edge. The window is twice OpenSTA's late arrival
 in ``normal`` mode plus 0.5 ns, rounded up to a multiple of 0.5 ns, which gives
-2.0 ns for Q fall, 1.5 ns for Q rise and 2.5 ns for both counter paths. Each
+2.0 ns for Q fall, 1.5 ns for Q rise, 2.5 ns for the count1 path and 3.0 ns
+for the count0 path. Each
 flat part of the clock lasts at most half the window, so the first launch
 edge has settled the path before the second one. On the nominal runs of the
 counter paths this moved the count1 path delay by 0.24 ps (its ``_27_`` stage
