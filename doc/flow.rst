@@ -863,13 +863,16 @@ of each run. A release run and other work held the load at 9 to 12 on the 8
 cores meanwhile, as a full run of 8 workers does. Each cell kind was fitted by
 least squares to five one-point decks and five whole decks (six points for
 nominal, a whole sample for Monte Carlo), and the Monte Carlo decks then ran at
-a uniform 5 ps step. The path decks were fifteen decks built by the functions
-of ``urvary path`` for the committed path, five seeds each at its 2 ns window
-and at 5 and 10 times that. The costs were not measured again on decks of the
+a uniform 5 ps step. The costs were not measured again on decks of the
 per-point step. The costs of the gates were measured on 2026-12-22 by
 ``urvary calibrate`` at commit 4bf0610578b6, fitted in the same way on decks
 that carried the step of each point. That run was pinned to two cores while the
-other six ran ngspice for another run. The fitted costs are listed below.
+other six ran ngspice for another run. The cost of each timed path was
+measured on 2026-12-22 by ``urvary calibrate --paths`` at commit 2a51ed7, on
+the nominal run and two samples of the path at its window and at three times
+it, on four cores while two others ran CI. The fitted costs are listed below.
+The paths are numbered as ``urvary path`` runs them (Timed Path Check,
+section 1).
 
 ========= =========== ============== ==============
 Stage     Deck of     Start (s)      Step (ms)
@@ -884,8 +887,14 @@ mc        dlxtp_1     0.241          0.202
 mc        inv_1       0.473          0.038
 mc        nand2_1     0.406          0.065
 mc        nor2_1      0.375          0.072
-path      pipeline    1.024          0.708
+path      pipeline:1  1.443          0.667
+path      pipeline:2  0.644          0.841
+path      pipeline:3  0.971          2.475
+path      pipeline:4  0.256          3.111
 ========= =========== ============== ==============
+
+A step of a counter path (3 and 4) costs three to four times one of a stage0
+path, because the deck holds the four flops on the gated clock.
 
 The whole Monte Carlo decks of the calibration, 110 transients and 160,306
 steps of dfrtp_4 and 174 transients and 269,626 steps of dlxtp_1, are predicted
@@ -937,6 +946,13 @@ total     2,557   373,924      519,697,754    9.11
 With the gates the same run counted 33.01 core-hours at 400 library samples,
 23.42 at 200 and 18.63 at 100, so only 200 fit the budget. The release of
 tt_025C_1v80 still runs 400.
+
+With each path at its own cost and window, the dry run of 2026-12-22 at the
+commit that added the path costs counted 3.57 core-hours for the four paths
+and 34.50 core-hours in all at 400 library samples, 24.91 at 200 and 20.12 at
+100, so only 100 fit. The release run of the four paths at 1,000 samples took
+3,160 s on six workers, 5.27 core-hours of wall time with sta's runs and the
+wait on cores that other runs shared, so the prediction is 0.68 of it.
 
 The release of 2026-12-21 logged the wall time of each gate's 380 new library
 dies and 200 rerun dies on six ngspice workers that other runs shared. These

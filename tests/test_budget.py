@@ -320,13 +320,14 @@ def test_dry_run_prints_every_stage_and_fails_past_the_budget(tmp_path, monkeypa
     assert result.exit_code == 0, result.output
     assert fake.calls == 0
     rows = stage_rows(result.output)
-    assert [stage for stage, _ in rows] == list(budget.STAGES)
+    assert list(dict.fromkeys(stage for stage, _ in rows)) == list(budget.STAGES)
     assert rows[("pilot", CELL)][:2] == ["21", f"{21 * EVERY:,}"]
     assert rows[("library", CELL)][:2] == ["380", f"{380 * FEW:,}"]
     assert rows[("rerun", CELL)][:2] == ["200", f"{200 * RERUN:,}"]
     assert rows[("design", CELL)][:2] == ["201", f"{201 * DESIGN:,}"]
-    runs = f"{len(paths.PATHS) * (paths.SAMPLES + 1):,}"
-    assert rows[("path", "pipeline")][:2] == [runs, runs]
+    runs = f"{paths.SAMPLES + 1:,}"
+    for label in budget.path_labels("pipeline", len(paths.PATHS)):
+        assert rows[("path", label)][:2] == [runs, runs]
     # 58 arc decks, the capacitance deck and the 1.8 V lead probe
     assert rows[("nominal", CELL)][0] == "60"
     assert "library samples that fit: 400" in result.output
@@ -580,3 +581,50 @@ def test_mc_writes_under_the_build_folder_only(tmp_path, monkeypatch):
     assert run.exit_code == 0, run.output
     assert (build / "rerun.csv").is_file()
     assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "signoff"]
+
+
+# ----------------------------------------------------------- path costs ---
+
+def test_each_path_is_priced_at_its_own_cost():
+    labels = budget.path_labels("pipeline", 2)
+    assert labels == ["pipeline:1", "pipeline:2"]
+    counts = [budget.path_count([timed], 1000, 5e-12) for timed in ((3e-9, 2e-9), (4e-9, 3e-9))]
+    # the count1 path costs more per step than the stage0 fall path, in both orders
+    first, third = (budget.cost(CORNER, "path", f"pipeline:{n}") for n in (1, 3))
+    assert budget.core_seconds(counts[0], third) > budget.core_seconds(counts[0], first)
+    assert budget.core_seconds(counts[1], first) < budget.core_seconds(counts[1], third)
+
+
+def test_a_path_without_a_cost_stops_the_plan():
+    with pytest.raises(budget.BudgetError, match="no measured ngspice cost of path decks of "
+                                                 "pipeline:5"):
+        budget.cost(CORNER, "path", "pipeline:5")
+    assert len(budget.path_labels("pipeline", len(paths.PATHS))) == len(paths.PATHS)
+    for label in budget.path_labels("pipeline", len(paths.PATHS)):
+        budget.cost(CORNER, "path", label)
+
+
+def test_path_calibration_decks_have_two_lengths():
+    exported = paths.parse_export((CASES / "paths" / "exported.sp").read_text(),
+                                  CASES / "paths")
+    figures = {"clock": "clk", "start": "stage0/CLK", "end": "latch0/D", "edge": "fall",
+               "launch_edge": "rise", "launch_slew_ns": 0.15,
+               "end_cell": "sky130_fd_sc_hd__dlxtp_1", "nominal_ns": 0.529321,
+               "normal": {"late_ns": 0.569245, "early_ns": 0.489397},
+               "stages": [{"input": "stage0/CLK", "input_edge": "rise", "output": "stage0/Q",
+                           "edge": "fall", "cell": "sky130_fd_sc_hd__dfrtp_4"}],
+               "port_loads_pf": {}}
+    header = json.loads((CASES / "liberty" / "header.json").read_text())
+
+    def conditions_of(seed):
+        return measure.Conditions.from_header(header, CORNER, 1.8, 25.0, Path("models.spice"),
+                                              paths.STEP, seed)
+
+    decks = budget.path_calibration_decks(exported, figures, conditions_of, 2e-9)
+    counts = [spice.count_decks([deck]) for deck in decks]
+    assert len(decks) == 6 and len({count.steps for count in counts}) == 2
+    assert sum(".option seed" in deck.text for deck in decks) == 4
+    rows = [(count, 1.0 + 1e-3 * count.steps) for count in counts]
+    price = budget.fit(rows)
+    assert price.start == pytest.approx(1.0) and price.step == pytest.approx(1e-3)
+

@@ -37,16 +37,13 @@ class Cost:
 # a time, one thread, ngspice processor time, while a release run and other
 # work held the load at 9 to 12 on the 8 cores. Each cell kind was fitted by
 # least squares to five one-point decks and five whole decks (six-point decks
-# for nominal, whole sample decks for mc). The path decks were fifteen built by
-# urvary path's own functions for the committed path, five seeds each at its
-# 2 ns window and at 5 and 10 times that.
+# for nominal, whole sample decks for mc).
 COSTS = {
     #  corner          stage      deck of                            start (s)  step (s)
     ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__dfrtp_4"): Cost(0.497,     3.7030e-04),
     ("tt_025C_1v80", "nominal", "sky130_fd_sc_hd__dlxtp_1"): Cost(0.379,     1.7569e-04),
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__dfrtp_4"): Cost(0.703,     3.7606e-04),
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__dlxtp_1"): Cost(0.241,     2.0174e-04),
-    ("tt_025C_1v80", "path",    "pipeline"):                 Cost(1.024,     7.0832e-04),
 
     # Measured on 2026-12-22 by urvary calibrate at commit 4bf0610578b6, pinned
     # to two cores while six other cores ran ngspice for another run. The Monte
@@ -57,6 +54,15 @@ COSTS = {
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__inv_1"):   Cost(0.473,     3.7587e-05),
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__nand2_1"): Cost(0.406,     6.4920e-05),
     ("tt_025C_1v80", "mc",      "sky130_fd_sc_hd__nor2_1"):  Cost(0.375,     7.1747e-05),
+
+    # Measured on 2026-12-22 by urvary calibrate --paths at commit 2a51ed7, on
+    # four cores while two others ran CI: the nominal run and two samples of
+    # each path at its window and at three times it. The counter paths carry
+    # four flops on the gated clock, so a step costs four times the stage0 one.
+    ("tt_025C_1v80", "path",    "pipeline:1"):               Cost(1.443,     6.6732e-04),
+    ("tt_025C_1v80", "path",    "pipeline:2"):               Cost(0.644,     8.4070e-04),
+    ("tt_025C_1v80", "path",    "pipeline:3"):               Cost(0.971,     2.4748e-03),
+    ("tt_025C_1v80", "path",    "pipeline:4"):               Cost(0.256,     3.1109e-03),
 }
 
 
@@ -192,7 +198,9 @@ def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, op
     for cell_name in cells:
         for stage in ("nominal", "mc"):
             cost(corner, stage, cell_name)
-    cost(corner, "path", design)
+    labels = path_labels(design, len(timed))
+    for label in labels:
+        cost(corner, "path", label)
 
     choices = sorted(set(LIBRARY_CHOICES) | {samples})
     rows, library, retries = [], {}, {}
@@ -214,8 +222,9 @@ def plan(corner: str, vdd: float, temp: float, cells: list[str], build: Path, op
         count = counts["library"][samples]
         rows.append(Row("library", cell_name, count, core_seconds(count, price)))
 
-    count = path_count(timed, path_samples, paths.STEP)
-    rows.append(Row("path", design, count, core_seconds(count, cost(corner, "path", design))))
+    for label, one in zip(labels, timed):
+        count = path_count([one], path_samples, paths.STEP)
+        rows.append(Row("path", label, count, core_seconds(count, cost(corner, "path", label))))
     rows.sort(key=lambda row: STAGES.index(row.stage))
 
     fixed = sum(row.seconds for row in rows if row.stage != "library")
@@ -276,6 +285,23 @@ def spread(decks: list, number: int) -> list:
     if len(decks) <= number:
         return list(decks)
     return [decks[round(k * (len(decks) - 1) / (number - 1))] for k in range(number)]
+
+
+def path_labels(design: str, count: int) -> list[str]:
+    """Cost names of a design's timed paths, numbered as urvary path runs them."""
+    return [f"{design}:{number}" for number in range(1, count + 1)]
+
+
+def path_calibration_decks(exported, figures: dict, conditions_of, window: float
+                           ) -> list[spice.Deck]:
+    """The nominal run and two samples of one path, at its window and at three times it."""
+    decks = []
+    for stretch in (1.0, 3.0):
+        for seed in (None, paths.SEED_BASE, paths.SEED_BASE + 1):
+            decks.append(paths.path_deck(exported, figures, conditions_of(seed),
+                                         stretch * window,
+                                         f"calibration {paths.path_name(figures)} seed {seed}"))
+    return decks
 
 
 def calibration_decks(cell_name: str, corner: str, vdd: float, temp: float,

@@ -1072,6 +1072,8 @@ def _pilot_first(context, corner: str, cells, grid_path: Path) -> tuple[list, fl
 
 def _dry_run(context, corner: str, samples: int | None, cells, workers: int | None,
              path_result: Path, grid_path: Path):
+    from . import paths
+
     build = context.obj["build"]
     vdd, temp = _corner(corner)
     if corner not in LIBRARY_SAMPLES:
@@ -1094,7 +1096,8 @@ def _dry_run(context, corner: str, samples: int | None, cells, workers: int | No
         for cell_name in cells:
             for stage in ("nominal", "mc"):
                 budget.cost(corner, stage, cell_name)
-        budget.cost(corner, "path", design.name)
+        for label in budget.path_labels(design.name, len(paths.PATHS)):
+            budget.cost(corner, "path", label)
     except budget.BudgetError as error:
         _fail(error)
     path_plan, path_notes = _path_plan(build, corner, design, path_result)
@@ -1171,14 +1174,69 @@ def _dry_run(context, corner: str, samples: int | None, cells, workers: int | No
         sys.exit(1)
 
 
+def _calibrate_paths(build: Path, corner: str, vdd: float, temp: float) -> None:
+    """Time each timed path's decks one at a time and fit each path's cost."""
+    from . import liberty, paths
+
+    design = Path("designs/pipeline")
+    top = design.name
+    released = Path("lib") / kit.LIBRARY / corner
+    forms = {"normal": sorted(released.glob("*.lib")),
+             "skew_normal": sorted((released / liberty.LVF_FOLDER).glob("*.lib"))}
+    netlist = build / top / "mapped.v"
+    folder = build / "paths" / corner
+    try:
+        if not (forms["normal"] and forms["skew_normal"]):
+            raise paths.PathError(f"no Liberty of both forms in {released}")
+        if not netlist.is_file():
+            raise paths.PathError(f"{netlist} missing: run urvary ops first")
+        header = kit.load_header(build)
+        cells = paths.write_core_wrapper(
+            [build / "extracted" / f"{name}.spice" for name in ALL_CELLS], folder / "cells.spice")
+
+        def conditions_of(seed):
+            models = build / "kit" / ("models_tt.spice" if seed is None else
+                                      "models_tt_mm.spice")
+            return measure.Conditions.from_header(header, corner, vdd, temp, models,
+                                                  paths.STEP, seed)
+
+        labels = budget.path_labels(top, len(paths.PATHS))
+        for label, path_args in zip(labels, paths.PATHS):
+            where = folder / paths.path_folder(path_args)
+            figures = paths.sta_figures(forms, netlist, design / f"{top}.sdc", top, where,
+                                        path_args, cells, build / "kit" / "models_tt.spice")
+            exported = paths.parse_export(Path(figures["spice"]).read_text(), where)
+            window = budget.path_window(figures["normal"]["late_ns"])
+            decks = budget.path_calibration_decks(exported, figures, conditions_of, window)
+            rows = budget.time_decks(decks, build)
+            price = budget.fit([(count, used) for count, used, _ in rows])
+            for count, used, wall in rows:
+                click.echo(f"path     {label} {count.transients:>4} transients "
+                           f"{count.steps:>8,} steps {used:>7.2f} s ngspice "
+                           f"({wall:.2f} s wall), fit "
+                           f"{budget.core_seconds(count, price):>7.2f} s")
+            click.echo(f'    ("{corner}", "path", "{label}"): '
+                       f"Cost({price.start:.3f}, {price.step:.4e}),  # {' '.join(path_args)}")
+    except (paths.PathError, budget.BudgetError, kit.KitError, spice.SpiceError,
+            OSError) as error:
+        _fail(error)
+
+
 @main.command("calibrate")
 @click.option("--corner", default="tt_025C_1v80")
+@click.option("--paths", "timed_paths", is_flag=True,
+              help="Time the decks of each timed path instead of the cells' decks.")
 @click.argument("cells", nargs=-1)
 @click.pass_context
-def calibrate_command(context, corner, cells):
+def calibrate_command(context, corner, timed_paths, cells):
     """Time nominal and Monte Carlo decks one at a time and fit their cost."""
     build = context.obj["build"]
     vdd, temp = _corner(corner)
+    if timed_paths:
+        if cells:
+            raise click.UsageError("--paths times the timed paths: give no cells")
+        _calibrate_paths(build, corner, vdd, temp)
+        return
     for cell_name in cells or DEFAULT_CELLS:
         try:
             chosen = budget.calibration_decks(cell_name, corner, vdd, temp, build)
