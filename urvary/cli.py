@@ -1174,6 +1174,19 @@ def _dry_run(context, corner: str, samples: int | None, cells, workers: int | No
         sys.exit(1)
 
 
+def _time_and_fit(build: Path, corner: str, stage: str, name: str, decks, note: str = ""):
+    """Time decks one at a time, fit their cost and print it as a row of the cost table."""
+    rows = budget.time_decks(decks, build)
+    price = budget.fit([(count, used) for count, used, _ in rows])
+    for count, used, wall in rows:
+        click.echo(f"{stage:<8} {name} {count.transients:>4} transients "
+                   f"{count.steps:>8,} steps {used:>7.2f} s ngspice "
+                   f"({wall:.2f} s wall), fit "
+                   f"{budget.core_seconds(count, price):>7.2f} s")
+    click.echo(f'    ("{corner}", "{stage}", "{name}"): '
+               f"Cost({price.start:.3f}, {price.step:.4e}),{note}")
+
+
 def _calibrate_paths(build: Path, corner: str, vdd: float, temp: float) -> None:
     """Time each timed path's decks one at a time and fit each path's cost."""
     from . import liberty, paths
@@ -1208,15 +1221,7 @@ def _calibrate_paths(build: Path, corner: str, vdd: float, temp: float) -> None:
             exported = paths.parse_export(Path(figures["spice"]).read_text(), where)
             window = budget.path_window(figures["normal"]["late_ns"])
             decks = budget.path_calibration_decks(exported, figures, conditions_of, window)
-            rows = budget.time_decks(decks, build)
-            price = budget.fit([(count, used) for count, used, _ in rows])
-            for count, used, wall in rows:
-                click.echo(f"path     {label} {count.transients:>4} transients "
-                           f"{count.steps:>8,} steps {used:>7.2f} s ngspice "
-                           f"({wall:.2f} s wall), fit "
-                           f"{budget.core_seconds(count, price):>7.2f} s")
-            click.echo(f'    ("{corner}", "path", "{label}"): '
-                       f"Cost({price.start:.3f}, {price.step:.4e}),  # {' '.join(path_args)}")
+            _time_and_fit(build, corner, "path", label, decks, "  # " + " ".join(path_args))
     except (paths.PathError, budget.BudgetError, kit.KitError, spice.SpiceError,
             OSError) as error:
         _fail(error)
@@ -1241,15 +1246,7 @@ def calibrate_command(context, corner, timed_paths, cells):
         try:
             chosen = budget.calibration_decks(cell_name, corner, vdd, temp, build)
             for stage, decks in chosen.items():
-                rows = budget.time_decks(decks, build)
-                price = budget.fit([(count, used) for count, used, _ in rows])
-                for count, used, wall in rows:
-                    click.echo(f"{stage:<8} {cell_name} {count.transients:>4} transients "
-                               f"{count.steps:>8,} steps {used:>7.2f} s ngspice "
-                               f"({wall:.2f} s wall), fit "
-                               f"{budget.core_seconds(count, price):>7.2f} s")
-                click.echo(f'    ("{corner}", "{stage}", "{cell_name}"): '
-                           f"Cost({price.start:.3f}, {price.step:.4e}),")
+                _time_and_fit(build, corner, stage, cell_name, decks)
         except (budget.BudgetError, kit.KitError, spice.SpiceError, ValueError,
                 OSError) as error:
             _fail(error)
