@@ -628,3 +628,13 @@ def test_path_calibration_decks_have_two_lengths():
     price = budget.fit(rows)
     assert price.start == pytest.approx(1.0) and price.step == pytest.approx(1e-3)
 
+
+
+def test_calibrate_paths_takes_no_cells_and_needs_the_mapped_netlist(tmp_path):
+    runner = CliRunner()
+    result = runner.invoke(cli.main, ["--build", str(tmp_path), "calibrate", "--paths", CELL])
+    assert result.exit_code == 2 and "give no cells" in result.output
+    result = runner.invoke(cli.main, ["--build", str(tmp_path), "calibrate", "--paths"])
+    assert result.exit_code == 1
+    assert "mapped.v missing: run urvary ops first" in result.output
+    assert result.output.strip().count("\n") == 0, result.output
