@@ -993,3 +993,77 @@ the plan's review in brackets.
        three-state and input-only types, and timed paths of such a design.
      - ``tests/test_extra.py`` (the case design ``tests/cases/ops/mixed``
        with a2bb2oi_1 and conb_1); the rest in ``plan:design:any_mapped``
+
+14. Review of the Path Stage Check
+==================================
+
+The change under review adds the counter paths of 6 and 8 stages with the
+stage sum, the clock phases cut to half the window, the port loads, the
+20-sample CI copy and the per-path costs. The reader regenerated the four path
+decks from the committed Liberty and reran them in ngspice, at 1.8 V against
+the uncut 10 ns clock and at 1.0 V with the supplies of the same decks set to
+1.0 V (nominal and seeds 9000 to 9006). The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 75
+     - At 1.0 V half the window of the count0 to count2 path is at least
+       9 ns, longer than the design's 4.75 ns clock phases, and a phase is
+       only ever cut. The first launch drives count0/Q from its operating
+       point (high) to low, and count2/D has not come back by the second
+       launch. In 5 of 7 samples (seeds 9000, 9002, 9003, 9004 and 9006)
+       count2/D stood at -0.07 to 0.001 V at the trigger (10.874 ns)
+       against a start level of 1.0 V, and reached it only after 12 ns. The
+       retry at five times the window keeps the same phases, so the path
+       check stops at 1.0 V. With 40 ns phases seed 9000 started at 1.0 V
+       and measured 9.051 ns.
+     - high
+     - Set every flat part of the path clock to half the window, lengthened
+       as well as cut, so that the first launch has a whole window to
+       settle and the retry lengthens it too.
+     - open
+   * - 76
+     - At 1.0 V the D pin of stage0 switches in the middle of the design's
+       low phase, 2.49 ns before stage0/CLK, which is half the nominal CLK
+       to Q fall of 4.98 ns that the plan requires of a data lead until
+       setup is built at the corner. The Q fall deck measured 5.027 ns
+       nominal against 4.975 ns with a 4.79 ns lead (+52.6 ps), and seed
+       9000 moved by -22.5 ps.
+     - medium
+     - Place the toggle at the plan's data lead before the launching pin's
+       own clock edge, and stop when the phase cannot hold it.
+     - open
+   * - 77
+     - At a corner without a committed path result the dry run prices each
+       path at the default 2 ns window and a lead of 3.625 ns (the export
+       cut to 1 ns phases) or 4 ns, 1,125 to 1,200 steps a run. At 1.0 V
+       the deck runs uncut to the second launch at 11.13 ns and a window of
+       at least 8.0 ns (Q rise) to 18.0 ns (count0), taking the ngspice
+       nominal of 3.57 and 8.72 ns as the late arrival, which is 3,826 to
+       5,826 steps, 3.2 to 5.2 times the count. The cost rows
+       ``pipeline:1`` to ``pipeline:4`` are keyed by place in the path
+       list and record no deck, so a changed path keeps its old price
+       silently.
+     - medium
+     - Take each path's window from OpenSTA on the corner's nominal
+       library, which exists before the Monte Carlo, apply the deck's own
+       phase rule for the lead, and key each cost row by the path's
+       arguments.
+     - open
+
+At 1.8 V the cut phases moved no delay by more than 0.26 ps against the
+10 ns clock (nominal and seed 9000 of all four paths), and the port
+capacitors sit on count1/Q (15 fF) and count0/Q (5 fF) as the SDC sets them.
+Consecutive gate stages correlate by up to 0.45 in the 1,000-sample result,
+and the bootstrap draws every stage with the same picks, so the path side of
+the expected miss rate holds it. Every run checks sta's printed arrival
+against the stage sum, so a path where the two differ stops rather than
+passes. The 20-sample copy is compared at nine digits, so a deck change that
+moves any delay is caught.
