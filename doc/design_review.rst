@@ -1027,8 +1027,9 @@ the uncut 10 ns clock and at 1.0 V with the supplies of the same decks set to
      - high
      - Set every flat part of the path clock to half the window, lengthened
        as well as cut, so that the first launch has a whole window to
-       settle and the retry lengthens it too.
-     - open
+       settle and the retry lengthens it too. Not built yet, because no path
+       runs below 1.8 V before the lower corners are built.
+     - ``plan:miss:path_low_corner_phases``
    * - 76
      - At 1.0 V the D pin of stage0 switches in the middle of the design's
        low phase, 2.49 ns before stage0/CLK, which is half the nominal CLK
@@ -1038,8 +1039,11 @@ the uncut 10 ns clock and at 1.0 V with the supplies of the same decks set to
        9000 moved by -22.5 ps.
      - medium
      - Place the toggle at the plan's data lead before the launching pin's
-       own clock edge, and stop when the phase cannot hold it.
-     - open
+       own clock edge, and stop when the phase cannot hold it. Not built
+       yet. At 1.8 V the lead of the Q fall path is 0.50 ns against a CLK to
+       Q fall of 0.53 ns, and the shortened deck moved no path delay by more
+       than 0.26 ps against the uncut clock.
+     - ``plan:miss:path_low_corner_phases``
    * - 77
      - At a corner without a committed path result the dry run prices each
        path at the default 2 ns window and a lead of 3.625 ns (the export
@@ -1055,8 +1059,8 @@ the uncut 10 ns clock and at 1.0 V with the supplies of the same decks set to
      - Take each path's window from OpenSTA on the corner's nominal
        library, which exists before the Monte Carlo, apply the deck's own
        phase rule for the lead, and key each cost row by the path's
-       arguments.
-     - open
+       arguments. Not built yet.
+     - ``plan:miss:path_low_corner_phases``
 
 At 1.8 V the cut phases moved no delay by more than 0.26 ps against the
 10 ns clock (nominal and seed 9000 of all four paths), and the port
