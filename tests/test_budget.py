@@ -388,7 +388,7 @@ def test_dry_run_runs_the_pilot_where_the_grid_file_lacks_the_cell(tmp_path, mon
 # --------------------------------------------------------------- gates ---
 
 # The test inverter takes the dfrtp_4 CLK to Q tables as its A to Y tables.
-# Points per die, counted by hand:
+# Points per die, from the grids below:
 #   every nominal point   16
 #   coarse                {0.01, 0.5, 1.5} x {0.001, 0.2}                   6
 #   coarse and worst      6 + (0.1, 0.01), (0.1, 0.05), (0.5, 0.05)         9
