@@ -1174,6 +1174,38 @@ def _dry_run(context, corner: str, samples: int | None, cells, workers: int | No
         sys.exit(1)
 
 
+def _path_forms(corner: str) -> tuple[dict, dict]:
+    """The written Liberty of both forms that timed paths read, and their folders."""
+    from . import liberty
+
+    released = Path("lib") / kit.LIBRARY / corner
+    folders = {"normal": released, "skew_normal": released / liberty.LVF_FOLDER}
+    return {mode: sorted(where.glob("*.lib")) for mode, where in folders.items()}, folders
+
+
+def _check_path_forms(forms: dict, folders: dict) -> None:
+    from . import paths
+
+    for mode, files in forms.items():
+        if not files:
+            raise paths.PathError(f"no Liberty for {mode} mode in {folders[mode]}")
+    if [path.name for path in forms["normal"]] != [path.name for path in forms["skew_normal"]]:
+        raise paths.PathError("the released and LVF forms hold different cells")
+
+
+def _path_conditions(build: Path, corner: str, vdd: float, temp: float):
+    """Conditions of a path run by seed; None is the mismatch-free nominal run."""
+    from . import paths
+
+    header = kit.load_header(build)
+
+    def conditions_of(seed):
+        models = build / "kit" / ("models_tt.spice" if seed is None else "models_tt_mm.spice")
+        return measure.Conditions.from_header(header, corner, vdd, temp, models, paths.STEP,
+                                              seed)
+    return conditions_of
+
+
 def _time_and_fit(build: Path, corner: str, stage: str, name: str, decks, note: str = ""):
     """Time decks one at a time, fit their cost and print it as a row of the cost table."""
     rows = budget.time_decks(decks, build)
@@ -1189,30 +1221,20 @@ def _time_and_fit(build: Path, corner: str, stage: str, name: str, decks, note: 
 
 def _calibrate_paths(build: Path, corner: str, vdd: float, temp: float) -> None:
     """Time each timed path's decks one at a time and fit each path's cost."""
-    from . import liberty, paths
+    from . import paths
 
     design = Path("designs/pipeline")
     top = design.name
-    released = Path("lib") / kit.LIBRARY / corner
-    forms = {"normal": sorted(released.glob("*.lib")),
-             "skew_normal": sorted((released / liberty.LVF_FOLDER).glob("*.lib"))}
+    forms, folders = _path_forms(corner)
     netlist = build / top / "mapped.v"
     folder = build / "paths" / corner
     try:
-        if not (forms["normal"] and forms["skew_normal"]):
-            raise paths.PathError(f"no Liberty of both forms in {released}")
+        _check_path_forms(forms, folders)
         if not netlist.is_file():
             raise paths.PathError(f"{netlist} missing: run urvary ops first")
-        header = kit.load_header(build)
+        conditions_of = _path_conditions(build, corner, vdd, temp)
         cells = paths.write_core_wrapper(
             [build / "extracted" / f"{name}.spice" for name in ALL_CELLS], folder / "cells.spice")
-
-        def conditions_of(seed):
-            models = build / "kit" / ("models_tt.spice" if seed is None else
-                                      "models_tt_mm.spice")
-            return measure.Conditions.from_header(header, corner, vdd, temp, models,
-                                                  paths.STEP, seed)
-
         labels = budget.path_labels(top, len(paths.PATHS))
         for label, path_args in zip(labels, paths.PATHS):
             where = folder / paths.path_folder(path_args)
@@ -1362,7 +1384,7 @@ def release_command(context, corner):
 def path_command(context, corner, samples, seed_base, design, netlist, write, write_sample,
                  committed, no_simulate, no_gate):
     """Timed paths in ngspice against OpenSTA's early and late arrival, both POCV modes."""
-    from . import liberty, measure, paths
+    from . import paths
 
     _check_samples(samples)
     build = context.obj["build"]
@@ -1377,15 +1399,8 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
     seed_base = paths.SEED_BASE if seed_base is None else seed_base
     top = Path(design).name
     netlist = Path(netlist) if netlist else build / top / "mapped.v"
-    released = Path("lib") / kit.LIBRARY / corner
-    folders = {"normal": released, "skew_normal": released / liberty.LVF_FOLDER}
-    forms = {mode: sorted(where.glob("*.lib")) for mode, where in folders.items()}
+    forms, folders = _path_forms(corner)
     folder = build / "paths" / corner
-
-    def conditions_of(seed):
-        models = build / "kit" / ("models_tt.spice" if seed is None else "models_tt_mm.spice")
-        return measure.Conditions.from_header(header, corner, vdd, temp, models, paths.STEP,
-                                              seed)
 
     def refuse(reason):
         click.echo(f"FAIL {reason}")
@@ -1399,12 +1414,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
             refuse(error)
 
     try:
-        for mode, files in forms.items():
-            if not files:
-                raise paths.PathError(f"no Liberty for {mode} mode in {folders[mode]}")
-        if [path.name for path in forms["normal"]] != \
-                [path.name for path in forms["skew_normal"]]:
-            raise paths.PathError("the released and LVF forms hold different cells")
+        _check_path_forms(forms, folders)
         if not netlist.is_file():
             raise paths.PathError(f"{netlist} missing: run urvary ops first")
         libraries = forms["normal"] + forms["skew_normal"]
@@ -1418,7 +1428,7 @@ def path_command(context, corner, samples, seed_base, design, netlist, write, wr
         with _step(f"path {corner}, {len(paths.PATHS)} paths, "
                    f"{'OpenSTA only' if no_simulate else f'{samples} samples'}"):
             if not no_simulate:
-                header = kit.load_header(build)
+                conditions_of = _path_conditions(build, corner, vdd, temp)
                 cells = paths.write_core_wrapper(
                     [build / "extracted" / f"{name}.spice" for name in ALL_CELLS],
                     folder / "cells.spice")
