@@ -16,7 +16,8 @@ CELL = "sky130_fd_sc_hd__dfrtp_4"
 SLEW = 0.2     # ns, 20 to 80 %
 LOAD = 0.02    # pF
 
-# Q is set by one clock edge with D high, then RESET_B falls over 0.2 ns / 0.6.
+# Q is set by one clock edge with D high, CLK returns low, then RESET_B falls
+# over 0.2 ns / 0.6.
 # Written without the project's templates, with its own sources and measures.
 DECK = """\
 * dfrtp_4 clear arc, independent deck
@@ -24,7 +25,7 @@ DECK = """\
 .include "{netlist}"
 .temp 25
 vvdd  vdd 0 1.8
-vclk  ck  0 pulse(0 1.8 1n 30p 30p 3n 10n)
+vclk  ck  0 pulse(0 1.8 1n 30p 30p 1.5n 10n)
 vdata dd  0 pwl(0 0 0.3n 0 0.33n 1.8)
 vrb   rb  0 pwl(0 0 0.2n 0 0.23n 1.8 3n 1.8 {fall_end} 0)
 xff ck dd rb 0 0 vdd vdd out {cell}

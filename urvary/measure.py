@@ -290,10 +290,15 @@ def _times(cell_def: Cell, point: Point, conditions: Conditions) -> tuple:
         params = {"trc": ramp, "tc1": edge_1, "tcf": closing, "tc2": edge_2, "trr": fast,
                   "trst": far, "td1": edge_1 - setup, "td2": data_fall}
     elif cell_def.template == "flop_reset.sp" and point.arc == "RESET_B":
+        # The clear arc has no `when`, so it must hold in both clock states.
+        # With CLK low Q falls as slowly or more slowly wherever the two
+        # differ by more than 1 % (flow document, section 3), so CLK returns
+        # low once Q is set, and RESET_B falls one data lead after that edge.
         tc1 = first
-        trst = tc1 + fast + window
+        tcf = tc1 + fast + window
+        trst = tcf + fast + setup
         stop = trst + ramp + window
-        params = {"trc": fast, "tc1": tc1, "tcf": 0.8, "tc2": 0.9, "trr": ramp,
+        params = {"trc": fast, "tc1": tc1, "tcf": tcf, "tc2": 0.9, "trr": ramp,
                   "trst": trst, "td1": tc1 - setup, "td2": 0.85}
         checks = [("s1", trst, 1)]
         edges = {"fall": ("reset_b", "fall", trst - 1e-12, "fall")}
