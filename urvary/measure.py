@@ -291,9 +291,10 @@ def _times(cell_def: Cell, point: Point, conditions: Conditions) -> tuple:
                   "trst": far, "td1": edge_1 - setup, "td2": data_fall}
     elif cell_def.template == "flop_reset.sp" and point.arc == "RESET_B":
         # The clear arc has no `when`, so it must hold in both clock states.
-        # With CLK low Q falls as slowly or more slowly wherever the two
-        # differ by more than 1 % (flow document, section 3), so CLK returns
-        # low once Q is set, and RESET_B falls one data lead after that edge.
+        # Under a slow RESET_B edge Q falls much more slowly with CLK low, and
+        # CLK high is never slower by more than the direct-SPICE bound (flow
+        # document, section 3), so CLK returns low once Q is set, and RESET_B
+        # falls one data lead after that edge.
         tc1 = first
         tcf = tc1 + fast + window
         trst = tcf + fast + setup
