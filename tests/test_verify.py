@@ -1084,8 +1084,8 @@ def test_statistics_from_report_refuse_an_edited_or_absent_cell(tmp_path):
     with pytest.raises(verify.VerifyError, match="digest"):
         montecarlo.statistics_from_report(path, CELL, "tt_025C_1v80", {})
     with pytest.raises(ValueError, match="no rows of"):
-        montecarlo.statistics_from_report(write_statistics(tmp_path), "sky130_fd_sc_hd__dlxtp_1",
-                                          "tt_025C_1v80", {})
+        montecarlo.statistics_from_report(write_statistics(tmp_path, name="whole.csv"),
+                                          "sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", {})
 
 
 ROW = f"left_out:{CELL}/tt_025C_1v80/Q/CLK/rising_edge"
@@ -1313,7 +1313,23 @@ def test_report_of_a_changed_tree_fails(tmp_path, commit, message):
     path.write_text(text)
     with pytest.raises(verify.VerifyError, match=message):
         verify.check_commit(verify.read_rerun(path), path)
-    verify.check_commit(verify.read_rerun(write_rerun(tmp_path)), path)
+    clean = write_rerun(tmp_path, name="clean.csv")
+    verify.check_commit(verify.read_rerun(clean), clean)
+
+
+def test_report_that_kept_a_cell_of_a_changed_tree_fails(tmp_path):
+    path = write_rerun(tmp_path)
+    path.write_text(path.read_text().replace(
+        "commit 0123456789ab.", "commit 0123456789ab-modified.", 1))
+    other = {**rerun_result(), "cell": "sky130_fd_sc_hd__inv_1"}
+    other["statistics_sha256"] = montecarlo.statistics_digest(montecarlo.report_lines(other))
+    path.write_text(path.read_text().replace(
+        "\ncell,", f"\n# command {CELL}: urvary rerun {CELL}\ncell,", 1))
+    montecarlo.write_report([other], path, [GENERATED.format("rerun"),
+                                            "command sky130_fd_sc_hd__inv_1: urvary rerun"])
+    assert f"# run {CELL}: 2026-12-21, commit 0123456789ab-modified." in path.read_text()
+    with pytest.raises(verify.VerifyError, match="kept .* at commit 0123456789ab-modified"):
+        verify.check_commit(verify.read_rerun(path), path)
 
 
 def test_verify_refuses_a_rerun_of_a_changed_tree(tmp_path):

@@ -65,6 +65,8 @@ class Rerun:
     rows: list[dict]
     cells: dict[str, RerunCell]
     commit: str | None = None
+    # commits of cells that the report kept from an earlier run
+    cell_commits: dict = field(default_factory=dict)
 
 
 NUMBER = re.compile(spice.NUMBER)
@@ -110,11 +112,14 @@ def read_rerun(path: Path) -> Rerun:
     if not path.is_file():
         raise VerifyError(f"rerun report {path} missing")
 
-    header, rows, cells, commit = None, [], {}, None
+    header, rows, cells, commit, cell_commits = None, [], {}, None, {}
     for number, line in _lines(path):
         found = montecarlo.REPORT_RUN.fullmatch(line)
         if found and header is None:
             commit = found.group(2)
+        found = montecarlo.REPORT_CELL_RUN.fullmatch(line)
+        if found and header is None:
+            cell_commits[found.group(1)] = found.group(3)
         if line.startswith("#") or not line.strip():
             continue
         where = f"{path}:{number}"
@@ -181,16 +186,18 @@ def read_rerun(path: Path) -> Rerun:
     for cell, entry in cells.items():
         if not entry.digest:
             raise VerifyError(f"{path}: {cell} has no digest row")
-    return Rerun(rows, cells, commit)
+    return Rerun(rows, cells, commit, cell_commits)
 
 
 def check_commit(report: Rerun, path: Path) -> None:
     """Refuse a report that names no commit, or one made in a work tree with changes."""
     if report.commit is None:
         raise VerifyError(f"{path} names no commit in its header")
-    if report.commit == "unknown" or report.commit.endswith("-modified"):
-        raise VerifyError(f"{path} was made at commit {report.commit}, not a committed tree: "
-                          f"make it again from a clean work tree")
+    for cell, commit in [("", report.commit)] + sorted(report.cell_commits.items()):
+        if commit == "unknown" or commit.endswith("-modified"):
+            where = f"{path}" + (f" kept {cell} from a run that" if cell else "")
+            raise VerifyError(f"{where} was made at commit {commit}, not a committed tree: "
+                              f"make it again from a clean work tree")
 
 
 # ------------------------------------------------------------ independence ---
