@@ -194,6 +194,18 @@ def test_pipeline_maps_to_the_five_cells(tmp_path):
     assert re.search(r"dlxtp_1 latch0 \([^;]*\.D\(stage0_q\)", text)
 
 
+
+@pytest.mark.parametrize("form", ["released", "lvf"])
+def test_pipeline_maps_with_the_written_files(tmp_path, form):
+    """The default design, mapped by the flow's own mapping with the corner's written files."""
+    files = sorted((CORNER if form == "released" else CORNER / "lvf").glob("*.lib"))
+    assert [path.stem.removesuffix("__lvf") for path in files] == \
+        sorted(GATES | {FLOP, LATCH}), files
+    netlist = sta.synthesise(files, ROOT / "designs" / "pipeline", tmp_path / "mapped.v")
+    counts = Counter(sta.check_mapping(netlist.read_text()).values())
+    assert counts == {FLOP: 8, LATCH: 5, "sky130_fd_sc_hd__inv_1": 9,
+                      "sky130_fd_sc_hd__nand2_1": 16, "sky130_fd_sc_hd__nor2_1": 2}, counts
+
 def test_gate_with_an_arc_left_out_stops_abc(tmp_path):
     # the reason mapping reads the complete nominal library, never the written one
     text = (CASES / "sky130_fd_sc_hd__nor2_1.lib").read_text()
