@@ -504,7 +504,7 @@ shift beyond three std dev, has its sigma left out and must be listed in
 ``signoff/pending``.
 
 Every written table carries separate early and late ``ocv_sigma`` groups on
-the sigma grid. ``urvary liberty`` also writes each file in an LVF form, in
+the nominal table's index. ``urvary liberty`` also writes each file in an LVF form, in
 the subfolder ``lvf/``, that adds the three moment groups. OpenSTA 3.1.0 in
 ``normal`` mode takes ``ocv_std_dev`` in place of the early and late groups
 whenever both are present and would then drop the mean shift, so the released

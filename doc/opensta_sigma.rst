@@ -15,10 +15,9 @@ each nominal table of a characterised arc (``cell_rise``, ``cell_fall``,
 ``rise_transition``, ``fall_transition``, ``rise_constraint`` and
 ``fall_constraint``) the released file carries the two ``ocv_sigma`` groups
 below, and the LVF form in the subfolder ``lvf/`` (library name ending in
-``__lvf``) carries all five. Each group sits on the sigma grid with its own
-``index_1`` and ``index_2``, because the sigma grid is set by the design's
-operating points and differs from the nominal grid. In the table, T is the
-nominal table name and q is 3.
+``__lvf``) carries all five. Each group carries the index_1 and index_2 of
+its nominal table, so it covers the pin's declared range. In the table, T is
+the nominal table name and q is 3.
 
 =========================== ================== =========================================
 Group                       ``sigma_type``     Values
