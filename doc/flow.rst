@@ -103,7 +103,8 @@ Cell                 Arc        ``timing_type``   ``timing_sense`` Stimulus
 dfrtp_4              CLK to Q   ``rising_edge``   non_unate        Reset released, D set one data lead ahead, Q
                                                                    rise on the first CLK edge and Q fall on the
                                                                    second
-dfrtp_4              RESET_B    ``clear``         positive_unate   Q set by a clock edge, then RESET_B falls
+dfrtp_4              RESET_B    ``clear``         positive_unate   Q set by a clock edge, CLK returned low, then
+                                                                   RESET_B falls one data lead later
 dlxtp_1              GATE to Q  ``rising_edge``   non_unate        D changed while GATE is low, then GATE opens
 dlxtp_1              D to Q     ``combinational`` positive_unate   GATE held high, D rises and falls
 inv_1                A to Y     ``combinational`` negative_unate   A rises and falls
@@ -111,6 +112,19 @@ nand2_1, nor2_1      A to Y,    ``combinational`` negative_unate   the timed inp
                      B to Y                                        held at its non-controlling level (1 for
                                                                    nand2_1, 0 for nor2_1)
 ==================== ========== ================= ================ ===============================================
+
+The clear arc carries no ``when``, so OpenSTA applies it whether CLK is high
+or low, and it is characterised in the state that gives the slower response,
+CLK low. Under a slow RESET_B edge Q falls much more slowly with CLK low: at
+1.5 ns and 16.6 fF the fall slew is 115.7 ps against 70.8 ps with CLK high,
+and ``cell_fall`` 979.4 ps against 964.5 ps. A run of both states at the 81
+points of the former 9 x 9 grid on 2026-12-22 (a one-off script, not kept)
+found CLK high slower by at most 1.0 % in ``cell_fall`` (1.075 ns, 0.5 fF)
+and 3.4 % in ``fall_transition`` (0.863 ns, 0.5 fF), within the 5 % bound of
+direct runs. ``tests/test_clear_clock_low.py`` holds the written tables to
+independent decks in both states, at two points where CLK low is the slower
+and two where CLK high is, and the sigma with CLK low to 200 dies of its own
+seeds (3000 to 3199) at 1.5 ns and 16.6 fF and at 0.65 ns and 35 fF.
 
 In ``gate.sp`` every input has its own PWL source whose levels and edge times
 are parameters, so that one deck can time every arc of a gate, as the Monte
@@ -162,12 +176,13 @@ below. The tables of the other arcs met the limit on the kit's grid.
 ========= ========== ==================================== ================================
 Cell      Arc        Values added                         Largest midpoint miss that added
 ========= ========== ==================================== ================================
-dfrtp_4   RESET_B    slews 0.863 and 1.075 ns;            13.4 % (fall slew, 1.075 ns)
-                     loads 35.0 and 112.4 fF
+dfrtp_4   RESET_B    loads 35.0 and 112.4 fF              3.6 % (load 35.0 fF)
 ========= ========== ==================================== ================================
 
-The bend in RESET_B to Q is real: at input slews above about 0.65 ns the fall
-slew of Q at light load rises by 20 % and falls again.
+With CLK low the fall slew of RESET_B to Q at light load is flat up to an
+input slew of 0.65 ns and rises by half from there to 1.5 ns (55.9 to
+83.2 ps at 0.5 fF); the midpoint at 1.075 ns lay within the limit, so no
+slew was added.
 
 The gates' tables, characterised on 2026-12-21 at commit 5fdadc0, gained more
 values, because their small delays bend over the slew axis. The largest misses
@@ -216,6 +231,17 @@ then named after their registers, and their output nets carry the suffix
 ``_q``. Mapping and operating points read the complete nominal library of the
 corner (``build/lib_nominal/``), never the written one, and the timed paths run
 on the netlist mapped from it.
+
+The written files of tt_025C_1v80 do not map the default design, in either
+form. nor2_1 B to Y is left out of them (section 8), and abc in Yosys 0.69
+stops on an input pin without an arc ("Assertion 'Delay > 0' failed" in
+``Abc_SclProduceGenlibStr``); without nor2_1, abc refuses a library of two
+cell classes. With the written nor2_1 given a copy of its A arc for B, both
+forms mapped to the same 8 dfrtp_4, 5 dlxtp_1, 9 inv_1, 16 nand2_1 and
+2 nor2_1 as the nominal library (a one-off run of 2026-12-22). The miss stands
+in ``signoff/pending`` as ``plan:miss:written_library_mapping``, and
+``tests/test_mapping.py`` maps the default design with the written files of
+both forms as a strict xfail, so that it fails once the files map.
 
 An arc that a ``left_out:`` row of ``signoff/pending`` leaves out of the
 written files therefore changes neither the mapped netlist nor the operating
@@ -719,9 +745,11 @@ independence                the rerun and the design run hold at least 200     e
 mapping                     Yosys maps a reset shift register with latches     all mapped           ``tests/test_mapping.py``
                             using both written files, and the pipeline
                             with them and project-made gate files joined
-                            into one library for abc; a gate file with an
-                            arc left out stops abc, so the flow maps with
-                            the complete nominal library
+                            into one library for abc; the pipeline with the
+                            corner's written files, in both forms, does not
+                            map, because nor2_1 pin B has no arc (listed
+                            miss, strict xfail), so the flow maps with the
+                            complete nominal library
 timed path                  four ``write_path_spice`` paths (stage0 Q fall and 10 % on arrival,     ``urvary path``
                             Q rise, and two counter paths through gates),      20 % or 1 ps on
                             early and late arrival in ``normal`` and           sigma part
