@@ -52,6 +52,7 @@ echo "clk = $&clk"
 NAMES = ["clear", "slew", "qset", "clk"]
 
 DIES = 200
+LIBRARY_SAMPLES = 400   # dies of the written statistics
 SEED_BASE = 3000        # outside the library, rerun, design and path seeds
 NOMINAL_PCT, NOMINAL_NS = 5.0, 0.002      # usual direct-SPICE bound
 SIGMA_PCT, SIGMA_NS = 20.0, 0.001         # sigma against a 200-sample rerun
@@ -143,7 +144,9 @@ def test_clear_sigma_with_clock_low_agrees_with_a_rerun(setup):
     values = np.array([_values(result, "low", derate) for result in results])
     values = values.reshape(len(LOW_POINTS), DIES, 2)
 
-    misses = []
+    # the chance that a correct written figure misses, by the sampling of the
+    # library's 400 dies and these 200 alone
+    misses, chances = [], []
     for form in LIBS:
         written = _written(form)
         for p, (slew, load) in enumerate(LOW_POINTS):
@@ -155,9 +158,16 @@ def test_clear_sigma_with_clock_low_agrees_with_a_rerun(setup):
                 for name in figures:
                     figure = _at(written[table][name], slew, load)
                     passed, error = verify.judge(figure, rerun[name], SIGMA_PCT, SIGMA_NS)
+                    limit = verify.bound(rerun[name], SIGMA_PCT, SIGMA_NS)
+                    chances.append(verify.chance(
+                        limit, rerun[f"{name}_spread"], LIBRARY_SAMPLES, DIES,
+                        relative=verify.bound_fraction(rerun[name], SIGMA_PCT, SIGMA_NS)))
                     if not passed:
                         misses.append(f"{form} {table} {name} at {slew} ns, "
                                       f"{load * 1e3:g} fF: written {figure * 1e3:.2f} ps, "
                                       f"rerun {rerun[name] * 1e3:.2f} ps")
-    assert not misses, "; ".join(misses)
+    worst = max(chances)
+    print(f"{len(chances)} figures judged; a correct figure misses with a chance of at most "
+          f"{100 * worst:.2f} %, {100 * sum(chances):.2f} % summed")
+    assert not misses, "; ".join(misses) + f" (chance of a miss at most {100 * worst:.2f} %)"
 
