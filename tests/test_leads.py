@@ -49,7 +49,9 @@ def digests(conditions: measure.Conditions) -> dict:
 
 
 # decks_1v80.json was written by this file run as a script at commit c426153021d6,
-# before the leads became fields of Conditions, so it holds the fixed-lead decks
+# before the leads became fields of Conditions, so it holds the fixed-lead decks;
+# its dfrtp_4 RESET_B entry was written again in the same way when the clear arc
+# came to be taken with CLK returned low
 def test_default_leads_keep_the_1v80_decks():
     expected = json.loads((CASES / "decks_1v80.json").read_text())
     assert digests(CONDITIONS_1V80) == expected
@@ -71,9 +73,12 @@ def test_longer_leads_move_the_stimulus():
     assert clock["td2"] == pytest.approx(clock["tcf"] + ramp + 0.5e-9)
     assert clock["tc2"] == pytest.approx(clock["td2"] + conditions.fast + 2e-9)
 
-    clear = parameters("sky130_fd_sc_hd__dfrtp_4", measure.Point("RESET_B", 0.01, 0.001, 2e-9),
-                       conditions)
+    clear = parameters("sky130_fd_sc_hd__dfrtp_4",
+                       measure.Point("RESET_B", 0.01, 0.001, 1.5e-9), conditions)
     assert clear["td1"] == pytest.approx(1.2e-9) and clear["tc1"] == pytest.approx(3.2e-9)
+    # CLK returns low once Q is set, and RESET_B falls one data lead later
+    assert clear["tcf"] == pytest.approx(clear["tc1"] + conditions.fast + 1.5e-9)
+    assert clear["trst"] == pytest.approx(clear["tcf"] + conditions.fast + 2e-9)
 
 
 def test_latch_gate_reopens_after_closing():
