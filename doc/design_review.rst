@@ -1071,3 +1071,32 @@ the expected miss rate holds it. Every run checks sta's printed arrival
 against the stage sum, so a path where the two differ stops rather than
 passes. The 20-sample copy is compared at nine digits, so a deck change that
 moves any delay is caught.
+
+15. Faults Found After Release
+==============================
+
+Each row below is a fault of a released file found after its release, with the
+test that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test, or pending row
+   * - 78
+     - dfrtp_4 RESET_B to Q, which has no ``when``, was taken with CLK high;
+       with CLK low its fall slew at 1.5 ns and 16.6 fF is 115.7 ps against
+       70.8 ps written.
+     - high
+     - Taken with CLK low, the slower state.
+     - ``tests/test_clear_clock_low.py``
+   * - 79
+     - The written files cannot map the default design: abc stops on nor2_1
+       pin B, whose arc is left out.
+     - medium
+     - None yet: the arc's mean misses by sampling alone.
+     - ``plan:miss:written_library_mapping``
