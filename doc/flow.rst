@@ -567,9 +567,14 @@ coarse grids, ``urvary rerun`` with 200 dies (seeds 5000 to 5199), ``urvary
 design`` with 200 dies (seeds 7000 to 7199), ``urvary verify`` on both forms of
 the released files, and ``urvary path`` with 1,000 samples. The count of 400
 was kept from the dry run of section 10, which counted 23.90 core-hours at 400
-samples against the budget of 24 before the run. Each range below is taken
-over the nominal grid points of a table, and late/early is given at the point
-of the largest mean.
+samples against the budget of 24 before the run. dfrtp_4 was released again on
+2026-12-22 with the clear arc taken with CLK low (section 3): its pilot,
+400-die library, rerun and design run ran at commit 404e34b and were written,
+from the cache of those runs, at commit d47465b. Its rows in the three
+statistics reports replace the former ones, and the other cells keep theirs.
+Its CLK to Q statistics came out identical to the former ones, row for row.
+Each range below is taken over the nominal grid points of a table, and
+late/early is given at the point of the largest mean.
 
 ==================== ========== ================= =============== ============== =============== ============== ============= ==============
 Cell                 Arc        Table             Coarse grid     Mean (ps)      Std dev (ps)    Std dev/mean   Shift/std dev Late/early
@@ -579,8 +584,8 @@ dfrtp_4              CLK to Q   cell_rise         5 x 4 of 7 x 7  373 to 1657   
 dfrtp_4              CLK to Q   cell_fall         6 x 5 of 7 x 7  465 to 1242    11.1 to 76.17   1.82 to 11.0   -0.02 to 0.02 1.004
 dfrtp_4              CLK to Q   rise_transition   4 x 5 of 7 x 7  40.6 to 1467   1.58 to 16.83   1.12 to 3.9    0.13 to 0.20  1.090
 dfrtp_4              CLK to Q   fall_transition   4 x 5 of 7 x 7  53.2 to 612.9  1.65 to 13.32   1.83 to 3.1    -0.06 to 0.14 0.961
-dfrtp_4              RESET_B    cell_fall         7 x 8 of 9 x 9  272 to 1433    9.69 to 22.38   1.47 to 3.6    -0.23 to 0.03 1.001
-dfrtp_4              RESET_B    fall_transition   7 x 9 of 9 x 9  54.8 to 596.3  1.72 to 15.98   1.42 to 24.6   -0.56 to 0.41 0.959
+dfrtp_4              RESET_B    cell_fall         5 x 6 of 7 x 9  275 to 1482    9.69 to 28.85   1.74 to 3.5    -0.07 to 0.02 1.002
+dfrtp_4              RESET_B    fall_transition   5 x 8 of 7 x 9  55.3 to 596.6  1.21 to 13.43   1.27 to 5.4    -0.25 to 0.21 0.961
 dlxtp_1              GATE to Q  cell_rise         6 x 4 of 7 x 7  284 to 1645    8.04 to 83.03   1.88 to 16.8   0.09 to 0.14  1.082
 dlxtp_1              GATE to Q  cell_fall         6 x 4 of 7 x 7  260 to 955.3   5.71 to 79.51   2.07 to 17.9   0.09 to 0.13  1.079
 dlxtp_1              GATE to Q  rise_transition   4 x 4 of 7 x 7  26 to 1699     0.346 to 37.92  1.32 to 2.2    0.09 to 0.16  1.064
@@ -633,18 +638,18 @@ of the Monte Carlo step against the nominal table.
 The pilot's worst interpolation figure of each table, as a share of its
 allowance, was 0.09 to 0.98 on std dev, early and late sigma and 0.03 to 1.00
 on the mean shift (dfrtp_4 CLK to Q ``rise_transition`` at 53 ps and 16.6 fF,
-0.062 ps against 0.062 ps). dfrtp_4 RESET_B to Q grew to 7 x 8 and 7 x 9 of
-its 9 x 9 grid, because its reset-slew response bends at slews from 0.65 ns
-on.
+0.062 ps against 0.062 ps). dfrtp_4 RESET_B to Q grew to 5 x 6 and 5 x 8 of
+its 7 x 9 grid, with the slew of 0.65 ns in both, where its fall slew starts
+to rise (section 4).
 
 ``urvary verify`` judged the five cells' files against the rerun and against
 the design run of the RTL pipeline (section 5). nor2_1 B to Y missed at two
 points of its ``cell_fall`` (below) and is left out of the written files. With
-it left out, 11,212 figures of the LVF form and 9,096 of the released files
-were judged, and none missed. The rerun judged 1,848 entries and the pilot
-alone 754. The numbers of misses to expect by sampling alone were 28.50 and
-24.32. The worst of each kind in the LVF form is given below, in shares of the
-bound.
+it left out, 10,980 figures of the LVF form and 8,913 of the released files
+were judged after the release of dfrtp_4 of 2026-12-22, and none missed. The
+rerun judged 1,799 entries and the pilot alone 767. The numbers of misses to
+expect by sampling alone were 26.55 and 22.88. The worst of each kind in the
+LVF form is given below, in shares of the bound.
 
 ========== ================================================ ============ ============ =======
 Figure     Worst point                                      Written      Reference    Share
@@ -652,17 +657,21 @@ Figure     Worst point                                      Written      Referen
 std dev    dlxtp_1 GATE to Q fall, design point 0.15 ns,    16.65 ps     14.62 ps     +0.69
            80 fF (design run)
 early      the same                                         16.02 ps     14.35 ps     +0.58
-late       dfrtp_4 RESET_B to Q fall slew, design point     2.735 ps     1.858 ps     +0.88
-           0.4 ns, 22.5 fF (design run)
+late       dlxtp_1 D to Q fall, 10 ps, 3.4 fF (rerun)         6.341 ps     5.419 ps     +0.85
 mean       inv_1 A to Y fall, 1.5 ns, 2.5 fF (rerun)         42.43 ps     43.70 ps     -0.58
-shift      the same                                         -0.423 ps    -1.030 ps    +0.95
+shift      dfrtp_4 CLK to Q rise slew, design point 0.10 ns, 0.430 ps     -0.104 ps    +0.94
+           57.2 fF (design run)
 skewness   dlxtp_1 D to Q rise slew, 10 ps, 0.5 fF (rerun)  -0.037       0.405        -0.87
 pilot      dfrtp_4 CLK to Q rise, 0.65 ns, 171 fF, early    (pilot)      (pilot)      -0.89
 ========== ================================================ ============ ============ =======
 
-The late sigma and mean shift of dfrtp_4 RESET_B to Q fall slew at the reset
-port's 0.4 ns slew, where the reset-slew response bends (section 4), come
-nearest their bounds. Every table of the sequential cells is written.
+Every table of the sequential cells is written. With CLK low, dfrtp_4 RESET_B
+to Q ``fall_transition`` at 1.5 ns and light loads is strongly skewed: at
+16.6 fF the 200 dies of ``tests/test_clear_clock_low.py`` give a skewness of
+-5.9, because a few dies fall faster (90.1 ps against a median of 115.6 ps),
+and a std dev of 2.45 ps whose bootstrap spread is 0.63 ps against the 1 ps
+bound, so a correct figure misses that test with a chance of up to 22.5 %
+(``plan:miss:clear_slow_reset_tail``).
 
 nor2_1 B to Y ``cell_fall`` missed twice. At 1.5 ns and 0.5 fF, where the
 delay lies near zero, the written mean (nominal table and shift) was
