@@ -1016,10 +1016,12 @@ least 25 % above what that release ran, if it ran the same decks.
 
 The step of each point raised the steps of a Monte Carlo transient from about
 1,500 to about 2,100 for dfrtp_4 and about 4,100 for dlxtp_1. The coarse grids
-counted are 4 x 4 to 6 x 5 of 7 x 7 for most tables, but 7 x 8 and 7 x 9 of
-9 x 9 for dfrtp_4 RESET_B, whose response to the reset slew bends (section 4).
-A library die runs 97 of the 130 nominal points of dfrtp_4 and 52 of the 98 of
-dlxtp_1.
+counted are 4 x 4 to 6 x 5 of 7 x 7 for most tables. Since the release of
+2026-12-22 with the clear arc at CLK low, dfrtp_4 RESET_B has 5 x 6 and 5 x 8
+of 7 x 9, and a library die of dfrtp_4 runs 74 of its 112 nominal points (the
+release ran 28,120 transients in 380 dies, about 2,050 steps each); before,
+with 7 x 8 and 7 x 9 of 9 x 9, it ran 97 of 130. A library die of dlxtp_1 runs
+52 of its 98.
 
 The following work is known only when it runs and comes on top of the
 prediction:
