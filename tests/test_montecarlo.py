@@ -388,3 +388,20 @@ def test_point_step_reaches_the_deck():
     block = measure.point_block("p0", cell_def, measure.Point("CLK", 0.1, 0.01, 1e-9),
                                 conditions)
     assert "\ntran 5.000e-12 " in block
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda line: line.replace(", commit", " commit"), "is not a cell's run"),
+    (lambda line: line + "\n" + line, "given twice")])
+def test_garbled_cell_run_is_refused(tmp_path, garble, message):
+    path = tmp_path / "report.csv"
+    montecarlo.write_report([library(linear), relabelled(library(linear), OTHER)], path,
+                            header("aaa", CELL, OTHER))
+    montecarlo.write_report([library(linear)], path, header("bbb", CELL))
+    line = f"# run {OTHER}: 2026-12-22, commit aaa."
+    assert line in path.read_text()
+    path.write_text(path.read_text().replace(line, garble(line)))
+    with pytest.raises(montecarlo.ReportError, match=message):
+        montecarlo.read_blocks(path)
+    with pytest.raises(ValueError, match=message):
+        montecarlo.report_run(path, OTHER)

@@ -700,70 +700,59 @@ class ReportError(ValueError):
     """A report that cannot be read back."""
 
 
-def read_blocks(path: Path) -> dict:
-    """Header, and rows, command and run of each cell, of a report written by write_report.
+def _header(path: Path) -> tuple:
+    """Run line, settings and notes, and each cell's command and run, of a report's header.
 
-    Each cell's rows must end in a digest row that matches them. The run of a
-    cell is its own run line where the header gives one, else the report's;
-    its command is None where the header names none.
+    The run is that of the first line; a cell's own run line, where the
+    header gives one, names the run that made that cell's rows.
     """
     path = Path(path)
-    header, cells, order = [], {}, []
-    commands, runs, run = {}, {}, None
-    fields = None
+    run, settings, commands, runs = None, [], {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path}:{number}"
-        if fields is None:
-            if not line.startswith("#"):
-                if tuple(line.split(",")) != REPORT_FIELDS:
-                    raise ReportError(f"{where}: header is not {','.join(REPORT_FIELDS)}")
-                fields = REPORT_FIELDS
-                continue
-            found = REPORT_RUN.fullmatch(line)
-            if found and number == 1:
-                run = found.groups()
-            elif line.startswith("# command "):
-                found = REPORT_COMMAND.fullmatch(line)
-                if not found or found.group(1) in commands:
-                    raise ReportError(f"{where}: {line!r} is not one cell's command")
-                commands[found.group(1)] = found.group(2)
-            elif line.startswith("# run "):
-                found = REPORT_CELL_RUN.fullmatch(line)
-                if not found or found.group(1) in runs:
-                    raise ReportError(f"{where}: {line!r} is not one cell's run")
-                runs[found.group(1)] = found.group(2, 3)
-            elif number > 1:
-                header.append(line)
-            continue
-        try:
-            values = next(csv.reader([line]))
-        except (csv.Error, StopIteration):
-            raise ReportError(f"{where}: not a CSV row") from None
-        if len(values) != len(fields):
-            raise ReportError(f"{where}: {len(values)} fields, the header has {len(fields)}")
-        cell, point, note = values[0], values[fields.index("point")], values[-1]
-        if cell not in cells:
-            cells[cell] = {"lines": [], "digest": None}
-            order.append(cell)
-        block = cells[cell]
-        if block["digest"] is not None:
-            raise ReportError(f"{where}: row of {cell} after its digest row")
-        if point == "digest":
-            if statistics_digest(block["lines"]) != note:
-                raise ReportError(f"{where}: digest of {cell} does not match its rows")
-            block["digest"] = line
-        else:
-            block["lines"].append(line)
+        line = line.rstrip()
+        if not line.startswith("#"):
+            break
+        if number == 1 and REPORT_RUN.fullmatch(line):
+            run = REPORT_RUN.fullmatch(line).groups()
+        elif line.startswith("# command "):
+            found = REPORT_COMMAND.fullmatch(line)
+            if not found:
+                raise ReportError(f"{path}:{number}: {line!r} is not a cell's command")
+            if found.group(1) in commands:
+                raise ReportError(f"{path}:{number}: command of {found.group(1)} given twice")
+            commands[found.group(1)] = found.group(2)
+        elif line.startswith("# run "):
+            found = REPORT_CELL_RUN.fullmatch(line)
+            if not found:
+                raise ReportError(f"{path}:{number}: {line!r} is not a cell's run")
+            if found.group(1) in runs:
+                raise ReportError(f"{path}:{number}: run of {found.group(1)} given twice")
+            runs[found.group(1)] = found.group(2, 3)
+        elif number > 1:
+            settings.append(line)
+    return run, settings, commands, runs
+
+
+def read_blocks(path: Path) -> dict:
+    """Settings, and rows, digest row, command and run of each cell, of a report.
+
+    The rows are read by urvary verify's reader, so every row must parse and
+    each cell's digest must match its rows. A cell's command is None where
+    the header names none.
+    """
+    from .verify import read_rerun
+
+    path = Path(path)
+    run, settings, commands, runs = _header(path)
     if run is None:
         raise ReportError(f"{path}:1: no run and commit in its first line")
-    if fields is None:
-        raise ReportError(f"{path}: no header")
-    for cell in order:
-        if cells[cell]["digest"] is None:
-            raise ReportError(f"{path}: {cell} has no digest row")
-    return {"header": header, "cells": {cell: {**cells[cell], "command": commands.get(cell),
-                                               "run": runs.get(cell, run)}
-                                        for cell in order}}
+    report = read_rerun(path)
+    cells = {}
+    for cell, entry in report.cells.items():
+        digest = _csv_line(REPORT_FIELDS, {"cell": cell, "point": "digest", "note": entry.digest})
+        cells[cell] = {"lines": entry.lines, "digest": digest, "command": commands.get(cell),
+                       "run": runs.get(cell, run)}
+    return {"header": settings, "cells": cells}
 
 
 def report_run(path: Path, cell_name: str) -> dict:
@@ -774,31 +763,13 @@ def report_run(path: Path, cell_name: str) -> dict:
     """
     path = Path(path)
     missing = f"not recorded in report {path}"
-    run = {"date": missing, "commit": missing, "command": missing, "report": str(path)}
-    commands, runs = {}, {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("#"):
-            break
-        found = REPORT_RUN.fullmatch(line.rstrip())
-        if found:
-            run["date"], run["commit"] = found.groups()
-        if line.startswith("# run "):
-            found = REPORT_CELL_RUN.fullmatch(line.rstrip())
-            if not found or found.group(1) in runs:
-                raise ValueError(f"{path}:{number}: {line!r} is not one cell's run")
-            runs[found.group(1)] = found.group(2, 3)
-        if not line.startswith("# command "):
-            continue
-        found = REPORT_COMMAND.fullmatch(line.rstrip())
-        if not found:
-            raise ValueError(f"{path}:{number}: {line!r} is not a cell's command")
-        if found.group(1) in commands:
-            raise ValueError(f"{path}:{number}: command of {found.group(1)} given twice")
-        commands[found.group(1)] = found.group(2)
-    run["command"] = commands.get(cell_name, missing)
-    if cell_name in runs:
-        run["date"], run["commit"] = runs[cell_name]
-    return run
+    try:
+        run, _, commands, runs = _header(path)
+    except ReportError as error:
+        raise ValueError(str(error)) from None
+    date, commit = runs.get(cell_name, run or (missing, missing))
+    return {"date": date, "commit": commit, "command": commands.get(cell_name, missing),
+            "report": str(path)}
 
 
 def write_report(results: list[dict], path: Path, header_lines: list[str]) -> list[str]:
@@ -821,9 +792,11 @@ def write_report(results: list[dict], path: Path, header_lines: list[str]) -> li
 
     kept, dropped, order = {}, [], [result["cell"] for result in results]
     if path.exists():
+        from .verify import VerifyError
+
         try:
             old = read_blocks(path)
-        except (ReportError, OSError, UnicodeDecodeError) as error:
+        except (ReportError, VerifyError, OSError, UnicodeDecodeError) as error:
             raise ReportError(f"cannot keep the other cells of {path}: {error}; remove it "
                               f"or give another report") from None
         others = [cell for cell in old["cells"] if cell not in made]
