@@ -1,14 +1,14 @@
 /* --------------------------------------------------------------------------
    Generated file, written by urvary. Edits are lost on the next run.
    library         urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80
-   date            2026-12-21
-   commit          45ec6111fec6
+   date            2026-12-22
+   commit          404e34bdbec0
    configuration   dcc738e06f6e17f0
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4
    sigma samples   400
    sigma seeds     from 1000
-   sigma date      2026-12-21
-   sigma commit    a1c7c5472c51
+   sigma date      2026-12-22
+   sigma commit    d47465b7e8af
    sigma command   urvary mc --corner tt_025C_1v80 --samples 400 --seed-base 1000 sky130_fd_sc_hd__dfrtp_4
    -------------------------------------------------------------------------- */
 library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
@@ -70,10 +70,10 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("delay_template_9x9") {
+    lu_table_template ("delay_template_7x9") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
 
@@ -100,7 +100,7 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
     urvary_sigma_samples : 400;
     urvary_sigma_seed_first : 1000;
     urvary_sigma_seed_last : 1399;
-    urvary_statistics_sha256 : "f537e03e39a7e53f89e2cd33456ad1b6e98f0ffe018335bdb1a74d739909a3a5";
+    urvary_statistics_sha256 : "7f778b606b3902e259f2c42eb63e525d3b1b1c7efac595b762a458f41badae10";
 
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776;
@@ -316,87 +316,75 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80") {
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_fall ("delay_template_9x9") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                cell_fall ("delay_template_7x9") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.272565, 0.27848, 0.29401, 0.327817, 0.364451, 0.393603, 0.461548, 0.514431, 0.821709", \
-                            "0.279195, 0.284967, 0.300185, 0.333648, 0.370227, 0.399401, 0.467151, 0.519984, 0.827255", \
-                            "0.29337, 0.298997, 0.313884, 0.346997, 0.383515, 0.412725, 0.480151, 0.532919, 0.840195", \
-                            "0.325241, 0.330815, 0.345582, 0.378545, 0.415127, 0.444386, 0.510908, 0.563491, 0.870796", \
-                            "0.400387, 0.405977, 0.420742, 0.45372, 0.490776, 0.519415, 0.583282, 0.635359, 0.942683", \
-                            "0.577713, 0.583196, 0.597842, 0.631708, 0.666384, 0.69046, 0.749782, 0.801056, 1.10852", \
-                            "0.675382, 0.68135, 0.69743, 0.730446, 0.760678, 0.78317, 0.841187, 0.892208, 1.19976", \
-                            "0.765679, 0.772098, 0.787777, 0.817043, 0.845744, 0.867867, 0.925672, 0.976656, 1.28428", \
-                            "0.921131, 0.925937, 0.938306, 0.964485, 0.992597, 1.01477, 1.07309, 1.12447, 1.43271");
+                    values ("0.274821, 0.280472, 0.295427, 0.328886, 0.366442, 0.395465, 0.459638, 0.511438, 0.818017", \
+                            "0.280549, 0.2862, 0.301159, 0.334632, 0.372198, 0.40123, 0.465422, 0.517227, 0.82381", \
+                            "0.293819, 0.299462, 0.314419, 0.347906, 0.385468, 0.414507, 0.47874, 0.530552, 0.837144", \
+                            "0.325326, 0.330967, 0.345925, 0.37941, 0.416951, 0.446004, 0.510267, 0.562083, 0.868692", \
+                            "0.400153, 0.405796, 0.42075, 0.454212, 0.491729, 0.520756, 0.585011, 0.636836, 0.943481", \
+                            "0.575649, 0.581256, 0.596124, 0.629445, 0.666876, 0.695832, 0.759965, 0.811775, 1.11849", \
+                            "0.912984, 0.919901, 0.938351, 0.979351, 1.02428, 1.05715, 1.12345, 1.17542, 1.48149");
                 }
-                ocv_sigma_cell_fall ("delay_template_9x9") {
+                ocv_sigma_cell_fall ("delay_template_7x9") {
                     sigma_type : "early";
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.0097690281, 0.00988471445, 0.0102581535, 0.0109647108, 0.011791863, 0.0123115098, 0.0114532895, 0.0115138776, 0.0161003637", \
-                            "0.0098337402, 0.00994915565, 0.0103217329, 0.011028226, 0.0118612156, 0.012358757, 0.0114756565, 0.01154015, 0.0161202151", \
-                            "0.00998380184, 0.0100985962, 0.0104691996, 0.0111754551, 0.0120221022, 0.0124688957, 0.0115282739, 0.0116017031, 0.0161667922", \
-                            "0.010334199, 0.0104475824, 0.0108137132, 0.0115189842, 0.012398133, 0.0127291365, 0.0116550927, 0.0117487576, 0.0162784546", \
-                            "0.0112610106, 0.0113662454, 0.0117062, 0.012453758, 0.0132496239, 0.0130124116, 0.0118819391, 0.0120562642, 0.0165125221", \
-                            "0.0138241801, 0.013929982, 0.0142750093, 0.0147361596, 0.0137403276, 0.0129054653, 0.0125134582, 0.0128368128, 0.017084363", \
-                            "0.0172708005, 0.0172331434, 0.0171528507, 0.015787634, 0.0140637139, 0.0135209222, 0.013454648, 0.013806076, 0.0178374377", \
-                            "0.0204187655, 0.0201622856, 0.0194628783, 0.01690692, 0.015434742, 0.0150780385, 0.0150658927, 0.015372508, 0.0190728297", \
-                            "0.0240956794, 0.0235362037, 0.0219521339, 0.019931077, 0.019135595, 0.0189978285, 0.0190890496, 0.0193376771, 0.0223110481");
+                    values ("0.00976526478, 0.00984520003, 0.0101027377, 0.0109362086, 0.0116957514, 0.0120714572, 0.0122987554, 0.0127857239, 0.017072762", \
+                            "0.0098192376, 0.00989902766, 0.0101561009, 0.010988104, 0.0117512611, 0.0121275928, 0.0123540363, 0.0128395378, 0.0171125368", \
+                            "0.00994542899, 0.0100248907, 0.0102809146, 0.0111096088, 0.0118813731, 0.0122590814, 0.0124835383, 0.0129656224, 0.0172060752", \
+                            "0.010262493, 0.0103418359, 0.0105974802, 0.0114249953, 0.0121981527, 0.0125802038, 0.0127986795, 0.0132693556, 0.0174365843", \
+                            "0.0110004933, 0.0110795654, 0.0113343434, 0.0121591554, 0.0129352476, 0.013326571, 0.0135322342, 0.0139783208, 0.0179831019", \
+                            "0.0130753074, 0.0131492613, 0.0133875843, 0.0141595827, 0.0149127861, 0.0153080527, 0.0154914461, 0.0158879493, 0.0195367298", \
+                            "0.0257133284, 0.0257382967, 0.0258196639, 0.0260925515, 0.0264008491, 0.0264910769, 0.0262460056, 0.0263006944, 0.028816051");
                 }
-                ocv_sigma_cell_fall ("delay_template_9x9") {
+                ocv_sigma_cell_fall ("delay_template_7x9") {
                     sigma_type : "late";
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.00961342643, 0.00973341943, 0.0101207001, 0.0108661292, 0.011822168, 0.0121774898, 0.0111213162, 0.0112193359, 0.0155072504", \
-                            "0.00968118342, 0.00980086099, 0.0101871368, 0.0109335018, 0.0118933933, 0.0122082055, 0.0111453169, 0.0112471486, 0.0155292953", \
-                            "0.00983826364, 0.00995721748, 0.0103411898, 0.0110896227, 0.0120585968, 0.0122802383, 0.0112017002, 0.0113122522, 0.0155809288", \
-                            "0.010204839, 0.0103221455, 0.0107008849, 0.0114536475, 0.012444578, 0.0124526431, 0.0113371993, 0.011467491, 0.0157042463", \
-                            "0.0111769523, 0.011285471, 0.01163598, 0.0124801997, 0.0131889739, 0.0125620633, 0.0116005891, 0.0118069826, 0.0159744288", \
-                            "0.0137934984, 0.0139404015, 0.0144175293, 0.0143880962, 0.0130446409, 0.0124581103, 0.0123058116, 0.0126398228, 0.0165867964", \
-                            "0.0173735955, 0.0171898084, 0.0166398491, 0.014554699, 0.0134180389, 0.0131496588, 0.013273763, 0.013626681, 0.017347221", \
-                            "0.0192622238, 0.0187939286, 0.0174137399, 0.01566114, 0.014943122, 0.0148285568, 0.0149776343, 0.0152822114, 0.018659463", \
-                            "0.0206622211, 0.0204216239, 0.0198624405, 0.0192562353, 0.0191509084, 0.0192227669, 0.0194603663, 0.0197021938, 0.0223302981");
+                    values ("0.00960931478, 0.0096920601, 0.00995862943, 0.0108211286, 0.0114953364, 0.0115441355, 0.0120092795, 0.0127340939, 0.0167266553", \
+                            "0.00966309799, 0.00974592946, 0.0100127779, 0.0108761989, 0.011551651, 0.0116024229, 0.0120654042, 0.0127874433, 0.0167668607", \
+                            "0.00978885232, 0.00987188866, 0.0101394016, 0.0110050221, 0.0116836181, 0.0117388714, 0.0121968508, 0.0129124574, 0.0168613919", \
+                            "0.0101233128, 0.0102062412, 0.0104734092, 0.0113379624, 0.0120173362, 0.0120768815, 0.0125289931, 0.0132333052, 0.01711231", \
+                            "0.0109014133, 0.0109840958, 0.0112504777, 0.0121125854, 0.0127934759, 0.012862176, 0.0133017367, 0.0139817208, 0.0177058719", \
+                            "0.0130324891, 0.013111986, 0.0133681245, 0.0141973827, 0.0148466844, 0.0149147027, 0.0153380244, 0.015974456, 0.0193454132", \
+                            "0.0259765634, 0.026006665, 0.0261045305, 0.0264304449, 0.0263361375, 0.0258284802, 0.0260831906, 0.026637661, 0.0288841844");
                 }
-                fall_transition ("delay_template_9x9") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                fall_transition ("delay_template_7x9") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.054616, 0.0576558, 0.0659222, 0.0851305, 0.109057, 0.126057, 0.172598, 0.22096, 0.597155", \
-                            "0.0546652, 0.057724, 0.0659652, 0.0851779, 0.109048, 0.125916, 0.172352, 0.220691, 0.59714", \
-                            "0.0547787, 0.0578007, 0.0660371, 0.0852677, 0.109044, 0.125671, 0.171949, 0.220302, 0.597108", \
-                            "0.0549611, 0.0579574, 0.0661592, 0.0855149, 0.108847, 0.124929, 0.170841, 0.219156, 0.597037", \
-                            "0.0554291, 0.0584217, 0.0665208, 0.0863459, 0.107507, 0.122251, 0.166867, 0.215891, 0.596822", \
-                            "0.0565717, 0.0596534, 0.0684402, 0.0848952, 0.098966, 0.111183, 0.1563, 0.209801, 0.596405", \
-                            "0.0650062, 0.0676388, 0.0732958, 0.0820553, 0.0918764, 0.103663, 0.152715, 0.207844, 0.596259", \
-                            "0.0698743, 0.0710599, 0.0737338, 0.0783033, 0.0877071, 0.101069, 0.151993, 0.207523, 0.596236", \
-                            "0.0645066, 0.0644708, 0.0647138, 0.0707696, 0.0850602, 0.100495, 0.153166, 0.208982, 0.596775");
+                    values ("0.0552239, 0.0583653, 0.0667043, 0.0866452, 0.109171, 0.124004, 0.167252, 0.216013, 0.596814", \
+                            "0.0552303, 0.0583793, 0.0667177, 0.0866539, 0.109188, 0.124028, 0.167272, 0.216025, 0.596814", \
+                            "0.0553055, 0.0583891, 0.0667507, 0.0866658, 0.109256, 0.124061, 0.167332, 0.216038, 0.596822", \
+                            "0.0553247, 0.0583891, 0.0667551, 0.0866958, 0.109304, 0.124096, 0.167385, 0.216095, 0.596823", \
+                            "0.0553014, 0.0584043, 0.0667654, 0.0866892, 0.109334, 0.124182, 0.167436, 0.216095, 0.596825", \
+                            "0.0559314, 0.0589359, 0.067187, 0.0871184, 0.109614, 0.124327, 0.167432, 0.216085, 0.596817", \
+                            "0.0832278, 0.0862925, 0.0948794, 0.115657, 0.135587, 0.145646, 0.178206, 0.221837, 0.597444");
                 }
-                ocv_sigma_fall_transition ("delay_template_9x9") {
+                ocv_sigma_fall_transition ("delay_template_7x9") {
                     sigma_type : "early";
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.00192877419, 0.00196761985, 0.00207857262, 0.0025036884, 0.00227299608, 0.00191400611, 0.00320546416, 0.00408537175, 0.0136647884", \
-                            "0.00193543114, 0.00197268358, 0.00208311647, 0.00250957836, 0.00224270091, 0.0019273237, 0.00323943091, 0.0040851771, 0.0136672843", \
-                            "0.00195088201, 0.00198444324, 0.00209364704, 0.00252375838, 0.00218027602, 0.00196692, 0.00332114146, 0.00408620979, 0.0136730423", \
-                            "0.00198704789, 0.00201200629, 0.00211821759, 0.00255959385, 0.00208097681, 0.00210122394, 0.00352598198, 0.00409633921, 0.0136863401", \
-                            "0.00203591494, 0.00205546352, 0.00217713659, 0.00251515092, 0.00217041006, 0.00289392287, 0.00402922806, 0.0040681872, 0.0137150207", \
-                            "0.00150365611, 0.00160185748, 0.00194587665, 0.00375355596, 0.00551865647, 0.00567467667, 0.00377429322, 0.00390660928, 0.0137636878", \
-                            "0.00338841979, 0.00400833059, 0.0056302735, 0.00789726795, 0.00743204377, 0.0059642167, 0.00336484043, 0.00385555695, 0.0137770018", \
-                            "0.00911948807, 0.00956797835, 0.0105153002, 0.0103650679, 0.00784929833, 0.0058620624, 0.00313286322, 0.00380502044, 0.0137804569", \
-                            "0.0158527489, 0.0154027143, 0.0140912637, 0.0111285897, 0.00781620157, 0.00565435341, 0.00295546239, 0.00376321182, 0.0137535891");
+                    values ("0.00184910269, 0.00187777363, 0.00197611005, 0.00230322643, 0.00315486043, 0.00428039784, 0.00492319523, 0.00448010173, 0.0137074078", \
+                            "0.00184971495, 0.00187843635, 0.00197698525, 0.00230301131, 0.00315592183, 0.00427755161, 0.00492637881, 0.0044802424, 0.0137073822", \
+                            "0.00185114787, 0.00187997766, 0.00197901727, 0.00230252274, 0.00315843427, 0.00427103323, 0.00493374893, 0.00448058951, 0.0137073235", \
+                            "0.0018517151, 0.00188048247, 0.00197932172, 0.0023031917, 0.00315634395, 0.00426986974, 0.00493574729, 0.00448215206, 0.0137086636", \
+                            "0.00185303796, 0.00188165639, 0.00198004081, 0.00230476355, 0.00315155628, 0.00426720956, 0.00494036813, 0.00448577197, 0.0137117536", \
+                            "0.00124905268, 0.00131681849, 0.0015483453, 0.00204254723, 0.00311996043, 0.0043095087, 0.00497677126, 0.00449406924, 0.0137116361", \
+                            "0.00126978688, 0.00123466569, 0.00114893966, 0.00182803009, 0.00583722874, 0.00801208247, 0.00787438879, 0.00554708957, 0.0136201745");
                 }
-                ocv_sigma_fall_transition ("delay_template_9x9") {
+                ocv_sigma_fall_transition ("delay_template_7x9") {
                     sigma_type : "late";
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.00206992586, 0.00210937368, 0.00222666796, 0.00275691506, 0.00201236775, 0.00165581111, 0.0029190025, 0.00394358509, 0.0130981017", \
-                            "0.0020746844, 0.00211298384, 0.00222957803, 0.00276100455, 0.00197307467, 0.00167106915, 0.00295154224, 0.00395632956, 0.0131001463", \
-                            "0.00208575936, 0.00212139294, 0.00223634267, 0.0027710344, 0.00188990915, 0.00171513827, 0.00302996348, 0.00398718761, 0.0131048639", \
-                            "0.00211183856, 0.00214123279, 0.00225223259, 0.00279730352, 0.00174280181, 0.00185975227, 0.00322722198, 0.00406606588, 0.0131157635", \
-                            "0.00213236027, 0.00215841852, 0.00235783726, 0.00250070525, 0.00178165506, 0.00261346287, 0.00386480473, 0.00416553387, 0.0131425757", \
-                            "0.00193246977, 0.00196705514, 0.00173915765, 0.00305047196, 0.0051490068, 0.005630831, 0.00423264155, 0.00406314595, 0.0131889445", \
-                            "0.00234696096, 0.00274396076, 0.00431072683, 0.00734931879, 0.00798811211, 0.0069719277, 0.00388068543, 0.00401587361, 0.0132046951", \
-                            "0.00692485724, 0.00763760352, 0.00930353821, 0.0110240343, 0.0095777235, 0.00730601073, 0.00365715488, 0.00396484378, 0.0132054052", \
-                            "0.0161072336, 0.0163495553, 0.0167265077, 0.0146475479, 0.0102290831, 0.00726320974, 0.00353263405, 0.00396150182, 0.0131832858");
+                    values ("0.00189718802, 0.00193616009, 0.00206760472, 0.00236026943, 0.00277020293, 0.00418530784, 0.00520142356, 0.00486011673, 0.0131541178", \
+                            "0.00189808187, 0.00193662082, 0.00206672367, 0.00236036248, 0.00276434552, 0.00418396536, 0.00520068083, 0.00486298202, 0.013154483", \
+                            "0.00190016387, 0.00193769652, 0.00206470743, 0.00236058424, 0.00275090977, 0.00418091323, 0.00519900059, 0.00486960951, 0.0131553252", \
+                            "0.00190206112, 0.00193973036, 0.00206718051, 0.00235960105, 0.00274951449, 0.00417844619, 0.00520047098, 0.00487197184, 0.0131558231", \
+                            "0.0019064498, 0.00194442881, 0.00207289848, 0.00235736455, 0.00274632894, 0.00417278123, 0.00520387479, 0.0048774353, 0.0131569719", \
+                            "0.00141134518, 0.00148289422, 0.00172658047, 0.00213849739, 0.00273475276, 0.00424913536, 0.00525589959, 0.00487678424, 0.0131582327", \
+                            "0.00123310188, 0.00123546508, 0.00127021516, 0.00160525676, 0.00493937207, 0.0077534258, 0.00845948879, 0.00637247457, 0.0130874795");
                 }
             }
         }
