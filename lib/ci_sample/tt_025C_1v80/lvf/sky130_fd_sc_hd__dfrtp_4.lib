@@ -1,14 +1,14 @@
 /* --------------------------------------------------------------------------
    Generated file, written by urvary. Edits are lost on the next run.
    library         urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf
-   date            2026-12-21
-   commit          333b3235a40d
+   date            2026-12-22
+   commit          404e34bdbec0
    configuration   dcc738e06f6e17f0
    command         urvary nominal --corner tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4
    sigma samples   100
    sigma seeds     from 1000
-   sigma date      2026-12-21
-   sigma commit    fb3a25fc2007-modified
+   sigma date      2026-12-22
+   sigma commit    87c10602cb44-modified
    sigma command   urvary mc --corner tt_025C_1v80 --samples 100 --seed-base 1000 --arcs CLK sky130_fd_sc_hd__dfrtp_4
    sigma arcs      CLK; other arcs nominal only
    -------------------------------------------------------------------------- */
@@ -71,10 +71,10 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("delay_template_9x9") {
+    lu_table_template ("delay_template_7x9") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
 
@@ -449,31 +449,27 @@ library ("urvary_sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80__lvf") {
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_fall ("delay_template_9x9") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                cell_fall ("delay_template_7x9") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.272565, 0.27848, 0.29401, 0.327817, 0.364451, 0.393603, 0.461548, 0.514431, 0.821709", \
-                            "0.279195, 0.284967, 0.300185, 0.333648, 0.370227, 0.399401, 0.467151, 0.519984, 0.827255", \
-                            "0.29337, 0.298997, 0.313884, 0.346997, 0.383515, 0.412725, 0.480151, 0.532919, 0.840195", \
-                            "0.325241, 0.330815, 0.345582, 0.378545, 0.415127, 0.444386, 0.510908, 0.563491, 0.870796", \
-                            "0.400387, 0.405977, 0.420742, 0.45372, 0.490776, 0.519415, 0.583282, 0.635359, 0.942683", \
-                            "0.577713, 0.583196, 0.597842, 0.631708, 0.666384, 0.69046, 0.749782, 0.801056, 1.10852", \
-                            "0.675382, 0.68135, 0.69743, 0.730446, 0.760678, 0.78317, 0.841187, 0.892208, 1.19976", \
-                            "0.765679, 0.772098, 0.787777, 0.817043, 0.845744, 0.867867, 0.925672, 0.976656, 1.28428", \
-                            "0.921131, 0.925937, 0.938306, 0.964485, 0.992597, 1.01477, 1.07309, 1.12447, 1.43271");
+                    values ("0.274821, 0.280472, 0.295427, 0.328886, 0.366442, 0.395465, 0.459638, 0.511438, 0.818017", \
+                            "0.280549, 0.2862, 0.301159, 0.334632, 0.372198, 0.40123, 0.465422, 0.517227, 0.82381", \
+                            "0.293819, 0.299462, 0.314419, 0.347906, 0.385468, 0.414507, 0.47874, 0.530552, 0.837144", \
+                            "0.325326, 0.330967, 0.345925, 0.37941, 0.416951, 0.446004, 0.510267, 0.562083, 0.868692", \
+                            "0.400153, 0.405796, 0.42075, 0.454212, 0.491729, 0.520756, 0.585011, 0.636836, 0.943481", \
+                            "0.575649, 0.581256, 0.596124, 0.629445, 0.666876, 0.695832, 0.759965, 0.811775, 1.11849", \
+                            "0.912984, 0.919901, 0.938351, 0.979351, 1.02428, 1.05715, 1.12345, 1.17542, 1.48149");
                 }
-                fall_transition ("delay_template_9x9") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.86305725, 1.0753715, 1.5");
+                fall_transition ("delay_template_7x9") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0349777, 0.0533548, 0.1124194, 0.171484, 0.551157");
-                    values ("0.054616, 0.0576558, 0.0659222, 0.0851305, 0.109057, 0.126057, 0.172598, 0.22096, 0.597155", \
-                            "0.0546652, 0.057724, 0.0659652, 0.0851779, 0.109048, 0.125916, 0.172352, 0.220691, 0.59714", \
-                            "0.0547787, 0.0578007, 0.0660371, 0.0852677, 0.109044, 0.125671, 0.171949, 0.220302, 0.597108", \
-                            "0.0549611, 0.0579574, 0.0661592, 0.0855149, 0.108847, 0.124929, 0.170841, 0.219156, 0.597037", \
-                            "0.0554291, 0.0584217, 0.0665208, 0.0863459, 0.107507, 0.122251, 0.166867, 0.215891, 0.596822", \
-                            "0.0565717, 0.0596534, 0.0684402, 0.0848952, 0.098966, 0.111183, 0.1563, 0.209801, 0.596405", \
-                            "0.0650062, 0.0676388, 0.0732958, 0.0820553, 0.0918764, 0.103663, 0.152715, 0.207844, 0.596259", \
-                            "0.0698743, 0.0710599, 0.0737338, 0.0783033, 0.0877071, 0.101069, 0.151993, 0.207523, 0.596236", \
-                            "0.0645066, 0.0644708, 0.0647138, 0.0707696, 0.0850602, 0.100495, 0.153166, 0.208982, 0.596775");
+                    values ("0.0552239, 0.0583653, 0.0667043, 0.0866452, 0.109171, 0.124004, 0.167252, 0.216013, 0.596814", \
+                            "0.0552303, 0.0583793, 0.0667177, 0.0866539, 0.109188, 0.124028, 0.167272, 0.216025, 0.596814", \
+                            "0.0553055, 0.0583891, 0.0667507, 0.0866658, 0.109256, 0.124061, 0.167332, 0.216038, 0.596822", \
+                            "0.0553247, 0.0583891, 0.0667551, 0.0866958, 0.109304, 0.124096, 0.167385, 0.216095, 0.596823", \
+                            "0.0553014, 0.0584043, 0.0667654, 0.0866892, 0.109334, 0.124182, 0.167436, 0.216095, 0.596825", \
+                            "0.0559314, 0.0589359, 0.067187, 0.0871184, 0.109614, 0.124327, 0.167432, 0.216085, 0.596817", \
+                            "0.0832278, 0.0862925, 0.0948794, 0.115657, 0.135587, 0.145646, 0.178206, 0.221837, 0.597444");
                 }
             }
         }
