@@ -712,22 +712,19 @@ def _header(path: Path) -> tuple:
         line = line.rstrip()
         if not line.startswith("#"):
             break
+        kind = next((kind for kind in ("command", "run") if line.startswith(f"# {kind} ")),
+                    None)
         if number == 1 and REPORT_RUN.fullmatch(line):
             run = REPORT_RUN.fullmatch(line).groups()
-        elif line.startswith("# command "):
-            found = REPORT_COMMAND.fullmatch(line)
+        elif kind:
+            pattern, found_in = {"command": (REPORT_COMMAND, commands),
+                                 "run": (REPORT_CELL_RUN, runs)}[kind]
+            found = pattern.fullmatch(line)
             if not found:
-                raise ReportError(f"{path}:{number}: {line!r} is not a cell's command")
-            if found.group(1) in commands:
-                raise ReportError(f"{path}:{number}: command of {found.group(1)} given twice")
-            commands[found.group(1)] = found.group(2)
-        elif line.startswith("# run "):
-            found = REPORT_CELL_RUN.fullmatch(line)
-            if not found:
-                raise ReportError(f"{path}:{number}: {line!r} is not a cell's run")
-            if found.group(1) in runs:
-                raise ReportError(f"{path}:{number}: run of {found.group(1)} given twice")
-            runs[found.group(1)] = found.group(2, 3)
+                raise ReportError(f"{path}:{number}: {line!r} is not a cell's {kind}")
+            if found.group(1) in found_in:
+                raise ReportError(f"{path}:{number}: {kind} of {found.group(1)} given twice")
+            found_in[found.group(1)] = found.group(2) if kind == "command" else found.group(2, 3)
         elif number > 1:
             settings.append(line)
     return run, settings, commands, runs
