@@ -530,8 +530,8 @@ shift beyond three std dev, has its sigma left out and must be listed in
 ``signoff/pending``.
 
 Every written table carries separate early and late ``ocv_sigma`` groups on
-the nominal table's index. ``urvary liberty`` also writes each file in an LVF form, in
-the subfolder ``lvf/``, that adds the three moment groups. OpenSTA 3.1.0 in
+the nominal table's index. ``urvary liberty`` also writes each file in an LVF
+form, in the subfolder ``lvf/``, that adds the three moment groups. OpenSTA 3.1.0 in
 ``normal`` mode takes ``ocv_std_dev`` in place of the early and late groups
 whenever both are present and would then drop the mean shift, so the released
 file for ``normal`` mode holds no moment groups. ``skew_normal`` mode reads the
@@ -657,10 +657,10 @@ Figure     Worst point                                      Written      Referen
 std dev    dlxtp_1 GATE to Q fall, design point 0.15 ns,    16.65 ps     14.62 ps     +0.69
            80 fF (design run)
 early      the same                                         16.02 ps     14.35 ps     +0.58
-late       dlxtp_1 D to Q fall, 10 ps, 3.4 fF (rerun)         6.341 ps     5.419 ps     +0.85
+late       dlxtp_1 D to Q fall, 10 ps, 3.4 fF (rerun)       6.341 ps     5.419 ps     +0.85
 mean       inv_1 A to Y fall, 1.5 ns, 2.5 fF (rerun)         42.43 ps     43.70 ps     -0.58
-shift      dfrtp_4 CLK to Q rise slew, design point 0.10 ns, 0.430 ps     -0.104 ps    +0.94
-           57.2 fF (design run)
+shift      dfrtp_4 CLK to Q rise slew, design point         0.430 ps     -0.104 ps    +0.94
+           0.10 ns, 57.2 fF (design run)
 skewness   dlxtp_1 D to Q rise slew, 10 ps, 0.5 fF (rerun)  -0.037       0.405        -0.87
 pilot      dfrtp_4 CLK to Q rise, 0.65 ns, 171 fF, early    (pilot)      (pilot)      -0.89
 ========== ================================================ ============ ============ =======
