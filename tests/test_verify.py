@@ -1332,6 +1332,16 @@ def test_report_that_kept_a_cell_of_a_changed_tree_fails(tmp_path):
         verify.check_commit(verify.read_rerun(path), path)
 
 
+
+@pytest.mark.parametrize("line", [f"# run {CELL}: 2026-12-21 commit 0123456789ab.",
+                                  f"# run {CELL}: 2026-12-21, commit 0123456789ab."])
+def test_report_with_a_garbled_or_doubled_run_line_fails(tmp_path, line):
+    path = write_rerun(tmp_path)
+    extra = line if "," not in line else f"{line}\n{line}"
+    path.write_text(path.read_text().replace("\ncell,", f"\n{extra}\ncell,", 1))
+    with pytest.raises(verify.VerifyError, match="not a cell's run|run of .* given twice"):
+        verify.read_rerun(path)
+
 def test_verify_refuses_a_rerun_of_a_changed_tree(tmp_path):
     rerun = write_rerun(tmp_path)
     rerun.write_text(rerun.read_text().replace("commit 0123456789ab.",

@@ -700,7 +700,7 @@ class ReportError(ValueError):
     """A report that cannot be read back."""
 
 
-def _header(path: Path) -> tuple:
+def report_header(path: Path) -> tuple:
     """Run line, settings and notes, and each cell's command and run, of a report's header.
 
     The run is that of the first line; a cell's own run line, where the
@@ -740,7 +740,7 @@ def read_blocks(path: Path) -> dict:
     from .verify import read_rerun
 
     path = Path(path)
-    run, settings, commands, runs = _header(path)
+    run, settings, commands, runs = report_header(path)
     if run is None:
         raise ReportError(f"{path}:1: no run and commit in its first line")
     report = read_rerun(path)
@@ -761,7 +761,7 @@ def report_run(path: Path, cell_name: str) -> dict:
     path = Path(path)
     missing = f"not recorded in report {path}"
     try:
-        run, _, commands, runs = _header(path)
+        run, _, commands, runs = report_header(path)
     except ReportError as error:
         raise ValueError(str(error)) from None
     date, commit = runs.get(cell_name, run or (missing, missing))

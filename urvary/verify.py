@@ -112,14 +112,8 @@ def read_rerun(path: Path) -> Rerun:
     if not path.is_file():
         raise VerifyError(f"rerun report {path} missing")
 
-    header, rows, cells, commit, cell_commits = None, [], {}, None, {}
+    header, rows, cells = None, [], {}
     for number, line in _lines(path):
-        found = montecarlo.REPORT_RUN.fullmatch(line)
-        if found and header is None:
-            commit = found.group(2)
-        found = montecarlo.REPORT_CELL_RUN.fullmatch(line)
-        if found and header is None:
-            cell_commits[found.group(1)] = found.group(3)
         if line.startswith("#") or not line.strip():
             continue
         where = f"{path}:{number}"
@@ -186,7 +180,12 @@ def read_rerun(path: Path) -> Rerun:
     for cell, entry in cells.items():
         if not entry.digest:
             raise VerifyError(f"{path}: {cell} has no digest row")
-    return Rerun(rows, cells, commit, cell_commits)
+    try:
+        run, _, _, runs = montecarlo.report_header(path)
+    except montecarlo.ReportError as error:
+        raise VerifyError(str(error)) from None
+    return Rerun(rows, cells, run and run[1],
+                 {cell: commit for cell, (_, commit) in runs.items()})
 
 
 def check_commit(report: Rerun, path: Path) -> None:
