@@ -194,7 +194,6 @@ def test_pipeline_maps_to_the_five_cells(tmp_path):
     assert re.search(r"dlxtp_1 latch0 \([^;]*\.D\(stage0_q\)", text)
 
 
-
 @pytest.mark.xfail(raises=StaError, strict=True,
                    reason="listed miss plan:miss:written_library_mapping: abc stops on nor2_1 "
                           "pin B, whose B to Y arc is left out")
@@ -208,6 +207,7 @@ def test_pipeline_maps_with_the_written_files(tmp_path, form):
     counts = Counter(sta.check_mapping(netlist.read_text()).values())
     assert counts == {FLOP: 8, LATCH: 5, "sky130_fd_sc_hd__inv_1": 9,
                       "sky130_fd_sc_hd__nand2_1": 16, "sky130_fd_sc_hd__nor2_1": 2}, counts
+
 
 def test_gate_with_an_arc_left_out_stops_abc(tmp_path):
     # the reason mapping reads the complete nominal library, never the written one
