@@ -237,11 +237,61 @@ def test_judge_limits_both_signs():
 
 
 def test_mean_limits_both_signs():
-    # 5 % of a 500 ps rerun, then the 2 ps floor under 40 ps
-    five = (verify.MEAN_BOUND_PCT, verify.MEAN_BOUND_NS)
-    assert verify.judge(0.52499, 0.5, *five)[0] and verify.judge(0.47501, 0.5, *five)[0]
-    assert not verify.judge(0.52501, 0.5, *five)[0] and not verify.judge(0.47499, 0.5, *five)[0]
-    assert verify.judge(0.02199, 0.02, *five)[0] and not verify.judge(0.02201, 0.02, *five)[0]
+    # std devs of 10 ps from 400 and 200 dies spread the difference of the means
+    # by 0.87 ps, so 5 % of a 500 ps mean sets the bound; under 40 ps, with
+    # std devs of 2 ps (three spreads 0.52 ps), the 2 ps floor
+    for written, ok in ((0.52499, True), (0.47501, True), (0.52501, False), (0.47499, False),
+                        (0.02199, True), (0.01801, True), (0.02201, False), (0.01799, False)):
+        rerun, std_dev = (0.5, 0.010) if written > 0.1 else (0.02, 0.002)
+        assert verify.judge_mean(written, rerun, std_dev, std_dev, 400, 200)[0] == ok
+    assert verify.judge_mean(0.5, 0.5, 0.010, 0.010, 400, 200)[2] == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("library_std_dev, rerun_std_dev", [(0.037, 0.030), (0.030, 0.037)])
+def test_mean_bound_set_by_three_spreads(library_std_dev, rerun_std_dev):
+    # near zero delay at a slow input slew: std devs of 37 and 30 ps from 400
+    # and 200 dies spread the difference by 2.8 or 3.0 ps, so three spreads
+    # (8.4 or 9.1 ps) set the bound over the 2 ps floor
+    limit = 3 * math.hypot(library_std_dev / 20, rerun_std_dev / 200 ** 0.5)
+    assert limit > 0.008
+    for sign in (1, -1):
+        ok, error, found, spread = verify.judge_mean(-0.015 + sign * 0.999 * limit, -0.015,
+                                                     library_std_dev, rerun_std_dev, 400, 200)
+        assert ok and found == pytest.approx(limit) and spread == pytest.approx(limit / 3)
+        assert error == pytest.approx(0.999 * sign * limit)
+        assert not verify.judge_mean(-0.015 + sign * 1.001 * limit, -0.015, library_std_dev,
+                                     rerun_std_dev, 400, 200)[0]
+
+
+def test_mean_without_spread_fails():
+    for arguments in ((0.001, 0.0, 0.01, 0.0, 400, 200), (0.001, 0.0, 0.01, -0.01, 400, 200),
+                      (0.001, 0.0, 0.01, float("nan"), 400, 200),
+                      (0.001, 0.0, float("nan"), 0.01, 400, 200),
+                      (0.001, 0.0, 0.01, 0.01, 400, 2)):
+        with pytest.raises(verify.VerifyError):
+            verify.judge_mean(*arguments)
+
+
+def test_mean_chance_against_simulation():
+    # a correct mean of -14 ps with a std dev of 37 ps, 400 against 200 normal
+    # dies, 20,000 trials: three spreads give 2 x 0.135 % by hand, where the
+    # 2 ps floor alone would miss in 2 x sf(2 / 3.2) = 53 % of trials
+    generator = np.random.default_rng(11)
+    library = -0.014 + 0.037 * generator.standard_normal((20000, 400))
+    rerun = -0.014 + 0.037 * generator.standard_normal((20000, 200))
+    results = [verify.judge_mean(first, second, first_sd, second_sd, 400, 200)
+               for first, second, first_sd, second_sd in
+               zip(library.mean(axis=1), rerun.mean(axis=1), library.std(axis=1, ddof=1),
+                   rerun.std(axis=1, ddof=1))]
+    missed = np.mean([not ok for ok, *_ in results])
+    _, _, limit, spread = verify.judge_mean(0.0, 0.0, 0.037, 0.037, 400, 200)
+    expected = verify.shift_chance(limit, spread)
+    assert expected == pytest.approx(2 * stats_norm.sf(3.0), rel=1e-6)
+    # 0.27 % of 20,000 is 54 misses, whose binomial spread is 7
+    assert missed == pytest.approx(expected, abs=0.0012)
+    floor_only = np.mean(np.abs(library.mean(axis=1) - rerun.mean(axis=1)) > 0.002)
+    assert floor_only == pytest.approx(2 * stats_norm.sf(0.002 / spread), abs=0.02)
+    assert floor_only > 0.5
 
 
 def test_skewness_difference_limit():
@@ -361,16 +411,22 @@ def test_printed_chance_holds_the_pilot_error(tmp_path):
     for slew, load, i, j in ((0.05, 0.03, 0, 1), (0.4, 0.1, 1, 2)):
         row = next(row for row in rerun.rows if row["table"] == "cell_fall" and
                    (row["slew_ns"], row["load_pf"]) == (slew, load))
-        for figure, known in (("late", "late"), ("mean", "shift")):
-            item = next(item for item in results if item["table"] == "cell_fall" and
+        def item_of(figure):
+            return next(item for item in results if item["table"] == "cell_fall" and
                         item["figure"] == figure and item.get("slew_ns") == slew and
                         item["load_pf"] == load)
+        for figure, known in (("late", "late"), ("mean", "shift")):
+            item = item_of(figure)
             bias = entry["error"][known][i][j]
             assert item["bias"] == bias and (bias != 0.0) == (j == 1)
-            limits = (verify.MEAN_BOUND_PCT, verify.MEAN_BOUND_NS) if figure == "mean" else ()
-            assert item["chance"] == verify.chance(
-                item["bound"], row[f"{figure}_spread_ns"], 100, 200, bias,
-                verify.bound_fraction(row[f"{figure}_ns"], *limits))
+            if figure == "mean":
+                spread = verify.mean_spread(item_of("std_dev")["written"], row["std_dev_ns"],
+                                            100, 200)
+                assert item["chance"] == verify.shift_chance(item["bound"], spread, bias)
+            else:
+                assert item["chance"] == verify.chance(
+                    item["bound"], row[f"{figure}_spread_ns"], 100, 200, bias,
+                    verify.bound_fraction(row[f"{figure}_ns"]))
 
 
 # -----------------------------------------------------------------------------

@@ -22,7 +22,7 @@ BOUND_NS       = 0.001    # 1 ps, where larger
 MEAN_BOUND_PCT = 5.0
 MEAN_BOUND_NS  = 0.002    # 2 ps, where larger
 SKEW_SPREADS   = 3.0      # sampling spreads of the skewness difference
-SHIFT_SPREADS  = 3.0      # sampling spreads of the mean shift difference
+SHIFT_SPREADS  = 3.0      # sampling spreads of a difference of two sample means
 SHIFT_NS       = 0.0005   # 0.5 ps, where larger
 RERUN_SAMPLES  = 200      # least samples of an independent rerun or design run
 MATCH          = 1e-4     # relative; the report prints six digits
@@ -301,19 +301,43 @@ def judge_shift(written: float, rerun: float, written_std_dev: float, rerun_std_
     Each shift is a sample mean less the same nominal value, so the spread of
     the difference comes from the two std devs and sample counts.
     """
-    if library_samples < 3 or rerun_samples < 3:
-        raise VerifyError("a mean shift needs at least 3 samples on each side")
-    if not (rerun_std_dev > 0.0 and math.isfinite(written_std_dev)):
-        raise VerifyError(f"std dev {rerun_std_dev} of the rerun is not positive")
-    spread = math.hypot(max(written_std_dev, 0.0) / math.sqrt(library_samples),
-                        rerun_std_dev / math.sqrt(rerun_samples))
+    spread = mean_spread(written_std_dev, rerun_std_dev, library_samples, rerun_samples)
     limit = max(SHIFT_SPREADS * spread, SHIFT_NS)
     difference = written - rerun
     return abs(difference) <= limit, difference, limit, spread
 
 
+def judge_mean(written: float, rerun: float, written_std_dev: float, rerun_std_dev: float,
+               library_samples: int, rerun_samples: int) -> tuple[bool, float, float, float]:
+    """Pass flag, difference, bound and spread of the mean (nominal + shift) at one point.
+
+    The bound is 5 % or 2 ps of the run's mean, or three sampling spreads of
+    the difference where that is larger. The written nominal table equals the
+    run's nominal, so the difference is that of the two sample means, whose
+    spread is the shift's: at a slow input slew, where the std dev is as
+    large as the delay, 2 ps would fail a correct mean by sampling alone.
+    """
+    spread = mean_spread(written_std_dev, rerun_std_dev, library_samples, rerun_samples)
+    limit = max(bound(rerun, MEAN_BOUND_PCT, MEAN_BOUND_NS), SHIFT_SPREADS * spread)
+    difference = written - rerun
+    return abs(difference) <= limit, difference, limit, spread
+
+
+def mean_spread(written_std_dev: float, rerun_std_dev: float, library_samples: int,
+                rerun_samples: int) -> float:
+    """Sampling spread of the difference of two sample means at one point."""
+    if library_samples < 3 or rerun_samples < 3:
+        raise VerifyError("a mean shift needs at least 3 samples on each side")
+    if not (rerun_std_dev > 0.0 and math.isfinite(rerun_std_dev)):
+        raise VerifyError(f"std dev {rerun_std_dev} of the rerun is not positive")
+    if not math.isfinite(written_std_dev):
+        raise VerifyError(f"written std dev {written_std_dev} is not finite")
+    return math.hypot(max(written_std_dev, 0.0) / math.sqrt(library_samples),
+                      rerun_std_dev / math.sqrt(rerun_samples))
+
+
 def shift_chance(limit: float, spread: float, bias: float = 0.0) -> float:
-    """Chance that a correct shift misses its bound; the sample mean is near normal.
+    """Chance that a correct shift or mean misses its bound; a sample mean is near normal.
 
     bias is the written shift's known error at the point, the pilot's
     interpolation error there.
@@ -441,14 +465,18 @@ def _judge_point(base: dict, groups: dict, row: dict, slew: float, load: float, 
     items = []
     for kind, value in written.items():
         rerun = row[f"{kind}_ns"]
-        limits = (MEAN_BOUND_PCT, MEAN_BOUND_NS) if kind == "mean" else (BOUND_PCT, BOUND_NS)
-        ok, error = judge(value, rerun, *limits)
-        limit = bound(rerun, *limits)
-        known = bias["shift" if kind == "mean" else kind]
+        if kind == "mean":
+            ok, error, limit, spread = judge_mean(value, rerun, std_dev, row["std_dev_ns"],
+                                                  *counts)
+            odds = shift_chance(limit, spread, bias["shift"])
+        else:
+            ok, error = judge(value, rerun)
+            limit = bound(rerun)
+            odds = chance(limit, row[f"{kind}_spread_ns"], *counts, bias[kind],
+                          bound_fraction(rerun))
         items.append({**point_base, "figure": kind, "written": value, "rerun": rerun,
-                      "error": error, "bound": limit, "bias": known,
-                      "chance": chance(limit, row[f"{kind}_spread_ns"], *counts, known,
-                                       bound_fraction(rerun, *limits)),
+                      "error": error, "bound": limit,
+                      "bias": bias["shift" if kind == "mean" else kind], "chance": odds,
                       "status": "pass" if ok else "fail"})
 
     if shift is not None:
