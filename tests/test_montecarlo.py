@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urvary import montecarlo
+from urvary import montecarlo, verify
 from urvary.interpolate import interpolate
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -224,6 +224,35 @@ def test_report_of_other_settings_is_replaced_and_names_what_it_dropped(tmp_path
         "bbb", CELL, settings="100 samples, seeds 1000 to 1099."))
     assert dropped == [OTHER]
     assert list(montecarlo.read_blocks(path)["cells"]) == [CELL]
+
+
+LEGACY = "200 samples, seeds 1000 to 1199, models tt_mm, step a 20th of the edge."
+
+
+@pytest.mark.parametrize("old, kept", [
+    (LEGACY, True),
+    ("200 samples, seeds 1000 to 1199, models tt, step a 20th of the edge.", False),
+    ("200 samples, seed 1000 to 1199, models tt_mm, step a 20th of the edge.", False)])
+def test_report_keeps_a_cell_of_another_sample_count(tmp_path, old, kept):
+    # a report that opened its settings with the run's count keeps its other
+    # cell, with that cell's own count, when only the count differs
+    path = tmp_path / "report.csv"
+    fewer = library(linear)
+    fewer["samples"] = 200
+    other = relabelled(fewer, OTHER)
+    montecarlo.write_report([relabelled(fewer, CELL), other], path,
+                            header("aaa", CELL, OTHER, settings=old))
+    more = library(linear)
+    more["samples"] = 400
+    dropped = montecarlo.write_report(
+        [more], path, header("bbb", CELL, settings="Models tt_mm, step a 20th of the edge."))
+    assert dropped == ([] if kept else [OTHER])
+    report = verify.read_rerun(path)
+    spans = {cell: (entry.samples, entry.seed_first, entry.seed_last)
+             for cell, entry in report.cells.items()}
+    assert spans == ({CELL: (400, 1000, 1399), OTHER: (200, 1000, 1199)} if kept else
+                     {CELL: (400, 1000, 1399)})
+    assert path.read_text().splitlines()[1] == "# Models tt_mm, step a 20th of the edge."
 
 
 @pytest.mark.parametrize("garble", [
