@@ -194,9 +194,6 @@ def test_pipeline_maps_to_the_five_cells(tmp_path):
     assert re.search(r"dlxtp_1 latch0 \([^;]*\.D\(stage0_q\)", text)
 
 
-@pytest.mark.xfail(raises=StaError, strict=True,
-                   reason="listed miss plan:miss:written_library_mapping: abc stops on nor2_1 "
-                          "pin B, whose B to Y arc is left out")
 @pytest.mark.parametrize("form", ["released", "lvf"])
 def test_pipeline_maps_with_the_written_files(tmp_path, form):
     """The default design, mapped by the flow's own mapping with the corner's written files."""
