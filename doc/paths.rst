@@ -42,11 +42,10 @@ and ``_29_``. The count0 path has the same two clock stages, ``count0`` CLK to
 Q rise and the five gates ``_25_`` (nand2_1 B), ``_26_``, ``_33_``, ``_34_``
 and ``_35_``. The gate names are those that Yosys gives, so a change of the
 mapping can move them, and sta then stops on the unknown pin. The count0 path
-ends at ``count2/D`` and not at ``count3/D``, because every path from
-``count0`` to ``count3/D`` runs through nor2_1 B to Y (``_31_`` or ``_46_``),
-which the written files leave out (``signoff/pending``), so sta finds no such
-path in them. The two paths from
-``stage0`` are detailed below.
+ends at ``count2/D``. A path from ``count0`` to ``count3/D`` runs through
+nor2_1 B to Y (``_31_`` or ``_46_``) and is not judged yet
+(``plan:miss:path_one_stage``). The two paths from ``stage0`` are detailed
+below.
 
 ======================= ============================================= =====================
 Path                    OpenSTA arguments                             Characterised arc
@@ -503,7 +502,7 @@ the net's driver (section 3), which moved the ngspice nominal of the count1
 path from 0.8783 to 0.9259 ns and of the count0 path from 0.9264 to 0.9460
 ns, against sta's 0.9314 and 0.9701 ns. On a net with parasitics the load
 would sit at the driver, not at the port. No judged path runs through nor2_1
-B to Y, which the written files leave out.
+B to Y.
 The end-to-end gap of sta's arrival against the fitted 0.135 % and 99.865 %
 points of the path samples is printed as the finding and never gates. The
 fresh CI copy is repeatable because its seeds are fixed, but with 20 samples a
