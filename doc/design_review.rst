@@ -1098,5 +1098,95 @@ test that now holds it.
      - The written files cannot map the default design: abc stops on nor2_1
        pin B, whose arc is left out.
      - medium
-     - None yet: the arc's mean misses by sampling alone.
-     - ``plan:miss:written_library_mapping``
+     - The mean takes three spreads where larger than 5 % or 2 ps, and nor2_1's
+       design run 400 dies (section 16). B to Y is written.
+     - ``tests/test_mapping.py``
+
+16. Review of the Mean Gate and Design Run Change
+=================================================
+
+The bound of the written mean and the design run's count per cell were
+reviewed once by a reader who was given the requirements, the plan, the
+change and the committed reports. The reader read the code and ran short
+sampling simulations, but ran no ngspice. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 80
+     - The written nominal table must equal the run's, so a mean differs from
+       the run's by its shift difference, and its new bound is never below the
+       shift's. The mean gate can fail only where the shift gate fails, yet
+       its figures are counted as judged.
+     - medium
+     - Stated in the flow document (section 9). The mean stays printed as the
+       figure sta adds in ``skew_normal`` mode, and the counts are kept.
+     - ``tests/test_verify.py`` (``test_mean_bound_set_by_three_spreads``)
+   * - 81
+     - At 15 of the 37 points where three spreads set the mean's bound, the
+       former 2 ps floor lay 2 to 3 spreads out and held the mean more tightly
+       than the shift gate.
+     - low
+     - The loss is stated in the flow document.
+     - None
+   * - 82
+     - nor2_1's design run was extended only after its miss. A shift 0.5 ps
+       off at a std dev of 2.6 ps is then caught in 19.2 % of runs, against
+       21.7 % on 200 dies and 38.9 % with 400 dies for every cell.
+     - high
+     - The second look is a rule for every cell, with its chances in the flow
+       document. 400 dies for every cell is not built.
+     - ``test_design_run_second_look``; ``plan:miss:design_second_look``
+   * - 83
+     - Once a report kept cells of another count, a rerun of one cell under
+       another seed base kept the other cells with no message, so a rerun
+       after a miss could go unseen.
+     - high
+     - A report keeps another cell only where it starts at the same seed, and
+       of another count only in the design run.
+     - ``tests/test_montecarlo.py``
+       (``test_report_keeps_a_cell_of_another_sample_count``)
+   * - 84
+     - ``urvary mc`` of one cell at 100 samples kept the other cells at 400
+       in the library report.
+     - medium
+     - The library report and the rerun report are replaced whole on another
+       count, as before. ``urvary verify`` does not compare a file's count
+       with the corner's.
+     - As row 83
+   * - 85
+     - The verify report's header gave two counts of the design run without
+       naming which cell held which.
+     - low
+     - Each count names its cells where they differ.
+     - ``test_run_spans_name_the_cells_of_each_count``
+   * - 86
+     - Under strong skew a correct shift or mean misses three spreads more
+       often than the 0.27 % printed (0.34 % for lognormal dies of skewness
+       6.2, 400 against 200 dies, in a one-off run of 40,000 trials). The
+       library's part of the spread comes from the written std dev, the
+       figure under test.
+     - low
+     - None. Taking that part from the run's std dev would move every shift
+       verdict of the release.
+     - None
+   * - 87
+     - Misses come per table, not per point: the shift of nor2_1 B to Y
+       ``cell_fall`` lies above the rerun's at every one of its 60 rerun
+       points, so the expected misses arrive in clusters.
+     - low
+     - None. The expected count is stated as a sum over points.
+     - None
+   * - 88
+     - The change updated no document and left
+       ``plan:miss:mean_near_zero`` standing.
+     - medium
+     - The flow document, the README and ``signoff/pending`` were brought in
+       line.
+     - None

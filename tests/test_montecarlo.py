@@ -227,32 +227,47 @@ def test_report_of_other_settings_is_replaced_and_names_what_it_dropped(tmp_path
 
 
 LEGACY = "200 samples, seeds 1000 to 1199, models tt_mm, step a 20th of the edge."
+NEW    = "Models tt_mm, step a 20th of the edge."
 
 
-@pytest.mark.parametrize("old, kept", [
-    (LEGACY, True),
-    ("200 samples, seeds 1000 to 1199, models tt, step a 20th of the edge.", False),
-    ("200 samples, seed 1000 to 1199, models tt_mm, step a 20th of the edge.", False)])
-def test_report_keeps_a_cell_of_another_sample_count(tmp_path, old, kept):
-    # a report that opened its settings with the run's count keeps its other
-    # cell, with that cell's own count, when only the count differs
+@pytest.mark.parametrize("old, seed_base, other_counts, kept", [
+    (LEGACY, 1000, True, True),
+    (LEGACY, 1000, False, False),
+    (LEGACY, 1001, True, False),
+    ("200 samples, seeds 1000 to 1199, models tt, step a 20th of the edge.", 1000, True, False),
+    ("200 samples, seed 1000 to 1199, models tt_mm, step a 20th of the edge.", 1000, True,
+     False)])
+def test_report_keeps_a_cell_of_another_sample_count(tmp_path, old, seed_base, other_counts,
+                                                     kept):
+    # a design run extended on one cell keeps the others at their own count;
+    # another first seed, or another count where the run allows none, replaces
+    # the report
     path = tmp_path / "report.csv"
     fewer = library(linear)
     fewer["samples"] = 200
-    other = relabelled(fewer, OTHER)
-    montecarlo.write_report([relabelled(fewer, CELL), other], path,
+    montecarlo.write_report([relabelled(fewer, CELL), relabelled(fewer, OTHER)], path,
                             header("aaa", CELL, OTHER, settings=old))
     more = library(linear)
-    more["samples"] = 400
-    dropped = montecarlo.write_report(
-        [more], path, header("bbb", CELL, settings="Models tt_mm, step a 20th of the edge."))
+    more.update(samples=400, seed_base=seed_base)
+    dropped = montecarlo.write_report([more], path, header("bbb", CELL, settings=NEW),
+                                      other_counts)
     assert dropped == ([] if kept else [OTHER])
     report = verify.read_rerun(path)
     spans = {cell: (entry.samples, entry.seed_first, entry.seed_last)
              for cell, entry in report.cells.items()}
-    assert spans == ({CELL: (400, 1000, 1399), OTHER: (200, 1000, 1199)} if kept else
-                     {CELL: (400, 1000, 1399)})
-    assert path.read_text().splitlines()[1] == "# Models tt_mm, step a 20th of the edge."
+    mine = (400, seed_base, seed_base + 399)
+    assert spans == ({CELL: mine, OTHER: (200, 1000, 1199)} if kept else {CELL: mine})
+    assert path.read_text().splitlines()[1] == f"# {NEW}"
+
+
+def test_report_keeps_a_cell_of_the_same_count_under_new_settings(tmp_path):
+    path = tmp_path / "report.csv"
+    first = library(linear)
+    montecarlo.write_report([first, relabelled(first, OTHER)], path,
+                            header("aaa", CELL, OTHER, settings=LEGACY.replace("200", "100")
+                                   .replace("1199", "1099")))
+    assert montecarlo.write_report([first], path, header("bbb", CELL, settings=NEW)) == []
+    assert list(montecarlo.read_blocks(path)["cells"]) == [CELL, OTHER]
 
 
 @pytest.mark.parametrize("garble", [

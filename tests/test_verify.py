@@ -1274,6 +1274,35 @@ def test_shift_chance_against_simulation():
     assert missed.mean() == pytest.approx(expected, abs=0.0012)
 
 
+def test_design_run_second_look():
+    # a design run that misses on its first 200 dies is run on 400 and judged
+    # on those: 200,000 trials of normal dies with a std dev of 2.6 ps against
+    # 400 library dies, with no bias and with a bias of 0.5 ps
+    generator = np.random.default_rng(3)
+    std_dev, trials = 0.0026, 200000
+    first_limit = verify.judge_shift(0.0, 0.0, std_dev, std_dev, 400, 200)[2]
+    second_limit = verify.judge_shift(0.0, 0.0, std_dev, std_dev, 400, 400)[2]
+
+    def looks(bias):
+        library = bias + std_dev / 20 * generator.standard_normal(trials)
+        first, second = std_dev / 200 ** 0.5 * generator.standard_normal((2, trials))
+        miss_first = np.abs(library - first) > first_limit
+        miss_pooled = np.abs(library - (first + second) / 2) > second_limit
+        return miss_first.mean(), (miss_first & miss_pooled).mean(), miss_pooled.mean()
+
+    # a correct figure fails both looks in 0.08 %, under the 0.27 % printed
+    single, both, planned = looks(0.0)
+    assert single == pytest.approx(0.0027, abs=0.0004)
+    assert both == pytest.approx(0.0008, abs=0.0002)
+
+    # a 0.5 ps bias is caught less often than by 200 dies alone, and about
+    # half as often as by 400 dies planned for every cell
+    single, both, planned = looks(0.0005)
+    assert single == pytest.approx(0.217, abs=0.005)
+    assert both == pytest.approx(0.192, abs=0.005)
+    assert planned == pytest.approx(0.389, abs=0.005)
+
+
 def test_released_form_shift_is_taken_from_early_and_late(tmp_path):
     # 1.5 (late - early) of the released form equals the LVF form's own shift
     nominal, stats = flop()
@@ -1456,6 +1485,16 @@ def test_verify_names_the_entries_of_each_judge(tmp_path):
     head = report.read_text().splitlines()
     assert head[3] == f"# design run {tmp_path / 'design.csv'}, 200 samples, seeds 7000 to 7199"
     assert head[2].endswith(f"rerun {tmp_path / 'rerun.csv'}, 200 samples, seeds 5000 to 5199")
+
+
+def test_run_spans_name_the_cells_of_each_count():
+    cells = {"a": verify.RerunCell(200, 7000, 7199), "b": verify.RerunCell(400, 7000, 7399),
+             "c": verify.RerunCell(200, 7000, 7199)}
+    assert verify.run_spans("design.csv", verify.Rerun([], cells)) == \
+        "design.csv, 200 samples, seeds 7000 to 7199 (a, c), 400 samples, seeds 7000 to 7399 (b)"
+    same = {"a": cells["a"], "c": cells["c"]}
+    assert verify.run_spans("design.csv", verify.Rerun([], same)) == \
+        "design.csv, 200 samples, seeds 7000 to 7199"
 
 
 @pytest.mark.parametrize("text, message", [

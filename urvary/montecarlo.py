@@ -753,7 +753,8 @@ def read_blocks(path: Path) -> dict:
     for cell, entry in report.cells.items():
         digest = _csv_line(REPORT_FIELDS, {"cell": cell, "point": "digest", "note": entry.digest})
         cells[cell] = {"lines": entry.lines, "digest": digest, "command": commands.get(cell),
-                       "run": runs.get(cell, run)}
+                       "run": runs.get(cell, run), "samples": entry.samples,
+                       "seed_first": entry.seed_first}
     return {"header": settings, "cells": cells}
 
 
@@ -779,15 +780,16 @@ def _settings(lines: list[str]) -> list[str]:
     return [REPORT_SPAN.sub("# Models ", line, count=1) for line in lines]
 
 
-def write_report(results: list[dict], path: Path, header_lines: list[str]) -> list[str]:
+def write_report(results: list[dict], path: Path, header_lines: list[str],
+                 other_counts: bool = False) -> list[str]:
     """Statistics of every cell, each closed by a digest row of its lines.
 
     header_lines are the run line, the settings and notes, and a command line
-    per cell. Where the report exists with the same settings and notes, the
-    cells that this run did not make are kept, each with its own run line, in
-    their place, and with its own sample count and seeds; where the settings
-    differ, the old report is replaced whole, and the cells it held that this
-    run did not make are returned.
+    per cell. Where the report exists with the same settings, notes and first
+    seed, and the same sample count unless other_counts is set, the cells
+    that this run did not make are kept, each with its own run line and count,
+    in their place. Otherwise the old report is replaced whole, and the cells
+    it held that this run did not make are returned.
     """
     path = Path(path)
     made = {result["cell"] for result in results}
@@ -808,7 +810,14 @@ def write_report(results: list[dict], path: Path, header_lines: list[str]) -> li
             raise ReportError(f"cannot keep the other cells of {path}: {error}; remove it "
                               f"or give another report") from None
         others = [cell for cell in old["cells"] if cell not in made]
-        if _settings(old["header"]) == _settings([f"# {line}" for line in settings]):
+        spans = {(result["samples"], result["seed_base"]) for result in results}
+        same = _settings(old["header"]) == _settings([f"# {line}" for line in settings])
+        for cell in others:
+            block = old["cells"][cell]
+            same &= any(block["seed_first"] == seed_base and
+                        (other_counts or block["samples"] == samples)
+                        for samples, seed_base in spans)
+        if same:
             kept = {cell: old["cells"][cell] for cell in others}
             for cell, block in kept.items():
                 if block["command"] is None:

@@ -199,6 +199,18 @@ def check_commit(report: Rerun, path: Path) -> None:
                               f"make it again from a clean work tree")
 
 
+def run_spans(name, rerun: Rerun) -> str:
+    """A run report's name with its sample counts and seeds, each naming its
+    cells where the cells differ."""
+    spans: dict = {}
+    for cell_name, cell in rerun.cells.items():
+        spans.setdefault((cell.samples, cell.seed_first, cell.seed_last), []).append(cell_name)
+    text = [f"{samples} samples, seeds {first} to {last}"
+            + (f" ({', '.join(spans[samples, first, last])})" if len(spans) > 1 else "")
+            for samples, first, last in sorted(spans)]
+    return f"{name}, " + ", ".join(text)
+
+
 # ------------------------------------------------------------ independence ---
 
 

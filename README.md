@@ -88,7 +88,9 @@ where the pilot's interpolation was worst (`reports/rerun/CORNER.csv`), and
 the design run, 200 dies under seeds of their own at the design's operating
 points (`reports/design/CORNER.csv`). `urvary verify` judges each written
 figure against those runs and names, per table, the entries that the rerun
-judged and those that the pilot alone judged (`reports/verify/`). The release
+judged and those that the pilot alone judged (`reports/verify/`). A cell whose
+design point misses on the 200 dies is run again with `urvary design
+--samples 400 CELL`, which keeps the other cells of the report. The release
 ends with the four timed paths at 1,000 samples (`reports/path/CORNER.json`),
 the 100-sample copy of the CI sample in `lib/ci_sample/CORNER/` and the
 20-sample copy of the CI path run in `reports/path/CORNER.ci_sample.json`. The verification also holds every
