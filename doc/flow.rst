@@ -641,7 +641,7 @@ to rise (section 4).
 
 ``urvary verify`` judged the five cells' files against the rerun and against
 the design run of the RTL pipeline (section 5), with every arc written. In the
-reports of 2026-12-22 (``reports/verify/``), 13,086 figures of the LVF form and
+reports of 2026-12-23 (``reports/verify/``), 13,086 figures of the LVF form and
 10,636 of the released files were judged, and none missed. The rerun judged
 2,168 entries and the pilot alone 974. The numbers of misses to expect by
 sampling alone were 24.54 and 20.53. The worst of each kind in the
