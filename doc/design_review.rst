@@ -1095,11 +1095,11 @@ test that now holds it.
      - Taken with CLK low, the slower state.
      - ``tests/test_clear_clock_low.py``
    * - 79
-     - The written files cannot map the default design: abc stops on nor2_1
-       pin B, whose arc is left out.
+     - abc cannot map the default design with the written files, because
+       nor2_1 pin B has no arc.
      - medium
-     - The mean takes three spreads where larger than 5 % or 2 ps, and nor2_1's
-       design run 400 dies (section 16). B to Y is written.
+     - The mean bound takes three spreads where larger, and nor2_1's design
+       run 400 dies (section 16). B to Y is written.
      - ``tests/test_mapping.py``
 
 16. Review of the Mean Gate and Design Run Change
